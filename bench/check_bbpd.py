@@ -1,16 +1,4 @@
-"""Block check of the bang-bang phase detector (bbpd) at one corner (KREST_CORNER).
-
-d (div) and ck (dref) are identical 1 ns pulses with 15 ps edges at 250 MHz; each cycle sets a
-skew s (d early by s > 0) from a list of decreasing magnitude with alternating sign, so q must
-change every cycle. q drives a 1 fF load (the logic's input).
-
-Prints (name = number):
-  bbpd_errors          wrong decisions over the list (+-2, +-1, +-0.5, +-0.2, +-0.05 ps)
-  bbpd_min_skew_ps     the smallest |skew| of the list down to which every decision is right
-  bbpd_tq_max_ps       latest q settling (to vdd/2) after the later input edge, over the list
-  bbpd_power_uw        supply power over the run (250 MHz)
-  cpu_s
-"""
+"""Bang-bang phase detector block check."""
 
 import sys
 from pathlib import Path

@@ -1,18 +1,5 @@
 #!/usr/bin/env python3
-"""DTC block check: the pulse-fed DTC at one corner (KREST_CORNER, or signoff's SIGNOFF_*).
-
-Case (a), DR-4: an ideal 250 MHz reference drives `pulse`, which drives `dtc`; all nine bits move
-at the launch time (the falling reference edge, 2 ns after the rising one), alternating 0/511 and
-then 255/256. Every reference cycle must give exactly one rising edge on out (crossings of vdd/2),
-out must stay below vdd/4 between its falling and its next rising edge, and both transits must be
-over before the launch. Case (b): one transient steps the code once a reference cycle over a set
-of codes and reads each cycle's delay from in's rising edge to out's rising edge (both at vdd/2).
-
-Prints dtc_edges_ok, dtc_extra_edges, dtc_delay0_ps, dtc_range_ps, dtc_lsb_ps, dtc_dnl_mid_lsb,
-dtc_settle_ns, power_uw, (with --inl: dtc_inl_ps over all 512 codes) and cpu_s; exits non-zero on
-a failed case. `delays(ctx, codes)` and `codes_per_period(ctx, f_vco)` serve the loop bench with
-its own context, whose netlist holds `pulse` and `dtc`.
-"""
+"""DTC block check: one clean edge a cycle, delay per code."""
 
 import sys
 from pathlib import Path

@@ -1,16 +1,4 @@
-"""Block check of the output path, outbuf into spine_drv, at one corner (KREST_CORNER).
-
-The input stands in for the ring's tap: a rail-to-rail square wave with 18 ps edges (0-100 %,
-~11 ps 20-80 %), 50 % duty, at 4.0, 6.0625 and 7.0 GHz; at 6.0625 GHz also with 45 % and 55 %
-input duty. outbuf and spine_drv have separate supplies so their powers are apart.
-
-Prints (name = number):
-  ob_duty_pct_F, clk_duty_pct_F   duty of outbuf's output and of clk_out (spine), F in MHz
-  clk_duty_pct_6062_in45/_in55    clk_out duty with a 45 % / 55 % input at 6.0625 GHz
-  ob_power_uw_6062                outbuf supply power at 6.0625 GHz (incl. the spine's gate)
-  spine_power_uw_6062             spine driver supply power (its 100 fF load)
-  cpu_s
-"""
+"""Output path block check: outbuf into spine_drv."""
 
 import sys
 from pathlib import Path

@@ -1,15 +1,4 @@
-"""Running ngspice for the KREST benches.
-
-A bench driver calls `context()` once and `Sim.run()` for each deck. Under `signoff` the corner,
-header, cell netlist and run folder come from the SIGNOFF_* variables. Run by hand
-(`python3 bench/NAME.py`, `make check-blocks`), the corner comes from KREST_CORNER (default tt)
-and KREST_TEMP, the header is written from the locked limits file and the cells are read from
-spice/, in build/standalone/BENCH/CORNER/.
-
-Every figure a driver prints is judged by signoff, so ngspice's own output goes to a log file
-and only figures reach standard output. A run that did not reach its stop time, or whose log
-holds an error, raises SimError: it is never a pass.
-"""
+"""Running ngspice for the KREST benches."""
 
 import os
 import re

@@ -1,18 +1,4 @@
-* bbpd -- KREST bang-bang phase detector: the sign of the residual phase error.
-* q = 1 when div's rising edge came before dref's (div early), 0 when after; held until the
-* next decision. Built as a symmetric arbiter followed by a gated latch, so d and ck see the
-* same circuit and the decision threshold sits at zero skew by construction (no setup-time
-* offset, only device mismatch):
-*  - arbiter: two cross-coupled NAND2 (od = NAND(d, ock), ock = NAND(ck, od)); the first input
-*    to rise pulls its own output low and locks the other out; a tie resolves by regeneration.
-*  - latch: qb is pulled low by (ck AND ock) -- ck high and ck lost nothing, i.e. d won -- and q
-*    by (d AND od) -- d high and d lost, i.e. ck won; a weak cross-coupled inverter pair holds
-*    the result. The latch is written only while both inputs are high, so neither input's fall
-*    (the loser is granted when the winner releases) can rewrite it.
-* In lock both edges fall within a few ps and both pulses last ~1 ns, so the decision is
-* written within the regeneration time and held to the next one. An edge pair with no overlap
-* (|skew| > a pulse width, acquisition only) writes nothing.
-* First-cut budget: 18 devices of 18.
+* KREST bang-bang phase detector
 .subckt bbpd d ck q vdd vss
 * arbiter: 2-fin NAND2s, identical halves
 Nba1 od d vdd vdd pmos_rvt nfin=2 l=20n

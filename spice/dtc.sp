@@ -1,21 +1,4 @@
-* dtc: 9-bit digital-to-time converter on the pulsed reference.
-* in (the pulse) -> inverter -> a pmos switch and resistor R charge node x, loaded by a fixed
-* capacitor and nine binary switched capacitors (ideal C*cfac from x to a bottom plate y_k, which
-* an nmos switch gated by d_k holds at vss) -> a large restoring inverter -> output inverter.
-* The timing edge is out's rise: x rises through R, so t(x = Vm) = R*(C0 + code*Clsb)*ln(vdd/
-* (vdd-Vm)) grows linearly with the code (any static driver gives a delay proportional to the
-* load; the resistor makes the delay follow rfac*cfac, as the pulse's width does, instead of the
-* pmos drive, which moves 2.7x from ss to ff). The switches sit at vss with their full gate
-* drive whatever x does, and x idles low: an off capacitor's bottom plate rises with x and back,
-* so its switch (rvt, low leakage) never conducts and the delay has no memory of past codes; a
-* code moved while in is low cannot make an edge.
-* Linearity: the restoring inverter's delay depends on the slope of x (a fast ramp crosses its
-* high-gain region in a few ps, a slow one in ~50 ps), a concave bow of ~10 ps over the range
-* with a 2-fin inverter and no fixed load. A 24-fin inverter and a fixed 128 fF on x (slope span
-* 5:1 instead of 25:1) bring it to ~0.8 ps; the switches' lag (R_on*C ~ 12 ps, the same for
-* bits 1-8) takes a larger share of the charge of a fast ramp than of a slow one, a convex term
-* that cancels most of the rest. All 512 codes, best-fit line: 0.43 ps tt, 0.39 ff, 0.45 ss.
-* Budget: 17 devices of 30.
+* KREST DTC, 9-bit switched-capacitor delay
 .subckt dtc in d0 d1 d2 d3 d4 d5 d6 d7 d8 out vdd vss
 * input inverter: 8 fins give a ~10 ps edge on the 56 fins of the charge and reset devices
 Nmp0 a in vdd vdd pmos_rvt nfin=8 l=20n
@@ -30,10 +13,8 @@ Nmn1 x a vss vss nmos_lvt nfin=32 l=20n
 Cx x vss {0.15e-15*wires}
 * fixed load: slows the fastest ramp (code 0) so the restoring inverter sees a 5:1 slope span
 Cfix x vss {128e-15*cfac}
-* switched capacitors, binary, LSB 1 fF; switch 1 rvt fin per 2 fF (R_on*C ~ 12 ps, the lag
-* term above; the LSB keeps one whole fin). An off bit leaves C_k in series with its bottom
-* plate's load (0.15 fF wire + 0.011 fF a switch fin): C_k is drawn so that the on-off step
-* C_k^2/(C_k + Cp_k) is exactly 2^k fF at nominal wire load.
+* switched capacitors, binary, LSB 1 fF, one rvt fin a 2 fF
+* C_k is drawn so that its on-off step C_k^2/(C_k + Cp_k) with the plate's load is 2^k fF.
 Ns0 y0 d0 vss vss nmos_rvt nfin=1 l=20n
 C0 x y0 {1.142e-15*cfac}
 Cy0 y0 vss {0.15e-15*wires}

@@ -1,27 +1,4 @@
-* mmd -- KREST multi-modulus divider: four mmd23 cells and a 4-bit register. Included by the
-* benches (a level above the listed cells, not a cell itself).
-* Division 16 + p, p = p3..p0 (0..15; the logic uses 0..13). Ports: ck (the ring's clock),
-* p0..p3 (the logic's word, launched on the falling 250 MHz reference edge), div.
-*
-* div = the last cell's mo, buffered. Its RISING edge is the cycle boundary (to the PFD and to
-* the bang-bang flop's data input). It comes 4 flop delays after a rising ck edge (ck -> o0 ->
-* o1 -> o2 falls -> mo3 rises -> two inverters) and always through the same path, so its delay
-* does not depend on p. div is high for one period of the last cell's clock o2, 8..15 ck
-* periods (about half the output period).
-*
-* Register (DR-4): each bit is a master-slave pair of clocked inverters; the master follows p
-* while div is low, the slave passes the master's word while div is high. So the word present
-* at div's rising edge k (the logic set it ~2 ns before, on the falling reference edge) is
-* latched at edge k and governs the output cycle that edge k starts, from div edge k to div
-* edge k+1: the cells read it 4 (cell 3), 8 (cell 2), 10 (cell 1) and 11 (cell 0) ck periods
-* after the ck edge that raises div (for every word), and each swallow they make lengthens that
-* same cycle, which lasts 16..31 ck periods. The register output moves ~2 gate delays after
-* edge k, 4 ck periods before the first read and outside every cell's read window (its read
-* edge and the ck-high phase after it); the logic's word may move at any time except across
-* a rising div edge.
-* Budget: cells 4 x 22, register and div buffer 36 (<= 40): 124 devices. No static current.
-* The dynamic nodes have no DC path: a deck starts with `uic`, or finds its operating point
-* with `.options rshunt=1e9`.
+* KREST multi-modulus divider
 .subckt mmd ck p0 p1 p2 p3 div vdd vss
 * --- divider chain: cell 0 takes the ring's clock; the last cell's mi is tied high ---
 Xc0 ck q0 m1 o0 m0 vdd vss mmd23

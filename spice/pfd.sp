@@ -1,17 +1,4 @@
-* pfd -- KREST tri-state phase-frequency detector.
-* Two dynamic (TSPC-style, D tied high) flip-flops set by the rising edges of ref (the DTC's
-* ~1 ns pulse dref) and div; both outputs high -> NOR -> two-inverter delay -> reset. The delay
-* keeps the shortest up/dn pulse longer than the pump's switch turn-on, so there is no dead zone.
-* Each flop: stage 1 precharges x while rst is low and the clock is low; stage 2 pulls y (= the
-* active-low output) down on the clock's rising edge while x is high; rst discharges x, which
-* pulls y up. y is static while the output is asserted and after reset; it is held dynamically
-* only between the reset and the next edge, while its clock is low (a few ns, rvt leakage).
-* up/dn active high. The ref flop's y is upb itself and up = not upb, so upb falls (the pump's
-* pmos output switch closes) before up rises (its dummy switch opens); on the dn side dn = not y
-* and dnb = not dn, so dn rises before dnb falls: both switch pairs make before they break, and
-* the current sources' drains never float. The extra inverter on dn delays both of dn's edges
-* equally, so it does not shift the lock point.
-* First-cut budget: 26 devices of 30.
+* KREST tri-state PFD
 .subckt pfd ref div up upb dn dnb vdd vss
 * --- ref flop (up) --- 2 fins where a node stays inside the pfd
 Nru1 xu1 rst vdd vdd pmos_rvt nfin=2 l=20n   ; precharge x while rst low

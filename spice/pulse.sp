@@ -1,11 +1,4 @@
-* pulse: one-shot of the reference's rising edge (DR-4).
-* out = in AND NOT(in delayed by an RC): a high pulse of ~1.0 ns from each rising edge of in
-* (250 MHz, 50 % duty), so the DTC's transits end by ~1.6 ns and it is quiet when the logic moves
-* d on the falling reference edge at 2 ns. out never outlasts in (the NOR also ends it on in's
-* fall). Width = R*C*ln(vdd/Vm) + gate delays: it follows rfac*cfac (measured 1.00 ns tt, 0.64 ns
-* ff, 1.41 ns ss), which is also how the resistor-set DTC delay moves, so the DTC's longest
-* transit (0.72 / 0.44 / 1.14 ns) keeps 0.2-0.3 ns of margin inside the pulse at every corner.
-* First-cut budget: 9 devices of 12.
+* KREST reference pulse one-shot
 .subckt pulse in out vdd vss
 * inverter: ain = not in; 2 fins drive the RC and the NOR with a sharp edge
 Nmpa ain in vdd vdd pmos_rvt nfin=2 l=20n

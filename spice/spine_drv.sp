@@ -1,5 +1,4 @@
-* spine_drv -- the die's clock-spine driver: the load KREST drives, not part of the tuning.
-* A fixed 32-fin inverter into the spine's 100 fF. Budget: 2 devices.
+* KREST clock-spine driver (load)
 .subckt spine_drv in out vdd vss
 Nsp  out in vdd vdd pmos_rvt nfin=32 l=20n   ; fixed by the die's clock spine
 Nsn  out in vss vss nmos_rvt nfin=32 l=20n   ; fixed by the die's clock spine

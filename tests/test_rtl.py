@@ -1,10 +1,16 @@
-"""rtl/: the accumulator, the DTC code and their pairing with the divider (DR-1, DR-4).
+"""rtl/: the registers, the accumulator and DTC code, and the logic's loops closed.
 
-Icarus runs tests/test_rtl_tb.sv on rtl/krest_logic.sv. From the p and d present at each
-rising clk edge, an ideal divider and DTC are built in Python the way the plan defines them
-(the word present at div edge k governs cycle k -> k+1; the code present at reference edge k
-delays dref_k by d*Tvco/g): the phase-detector time error must then be constant to within
-the DTC's rounding. The wrong sign (d = r*g) or a code one cycle off fails it.
+Icarus runs tests/test_rtl_tb.sv on rtl/krest_logic.sv: it checks the registers' reset values
+and read-back, resumes, and prints the p and d present at each rising clk edge. From them an
+ideal divider and DTC are built in Python the way the plan defines them (the word present at
+div edge k governs cycle k -> k+1; the code present at reference edge k delays dref_k by
+d*Tvco/g): the phase-detector time error must then be constant to within the DTC's rounding.
+The wrong sign (d = r*g) or a code one cycle off fails it (DR-1, DR-4).
+
+Icarus then runs tests/cases/loop_tb.sv, the logic closed around a behavioural loop, from
+reset release: band search, acquisition, the offset loop and the LMS at ordinary, near-integer
+and integer words, with a pump leak or a bb offset, a DTC whose range is short of a period,
+a band forced out of reach, and a new word while locked.
 """
 
 import shutil
@@ -15,10 +21,16 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = [ROOT / "rtl" / f for f in ("acc.sv", "dtc_code.sv", "regs.sv", "krest_logic.sv")]
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
 TB = ROOT / "tests" / "test_rtl_tb.sv"
 
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="no iverilog")
+
+
+@pytest.fixture(autouse=True)
+def tools():
+    """A missing simulator fails the test, never skips it."""
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"{tool} is not on PATH"
 
 
 def run_tb(tmp_path, n, f, g, cycles=300):
@@ -34,10 +46,11 @@ def run_tb(tmp_path, n, f, g, cycles=300):
     bad = [ln for ln in lines if ln.startswith("BAD")]
     assert not bad, bad
     pd = np.array([[int(x) for x in ln.split()[1:]] for ln in lines if ln.startswith("E ")])
-    # CTRL (resume) is taken at edge X; the first addition at X + 1 gives c_0, s_0; p(c_0)
-    # is launched at X + 3/2 and present at X + 2: trim the trace to start there.
+    # CTRL (resume) is taken at edge X and the sequencer enters locked operation at X + 1;
+    # the first addition at X + 2 gives c_0, s_0; p(c_0) is launched at X + 5/2 and present
+    # at X + 3: trim the trace to start there.
     x = int(np.nonzero(pd[:, 2])[0][0])
-    return pd[x + 2:, 0], pd[x + 2:, 1]
+    return pd[x + 3:, 0], pd[x + 3:, 1]
 
 
 def code(s, g):
@@ -91,3 +104,115 @@ def test_saturation_and_zero_gain(tmp_path):
     assert d.max() == 511
     p, d = run_tb(tmp_path, 24, 16384, 0)
     assert d.max() == 0
+
+
+# ---- the logic closed around a behavioural loop (tests/cases/loop_tb.sv) ----
+# The loop: a 3 MHz crossing (Icp 150 uA, R 503 ohm, C 448 pF, Kv/f 1 /V), bands 7 % apart
+# from 10 GHz down, the DTC 210 ps + d x LSB with 0.3 ps rms jitter on dref.
+
+LOOP_TB = ROOT / "tests" / "cases" / "loop_tb.sv"
+
+
+def run_loop(tmp_path, **params):
+    """Run the loop testbench with PARAMS (its parameters); return its RESULT figures and
+    its log lines."""
+    image = tmp_path / "loop.vvp"
+    args = [f"-Ploop_tb.{k}={v}" for k, v in params.items()]
+    subprocess.run(["iverilog", "-g2012", "-s", "loop_tb", "-o", str(image), *args,
+                    str(LOOP_TB)] + [str(s) for s in RTL], check=True, capture_output=True)
+    text = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True,
+                          text=True).stdout
+    lines = text.splitlines()
+    assert "DONE" in lines, text
+    res = {}
+    for ln in lines:
+        if ln.startswith("RESULT "):
+            for item in ln.split()[1:]:
+                key, value = item.split("=")
+                res[key] = float(value)
+    return res, lines
+
+
+def g_true(n, f, lsb=1.0):
+    """DTC codes per VCO period, 9.7."""
+    return 1e12 / ((n + f / 65536) * 250e6) / lsb * 128
+
+
+def assert_calibrated(res, n, f, lsb=1.0, t_max_us=11.0):
+    assert res["lock"] == 1 and res["cal_done"] == 1 and res["cal_fail"] == 0, res
+    assert res["lock_falls"] == 0 and res["state"] == 8, res
+    assert 0 < res["t_cal_us"] <= t_max_us, res
+    assert abs(res["f_ghz"] - (n + f / 65536) * 0.25) < 1e-3, res
+    assert abs(res["err_rms_ps"]) < 1.0, res
+
+
+@pytest.mark.parametrize("n,f", [(24, 16384), (24, 19661), (24, 4096), (23, 13107)])
+def test_cold_start_calibrates(tmp_path, n, f):
+    """Bias wait, band search, acquire, offset, LMS: g within a code of Tvco/LSB from the
+    reset g (25 % high at 6.0625 GHz); 23 + 13107 lies midway between two bands."""
+    res, _ = run_loop(tmp_path, N_WORD=n, F_WORD=f)
+    assert_calibrated(res, n, f)
+    assert abs(res["g"] - g_true(n, f)) <= 128, (res["g"], g_true(n, f))
+    assert 0.2 <= res["vctrl"] <= 0.5, res
+
+
+@pytest.mark.parametrize("n,f", [(24, 64), (23, 65280)])
+def test_near_integer_word_scales_g(tmp_path, n, f):
+    """Calibrated at the quarter word of the same N, then g scaled to the word asked for."""
+    res, lines = run_loop(tmp_path, N_WORD=n, F_WORD=f)
+    assert_calibrated(res, n, f)
+    assert abs(res["g"] - g_true(n, f)) <= 128, (res["g"], g_true(n, f))
+    states = [ln.split() for ln in lines if ln.startswith("STATE ")]
+    assert [int(st[2]) for st in states[-3:]] == [6, 7, 8], states
+    # g * (N 2^16 + F_quarter) / (N 2^16 + F), rounded, exactly
+    g_cal, g_scaled = (int(st[4].split("=")[1]) for st in states[-3:-1])
+    word, quarter = n * 65536 + f, n * 65536 + (16384 if f <= 1024 else 49152)
+    assert g_scaled == (g_cal * quarter + word // 2) // word, (g_cal, g_scaled)
+
+
+@pytest.mark.parametrize("n", [16, 24, 28])
+def test_integer_word_holds_g(tmp_path, n):
+    """F = 0 (4.0, 6.0, 7.0 GHz): no calibration, g held, cal_done with lock (DR-10)."""
+    res, _ = run_loop(tmp_path, N_WORD=n, F_WORD=0)
+    assert_calibrated(res, n, 0)
+    assert res["g"] == 26400 and res["t_cal_us"] - res["t_lock_us"] < 0.01, res
+
+
+@pytest.mark.parametrize("f", [16384, 64])
+def test_short_dtc_range_fails_calibration(tmp_path, f):
+    """A DTC of 0.3 ps steps needs 550 codes a period: cal_fail, g at 511 codes, and the loop
+    locked on the word asked for (a near-integer word returns from its quarter word)."""
+    res, _ = run_loop(tmp_path, LSB=0.3, F_WORD=f)
+    assert res["cal_fail"] == 1 and res["cal_done"] == 0 and res["g"] == 65408, res
+    assert res["lock"] == 1 and res["state"] == 8, res
+    assert abs(res["f_ghz"] - (24 + f / 65536) * 0.25) < 1e-3, res
+
+
+@pytest.mark.parametrize("leak,skew,trim_range", [(2e-7, 0.0, (16, 20)), (-3e-7, 0.0, (50, 56)),
+                                                  (0.0, 4.0, (40, 45))])
+def test_offset_loop_trims(tmp_path, leak, skew, trim_range):
+    """A leak into vctrl (a static PFD offset) or a bb threshold offset: trim settles so that
+    the loop locks on the bb threshold (DR-3); the LMS still converges."""
+    res, _ = run_loop(tmp_path, LEAK=leak, BB_SKEW=skew)
+    assert_calibrated(res, 24, 16384)
+    assert trim_range[0] <= res["trim"] <= trim_range[1], res
+    assert abs(res["err_mean_ps"] - skew) < 0.5, res
+    assert abs(res["g"] - g_true(24, 16384)) <= 128, res
+
+
+@pytest.mark.parametrize("band_word", [16, 31])
+def test_acquire_timeout_steps_band(tmp_path, band_word):
+    """Band override on band 0 or 15, neither of which reaches 6.0625 GHz: acquire times out
+    and steps the band by the count's sign until the loop locks (DR-6)."""
+    res, _ = run_loop(tmp_path, BAND_WORD=band_word, T_STOP=35e6)
+    assert_calibrated(res, 24, 16384, t_max_us=33.0)
+    assert 3 <= res["band"] <= 10, res
+
+
+def test_new_word_relocks(tmp_path):
+    """A write of F while locked: hold and bfast high, the wait, band search, relock (DR-22)."""
+    res, lines = run_loop(tmp_path, F_LATER=4096, T_LATER=12e6, T_STOP=24e6)
+    assert res["lock_falls"] == 1 and res["lock"] == 1 and res["cal_done"] == 1, res
+    assert abs(res["f_ghz"] - (24 + 4096 / 65536) * 0.25) < 1e-3, res
+    after = [ln for ln in lines if ln.startswith("STATE ") and float(ln.split()[1]) > 12]
+    assert [int(ln.split()[2]) for ln in after][:2] == [1, 2], after

@@ -1,9 +1,5 @@
 `timescale 1ps/1ps
-// Testbench of rtl/krest_logic for tests/test_rtl.py (Icarus). Parameters choose the words;
-// it writes them through the register port and reads every register back. From reset release
-// it prints, at each rising clk edge, the p and d present at that edge and whether this edge
-// takes the CTRL write ("E p d w"). It also flags any change of p or d that is not on a
-// falling clk edge ("BADEDGE") and ends with "DONE".
+// Register and word-pairing testbench of the KREST logic
 module test_rtl_tb #(
     parameter int N_WORD = 24,
     parameter int F_WORD = 16384,
@@ -16,7 +12,7 @@ module test_rtl_tb #(
     logic [3:0] p, b;
     logic [8:0] d;
     logic [5:0] trim;
-    logic preset, cp_en, lock, cal_done, cal_fail, out;
+    logic preset, bfast, hold, lock, cal_done, cal_fail, out;
 
     krest_logic dut (.*);
 
@@ -32,30 +28,41 @@ module test_rtl_tb #(
         if (rdata !== expect_v) $display("BADREAD %h %h %h", a, rdata, expect_v);
     endtask
 
-    // p and d may only move on the falling edge.
-    always @(p or d) if (rst_n && clk !== 1'b0) $display("BADEDGE %0t", $time);
+    // p, d and bfast may only move on the falling edge
+    always @(p or d or bfast) if (rst_n && clk !== 1'b0) $display("BADEDGE %0t", $time);
 
+    // one line a rising edge: p, d, and whether this edge takes the CTRL write
     always @(posedge clk) if (rst_n) $display("E %0d %0d %0d", p, d, we && addr == 4'h7);
 
     initial begin
-        // reset values
+        // reset values: N, F, G, TRIM, MU, GEAR, CTRL, STATUS (bias wait)
         #10000 rst_n = 1'b1;
         repeat (3) @(posedge clk);
-        rd(4'h0, 16'd24); rd(4'h3, 16'd26400); rd(4'h4, 16'd32); rd(4'h7, 16'd0);
-        rd(4'h8, 16'd0);
+        rd(4'h0, 16'd24); rd(4'h1, 16'd16384); rd(4'h3, 16'd26400); rd(4'h4, 16'd32);
+        rd(4'h5, 16'd1); rd(4'h6, 16'd3); rd(4'h7, 16'd1); rd(4'h8, 16'h0138);
+        if (!preset || !bfast || !hold || lock || cal_done || cal_fail || out)
+            $display("BADOUT reset");
+
+        // writes and read-back
         wr(4'h2, 16'h001a); rd(4'h2, 16'h001a);     // band 10, override
         wr(4'h5, 16'd5);    rd(4'h5, 16'd5);
-        wr(4'h6, 16'd3);    rd(4'h6, 16'd3);
-        wr(4'h8, 16'hffff); rd(4'h8, 16'd0);        // status is read-only
+        wr(4'h6, 16'd4);    rd(4'h6, 16'd4);        // LMS frozen, gear 0
+        wr(4'h8, 16'hffff); rd(4'h8, 16'h0138);     // status is read-only
         wr(4'h0, 16'(N_WORD)); rd(4'h0, 16'(N_WORD));
         wr(4'h1, 16'(F_WORD)); rd(4'h1, 16'(F_WORD));
         wr(4'h3, 16'(G_WORD)); rd(4'h3, 16'(G_WORD));
         wr(4'h4, 16'd40);   rd(4'h4, 16'd40);
+        @(posedge clk); #1;
         if (b !== 4'd10 || trim !== 6'd40) $display("BADOUT b=%0d trim=%0d", b, trim);
-        wr(4'h7, 16'b1001); rd(4'h7, 16'b1001);     // resume, cp_en
-        @(posedge clk);
-        if (cp_en !== 1'b1 || out !== 1'b1 || lock || cal_done || cal_fail)
-            $display("BADOUT cp_en=%b out=%b", cp_en, out);
+
+        // resume with the track parked
+        wr(4'h7, 16'b110);  rd(4'h7, 16'b110);
+        repeat (2) @(posedge clk);
+        #1;
+        if (preset !== 1'b0 || hold !== 1'b1 || bfast !== 1'b0 || out || lock || cal_done ||
+            cal_fail)
+            $display("BADOUT preset=%b hold=%b bfast=%b", preset, hold, bfast);
+        rd(4'h8, 16'h0808);
         repeat (CYCLES) @(posedge clk);
         $display("DONE");
         $finish;

@@ -2,8 +2,8 @@
 """Build the d_cosim images of the KREST logic into a run folder (from a clean checkout).
 
   logic_image(folder, name, **regs)  compiles rtl/*.sv and bench/cosim/krest_cosim.sv with
-      Icarus into FOLDER/NAME.vvp; REGS (N_WORD, F_WORD, BAND, G_WORD, TRIM, CTRL, WAIT) are
-      the values the wrapper writes into the registers after reset.
+      Icarus into FOLDER/NAME.vvp; REGS (N_WORD, F_WORD, BAND, G_WORD, TRIM, MU, GEAR, CTRL,
+      WAIT) are the values the wrapper writes into the registers after reset.
   logic_lines(vvp, ...)  the deck lines of the instance: the d_cosim element and its model.
   mmd_model(folder)  verilates the behavioural divider into FOLDER/mmd_model.so.
 
@@ -18,17 +18,19 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 COSIM = ROOT / "bench" / "cosim"
-RTL = ["acc.sv", "dtc_code.sv", "regs.sv", "krest_logic.sv"]
+RTL = sorted(p.name for p in (ROOT / "rtl").glob("*.sv"))
 
-# Register values the wrapper writes after reset (its parameters). CTRL = resume | cp_en.
+# Register values the wrapper writes after reset (its parameters). CTRL = resume | park:
+# locked operation from the registers with the track held (hold high).
+CTRL_RESUME = 0b110
 DEFAULT_REGS = {"N_WORD": 24, "F_WORD": 16384, "BAND": 0, "G_WORD": 26392, "TRIM": 32,
-                "CTRL": 0b1001}
+                "MU": 1, "GEAR": 3, "CTRL": CTRL_RESUME}
 
 # d_cosim port order: the wrapper's ports, inputs then outputs, each vector MSB first.
 INPUTS = ["clk", "rst_n", "bb", "div"]
 OUTPUTS = ([f"p{i}" for i in range(3, -1, -1)] + [f"d{i}" for i in range(8, -1, -1)]
            + [f"b{i}" for i in range(3, -1, -1)] + [f"trim{i}" for i in range(5, -1, -1)]
-           + ["preset", "cp_en", "lock", "cal_done", "cal_fail", "out"])
+           + ["preset", "bfast", "hold", "lock", "cal_done", "cal_fail", "out"])
 
 
 def logic_image(folder, name="krest_cosim", **regs):

@@ -13,10 +13,10 @@
 // div's rising edge is ck's own rising edge (exact, not moved by a time step); hold rises
 // just after that edge and keeps div high for the first M - 9 periods of the cycle.
 //
-// Start: until `run` rises (the logic's cp_en), the first ck rising edge after each rising
-// edge of `sync` (the reference) reloads the count so that the next div edge comes L0 ck
-// periods later: the loop starts near phase lock however long the logic's reset and
-// register writes took.
+// Start: until `run` rises (the logic's preset, inverted), the first ck rising edge after
+// each rising edge of `sync` (the reference) reloads the count so that the next div edge
+// comes L0 ck periods later: the loop starts near phase lock however long the logic's reset
+// and register writes took.
 module mmd_model #(
     parameter int L0 = 24
 ) (

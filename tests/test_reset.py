@@ -1,0 +1,34 @@
+"""Reset test of rtl/: no output of krest_logic is unknown (x or z) once reset is asserted.
+
+Icarus runs tests/cases/reset_tb.sv: reset is asserted out of the power-up state, released, and
+asserted again in mid-run, with the clock, an asynchronous div and a random bb running and the
+register address stepping through the map. Every output, rdata included, is sampled every
+250 ps from 100 ps after the first assertion to 2000 cycles after the second release.
+"""
+
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+TB = ROOT / "tests" / "cases" / "reset_tb.sv"
+
+
+def test_no_unknown_output(tmp_path):
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"{tool} is not on PATH"
+    assert RTL, "no rtl/*.sv"
+    image = tmp_path / "reset.vvp"
+    print("compiling the reset testbench", file=sys.stderr)
+    subprocess.run(["iverilog", "-g2012", "-s", "reset_tb", "-o", str(image), str(TB)]
+                   + [str(s) for s in RTL], check=True, capture_output=True, text=True)
+    print("running it", file=sys.stderr)
+    text = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True,
+                          text=True).stdout
+    lines = text.splitlines()
+    assert "DONE" in lines, text
+    figures = dict(ln.split() for ln in lines if ln.startswith(("SAMPLES", "UNKNOWNS")))
+    assert int(figures["SAMPLES"]) > 60000, figures
+    assert int(figures["UNKNOWNS"]) == 0, [ln for ln in lines if ln.startswith("UNKNOWN ")]

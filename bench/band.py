@@ -1,33 +1,6 @@
-"""Band bench: the ring's frequency per band over the control window, at one corner.
+"""Band bench: the ring's frequency per band over the control window."""
 
-Cells ring_vco, vco_bias, bias. First the bias alone runs with the 250 MHz reference until its
-switched-capacitor ring reference has settled (`vbr`, averaged over whole reference cycles);
-then each (band, vctrl) point is a short ring transient: vco_bias and ring_vco with vbr held at
-that average (bias's output is a diode and 5 pF, vco_bias loads it only through a 200 kOhm
-filter), ck loaded by 1 fF like the MMD's first cell. The ring is kicked by a 20 ps current
-pulse, its first four ck periods are dropped, and the frequency is the mean over the next four
-or more. The off bank switches' floating drains start at vdd/2 (.ic) so the bank settles within
-those four periods. Max step T/100, 1 to 3 ps (against 0.5 ps: within 0.03 % at 9.8 and 3 GHz;
-4 ps at 9.8 GHz would cost 0.6 %). The bands of one vctrl share one ngspice run (alter, one
-transient each); a failed transient is run again alone with a finer step.
-Cost: 60-85 CPU-s a corner and temperature (about 55 ring transients and 7 bias runs).
-
-Figures (stdout, `name = number`):
-  fmin_ghz, fmin_vctrl_v    slowest band (15) at the slow window end, vctrl = 0.20 V (DR-11)
-  fmax_ghz, fmax_vctrl_v    fastest band (0) at the fast window end, vctrl = vdd - 0.20 V
-  overlap_pct               worst adjacent pair: (top of slower - bottom of faster) / mid step
-  kvf_lo, kvf_mid, kvf_hi   Kv/f (1/V) at the window ends and middle, of the band whose Kv/f
-                            spreads most over the window (three-point derivative of f(vctrl))
-  kvf_spread_pct            max/min - 1 of Kv/f over the window, worst band
-  fabs_ghz                  fastest band at vctrl = vdd (DR-12)
-  fslow_mid_ghz, ffast_mid_ghz, band_step_max_pct   mid-window frequencies (DR-14)
-  power_mw                  ring + vco_bias at the band nearest 6.0625 GHz, mid-window
-  hold_margin_mv, hold_vctrl_min_v, hold_vctrl_max_v   band held after lock (see hold())
-  cpu_s
-
-`tune(ctx, f_hz)` gives (band, vctrl, f) for another bench's corner context.
-"""
-
+import re
 import sys
 from pathlib import Path
 
@@ -37,9 +10,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import meas  # noqa: E402
 import sim  # noqa: E402
 
-CELLS = ["ring_vco", "vco_bias", "bias"]
+CELLS = ["ring_vco", "vco_bias", "bias", "track"]
 BANDS = 16
-EDGE = 0.20          # the control window is EDGE ... vdd - EDGE (architecture: Range row)
+EDGE = 0.20          # the control window is EDGE ... vdd - EDGE
+HOLD_EDGE = 0.25     # the window of the band held after lock
+PARK = 0.45          # vtr's park level as a share of vdd (track and vco_bias dividers)
 F_REF = 250e6
 T_BIAS = 64e-9       # bias transient: ~8 time constants of the SC reference from its .ic
 SKIP = 4             # ck periods dropped after the kick
@@ -58,7 +33,22 @@ def _bits(band, vdd):
 
 def ring_reference(ctx, vdd=None, tag="band", temp=None):
     """Settled vbr (V) of the bias cell at CTX's corner (or VDD, TEMP): its mean over the last
-    four ref cycles."""
+    four ref cycles. A run that stops on "timestep too small" at a reference edge (ss at
+    vdd + 5 %, at any trap step) is run again with gear, then gear at half the step."""
+    tries = (("trap", 10e-12), ("gear", 10e-12), ("gear", 5e-12))
+    for k, (method, step) in enumerate(tries):
+        try:
+            return _ring_reference(ctx, vdd, tag, temp, step, method)
+        except sim.SimError as exc:
+            if "timestep too small" not in str(exc).lower() or k == len(tries) - 1:
+                raise
+            with open(ctx.dir / "retries.log", "a") as fh:
+                fh.write(f"{exc}; again with {tries[k + 1]}\n")
+            print(f"ring reference: the {method} run ended early (retries.log); again with "
+                  f"{tries[k + 1][0]}, step {tries[k + 1][1] * 1e12:.0f} ps", file=sys.stderr)
+
+
+def _ring_reference(ctx, vdd, tag, temp, step, method):
     vdd = ctx.vdd if vdd is None else vdd
     per = 1 / F_REF
     deck = f"""KREST band bench: bias settling
@@ -67,15 +57,15 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Ven en 0 {vdd}
 Vref ref 0 pulse(0 {vdd} 1n 20p 20p {per / 2 - 20e-12} {per})
-Xbias en ref vbn vbr vdd vss bias
+Xbias en ref vbr vdd vss bias
 .ic v(vbr)=0.2
-.options method=trap
-.tran 10p {T_BIAS} 0 10p
+.options method={method}
+.tran {step:.3g} {T_BIAS} 0 {step:.3g}
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata {tag}_bias.txt v(vbr) v(vbn)
+wrdata {tag}_bias.txt v(vbr)
 quit
 .endc
 .end
@@ -96,13 +86,19 @@ quit
     return last
 
 
-def _ring_deck(ctx, vbr, vctrl, runs, vdd, tag, temp=None):
-    """One deck: vco_bias + ring at VCTRL, a transient per (band, tstop, step) in RUNS."""
+def _ring_deck(ctx, vbr, vctrl, runs, vdd, tag, temp=None, vtr=None):
+    """One deck: vco_bias + ring, a transient per (band, tstop, step[, vctrl, vtr]) in RUNS;
+    vctrl and vtr default to VCTRL and VTR (vtr parked at PARK * vdd when None)."""
     ics = " ".join(f"v(xring.x{n}{j})={vdd / 2:.4f}" for n in (1, 2, 3) for j in range(4))
     ctl = []
-    for k, (band, tstop, step) in enumerate(runs):
+    vtr = PARK * vdd if vtr is None else vtr
+    for k, run in enumerate(runs):
+        band, tstop, step = run[:3]
         for j in range(4):
             ctl.append(f"alter vb{j} dc = {vdd if (band >> j) & 1 else 0}")
+        if len(run) > 3:
+            ctl.append(f"alter vctrl dc = {run[3]:.6f}")
+            ctl.append(f"alter vvtr dc = {run[4]:.6f}")
         ctl.append(f"tran {step:.3g} {tstop:.6g} 0 {step:.3g}")
         ctl.append(f"wrdata {tag}_ring{k}.txt v(ck) i(Vdd)")
         ctl.append("destroy all")
@@ -113,8 +109,9 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vvbr vbr 0 {vbr:.6f}
 Vctrl vctrl 0 {vctrl:.6f}
-{_bits(0, vdd)}Xvb vctrl vbr ivn ivp vss vdd vss vco_bias
-Xring ivn ivp b0 b1 b2 b3 ck vdd vss ring_vco
+Vvtr vtr 0 {vtr:.6f}
+{_bits(0, vdd)}Xvb vctrl vbr vtr ivn ivp fvn fvp vbc vss vdd vss vco_bias
+Xring ivn ivp fvn fvp b0 b1 b2 b3 ck vdd vss ring_vco
 Cck ck vss 1f
 Ikick xring.n1 vss pwl(0 0 2p 20m 20p 20m 22p 0)
 .ic {ics}
@@ -151,19 +148,24 @@ def _measure(ctx, name, tstop, vdd, power):
 
 
 def ring_points(ctx, vbr, vctrl, bands, guesses, vdd=None, tag="band", power=False,
-                temp=None):
-    """Frequencies (Hz) of BANDS at VCTRL, vbr held, in one ngspice run; a point whose
-    guess was too high is run again alone with a longer transient. With POWER, (f, P) pairs."""
+                temp=None, vtr=None):
+    """Frequencies (Hz) of BANDS, vbr held, in one ngspice run; a point whose guess was too
+    high is run again alone with a longer transient. VCTRL and VTR are one value or one per
+    band (vtr None: parked at PARK * vdd). With POWER, (f, P) pairs."""
     vdd = ctx.vdd if vdd is None else vdd
+    n = len(bands)
+    vcs = list(vctrl) if np.ndim(vctrl) else [vctrl] * n
+    vtrs = list(vtr) if np.ndim(vtr) else [PARK * vdd if vtr is None else vtr] * n
     plans = [_plan(g, 1.2) for g in guesses]
     try:
-        ctx.run(f"{tag}_ring", _ring_deck(ctx, vbr, vctrl,
-                                          [(b, *p) for b, p in zip(bands, plans)], vdd, tag, temp))
+        ctx.run(f"{tag}_ring", _ring_deck(
+            ctx, vbr, vcs[0], [(bd, *p, vc, vt) for bd, p, vc, vt in zip(bands, plans, vcs, vtrs)],
+            vdd, tag, temp, vtrs[0]))
         together = True
     except sim.SimError:            # one transient failed: run each point alone below
         together = False
     out = []
-    for k, (b, g) in enumerate(zip(bands, guesses)):
+    for k, (bd, g) in enumerate(zip(bands, guesses)):
         res, f_seen = (_measure(ctx, f"{tag}_ring{k}", plans[k][0], vdd, power) if together
                        else (None, g))
         for attempt in range(3):
@@ -173,8 +175,8 @@ def ring_points(ctx, vbr, vctrl, bands, guesses, vdd=None, tag="band", power=Fal
             # a longer transient for a guess that was too high; a finer step after a failure
             tstop, step = _plan(g, 1.5 * 2 ** attempt, 1.0 if together else 0.9 ** attempt)
             try:
-                ctx.run(f"{tag}_ring", _ring_deck(ctx, vbr, vctrl, [(b, tstop, step)], vdd, tag,
-                                                  temp))
+                ctx.run(f"{tag}_ring", _ring_deck(ctx, vbr, vcs[k], [(bd, tstop, step)], vdd, tag,
+                                                  temp, vtrs[k]))
             except sim.SimError:
                 if attempt == 2:
                     raise
@@ -182,15 +184,17 @@ def ring_points(ctx, vbr, vctrl, bands, guesses, vdd=None, tag="band", power=Fal
                 continue
             res, f_seen = _measure(ctx, f"{tag}_ring0", tstop, vdd, power)
         if res is None:
-            raise meas.MeasError(f"band {b} at vctrl {vctrl:.3f} V: ring does not oscillate")
+            raise meas.MeasError(f"band {bd} at vctrl {vcs[k]:.3f} V, vtr {vtrs[k]:.3f} V: "
+                                 "ring does not oscillate")
         out.append(res)
     return out
 
 
 def ring_point(ctx, vbr, band, vctrl, f_guess=5e9, vdd=None, tag="band", power=False,
-               temp=None):
-    """Frequency (Hz) of BAND at VCTRL with vbr held; with POWER, (f, ring+vco_bias power)."""
-    return ring_points(ctx, vbr, vctrl, [band], [f_guess], vdd, tag, power, temp)[0]
+               temp=None, vtr=None):
+    """Frequency (Hz) of BAND at VCTRL with vbr held (and vtr, parked when None); with POWER,
+    (f, ring+vco_bias power)."""
+    return ring_points(ctx, vbr, vctrl, [band], [f_guess], vdd, tag, power, temp, vtr)[0]
 
 
 def sweep(ctx, vbr, vctrl, guesses=None, tag="band"):
@@ -259,16 +263,84 @@ def tune(ctx, f_hz):
     return int(band), vctrl, float(f)
 
 
+def track_state(ctx, vdd=None, temp=None, tag="hold"):
+    """(vc, vtr_lo, vtr_hi, gm) of the track cell with hold low: vc is the vctrl at which its
+    integrator stands still (vtr held at its park), vtr_lo and vtr_hi the levels its output runs to
+    with vctrl 100 mV below and above vdd/2, gm (S) its output current per volt of vctrl at
+    vc. Operating points, one deck."""
+    vdd = ctx.vdd if vdd is None else vdd
+    half = vdd / 2
+    deck = f"""KREST band bench: track operating points
+{ctx.includes()}{_temp(temp)}
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vhold hold 0 0
+Vc1 c1 0 {half:.6f}
+Vt1 t1 0 {PARK * vdd:.6f}
+X1 c1 hold t1 vdd vss track
+Vc2 c2 0 {half - 0.1:.6f}
+X2 c2 hold t2 vdd vss track
+Vc3 c3 0 {half + 0.1:.6f}
+X3 c3 hold t3 vdd vss track
+.control
+set wr_singlescale
+set wr_vecnames
+dc Vc1 {half - 0.06:.6f} {half + 0.06:.6f} 0.5m
+wrdata {tag}_track.txt i(Vt1) v(t2) v(t3)
+quit
+.endc
+.end
+"""
+    ctx.run(f"{tag}_track", deck)
+    w = sim.read_wrdata(ctx.dir / f"{tag}_track.txt")
+    v, i = w[list(w)[0]], w["i(Vt1)"]
+    # the integrator's output current falls as vctrl rises through vc (it sources into vtr)
+    cross = np.nonzero(np.diff(np.sign(i)) != 0)[0]
+    if cross.size != 1:
+        raise meas.MeasError(f"track: {cross.size} zero crossings of its output current")
+    k = int(cross[0])
+    vc = float(v[k] - i[k] * (v[k + 1] - v[k]) / (i[k + 1] - i[k]))
+    gm = float(abs(i[k + 1] - i[k]) / (v[k + 1] - v[k]))
+    return vc, float(w["v(t2)"][0]), float(w["v(t3)"][0]), gm
+
+
+def track_gain(ctx, band=None, f_hz=F_TYPICAL, temp=None, dv=0.05):
+    """The centring loop's gain at CTX's corner: the track's gm at its centre vc, d ln f/d vtr
+    and Kv/f of the band nearest F_HZ at vc (vtr at its park +- DV, vctrl at vc +- DV, one run),
+    and the loop's unity-gain frequency f_u = gm/(2 pi Ct) * (d ln f/d vtr)/(Kv/f), Ct being
+    track's 80 pF times cfac. Returns a dict of those. About 6 CPU-s (with BAND, 4)."""
+    vdd = ctx.vdd
+    vc, _, _, gm = track_state(ctx, vdd, temp, "gain")
+    vbr = ring_reference(ctx, vdd, "gain", temp)
+    if band is None:
+        fm = ring_points(ctx, vbr, vc, [0, BANDS - 1], [9e9, 3e9], vdd, "gain", temp=temp)
+        inv = np.interp(np.arange(BANDS), [0, BANDS - 1], [1 / fm[0], 1 / fm[1]])
+        band = int(np.argmin(np.abs(1 / inv - f_hz)))
+    park = PARK * vdd
+    pts = [(vc, park - dv), (vc, park + dv), (vc - dv, park), (vc + dv, park)]
+    f = ring_points(ctx, vbr, [p[0] for p in pts], [band] * 4, [f_hz] * 4, vdd, "gain",
+                    temp=temp, vtr=[p[1] for p in pts])
+    dlnf_dvtr = float(np.log(f[1] / f[0]) / (2 * dv))
+    kvf = float(np.log(f[3] / f[2]) / (2 * dv))
+    ct = 80e-12 * ctx.params.get("cfac", 1.0)
+    return {"band": band, "vc": vc, "gm": gm, "dlnf_dvtr": dlnf_dvtr, "kvf": kvf,
+            "f_unity": gm / (2 * np.pi * ct) * dlnf_dvtr / kvf}
+
+
 def hold(ctx, f_lo, f_mid, f_hi):
-    """The design-review case "band held after lock" at CTX's corner.
+    """The design-review case "band held after lock", with the track path, at CTX's corner.
 
     The target sits midway between the mid-window frequencies of the band nearest 6.0625 GHz
-    and its neighbour towards it. Of the two bands, the one held is the one whose lock-point
-    vctrl already sits on the side the other temperature extreme pushes it to (one run decides).
-    With that band held, the vctrl that keeps the target is found at the other temperature
-    (-40 <-> 125 C) and at vdd +-5 % at both temperatures: a secant from the lock point, two
-    runs each. Returns (margin_v, vctrl_min, vctrl_max); the margin is the least distance from
-    the window edges (0.20 V and vdd - 0.20 V of each case's vdd), negative when outside.
+    and its neighbour towards it; the band is chosen at this run's temperature with vtr parked.
+    Of the two bands, the one held is the one whose lock point already sits on the side the
+    other temperature end pushes it to (one run decides). After lock the track holds vctrl at
+    its centre vc while vtr stays within the span the track reaches; beyond it vtr stops at
+    that end and vctrl moves (secant, two runs). Cases: this temperature and the other end
+    (-40 <-> 125 C), each at vdd and vdd +-5 %. Returns (margin_v, vctrl_min, vctrl_max,
+    lock_margin_v, room): the margin is the least distance from HOLD_EDGE ... vdd - HOLD_EDGE
+    of each case's vdd (negative outside), the lock margin that of the lock point before the
+    track moves from EDGE ... vdd - EDGE, room the least frequency room (fraction) left in the
+    track's span.
     """
     vdd0, t0 = ctx.vdd, ctx.temp
     t1 = -40.0 if t0 > 42.5 else 125.0
@@ -286,19 +358,163 @@ def hold(ctx, f_lo, f_mid, f_hi):
     fs = np.array([f_lo[band], f_mid[band], f_hi[band]])
     v0 = float(np.interp(target, fs, vs))
     kv = (f_hi[band] - f_lo[band]) / (hi - lo)
-    vset = [v0]
-    margins = [min(v0 - EDGE, vdd0 - EDGE - v0)]
+    lock_margin = min(v0 - EDGE, vdd0 - EDGE - v0)
+    vset, margins, rooms = [], [], []
     for temp in (t0, t1):
-        for scale in ((0.95, 1.05) if temp == t0 else (1.0, 0.95, 1.05)):
+        for scale in (1.0, 0.95, 1.05):
             vdd = vdd0 * scale
             vbr = vbr1 if (temp == t1 and scale == 1.0) else ring_reference(ctx, vdd, "hold", temp)
-            va, fa = v0, ring_point(ctx, vbr, band, v0, target, vdd, "hold", temp=temp)
-            vb = float(np.clip(va + (target - fa) / kv, 0.0, vdd))
-            fb = ring_point(ctx, vbr, band, vb, target, vdd, "hold", temp=temp)
-            v = vb if fb == fa else vb + (target - fb) * (vb - va) / (fb - fa)
+            vc, vtr_lo, vtr_hi, _ = track_state(ctx, vdd, temp)
+            f_a, f_b = ring_points(ctx, vbr, vc, [band, band], [target * 0.8, target * 1.2], vdd,
+                                   "hold", temp=temp, vtr=[vtr_lo, vtr_hi])
+            rooms.append(min(f_b / target - 1, 1 - f_a / target))
+            if f_a <= target <= f_b:
+                v = vc
+            else:
+                # the track at the end of its span: vctrl moves
+                vt, fa = (vtr_hi, f_b) if target > f_b else (vtr_lo, f_a)
+                va = vc
+                vb = float(np.clip(va + (target - fa) / kv, 0.0, vdd))
+                fb = ring_point(ctx, vbr, band, vb, target, vdd, "hold", temp=temp, vtr=vt)
+                v = vb if fb == fa else vb + (target - fb) * (vb - va) / (fb - fa)
+            print(f"hold: {temp:g} C vdd {vdd:.4f}: vc {vc:.4f} V, span {vtr_lo:.3f}..{vtr_hi:.3f} V "
+                  f"gives {f_a / 1e9:.3f}..{f_b / 1e9:.3f} GHz, target {target / 1e9:.3f}, "
+                  f"vctrl {v:.4f} V", file=sys.stderr)
             vset.append(v)
-            margins.append(min(v - EDGE, vdd - EDGE - v))
-    return min(margins), min(vset), max(vset)
+            margins.append(min(v - HOLD_EDGE, vdd - HOLD_EDGE - v))
+    return min(margins), min(vset), max(vset), lock_margin, min(rooms)
+
+
+def starver_noise(ctx, vctrl=None, vtr=None, temp=None, vdd=None, f_start=1e3, f_stop=1e9,
+                  points=20, tag="noise"):
+    """Relative noise of the ring's starver current from bias, vco_bias and track (.noise).
+
+    One ring stage's starvers (main and fine, footer and header) stand with their drains at
+    vdd/2; the output is s = (dIn/In + dIp/Ip)/2, the relative change of the stage's current
+    that sets its delay, in 1/sqrt(Hz) (one-sided). The switched-capacitor reference stands as
+    its own small-signal equivalent: R = 1/(Cs*f_ref) from vdd into bias's diode and Cd, which
+    gives its mean current, its output conductance and its kT/C noise (white up to f_ref/2).
+    The track runs (hold low) with vctrl at its centre vc; a 1e9 H inductor holds vtr's DC at
+    VTR (parked at PARK * vdd when None) and frees it above ~0.7 kHz, where the centring loop no
+    longer acts. Returns {"f": Hz, "s": 1/sqrt(Hz), "by_device": {device: its share of s},
+    "in_a", "ip_a": the DC currents, "dlnI_dv": d ln I/d vctrl, "vc": the track's centre}.
+    Three decks, ~2 CPU-s.
+    """
+    vdd = ctx.vdd if vdd is None else vdd
+    vc = track_state(ctx, vdd, temp, tag)[0]
+    vctrl = vc if vctrl is None else vctrl
+    vtr = PARK * vdd if vtr is None else vtr
+    r_sc = 1 / (160e-15 * ctx.params.get("cfac", 1.0) * F_REF)
+
+    def deck(gain_n, gain_p, analysis):
+        return f"""KREST band bench: starver current noise
+{ctx.includes()}{_temp(temp)}
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vfast fast 0 0
+Vhold hold 0 0
+Vctrl vctrl 0 dc {vctrl:.6f} ac 1
+* switched-capacitor reference as its small-signal equivalent
+Rsc vdd vbr {r_sc:.6g}
+Cd vbr vss {{5e-12*cfac}}
+Nbr vbr vbr vss vss nmos_slvt nfin=32 l=40n
+Xtrack vctrl hold vtr vdd vss track
+Vtr vtrs 0 {vtr:.6f}
+Ltr vtrs vtr 1e9
+Xvb vctrl vbr vtr ivn ivp fvn fvp vbc fast vdd vss vco_bias
+* one ring stage's starvers, drains at vdd/2
+Vmid mid 0 {vdd / 2}
+Vfn mid dn 0
+Nfoot dn ivn vss vss nmos_lvt nfin=2448 l=40n
+Nfine dn fvn vss vss nmos_lvt nfin=432 l=40n
+Vfp dp mid 0
+Nhead dp ivp vdd vdd pmos_lvt nfin=2652 l=40n
+Nhfin dp fvp vdd vdd pmos_slvt nfin=1200 l=40n
+Hn on 0 Vfn {gain_n:.6g}
+Hp op 0 Vfp {gain_p:.6g}
+Eo out sum on 0 1
+Ep sum 0 op 0 1
+Ro out 0 1
+.options sparse
+.control
+{analysis}
+quit
+.endc
+.end
+"""
+    op = f"""op
+print i(Vfn) i(Vfp)
+dc Vctrl {vctrl - 0.005:.6f} {vctrl + 0.005:.6f} 0.005
+print i(Vfn) i(Vfp)"""
+    log = ctx.run(f"{tag}_op", deck(1, 1, op))
+    vals = [float(x) for x in re.findall(r"i\(vf[np]\) = ([-+0-9.eE]+)", log)]
+    if len(vals) < 2:
+        raise sim.SimError(f"{tag}_op: no starver currents in the log")
+    i_n, i_p = vals[0], vals[1]
+    table = re.findall(r"^\d+\s+\S+\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)\s*$", log, re.M)
+    if len(table) < 3:
+        raise sim.SimError(f"{tag}_op: no vctrl sweep in the log")
+    lo, hi = [np.array([float(x) for x in table[k]]) for k in (0, 2)]
+    dlnI = 0.5 * ((hi[0] - lo[0]) / i_n + (hi[1] - lo[1]) / i_p) / 0.01
+    # one point a summary: ngspice then keeps every device's contribution
+    noise = f"""noise v(out) Vctrl dec {points} {f_start:g} {f_stop:g} 1
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata {tag}_spectrum.txt all"""
+    ctx.run(f"{tag}", deck(0.5 / i_n, 0.5 / i_p, noise))
+    w = sim.read_wrdata(ctx.dir / f"{tag}_spectrum.txt")
+    f = w[list(w)[0]]
+    devices = {k[len("onoise_"):]: v for k, v in w.items()
+               if k.startswith("onoise_") and k != "onoise_spectrum"
+               and "_" not in k.rsplit(".", 1)[-1]}
+    return {"f": f, "s": w["onoise_spectrum"], "by_device": devices, "in_a": i_n, "ip_a": i_p,
+            "dlnI_dv": float(dlnI), "vc": vc}
+
+
+def bias_jitter(noise, kvf, f_c, f0=F_TYPICAL, f_lo=1e4, f_hi=1e8, points=4000):
+    """rms time jitter (s) of the bias line from starver_noise()'s NOISE through a type-2 loop
+    crossing at F_C (Hz) with its zero at F_C/4 and C1/C2 = 16: S_phi = (f0 k s)^2 / f^2 times
+    |1 - H|^2, k = KVF / dlnI_dv, integrated from F_LO to F_HI."""
+    fn, sn = np.asarray(noise["f"], float), np.asarray(noise["s"], float)
+    if (fn.size < 2 or fn.size != sn.size or not np.all(np.isfinite(sn)) or np.any(sn <= 0)
+            or np.any(np.diff(fn) <= 0) or fn[0] > f_lo or fn[-1] < f_hi):
+        raise meas.MeasError("bias_jitter: the noise spectrum is garbled or does not span "
+                             f"{f_lo:g} ... {f_hi:g} Hz")
+    f = np.logspace(np.log10(f_lo), np.log10(f_hi), points)
+    s = np.exp(np.interp(np.log(f), np.log(fn), np.log(sn)))
+    k = kvf / noise["dlnI_dv"]
+    wz = 2 * np.pi * f_c / 4
+    wp = wz * 17
+
+    def gain(x):
+        return (1 + x / wz) / (x ** 2 * (1 + x / wp))
+
+    scale = 1 / abs(gain(2j * np.pi * f_c))
+    error = np.abs(1 / (1 + scale * gain(2j * np.pi * f))) ** 2
+    s_phi = (f0 * k * s) ** 2 / f ** 2
+    return float(np.sqrt(np.trapezoid(s_phi * error, f)) / (2 * np.pi * f0))
+
+
+def noise_main(f_c):
+    """--noise: the bias line at the corner (Kv/f and the centre from track_gain)."""
+    ctx = sim.context("band_noise", CELLS)
+    gain = track_gain(ctx)
+    noise = starver_noise(ctx)
+    figs = {"bias_jitter_ps": bias_jitter(noise, gain["kvf"], f_c) * 1e12,
+            "noise_k": gain["kvf"] / noise["dlnI_dv"], "noise_kvf": gain["kvf"],
+            "noise_dlni_dv": noise["dlnI_dv"], "noise_fc_mhz": f_c / 1e6,
+            "track_f_unity_khz": gain["f_unity"] / 1e3}
+    for fx in (1e5, 1e6, 1e7):
+        figs[f"noise_s_{fx:.0e}".replace("+0", "")] = float(
+            np.interp(np.log(fx), np.log(noise["f"]), noise["s"]))
+    parts = {n: bias_jitter({**noise, "s": np.maximum(v, 1e-30)}, gain["kvf"], f_c)
+             for n, v in noise["by_device"].items()}
+    for n, j in sorted(parts.items(), key=lambda x: -x[1])[:6]:
+        print(f"bias line: {n} {j * 1e12:.3f} ps", file=sys.stderr)
+    figs["cpu_s"] = sim.cpu_s()
+    for k, v in figs.items():
+        print(f"{k} = {v:.6g}")
 
 
 def main():
@@ -307,11 +523,14 @@ def main():
     lo, hi = EDGE, vdd - EDGE
     mid = (lo + hi) / 2
     vbr = ring_reference(ctx)
+    print(f"band {ctx.corner} {ctx.temp:g} C: vbr {vbr:.4f} V; sweeping 16 bands", file=sys.stderr)
 
     f_mid = sweep(ctx, vbr, mid, None)
     f_lo = sweep(ctx, vbr, lo, f_mid * 0.85)
     f_hi = sweep(ctx, vbr, hi, f_mid * 1.15)
     fabs = ring_point(ctx, vbr, 0, vdd, f_hi[0] * 1.1)
+    print(f"band: {f_lo[-1] / 1e9:.3f} ... {f_hi[0] / 1e9:.3f} GHz; band held with the track",
+          file=sys.stderr)
 
     # overlap: band b+1 (slower) against band b (faster)
     step = f_mid[:-1] - f_mid[1:]
@@ -325,7 +544,7 @@ def main():
     near = int(np.argmin(np.abs(f_mid - F_TYPICAL)))
     _, p_typ = ring_point(ctx, vbr, near, mid, f_mid[near], power=True)
 
-    h_margin, h_min, h_max = hold(ctx, f_lo, f_mid, f_hi)
+    h_margin, h_min, h_max, h_lock, h_room = hold(ctx, f_lo, f_mid, f_hi)
 
     figs = {
         "fmin_ghz": f_lo[-1] / 1e9,
@@ -345,6 +564,8 @@ def main():
         "hold_margin_mv": h_margin * 1e3,
         "hold_vctrl_min_v": h_min,
         "hold_vctrl_max_v": h_max,
+        "hold_lock_margin_mv": h_lock * 1e3,
+        "hold_room_pct": h_room * 100,
     }
     log = ctx.dir / "band_table.txt"
     with open(log, "w") as fh:
@@ -359,4 +580,8 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    if "--noise" in sys.argv[1:]:
+        args = sys.argv[1:]
+        noise_main(float(args[args.index("--fc") + 1]) if "--fc" in args else 3.0e6)
+    else:
+        main()

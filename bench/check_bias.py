@@ -1,49 +1,5 @@
 #!/usr/bin/env python3
-"""Block check of the ring bias start-up: bias + vco_bias from en rising, at one corner
-(KREST_CORNER / KREST_TEMP, or signoff's SIGNOFF_*).
-
-The design-review case "band search starts before the filtered ring bias settles": vco_bias
-RC-filters the fixed part of the ring current (Rf 200 kOhm, Cf 20 pF: ~4 us, 16-33 us to 1 %)
-while the plan gave the bias 0.5 us before band search. The fix: vco_bias's `fast` input shorts
-Rf while it is high, and the bias wait is T_WAIT = 1 us (at 0.5 us the switched-capacitor
-reference itself is still 3 % short at ss 125 C). The bench drives `fast` as the sequencer
-must: high from en rising for T_FAST (the wait less 50 ns, so the bypass opens before the wait
-ends, on a falling reference edge, as the logic launches its outputs), then low.
-
-One transistor transient of T_RUN after en, max step 200 ps. The start is the power-up state:
-en is low through the operating point, so bias's clamps hold vbr and vbn at vss and Rf holds
-Cf discharged (checked at t = 0); vdd is up and vctrl is held at mid-window (vdd/2, as cp's
-preset does during band search), so the fine part of the ring current runs from the start (Cs
-starts at its en-low leakage level; the first reference cycle recharges it). en rises at T_EN
-with the 250 MHz reference running, and fast with it. The ring stands in as one footer
-(nmos_lvt nfin=2880 l=40n, gate ivn) and one header (pmos_lvt nfin=3120 l=40n, gate ivp), each
-drain held at vdd/2 through a 0 V source that reads its current; the ring's frequency follows
-this current.
-
-The footer current is averaged over each reference cycle (the SC reference's 250 MHz ripple
-is not a settling error; band search counts over 64 cycles). Final = mean over the last
-T_FINAL. Settling = the first time after which every cycle mean stays within the band, so it
-counts the bypass's opening too. The filter (now ~4 us again) still has to hold the value it was
-left with: the drift is the slope of a straight line fitted to the cycle means over the last us.
-
-Prints (name = number):
-  bias_settle_us        time from en rising until the footer current stays within 1 % of final
-  bias_i_at_wait_pct    footer current at en + T_WAIT (the bias wait) as % of final
-  bias_err_at_wait_pct  its distance from final, % (the project's row bias_settle: <= 1)
-  bias_settle_01_us     as bias_settle_us, within 0.1 %
-  bias_drift_pct_per_us |slope| of the footer current over the run's last us, % of final per us
-  cpu_s
-Writes bias_startup.txt (time from en in us, cycle-mean footer and header currents in uA,
-each row the mean over DECIM cycles) to the run folder, and every figure with the final
-current (bias_final_ua), the signed drift, vbf's step across fast's falling edge
-(bias_vbf_step_uv: the switch's charge injection; the vbr ripple that the switch passed to Cf is
-frozen too, and shows in the current) and vbf's slope over the last us (bias_vbf_drift_uv_per_us)
-to check_bias.txt. The filter's exponential tail still moves the current by about drift x TAU_F
-after the run: bias_left_pct, and bias_i_at_wait_inf_pct is the current at T_WAIT against that
-extrapolated final. Exits non-zero if the run fails or bias_left_pct exceeds LEFT_MAX (the run
-too short to know the final value); a current not settled by T_WAIT is a figure, judged by the
-row.
-"""
+"""Ring bias start-up check: bias, vco_bias and track from en rising."""
 
 import sys
 from pathlib import Path
@@ -53,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sim  # noqa: E402
 
-CELLS = ["bias", "vco_bias"]
+CELLS = ["bias", "vco_bias", "track"]
 F_REF = 250e6
 T_REF = 1 / F_REF
 T_EDGE = 20e-12       # reference and en edges
@@ -61,45 +17,51 @@ T_REF0 = 2e-9         # first rising reference edge
 T_EN = 10e-9          # en rises here
 T_WAIT = 1.0e-6       # the bias wait before band search (the sequencer's; the plan had 0.5 us)
 T_FAST = T_WAIT - 50e-9  # fast high from en for this long: the bypass opens before the wait ends
-T_RUN = 3e-6          # run after en: the opening, then 2.5 us of Rf-Cf (4 us) holding the value
+T_RUN = 3e-6          # run after en: the opening, then 2 us of the main filter holding the value
 STEP = 200e-12        # max step: over the first us the same currents as 20 ps to 1e-6, at 1/5
 #                       of the CPU (the LTE control still takes short steps at the ref edges)
 T_FINAL = 0.2e-6      # final value: mean over the run's last 0.2 us
 T_DRIFT = 1e-6        # drift: straight-line slope of the cycle means over the run's last us
-TAU_F = 200e3 * 20e-12  # vco_bias's Rf*Cf (4 us at tt; times rfac*cfac at a corner)
+TAU_F = 53e3 * 300e-12  # vco_bias's main filter (16 us at tt; times rfac*cfac at a corner)
 LEFT_MAX = 0.5        # % of final: the change still to come after the run (drift x TAU_F)
 DECIM = 10            # reference cycles per row of bias_startup.txt
+RETRIES = []          # runs made again with gear (printed as step_retries)
 
 
-def deck(ctx, t_run=T_RUN, step=STEP, name="bias_tran"):
+def deck(ctx, t_run=T_RUN, step=STEP, name="bias_tran", method="trap"):
     vdd = ctx.vdd
     tstop = T_EN + t_run
     high = T_REF / 2 - T_EDGE
-    return f"""KREST bias start-up check: bias + vco_bias from en rising
+    return f"""KREST bias start-up check: bias, vco_bias and track from en rising
 {ctx.includes()}
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Ven en 0 pwl(0 0 {T_EN:.4g} 0 {T_EN + T_EDGE:.4g} {vdd})
 Vfast fast 0 pwl(0 0 {T_EN:.4g} 0 {T_EN + T_EDGE:.4g} {vdd}
 + {T_EN + T_FAST:.4g} {vdd} {T_EN + T_FAST + T_EDGE:.4g} 0)
+Vhold hold 0 {vdd}
 Vref ref 0 pulse(0 {vdd} {T_REF0:.4g} {T_EDGE:.4g} {T_EDGE:.4g} {high:.4g} {T_REF:.4g})
 Vctrl vctrl 0 {vdd / 2}
-Xbias en ref vbn vbr vdd vss bias
-Xvb vctrl vbr ivn ivp fast vdd vss vco_bias
-* ring stand-in: one footer and one header of ring_vco, drains held at vdd/2
+Xbias en ref vbr vdd vss bias
+Xtrack vctrl hold vtr vdd vss track
+Xvb vctrl vbr vtr ivn ivp fvn fvp vbc fast vdd vss vco_bias
+
+* ring stand-in: one stage's main and fine starvers, drains held at vdd/2
 Vmid mid 0 {vdd / 2}
 Vfn mid dn 0
-Nfoot dn ivn vss vss nmos_lvt nfin=2880 l=40n
+Nfoot dn ivn vss vss nmos_lvt nfin=2448 l=40n
+Nfine dn fvn vss vss nmos_lvt nfin=432 l=40n
 Vfp dp mid 0
-Nhead dp ivp vdd vdd pmos_lvt nfin=3120 l=40n
-.save i(vfn) i(vfp) v(en) v(fast) v(vbr) v(xvb.vbf) v(ivn)
-.options method=trap
+Nhead dp ivp vdd vdd pmos_lvt nfin=2652 l=40n
+Nhfin dp fvp vdd vdd pmos_slvt nfin=1200 l=40n
+.save i(vfn) i(vfp) v(en) v(fast) v(vbr) v(ivn) v(ivp) v(vtr)
+.options method={method}
 .tran {step:.3g} {tstop:.6g} 0 {step:.3g}
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata {name}.txt i(vfn) i(vfp) v(en) v(fast) v(vbr) v(xvb.vbf) v(ivn)
+wrdata {name}.txt i(vfn) i(vfp) v(en) v(fast) v(vbr) v(ivn) v(ivp) v(vtr)
 quit
 .endc
 .end
@@ -127,18 +89,18 @@ def settle_time(tc, ic, final, tol):
     return float(tc[k])
 
 
-def simulate(ctx, t_run=T_RUN, step=STEP, name="bias_tran"):
+def simulate(ctx, t_run=T_RUN, step=STEP, name="bias_tran", method="trap"):
     """Run the start-up; return (t from en, footer and header cycle means, raw waveform)."""
-    ctx.run(name, deck(ctx, t_run, step, name))
+    ctx.run(name, deck(ctx, t_run, step, name, method))
     w = ctx.read(name, T_EN + t_run)
     t = w["time"]
     keep = np.concatenate([[True], np.diff(t) > 0])
     w = {k: v[keep] for k, v in w.items()}
     t = w["time"]
-    # the start must be the power-up state: Cf and Cd discharged, no footer current from vbr
-    for node in ("v(vbr)", "v(xvb.vbf)"):
-        if abs(w[node][0]) > 1e-3:
-            raise sim.SimError(f"start not discharged: {node} = {w[node][0]:.4g} V at t = 0")
+    # the start must be the power-up state: vbr clamped, so the main filter holds only the
+    # mirrors' leakage level (ivn ~0.13 V at tt, a footer current under 0.1 % of final)
+    if abs(w["v(vbr)"][0]) > 1e-3:
+        raise sim.SimError(f"start not discharged: v(vbr) = {w['v(vbr)'][0]:.4g} V at t = 0")
     # first whole reference cycle after en: cycles start on the rising reference edges
     k0 = int(np.ceil((T_EN - T_REF0) / T_REF))
     c0 = T_REF0 + k0 * T_REF
@@ -155,11 +117,12 @@ def slope(x, y):
     return float(np.sum(x * (y - y.mean())) / np.sum(x * x))
 
 
-def vbf_figures(w, t_run=T_RUN):
-    """vbf's step across fast's falling edge (uV: the charge the switch leaves on Cf) and its
-    slope over the last us (uV/us). Before the edge vbf follows vbr's ripple through the switch,
-    so its value at the edge's start is carried forward on the slope of the 50 ps before it."""
-    t, v = w["time"], w["v(xvb.vbf)"]
+def ivn_figures(w, t_run=T_RUN):
+    """ivn's step across fast's falling edge (uV: the charge the bypass leaves on the filter)
+    and its slope over the last us (uV/us). Before the edge ivn follows the diode's ripple
+    through the switch, so its value at the edge's start is carried forward on the slope of
+    the 50 ps before it."""
+    t, v = w["time"], w["v(ivn)"]
     t0 = T_EN + T_FAST
     t1 = t0 + T_EDGE + 50e-12
     v0, vm = np.interp([t0, t0 - 50e-12], t, v)
@@ -208,20 +171,40 @@ def write_table(ctx, tc, i_n, i_p):
 def main():
     ctx = sim.context("check_bias", CELLS)
     t_run = T_RUN
-    try:
-        tc, i_n, i_p, w = simulate(ctx, t_run)
-    except sim.SimError as exc:
-        print(f"check_bias failed: {exc}", file=sys.stderr)
-        return 1
+    # ngspice can stop on "timestep too small" just after fast's falling edge (ff -40 C, at
+    # any trap step): run it again with gear, then gear with half the maximum step
+    tries = (("trap", STEP), ("gear", STEP), ("gear", STEP / 2))
+    for k, (method, step) in enumerate(tries):
+        try:
+            tc, i_n, i_p, w = simulate(ctx, t_run, step, method=method)
+            break
+        except sim.SimError as exc:
+            if "timestep too small" not in str(exc).lower() or k == len(tries) - 1:
+                print(f"check_bias failed: {exc}", file=sys.stderr)
+                return 1
+            RETRIES.append(k)
+            with open(ctx.dir / "retries.log", "a") as fh:
+                fh.write(f"{exc}; again with {tries[k + 1]}\n")
+            print(f"check_bias: the {method} run ended early (retries.log); again with "
+                  f"{tries[k + 1][0]}, step {tries[k + 1][1] * 1e12:.0f} ps", file=sys.stderr)
     write_table(ctx, tc, i_n, i_p)
     tau = TAU_F * ctx.params.get("rfac", 1.0) * ctx.params.get("cfac", 1.0)
     figs, fail = figures(tc, i_n, t_run, tau)
-    figs["bias_vbf_step_uv"], figs["bias_vbf_drift_uv_per_us"] = vbf_figures(w, t_run)
+    # the ring runs on both rails: the row takes the worse of footer and header
+    head, fail_p = figures(tc, i_p, t_run, tau)
+    figs["bias_err_footer_pct"] = figs["bias_err_at_wait_pct"]
+    figs["bias_err_header_pct"] = head["bias_err_at_wait_pct"]
+    figs["bias_err_at_wait_pct"] = max(figs["bias_err_footer_pct"], figs["bias_err_header_pct"])
+    figs["bias_header_left_pct"] = head["bias_left_pct"]
+    fail = fail or fail_p
+    figs["bias_ivn_step_uv"], figs["bias_ivn_drift_uv_per_us"] = ivn_figures(w, t_run)
     (ctx.dir / "bias_tran.txt").unlink(missing_ok=True)     # the raw waveform is large
     for k in ("bias_settle_us", "bias_i_at_wait_pct", "bias_err_at_wait_pct",
-              "bias_settle_01_us", "bias_drift_pct_per_us"):
+              "bias_err_footer_pct", "bias_err_header_pct", "bias_settle_01_us",
+              "bias_drift_pct_per_us"):
         if np.isfinite(figs[k]):           # a band never reached prints nothing (and fails)
             print(f"{k} = {figs[k]:.4g}")
+    print(f"step_retries = {len(RETRIES)}")
     print(f"cpu_s = {sim.cpu_s():.1f}")
     with open(ctx.dir / "check_bias.txt", "w") as fh:
         for k, v in figs.items():

@@ -1,29 +1,4 @@
-"""Block check of the phase detector and pump: pfd + cp at one corner (KREST_CORNER).
-
-The pfd is driven by a reference pulse (1 ns, 15 ps edges, 250 MHz, like dref) and a divider
-pulse offset by dt; the cp drives vctrl held by a source at 0.20, 0.35 and 0.50 V, with its bias
-unit (nmos_rvt nfin=4 l=40n) fed 25 uA as the bias block does. Each transient settles the pump's
-dummy loop from a near state and averages the charge into vctrl over the last cycles.
-
-Prints (name = number):
-  pfd_up_ps_DT, pfd_dn_ps_DT   up and dn widths at dt = -200, -20, 0, +20, +200 ps (vctrl 0.35;
-                                dt > 0: div late)
-  pfd_min_ps                    the shortest pulse (dt = 0), >= the pump's turn-on
-  cp_iup_ua_V, cp_idn_ua_V      pump currents from the charge slope over dt = 0 ... +-20 ps
-                                (lock); *_035_200ps over +-200 ps (acquisition)
-  cp_mismatch_pct_V             (iup - idn) / mean, at vctrl = V
-  cp_offset_ps_V                lock offset: the dt (div late > 0) at which the charge per cycle
-                                is zero, from the charge at dt = 0 and the mean current
-  cp_gain_2ps_pct               charge slope over +-2 ps / slope over +-20 ps (100: no dead zone)
-  cp_trim_lsb_na, cp_trim_fs_ua trim step and full scale (codes 33 vs 32, 63 and 0) at 0.35 V
-  cp_trim_zero_na               current into vctrl at code 32 (switch leakage included)
-  cp_preset_v                   vctrl under preset, from an empty filter (lpf attached)
-  cp_preset_settle_ns           time to come within 5 mV of it
-  cp_preset_power_uw            supply power during preset (divider), bias unit included
-  pfdcp_power_uw                pfd + cp supply power at lock (dt = 0), bias unit excluded
-  vbn_v                         the bias unit's gate voltage
-  cpu_s
-"""
+"""Block check of the phase detector and charge pump."""
 
 import sys
 from pathlib import Path
@@ -37,6 +12,7 @@ import sim   # noqa: E402
 T_REF = 4e-9
 N_SETTLE = 12          # reference cycles for the dummy loop to settle (~25 ns)
 N_AVG = 3              # cycles averaged
+EDGE = 0.20            # the control window is EDGE ... vdd - EDGE
 
 
 def _clean(w):
@@ -66,11 +42,22 @@ print v(vbn)
     return VBN[ctx.corner]
 
 
-def deck(ctx, dt, vc, code=32, tstop=None, preset=False):
+# the dummy loop's nodes, started from a settled run at each vctrl (see settled())
+LOOP_NODES = ("vbq", "cz", "vd", "sp", "sn", "pb1", "vbl", "tp", "at", "ad")
+SETTLED = {}
+N_PRE = 40             # reference cycles of the settling run
+
+
+def deck(ctx, dt, vc, code=32, tstop=None, preset=False, state=None, table="cp"):
     vdd = ctx.vdd
     vb = vbn(ctx)
     tstop = tstop or (N_SETTLE + N_AVG) * T_REF
     bits = "".join(f"Vt{k} trim{k} 0 {vdd if (code >> k) & 1 else 0}\n" for k in range(6))
+    nodes = {"vbl": vb, "vbq": vb, "pb1": vdd - 0.3, "vd": vc, "sp": vc, "sn": vc,
+             "tp": vdd - 0.25}
+    nodes.update(state or {})
+    start = (f".ic v(vdd)={vdd} v(vbn)={vb} "
+             + " ".join(f"v(x2.{n})={v:.6g}" for n, v in nodes.items()))
     if preset:
         out = "X3 vctrl vdd vss lpf\nVc vcs 0 0\nRc vcs vctrl 1e12\n"
         ic = "v(vctrl)=0 v(x3.vz)=0"
@@ -79,6 +66,7 @@ def deck(ctx, dt, vc, code=32, tstop=None, preset=False):
         out = f"Vc vctrl 0 {vc}\n"
         ic = ""
         pre = 0
+    start += " " + ic
     return ctx.includes() + f"""* pfd + cp block check
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -89,24 +77,37 @@ Vd div 0 PULSE(0 {vdd} {1e-9 + dt} 15p 15p 1n {T_REF})
 X1 ref div up upb dn dnb vdd vss pfd
 {bits}Vp preset 0 {pre}
 {out}X2 up upb dn dnb vbn trim0 trim1 trim2 trim3 trim4 trim5 preset vctrl vdd vss cp
-.ic v(vdd)={vdd} v(vbn)={vb} v(x2.vbl)={vb} v(x2.vbq)={vb} v(x2.pb1)={vdd - 0.3} v(x2.vd)={vc} v(x2.sp)={vc} v(x2.sn)={vc} v(x2.tp)={vdd - 0.25} {ic}
+{start}
 .options method=trap rshunt=1e12
 .tran 2p {tstop} uic
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata cp.txt v(up) v(dn) v(x2.vd) v(x2.vbq) v(vctrl) i(Vc) i(Vdd)
+wrdata {table}.txt v(up) v(dn) v(x2.vd) v(x2.vbq) v(vctrl) i(Vc) i(Vdd) {" ".join(f"v(x2.{n})" for n in LOOP_NODES)}
 quit
 .endc
 .end
 """
 
 
+def settled(ctx, vc, code=32):
+    """The dummy loop's node voltages after N_PRE cycles at dt = 0 and VCTRL = VC: the start of
+    every run at that vctrl. From the default start it settles in some 25 ns at tt but not
+    within the runs' N_SETTLE cycles at ss."""
+    key = (ctx.corner, ctx.vdd, ctx.temp, round(vc, 5), code)
+    if key not in SETTLED:
+        tstop = N_PRE * T_REF
+        ctx.run("cp_settle", deck(ctx, 0.0, vc, code, tstop, table="cp_settle"))
+        w = _clean(ctx.read("cp_settle", tstop))
+        SETTLED[key] = {n: float(w[f"v(x2.{n})"][-1]) for n in LOOP_NODES}
+    return SETTLED[key]
+
+
 def charge(ctx, dt, vc, code=32):
     """Mean charge into vctrl per reference cycle, and the up/dn widths of the last cycle."""
     tstop = (N_SETTLE + N_AVG) * T_REF
-    ctx.run("cp", deck(ctx, dt, vc, code))
+    ctx.run("cp", deck(ctx, dt, vc, code, state=settled(ctx, vc, code)))
     w = _clean(ctx.read("cp", tstop))
     t = w["time"]
     m = t >= N_SETTLE * T_REF
@@ -201,12 +202,14 @@ def main():
     ctx = sim.context("check_pump", ["pfd", "cp", "lpf"])
     out = {}
     q = {}
-    for vc in (0.20, 0.35, 0.50):
-        dts = ((-200e-12, -20e-12, -2e-12, 0.0, 2e-12, 20e-12, 200e-12) if vc == 0.35
+    lo, mid, hi = EDGE, ctx.vdd / 2, ctx.vdd - EDGE
+    for vc in (lo, mid, hi):
+        print(f"pump at vctrl {vc:.3f} V", file=sys.stderr)
+        dts = ((-200e-12, -20e-12, -2e-12, 0.0, 2e-12, 20e-12, 200e-12) if vc == mid
                else (-20e-12, 0.0, 20e-12))
         for dt in dts:
             q[(vc, dt)], wid, p = charge(ctx, dt, vc)
-            if vc == 0.35 and abs(dt) != 2e-12:
+            if vc == mid and abs(dt) != 2e-12:
                 tag = f"{dt * 1e12:+.0f}".replace("+", "p").replace("-", "m")
                 out[f"pfd_up_ps_{tag}"] = wid[0] * 1e12
                 out[f"pfd_dn_ps_{tag}"] = wid[1] * 1e12
@@ -216,18 +219,20 @@ def main():
         # the pump's currents from the charge slope over the lock's range (|dt| <= 20 ps)
         iup = (q[(vc, 20e-12)] - q[(vc, 0.0)]) / 20e-12
         idn = (q[(vc, 0.0)] - q[(vc, -20e-12)]) / 20e-12
-        v = f"{vc * 100:03.0f}"
+        v = {lo: "lo", mid: "mid", hi: "hi"}[vc]
         out[f"cp_iup_ua_{v}"] = iup * 1e6
         out[f"cp_idn_ua_{v}"] = idn * 1e6
         out[f"cp_mismatch_pct_{v}"] = (iup - idn) / (0.5 * (iup + idn)) * 100
         out[f"cp_offset_ps_{v}"] = -q[(vc, 0.0)] / (0.5 * (iup + idn)) * 1e12
     # dead zone: the charge slope over +-2 ps against the one over +-20 ps, at mid-window
-    out["cp_gain_2ps_pct"] = ((q[(0.35, 2e-12)] - q[(0.35, -2e-12)]) / 4e-12
-                              / ((q[(0.35, 20e-12)] - q[(0.35, -20e-12)]) / 40e-12) * 100)
+    out["cp_gain_2ps_pct"] = ((q[(mid, 2e-12)] - q[(mid, -2e-12)]) / 4e-12
+                              / ((q[(mid, 20e-12)] - q[(mid, -20e-12)]) / 40e-12) * 100)
     # large-signal currents (acquisition): dt = +-200 ps at mid-window
-    out["cp_iup_ua_035_200ps"] = (q[(0.35, 200e-12)] - q[(0.35, 0.0)]) / 200e-12 * 1e6
-    out["cp_idn_ua_035_200ps"] = (q[(0.35, 0.0)] - q[(0.35, -200e-12)]) / 200e-12 * 1e6
-    i32, i33, i0, i63 = (trim_current(ctx, c) for c in (32, 33, 0, 63))
+    out["cp_iup_ua_mid_200ps"] = (q[(mid, 200e-12)] - q[(mid, 0.0)]) / 200e-12 * 1e6
+    out["cp_idn_ua_mid_200ps"] = (q[(mid, 0.0)] - q[(mid, -200e-12)]) / 200e-12 * 1e6
+    out["cp_mismatch_pct_worst"] = max((out[f"cp_mismatch_pct_{v}"] for v in ("lo", "mid", "hi")),
+                                       key=abs)
+    i32, i33, i0, i63 = (trim_current(ctx, c, mid) for c in (32, 33, 0, 63))
     out["cp_trim_zero_na"] = i32 * 1e9
     out["cp_trim_lsb_na"] = (i33 - i32) * 1e9
     out["cp_trim_fs_ua"] = 0.5 * (i63 - i0) * 1e6

@@ -1,45 +1,21 @@
-* cp -- KREST current-steering charge pump, Icp = 150 uA (the bias unit x6), with its trim DAC
-* and the band-search preset. Measured at tt (bench/check_pump.py): Icp 147/144/128 uA and
-* up/down mismatch -0.7/-1.4/-0.8 % at vctrl 0.20/0.35/0.50 V.
-*
-* Steering: the source (the 25 uA unit on vbn, copied 1:1 and mirrored x6 by a pmos pair) and the
-* sink always run; up/dn steer them to vctrl, upb/dnb to the dummy node vd. up/dn active high;
-* up raises vctrl.
-* Dummy loop: the amplifier compares vd with vctrl and sets the sink's gate vbq so that vd sits
-* at vctrl with no net current into it. The sink's current therefore equals the source's at the
-* same drain voltage as vctrl: up/down match follows vctrl over the whole window (the 40 nm
-* devices alone differ ~15 % between 0.2 and 0.5 V), and each current source's drain sees the
-* same voltage on either side of its steering pair, so switching shares no charge. The
-* amplifier is a 5-transistor OTA with slvt nmos inputs; it drives an nmos gate (~0.45 V), so
-* its output stays above its tail node over the whole 0.2...0.5 V common-mode window (driving
-* the pmos gate instead, ~0.25 V, runs its input pair out of headroom at 0.5 V). vbq carries the
-* dominant pole (Cc); vd a 2 pF cap so single-sided pulses move it little; Rz damps the
-* loop (settles in ~25 ns).
-* Trim (DR-3): I(vctrl) = (code - 32) * u, u = 0.3 % * Icp / 32 = 14 nA, offset binary
-* trim5..trim0. A 32u constant sink (Ntc) against a binary pmos array (1...32 fins) whose
-* sources are the trim lines themselves: a bit at vdd sources 2^k u, a bit at 0 turns its
-* device off (source at 0, its drain vctrl is then the higher terminal with vgs < 0). The unit
-* comes from the pump's own bias (vbl through an 800 nm device), so the step follows Icp.
-* Preset (active high, band search): the divider Rp1/Rp2 drives vctrl to ~vdd/2 through a
-* transmission gate, and the pump is switched off (vbl and vbq pulled to vss) so the PFD's
-* pulses cannot pull vctrl away while the band is counted. The divider draws current only
-* during preset. From an empty filter vctrl is within 5 mV of its preset level in ~1.5 us.
-* First-cut budget: 30 devices of 40.
-.subckt cp up upb dn dnb vbn trim0 trim1 trim2 trim3 trim4 trim5 preset vctrl vdd vss
-* --- bias: vbn RC-filtered locally (the pump's bias noise above 1.6 MHz), vbl the local gate
-Rbl  vbn vbl {100e3*rfac}               ; 100k x 1 pF: 1.6 MHz; 4.6 uA from vbn during preset
+* cp: current-steering charge pump with trim and preset
+.subckt cp up upb dn dnb vbc trim0 trim1 trim2 trim3 trim4 trim5 preset vctrl vdd vss
+* bias: vbc filtered locally, vbl the local gate
+Rbl  vbc vbl {100e3*rfac}               ; 100k x 1 pF: 1.6 MHz; 4.6 uA from vbc during preset
 Cbl  vbl vss {1e-12*cfac}                ; with Rbl: the filter's pole
-* --- core: 40 nm current devices, slvt switches
-Nbp  pb1 vbl vss vss nmos_rvt nfin=4 l=40n    ; 1:1 copy of the bias unit: 25 uA
+
+* core: 40 nm current devices, slvt switches
+Nbp  pb1 vbl vss vss nmos_rvt nfin=4 l=40n    ; 1:1 copy of the unit on vbc: 25 uA
 Npd  pb1 pb1 vdd vdd pmos_lvt nfin=8 l=40n    ; pmos diode, x6 below
 Nsrc sp  pb1 vdd vdd pmos_lvt nfin=48 l=40n   ; source 150 uA; lvt and wide so it still runs
 *                                               with vsd ~0.12 V at vctrl = 0.5 V
 Nup  vctrl upb sp vdd pmos_slvt nfin=24 l=20n ; up switch: 24 fins, the pmos has the least headroom
 Nupd vd    up  sp vdd pmos_slvt nfin=24 l=20n ; dummy twin of Nup
-Nsnk sn  vbq vss vss nmos_rvt nfin=26 l=40n   ; sink, gate from the dummy loop (~vbn)
+Nsnk sn  vbq vss vss nmos_rvt nfin=26 l=40n   ; sink, gate from the dummy loop
 Ndn  vctrl dn  sn vss nmos_slvt nfin=16 l=20n ; triode (~20 mV) at vctrl 0.2 V, a cascode near 0.5 V
 Ndnd vd    dnb sn vss nmos_slvt nfin=16 l=20n ; dummy twin of Ndn
-* --- dummy loop amplifier: vbq rises with vd (vd high = sink too weak)
+
+* dummy loop amplifier: vbq rises with vd
 Nat  at  vbl vss vss nmos_rvt nfin=1 l=40n    ; tail 6 uA: low vgs on the inputs
 Na1  ad  vd    at vss nmos_slvt nfin=4 l=40n  ; + input (diode side)
 Na2  vbq vctrl at vss nmos_slvt nfin=4 l=40n  ; - input (output side)
@@ -52,7 +28,8 @@ Rz   cz  vss {2.5e3*rfac}                     ; ... with a zero near its ~30 MHz
 Cvd  vd  vss {2e-12*cfac}                     ; a 20 ps single-sided pulse moves vd by only 1.5 mV,
 *                                               so the loop barely reacts within a cycle (0.5 pF: 3 %
 *                                               mismatch at ff, 0.5 V; 2 pF: 1.4 %)
-* --- trim DAC
+
+* trim DAC
 Ntr  tp  vbl vss vss nmos_rvt nfin=1 l=800n   ; 32u = 0.43 uA reference (~Icp/350)
 Ntp  tp  tp  vdd vdd pmos_rvt nfin=32 l=40n   ; diode: u = 14 nA a fin
 Nt0  vctrl tp trim0 vdd pmos_rvt nfin=1 l=40n
@@ -62,7 +39,8 @@ Nt3  vctrl tp trim3 vdd pmos_rvt nfin=8 l=40n
 Nt4  vctrl tp trim4 vdd pmos_rvt nfin=16 l=40n
 Nt5  vctrl tp trim5 vdd pmos_rvt nfin=32 l=40n  ; = the diode: code 32 balances Ntc
 Ntc  vctrl vbl vss vss nmos_rvt nfin=1 l=800n  ; constant 32u sink, twin of Ntr
-* --- preset
+
+* preset
 Npi1 presetb preset vdd vdd pmos_rvt nfin=1 l=20n ; presetb for the pmos switches (static)
 Npi2 presetb preset vss vss nmos_rvt nfin=1 l=20n
 Npq  vbq preset vss vss nmos_rvt nfin=2 l=20n   ; sink off (overrides the OTA's 6 uA)
@@ -73,6 +51,7 @@ Rp2  pm pb {850*rfac}                           ; the pmos head is the weaker) ~
 Npb  pb preset vss vss nmos_rvt nfin=16 l=20n   ; divider's foot, twin of Npt
 Npv  pm preset vctrl vss nmos_slvt nfin=16 l=20n ; transmission gate to vctrl: ~0.2 k at
 Npw  pm presetb vctrl vdd pmos_slvt nfin=16 l=20n ; mid-rail, so C1 fills through ~1.5 k
+
 * local nets
 Cw_vbl vbl vss {0.15e-15*wires}
 Cw_sn sn vss {0.15e-15*wires}

@@ -1,38 +1,83 @@
-* vco_bias: the ring's current, fixed part from bias's ring reference plus a fine part from vctrl.
-* Summing node vs (slvt PMOS diode Ps, weak inversion so vs sits ~0.47 V: headroom for Nv):
-*   fixed: Nfx mirrors vbr (through the Rf-Cf filter), ~80 uA at tt 25 C;
-*   fine:  Nv (slvt, many fins, Vgs ~0.1 V) with Rv degeneration: I = (vctrl - Vgs)/(Rv + 1/gm),
-*          10 uA at vctrl = 0.20 V to 41 uA at 0.50 V (~100 uA/V, linear over the window),
-*          so the fine part is about +-15 % of the ring current around mid-window.
-* Ps -> Pm (x2.05) -> ND (NMOS diode, ivn); ND -> Nm2 (1:1) -> PD (PMOS diode, ivp), so the
-* ring's footers and headers (60x ND, PD) carry equal currents: ~12 mA peak at mid-window.
-* Kv/f = (dI/dvctrl)/I x (dln f/dln I ~0.85) ~ 0.9 /V at tt 25 C, within +-15 % over the window.
-* Kv/f follows 1/(rfac*cfac): the slope is 1/Rv, the fixed part is C-referenced (DR-14).
-* vbr unit (from bias): nmos_slvt nfin=32 l=40n carrying 20 uA at tt; Nfx is 116 fins of it.
-* fast (active high, from the sequencer): Nsw shorts Rf during the bias wait. Design-review case
-*   "band search starts before the filtered ring bias settles": through Rf alone Cf takes
-*   16-33 us to 1 % (tt/ss/ff), past the 20 us lock limit. With fast high the SC reference
-*   charges Cd + Cf directly: within 1 % 0.36-0.42 us from en at tt and ff, 0.55 us at ss 125 C
-*   (the reference's own tail into 30 pF), so ss needs fast ~0.5 us, not the plan's 0.45
-*   (check_bias). fast falls before band search and Rf-Cf filters again; held low in operation.
-* First-cut budget: 8 devices (budget 12); ~0.5 mA from vdd (~0.35 mW).
-.subckt vco_bias vctrl vbr ivn ivp fast vdd vss
-Rf   vbr vbf {200e3*rfac}                      $ with Cf: 40 kHz, the reference's noise
-Cf   vbf vss {20e-12*cfac}                     $   and SC ripple stay below the ring's flicker
-Nsw  vbr fast vbf vss nmos_lvt nfin=8 l=20n    $ Rf bypass: vbr ~0.2 V, Vgs ~0.45 V: 0.75-1 kOhm,
-*                                                x Cf 12-24 ns (tt-ss). Larger is faster at ss
-*                                                but passes more of vbr's 250 MHz ripple to Cf
-*                                                (0.8 mV p-p at ff -40 C), frozen at the opening.
-*                                                Opening step -4 to -6 uV; open: ~0.5 pA at 125 C
-Nfx  vs vbf vss vss nmos_slvt nfin=116 l=40n   $ 3.6x the vbr unit (+DIBL at Vds 0.47 V): ~80 uA
-Nv   vs vctrl vr vss nmos_slvt nfin=300 l=40n  $ wide slvt: Vgs ~0.1 V, so it conducts at 0.20 V
-Rv   vr vss {8.5e3*rfac}                       $ degeneration: slope 1/(Rv + 1/gm) ~ 100 uA/V
-Nps  vs vs vdd vdd pmos_slvt nfin=128 l=40n    $ summing diode, Vsg ~0.25 V (weak inversion)
-Npm  ivn vs vdd vdd pmos_slvt nfin=262 l=40n   $ 2.05x Ps: 0.2 mA into ND (sets the ring power)
-Nnd  ivn ivn vss vss nmos_lvt nfin=48 l=40n    $ NMOS diode; footers are 60x (2880 fins)
-Nm2  ivp ivn vss vss nmos_lvt nfin=48 l=40n    $ 1:1 copy of ND's current into PD
-Npd  ivp ivp vdd vdd pmos_lvt nfin=48 l=40n    $ PMOS diode; headers are 60x (2880 fins)
-Cw_vbf vbf vss {0.15e-15*wires}
-Cw_vs  vs  vss {0.15e-15*wires}
-Cw_vr  vr  vss {0.15e-15*wires}
+* vco_bias: the ring's starver bias, main and fine paths
+.subckt vco_bias vctrl vbr vtr ivn ivp fvn fvp vbc fast vdd vss
+
+* main current: fixed part and track pair, both copies of vbr
+Cg   vbr vss {15e-12*cfac}                     $ with bias's 5 pF: vbr's 250 MHz ripple /4, so the
+*                                                bypass does not freeze a ripple peak
+Nfx  vs vbr vss vss nmos_slvt nfin=72 l=40n    $ fixed part ~50 uA: half the parked main current
+Ntl1 s1 vbr vss vss nmos_slvt nfin=72 l=40n    $ track pair's tails, 50 uA each: span 0 ... 100 uA
+Ntl2 s2 vbr vss vss nmos_slvt nfin=72 l=40n
+Ntr  vs vtr s1 vss nmos_slvt nfin=64 l=40n     $ vtr side, into the summing node
+Nrf  vdd vpk s2 vss nmos_slvt nfin=64 l=40n    $ reference side, to vdd
+Rdg  s1 s2 {2e3*rfac}                          $ degeneration: fully steered at vpk +-0.2 V,
+*                                                the track's output range at 125 C
+Rm1  vdd vpk {220e3*rfac}                      $ vpk = 0.45 vdd, the track's park level: more
+Rm2  vpk vss {180e3*rfac}                      $   room above it, where the track's output
+Cm   vpk vss {1e-12*cfac}                      $   range ends at 125 C
+
+* summing diode and the main diodes
+Nps  vs vs vdd vdd pmos_slvt nfin=128 l=40n    $ weak inversion, vs ~0.45 V: headroom for the pair
+Npm  ya vs vdd vdd pmos_slvt nfin=256 l=40n    $ 2x: ~200 uA into the NMOS diode
+Nnd  yb vdn vss vss nmos_lvt nfin=48 l=40n     $ main NMOS diode; main footers are 51x
+Nm2  yc vdn vss vss nmos_lvt nfin=48 l=40n     $ 1:1 into the PMOS diode
+Npd  yd vdp vdd vdd pmos_lvt nfin=48 l=40n     $ main PMOS diode; main headers are 55.25x
+Nga  vdn vss ya vdd pmos_slvt nfin=16 l=20n    $ always on: the same drop as the boost's switches,
+Ngb  vdn vdd yb vss nmos_slvt nfin=16 l=20n    $   so both run at one current density
+Ngc  vdp vdd yc vss nmos_slvt nfin=16 l=20n
+Ngd  vdp vss yd vdd pmos_slvt nfin=16 l=20n
+
+* main filter: 53 kOhm and 300 pF a gate, pole 10 kHz
+Rfn  vdn ivn {53e3*rfac}                       $ its noise at the gate falls as 1/sqrt(C)
+Cn   ivn vss {300e-12*cfac}
+Rfp  vdp ivp {53e3*rfac}
+Cp   ivp vdd {300e-12*cfac}                    $ to vdd: the headers' gate follows the supply
+Nsn  vdn fast ivn vss nmos_slvt nfin=256 l=20n $ bypass while fast is high: with 1/4 of the
+*                                                diode's 1/gm, 300 pF settle in ~0.1 us at ss
+Nsp  vdp fast ivp vss nmos_slvt nfin=256 l=20n $ both on fast itself: they open before the boost stops
+Nfi  fastb fast vdd vdd pmos_lvt nfin=2 l=20n
+Nfj  fastb fast vss vss nmos_lvt nfin=2 l=20n
+Nfk  fastd fastb vdd vdd pmos_lvt nfin=2 l=20n  $ fast, one more gate late
+Nfl  fastd fastb vss vss nmos_lvt nfin=2 l=20n
+
+* start-up boost while fast is high: three more units on each main diode, same density, so
+* the 300 pF settle through 1/4 of the diode's 1/gm; drain switches leave the levels alone
+Npx  xa vs vdd vdd pmos_slvt nfin=768 l=40n    $ 3x Npm
+Nsa  vdn fastb xa vdd pmos_slvt nfin=48 l=20n
+Nnx  xb vdn vss vss nmos_lvt nfin=144 l=40n    $ 3x Nnd
+Nsb  vdn fastd xb vss nmos_slvt nfin=48 l=20n
+Nmx  xc vdn vss vss nmos_lvt nfin=144 l=40n    $ 3x Nm2
+Nsc  vdp fastd xc vss nmos_slvt nfin=48 l=20n
+Npy  xd vdp vdd vdd pmos_lvt nfin=144 l=40n    $ 3x Npd
+Nsd  vdp fastb xd vdd pmos_slvt nfin=48 l=20n
+
+* pump reference: the main current / 4 into the pump's unit diode
+Nbc  vbc vs vdd vdd pmos_slvt nfin=32 l=40n    $ ~23 uA at the park at tt
+Nbd  vbc vbc vss vss nmos_rvt nfin=4 l=40n     $ the pump's unit (cp mirrors it 1:1, then x6)
+
+* fine path: degenerated V-to-I straight into the fine diodes
+Nv   fvp vctrl vr vss nmos_slvt nfin=300 l=40n  $ wide: conducts from vctrl = 0.2 V
+Rv   vr vss {150*rfac}                          $ slope 1/(Rv + 1/gm); R1 of lpf is the same type
+Nfp  fvp fvp vdd vdd pmos_slvt nfin=600 l=40n   $ fine PMOS diode, fine headers 2x; low density
+*                                                 keeps Vsg ~0.3 V, so Nv saturates at the top
+Nfw  fvn fvp vdd vdd pmos_slvt nfin=600 l=40n   $ 1:1 into the NMOS diode
+Nfd  fvn fvn vss vss nmos_lvt nfin=216 l=40n    $ fine NMOS diode; fine footers are 2x
+
+* local-net wire loads
+Cw_vs   vs   vss {0.15e-15*wires}
+Cw_s1   s1   vss {0.15e-15*wires}
+Cw_s2   s2   vss {0.15e-15*wires}
+Cw_vpk  vpk  vss {0.15e-15*wires}
+Cw_vdn  vdn  vss {0.15e-15*wires}
+Cw_vdp  vdp  vss {0.15e-15*wires}
+Cw_fb   fastb vss {0.15e-15*wires}
+Cw_fd   fastd vss {0.15e-15*wires}
+Cw_ya   ya   vss {0.15e-15*wires}
+Cw_yb   yb   vss {0.15e-15*wires}
+Cw_yc   yc   vss {0.15e-15*wires}
+Cw_yd   yd   vss {0.15e-15*wires}
+Cw_xa   xa   vss {0.15e-15*wires}
+Cw_xb   xb   vss {0.15e-15*wires}
+Cw_xc   xc   vss {0.15e-15*wires}
+Cw_xd   xd   vss {0.15e-15*wires}
+Cw_vr   vr   vss {0.15e-15*wires}
 .ends vco_bias

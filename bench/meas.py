@@ -1,15 +1,13 @@
-"""Measurements on simulated waveforms: edge times, phase-detector time error, mean power.
-
-Product code of the benches, tested on signals of known answer in tests/test_meas.py. Every
-function checks its input and raises MeasError on a waveform it cannot measure (too short,
-non-numeric, time not increasing, no edge): a bad waveform is never read as a zero.
-"""
+"""Measurements on simulated waveforms, phase-noise profiles and phase sequences."""
 
 import numpy as np
 
 
 class MeasError(ValueError):
-    """A waveform that cannot be measured."""
+    """An input that cannot be measured: too short, non-numeric, time not increasing, no edge.
+
+    A bad input is never read as a zero.
+    """
 
 
 def _wave(t, v):
@@ -90,3 +88,215 @@ def mean_power(t, i_supply, vdd, t0, t1):
     grid = np.union1d(t[(t > t0) & (t < t1)], [t0, t1])
     ig = np.interp(grid, t, i)
     return float(vdd * np.sum((ig[1:] + ig[:-1]) / 2 * np.diff(grid)) / (t1 - t0))
+
+
+def _series(x, name, least=2):
+    try:
+        x = np.asarray(x, dtype=float)
+    except (TypeError, ValueError) as exc:
+        raise MeasError(f"{name}: non-numeric: {exc}") from None
+    if x.ndim != 1:
+        raise MeasError(f"{name}: wrong shape {x.shape}, a 1-D sequence is needed")
+    if x.size < least:
+        raise MeasError(f"{name}: too short: {x.size} points, at least {least} needed")
+    if not np.all(np.isfinite(x)):
+        raise MeasError(f"{name}: holds NaN or infinite samples")
+    return x
+
+
+def _increasing(x, name):
+    if np.any(np.diff(x) <= 0):
+        raise MeasError(f"{name}: time does not increase")
+    return x
+
+
+def _positive(value, name):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise MeasError(f"{name}: non-numeric: {value!r}") from None
+    if not (np.isfinite(value) and value > 0):
+        raise MeasError(f"{name}: must be positive and finite, not {value}")
+    return value
+
+
+def kick_phases(kicks, rising):
+    """Phase x (rad, 0 to 2π) of each kick time in its cycle of the RISING edge times:
+    2π·(t − t_rise)/(t_next_rise − t_rise), both rising edges around the kick."""
+    kicks = _increasing(_series(kicks, "kick times", 1), "kick times")
+    rising = _increasing(_series(rising, "rising edges"), "rising edges")
+    k = np.searchsorted(rising, kicks, side="right") - 1
+    if np.any(k < 0) or np.any(k >= rising.size - 1):
+        raise MeasError("a kick lies outside the span of the rising edges")
+    return 2 * np.pi * (kicks - rising[k]) / (rising[k + 1] - rising[k])
+
+
+def phase_shifts(ref_edges, kicked_edges, kicks, settle, decay=0.0, residual=False):
+    """Phase shift (rad) of the oscillation at each kick; positive when the edges come earlier.
+
+    REF_EDGES are one node's edge times of one direction in a run without kicks, KICKED_EDGES
+    the same node's edges, same direction, in the same run with charge kicks starting at KICKS.
+    Each kicked edge is paired with the nearest reference edge; their difference dt settles
+    between kicks. A kick's shift is −2π/T times the step of the settled dt from the interval
+    before it to the one after it, T the reference's mean period. The edges of an interval
+    count from SETTLE after its kick. With DECAY = 0 the settled dt is their mean. A slow mode
+    that shrinks by DECAY a period is fitted out instead: dt = level + c·DECAY^((t − t_kick)/T).
+    With RESIDUAL, also the rms misfit of dt (s) over the kicked intervals.
+    """
+    ref = _increasing(_series(ref_edges, "reference edges", 3), "reference edges")
+    hit = _increasing(_series(kicked_edges, "kicked edges", 3), "kicked edges")
+    kicks = _increasing(_series(kicks, "kick times", 1), "kick times")
+    settle = _positive(settle, "settle")
+    try:
+        decay = float(decay)
+    except (TypeError, ValueError):
+        raise MeasError(f"decay: non-numeric: {decay!r}") from None
+    if not 0 <= decay < 1:
+        raise MeasError(f"decay {decay} must lie in 0 ... 1")
+    period = (ref[-1] - ref[0]) / (ref.size - 1)
+    if np.any(np.diff(kicks) <= settle):
+        raise MeasError("kicks closer than the settling time")
+
+    # pair each kicked edge with its reference edge; an edge past either end has none
+    hit = hit[(hit > ref[0] - period / 2) & (hit < ref[-1] + period / 2)]
+    k = np.clip(np.searchsorted(ref, hit), 1, ref.size - 1)
+    near = np.where(np.abs(ref[k - 1] - hit) < np.abs(ref[k] - hit), k - 1, k)
+    dt = hit - ref[near]
+    if np.any(np.abs(dt) > period / 4):
+        raise MeasError("kicked and reference edges do not pair within a quarter period: "
+                        "a kick too large, or edges of another node or direction")
+
+    # settled difference in each interval
+    bounds = np.concatenate([[-np.inf], kicks, [np.inf]])
+    level, misfit = [], []
+    for j in range(kicks.size + 1):
+        start = bounds[j] + (settle if j else 0.0)
+        sel = (hit >= start) & (hit < bounds[j + 1])
+        least = 2 if (j and decay > 0) else 1
+        if np.sum(sel) < least:
+            raise MeasError(f"{np.sum(sel)} settled edges between kick {j - 1} and kick {j}, "
+                            f"{least} needed")
+        if j and decay > 0:
+            basis = np.stack([np.ones(np.sum(sel)), decay ** ((hit[sel] - bounds[j]) / period)],
+                             axis=1)
+            coef = np.linalg.lstsq(basis, dt[sel], rcond=None)[0]
+            level.append(coef[0])
+            misfit.append(dt[sel] - basis @ coef)
+        else:
+            level.append(dt[sel].mean())
+            if j:
+                misfit.append(dt[sel] - level[-1])
+    shifts = -2 * np.pi * np.diff(level) / period
+    if residual:
+        return shifts, float(np.sqrt(np.mean(np.concatenate(misfit) ** 2)))
+    return shifts
+
+
+def isf(shifts, charge, q_max):
+    """Γ of each kick: its phase shift (rad) times q_max over its charge (C, signed; one value
+    for all kicks or one a kick)."""
+    shifts = _series(shifts, "phase shifts", 1)
+    try:
+        charge = np.broadcast_to(np.asarray(charge, dtype=float), shifts.shape)
+    except (TypeError, ValueError) as exc:
+        raise MeasError(f"kick charge: non-numeric or wrong shape: {exc}") from None
+    if not np.all(np.isfinite(charge)) or np.any(charge == 0):
+        raise MeasError("kick charge must be finite and non-zero")
+    return shifts * _positive(q_max, "q_max") / charge
+
+
+def isf_terms(gamma):
+    """(Γrms, Γdc) of an ISF sampled at equally spaced phases over one whole cycle."""
+    g = _series(gamma, "ISF", 4)
+    return float(np.sqrt(np.mean(g ** 2))), float(np.mean(g))
+
+
+def isf_noise(gamma, white, flicker, q_max):
+    """(a_w, a_f) of one noise current in L(Δf) = a_w/Δf² + a_f/Δf³ (Δf in Hz, L linear).
+
+    GAMMA is the current's ISF, WHITE its white density (A²/Hz) and FLICKER its flicker
+    coefficient K (A², density K/f), each sampled at the same equally spaced phases over one
+    cycle. The noise is cyclostationary: a_w = ⟨Γ²·W⟩/(2·q_max²·(2π)²) and
+    a_f = ⟨Γ·√K⟩²/(2·q_max²·(2π)²), ⟨⟩ the mean over the cycle.
+    """
+    g = _series(gamma, "ISF", 4)
+    w = _series(white, "white density", 4)
+    k = _series(flicker, "flicker coefficient", 4)
+    if not g.shape == w.shape == k.shape:
+        raise MeasError(f"ISF and noise differ in shape: {g.shape}, {w.shape}, {k.shape}")
+    if np.any(w < 0) or np.any(k < 0):
+        raise MeasError("a noise density is negative")
+    scale = 2 * _positive(q_max, "q_max") ** 2 * (2 * np.pi) ** 2
+    return float(np.mean(g ** 2 * w) / scale), float(np.mean(g * np.sqrt(k)) ** 2 / scale)
+
+
+def integrated_jitter(freq, l_dbc, f1, f2, carrier):
+    """Rms jitter (s) of a carrier (Hz) from its single-sideband phase noise L (dBc/Hz),
+    sampled at FREQ (Hz, increasing), integrated from F1 to F2.
+
+    Between samples L is a straight line on log f, a power law, integrated exactly;
+    σφ² = 2·∫L df (rad²) and the jitter is σφ/(2π·carrier). F1 and F2 must lie within FREQ.
+    """
+    f = _increasing(_series(freq, "frequencies"), "frequencies")
+    level = _series(l_dbc, "phase noise")
+    if level.shape != f.shape:
+        raise MeasError(f"phase noise and frequencies differ in shape: {level.shape} vs {f.shape}")
+    if f[0] <= 0:
+        raise MeasError("frequencies must be positive")
+    f1, f2, carrier = (_positive(v, n) for v, n in ((f1, "f1"), (f2, "f2"), (carrier, "carrier")))
+    if not f1 < f2:
+        raise MeasError(f"f1 {f1:g} Hz must lie below f2 {f2:g} Hz")
+    if f1 < f[0] * (1 - 1e-12) or f2 > f[-1] * (1 + 1e-12):
+        raise MeasError(f"{f1:g} ... {f2:g} Hz lies outside the profile's "
+                        f"{f[0]:g} ... {f[-1]:g} Hz")
+
+    # clip to f1 ... f2 on the log-log line
+    inside = (f > f1) & (f < f2)
+    lf = np.concatenate([[np.log(f1)], np.log(f[inside]), [np.log(f2)]])
+    ls = np.interp(lf, np.log(f), level / 10 * np.log(10))
+
+    # power law per segment: S = Sa·(f/fa)^m
+    fa, fb = np.exp(lf[:-1]), np.exp(lf[1:])
+    sa = np.exp(ls[:-1])
+    m = np.diff(ls) / np.diff(lf)
+    ratio = fb / fa
+    flat = np.abs(m + 1) < 1e-9
+    safe = np.where(flat, 1.0, m + 1)
+    area = np.where(flat, sa * fa * np.log(ratio), sa * fa * (ratio ** safe - 1) / safe)
+    return float(np.sqrt(2 * area.sum()) / (2 * np.pi * carrier))
+
+
+# Flat-top window (scallop loss under 0.02 dB), so a tone between bins reads its true level.
+FLAT_TOP = (0.21557895, 0.41663158, 0.277263158, 0.083578947, 0.006947368)
+LOBE_BINS = 6
+
+
+def worst_spur(phase, f_ref, f_min=0.0):
+    """(dBc, Hz) of the largest spur of a carrier whose excess phase (rad) is sampled once a
+    reference period (F_REF, Hz).
+
+    The mean and a linear trend (a frequency offset) are removed, the sequence is windowed
+    (flat top) and transformed. A tone of peak phase A puts a sideband of 20·log10(A/2) dBc on
+    each side of the carrier. The search runs from F_MIN, and no lower than the window's main
+    lobe around 0 Hz (6 bins), to F_REF/2; the frequency is that of the bin, f_ref/N apart.
+    """
+    x = _series(phase, "phase sequence", 64)
+    f_ref = _positive(f_ref, "reference frequency")
+    try:
+        f_min = float(f_min)
+    except (TypeError, ValueError):
+        raise MeasError(f"f_min: non-numeric: {f_min!r}") from None
+    if not (np.isfinite(f_min) and 0 <= f_min < f_ref / 2):
+        raise MeasError(f"f_min {f_min} must lie within 0 ... f_ref/2")
+    n = x.size
+    k = np.arange(n)
+    x = x - np.polyval(np.polyfit(k, x, 1), k)
+    w = sum((-1) ** j * a * np.cos(2 * np.pi * j * k / n) for j, a in enumerate(FLAT_TOP))
+    amp = 2 * np.abs(np.fft.rfft(x * w)) / w.sum()
+    first = max(LOBE_BINS, int(np.ceil(f_min * n / f_ref)))
+    if first >= amp.size:
+        raise MeasError(f"sequence of {n} samples too short to search from {f_min:g} Hz")
+    peak = first + int(np.argmax(amp[first:]))
+    if amp[peak] <= 0:
+        raise MeasError("no spur: the phase sequence is a straight line")
+    return float(20 * np.log10(amp[peak] / 2)), float(peak * f_ref / n)

@@ -103,3 +103,230 @@ def test_ragged_and_missing_wrdata_tables_fail(tmp_path):
         sim.read_wrdata(f)
     with pytest.raises(sim.SimError, match="no waveform"):
         sim.read_wrdata(tmp_path / "absent.txt")
+
+
+# ISF extraction: a carrier whose phase steps at known kicks
+
+F0 = 6.0625e9
+
+
+def kicked_carrier(t, kicks, steps, tau=15e-12, slow=0.0, tau_slow=2.4 / F0):
+    """0.35 ± 0.35 V sine at F0 whose phase rises by STEPS (rad) at KICKS, half at once and half
+    settling with TAU, as a ring's phase does after a charge kick; a share SLOW of each step
+    comes with TAU_SLOW instead."""
+    phase = np.zeros_like(t)
+    for tk, dphi in zip(kicks, steps):
+        after = t >= tk
+        age = t[after] - tk
+        phase[after] += dphi * (1 - (0.5 - slow) * np.exp(-age / tau)
+                                - slow * np.exp(-age / tau_slow))
+    return 0.35 + 0.35 * np.sin(2 * np.pi * F0 * t + phase)
+
+
+def isf_case(n=16, spacing=5, charge_ratio=0.01, slow=0.0):
+    """A known ISF, Γ(x) = 0.1 + 0.6·sin(x), kicked once every SPACING cycles at N phases."""
+    period = 1 / F0
+    # half a step off the crossings: a jump of phase on an edge would move it acausally
+    x = 2 * np.pi * (np.arange(n) + 0.5) / n
+    gamma = 0.1 + 0.6 * np.sin(x)
+    # the rising crossing of the unkicked sine is at t = 0 (+ whole periods)
+    kicks = (spacing * (np.arange(n) + 1) + x / (2 * np.pi)) * period
+    t = np.arange(0, (spacing * (n + 1) + 1) * period, 0.5e-12)
+    ref = meas.edges(t, kicked_carrier(t, [], []), 0.35)
+    hit = meas.edges(t, kicked_carrier(t, kicks, gamma * charge_ratio, slow=slow), 0.35)
+    return x, gamma, kicks, ref, hit, t
+
+
+def test_isf_of_a_known_phase_step():
+    x, gamma, kicks, ref, hit, _ = isf_case()
+    shifts = meas.phase_shifts(ref, hit, kicks, settle=2 / F0)
+    np.testing.assert_allclose(shifts, 0.01 * gamma, atol=2e-5)
+    g = meas.isf(shifts, charge=2e-15, q_max=200e-15)
+    np.testing.assert_allclose(g, gamma, atol=2e-3)
+    rms, dc = meas.isf_terms(g)
+    assert dc == pytest.approx(0.1, abs=2e-3)
+    assert rms == pytest.approx(np.sqrt(0.1 ** 2 + 0.6 ** 2 / 2), rel=5e-3)
+    np.testing.assert_allclose(meas.kick_phases(kicks, ref), x, atol=1e-9)
+
+
+def test_isf_with_a_slow_mode_fitted_out():
+    # a third of each step settles over 2.4 periods, and the kicks come every 4 periods
+    x, gamma, kicks, ref, hit, _ = isf_case(spacing=4, slow=1 / 3)
+    decay = np.exp(-1 / 2.4)
+    shifts, misfit = meas.phase_shifts(ref, hit, kicks, 1 / F0, decay=decay, residual=True)
+    np.testing.assert_allclose(meas.isf(shifts, 2e-15, 200e-15), gamma, atol=3e-3)
+    assert misfit < 1e-16
+    # the plain mean of the same edges misses by far more
+    plain = meas.isf(meas.phase_shifts(ref, hit, kicks, 1 / F0), 2e-15, 200e-15)
+    assert np.max(np.abs(plain - gamma)) > 0.02
+    # and the misfit is least at the true decay
+    misfits = [meas.phase_shifts(ref, hit, kicks, 1 / F0, decay=d, residual=True)[1]
+               for d in (decay - 0.1, decay, decay + 0.1)]
+    assert np.argmin(misfits) == 1
+
+
+def test_isf_sign_follows_the_charge():
+    _, gamma, kicks, ref, hit, _ = isf_case()
+    shifts = meas.phase_shifts(ref, hit, kicks, settle=2 / F0)
+    # a negative kick of the same size: the same phase shifts read as the opposite Γ
+    np.testing.assert_allclose(meas.isf(shifts, -2e-15, 200e-15), -gamma, atol=2e-3)
+    signs = (-1.0) ** np.arange(gamma.size)
+    np.testing.assert_allclose(meas.isf(shifts, 2e-15 * signs, 200e-15), gamma * signs,
+                               atol=2e-3)
+    # edges that come early are a phase advance: positive shifts where Γ > 0
+    assert np.all(np.sign(shifts[np.abs(gamma) > 0.1]) == np.sign(gamma[np.abs(gamma) > 0.1]))
+
+
+def test_isf_refuses_edges_of_the_other_direction():
+    _, _, kicks, ref, _, t = isf_case()
+    v = kicked_carrier(t, kicks, np.full(kicks.size, 0.005))
+    falling = meas.edges(t, v, 0.35, rising=False)
+    with pytest.raises(meas.MeasError, match="do not pair"):
+        meas.phase_shifts(ref, falling, kicks, settle=2 / F0)
+
+
+def test_isf_needs_settled_edges_between_kicks():
+    _, _, kicks, ref, hit, _ = isf_case(n=8, spacing=2)
+    with pytest.raises(meas.MeasError, match="settled edge|settling"):
+        meas.phase_shifts(ref, hit, kicks, settle=3 / F0)
+
+
+# Phase noise from an ISF and a noise current
+
+def test_isf_noise_of_a_stationary_source():
+    # Hajimiri-Lee: L = Γrms²·(i²/Δf)/(2·q_max²·Δω²), corner ω1/f·(Γdc/Γrms)²
+    x = 2 * np.pi * np.arange(64) / 64
+    gamma = 0.5 + np.sin(x)                          # Γdc 0.5, Γrms² 0.75
+    q_max, white, corner = 800e-15, 1e-21, 2e5        # i²/Δf and the device's 1/f corner
+    a_w, a_f = meas.isf_noise(gamma, np.full(64, white), np.full(64, white * corner), q_max)
+    assert a_w == pytest.approx(0.75 * white / (2 * q_max ** 2 * (2 * np.pi) ** 2), rel=1e-12)
+    assert a_f / a_w == pytest.approx(corner * 0.25 / 0.75, rel=1e-12)
+
+
+def test_isf_noise_of_a_source_on_half_the_cycle():
+    x = 2 * np.pi * np.arange(64) / 64
+    gamma = np.where(x < np.pi, 1.0, -1.0)            # Γdc 0 over the whole cycle
+    on = (x < np.pi).astype(float)                    # the device conducts in the first half
+    a_w, a_f = meas.isf_noise(gamma, 1e-21 * on, 1e-16 * on, 1e-12)
+    scale = 2 * 1e-24 * (2 * np.pi) ** 2
+    assert a_w == pytest.approx(0.5e-21 / scale, rel=1e-12)
+    # the flicker sees only the half where it flows, with Γ = +1: ⟨Γ·√K⟩ = √K/2
+    assert a_f == pytest.approx(0.25e-16 / scale, rel=1e-12)
+    # the same source with Γ reversed gives the same noise
+    assert meas.isf_noise(-gamma, 1e-21 * on, 1e-16 * on, 1e-12) == pytest.approx((a_w, a_f))
+
+
+# Integrated jitter on profiles whose integral is known
+
+def test_jitter_of_a_flat_then_falling_profile():
+    f = np.geomspace(1e3, 1e9, 61)                   # holds the 100 kHz corner exactly
+    s = 1e-9 * np.minimum(1.0, (1e5 / f) ** 2)       # -90 dBc/Hz, then -20 dB/decade
+    area = 1e-9 * (1e5 - 1e4) + 1e-9 * 1e10 * (1 / 1e5 - 1 / 1e8)
+    want = np.sqrt(2 * area) / (2 * np.pi * F0)
+    got = meas.integrated_jitter(f, 10 * np.log10(s), 1e4, 1e8, F0)
+    assert got == pytest.approx(want, rel=1e-9)
+
+
+def test_jitter_between_samples_and_on_a_one_over_f_slope():
+    f = np.array([1e3, 1e5, 1e7])
+    l_dbc = -60 - 10 * np.log10(f / 1e3)             # S = 1e-3/f
+    want = np.sqrt(2 * 1e-3 * np.log(5e6 / 2e3)) / (2 * np.pi * 4e9)
+    assert meas.integrated_jitter(f, l_dbc, 2e3, 5e6, 4e9) == pytest.approx(want, rel=1e-9)
+
+
+def test_jitter_outside_the_profile_fails():
+    f = np.geomspace(1e4, 1e8, 5)
+    with pytest.raises(meas.MeasError, match="outside"):
+        meas.integrated_jitter(f, -100 * np.ones(5), 1e3, 1e8, F0)
+    with pytest.raises(meas.MeasError, match="below"):
+        meas.integrated_jitter(f, -100 * np.ones(5), 1e7, 1e5, F0)
+
+
+# Spur finder on unequal tones in both orders
+
+def tones(n, f_ref, spurs, ramp=0.0):
+    k = np.arange(n)
+    x = 0.3 + ramp * k
+    for amp, f in spurs:
+        x = x + amp * np.sin(2 * np.pi * f * k / f_ref + 0.7)
+    return x
+
+
+@pytest.mark.parametrize("big, small", [(0.98e6, 98.7e6), (98.7e6, 0.98e6)])
+def test_spur_finder_picks_the_larger_in_either_order(big, small):
+    f_ref = 250e6
+    x = tones(4096, f_ref, [(0.02, big), (0.005, small)], ramp=1e-3)
+    dbc, f = meas.worst_spur(x, f_ref)
+    assert dbc == pytest.approx(-40.0, abs=0.05)      # 20 log10(0.02 / 2)
+    assert abs(f - big) <= f_ref / 4096
+
+
+def test_spur_finder_reads_the_smaller_tone_above_f_min():
+    f_ref = 250e6
+    x = tones(4096, f_ref, [(0.02, 0.98e6), (0.005, 12.3e6)])
+    dbc, f = meas.worst_spur(x, f_ref, f_min=5e6)
+    assert dbc == pytest.approx(-52.04, abs=0.05)     # 20 log10(0.005 / 2)
+    assert abs(f - 12.3e6) <= f_ref / 4096
+
+
+# Missing or garbled inputs
+
+GOOD_EDGES = np.arange(40) * 1e-10
+
+
+@pytest.mark.parametrize("call, what", [
+    (lambda: meas.phase_shifts([], GOOD_EDGES, [1e-9], 1e-10), "too short"),
+    (lambda: meas.phase_shifts(GOOD_EDGES, GOOD_EDGES[::-1], [1e-9], 1e-10), "does not increase"),
+    (lambda: meas.phase_shifts(GOOD_EDGES, np.where(GOOD_EDGES > 2e-9, np.nan, GOOD_EDGES),
+                               [1e-9], 1e-10), "NaN"),
+    (lambda: meas.phase_shifts(GOOD_EDGES, GOOD_EDGES.reshape(2, 20), [1e-9], 1e-10), "shape"),
+    (lambda: meas.kick_phases([5e-9], GOOD_EDGES), "outside"),
+    (lambda: meas.isf([0.01, 0.02], 0.0, 1e-13), "non-zero"),
+    (lambda: meas.isf([0.01, 0.02], [1e-15, 1e-15, 1e-15], 1e-13), "shape"),
+    (lambda: meas.isf([0.01, "x"], 1e-15, 1e-13), "non-numeric"),
+    (lambda: meas.isf_terms([0.1, 0.2]), "too short"),
+    (lambda: meas.isf_noise(np.ones(8), np.ones(8), np.ones(7), 1e-13), "shape"),
+    (lambda: meas.isf_noise(np.ones(8), -np.ones(8), np.ones(8), 1e-13), "negative"),
+    (lambda: meas.isf_noise(np.ones(8), np.ones(8), np.ones(8), 0.0), "positive"),
+    (lambda: meas.integrated_jitter([1e3, 1e4, 1e4], [-80, -90, -100], 1e3, 1e4, F0),
+     "does not increase"),
+    (lambda: meas.integrated_jitter([1e3, 1e4, 1e5], [-80, np.nan, -100], 1e3, 1e4, F0), "NaN"),
+    (lambda: meas.integrated_jitter([1e3, 1e4, 1e5], [-80, -90], 1e3, 1e4, F0), "shape"),
+    (lambda: meas.integrated_jitter([], [], 1e3, 1e4, F0), "too short"),
+    (lambda: meas.worst_spur(np.zeros(10), 250e6), "too short"),
+    (lambda: meas.worst_spur(np.zeros((64, 2)), 250e6), "shape"),
+    (lambda: meas.worst_spur(np.r_[np.zeros(99), np.inf], 250e6), "NaN"),
+    (lambda: meas.worst_spur(np.ones(100), -250e6), "positive"),
+])
+def test_garbled_inputs_fail(call, what):
+    with pytest.raises(meas.MeasError, match=what):
+        call()
+
+
+# The isf bench's reading of the ring netlist
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_isf_finds_ring_nodes_inner_nodes_and_noise_devices():
+    import isf
+    cells = isf.subckts(CASES / "isf_ring.sp")
+    assert cells["ring_vco"][0] == ["ivn", "ivp", "b0", "ck", "vdd", "vss"]
+    ring, inner, noisy = isf.ring_nodes(cells)
+    assert ring == ["n1", "n2", "n3"]
+    assert inner == ["a0", "a1", "a2", "c0", "c1", "c2"]
+    # starvers and switches; not the tap (drives ck) nor the bank switch (drives x10)
+    assert sorted(d.name for d in noisy) == sorted(
+        f"N{kind}{k}" for kind in ("ph", "pi", "ni", "nf") for k in range(3))
+    footer = next(d for d in noisy if d.name == "Nnf0")
+    assert (footer.d, footer.g, footer.s, footer.params) == ("c0", "ivn", "vss", "nfin=8 l=40n")
+
+
+def test_isf_refuses_a_port_without_a_net():
+    import isf
+    cells = isf.subckts(CASES / "isf_ring.sp")
+    assert isf.instance("Xb", "bias", cells, {p: p for p in cells["bias"][0]}).split()[-1] == "bias"
+    with pytest.raises(sim.SimError, match="no net"):
+        isf.instance("Xb", "bias", cells, {"en": "en", "vdd": "vdd", "vss": "vss"})
+    with pytest.raises(sim.SimError, match="not in the netlist"):
+        isf.instance("Xt", "track", cells, {})

@@ -1,27 +1,5 @@
 #!/usr/bin/env python3
-"""Behavioural KREST loop around the real logic: rtl/ inside ngspice through d_cosim.
-
-The loop is closed on behavioural blocks at the typical point, 6.0625 GHz =
-(24 + 16384/65536) * 250 MHz:
-  - VCO: f = f0 * (1 + Kv/f * (vctrl - v0)), Kv/f = 0.7 /V, f0 at v0 = 0.35 V. Its excess
-    phase (cycles) integrates on a capacitor; ck is a trapezoid of frac(f0*t + phase), so the
-    phase never grows large and its edges are exact ramps, not time-step events.
-  - divider: bench/cosim/mmd_model.sv (Verilator, its own d_cosim instance), /(16 + p) with p
-    latched on its own output edge; the div edge is ck's own analog edge (div = en*ck + hold).
-  - pulse + DTC: a 1 ns pulse of the reference's rising edge delayed by d * LSB (0.8 ps).
-  - tri-state PFD (XSPICE flip-flops, 30 ps reset delay), pump of 150 uA enabled by cp_en,
-    filter R = 820 ohm, C1 = 220 pF, C2 = 13.6 pF ({R*rfac}, {C*cfac}); BBPD (div sampled at dref).
-  - logic: rtl/krest_logic.sv in bench/cosim/krest_cosim.sv (Icarus, ivlng), which writes
-    N, F, band, g, trim and CTRL = cp_en | resume after reset.
-Near-lock start: vctrl and C1 at v0; g the true codes per period; the divider tracks the
-reference until cp_en rises.
-
-Two runs: the DTC on (g = Tvco/LSB) and the DTC code held at 0 (g written 0, so d = 0). Each
-prints the rms about its mean of the phase-detector time error (dref rising - div rising, per
-reference cycle) over the last 0.5 us; DR-1 wants it much smaller with the DTC on.
-Prints `name = number` lines only; ngspice, Icarus and Verilator output go to log files in the
-run folder (build/standalone/behav_loop/CORNER_TEMP/).
-"""
+"""Behavioural KREST loop around the real logic, through d_cosim."""
 
 import math
 import sys
@@ -51,7 +29,7 @@ PULSE_W = 1e-9         # reference pulse into the DTC
 T_RAMP = 10e-12        # dref ramp
 CK_RAMP = 0.05         # ck ramp, share of a cycle (8 ps)
 RESET_NS = 10          # reset release
-T_STOP = 1.3e-6        # about 300 reference cycles after cp_en
+T_STOP = 1.3e-6        # about 300 reference cycles after preset falls
 T_WIN = 0.5e-6         # measurement window at the end
 MAX_STEP = "2p"
 G_TRUE = round(1 / F0 / LSB * 128)      # 9.7 fixed point
@@ -62,8 +40,8 @@ def deck(ctx, vvp, table):
     bits = lambda pre, n: " ".join(f"{pre}{i}" for i in reversed(range(n)))  # MSB first
     code = "+".join(f"{2**i}*v(ad{i})" for i in range(9))
     nets = {"clk": "dref_clk", "rst_n": "drst", "bb": "dbb", "div": "ddiv", "preset": "dpre",
-            "cp_en": "dcpen", "lock": "dlock", "cal_done": "dcald", "cal_fail": "dcalf",
-            "out": "dout"}
+            "lock": "dlock", "cal_done": "dcald", "cal_fail": "dcalf", "out": "dout",
+            "bfast": "dbfast", "hold": "dhold_l"}
     logic = cosim.logic_lines(vvp, inputs=nets, outputs=nets)
     return f"""krest behavioural loop, logic in d_cosim
 {ctx.includes()}
@@ -101,8 +79,9 @@ c2 vctrl 0 {{{C2}*cfac}}
 * BBPD: div sampled at dref
 abb ddiv ddref dlo dlo dbb nbb ff
 
-* the logic
-{logic}
+* the logic; the pump runs when preset falls
+{logic}apreinv dpre dcpen inv
+.model inv d_inverter(rise_delay=1e-12 fall_delay=1e-12)
 * bridges
 aadc [ref rstv ck div dref] [dref_clk drst dck ddiv ddref] adcb
 adacd [{bits('d', 9)}] [{bits('ad', 9)}] dac1
@@ -135,7 +114,7 @@ quit
 
 def run_case(ctx, name, g_word):
     cosim.logic_image(ctx.dir, name, N_WORD=N_WORD, F_WORD=F_WORD, G_WORD=g_word, BAND=0,
-                      TRIM=32, CTRL=0b1001)
+                      TRIM=32, GEAR=4, CTRL=cosim.CTRL_RESUME)
     before = sim.cpu_s()
     ctx.run(name, deck(ctx, f"{name}.vvp", name))
     cpu = sim.cpu_s() - before

@@ -1,23 +1,5 @@
 #!/usr/bin/env python3
-"""MMD block check (DR-4, DR-12): spice/mmd.sp (four mmd23 cells and the p register) clocked by an
-ideal clock, at one corner (KREST_CORNER, or signoff's SIGNOFF_*).
-
-The word steps 0111 <-> 1000 every output cycle, changed half a reference period (2 ns) after
-each rising div edge, as the logic launches it (half an output cycle when that is shorter): a
-behavioural toggle flop clocked by div, with that clock-to-out, drives p3 with its output and
-p2..p0 with its complement. The register must latch the word present at div edge k and the
-cells must divide the cycle from edge k to edge k+1 by 16 + that word: the ck rising edges
-between div edges must read 23, 24, 23, 24 ...
-Cases: 7 GHz at the corner given; at ff also 1.2 x fabs, the ring's absolute maximum (fastest
-band at vctrl = vdd) measured here at the run's corner and temperature with the band bench's
-ring deck (or given by --fabs GHZ or F_ABS_GHZ).
-
-Prints mmd_cycles_ok, mmd_cycles_bad (all cases), mmd_delay_ps (ck rising edge to div rising
-edge, 7 GHz case), mmd_div_high_min (div's shortest high phase, in ck periods), mmd_power_uw
-(7 GHz case) and cpu_s; writes each case's ratio sequence to mmd_ratios_CASE.txt in the run
-folder. A wrong cycle is a figure (mmd_cycles_bad, judged by the project's row mmd_divides);
-a failed simulation or a case with fewer than N_CHECK checked cycles exits non-zero.
-"""
+"""MMD block check: p stepping 0111 <-> 1000 every cycle (DR-4, DR-12)."""
 
 import argparse
 import os

@@ -1,10 +1,4 @@
-"""Reset test of rtl/: no output of krest_logic is unknown (x or z) once reset is asserted.
-
-Icarus runs tests/cases/reset_tb.sv: reset is asserted out of the power-up state, released, and
-asserted again in mid-run, with the clock, an asynchronous div and a random bb running and the
-register address stepping through the map. Every output, rdata included, is sampled every
-250 ps from 100 ps after the first assertion to 2000 cycles after the second release.
-"""
+"""Reset test: no unknown logic output after reset."""
 
 import shutil
 import subprocess

@@ -1,17 +1,4 @@
-"""rtl/: the registers, the accumulator and DTC code, and the logic's loops closed.
-
-Icarus runs tests/test_rtl_tb.sv on rtl/krest_logic.sv: it checks the registers' reset values
-and read-back, resumes, and prints the p and d present at each rising clk edge. From them an
-ideal divider and DTC are built in Python the way the plan defines them (the word present at
-div edge k governs cycle k -> k+1; the code present at reference edge k delays dref_k by
-d*Tvco/g): the phase-detector time error must then be constant to within the DTC's rounding.
-The wrong sign (d = r*g) or a code one cycle off fails it (DR-1, DR-4).
-
-Icarus then runs tests/cases/loop_tb.sv, the logic closed around a behavioural loop, from
-reset release: band search, acquisition, the offset loop and the LMS at ordinary, near-integer
-and integer words, with a pump leak or a bb offset, a DTC whose range is short of a period,
-a band forced out of reach, and a new word while locked.
-"""
+"""RTL tests: DTC-code pairing and the logic closed around a behavioural loop."""
 
 import shutil
 import subprocess

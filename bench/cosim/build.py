@@ -1,15 +1,5 @@
 #!/usr/bin/env python3
-"""Build the d_cosim images of the KREST logic into a run folder (from a clean checkout).
-
-  logic_image(folder, name, **regs)  compiles rtl/*.sv and bench/cosim/krest_cosim.sv with
-      Icarus into FOLDER/NAME.vvp; REGS (N_WORD, F_WORD, BAND, G_WORD, TRIM, MU, GEAR, CTRL,
-      WAIT) are the values the wrapper writes into the registers after reset.
-  logic_lines(vvp, ...)  the deck lines of the instance: the d_cosim element and its model.
-  mmd_model(folder)  verilates the behavioural divider into FOLDER/mmd_model.so.
-
-Command line: python3 bench/cosim/build.py FOLDER [KEY=VALUE ...] builds FOLDER/krest_cosim.vvp
-and prints the deck lines (to stdout; the tool logs go to FOLDER/*.log).
-"""
+"""Build the d_cosim images of the KREST logic into a run folder."""
 
 import shutil
 import subprocess

@@ -1,29 +1,29 @@
-# KREST: the two set-up commands of the README, and the block checks.
-#   make datasheet   band and loop benches at the typical corner, the results table, the plots
-#   make test        measurement-code tests, then signoff run, then the pending list
+# KREST build and test targets
 SHELL := /bin/bash
 export PIP_ROOT_USER_ACTION := ignore
 PY ?= python3
 CONFIG := signoff/krest.toml
 JOBS ?= $(shell nproc)
+DATASHEET := build/datasheet
 
 .PHONY: datasheet test unit signoff pending check-blocks deps plots table
 
 deps:
 	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# A missed row makes signoff sim exit 1; the runs are still complete and the table says so
-# (doc/table.py fails on a run that printed no figure). Any other exit stops here.
+# The benches at the typical corner, then the results table and the plots.
+# A missed row makes signoff sim exit 1 with its runs complete, and the table shows the miss;
+# doc/table.py fails on a run that printed no figure. Any other exit stops here.
 datasheet: deps
-	signoff sim $(CONFIG) band --corner tt || [ $$? -eq 1 ]
-	signoff sim $(CONFIG) loop --corner tt || [ $$? -eq 1 ]
+	signoff sim $(CONFIG) band isf model loop logic --corner tt -j $(JOBS) --out $(DATASHEET) \
+	  || [ $$? -eq 1 ]
 	$(MAKE) plots table
 
 plots:
-	$(PY) doc/plots.py
+	$(PY) doc/plots.py --run $(DATASHEET)
 
 table:
-	$(PY) doc/table.py
+	$(PY) doc/table.py --run $(DATASHEET)
 
 # signoff's verdict decides; the pending list is printed whatever it says.
 test: deps unit
@@ -40,10 +40,27 @@ pending:
 	@echo "== signoff/pending: what is not met or not built yet =="
 	@cat signoff/pending
 
+# DR-1: the transistor loop at tt with the DTC code held at 0 against the DTC on, about
+# 45 CPU-min; its figures are recorded in doc/runs/dtc_off_tt.txt under the command that made them.
+.PHONY: dtc-off
+dtc-off: deps
+	set -o pipefail; \
+	{ echo "# make dtc-off: KREST_CORNER=tt $(PY) bench/loop.py --dtc-off (corner tt)"; \
+	  KREST_CORNER=tt $(PY) bench/loop.py --dtc-off; } > doc/runs/dtc_off_tt.txt.new
+	mv doc/runs/dtc_off_tt.txt.new doc/runs/dtc_off_tt.txt
+
+# The model's cold start at one frequency (GHz) at tt, fitted to the blocks there: lock time,
+# spur and jitter by source (ISF estimate), about 10 CPU-min. make model FREQ=6.0625
+FREQ ?= 6.0625
+.PHONY: model
+model: deps
+	KREST_CORNER=tt $(PY) bench/model.py --freq $(FREQ)
+
 # The block cases: the design review's (rows of the project's configuration, every corner)
-# through signoff, then the pump, bang-bang flop and output-buffer checks at the typical corner.
+# through signoff, then the pump check at every corner and the bang-bang flop and output-buffer
+# checks at the typical corner.
 check-blocks: deps
 	signoff sim $(CONFIG) mmd dtc_edge bias_start --corner tt,ss,ff -j $(JOBS)
-	KREST_CORNER=tt $(PY) bench/check_pump.py
+	for c in tt ss ff; do KREST_CORNER=$$c $(PY) bench/check_pump.py || exit 1; done
 	KREST_CORNER=tt $(PY) bench/check_bbpd.py
 	KREST_CORNER=tt $(PY) bench/check_outbuf.py

@@ -1,31 +1,10 @@
 #!/usr/bin/env python3
-"""The loop bench: the whole KREST transistor loop at 6.0625 GHz, logic through d_cosim.
+"""KREST transistor loop bench."""
 
-At its corner it first measures what the loop needs to start near lock (DR-5):
-  - the band and vctrl that give 6.0625 GHz (the band bench's tune(), on these same cells),
-    and vctrl corrected for the ring's load in the loop (the MMD and the output buffer);
-  - g, the DTC's codes per VCO period (check_dtc's codes_per_period()).
-Then it runs the whole transistor deck (spice/krest_top.sp: every leaf block) with the real
-logic (rtl/ in bench/cosim/krest_cosim.sv, Icarus through d_cosim), from that state: vctrl and
-the filter's C1 at that voltage, the ring reference and its filter settled, the PFD idle, and
-the logic resuming with band, g, trim = 0 and the word (24 + 16384/65536), written on a burst
-of clock edges before the first reference edge.
-
-DR-9: a 20 ns slice of the deck is timed and the run's CPU projected from it. Three slices also
-set the start: the ring is held by a bench switch and released so that the divider's first
-edge meets dref's first edge; vctrl is corrected for the frequency error the phase's drift
-shows; and the phase left after 10–20 ns is absorbed by the release.
-The runs are fixed in length (counts of reference cycles, not seconds): 175 cycles with the
-DTC on, 138 with its code held at 0.
-
-Prints (`name = number`, nothing else on stdout):
-  phase_err_ps      rms about its mean of the phase-detector time error (dref rising − div
-                    rising, one a reference cycle) over the last 0.5 µs, DTC on;
-  phase_err_dtc0_ps the same with the DTC code held at 0 (g written 0), DR-1;
-  power_mw          mean supply power over the same 0.5 µs, every block incl. the spine driver;
-  and the start state, the slice's timing, the locked frequency and cpu_s.
-"""
-
+import argparse
+import math
+import os
+import re
 import sys
 from pathlib import Path
 
@@ -39,46 +18,75 @@ import meas  # noqa: E402
 import sim  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["ring_vco", "vco_bias", "bias", "pulse", "mmd23", "dtc", "pfd", "cp", "lpf", "bbpd",
-         "outbuf", "spine_drv"]
+CELLS = ["ring_vco", "vco_bias", "bias", "track", "pulse", "mmd23", "dtc", "pfd", "cp", "lpf",
+         "bbpd", "outbuf", "spine_drv"]
 F_REF = 250e6
 T_REF = 1 / F_REF
 N_WORD, F_WORD = 24, 16384
 F_OUT = (N_WORD + F_WORD / 65536) * F_REF     # 6.0625 GHz
 TRIM_ZERO = 32                                # offset binary: no trim current
-T_START = 1e-9                                # the first reference edge, after the logic's set-up
-T_KICK = 0.2e-9                               # slice 1: the ring's release
-T_KICK_MIN = 20e-12                           # the earliest release
-CFG_EDGES = 16                                # set-up burst: reset release, then six writes
-T_SLICE = 20e-9                               # DR-9: the timed slice
-T_RUN = 175 * T_REF                           # 0.7 µs: settle 0.2 µs, measure 0.5 µs
-T_RUN_DTC0 = 138 * T_REF                      # DTC held at 0: settle 0.05 µs, measure 0.5 µs
-T_WIN = 0.5e-6
-# On ngspice's "timestep too small": the integration method and maximum-step scale of each try
-STEP_RETRIES = (("trap", 1.0), ("gear", 1.0), ("gear", 0.9))
-RETRIES = []                                  # runs that needed them (printed as step_retries)
-MAX_STEP = 3.3e-12                            # 50 steps a VCO cycle at 6 GHz (DR-9)
+STEP = 100e-12                                # dref's first edge after div's first edge
+CYCLES = 200                                  # reference cycles from dref's first edge
+CYCLES_DTC_OFF = 150
+T_WIN = 0.3e-6                                # phase error and power: the run's last 0.3 µs
+AVERAGE = 4                                   # cycles: the fractional pattern's period
+SETTLE_BAND = 5e-12                           # settle_ns: 4-cycle error within this of its end
+T_PROBE = 12e-9                               # probe slice: the reference's first edge
+CFG_EDGES = 16                                # set-up burst: reset release, then seven writes
+MAX_STEP = 3.3e-12                            # 50 steps a VCO cycle at 6 GHz
 T_LOADED = 3e-9                               # loaded-ring run: 1 ns to start, 2 ns measured
 KV_STEP = 0.02                                # V, for Kv/f at the start point
-# The logic's output delay. The words it drives move 2 ns before they are used, so 10 ps
-# costs nothing, and it gives d_cosim room to cut a time step short when the logic answers
-# (with 1 ps, ngspice's rejected steps could ask the Icarus image to go back in time).
+F_TOLERANCE = 5e-5                            # loaded ring within this of F_OUT at the start
+# The logic's output delay. Its words move 2 ns before they are used, so 10 ps costs nothing,
+# and it leaves d_cosim room to cut a time step short when the logic answers.
 COSIM_DELAY = 10e-12
+
+# Kit cells: the reference's driver and the logic's output cells
+KIT_LIBRARY = "asap7/netlist/asap7sc7p5t_28_R.cdl"
+REF_DRIVER = ("INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R")
+OUTPUT_CELL = {"d6": "INVx2_ASAP7_75t_R", "d7": "INVx2_ASAP7_75t_R",
+               "d8": "INVx3_ASAP7_75t_R"}     # the DTC's widest switches: 32 to 128 fins
+OUTPUT_CELL_DEFAULT = "INVx1_ASAP7_75t_R"
+INPUT_CELL = "INVx1_ASAP7_75t_R"             # the logic's input pin on ref_in, bb and div
+SENSED = ["ref_in", "bb", "div"]
+
+# The logic's outputs that drive the analog top; the others stay digital.
+DRIVEN = ([f"p{i}" for i in range(4)] + [f"d{i}" for i in range(9)] + [f"b{i}" for i in range(4)]
+          + [f"trim{i}" for i in range(6)] + ["preset", "bfast", "hold"])
+# Inputs held at a level where the logic does not drive them (volts as a share of vdd)
+HELD = {"bfast": 0.0, "hold": 1.0}
+
+
+def kit_cells(folder, names):
+    """Write the kit's cells NAMES into FOLDER/kit_cells.sp; returns {cell: port list}.
+    The schematic netlist is used: the extracted one nearly doubles the drivers' CPU (an
+    INVx4 is four devices there), and the deck puts its own wire load on each net. The kit
+    names its devices M…, which ngspice does not bind to the OSDI model: they are renamed N…
+    and their w dropped (BSIM-CMG takes nfin)."""
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    text = (pdk / KIT_LIBRARY).read_text()
+    out, ports = [], {}
+    for name in names:
+        body = re.search(rf"^\.SUBCKT {name}\s.*?^\.ENDS", text, re.M | re.S | re.I)
+        if body is None:
+            raise sim.SimError(f"{pdk / KIT_LIBRARY}: no cell {name}")
+        body = body.group(0)
+        ports[name] = [p.lower() for p in body.splitlines()[0].split()[2:]]
+        out.append(re.sub(r"^M(\w+)(.*?) w=\S+", r"N\1\2", body, flags=re.M | re.I))
+    (Path(folder) / "kit_cells.sp").write_text("\n".join(out) + "\n")
+    return ports
+
+
+def cell_line(inst, cell, ports, nets):
+    return f"{inst} {' '.join(nets[p.lower()] for p in ports[cell])} {cell}"
 
 
 def build_logic(folder, name, band_code, g_word):
     """Compile the logic with its resume state, written on the set-up burst (see deck())."""
     vvp = cosim.logic_image(folder, name, N_WORD=N_WORD, F_WORD=F_WORD, BAND=band_code | 16,
-                            G_WORD=g_word, TRIM=TRIM_ZERO, CTRL=0b1001, WAIT=0)
+                            G_WORD=g_word, TRIM=TRIM_ZERO, GEAR=7,
+                            CTRL=cosim.CTRL_RESUME, WAIT=0)
     return vvp.name
-
-
-# The logic's outputs that drive the analog top, by port name; the others stay digital.
-DRIVEN = ([f"p{i}" for i in range(4)] + [f"d{i}" for i in range(9)] + [f"b{i}" for i in range(4)]
-          + [f"trim{i}" for i in range(6)] + ["preset"])
-LOGIC_NETS = {port: "l" + port for port in cosim.OUTPUTS}
-LOGIC_OUT = " ".join("l" + port for port in DRIVEN)
-ANALOG_IN = " ".join(DRIVEN)
 
 
 def cfg_pwl(vdd):
@@ -90,80 +98,103 @@ def cfg_pwl(vdd):
     return " ".join(f"{t:.4g} {v:g}" for t, v in pts)
 
 
-def deck(ctx, vvp, v0, vbr, start, tstop, table, max_step=MAX_STEP, method="trap"):
-    """START = (first reference edge, ring release), both in s."""
-    tdel, t_kick = start
+def bank_ic(ring, vdd):
+    """.ic terms putting the band bank's switched plates (ring_vco's x11 … x33) at vdd/2."""
+    return " ".join(f"v({ring}.x{n}{j})={vdd / 2:.4f}" for n in (1, 2, 3) for j in range(4))
+
+
+def deck(ctx, start, vvp, t_ref, tstop, table, ports):
+    """The whole transistor loop from START, the reference's first edge at T_REF."""
     vdd = ctx.vdd
+    driven = [p for p in DRIVEN if p in cosim.OUTPUTS]
+    logic_nets = {port: "l" + port for port in cosim.OUTPUTS}
+    outputs = []
+    for port in driven:
+        cell = OUTPUT_CELL.get(port, OUTPUT_CELL_DEFAULT)
+        nets = {"vss": "0", "vdd": "vddl", "a": "n" + port, "y": port}
+        outputs.append(cell_line(f"xo_{port}", cell, ports, nets))
+    outputs = "\n".join(outputs)
+    inputs = "\n".join(cell_line(f"xi_{net}", INPUT_CELL, ports,
+                                 {"vss": "0", "vdd": "vddl", "a": net, "y": "i" + net})
+                       for net in SENSED)
+    nets = ["refb", "ref_in", "bb"] + driven + ["i" + net for net in SENSED]
+    wires = "\n".join(f"Cw_{net} {net} 0 {{0.15e-15*wires}}" for net in nets)
+    held = "\n".join(f"v{port} {port} 0 {level * vdd:g}" for port, level in HELD.items()
+                     if port not in driven)
+    first, second = REF_DRIVER
     return f"""KREST whole transistor loop at 6.0625 GHz
 {ctx.includes()}.include {ROOT / 'spice' / 'mmd.sp'}
 .include {ROOT / 'spice' / 'krest_top.sp'}
+.include kit_cells.sp
 
 vdd vdd 0 {vdd}
-vref ref_in 0 pulse(0 {vdd} {tdel:.6e} 10p 10p {T_REF / 2 - 10e-12:.6e} {T_REF:.6e})
+vddl vddl 0 {vdd}
 ven en 0 {vdd}
-vrst rstv 0 pwl(0 0 10p 0 12p {vdd})
-vbfast bfast 0 0
-xtop ref_in clk_out en bfast {' '.join(f'p{i}' for i in range(4))} {' '.join(f'd{i}' for i in range(9))}
+vrst rstv 0 pwl(0 {vdd} 4p {vdd} 6p 0 10p 0 12p {vdd})
+{held}
+xtop ref_in clk_out en bfast hold {' '.join(f'p{i}' for i in range(4))} {' '.join(f'd{i}' for i in range(9))}
 + {' '.join(f'b{i}' for i in range(4))} {' '.join(f'trim{i}' for i in range(6))} preset
 + dref div bb vctrl ck vdd 0 krest_top
 
-* the logic (rtl/ through d_cosim). Its clock is the reference, preceded by a burst of
-* 40 ps edges in which the wrapper writes the resume state (DR-5) before the first
-* reference edge at T_START; the burst comes from this deck so that ngspice sets its times.
+* reference: a square wave through two of the kit's inverters
+vsrc refs 0 pulse(0 {vdd} {t_ref:.6e} 20p 20p {T_REF / 2 - 20e-12:.6e} {T_REF:.6e})
+{cell_line("xref1", first, ports, {"vss": "0", "vdd": "vddl", "a": "refs", "y": "refb"})}
+{cell_line("xref2", second, ports, {"vss": "0", "vdd": "vddl", "a": "refb", "y": "ref_in"})}
+
+* the logic, clocked by ref_in after a burst of 40 ps edges in which it writes its resume
+* state (DR-5); the burst comes from this deck so that ngspice sets its times
 vcfg cfgclk 0 pwl({cfg_pwl(vdd)})
 aadc [ref_in cfgclk rstv bb div] [lref lcfg lrst lbb ldiv] adcb
 aor [lref lcfg] lclk dor
 .model dor d_or(rise_delay=1e-12 fall_delay=1e-12)
-{cosim.logic_lines(vvp, dict(zip(cosim.INPUTS, ["lclk", "lrst", "lbb", "ldiv"])), LOGIC_NETS, delay=COSIM_DELAY)}adac [{LOGIC_OUT}] [{ANALOG_IN}] dacb
+{cosim.logic_lines(vvp, dict(zip(cosim.INPUTS, ["lclk", "lrst", "lbb", "ldiv"])), logic_nets, delay=COSIM_DELAY)}
+* the logic's output cells; the bridges invert, the cells restore the level
+adac [{' '.join('l' + p for p in driven)}] [{' '.join('n' + p for p in driven)}] dacb
+{outputs}
 .model adcb adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12)
-.model dacb dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=10e-12 t_fall=10e-12)
+.model dacb dac_bridge(out_low={vdd} out_high=0 out_undef={vdd / 2} t_rise=10e-12 t_fall=10e-12)
 
-* start: vctrl and C1 at the tuned voltage; the ring reference and its filter at the bias's
-* settled level. The ring is held (n1 to ground through a bench switch) until t_kick, so that
-* it and the divider start at a chosen time: the divider's first edge then meets dref's.
-* The PFD starts idle (its dynamic nodes have no DC level of their own): both flops
-* precharged and their outputs upb and y high, so the pump starts with neither up nor dn; the
-* held divider starts with div low (its last cell's modulus output low). Only these storage
-* nodes are set, the gates after them follow; set at the rails on both sides of a gate, the
-* first time step failed at ff. The band bank's switched plates start at vdd/2, where the off
-* ones settle (from 0 they creep up over some 20 cycles and pull the ring's frequency).
-.ic v(vctrl)={v0:.5f} v(xtop.xlpf.vz)={v0:.5f} v(xtop.vbr)={vbr:.5f} v(xtop.xvb.vbf)={vbr:.5f}
-+ v(xtop.xring.n1)=0
-+ v(xtop.xpfd.xu)={vdd} v(xtop.xpfd.xd)={vdd} v(xtop.upb)={0.95 * vdd:.4f}
-+ v(xtop.xpfd.yd)={0.95 * vdd:.4f} v(xtop.xmmd.m3)=0
+* the logic's input pins; bb must not be left without a load: from the BBPD's arbiter
+* resolving a near tie, an unloaded bb stopped trap at ff with "timestep too small"
+{inputs}
+
+* local nets of the bench
+{wires}
+
+* start: vctrl, C1, the ring reference and the parked track (vtr, so that the main current's
+* filter starts settled) at their measured levels, the ring kicked (n1 low);
+* the divider just past an output edge with div still high, so its first rising edge comes a
+* whole division later; the PFD idle: the ref flop precharged, the div flop reset with div
+* high, both outputs (upb, yd) high
+.ic v(vctrl)={start['vctrl']:.5f} v(xtop.xlpf.vz)={start['vctrl']:.5f} v(xtop.vbr)={start['vbr']:.5f}
++ v(xtop.vtr)={start['vtr']:.5f} v(xtop.xring.n1)=0 v(xtop.xring.n2)={vdd}
++ v(xtop.xmmd.m3)={vdd} v(xtop.xmmd.o0)=0 v(xtop.xmmd.o1)={vdd} v(xtop.xmmd.o2)={vdd} v(xtop.xmmd.o3)=0
++ v(xtop.xpfd.xu)={vdd} v(xtop.upb)={0.95 * vdd:.4f} v(xtop.xpfd.xd)=0 v(xtop.xpfd.yd)={0.95 * vdd:.4f}
 + {bank_ic("xtop.xring", vdd)}
-vhold hold 0 pwl(0 1 {t_kick:.6e} 1 {t_kick + 2e-12:.6e} 0)
-shold xtop.xring.n1 0 hold 0 swhold
-.model swhold sw(vt=0.5 vh=0 ron=1 roff=1e12)
-* rshunt: the dynamic (TSPC) nodes of the divider have no DC path at the operating point
-.options method={method} rshunt=1e9
+* rshunt: the divider's TSPC nodes have no DC path at the operating point
+.options method=trap rshunt=1e9
 .control
-save v(dref) v(div) v(vctrl) v(ck) i(vdd)
-tran 1p {tstop:.6e} 0 {max_step:.2e}
+save v(dref) v(div) v(vctrl) i(vdd)
+tran 1p {tstop:.6e} 0 {MAX_STEP:.2e}
 set wr_singlescale
 set wr_vecnames
-wrdata {table}.txt v(dref) v(div) v(vctrl) v(ck) i(vdd)
+wrdata {table}.txt v(dref) v(div) v(vctrl) i(vdd)
+rusage all
 quit
 .endc
 .end
 """
 
 
-def simulate(ctx, name, vvp, v0, vbr, start, tstop):
-    """Run the deck; on ngspice's "timestep too small" run it again with gear integration, then
-    with gear and a 10 % shorter maximum step (a different sequence of steps past the same
-    event). Any other failure, or a third one, stands."""
+def whole_steps(t):
+    """T rounded up to a whole number of maximum steps: a last step of a few attoseconds
+    before the stop time aborts ngspice."""
+    return float(f"{math.ceil(t / MAX_STEP) * MAX_STEP:.6e}")
+
+
+def simulate(ctx, name, text, tstop):
     before = sim.cpu_s()
-    for k, (method, scale) in enumerate(STEP_RETRIES):
-        try:
-            ctx.run(name, deck(ctx, vvp, v0, vbr, start, tstop, name, MAX_STEP * scale, method))
-            break
-        except sim.SimError as exc:
-            if "timestep too small" not in str(exc).lower() or k == len(STEP_RETRIES) - 1:
-                raise
-            RETRIES.append(name)
-            with open(ctx.dir / "retries.log", "a") as fh:
-                fh.write(f"{name}: {exc}; again with {STEP_RETRIES[k + 1]}\n")
+    ctx.run(name, text)
     cpu = sim.cpu_s() - before
     w = ctx.read(name, tstop)
     keep = np.r_[np.diff(w["time"]) > 0, True]     # d_cosim may repeat a time point
@@ -175,25 +206,13 @@ def edges(ctx, w):
     return (meas.edges(t, w["v(dref)"], ctx.vdd / 2), meas.edges(t, w["v(div)"], ctx.vdd / 2))
 
 
-def wrapped_error(ref, div):
-    """dref − nearest div edge, per reference edge; wrapped into ±T_REF/2 when out of lock."""
-    k = np.clip(np.searchsorted(div, ref), 1, len(div) - 1)
-    cand = np.stack([div[k - 1], div[k]])
-    near = cand[np.argmin(np.abs(cand - ref), axis=0), np.arange(ref.size)]
-    return ref - near
-
-
-def bank_ic(ring, vdd):
-    """.ic terms putting the band bank's switched plates (ring_vco's x11 … x33) at vdd/2."""
-    return " ".join(f"v({ring}.x{n}{j})={vdd / 2:.4f}" for n in (1, 2, 3) for j in range(4))
-
-
 def loaded_ring(ctx, vbr, band_code, vctrl):
-    """Frequency of the ring at VCTRL with ck loaded as in the loop: the MMD dividing by 24,
-    the output buffer and the spine driver; vbr held at the bias's settled level."""
+    """(frequency, vtr) of the ring at VCTRL with ck loaded as in the loop: the MMD dividing by
+    24, the output buffer and the spine driver; vbr held at the bias's settled level and the
+    track parked (hold high), vtr from the operating point."""
     vdd = ctx.vdd
     bits = "".join(f"vb{j} b{j} 0 {vdd if (band_code >> j) & 1 else 0}\n" for j in range(4))
-    deck = f"""KREST loop bench: the ring loaded as in the loop
+    text = f"""KREST loop bench: the ring loaded as in the loop
 {ctx.includes()}.include {ROOT / 'spice' / 'mmd.sp'}
 vdd vdd 0 {vdd}
 vvbr vbr 0 {vbr:.6f}
@@ -202,8 +221,9 @@ vctrl vctrl 0 {vctrl:.6f}
 vp2 p2 0 0
 vp1 p1 0 0
 vp0 p0 0 0
-xvb vctrl vbr ivn ivp 0 vdd 0 vco_bias
-xring ivn ivp b0 b1 b2 b3 ck vdd 0 ring_vco
+xtrack vctrl vdd vtr vdd 0 track
+xvb vctrl vbr vtr ivn ivp fvn fvp vbc 0 vdd 0 vco_bias
+xring ivn ivp fvn fvp b0 b1 b2 b3 ck vdd 0 ring_vco
 xmmd ck p0 p1 p2 p3 div vdd 0 mmd
 xob ck ob vdd 0 outbuf
 xspine ob clk_out vdd 0 spine_drv
@@ -212,133 +232,179 @@ Cw_ob ob 0 {{0.15e-15*wires}}
 .ic v(xring.n1)=0 v(xring.n2)={vdd} {bank_ic("xring", vdd)}
 .options method=trap rshunt=1e9
 .control
-save v(ck)
+save v(ck) v(vtr)
 tran 1p {T_LOADED:.4e} 0 {MAX_STEP:.1e}
 set wr_singlescale
 set wr_vecnames
-wrdata loaded_ring.txt v(ck)
+wrdata loaded_ring.txt v(ck) v(vtr)
 quit
 .endc
 .end
 """
-    ctx.run("loaded_ring", deck)
+    ctx.run("loaded_ring", text)
     w = ctx.read("loaded_ring", T_LOADED)
-    return meas.frequency(w["time"], w["v(ck)"], vdd / 2, t0=T_LOADED / 3)
+    return meas.frequency(w["time"], w["v(ck)"], vdd / 2, t0=T_LOADED / 3), float(w["v(vtr)"][0])
 
 
-def shifted(start, dt):
-    """START with the ring released DT later; where that would be too early, the reference
-    starts later instead by the same amount less, keeping their difference."""
-    tdel, t_kick = start
-    t_kick += dt
-    if t_kick < T_KICK_MIN:
-        tdel += T_KICK_MIN - t_kick
-        t_kick = T_KICK_MIN
-    return tdel, t_kick
-
-
-def locked_figures(ctx, w, tstop):
-    # The window ends at the last time point (ngspice's own tstop, which read() checked).
-    tstop = float(w["time"][-1])
-    t0 = tstop - T_WIN
-    ref, div = edges(ctx, w)
-    ref = ref[ref >= t0]
-    try:
-        err = meas.pd_error(ref, div, T_REF)
-        locked = 1
-    except meas.MeasError:
-        err = wrapped_error(ref, div)
-        locked = 0
-    t = w["time"]
-    p = -meas.mean_power(t, w["i(vdd)"], ctx.vdd, t0, tstop)
-    divw = div[div >= t0]
-    f_out = (divw.size - 1) / (divw[-1] - divw[0]) * (N_WORD + F_WORD / 65536)
-    return {"err_ps": meas.rms_about_mean(err) * 1e12, "mean_ps": float(np.mean(err)) * 1e12,
-            "pp_ps": float(np.ptp(err)) * 1e12, "power_mw": p * 1e3, "locked": locked,
-            "f_ghz": f_out / 1e9, "vctrl": float(np.mean(w["v(vctrl)"][t >= t0]))}
-
-
-def main():
-    ctx = sim.context("loop", CELLS)
+def start_state(ctx):
+    """The measured start at CTX's corner: band, vctrl (C1 and C2 at it), the ring reference,
+    g and trim. vctrl is the band bench's tune() corrected, by Kv/f, until the ring loaded
+    as in the loop runs at F_OUT."""
     band_code, v0, f_tuned = band.tune(ctx, F_OUT)
     vbr = band.ring_reference(ctx, tag="loop")
     f_up = band.ring_point(ctx, vbr, band_code, v0 + KV_STEP, f_tuned, tag="loop")
-    kvf = (f_up - f_tuned) / KV_STEP / f_tuned          # Kv/f at the start point, 1/V
+    kvf = (f_up - f_tuned) / KV_STEP / f_tuned
     g = check_dtc.codes_per_period(ctx, F_OUT)
-    g_word = int(round(g * 128))                       # 9.7 fixed point
-    print(f"start_band = {band_code}")
-    print(f"start_vctrl_v = {v0:.4f}")
-    print(f"start_f_ghz = {f_tuned / 1e9:.5f}")
-    print(f"dtc_codes_per_period = {g:.2f}")
-    print(f"start_kvf = {kvf:.3f}")
+    vctrl, f_loaded, vtr = v0, None, None
+    for k in range(3):
+        f_loaded, vtr = loaded_ring(ctx, vbr, band_code, vctrl)
+        if abs(f_loaded / F_OUT - 1) < F_TOLERANCE or k == 2:
+            break
+        vctrl += (F_OUT - f_loaded) / (kvf * F_OUT)
+    return {"band": int(band_code), "vctrl": float(vctrl), "vbr": float(vbr), "vtr": vtr,
+            "kvf": float(kvf),
+            "g": float(g), "g_word": int(round(g * 128)), "trim": TRIM_ZERO,
+            "f_tuned": float(f_tuned), "vctrl_tuned": float(v0), "f_loaded": float(f_loaded)}
 
-    vvp_on = build_logic(ctx.dir, "logic_on", band_code, g_word)
-    vvp_off = build_logic(ctx.dir, "logic_dtc0", band_code, 0)
 
-    # The ring as loaded in the loop (the MMD and the output buffer on ck; tune() stands in
-    # for them by 1 fF): its frequency at the tuned vctrl, and the vctrl corrected by Kv/f.
-    f_loaded = loaded_ring(ctx, vbr, band_code, v0)
-    v0 = v0 + (F_OUT - f_loaded) / (kvf * F_OUT)
-    f_loaded2 = loaded_ring(ctx, vbr, band_code, v0)
-    print(f"loaded_f_ghz = {f_loaded / 1e9:.5f}")
-    print(f"start_vctrl_loaded_v = {v0:.4f}")
-    print(f"start_f_loaded_ghz = {f_loaded2 / 1e9:.5f}")
-
-    # DR-9: time a 20 ns slice of the whole deck. The slices also set the start: the
-    # reference's first edge and the ring's release, so that the divider's first edge meets
-    # dref's first edge and the loop starts aligned, without a long first pump pulse.
-    # Slice 1 measures dref's delay after the reference edge and the divider's first edge
-    # after the release; slice 2, started from them, measures the frequency error left; slice
-    # 3 the phase left over 10–20 ns, which the release then absorbs. The runs are
-    # deterministic: the main run repeats slice 3's first 20 ns but for that shift.
-    w, _ = simulate(ctx, "slice", vvp_on, v0, vbr, (T_START, T_KICK), T_SLICE)
+def first_edges(ctx, start, vvp, ports, tag):
+    """Probe slice: the reference held back to T_PROBE, so div's first edge comes unpulled.
+    Returns (div's first edge, dref's delay after the reference source's edge)."""
+    tstop = whole_steps(T_PROBE + 2.5e-9)
+    w, cpu = simulate(ctx, f"{tag}_probe", deck(ctx, start, vvp, T_PROBE, tstop,
+                                                f"{tag}_probe", ports), tstop)
     ref, div = edges(ctx, w)
-    delta_ref, delta_div = ref[0] - T_START, div[0] - T_KICK
-    tdel = max(T_START, delta_div - delta_ref + T_KICK_MIN)
-    start = (tdel, tdel + delta_ref - delta_div)
-    w, slice_cpu = simulate(ctx, "slice2", vvp_on, v0, vbr, start, T_SLICE)
-    # Slice 2's phase error drifts by T_REF times the ring's frequency error, which the loop
-    # has barely begun to correct in 20 ns: vctrl is corrected by Kv/f for it, and slice 3,
-    # from the corrected state, gives the phase that the release absorbs.
-    ref, div = edges(ctx, w)
-    err = wrapped_error(ref, div)
-    drift = float(np.polyfit(np.arange(2, err.size), err[2:], 1)[0])   # s a reference cycle
-    v0 = v0 - drift / T_REF / kvf
-    w, _ = simulate(ctx, "slice3", vvp_on, v0, vbr, start, T_SLICE)
-    ref, div = edges(ctx, w)
-    late = ref[ref > T_SLICE / 2]
-    offset = float(np.mean(wrapped_error(late, div)))
-    start = shifted(start, offset)
-    projected = slice_cpu / T_SLICE * (T_RUN + T_RUN_DTC0) / 60
-    print(f"slice_cpu_s = {slice_cpu:.1f}")
-    print(f"projected_cpu_min = {projected:.1f}")
-    print(f"slice2_drift_ps = {drift * 1e12:.2f}")
-    print(f"start_vctrl_final_v = {v0:.4f}")
-    print(f"slice3_offset_ps = {offset * 1e12:.1f}")
-    print(f"ref_delay_ps = {start[0] * 1e12:.1f}")
-    print(f"ring_release_ps = {start[1] * 1e12:.1f}")
+    if ref.size != 1 or div.size < 1 or div[0] > T_PROBE:
+        raise meas.MeasError(f"probe slice: {ref.size} dref edges, div edges {div[:2]}")
+    return float(div[0]), float(ref[0] - T_PROBE), cpu
 
-    w, cpu_on = simulate(ctx, "loop_dtc_on", vvp_on, v0, vbr, start, T_RUN)
-    on = locked_figures(ctx, w, T_RUN)
-    # With the DTC held at 0, dref comes earlier by the DTC's mean delay, 0.625 of a VCO
-    # period over the residues 0, 1/4, 1/2, 3/4: release the ring that much earlier.
-    w, cpu_off = simulate(ctx, "loop_dtc0", vvp_off, v0, vbr,
-                          shifted(start, -0.625 / F_OUT), T_RUN_DTC0)
-    off = locked_figures(ctx, w, T_RUN_DTC0)
 
-    print(f"locked = {on['locked']}")
-    print(f"phase_err_ps = {on['err_ps']:.3f}")
-    print(f"phase_err_mean_ps = {on['mean_ps']:.2f}")
-    print(f"phase_err_pp_ps = {on['pp_ps']:.2f}")
-    print(f"locked_dtc0 = {off['locked']}")
-    print(f"phase_err_dtc0_ps = {off['err_ps']:.3f}")
-    print(f"f_locked_ghz = {on['f_ghz']:.5f}")
-    print(f"vctrl_locked_v = {on['vctrl']:.4f}")
-    print(f"power_mw = {on['power_mw']:.3f}")
-    print(f"loop_cpu_s = {cpu_on:.1f}")
-    print(f"loop_dtc0_cpu_s = {cpu_off:.1f}")
-    print(f"step_retries = {len(RETRIES)}")
+def closed_loop(ctx, start, cycles=CYCLES, dtc=True, tag="loop"):
+    """Run the loop from START with dref's first edge STEP after div's first edge, for CYCLES
+    reference cycles. Returns the PFD time error per reference cycle (its times t, errors e,
+    in s; cycle 0 is dref's first edge), the figures, and writes TAG_pfd_error.txt."""
+    ports = kit_cells(ctx.dir, sorted(set(REF_DRIVER) | set(OUTPUT_CELL.values())
+                                      | {OUTPUT_CELL_DEFAULT, INPUT_CELL}))
+    vvp = build_logic(ctx.dir, f"logic_{tag}", start["band"], start["g_word"] if dtc else 0)
+    div1, ref_delay, probe_cpu = first_edges(ctx, start, vvp, ports, tag)
+    t_ref = div1 + STEP - ref_delay
+    if t_ref < CFG_EDGES * 40e-12 + 0.2e-9:
+        raise meas.MeasError(f"div's first edge at {div1 * 1e9:.3f} ns: the reference would "
+                             "start inside the logic's set-up burst")
+    print(f"{tag}: div's first edge {div1 * 1e9:.4f} ns, dref delay {ref_delay * 1e12:.1f} ps,"
+          f" reference from {t_ref * 1e9:.4f} ns", file=sys.stderr)
+    tstop = whole_steps(t_ref + ref_delay + (cycles - 0.5) * T_REF)
+    w, cpu = simulate(ctx, tag, deck(ctx, start, vvp, t_ref, tstop, tag, ports), tstop)
+    ref, div = edges(ctx, w)
+    err = meas.pd_error(ref, div, T_REF)
+    t = w["time"]
+    t1 = float(t[-1])
+    t0 = t1 - min(T_WIN, (t1 - ref[0]) / 2)         # half the run in a shorter slice
+    np.savetxt(ctx.dir / f"{tag}_pfd_error.txt", np.c_[ref, err * 1e12], fmt="%.6e %.4f",
+               header=f"PFD time error per reference cycle, {ctx.corner}: dref rising time (s), "
+                      "dref - div (ps)")
+    last = err[ref >= t0]
+    t4, e4 = average(ref, err)
+    mean = float(np.mean(last))
+    outside = np.nonzero(np.abs(e4 - mean) > SETTLE_BAND)[0]
+    if outside.size and outside[-1] == e4.size - 1:
+        settle = math.nan
+    else:
+        settle = t4[outside[-1] + 1] - ref[0] if outside.size else 0.0
+    divw = div[div >= t0]
+    return {
+        "t": ref, "e": err, "first_error_ps": err[0] * 1e12,
+        "settle_ns": settle * 1e9,
+        "phase_err_ps": meas.rms_about_mean(last) * 1e12,
+        "phase_err_mean_ps": mean * 1e12,
+        "phase_err_pp_ps": float(np.ptp(last)) * 1e12,
+        "power_mw": -meas.mean_power(t, w["i(vdd)"], ctx.vdd, t0, t1) * 1e3,
+        "f_locked_ghz": (divw.size - 1) / (divw[-1] - divw[0]) * (F_OUT / F_REF) / 1e9,
+        "vctrl_locked_v": float(np.mean(w["v(vctrl)"][t >= t0])),
+        "probe_cpu_s": probe_cpu, "run_cpu_s": cpu, "cycles": int(ref.size),
+    }
+
+
+def average(t, e, n=AVERAGE):
+    """Sliding mean of E over N cycles, timed at each window's last cycle."""
+    e = np.asarray(e, dtype=float)
+    if e.size < n:
+        raise meas.MeasError(f"{e.size} cycles: too few for a {n}-cycle mean")
+    return np.asarray(t)[n - 1:], np.convolve(e, np.ones(n) / n, mode="valid")
+
+
+def step_err_pct(e_tx, e_model):
+    """max |tx − model| / max |model| of the 4-cycle mean PFD error, both per reference cycle
+    from dref's first edge, compared over the cycles both hold."""
+    n = min(len(e_tx), len(e_model))
+    a = np.convolve(np.asarray(e_tx[:n], float), np.ones(AVERAGE) / AVERAGE, mode="valid")
+    b = np.convolve(np.asarray(e_model[:n], float), np.ones(AVERAGE) / AVERAGE, mode="valid")
+    if n < 2 * AVERAGE or not np.any(b):
+        raise meas.MeasError(f"model comparison: {n} common cycles, model all zero: "
+                             f"{not np.any(b)}")
+    return float(np.max(np.abs(a - b)) / np.max(np.abs(b)) * 100)
+
+
+def print_start(start):
+    print(f"start_band = {start['band']}")
+    print(f"start_vctrl_v = {start['vctrl']:.4f}")
+    print(f"start_kvf = {start['kvf']:.3f}")
+    print(f"dtc_codes_per_period = {start['g']:.2f}")
+    print(f"start_f_loaded_ghz = {start['f_loaded'] / 1e9:.5f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="KREST transistor loop bench")
+    parser.add_argument("--dtc-off", action="store_true",
+                        help="DR-1: the loop with the DTC code held at 0 against the DTC on")
+    parser.add_argument("--cycles", type=int, default=CYCLES,
+                        help="reference cycles of the run (a shorter slice while designing)")
+    args = parser.parse_args(argv)
+    ctx = sim.context("loop_dtc_off" if args.dtc_off else "loop", CELLS)
+
+    print(f"{ctx.corner}: measuring the start state", file=sys.stderr)
+    start = start_state(ctx)
+    print_start(start)
+
+    if args.dtc_off:
+        dtc_off(ctx, start, min(args.cycles, CYCLES_DTC_OFF))
+        return
+
+    print(f"{ctx.corner}: loop run, {args.cycles} reference cycles", file=sys.stderr)
+    on = closed_loop(ctx, start, args.cycles, dtc=True, tag="loop")
+    print_loop(on)
     print(f"cpu_s = {sim.cpu_s():.1f}")
+    if math.isnan(on["settle_ns"]):
+        sys.exit(f"the PFD error had not settled within {SETTLE_BAND * 1e12:g} ps of its "
+                 f"final mean by the run's end")
+
+
+def dtc_off(ctx, start, cycles):
+    """DR-1: the loop from the same start with the DTC on and with its code held at 0 (g
+    written 0), CYCLES reference cycles each."""
+    figures = {}
+    for dtc, tag in ((True, "loop"), (False, "loop_dtc0")):
+        print(f"{ctx.corner}: loop run, DTC {'on' if dtc else 'code held at 0'}, {cycles} "
+              "reference cycles", file=sys.stderr)
+        figures[tag] = closed_loop(ctx, start, cycles, dtc=dtc, tag=tag)
+    on, off = figures["loop"], figures["loop_dtc0"]
+    print(f"cycles = {cycles}")
+    print(f"phase_err_ps = {on['phase_err_ps']:.5g}")
+    print(f"phase_err_mean_ps = {on['phase_err_mean_ps']:.5g}")
+    print(f"phase_err_dtc0_ps = {off['phase_err_ps']:.5g}")
+    print(f"phase_err_dtc0_mean_ps = {off['phase_err_mean_ps']:.5g}")
+    print(f"phase_err_dtc0_pp_ps = {off['phase_err_pp_ps']:.5g}")
+    print(f"dtc0_over_dtc_on = {off['phase_err_ps'] / on['phase_err_ps']:.4g}")
+    print(f"cpu_s = {sim.cpu_s():.1f}")
+
+
+def print_loop(figures):
+    """The loop run's figures; settle_ns only where the error settled within the run."""
+    for key in ("first_error_ps", "settle_ns", "phase_err_ps", "phase_err_mean_ps",
+                "phase_err_pp_ps", "f_locked_ghz", "vctrl_locked_v", "power_mw"):
+        if not math.isnan(figures[key]):
+            print(f"{key} = {figures[key]:.5g}")
+    print(f"loop_cpu_s = {figures['run_cpu_s']:.1f}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,820 @@
+#!/usr/bin/env python3
+"""KREST model bench"""
+
+import argparse
+import contextlib
+import io
+import json
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import band  # noqa: E402
+import check_bbpd  # noqa: E402
+import check_dtc  # noqa: E402
+import check_mmd  # noqa: E402
+import check_pump  # noqa: E402
+import meas  # noqa: E402
+import sim  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import budget  # noqa: E402
+import rnm  # noqa: E402
+
+CELLS = ["ring_vco", "vco_bias", "bias", "track", "pulse", "mmd23", "dtc", "pfd", "cp", "lpf",
+         "bbpd", "outbuf", "spine_drv"]
+F_REF = 250e6
+# The plan's four frequencies as words (N, F)
+PLAN = {4.0e9: (16, 0), 5.0e9: (20, 0), 6.0625e9: (24, 16384), 7.0e9: (28, 0)}
+F_TYPICAL = 6.0625e9
+# Spur words: 24 + {1/1024, 1/256, 1/64, 1/16, 1/4, 19661/65536}, 23 + {255/256, 63/64}
+SPUR_WORDS = [(24, 64), (24, 256), (24, 1024), (24, 4096), (24, 16384), (24, 19661),
+              (23, 65280), (23, 64512)]
+SHAPE_BANDS = (0, 5, 10, 15)        # bands measured over the whole vctrl range
+SHAPE_POINTS = (0.0, 1 / 7, 2 / 7, 0.5, 5 / 7, 6 / 7, 1.0)   # share of vdd
+KV_STEP = 0.02                       # V, Kv/f at the lock point from ±KV_STEP
+DTC_CODES = [0, 1, 2, 4, 8, 16, 32, 64, 128, 256, 511, 96, 192, 288, 384, 448, 255, 257]
+MMD_CYCLES = 4                       # divider cycles measured (delay and high time)
+FLOP_OFFSET = 5e-12                  # DR-3's flop offset
+SPUR_LOCK_US = 20.0                  # spur runs: time allowed for lock and cal_done
+RAMP_RATE = 0.01                     # K/us, DR-17: -40 to 125 C in 16.5 ms
+RAMP_US = 200.0                      # the same ramp's length in the model's run
+WINDOW_INNER = 0.25                  # DR-17: vctrl inside 0.25 ... vdd - 0.25 while locked
+
+
+def log(text):
+    print(f"model: [{sim.cpu_s():.0f} CPU-s] {text}", file=sys.stderr, flush=True)
+
+
+# ---- block measurements
+
+def ring_table(ctx, vbr):
+    """f (Hz) of every band on the model's vctrl grid (15 points, 0 ... vdd).
+
+    All bands run at mid-window; bands SHAPE_BANDS also at SHAPE_POINTS. A band's shape
+    f(v)/f(mid) is interpolated between the measured bands along 1/f(mid), which is linear in
+    the bank's capacitance."""
+    vdd = ctx.vdd
+    mid = vdd / 2
+    f_mid = band.sweep(ctx, vbr, mid, tag="model")
+    volts = np.array(SHAPE_POINTS) * vdd
+    shapes = {}
+    for v in volts:
+        if abs(v - mid) < 1e-9:
+            continue
+        guess = f_mid[list(SHAPE_BANDS)] * (1 + 0.9 * (v - mid))
+        got = band.ring_points(ctx, vbr, float(v), list(SHAPE_BANDS), list(guess), tag="model")
+        for b, f in zip(SHAPE_BANDS, got):
+            shapes.setdefault(b, {})[float(v)] = f
+    for b in SHAPE_BANDS:
+        shapes[b][mid] = f_mid[b]
+    grid = np.linspace(0, vdd, 15)
+    measured = np.array(sorted(shapes[SHAPE_BANDS[0]]))
+    shape = np.array([[shapes[b][v] / f_mid[b] for v in measured] for b in SHAPE_BANDS])
+    inv = 1 / f_mid[list(SHAPE_BANDS)]
+    table = []
+    for b in range(band.BANDS):
+        s = np.array([np.interp(1 / f_mid[b], inv, shape[:, k]) for k in range(measured.size)])
+        # monotone cubic through the measured points
+        table.append(f_mid[b] * PchipInterpolator(measured, s)(grid))
+    return grid, np.array(table), f_mid, shapes
+
+
+def temperature_coefficient(ctx, band_code, vctrl, f_nom):
+    """Share of f a kelvin at fixed vctrl and band, the bias's own drift included: a line
+    through -40 C, the corner's temperature and 125 C."""
+    temps, fs = [ctx.temp], [f_nom]
+    for t in (-40.0, 125.0):
+        if abs(t - ctx.temp) < 1:
+            continue
+        vbr = band.ring_reference(ctx, tag="model_temp", temp=t)
+        fs.append(band.ring_point(ctx, vbr, band_code, vctrl, f_nom, tag="model_temp", temp=t))
+        temps.append(t)
+    slope = np.polyfit(temps, fs, 1)[0]
+    return slope / f_nom, dict(zip(temps, fs))
+
+
+def subckt_lines(netlist, cell):
+    """The element lines of CELL's .subckt in NETLIST, comments dropped, continuations joined."""
+    lines, inside = [], False
+    for raw in Path(netlist).read_text().splitlines():
+        text = re.split(r"[$;]", raw, maxsplit=1)[0].strip()
+        if not text or text.startswith("*"):
+            continue
+        low = text.lower()
+        if low.startswith(".subckt"):
+            inside = low.split()[1] == cell
+        elif low.startswith(".ends"):
+            inside = False
+        elif inside and text.startswith("+") and lines:
+            lines[-1] += " " + text[1:].strip()
+        elif inside:
+            lines.append(text)
+    if not lines:
+        raise sim.SimError(f"{netlist}: no subcircuit {cell}")
+    return lines
+
+
+def loop_filter(ctx):
+    """R, C1, C2 of the lpf cell in the run's netlist, times the corner's rfac and cfac."""
+    r, caps = None, {}
+    for ln in subckt_lines(ctx.netlist, "lpf"):
+        words = ln.split()
+        m = re.fullmatch(r"\{([0-9.eE+-]+)\*(rfac|cfac|wires)\}", words[3]) if len(words) > 3 else None
+        if not m:
+            continue
+        value = float(m.group(1))
+        if words[0][0].upper() == "R" and m.group(2) == "rfac":
+            r = (value * ctx.params["rfac"], words[1].lower(), words[2].lower())
+        elif words[0][0].upper() == "C" and m.group(2) == "cfac":
+            caps[(words[1].lower(), words[2].lower())] = value * ctx.params["cfac"]
+    if r is None:
+        raise sim.SimError("lpf: no resistor {R*rfac} found")
+    _, a, b = r
+    port = "vctrl"
+    inner = b if a == port else a
+    c1 = sum(v for (n1, n2), v in caps.items() if inner in (n1, n2))
+    c2 = sum(v for (n1, n2), v in caps.items() if port in (n1, n2))
+    if c1 <= 0 or c2 <= 0:
+        raise sim.SimError(f"lpf: C1 {c1}, C2 {c2} not found")
+    return r[0], c1, c2
+
+
+def pump(ctx, vctrl):
+    """Up and down currents at VCTRL, the PFD's reset width, the leakage at trim code 32 and
+    the trim's full scale (check_pump's decks)."""
+    q = {}
+    widths = None
+    for dt in (-20e-12, 0.0, 20e-12):
+        q[dt], wid, _ = check_pump.charge(ctx, dt, vctrl)
+        if dt == 0.0:
+            widths = wid
+    i_up = (q[20e-12] - q[0.0]) / 20e-12
+    i_dn = (q[0.0] - q[-20e-12]) / 20e-12
+    leak = check_pump.trim_current(ctx, 32, vctrl)
+    i0, i63 = (check_pump.trim_current(ctx, c, vctrl) for c in (0, 63))
+    return {"i_up": i_up, "i_dn": i_dn, "reset": min(widths), "leak": leak,
+            "trim_span": 0.5 * (i63 - i0) / i_up, "offset_s": -q[0.0] / (0.5 * (i_up + i_dn))}
+
+
+def pump_mean(ctx, vctrl):
+    """The pump's mean current (A) at VCTRL, from the charge at dt = ±20 ps."""
+    q = [check_pump.charge(ctx, dt, vctrl)[0] for dt in (-20e-12, 20e-12)]
+    return (q[1] - q[0]) / 40e-12
+
+
+def pump_noise(ctx, vctrl):
+    """The pump's output current noise (A²/Hz) with both switches on and both off, from
+    .noise (the operating point of check_pump's bias unit)."""
+    out = {}
+    vdd = ctx.vdd
+    vb = check_pump.vbn(ctx)
+    for state, on in (("on", 1), ("off", 0)):
+        bits = "".join(f"Vt{k} trim{k} 0 {vdd if (32 >> k) & 1 else 0}\n" for k in range(6))
+        deck = ctx.includes() + f"""* KREST model bench: pump current noise, switches {state}
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Ib vdd vbn 25u
+Nbu vbn vbn vss vss nmos_rvt nfin=4 l=40n
+Vu up 0 {vdd * on}
+Vub upb 0 {vdd * (1 - on)}
+Vdn dn 0 {vdd * on}
+Vdnb dnb 0 {vdd * (1 - on)}
+{bits}Vp preset 0 0
+Vc vc 0 {vctrl}
+Vsense vc vctrl 0
+X2 up upb dn dnb vbn trim0 trim1 trim2 trim3 trim4 trim5 preset vctrl vdd vss cp
+Hout out 0 Vsense 1
+Vin nin 0 dc 0 ac 1
+Rin nin 0 1k
+.nodeset v(vbn)={vb} v(x2.vbl)={vb} v(x2.vd)={vctrl}
+.options sparse
+.noise v(out) Vin dec 10 1e3 1e9
+.control
+run
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata pump_noise_{state}.txt onoise_spectrum
+quit
+.endc
+.end
+"""
+        ctx.run(f"pump_noise_{state}", deck)
+        w = ctx.read(f"pump_noise_{state}")
+        f = w["frequency"]
+        out[state] = (f, w["onoise_spectrum"] ** 2)
+    return out
+
+
+def divider(ctx):
+    """check_mmd's case at 6.0625 GHz over MMD_CYCLES output cycles (its own check counts 20):
+    delay, div's high time, power."""
+    keep = check_mmd.N_CHECK
+    check_mmd.N_CHECK = MMD_CYCLES
+    try:
+        return check_mmd.check(ctx, F_TYPICAL, "model_mmd")
+    finally:
+        check_mmd.N_CHECK = keep
+
+
+def dtc_table(ctx):
+    """512 delays (s), reference edge to dref edge, from DTC_CODES in one transient: each bit's
+    weight and a cubic bow in the code, fitted to the measured codes. Also the fit's largest
+    error (s) and the pulse and DTC's power (W) over the run."""
+    d = check_dtc.delays(ctx, DTC_CODES, name="model_dtc")
+    w = ctx.read("model_dtc")
+    t = w["time"]
+    ref = meas.edges(t, w["v(in)"], ctx.vdd / 2)
+    power = check_dtc.power(ctx, w, t, ref[1], ref[-1])
+    codes = np.array(DTC_CODES)
+
+    def design(c):
+        bits = ((c[:, None] >> np.arange(9)) & 1).astype(float)
+        x = c / 511
+        return np.column_stack([np.ones(c.size), bits, x ** 2, x ** 3])
+
+    coef, *_ = np.linalg.lstsq(design(codes), d, rcond=None)
+    table = design(np.arange(512)) @ coef
+    fit_err = float(np.max(np.abs(design(codes) @ coef - d)))
+    return table, fit_err, power
+
+
+def bbpd_offset(ctx):
+    """The flop's offset bound (s) and its decision time, from check_bbpd's skew list: the
+    decisions are right down to bbpd_min_skew_ps, so the offset is within it."""
+    text = io.StringIO()
+    with contextlib.redirect_stdout(text):
+        check_bbpd.main()
+    figs = dict(re.findall(r"^(\w+) = (\S+)$", text.getvalue(), re.M))
+    if int(float(figs["bbpd_errors"])) != 0:
+        raise meas.MeasError(f"bbpd: {figs['bbpd_errors']} wrong decisions down to 0.05 ps")
+    return float(figs["bbpd_min_skew_ps"]) * 1e-12, float(figs["bbpd_tq_max_ps"]) * 1e-12
+
+
+def measure(ctx):
+    """Every block at CTX's corner, as the model's parameters (rnm names), and the figures the
+    budget needs besides."""
+    p = rnm.nominal()
+    extra = {}
+    vdd = ctx.vdd
+    p["vdd_v"] = vdd
+    p["f_ref_hz"] = F_REF
+    p["temp_nom_c"] = ctx.temp
+
+    log("ring: reference and tuning table (vtr parked)")
+    vbr = band.ring_reference(ctx, tag="model")
+    grid, table, f_mid, _ = ring_table(ctx, vbr)
+    p["vco_vctrl_v"] = list(grid)
+    p["vco_f_hz"] = [list(r) for r in table]
+    near = int(np.argmin(np.abs(f_mid - F_TYPICAL)))
+    p["vco_temp_coef"], temps = temperature_coefficient(ctx, near, vdd / 2, f_mid[near])
+    extra.update(vbr=vbr, f_mid=list(f_mid), near=near, temp_points=temps)
+    log(f"ring: mid-window {f_mid[0] / 1e9:.3f} ... {f_mid[-1] / 1e9:.3f} GHz; "
+        f"drift {p['vco_temp_coef'] * 1e6:.0f} ppm/K in band {near}")
+
+    log("main current, track and the ring's share")
+    vtr, i_ref = main_current(ctx, vbr)
+    i_park = float(np.interp(vdd / 2, vtr, i_ref))
+    vc, vtr_lo, vtr_hi, rate = track_rate(ctx)
+    share = i_ref / i_park - 1
+    dshare = float(np.interp(vdd / 2, vtr, np.gradient(share, vtr)))
+    p["track_min"] = float(np.interp(vtr_lo, vtr, share))
+    p["track_max"] = float(np.interp(vtr_hi, vtr, share))
+    p["track_gain_per_vs"] = dshare * rate
+    dv = 0.05
+    f_lo, f_hi = band.ring_points(ctx, vbr, vdd / 2, [near, near],
+                                  [f_mid[near] * 0.95, f_mid[near] * 1.05], tag="model_share",
+                                  vtr=[vdd / 2 - dv, vdd / 2 + dv])
+    s_lo = float(np.interp(vdd / 2 - dv, vtr, share))
+    s_hi = float(np.interp(vdd / 2 + dv, vtr, share))
+    p["vco_main_share"] = math.log(f_hi / f_lo) / math.log((1 + s_hi) / (1 + s_lo))
+    p["bias_tau_slow_s"] = vco_bias_filter_tau(ctx)
+    extra.update(i_vbc=i_park, track_center_v=vc)
+    log(f"main: vbc {i_park * 1e6:.1f} uA; track {p['track_min']:+.2f} ... "
+        f"{p['track_max']:+.2f}, {p['track_gain_per_vs']:.0f} /(V s); "
+        f"d ln f/d ln I {p['vco_main_share']:.3f}")
+
+    log("loop filter from the netlist")
+    r, c1, c2 = loop_filter(ctx)
+    p["lpf_r_ohm"], p["lpf_c1_f"], p["lpf_c2_f"] = r, c1, c2
+
+    # check_pump's decks feed the pump 25 uA; the loop feeds it vbc's current
+    log("pump and PFD at 0.25, vdd/2 and vdd - 0.25 V")
+    scale = i_park / check_pump_unit()
+    mid = pump(ctx, vdd / 2)
+    for key in ("i_up", "i_dn", "leak"):
+        mid[key] *= scale
+    p["cp_i_up_a"], p["cp_i_dn_a"] = mid["i_up"], mid["i_dn"]
+    p["cp_leak_a"] = mid["leak"]
+    p["cp_trim_span"] = mid["trim_span"]
+    p["pfd_reset_delay_s"] = mid["reset"]
+    extra["pump"] = mid
+    extra["icp"] = {0.25: pump_mean(ctx, 0.25) * scale,
+                    vdd / 2: 0.5 * (mid["i_up"] + mid["i_dn"]),
+                    vdd - 0.25: pump_mean(ctx, vdd - 0.25) * scale}
+    log(f"pump: up {mid['i_up'] * 1e6:.1f} uA, down {mid['i_dn'] * 1e6:.1f} uA, "
+        f"leak {mid['leak'] * 1e9:.2f} nA, reset {mid['reset'] * 1e12:.1f} ps")
+
+    log("divider at 6.0625 GHz")
+    mmd = divider(ctx)
+    if mmd["bad"]:
+        raise meas.MeasError(f"mmd: {mmd['bad']} wrongly divided cycles")
+    p["mmd_delay_s"] = mmd["delay"]
+    p["mmd_high_cycles"] = mmd["high"]
+    extra["mmd_power_w"] = mmd["power"]
+
+    log("DTC table")
+    table_s, fit_err, power = dtc_table(ctx)
+    p["dtc_delay_s"] = list(table_s)
+    extra.update(dtc_fit_err_s=fit_err, dtc_power_w=power)
+
+    log("bang-bang flop")
+    p["bbpd_offset_s"], p["bbpd_delay_s"] = bbpd_offset(ctx)
+    extra["bbpd_offset_bound_s"] = p["bbpd_offset_s"]
+    return p, extra
+
+
+def check_pump_unit():
+    """The bias current (A) that check_pump's decks feed the pump's unit, read from its deck."""
+    import inspect
+    m = re.search(r"^Ib vdd vbn ([0-9.]+)u$", inspect.getsource(check_pump.deck), re.M)
+    if m is None:
+        raise sim.SimError("check_pump.deck: no 'Ib vdd vbn ...u' line for the pump's unit")
+    return float(m.group(1)) * 1e-6
+
+
+def fit(ctx):
+    """The model's parameters measured at CTX's corner, written as params_fit.svh in its run
+    folder: (params, path). The loop bench calls this for its own start."""
+    p, extra = measure(ctx)
+    path = Path(ctx.dir) / "params_fit.svh"
+    rnm.write_params(p, path, f"KREST model parameters measured at {ctx.corner}, "
+                     f"{ctx.temp:g} C, vdd {ctx.vdd} V (bench/model.py)")
+    p["_extra"] = extra
+    return p, path
+
+
+def run_step(params, state, folder, step_s=100e-12):
+    """The model's response to dref's first edge STEP_S late, from STATE (band, vctrl_v, vz_v,
+    g_word, trim) at 6.0625 GHz: rnm's step case."""
+    n, f = PLAN[F_TYPICAL]
+    return rnm.run("step", params, n=n, f=f, folder=folder, state=state, step_s=step_s)
+
+
+def main_current(ctx, vbr):
+    """The pump's reference current (vco_bias's vbc diode, a quarter of the main current) over
+    vtr from 0 to vdd, vctrl at mid-window: (vtr, I) from one DC sweep."""
+    vdd = ctx.vdd
+    deck = f"""KREST model bench: main current against vtr
+{ctx.includes()}
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vvbr vbr 0 {vbr:.6f}
+Vctrl vctrl 0 {vdd / 2:.6f}
+Vvtr vtr 0 {vdd / 2:.6f}
+Vfast fast 0 0
+Xvb vctrl vbr vtr ivn ivp fvn fvp vbc fast vdd vss vco_bias
+.control
+save @n.xvb.nbd[ids]
+dc Vvtr 0 {vdd:.4f} 0.005
+set wr_singlescale
+set wr_vecnames
+wrdata model_main.txt @n.xvb.nbd[ids]
+quit
+.endc
+.end
+"""
+    ctx.run("model_main", deck)
+    w = sim.read_wrdata(ctx.dir / "model_main.txt")
+    names = list(w)
+    return w[names[0]], np.abs(w[names[1]])
+
+
+def track_rate(ctx):
+    """The track's integrator: its centre vc, the levels vtr runs to, and its rate d(vtr)/dt
+    per volt of vctrl - vc (band.track_state's Gm over the vtr capacitor of the netlist)."""
+    vc, vtr_lo, vtr_hi, gm = band.track_state(ctx, tag="model")
+    c = 0.0
+    for ln in subckt_lines(ctx.netlist, "track"):
+        words = ln.split()
+        m = re.fullmatch(r"\{([0-9.eE+-]+)\*cfac\}", words[3]) if len(words) > 3 else None
+        if words[0][0].upper() == "C" and m and "vtr" in (words[1].lower(), words[2].lower()):
+            c += float(m.group(1)) * ctx.params["cfac"]
+    if c <= 0:
+        raise sim.SimError("track: no capacitor {C*cfac} on vtr")
+    return vc, vtr_lo, vtr_hi, abs(gm) / c
+
+
+def fine_pole(ctx, vbr, band_code, vctrl):
+    """The fine path's -3 dB frequency (Hz) from vctrl to the fine starvers' gates, the ring
+    attached (small signal, vtr parked)."""
+    vdd = ctx.vdd
+    bits = "".join(f"Vb{j} b{j} 0 {vdd if (band_code >> j) & 1 else 0}\n" for j in range(4))
+    deck = f"""KREST model bench: fine path bandwidth
+{ctx.includes()}
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vvbr vbr 0 {vbr:.6f}
+Vctrl vctrl 0 dc {vctrl:.6f} ac 1
+Vvtr vtr 0 {vdd / 2:.6f}
+Vfast fast 0 0
+{bits}Xvb vctrl vbr vtr ivn ivp fvn fvp vbc fast vdd vss vco_bias
+Xring ivn ivp fvn fvp b0 b1 b2 b3 ck vdd vss ring_vco
+Cck ck vss 1f
+.options sparse
+.control
+ac dec 20 1e4 1e11
+set wr_singlescale
+set wr_vecnames
+wrdata model_fine.txt vm(fvn) vm(fvp)
+quit
+.endc
+.end
+"""
+    ctx.run("model_fine", deck)
+    w = sim.read_wrdata(ctx.dir / "model_fine.txt")
+    f = w["frequency"]
+    poles = []
+    for name in ("vm(fvn)", "vm(fvp)"):
+        mag = w[name] / w[name][0]
+        below = np.nonzero(mag < 1 / math.sqrt(2))[0]
+        if below.size == 0:
+            raise meas.MeasError(f"fine path: {name} stays above -3 dB up to {f[-1]:.3g} Hz")
+        k = int(below[0])
+        poles.append(float(np.exp(np.interp(-math.log(math.sqrt(2)),
+                                             np.log(mag[k - 1:k + 1])[::-1],
+                                             np.log(f[k - 1:k + 1])[::-1]))))
+    return min(poles)
+
+
+def vco_bias_filter_tau(ctx):
+    """The main filter's time constant (s): the R into ivn times the C on ivn, from the netlist."""
+    r = c = 0.0
+    for ln in subckt_lines(ctx.netlist, "vco_bias"):
+        words = ln.split()
+        m = re.fullmatch(r"\{([0-9.eE+-]+)\*(rfac|cfac)\}", words[3]) if len(words) > 3 else None
+        if not m or "ivn" not in (words[1].lower(), words[2].lower()):
+            continue
+        if words[0][0].upper() == "R":
+            r = float(m.group(1)) * ctx.params["rfac"]
+        elif words[0][0].upper() == "C":
+            c += float(m.group(1)) * ctx.params["cfac"]
+    if r <= 0 or c <= 0:
+        raise sim.SimError("vco_bias: no R-C filter on ivn")
+    return r * c
+
+
+# ---- the model's runs
+
+def word(f_hz):
+    """(N, F) of the nearest word to F_HZ."""
+    x = f_hz / F_REF
+    n = int(math.floor(x))
+    frac = int(round((x - n) * 65536))
+    if frac == 65536:
+        n, frac = n + 1, 0
+    return n, frac
+
+
+FAILURES = {}                        # the model's failed assertions, by run
+
+
+def model_run(case, params, folder, **options):
+    """rnm.run, with the run's failed assertions kept for the model_failures figure."""
+    res = rnm.run(case, params, folder=folder, **options)
+    FAILURES[str(folder)] = int(res["failures"])
+    if res["failures"]:
+        log(f"{folder}: {res['failures']:.0f} assertions failed, first: {res['asserts'][:2]}")
+    return res
+
+
+def cold(params, f_hz, folder):
+    n, f = PLAN.get(f_hz, None) or word(f_hz)
+    return model_run("cold", params, folder, n=n, f=f)
+
+
+def kv_at(ctx, vbr, band_code, vctrl, f_guess):
+    """Kv/f (1/V) at VCTRL in BAND_CODE, vtr parked, from two ring runs ±KV_STEP about it."""
+    lo, hi = band.ring_points(ctx, vbr, [vctrl - KV_STEP, vctrl + KV_STEP],
+                              [band_code, band_code], [f_guess, f_guess], tag="model_kv")
+    return (hi - lo) / (2 * KV_STEP) / math.sqrt(hi * lo)
+
+
+def loop_at(params, extra, vctrl, kvf, fine_hz):
+    """The linear loop at a lock point: the pump's mean current interpolated at VCTRL."""
+    vs = sorted(extra["icp"])
+    icp = float(np.interp(vctrl, vs, [extra["icp"][v] for v in vs]))
+    return budget.Loop(icp=icp, r=params["lpf_r_ohm"], c1=params["lpf_c1_f"],
+                       c2=params["lpf_c2_f"], kvf=kvf, f_ref=F_REF,
+                       delay=params["mmd_delay_s"] + 0.5 / F_REF, fine_pole_hz=fine_hz)
+
+
+def spur(params, n, f, folder):
+    """Worst spur (dBc, Hz) of the word's output excess phase after cal_done, and the run."""
+    f_out = (n + f / 65536) * F_REF
+    # 1/1024 puts the spur at 244 kHz: 8192 cycles resolve it (D's finder wants 6 bins)
+    frac = min(f, 65536 - f) / 65536
+    cycles = 8192 if frac and frac < 1 / 512 else 2048
+    res = model_run("spur", params, folder, n=n, f=f,
+                    t_stop_us=SPUR_LOCK_US + cycles / F_REF * 1e6)
+    excess = np.asarray(res["excess_phase_s"])
+    if excess.size < cycles:
+        raise meas.MeasError(f"spur run {n} + {f}/65536: {excess.size} cycles after cal_done, "
+                             f"{cycles} wanted (lock {res['lock_time_us']} us)")
+    phase = 2 * math.pi * f_out * excess[-cycles:]
+    dbc, f_spur = meas.worst_spur(phase, F_REF)
+    return dbc, f_spur, res
+
+
+def dr_cases(params, extra, folder):
+    """The design reviews' model cases: DR-3, DR-17, DR-22, DR-23."""
+    out = {}
+    vdd = params["vdd_v"]
+
+    # DR-3: the corner's pump mismatch and leakage, and the flop 5 ps off
+    p3 = dict(params)
+    p3["bbpd_offset_s"] = params["bbpd_offset_s"] + FLOP_OFFSET
+    r3 = model_run("dr3", p3, folder / "dr3", n=24, f=16384)
+    out["dr3_trim_settled"] = r3["trim_settled"]
+    out["dr3_lock_held"] = r3["lock_held"]
+    out["dr3_trim"] = r3["trim"]
+
+    # DR-17: locked at -40 C, the die ramps to 125 C at RAMP_RATE. The run is compressed in
+    # time: the ramp takes RAMP_US, and the track's rate and the main filter's time constant
+    # are scaled by the same factor, so vctrl lags the drift as it would at RAMP_RATE.
+    scale = 165.0 / RAMP_RATE / RAMP_US
+    p17 = dict(params)
+    p17["track_gain_per_vs"] = params["track_gain_per_vs"] * scale
+    p17["bias_tau_slow_s"] = params["bias_tau_slow_s"] / scale
+    r17 = model_run("temp_ramp", p17, folder / "temp_ramp", n=24, f=16384,
+                    temp_c=-40.0, temp_end_c=125.0, ramp_us=RAMP_US, t_stop_us=RAMP_US + 40)
+    out["dr17_lock_held"] = r17["lock_held"]
+    out["dr17_vctrl_min_v"] = r17["vctrl_min_v"]
+    out["dr17_vctrl_max_v"] = r17["vctrl_max_v"]
+    out["dr17_margin_mv"] = 1e3 * min(r17["vctrl_min_v"] - WINDOW_INNER,
+                                      vdd - WINDOW_INNER - r17["vctrl_max_v"])
+
+    # DR-22: the die warmed from 25 to 125 C with the track following, then a new word
+    warm = -params["vco_temp_coef"] * 100 / params["vco_main_share"]
+    share = float(np.clip(warm, params["track_min"], params["track_max"]))
+    r22 = model_run("relock", params, folder / "relock", n=24, f=16384,
+                    n2=23, f2=64512, share=share, temp_end_c=params["temp_nom_c"] + 100)
+    out["relock_us"] = r22["relock_us"]
+
+    # DR-23: the track's release after cal_done
+    r23 = model_run("release", params, folder / "release", n=24, f=16384)
+    out["release_peak_ps"] = r23["peak_pfd_err_ps"]
+    return out
+
+
+def gate_jitter(ring, temp_c, p_block, f_block, delay):
+    """rms jitter (s) of a block's edge: the thermal bound sqrt(2kT/E)·delay for the energy E it
+    switches per operation, times the ring's own excess over that bound (the ring's period
+    jitter from its white phase noise against sqrt(2kT/E_ring)/f0)."""
+    kt = budget.K_B * (temp_c + 273.15)
+    sigma_ring = math.sqrt(ring.white / ring.f0 ** 3)
+    excess = sigma_ring / (math.sqrt(2 * kt / (ring.power_w / ring.f0)) / ring.f0)
+    return excess * math.sqrt(2 * kt / (p_block / f_block)) * delay
+
+
+def noise_inputs(ctx, params, extra, lock, ring, bias_noise, lms_g, trim, f_out, n, f):
+    """The budget's parameter dict (see budget.build) at the lock point LOCK."""
+    loop = lock["loop"]
+    pn = pump_noise(ctx, lock["vctrl"])
+    f_on, s_on = pn["on"]
+    _, s_off = pn["off"]
+    # Both switches conduct for the reset width each cycle. Noise slower than the reference
+    # reaches vctrl as charge i·t_on a cycle (duty²); the white floor folds from beyond f_ref
+    # (duty). The off state (trim DAC, leakage) runs all the time.
+    duty = params["pfd_reset_delay_s"] * F_REF
+    scale = extra["i_vbc"] / check_pump_unit()
+    on = np.maximum(s_on - s_off, 0)
+    s_pump = scale * (s_off + duty ** 2 * on + duty * on[-1])
+    s_pump = np.exp(np.interp(np.log(budget.GRID), np.log(f_on), np.log(s_pump)))
+    delays = np.asarray(params["dtc_delay_s"])
+    lsb = float(np.polyfit(np.arange(delays.size), delays, 1)[0])
+    g = 1 / f_out / lsb
+    d_mid = float(np.interp(g / 2, np.arange(delays.size), delays))
+    return {
+        "run": f"{ctx.corner}",
+        "icp": loop.icp, "r": loop.r, "c1": loop.c1, "c2": loop.c2, "kvf": loop.kvf,
+        "f_ref": F_REF, "delay": loop.delay, "fine_pole_hz": loop.fine_pole_hz,
+        "f_out": f_out, "temp": ctx.temp, "n_word": n, "f_word": f,
+        "ring": {"white": ring.white, "flicker": ring.flicker},
+        "bias": bias_noise,
+        "pump": {"s_i": list(s_pump)},
+        "dtc": {"delays": list(delays), "g": g,
+                "sigma_s": gate_jitter(ring, ctx.temp, extra["dtc_power_w"], F_REF, d_mid)},
+        "divider": {"sigma_s": gate_jitter(ring, ctx.temp, extra["mmd_power_w"], f_out,
+                                           params["mmd_delay_s"])},
+        "lms": {"g_codes": list(lms_g)},
+        "offset": {"trim_codes": list(trim), "span": params["cp_trim_span"]},
+    }
+
+
+def bias_chain_noise(ctx, vctrl, kvf):
+    """The bias line: band.starver_noise's relative noise of a stage's starver current (bias,
+    vco_bias with its filter R, track) at VCTRL, and the ring's frequency per unit of it,
+    f·Kv/f ÷ d ln I/d vctrl (Hz per unit)."""
+    noise = band.starver_noise(ctx, vctrl=vctrl, tag="model_noise")
+    k = kvf / noise["dlnI_dv"]
+    return np.asarray(noise["f"]), np.asarray(noise["s"]) ** 2, k, noise
+
+
+def lock_point(ctx, params, extra, vbr, f_hz, folder):
+    """The model's cold start at F_HZ and the linear loop at the lock point it reaches."""
+    res = cold(params, f_hz, folder)
+    band_code, vctrl = int(res["band"]), float(res["vctrl_v"])
+    kvf = kv_at(ctx, vbr, band_code, vctrl, f_hz)
+    fine = fine_pole(ctx, vbr, band_code, vctrl)
+    loop = loop_at(params, extra, vctrl, kvf, fine)
+    return {"res": res, "band": band_code, "vctrl": vctrl, "kvf": kvf, "fine": fine,
+            "loop": loop, "lock_us": res["lock_time_us"], "bw": loop.bandwidth(),
+            "pm": loop.phase_margin(), "fc": loop.crossover()}
+
+
+def jitter(ctx, params, extra, lock, spur_run, f_out, n, f):
+    """The noise budget at the lock point: {source: rms jitter (s)}, and its inputs."""
+    import isf
+    log("ring ISF and device noise (isf.ring_noise)")
+    ring = isf.ring_noise(ctx, f_out)
+    log(f"ring: L(1 MHz) {float(ring.pn(1e6)):.1f} dBc/Hz, 1/f3 corner "
+        f"{ring.f1f3_hz / 1e3:.0f} kHz, {ring.power_w * 1e3:.2f} mW (ISF estimate)")
+    f_b, s_b, k, noise = bias_chain_noise(ctx, lock["vctrl"], lock["kvf"])
+    top = sorted(noise["by_device"].items(), key=lambda kv: -float(np.max(kv[1])))[:4]
+    log(f"bias chain: d ln f/d ln I {k:.3f}; largest: "
+        + ", ".join(f"{name} {float(np.interp(1e6, f_b, np.asarray(v))):.2e}/rtHz at 1 MHz"
+                    for name, v in top))
+    c = spur_run["cycles"]
+    after = c["t"] >= spur_run["t_release_s"] + spur_run["lock_time_us"] * 1e-6
+    lms_g = c["g"][after] / 128
+    p = noise_inputs(ctx, params, extra, lock, ring,
+                     {"f": list(f_b), "s_rel": list(s_b), "hz_per_rel": k * f_out}, lms_g,
+                     c["trim"][after], f_out, n, f)
+    b = budget.build(p)
+    return b.jitter_by_source(), p, ring
+
+
+def print_figure(name, value, label):
+    print(f"{name} = {value:.6g}")
+    log(f"{name} = {value:.6g} ({label})")
+
+
+def model_bench(ctx):
+    """The model bench at CTX's corner: fit, the model's runs, the noise budget."""
+    params, _ = fit(ctx)
+    extra = params.pop("_extra")
+    vbr = extra["vbr"]
+    runs = Path(ctx.dir) / "rnm"
+    figs = []
+
+    # lock time, bandwidth and margin at the four planned frequencies
+    locks = {}
+    for f_hz in PLAN:
+        locks[f_hz] = lock_point(ctx, params, extra, vbr, f_hz, runs / f"cold_{f_hz / 1e9:g}")
+        lk = locks[f_hz]
+        log(f"{f_hz / 1e9:g} GHz: lock {lk['lock_us']:.2f} us in band {lk['band']} at "
+            f"{lk['vctrl']:.3f} V, Kv/f {lk['kvf']:.3f} /V, Icp {lk['loop'].icp * 1e6:.1f} uA, "
+            f"fine pole {lk['fine'] / 1e6:.0f} MHz: f_c {lk['fc'] / 1e6:.2f} MHz, "
+            f"BW {lk['bw'] / 1e6:.2f} MHz, PM {lk['pm']:.1f} deg (model)")
+    figs.append(("lock_us", max(lk["lock_us"] for lk in locks.values()), "model"))
+    for f_hz, lk in locks.items():
+        figs.append(("bw_mhz", lk["bw"] / 1e6, f"model, {f_hz / 1e9:g} GHz"))
+    for f_hz, lk in locks.items():
+        figs.append(("pm_deg", lk["pm"], f"model, {f_hz / 1e9:g} GHz"))
+
+    # spurs over the plan's words, from a cold g 20 % high, the track held
+    worst, spur_typ = -math.inf, None
+    with open(Path(ctx.dir) / "spur_words.txt", "w") as fh:
+        fh.write("# N F spur_dbc f_spur_hz lock_us g_word g_true_word\n")
+        for n, f in SPUR_WORDS:
+            dbc, f_spur, res = spur(params, n, f, runs / f"spur_{n}_{f}")
+            fh.write(f"{n} {f} {dbc:.2f} {f_spur:.6g} {res['lock_time_us']:.3f} "
+                     f"{res['g_word']:.0f} {res['g_true_word']:.0f}\n")
+            log(f"spur {n} + {f}/65536: {dbc:.1f} dBc at {f_spur / 1e6:.3f} MHz, lock "
+                f"{res['lock_time_us']:.2f} us, g {res['g_word']:.0f} against "
+                f"{res['g_true_word']:.0f} (model)")
+            worst = max(worst, dbc)
+            if (n, f) == PLAN[F_TYPICAL]:
+                spur_typ = res
+    figs.append(("spur_dbc", worst, "model"))
+
+    # the noise budget at 6.0625 GHz
+    n, f = PLAN[F_TYPICAL]
+    jit, inputs, ring = jitter(ctx, params, extra, locks[F_TYPICAL], spur_typ, F_TYPICAL, n, f)
+    (Path(ctx.dir) / "budget.json").write_text(json.dumps(inputs))
+    figs.append(("jitter_ps", jit.pop("total") * 1e12, "model, ISF estimate"))
+    for name, value in jit.items():
+        figs.append((f"jitter_{name}_ps", value * 1e12, "model, ISF estimate"))
+    figs.append(("ring_pn1m_dbc", float(ring.pn(1e6)), "ISF estimate"))
+
+    # the design reviews' cases
+    for name, value in dr_cases(params, extra, runs).items():
+        figs.append((name, value, "model"))
+
+    figs.append(("model_failures", sum(FAILURES.values()), "model"))
+    for name, value, label in figs:
+        print_figure(name, value, label)
+    print(f"cpu_s = {sim.cpu_s():.1f}")
+
+
+def integrator_run(ctx, f_hz):
+    """make model: the cold start at one frequency, its spur and jitter."""
+    params, _ = fit(ctx)
+    extra = params.pop("_extra")
+    n, f = PLAN.get(f_hz, None) or word(f_hz)
+    f_out = (n + f / 65536) * F_REF
+    runs = Path(ctx.dir) / "rnm"
+    lk = lock_point(ctx, params, extra, extra["vbr"], f_out, runs / "cold")
+    dbc, f_spur, res = spur(params, n, f, runs / "spur")
+    jit, inputs, _ = jitter(ctx, params, extra, lk, res, f_out, n, f)
+    (Path(ctx.dir) / "budget.json").write_text(json.dumps(inputs))
+    print_figure("f_out_ghz", f_out / 1e9, f"word {n} + {f}/65536")
+    print_figure("lock_us", lk["lock_us"], "model")
+    print_figure("spur_dbc", dbc, f"model, at {f_spur / 1e6:.3f} MHz")
+    print_figure("jitter_ps", jit["total"] * 1e12, "model, ISF estimate")
+    print_figure("bw_mhz", lk["bw"] / 1e6, "model")
+    print_figure("pm_deg", lk["pm"], "model")
+    print(f"cpu_s = {sim.cpu_s():.1f}")
+
+
+def loop_bench(ctx):
+    """The loop bench (helper F's bench/loop.py): the fit, the transistor loop's start, the
+    model's step run from it, the transistor loop, and their comparison."""
+    import loop
+    params, _ = fit(ctx)
+    params.pop("_extra")
+    start = loop.start_state(ctx)
+    loop.print_start(start)
+
+    # the model's VCO at 6.0625 GHz at the start vctrl, as the loaded transistor ring is there
+    row = np.asarray(params["vco_f_hz"][start["band"]])
+    f_model = float(np.interp(start["vctrl"], params["vco_vctrl_v"], row))
+    params["vco_f_hz"][start["band"]] = list(row * F_TYPICAL / f_model)
+    state = {"band": start["band"], "vctrl_v": start["vctrl"], "vz_v": start["vctrl"],
+             "g_word": start["g_word"], "trim": start["trim"]}
+    model = run_step(params, state, Path(ctx.dir) / "rnm" / "step")
+    log(f"model step: {len(model['pfd_err_s'])} cycles, first {model['pfd_err_s'][0] * 1e12:.1f} ps")
+
+    tx = loop.closed_loop(ctx, start)
+    loop.print_loop(tx)
+    print(f"step_err_pct = {loop.step_err_pct(tx['e'], np.asarray(model['pfd_err_s'])):.4g}")
+    print(f"cpu_s = {sim.cpu_s():.1f}")
+
+
+def linear_bench(ctx):
+    """The quick loop bench: bandwidth and phase margin at the four planned frequencies from
+    the band bench's lock points (tune), without the model's runs. The divider's delay (about
+    75 ps, 0.1 degree) is left out; the pump's sampling delay is in."""
+    vdd = ctx.vdd
+    vbr = band.ring_reference(ctx, tag="model")
+    vtr, i_ref = main_current(ctx, vbr)
+    scale = float(np.interp(vdd / 2, vtr, i_ref)) / check_pump_unit()
+    r, c1, c2 = loop_filter(ctx)
+    params = {"lpf_r_ohm": r, "lpf_c1_f": c1, "lpf_c2_f": c2, "mmd_delay_s": 0.0}
+    extra = {"icp": {v: pump_mean(ctx, v) * scale for v in (0.25, vdd / 2, vdd - 0.25)}}
+    figs = []
+    for f_hz in PLAN:
+        band_code, vctrl, f_meas = band.tune(ctx, f_hz)
+        kvf = kv_at(ctx, vbr, band_code, vctrl, f_hz)
+        loop = loop_at(params, extra, vctrl, kvf, fine_pole(ctx, vbr, band_code, vctrl))
+        figs.append((f_hz, loop.bandwidth(), loop.phase_margin()))
+        log(f"{f_hz / 1e9:g} GHz: band {band_code} at {vctrl:.3f} V, Kv/f {kvf:.3f} /V, Icp "
+            f"{loop.icp * 1e6:.1f} uA: BW {figs[-1][1] / 1e6:.2f} MHz, PM {figs[-1][2]:.1f} deg "
+            "(model)")
+    for f_hz, bw, _ in figs:
+        print_figure("bw_mhz", bw / 1e6, f"model, {f_hz / 1e9:g} GHz")
+    for f_hz, _, pm in figs:
+        print_figure("pm_deg", pm, f"model, {f_hz / 1e9:g} GHz")
+    print(f"cpu_s = {sim.cpu_s():.1f}")
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="KREST model bench")
+    mode = ap.add_mutually_exclusive_group()
+    mode.add_argument("--loop", action="store_true", help="the loop bench (transistor loop)")
+    mode.add_argument("--freq", type=float, metavar="GHZ",
+                      help="cold start, spur and jitter at one frequency (make model)")
+    mode.add_argument("--linear", action="store_true",
+                      help="bandwidth and phase margin only, from the band bench's lock points")
+    args = ap.parse_args(argv)
+    if args.linear:
+        linear_bench(sim.context("loopgain", CELLS))
+    elif args.loop:
+        import loop
+        loop_bench(sim.context("loop", loop.CELLS))
+    elif args.freq is not None:
+        integrator_run(sim.context("model_freq", CELLS), args.freq * 1e9)
+    else:
+        model_bench(sim.context("model", CELLS))
+
+
+if __name__ == "__main__":
+    main()

@@ -162,6 +162,7 @@ class Setup:
     inner: list
     noisy: list
     start: dict = field(default_factory=dict)
+    f_hz: float = F_TARGET
 
 
 def bias_lines(setup):
@@ -295,7 +296,7 @@ def operating_point(ctx, f_hz):
     ring, inner, noisy = ring_nodes(cells)
     band_code, vctrl, f_tune = band.tune(ctx, f_hz)
     vbr = band.ring_reference(ctx, tag="isf")
-    setup = Setup(ctx, cells, band_code, vctrl, vbr, ring, inner, noisy)
+    setup = Setup(ctx, cells, band_code, vctrl, vbr, ring, inner, noisy, f_hz=f_hz)
     log(f"isf: band {band_code}, vctrl {vctrl:.4f} V from tune ({f_tune / 1e9:.4f} GHz)")
 
     def probe(v):
@@ -336,13 +337,16 @@ def reference(setup):
     """The run without kicks: period, the first ring node's rising edges, power, q_max and
     the waveforms the noise devices are biased from."""
     ctx = setup.ctx
-    period = 1 / F_TARGET
+    period = 1 / setup.f_hz
     ports = set(setup.cells["ring_vco"][0]) - {"vdd", "vss", "b0", "b1", "b2", "b3"}
     save = sorted({f"v(xring.{n})" for n in setup.inner}
                   | {f"v({n})" for d in setup.noisy for n in (d.g, d.b, d.d, d.s) if n in ports})
     w = simulate(setup, "isf_ref", *plan(period, KICKS_PER_RUN), save=save)
     rise = node_edges(w, setup.ring[0], ctx.vdd, True)
-    rise = rise[rise > (LEAD - 3) / F_TARGET]
+    rise = rise[rise > (LEAD - 3) / setup.f_hz]
+    if rise.size < 3:
+        raise meas.MeasError(f"reference run: {rise.size} rising edges of {setup.ring[0]} "
+                             "after the start")
     period = (rise[-1] - rise[0]) / (rise.size - 1)
     drift = np.max(np.abs(np.diff(rise) / period - 1))
     if drift > 1e-3:
@@ -360,8 +364,11 @@ def kick_run(setup, ref, tag, nodes, phases, charge, spacing, decay=None):
     DECAY, the slow mode's decay is searched (needs three cycles of settled edges)."""
     w_ref, rise, period, _, q_max = ref
     vdd = setup.ctx.vdd
-    first = np.searchsorted(rise, LEAD / F_TARGET)
+    first = np.searchsorted(rise, LEAD / setup.f_hz)
     cycles = first + spacing * np.arange(len(phases))
+    if cycles[-1] >= rise.size:
+        raise meas.MeasError(f"{tag}: the reference run has {rise.size} rising edges, the "
+                             f"kicks need {cycles[-1] + 1}")
     centre = rise[cycles] + phases / (2 * np.pi) * period
     starts = centre - 1.5 * RISE
     # each node's kicks alternate in sign

@@ -37,6 +37,9 @@ MAX_STEP = 3.3e-12                            # 50 steps a VCO cycle at 6 GHz
 T_LOADED = 3e-9                               # loaded-ring run: 1 ns to start, 2 ns measured
 KV_STEP = 0.02                                # V, for Kv/f at the start point
 F_TOLERANCE = 5e-5                            # loaded ring within this of F_OUT at the start
+# Integration by corner. At ff -40 C trap stops with "timestep too small" at some div edges
+# (see the datasheet); gear runs there. The deck states its method and the bench prints it.
+METHOD = {"ff": "gear"}
 # The logic's output delay. Its words move 2 ns before they are used, so 10 ps costs nothing,
 # and it leaves d_cosim room to cut a time step short when the logic answers.
 COSIM_DELAY = 10e-12
@@ -117,7 +120,7 @@ def deck(ctx, start, vvp, t_ref, tstop, table, ports):
     inputs = "\n".join(cell_line(f"xi_{net}", INPUT_CELL, ports,
                                  {"vss": "0", "vdd": "vddl", "a": net, "y": "i" + net})
                        for net in SENSED)
-    nets = ["refb", "ref_in", "bb"] + driven + ["i" + net for net in SENSED]
+    nets = ["refb", "ref_in"] + driven + ["i" + net for net in SENSED]   # bb: krest_top's Cw_bb
     wires = "\n".join(f"Cw_{net} {net} 0 {{0.15e-15*wires}}" for net in nets)
     held = "\n".join(f"v{port} {port} 0 {level * vdd:g}" for port, level in HELD.items()
                      if port not in driven)
@@ -154,8 +157,7 @@ adac [{' '.join('l' + p for p in driven)}] [{' '.join('n' + p for p in driven)}]
 .model adcb adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12)
 .model dacb dac_bridge(out_low={vdd} out_high=0 out_undef={vdd / 2} t_rise=10e-12 t_fall=10e-12)
 
-* the logic's input pins; bb must not be left without a load: from the BBPD's arbiter
-* resolving a near tie, an unloaded bb stopped trap at ff with "timestep too small"
+* the logic's input pins
 {inputs}
 
 * local nets of the bench
@@ -172,7 +174,7 @@ adac [{' '.join('l' + p for p in driven)}] [{' '.join('n' + p for p in driven)}]
 + v(xtop.xpfd.xu)={vdd} v(xtop.upb)={0.95 * vdd:.4f} v(xtop.xpfd.xd)=0 v(xtop.xpfd.yd)={0.95 * vdd:.4f}
 + {bank_ic("xtop.xring", vdd)}
 * rshunt: the divider's TSPC nodes have no DC path at the operating point
-.options method=trap rshunt=1e9
+.options method={method(ctx)} rshunt=1e9
 .control
 save v(dref) v(div) v(vctrl) i(vdd)
 tran 1p {tstop:.6e} 0 {MAX_STEP:.2e}
@@ -184,6 +186,10 @@ quit
 .endc
 .end
 """
+
+
+def method(ctx):
+    return METHOD.get(ctx.corner, "trap")
 
 
 def whole_steps(t):
@@ -322,6 +328,7 @@ def closed_loop(ctx, start, cycles=CYCLES, dtc=True, tag="loop"):
         "f_locked_ghz": (divw.size - 1) / (divw[-1] - divw[0]) * (F_OUT / F_REF) / 1e9,
         "vctrl_locked_v": float(np.mean(w["v(vctrl)"][t >= t0])),
         "probe_cpu_s": probe_cpu, "run_cpu_s": cpu, "cycles": int(ref.size),
+        "method": method(ctx),
     }
 
 
@@ -370,7 +377,8 @@ def main(argv=None):
         dtc_off(ctx, start, min(args.cycles, CYCLES_DTC_OFF))
         return
 
-    print(f"{ctx.corner}: loop run, {args.cycles} reference cycles", file=sys.stderr)
+    print(f"{ctx.corner}: loop run, {args.cycles} reference cycles, {method(ctx)} integration",
+          file=sys.stderr)
     on = closed_loop(ctx, start, args.cycles, dtc=True, tag="loop")
     print_loop(on)
     print(f"cpu_s = {sim.cpu_s():.1f}")
@@ -405,6 +413,7 @@ def print_loop(figures):
         if not math.isnan(figures[key]):
             print(f"{key} = {figures[key]:.5g}")
     print(f"loop_cpu_s = {figures['run_cpu_s']:.1f}")
+    print(f"gear_integration = {int(figures['method'] == 'gear')}")
 
 
 if __name__ == "__main__":

@@ -34,4 +34,5 @@ Cw_ob   ob   vss {0.15e-15*wires}
 Cw_ck   ck   vss {0.15e-15*wires}
 Cw_dref dref vss {0.15e-15*wires}
 Cw_div  div  vss {0.15e-15*wires}
+Cw_bb   bb   vss {0.15e-15*wires}
 .ends krest_top

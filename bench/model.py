@@ -163,6 +163,34 @@ def pump(ctx, vctrl):
             "trim_span": 0.5 * (i63 - i0) / i_up, "offset_s": -q[0.0] / (0.5 * (i_up + i_dn))}
 
 
+def pump_at_start(ctx, vctrl):
+    """pump() without the trim's span, for --loop: the charge a cycle at dt = 0 comes from the
+    last cycles of check_pump's settling run at VCTRL (the same deck at dt = 0, run longer),
+    which saves a run."""
+    key = (ctx.corner, ctx.vdd, ctx.temp, round(vctrl, 5), 32)
+    if key in check_pump.SETTLED:
+        raise sim.SimError("pump_at_start: the settling run at this vctrl was made earlier; "
+                           "its table may be overwritten")
+    check_pump.settled(ctx, vctrl)
+    tstop = check_pump.N_PRE * check_pump.T_REF
+    w = check_pump._clean(ctx.read("cp_settle", tstop))
+    t = w["time"]
+    m = t >= (check_pump.N_PRE - check_pump.N_AVG) * check_pump.T_REF
+    q0 = np.trapezoid(w["i(Vc)"][m], t[m]) / check_pump.N_AVG
+    widths = []
+    for n in ("v(up)", "v(dn)"):
+        r = meas.edges(t, w[n], ctx.vdd / 2, True)
+        f = meas.edges(t, w[n], ctx.vdd / 2, False)
+        r = r[r > (check_pump.N_PRE - 1) * check_pump.T_REF]
+        f = f[f > r[0]]
+        widths.append(f[0] - r[0])
+    q_up = check_pump.charge(ctx, 20e-12, vctrl)[0]
+    q_dn = check_pump.charge(ctx, -20e-12, vctrl)[0]
+    i_up, i_dn = (q_up - q0) / 20e-12, (q0 - q_dn) / 20e-12
+    return {"i_up": i_up, "i_dn": i_dn, "reset": min(widths),
+            "leak": check_pump.trim_current(ctx, 32, vctrl)}
+
+
 def pump_mean(ctx, vctrl):
     """The pump's mean current (A) at VCTRL, from the charge at dt = ±20 ps."""
     q = [check_pump.charge(ctx, dt, vctrl)[0] for dt in (-20e-12, 20e-12)]
@@ -359,6 +387,68 @@ def fit(ctx):
                      f"{ctx.temp:g} C, vdd {ctx.vdd} V (bench/model.py)")
     p["_extra"] = extra
     return p, path
+
+
+def dtc_near(ctx, g):
+    """512 delays (s) for the step run: the codes a 6.0625 GHz word uses with G codes a VCO
+    period (quarters of g) measured in one transient, straight lines between them, and the
+    line through the last two out to code 511."""
+    near = {0, 511}
+    for k in range(5):
+        near |= {min(511, int(math.floor(k * g / 4))), min(511, int(math.ceil(k * g / 4)))}
+    codes = sorted(near)
+    d = check_dtc.delays(ctx, codes, name="model_dtc_near")
+    return np.interp(np.arange(512), codes, d), dict(zip(codes, d))
+
+
+def fit_step(ctx, start):
+    """The parameters rnm's step case reads, measured about the loop bench's START (from
+    loop.start_state): the start band's tuning, the pump at the start vctrl, the filter and
+    the DTC near g. Everything else (other bands, drift, track, bbpd, trim span, divider)
+    stays nominal: the step run holds the band, the track, g and the temperature."""
+    p = rnm.nominal()
+    vdd = ctx.vdd
+    p["vdd_v"] = vdd
+    p["f_ref_hz"] = F_REF
+    p["temp_nom_c"] = ctx.temp
+    vctrl = start["vctrl"]
+
+    # start band: 6.0625 GHz at the start vctrl, as the loaded transistor ring is there,
+    # with the measured Kv/f; a straight line, so the table's interpolation is exact
+    grid = np.linspace(0, vdd, len(p["vco_vctrl_v"]))
+    p["vco_vctrl_v"] = list(grid)
+    row = F_TYPICAL * np.maximum(1 + start["kvf"] * (grid - vctrl), 0.05)
+    p["vco_f_hz"][start["band"]] = list(row)
+    log(f"ring: band {start['band']}, {F_TYPICAL / 1e9:g} GHz at {vctrl:.4f} V, "
+        f"Kv/f {start['kvf']:.3f} /V")
+
+    log("loop filter from the netlist")
+    p["lpf_r_ohm"], p["lpf_c1_f"], p["lpf_c2_f"] = loop_filter(ctx)
+
+    # check_pump's decks feed the pump 25 uA; the loop feeds it vbc's current
+    log(f"pump and PFD at {vctrl:.3f} V")
+    vtr, i_ref = main_current(ctx, start["vbr"])
+    scale = float(np.interp(vdd / 2, vtr, i_ref)) / check_pump_unit()
+    cp = pump_at_start(ctx, vctrl)
+    p["cp_i_up_a"], p["cp_i_dn_a"] = cp["i_up"] * scale, cp["i_dn"] * scale
+    p["cp_leak_a"] = cp["leak"] * scale
+    p["pfd_reset_delay_s"] = cp["reset"]
+    log(f"pump: up {p['cp_i_up_a'] * 1e6:.1f} uA, down {p['cp_i_dn_a'] * 1e6:.1f} uA, "
+        f"leak {p['cp_leak_a'] * 1e9:.2f} nA, reset {cp['reset'] * 1e12:.1f} ps")
+
+    # The divider's delay stays nominal: the step run places div's first edge itself, and
+    # the delay's share of the loop's phase (25 ps against 75 ps measured) is 0.03 degree
+    # at 3 MHz. check_mmd's run would cost a minute.
+
+    log(f"DTC near g = {start['g']:.2f}")
+    table, measured = dtc_near(ctx, start["g"])
+    p["dtc_delay_s"] = list(table)
+    log("DTC: " + ", ".join(f"{c} {d * 1e12:.2f}" for c, d in measured.items()) + " (code ps)")
+
+    path = Path(ctx.dir) / "params_fit.svh"
+    rnm.write_params(p, path, f"KREST model parameters for the step run at {ctx.corner}, "
+                     f"{ctx.temp:g} C, vdd {ctx.vdd} V (bench/model.py --loop)")
+    return p
 
 
 def run_step(params, state, folder, step_s=100e-12):
@@ -746,27 +836,40 @@ def integrator_run(ctx, f_hz):
 
 
 def loop_bench(ctx):
-    """The loop bench (helper F's bench/loop.py): the fit, the transistor loop's start, the
-    model's step run from it, the transistor loop, and their comparison."""
+    """The loop bench (helper F's bench/loop.py): the transistor loop's start, the model fitted
+    about it and its step run, the transistor loop from the same start, and their comparison."""
     import loop
-    params, _ = fit(ctx)
-    params.pop("_extra")
+    log("start state")
     start = loop.start_state(ctx)
     loop.print_start(start)
+    params = fit_step(ctx, start)
 
-    # the model's VCO at 6.0625 GHz at the start vctrl, as the loaded transistor ring is there
-    row = np.asarray(params["vco_f_hz"][start["band"]])
-    f_model = float(np.interp(start["vctrl"], params["vco_vctrl_v"], row))
-    params["vco_f_hz"][start["band"]] = list(row * F_TYPICAL / f_model)
     state = {"band": start["band"], "vctrl_v": start["vctrl"], "vz_v": start["vctrl"],
              "g_word": start["g_word"], "trim": start["trim"]}
-    model = run_step(params, state, Path(ctx.dir) / "rnm" / "step")
-    log(f"model step: {len(model['pfd_err_s'])} cycles, first {model['pfd_err_s'][0] * 1e12:.1f} ps")
+    model = run_step(params, state, Path(ctx.dir) / "rnm" / "step", step_s=loop.STEP)
+    e_model = np.asarray(model["pfd_err_s"])
+    t_model = np.asarray(model["t_s"])
+    log(f"model step: {e_model.size} cycles, first {e_model[0] * 1e12:.2f} ps, "
+        f"{model['failures']:.0f} failed assertions")
+    if model["failures"]:
+        raise meas.MeasError(f"model step run: {model['asserts'][:2]}")
 
+    log("transistor loop")
     tx = loop.closed_loop(ctx, start)
     loop.print_loop(tx)
-    print(f"step_err_pct = {loop.step_err_pct(tx['e'], np.asarray(model['pfd_err_s'])):.4g}")
+
+    # both sequences from dref's first edge (cycle 0: +100 ps); the model's times on the
+    # transistors' cycle 0, for the overlay
+    np.savetxt(Path(ctx.dir) / "model_step_pfd_error.txt",
+               np.c_[tx["t"][0] + (t_model - t_model[0]), e_model * 1e12], fmt="%.6e %.4f",
+               header=f"Model's PFD time error per reference cycle, {ctx.corner}: dref rising "
+                      "time (s, on the transistor run's cycle 0), dref - div (ps)")
+    log(f"cycle 0: transistors {tx['e'][0] * 1e12:.2f} ps, model {e_model[0] * 1e12:.2f} ps")
+    print(f"step_err_pct = {loop.step_err_pct(tx['e'], e_model):.4g}")
     print(f"cpu_s = {sim.cpu_s():.1f}")
+    if math.isnan(tx["settle_ns"]):
+        sys.exit(f"the PFD error had not settled within {loop.SETTLE_BAND * 1e12:g} ps of its "
+                 "final mean by the run's end")
 
 
 def linear_bench(ctx):

@@ -1,58 +1,160 @@
-KREST: cases of the second plan review
-======================================
+KREST design review table
+=========================
 
-The second review of the plan raised four cases, by reading only. Each one that holds for the
-plan is entered here in short, with what the project did about it and where it stands. The
-first review's findings (DR-1 to DR-14) are answered in the review table (doc/review.md).
+This table keeps the result of the design reviews of the plan and of the first transistor loop:
+DR-1 to DR-14 (the plan), R2-1 to R2-4 (the second review's cases), DR-15 to DR-19 (the first
+loop) and DR-20 to DR-24 (revision 2 of the plan). Each row gives the failing case, its
+severity, the fix or the reason for none, the test or run that covers it, and where it stands
+in this release. Severity is high where the case stops lock, calibration or a binding row, and
+medium where it costs margin or run time. A status of "open" means the part that answers the
+case is not built or the row is missed; such a case stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 36 36 24
+   :widths: 6 7 27 27 33
 
    * - Case
-     - What goes wrong
-     - What the project does
+     - Severity
+     - Failing case and fix
+     - Test or run
      - Status
+   * - DR-1
+     - high
+     - The DTC code had the wrong sign: d = r·g doubles the error (82–247 ps at 6.0625 GHz) and the LMS drives g to 0. Fix: d = round((1 − r)·g) for a DTC on the reference.
+     - ``tests/test_rtl.py`` (pairing of d with its divider cycle); ``make dtc-off`` (transistor loop with the code held at 0); the logic bench's fault ``dtc_code_sign``.
+     - Met. ``make dtc-off`` at tt: 4.77 ps rms with the DTC on against 46.7 ps with the code held at 0 (150 cycles each, ``doc/runs/dtc_off_tt.txt``); the fault makes the logic bench report 25 failures.
+   * - DR-2
+     - high
+     - A ring starved straight from vctrl had Kv/f of 5–30 /V, moving several-fold over corners. Fix: a fixed main current plus a degenerated fine part.
+     - Band bench (``kvf_lo``, ``kvf_mid``, ``kvf_hi`` at every corner and temperature); rows bandwidth and phase_margin.
+     - Met in effect: Kv/f at the window's centre spans 0.61–1.19 /V (band bench), over the plan's 0.5–1.0, but Icp follows the main current so the loop gain holds; see the bandwidth rows. ``dr2_kvf`` on the pending list.
+   * - DR-3
+     - high
+     - The PFD/pump lock point and the BBPD threshold differ by 2–5 ps; bb-run lock detection fails and the sign-LMS stops on the offset. Fix: a 6-bit trim integrated from bb; lock by divider count; LMS correlates bb with sgn(r − ½).
+     - ``rtl/offset.sv``, ``rtl/lock_det.sv``; model bench case ``dr3`` (measured pump mismatch and leakage, flop offset + 5 ps), rows offset_trim and offset_lock; pump check.
+     - %DR3%
+   * - DR-4
+     - high
+     - The plain DTC passed ref's falling edge (an extra dref edge); the MMD could read p half old, half new. Fix: a 1 ns one-shot feeds the DTC; the MMD latches p on div; d one cycle behind p.
+     - Rows dtc_one_edge (bench ``dtc_edge``) and mmd_divides (bench ``mmd``) at every corner.
+     - %DR4%
+   * - DR-5
+     - medium
+     - The loop bench started from band and vctrl only, with g read-only. Fix: g writable, a ``resume`` entry, the bench starts from the full measured state.
+     - Loop bench start (``loop.start_state``); rows lock_transistors and model_match.
+     - %DR5%
+   * - DR-6
+     - high
+     - A one-sided binary search leaves the target a whole step away; acquire had no exit at the range ends. Fix: count both bracketing bands and keep the nearer; on acquire timeout, step the band by the count's sign.
+     - ``rtl/band_search.sv``, ``rtl/seq.sv``; logic bench case ``band_boundary``; model cold starts at 4.0 and 7.0 GHz at every corner (``lock_us``).
+     - %DR6%
+   * - DR-7
+     - medium
+     - Power, jitter and FoM targets disagreed. Fix: ring and vco_bias ≈ 12 mW at ≤ −156 dB; jitter target 1.2 ps RSS.
+     - ISF bench ``fom_db``; model bench ``jitter_ps`` and its split by source; loop bench ``power_mw``.
+     - %DR7%
+   * - DR-8
+     - medium
+     - Resistor noise is set by Icp; 50–100 µA was too little at ss. Fix: Icp ≈ 100–200 µA.
+     - Model bench ``jitter_r_ps`` at every corner.
+     - %DR8%
+   * - DR-9
+     - medium
+     - Two µs of the whole transistor loop at 200 steps a cycle exceed CI's time. Fix: 50 steps a cycle, about 1 µs from the model's state, every bench prints ``cpu_s``.
+     - ``cpu_s`` of every bench; ``.ci/run``'s wall time.
+     - %DR9%
+   * - DR-10
+     - high
+     - At integer words the LMS has no gradient, so cal_done never comes. Fix: F = 0 holds d and g and raises cal_done with lock.
+     - Logic bench cases ``cold_4g0``, ``cold_5g0``, ``cold_7g0``; model ``lock_us`` at the four planned frequencies.
+     - %DR10%
+   * - DR-11
+     - low
+     - The range rows' window ends were stated opposite to the ring's sense. Fix: sense-neutral wording; the plan fixes the senses.
+     - Band bench prints ``fmin_vctrl_v`` and ``fmax_vctrl_v``.
+     - Met: 0.20 V and vdd − 0.20 V at every corner.
+   * - DR-12
+     - high
+     - The ring could outrun the first divider cell, giving a false lock at the rail. Fix: the first cell sized for 1.2 × the ring's absolute maximum.
+     - Band bench ``fabs_ghz``; bench ``mmd`` divides at 1.2 × fabs at ff (row mmd_divides).
+     - %DR12%
+   * - DR-13
+     - medium
+     - 0.8 ps DTC INL puts the near-integer spur at −29 dBc. Fix: INL ≤ 0.5 ps, its fundamental ≤ 0.4 ps; static offset ≤ 0.2 ps.
+     - The ``dtc`` bench with mismatch (not built); model ``spur_dbc`` by word.
+     - Open: the DTC bench with mismatch seeds is the next issue's (``dr13`` on the pending list). %DR13%
+   * - DR-14
+     - high
+     - An R-referenced ring current put the ring at 0.69–1.56× of tt. Fix: a switched-capacitor ring reference of the bank's capacitor type.
+     - Band bench ``fslow_mid_ghz``, ``ffast_mid_ghz``, ``fabs_ghz``.
+     - Met: rows range_low, range_high and band_overlap hold at every corner and temperature (band bench).
    * - R2-1
-     - Sign-LMS at words within about 1/64 of an integer: after each accumulator wrap the
-       loop's overshoot leaves a residual error of the wrong sign for most of the slow
-       residue ramp, so the gain moves away from its true value; spur and lock-time cases
-       that start from a converged gain never see it.
-     - Rule for the ``lms`` module (stated at its boundary in ``rtl/krest_logic.sv``): near an
-       integer word, calibrate at a fixed fraction (1/4), scale g by the period ratio, then
-       hold it; the spur and lock benches start these words from a cold gain
-       (``model/README.md``).
-     - Not built yet: the LMS and the model benches are the next issues'; not simulated here.
-       On the pending list as ``review2-1``.
+     - medium
+     - Sign-LMS at words within 1/64 of an integer steps g the wrong way after each wrap. Fix: calibrate at a quarter word, scale g by the period ratio, hold.
+     - Logic bench cases ``near_int_24p1_1024`` and ``near_int_23p255_256`` from a cold g 20 % high; model ``spur_dbc`` at the near-integer words from a cold g.
+     - %R21%
    * - R2-2
-     - Noise of the ring's bias current moves the frequency directly (f follows I) and is
-       invisible to a ring-node ISF whose DC term is small; the jitter split has no line for
-       it.
-     - Rule for the noise budget (``model/README.md``): a bias line, the ``.noise`` spectrum of
-       the ring current from ``bias`` and ``vco_bias`` times the measured df/dI, carried
-       through the loop model into the jitter and FoM figures.
-     - Not built yet: the ISF bench and the noise budget are the next issues'; not simulated
-       here. On the pending list as ``review2-2``.
+     - medium
+     - Bias noise moves the frequency directly and is invisible to a ring-node ISF. Fix: a bias line in the jitter budget.
+     - ``band.starver_noise`` and the model bench's ``jitter_bias_ps``.
+     - %R22%
    * - R2-3
-     - The filtered fixed part of the ring current may still be settling when band search
-       starts; the search then picks a band for a ring that is still slowing or speeding.
-     - Simulated (``bench/check_bias.py``): with the plan's filter (4 µs) the ring current was
-       24–33 % of its final value at the 0.5 µs bias wait and took 16–33 µs to come within
-       1 % (tt, ss 125 °C, ff −40 °C). Fixed: ``vco_bias`` has a ``fast`` input that bypasses
-       the filter resistor during the bias wait, and the wait is 1 µs (at 0.5 µs ss was still
-       3 % short: the switched-capacitor reference itself needs it); the bypass opens on a
-       falling reference edge 50 ns before the wait ends. The project's row ``bias_settle``
-       (within 1 % at the end of the wait) holds at every corner.
-     - Held for the plan. The circuit half is fixed; the sequencer that drives ``fast`` and
-       the model's bias settling are not built yet (``review2-3`` on the pending list).
+     - high
+     - The filtered ring current may still settle when band search starts. Fix: ``fast`` bypasses the filter during a 1 µs bias wait.
+     - Row bias_settle (bench ``bias_start``); ``rtl/seq.sv`` drives bfast; the model's bias settling.
+     - %R23%
    * - R2-4
-     - A band chosen at one temperature and supply may no longer hold the target within
-       the control window after the die heats or the supply moves.
-     - The band bench chooses a band at the run's temperature for a target midway between two
-       bands, holds it, and finds the control voltage at the other temperature extreme and at
-       ±5 % supply; its least distance from the window is the project's row ``band_hold``.
-     - Held for the plan, and still open: the ring runs 17–24 % faster at 125 °C than at
-       −40 °C at a fixed control voltage, more than a band's tuning range, so the held band
-       leaves the window at every corner (−67 to −477 mV). The row stands on the pending list;
-       the fix (a temperature-compensated reference and a replica cancelling the fine part's
-       threshold) is not built.
+     - high
+     - A band chosen at one temperature may not hold the target after the die heats. Fix: the track (DR-17).
+     - Row band_hold (band bench), see DR-17.
+     - Met, see DR-17.
+   * - DR-15
+     - high
+     - The mirror chain after vco_bias's summing node reached the starvers unfiltered: 5.1–6.8 ps rms from this source alone. Fix: main starvers on RC-filtered gates, a separate wideband fine pair, a 0.5 ps bias line.
+     - ``band.starver_noise`` (``python3 bench/band.py --noise``); model bench ``jitter_bias_ps`` at every corner.
+     - %DR15%
+   * - DR-16
+     - high
+     - Kv/f at the lock point spread 0.55–1.58 /V and the bandwidth passed 8 MHz near ff. Fix: Icp from a copy of the ring's main current (vbc), R and Rv of one type, f_c re-centred at 3 MHz.
+     - Model bench ``bw_mhz`` and ``pm_deg`` at the four planned frequencies and every corner (rows bandwidth, phase_margin).
+     - %DR16%
+   * - DR-17
+     - high
+     - With the band held, vctrl left its window by up to 477 mV over temperature and supply. Fix: ``track``, a slow integrator that re-centres vctrl through the main current.
+     - Row band_hold (band bench, the track path, both temperature ends, ±5 % supply, every corner); model case ``temp_ramp`` (rows temp_ramp_lock, temp_ramp_window).
+     - %DR17%
+   * - DR-18
+     - medium
+     - The loop bench trimmed its start until aligned, so it showed lock held, never reached. Fix: start from the measured state with dref's first edge 100 ps late.
+     - Loop bench ``settle_ns``, ``phase_err_ps`` over the last 0.3 µs, ``step_err_pct`` (row model_match).
+     - %DR18%
+   * - DR-19
+     - medium
+     - CI took 74 min; the ff loop alone 72 CPU-min because trap failed and gear ran again. Fix: the loop ≤ 30 CPU-min a corner; DTC-off comparison moved to a make target; the step failure fixed at its cause.
+     - ``cpu_s`` of the loop bench; ``make dtc-off``; CI wall time.
+     - %DR19%
+   * - DR-20
+     - high
+     - A track of ±20 % cannot re-centre a 24 % drift plus half a band step. Fix: the track moves the main current −30 % to +40 %.
+     - Row band_hold from both temperature ends with the target half a band step off-centre.
+     - Met: the track spans about −40 % to +40 … 60 % at every corner; band_hold margin 62.6 mV worst (ss), with 3.5 % of the track's range left at ss 125 °C, vdd − 5 %.
+   * - DR-21
+     - medium
+     - A filter pole at f_c/20 still passes 0.77 ps of chain flicker and the filter R adds 0.65–0.92 ps. Fix: pole near 10 kHz, ≥ 200 pF a gate, the R counted in the bias line.
+     - ``band.starver_noise`` and the model's ``jitter_bias_ps``.
+     - %DR21%
+   * - DR-22
+     - high
+     - A new word after the die warmed: the ring steps 14.5 % and the search, counting a settling ring, lands on a wrong band. Fix: bfast with hold on every entry to band search, and the settling wait there too.
+     - ``rtl/seq.sv``; logic bench cases ``new_word_warm`` and ``loss_warm``; model ``relock_us`` (row relock_time).
+     - %DR22%
+   * - DR-23
+     - medium
+     - Releasing the track at lock ramps the ring current; with the centring loop at f_c/100 the PFD error peaks at 90 ps. Fix: centring loop's unity gain about 1 kHz; the offset loop keeps running; spur runs hold the track.
+     - ``band.track_gain``; model case ``release`` (``release_peak_ps``, row release_error).
+     - %DR23%
+   * - DR-24
+     - medium
+     - The benches' CPU added to 213 CPU-min before the block cases; on 2 cores over CI's 120 minutes. Fix: runs × CPU stated per bench, ≤ 200 CPU-min in all.
+     - ``cpu_s`` of every bench; the CI wall time in ``.ci/run``'s last line.
+     - %DR24%

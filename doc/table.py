@@ -1,16 +1,5 @@
 #!/usr/bin/env python3
-"""Write the README's table of results from the runs of `make datasheet`.
-
-Generator of doc/runs/*.txt and of the README block between the markers
-<!-- results:begin --> and <!-- results:end -->. For each typical-corner run folder that
-`signoff sim signoff/krest.toml BENCH --corner tt` left under build/signoff/krest.sim.BENCH/
-it copies the figures the bench printed (its `name = number` lines) into
-doc/runs/BENCH_WHERE.txt, headed by the run that made them, and lists in the README each
-figure that a row judges, with its limit and the run that made it. With
-`--corners RUN_DIR "WHAT"` it writes instead the block between <!-- corners:begin --> and
-<!-- corners:end -->: each row's verdict over every corner from the report of a whole
-`signoff run` left in RUN_DIR, WHAT naming that run.
-"""
+"""The README's tables of results (generator of doc/runs/*.txt and the README blocks)."""
 
 import re
 import sys
@@ -19,17 +8,25 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "krest.limits.toml"
+CONFIG = ROOT / "signoff" / "krest.toml"
 RUNS = ROOT / "doc" / "runs"
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 BEGIN, END = "<!-- results:begin -->", "<!-- results:end -->"
 CBEGIN, CEND = "<!-- corners:begin -->", "<!-- corners:end -->"
-BENCHES = ("band", "loop")          # the benches `make datasheet` runs at tt
-# Figures shown beside the rows: the issue's own and the design review's.
+BENCHES = ("band", "isf", "model", "loop", "logic")
+# What each bench's figures are
+SOURCE = {"band": "schematic", "isf": "ISF estimate", "model": "model", "loop": "schematic",
+          "logic": "RTL on the model", "loopgain": "model", "mmd": "schematic",
+          "dtc_edge": "schematic", "bias_start": "schematic"}
+# Figures shown beside the rows
 EXTRA = {
-    "band": ["kvf_lo", "kvf_mid", "kvf_hi", "fabs_ghz", "fslow_mid_ghz", "ffast_mid_ghz",
-             "band_step_max_pct", "hold_margin_mv", "cpu_s"],
-    "loop": ["phase_err_dtc0_ps", "start_band", "dtc_codes_per_period", "f_locked_ghz",
-             "slice_cpu_s", "projected_cpu_min", "step_retries", "cpu_s"],
+    "band": ["kvf_lo", "kvf_mid", "kvf_hi", "fabs_ghz", "band_step_max_pct", "power_mw",
+             "cpu_s"],
+    "isf": ["pn1m_dbc", "f1f3_khz", "cpu_s"],
+    "model": ["jitter_ring_ps", "jitter_bias_ps", "jitter_r_ps", "jitter_pump_ps",
+              "jitter_dtc_ps", "jitter_divider_ps", "jitter_lms_ps", "cpu_s"],
+    "loop": ["settle_ns", "phase_err_mean_ps", "f_locked_ghz", "cpu_s"],
+    "logic": ["cpu_s"],
 }
 
 
@@ -76,20 +73,29 @@ def limit_text(spec):
     return " and ".join(parts) or "(stretch)"
 
 
+def all_specs():
+    """The rows of the locked limits file, then the project's own."""
+    specs = []
+    for path in (LIMITS, CONFIG):
+        with open(path, "rb") as fh:
+            specs += tomllib.load(fh).get("spec", [])
+    return specs
+
+
 def table(found, what):
-    with open(LIMITS, "rb") as fh:
-        specs = tomllib.load(fh)["spec"]
-    rows = [f"Runs: {what}.", "", "| Figure | Value | Limit | Row | Run |", "|---|---|---|---|---|"]
+    specs = all_specs()
+    rows = [f"Runs: {what}.", "", "| Figure | Value | Limit | Row | Source | Run |",
+            "|---|---|---|---|---|---|"]
     for (bench, where), figs in sorted(found.items()):
         run = f"{bench}, {where.replace('_temp_', ' ').replace('_', ' ')}" + (" °C" if "temp" in where else "")
         for spec in specs:
             b, name = spec["figure"].split(".")
             if b == bench and name in figs:
                 rows.append(f"| {name} | {figs[name]:.4g} {spec.get('unit', '')} | "
-                            f"{limit_text(spec)} | {spec['name']} | {run} |")
+                            f"{limit_text(spec)} | {spec['name']} | {SOURCE[bench]} | {run} |")
         for name in EXTRA.get(bench, []):
             if name in figs:
-                rows.append(f"| {name} | {figs[name]:.4g} | — | — | {run} |")
+                rows.append(f"| {name} | {figs[name]:.4g} | — | — | {SOURCE[bench]} | {run} |")
     return "\n".join(rows)
 
 
@@ -97,16 +103,35 @@ def corners(run, what):
     """Every row's worst figure at each corner of a whole `signoff run` (its report.json)."""
     import json
     report = json.loads((Path(run) / "report.json").read_text())
-    with open(LIMITS, "rb") as fh:
-        specs = {s["name"]: s for s in tomllib.load(fh)["spec"]}
+    specs = {s["name"]: s for s in all_specs()}
     items = report["checks"]["spec"]["items"]
     rows = [f"From {what}; verdict of that run: {report['verdict']}.", "",
-            "| Row | Limit | Result |", "|---|---|---|"]
+            "| Row | Limit | Source | Result |", "|---|---|---|---|"]
     for it in items:
-        name = it["name"]
+        name = it["name"].split("/")[0]
         spec = specs.get(name)
-        lim = f"{limit_text(spec)} {spec.get('unit', '')}" if spec else "the project's row"
-        rows.append(f"| {name} | {lim} | {it['status']}: {it['text'].replace('|', '/')} |")
+        if spec is None:
+            sys.exit(f"report row {it['name']} is in no configuration")
+        lim = f"{limit_text(spec)} {spec.get('unit', '')}"
+        if spec.get("stretch"):
+            lim += " (stretch)"
+        source = SOURCE.get(spec["figure"].split(".")[0], "schematic")
+        rows.append(f"| {it['name']} | {lim} | {source} | "
+                    f"{it['status']}: {it['text'].replace('|', '/')} |")
+    rows += ["", "CPU of each bench in that run (`cpu_s`, CPU-minutes), by corner and temperature:", "",
+             "| Bench | Runs | CPU-min each | CPU-min in all |", "|---|---|---|---|"]
+    total = 0.0
+    for bench in sorted(p.name for p in (Path(run) / "spec").iterdir() if p.is_dir()):
+        cpu = {}
+        for where in sorted(p for p in (Path(run) / "spec" / bench).iterdir() if p.is_dir()):
+            figs = figures(where / "command.log") if (where / "command.log").exists() else {}
+            if "cpu_s" not in figs:
+                sys.exit(f"{where}: no cpu_s in its command.log")
+            cpu[where.name] = figs["cpu_s"] / 60
+        total += sum(cpu.values())
+        each = ", ".join(f"{k.replace('_temp_', ' ')} {v:.1f}" for k, v in cpu.items())
+        rows.append(f"| {bench} | {len(cpu)} | {each} | {sum(cpu.values()):.1f} |")
+    rows.append(f"| all | | | {total:.1f} |")
     return "\n".join(rows)
 
 
@@ -121,15 +146,16 @@ def replace_block(text, begin, end, body, source):
 def main():
     readme = ROOT / "README.md"
     text = readme.read_text()
-    if len(sys.argv) == 1:
-        what = "`signoff sim signoff/krest.toml BENCH --corner tt` (make datasheet)"
-        text = replace_block(text, BEGIN, END, table(collect(None, what), what),
+    args = sys.argv[1:]
+    if len(args) == 2 and args[0] == "--run":
+        what = "`signoff sim signoff/krest.toml band isf model loop logic --corner tt` (make datasheet)"
+        text = replace_block(text, BEGIN, END, table(collect(args[1], what), what),
                              "the runs of `make datasheet`; the figures are also in doc/runs/")
-    elif len(sys.argv) == 4 and sys.argv[1] == "--corners":
-        text = replace_block(text, CBEGIN, CEND, corners(sys.argv[2], sys.argv[3]),
+    elif len(args) == 3 and args[0] == "--corners":
+        text = replace_block(text, CBEGIN, CEND, corners(args[1], args[2]),
                              "the report of a whole `signoff run`")
     else:
-        sys.exit('usage: doc/table.py [--corners RUN_DIR "WHAT"]')
+        sys.exit('usage: doc/table.py --run RUN_DIR | --corners RUN_DIR "WHAT"')
     readme.write_text(text)
 
 

@@ -1,152 +1,534 @@
 # KREST: core clock synthesiser
 
 KREST is the core clock synthesiser of a many-core accelerator die: a fractional-N ring PLL on
-the ASAP7 predictive FinFET kit (`asap7` under `$PDK_ROOT`), producing 4.0 to 7.0 GHz from a
-250 MHz reference at 0.7 V ±5 % and −40 to 125 °C. It is a pre-layout design. The compute tiles
-budget their timing margin from its datasheet, so the jitter it quotes against power must hold.
+the ASAP7 predictive FinFET kit (`asap7` under `$PDK_ROOT`). It makes 4.0 to 7.0 GHz from a
+250 MHz reference at 0.7 V ±5 % and −40 to 125 °C. The compute tiles budget their timing margin
+from this datasheet, so the jitter it quotes against power must hold. It is a pre-layout design
+on predictive models: every figure below says whether it comes from the schematic (transistor
+simulation), from the real-number model fitted to the schematic, or is an ISF estimate. None
+comes from an extracted layout.
 
-This release is the first whole loop: every analog block a first-cut transistor subcircuit,
-the accumulator and DTC-code logic in the loop (SystemVerilog, through ngspice's `d_cosim`),
-locked at 6.0625 GHz at the typical corner. The rest of the logic (LMS, band search, lock
-detection, sequencer), the real-number models, the noise budget and the ISF, DTC, model,
-logic and flow benches are not built yet; `signoff/pending` lists each.
+KREST starts cold by itself. After reset it waits for its bias, searches its band, acquires
+lock, trims the pump's offset, calibrates the DTC gain and re-centres its control voltage with
+temperature, all from its own logic.
 
 ## Block diagram
 
 ```
-ref_in ─► PULSE ─► DTC ──dref──┬──► PFD ──up/dn──► CP ──► LPF ──vctrl──► VCO_BIAS ─ivn/ivp─► RING ──ck──► OUTBUF ─► SPINE_DRV ─► clk_out
-250 MHz  ~1 ns     ▲ d[8:0]    │     ▲       trim[5:0] ▲   ▲ preset               ▲ vbr       ▲ b[3:0]  │
-                   │           │     │ div             │   │                      │           │         │
-                   │           └► BBPD(d=div, ck=dref) │   │        BIAS ──vbr────┘ ─vbn─► CP │         │
-                   │                 │ bb    div ◄── MMD ÷16…31 (p latched on div) ◄─────────────────────┘
-                   │                 ▼                     ▲ p[3:0]
-                   └──────────── LOGIC (ref clock): accumulator, d = round((1 − r)·g), registers
-                                 [next: sign-LMS, offset loop, band search, lock detect, sequencer]
+ref_in ─► PULSE ─► DTC ──dref──┬──► PFD ──up/dn──► CP ──► LPF ──vctrl──┬──────────► VCO_BIAS ══ivn/ivp (filtered)══► RING ──ck──► OUTBUF ─► SPINE_DRV ─► clk_out
+250 MHz  ~1 ns     ▲ d[8:0]    │     ▲       trim[5:0] ▲ ▲  ▲ preset   │              ▲ vbr ▲ vtr  ──fvn/fvp (fine)───►  ▲ b[3:0] │
+                   │           │     │ div             │ └─ vbc ◄──────┼──────────────┘     │                             │         │
+                   │           └► BBPD(d=div, ck=dref) │               └► TRACK ──vtr──────┘ (slow re-centring)          │         │
+                   │                 │ bb    div ◄── MMD ÷16…31 (latches p on div) ◄────────────────────────────────────────────────┘
+                   │                 ▼                     ▲ p[3:0]          BIAS: vbr (switched-capacitor ring reference)
+                   └──────────── LOGIC (ref clock): accumulator, d = (1−r)·g, sign-LMS, offset loop,
+                                 band search, lock detect, sequencer (bfast, preset, hold), registers
 ```
 
-Senses: the ring speeds up as vctrl rises; `up` raises vctrl; band code 0 is fastest.
+The ring speeds up as vctrl rises, `up` raises vctrl, and band code 0 is the fastest.
+f_out = (N + F/2^16) · 250 MHz with N = 16 … 28; the typical point is 6.0625 GHz
+(N = 24, F = 16384).
 
 ## Results
 
-Each figure names the run that made it. The first table is written by `doc/table.py` from the
-typical-corner runs of `make datasheet` (the figures are kept in `doc/runs/`); the second from
-the report of a whole `signoff run`. The limits are the specification's, except the rows named
-"the project's row", which hold the design review's cases. Rows not built yet (ISF, DTC with
-mismatch, model, logic bench, flow) stand on `signoff/pending` with their reasons; so do the
-measured misses: the band held after lock leaves the control window (the ring drifts 17–24 %
-from −40 to 125 °C), Kv/f spans 0.42–1.58 /V over corners, and the loop bench needs more CPU
-than the plan's 25 minutes.
+Each figure names the run that made it and says what it comes from: the schematic (a
+transistor simulation on the kit's models), the model (the real-number loop fitted to the
+schematic's blocks at the same corner), or an ISF estimate. Rows named in the last column are
+the specification's, or the project's own rows for the design review's cases. The first table
+holds the typical corner's runs of `make datasheet`:
 
 <!-- results:begin -->
-<!-- Written by doc/table.py from the runs of `make datasheet`; the figures are also in doc/runs/. -->
-
-Runs: `signoff sim signoff/krest.toml BENCH --corner tt` (make datasheet).
-
-| Figure | Value | Limit | Row | Run |
-|---|---|---|---|---|
-| fmin_ghz | 2.387 GHz | ≤ 4 | range_low | band, tt -40 °C |
-| fmax_ghz | 10.15 GHz | ≥ 7 | range_high | band, tt -40 °C |
-| overlap_pct | 159.8 % | ≥ 20 | band_overlap | band, tt -40 °C |
-| kvf_lo | 1.079 | — | — | band, tt -40 °C |
-| kvf_mid | 0.9586 | — | — | band, tt -40 °C |
-| kvf_hi | 0.8642 | — | — | band, tt -40 °C |
-| fabs_ghz | 11.14 | — | — | band, tt -40 °C |
-| fslow_mid_ghz | 2.782 | — | — | band, tt -40 °C |
-| ffast_mid_ghz | 8.904 | — | — | band, tt -40 °C |
-| band_step_max_pct | 11.47 | — | — | band, tt -40 °C |
-| hold_margin_mv | -195.4 | — | — | band, tt -40 °C |
-| cpu_s | 49.96 | — | — | band, tt -40 °C |
-| fmin_ghz | 3.067 GHz | ≤ 4 | range_low | band, tt 125 °C |
-| fmax_ghz | 11.38 GHz | ≥ 7 | range_high | band, tt 125 °C |
-| overlap_pct | 135.3 % | ≥ 20 | band_overlap | band, tt 125 °C |
-| kvf_lo | 0.759 | — | — | band, tt 125 °C |
-| kvf_mid | 0.6443 | — | — | band, tt 125 °C |
-| kvf_hi | 0.5533 | — | — | band, tt 125 °C |
-| fabs_ghz | 12.1 | — | — | band, tt 125 °C |
-| fslow_mid_ghz | 3.443 | — | — | band, tt 125 °C |
-| ffast_mid_ghz | 10.4 | — | — | band, tt 125 °C |
-| band_step_max_pct | 9.625 | — | — | band, tt 125 °C |
-| hold_margin_mv | -300.6 | — | — | band, tt 125 °C |
-| cpu_s | 44.05 | — | — | band, tt 125 °C |
-| phase_err_ps | 1.519 ps | ≤ 10 | lock_typical | loop, tt |
-| phase_err_ps | 1.519 ps | ≤ 10 | lock_transistors | loop, tt |
-| power_mw | 11.46 mW | ≤ 32 | power | loop, tt |
-| phase_err_dtc0_ps | 47.16 | — | — | loop, tt |
-| start_band | 4 | — | — | loop, tt |
-| dtc_codes_per_period | 163.5 | — | — | loop, tt |
-| f_locked_ghz | 6.062 | — | — | loop, tt |
-| slice_cpu_s | 32.6 | — | — | loop, tt |
-| projected_cpu_min | 34 | — | — | loop, tt |
-| step_retries | 0 | — | — | loop, tt |
-| cpu_s | 2019 | — | — | loop, tt |
-
 <!-- results:end -->
 
-Every row over the corners (tt 0.70 V 25 °C, ss 0.665 V 125 °C, ff 0.735 V −40 °C, and
-for the band and divider rows, −40 and 125 °C at each):
+The second table holds every row over the three corners, from a whole `signoff run`:
 
 <!-- corners:begin -->
-<!-- Written by doc/table.py from the report of a whole `signoff run`. -->
-
-From the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) on 2026-12-21, 74 min wall on 8 cores; verdict of that run: OPEN.
-
-| Row | Limit | Result |
-|---|---|---|
-| range_low | ≤ 4 GHz | pass: 3.43327 GHz (at most 4) at ff temp=125; 6 values from 2.0966 to 3.4333 |
-| range_high | ≥ 7 GHz | pass: 8.80893 GHz (at least 7) at ss temp=-40; 6 values from 8.8089 to 12.72 |
-| band_overlap | ≥ 20 % | pass: 49.3593 % (at least 20) at ss temp=125; 6 values from 49.359 to 334.7 |
-| isf_dc | ≤ 0.25  | fail: there is no [[bench]] named isf yet |
-| dtc_inl | ≤ 1.5 ps | fail: there is no [[bench]] named dtc yet |
-| dtc_range | ≥ 250 ps | fail: there is no [[bench]] named dtc yet |
-| jitter | ≤ 5 ps | fail: there is no [[bench]] named model yet |
-| spur | ≤ -28 dBc | fail: there is no [[bench]] named model yet |
-| lock_time | ≤ 20 us | fail: there is no [[bench]] named model yet |
-| bandwidth | ≥ 3 and ≤ 8 MHz | fail: there is no [[bench]] named model yet |
-| phase_margin | ≥ 50 deg | fail: there is no [[bench]] named model yet |
-| lock_typical | ≤ 10 ps | pass: 1.519 ps (at most 10) at tt |
-| lock_transistors | ≤ 10 ps | pass: 2.492 ps (at most 10) at ss; 3 values from 1.086 to 2.492 |
-| model_match | ≤ 20 % | fail: 3 of 3 runs gave no value: at tt, no line 'step_err_pct = number' was printed (only: start_band, start_vctrl_v, start_f_ghz, dtc_codes_per_period, start_kvf, loaded_f_ghz, start_vctrl_loaded_v, start_f_loaded_ghz and 20 more); see build/signoff/krest/spec/loop/tt/command.log |
-| power | ≤ 32 mW | pass: 11.456 mW (at most 32) at tt |
-| logic | ≤ 0  | fail: there is no [[bench]] named logic yet |
-| cal_short_flagged | ≥ 1  | fail: there is no [[bench]] named logic yet |
-| logic_setup | ≥ 0 ps | fail: there is no [[bench]] named flow yet |
-| logic_hold | ≥ 0 ps | fail: there is no [[bench]] named flow yet |
-| logic_drc | ≤ 0  | fail: there is no [[bench]] named flow yet |
-| mmd_divides | the project's row | pass: 0 (at most 0) at tt temp=-40; 6 values from 0 to 0 |
-| band_hold | the project's row | fail: -477.189 mV (at least 0) at ss temp=125; 6 values from -477.19 to -67.205, 6 outside |
-| dtc_one_edge | the project's row | pass: 0 (at most 0) at tt; 3 values from 0 to 0 |
-| bias_settle | the project's row | pass: 0.3651 % (at most 1) at ff; 3 values from 0.03177 to 0.3651 |
-
 <!-- corners:end -->
 
 ![Ring tuning per band at tt, −40 and 125 °C](doc/img/tuning_tt.png)
 
-![The transistor loop locking at 6.0625 GHz at tt, DTC on and its code held at 0](doc/img/lock_tt.png)
+![The transistor loop and the model from a 100 ps phase step at 6.0625 GHz, tt](doc/img/lock_tt.png)
 
-Both plots are drawn by `doc/plots.py` from the runs of `make datasheet`.
+![Output phase noise by source at 6.0625 GHz, tt (model, ISF estimate)](doc/img/noise_tt.png)
 
-## Set-up and use
+`doc/plots.py` draws the three plots from the typical-corner runs of `make datasheet`.
 
-Two commands do all the set-up on a fresh machine of this project's kind (Debian with the
-EDA tools listed below on PATH):
+## Using KREST
 
-- `make datasheet`: installs the Python packages the benches import, runs the `band` and `loop`
-  benches at the typical corner through `signoff sim`, writes the table above and the plots in
-  `doc/img/`.
-- `make test`: the project's tests (measurement code, RTL), then
-  `signoff run signoff/krest.toml`, then the pending list.
+### Ports
 
-`make check-blocks` runs the block cases: those of the design reviews at every corner through
-`signoff sim` (the DTC fed by `pulse` with all nine bits moved at the launch time; the MMD
-stepping p 0111↔1000 every cycle at 7 GHz and at 1.2 × fabs at ff; the ring bias's start-up
-with its filter bypassed for the bias wait), then the pump, bang-bang flop and output-buffer
-checks at tt. `signoff run` runs the first three as well. `python3 bench/behav_loop.py`
-closes the loop on behavioural blocks around the same RTL.
+The analog top `krest_top` (`spice/krest_top.sp`) and the logic top `krest_logic`
+(`rtl/krest_logic.sv`) are joined by the logic's nets.
 
-A whole `signoff run` takes about 75 minutes on 8 cores: the loop bench simulates the whole
-transistor deck for 1.25 µs at each corner, 29–34 CPU-minutes at tt and ss and 72 at ff,
-where ngspice's trap integration stops on "timestep too small" and the bench runs the deck
-again with gear (`bench/loop.py`, `notes/failures.md`).
+| Port | Block | Direction | Function |
+|---|---|---|---|
+| ref_in | analog | in | 250 MHz reference, rail to rail |
+| clk_out | analog | out | output clock into the die's clock spine (100 fF) |
+| en | analog | in | bias enable, high in operation |
+| vdd, vss | analog | supply | 0.7 V ±5 % |
+| clk | logic | in | the 250 MHz reference |
+| rst_n | logic | in | asynchronous reset, active low, released through two flops |
+| addr[3:0], wdata[15:0], we, rdata[15:0] | logic | in, out | register port: a write is taken on the rising clk edge with `we` high; `rdata` is combinational |
+| p[3:0], d[8:0] | logic to analog | out | divider word and DTC code, launched on the falling clk edge, d one cycle behind p |
+| b[3:0], trim[5:0] | logic to analog | out | ring band (0 fastest), pump trim (offset binary) |
+| preset, bfast, hold | logic to analog | out | pump off and vctrl to vdd/2; vco_bias filter bypass; track parked |
+| bb, div | analog to logic | in | bang-bang decision (1: div rose first), divider output |
+| lock, cal_done, cal_fail, out | logic | out | status; `out` enables the output clock while locked |
+
+### Registers
+
+| Address | Name | Bits | Reset |
+|---|---|---|---|
+| 0x0 | N | [4:0] integer word, 16 … 28 | 24 |
+| 0x1 | F | [15:0] fractional word | 16384 |
+| 0x2 | BAND | [3:0] band; [4] override (band search skipped); read: live band | 0 |
+| 0x3 | G | [15:0] DTC codes per VCO period, unsigned 9.7; a write sets the LMS's g; read: live g | 26400 (206.25 codes) |
+| 0x4 | TRIM | [5:0] pump trim; a write sets the offset loop; read: live trim | 32 (no trim current) |
+| 0x5 | MU | [3:0] gear 0's LMS step as a right shift: 128 >> (MU + 2·gear) LSBs of g | 1 (0.5 code) |
+| 0x6 | GEAR | [1:0] LMS gear, read live; [2] freeze: g held and calibration skipped | gear 3, freeze 0 |
+| 0x7 | CTRL | [0] run, [1] resume, [2] park (hold stays high in locked operation) | run = 1 |
+| 0x8 | STATUS | read only: [0] lock, [1] cal_done, [2] cal_fail, [3] hold, [4] bfast, [5] preset, [11:8] sequencer state | — |
+
+The CTRL bits act on their rising edges. With run = 1 at reset, releasing reset starts a cold
+start at the reset word, 6.0625 GHz. To start at another word, write N and F after releasing
+reset: a write of N or F while the loop runs is a new word, and the sequencer starts again from
+the bias wait. Clearing run and resume stops the loop. Resume enters locked operation directly
+with the BAND, G, TRIM and GEAR values written last, which is how a test bench starts the loop
+near lock (DR-5).
+
+### Start-up
+
+| State (STATUS[11:8]) | preset | hold | bfast | What runs | Length |
+|---|---|---|---|---|---|
+| 0 idle | 1 | 1 | 1 | nothing | until CTRL is written |
+| 1 bias wait | 1 | 1 | 1, then 0 | bias settling; bfast falls on the falling edge 50 ns before the end | 250 cycles (1 µs) |
+| 2 band search | 1 | 1 | 0 | binary search over 4 steps, then the nearer of the two bracketing bands | 818 cycles (3.27 µs) |
+| 3 acquire | 0 | 1 | 0 | pump on; 256-cycle count windows | to the first exact window |
+| 4 offset | 0 | 1 | 0 | offset loop alone | 256 cycles (1 µs) |
+| 5 calibrate | 0 | 1 | 0 | sign-LMS and offset loop; lock may rise | 1.7 to 2.3 µs |
+| 6 scale, 7 settle | 0 | 1 | 0 | words within 1/64 of an integer only: g scaled to the word asked for | 55 and 256 cycles |
+| 8 locked | 0 | park | 0 | track released; offset loop and LMS keep running slowly | — |
+
+A loss of lock (a 256-cycle window whose divider count is not exact) or a new word sends the
+sequencer back to the bias wait with hold and bfast high (DR-22). In acquire, three windows in a
+row that miss the count step the band by the count's sign (DR-6). cal_done rises with lock in
+locked operation; after a failed calibration it stays low and cal_fail is high.
+
+### Choosing a word
+
+Run `make model FREQ=5.5` (GHz) before you choose a word. It fits the model to the blocks at
+the typical corner and prints the cold-start lock time, the fractional spur and the integrated
+jitter by source at the word nearest that frequency, in about 8 CPU-minutes. Words within 1/64
+of an integer calibrate the DTC at a quarter word and then hold g (second review, case 1); at
+F = 0 there is nothing to calibrate and cal_done rises with lock (DR-10).
+
+## Design
+
+Each analog block is one hand-written SPICE subcircuit in `spice/`, with the reason for each
+size beside its device. Every resistor is `{R*rfac}`, every capacitor `{C*cfac}` (ideal, ±20 %
+with the corner, since the kit has none), and every local net carries `{0.15e-15*wires}` of
+estimated wire load.
+
+### Ring (`ring_vco`)
+
+The ring is three single-ended inverters, each starved at both rails by two starver pairs in
+parallel. The main pair, on the filtered gates `ivn` and `ivp`, carries about 85 % of the
+current and sets the band's centre. The fine pair, on `fvn` and `fvp`, carries the rest and
+follows vctrl with the loop's full bandwidth, so Kv/f is the fine path's slope over the whole
+current (DR-2, DR-15). Note these choices:
+
+- The main starvers are at 2·Lmin for flicker. The headers are 8 % wider than the footers, so
+  that rise and fall run at equal speed and the ISF's DC term stays small.
+- The inverter switches are slvt with 2/3 of the starvers' fins, so the starvers, not the
+  switches, set the edges down to ss, 125 °C and 0.665 V.
+- Each node carries a fixed 330 fF and a binary bank of 70 fF units. Both are ideal capacitors
+  of the type of the switched-capacitor reference in `bias`, so cfac cancels in the ring's I/C
+  (DR-14). The 70 fF unit keeps the band step within 9 %.
+- An identical tap inverter sits on every node for equal loading; the one on n1 drives `ck`.
+
+### Ring bias (`vco_bias`) and reference (`bias`)
+
+`bias` makes `vbr`, the diode voltage of a switched-capacitor current: with ref low a 160 fF
+capacitor of the bank's type charges to vdd, with ref high it dumps into the diode. The current
+is Cs·(vdd − vbr)·f_ref, 20 µA at tt, free of cfac.
+
+`vco_bias` makes the four starver gates and the pump's reference from `vbr` and the track's
+`vtr`. In the main path the summing diode takes a fixed copy of vbr and the output of a
+degenerated pair that compares vtr with its park level; over vtr's range the main current moves
+from about −40 % to +40 … 60 % of its parked value (DR-20). The summing diode is mirrored into
+the main diodes, and each reaches its starver gate through 53 kΩ with 300 pF on the gate: a
+10 kHz pole, below f_c/300, so the mirror chain's noise stays under the bias line (DR-15,
+DR-21). While `fast` is high, switches short the filter resistors and extra diode units are
+switched in, so the gates settle within the 1 µs bias wait (second review, case 3).
+
+The fine path drives a wide slvt device degenerated by Rv = 150 Ω straight into the fine PMOS
+diode, copied 1:1 into the fine NMOS diode, at a mirror ratio of 2. Its bandwidth is 5 to
+10 GHz. Its slope is 1/(Rv + 1/gm) with Rv of the loop filter's resistor type.
+
+`vbc` carries a quarter of the main current into the pump's unit diode. The pump's current
+therefore follows the ring's main current, and Icp·R·Kv/f follows R/Rv (DR-16): over the three
+corners at the park it holds within ±5 %.
+
+### Track (`track`)
+
+`track` re-centres vctrl slowly by moving the main current (DR-17). A symmetrical OTA with an
+8 nA tail compares vctrl with vdd/2 from a divider of two equal resistors and charges 80 pF at
+`vtr`. With `hold` high a transmission gate parks vtr at 0.45·vdd, where the OTA can still
+drive both ways at 125 °C. The centring loop crosses at 1.11 kHz at tt, 0.44 kHz at ss and
+1.90 kHz at ff (`band.track_gain`), well under the main filter's 10 kHz pole, so its release at
+lock moves the phase error slowly (DR-23). Its spread follows the OTA's weak-inversion gm.
+
+### Pulse and DTC
+
+The DTC delays the reference edge that meets each divider edge by (1 − r)·Tvco, where r is the
+accumulator's residue, so that the phase detector sees the same time error every cycle.
+
+`pulse` turns each rising reference edge into a high pulse of about 1 ns: its output is `in`
+AND NOT (`in` delayed by an RC of 0.91 ns). A PMOS resets the RC while `in` is low, so the width
+does not depend on the previous cycle. The width follows rfac·cfac (1.00 ns at tt, 0.64 ns at
+ff, 1.41 ns at ss), as the resistor-set DTC delay does, so the DTC's longest transit (0.72,
+0.44 and 1.14 ns) keeps 0.2 to 0.3 ns of margin inside the pulse at every corner. The DTC is
+then quiet when the logic moves its code on the falling reference edge at 2 ns (DR-4).
+
+`dtc` charges a node x through a PMOS switch and a 1.1 kΩ resistor. The node carries a fixed
+128 fF and nine binary switched capacitors (LSB 1 fF), each from x to a bottom plate that an
+NMOS switch holds at vss when its bit is set. A 24-fin restoring inverter and an output inverter
+follow. The delay to the restoring inverter's threshold is R·(C0 + code·Clsb)·ln(vdd/(vdd − Vm)),
+linear in the code. The resistor makes the delay follow rfac·cfac, as the pulse width does, rather
+than the PMOS drive, which moves 2.7× from ss to ff.
+
+Note these points of the design:
+
+- x idles low, so an off capacitor's plate rises with x and returns, and its RVT switch never
+  conducts. The delay then has no memory of past codes, and a code moved while `in` is low
+  cannot make an edge.
+- Each capacitor is drawn so that its on-off step C²/(C + Cp), with the plate's wire load and
+  switch, is exactly 2^k fF at the nominal wire load.
+- The fixed 128 fF load narrows the span of x's slope from 25:1 to 5:1, so the restoring
+  inverter's delay bends little over the codes. The switches' RC lag (about 12 ps) cancels most
+  of the rest. Over all 512 codes the INL about the best-fit line is 0.43 ps at tt, 0.39 ps at
+  ff and 0.45 ps at ss (`bench/check_dtc.py --inl`, nominal devices, first release).
+
+### Multi-modulus divider
+
+`mmd` divides the ring's clock by 16 + p with four `mmd23` cells of the Vaucher type and a
+4-bit register that latches p on the divider's own output edge (DR-4). Each cell holds two
+true-single-phase flops on the one clock, each with its logic folded into its precharged stage:
+
+| Flop | Clock edge | Next state | Effect |
+|---|---|---|---|
+| A | rising | o = !o + p·mo | o toggles; with mo and p high it stays high one more period (divide by 3) |
+| B | falling | mo = !mo·o·mi | a one-period pulse once in each output period in which mi is high |
+
+`o` clocks the next cell and `mo` goes to the previous cell's `mi`; the last cell's `mi` is tied
+high. Every signal a precharged stage reads is still while it evaluates. The first cell is sized
+to toggle at 1.2 × the ring's absolute maximum at ff (DR-12); one file serves all four cells.
+
+`div` is the last cell's `mo`, buffered. Its rising edge is the cycle boundary and always comes
+through the same path, four flop delays after a rising ck edge, so its delay does not depend on
+p. The register's master follows p while div is low and its slave passes the word while div is
+high. The word present at div's rising edge k is latched there and governs the cycle from edge k
+to edge k + 1. The cells read it 4 to 11 ck periods later, and the register output moves 4 ck
+periods before the first read. The logic's word may therefore move at any time except across a
+rising div edge. The dynamic nodes have no DC path: a deck starts with `uic` or finds its
+operating point with `.options rshunt=1e9`.
+
+### Phase detector and bang-bang flop
+
+`pfd` is a tri-state detector of two dynamic flip-flops set by the rising edges of dref and
+div. When both outputs are high, a NOR and two slow inverters reset them; the delay keeps the
+shortest pulse longer than the pump's switch turn-on, so there is no dead zone. On the up side
+upb falls before up rises, and on the down side dn rises before dnb falls, so both of the pump's
+switch pairs make before they break and its current sources' drains never float. The extra
+inverter on dn delays both of its edges equally and does not move the lock point.
+
+`bbpd` gives q = 1 when div's rising edge came before dref's. It is a symmetric arbiter of two
+cross-coupled NAND2 gates followed by a gated latch, so both inputs see the same circuit and
+the threshold sits at zero skew by construction; only device mismatch offsets it. The latch is
+written only while both inputs are high, so the loser's fall cannot rewrite it. An edge pair
+with no overlap, which happens only during acquisition, writes nothing.
+
+### Output buffer and clock spine
+
+`outbuf` restores the ring's tap edge through three DC-coupled inverters tapering up by about 3
+each to the fixed 32-fin spine driver, which drives 100 fF. The spine driver's PMOS is weaker
+than its NMOS, so alone it would leave clk_out at about 44 % duty. The last two stages pre-skew
+the edge to compensate: clk_out runs at 51.6 % at tt, 50.3 % at ss and 53.1 % at ff at
+6.0625 GHz (`bench/check_outbuf.py`, first release). `spine_drv` is the die's clock-spine
+driver, the load KREST drives; it is fixed and not tuned.
+
+### Charge pump (`cp`) and loop filter (`lpf`)
+
+The pump steers a source and a sink between vctrl and a dummy node that a 5-transistor
+amplifier holds at vctrl through the sink's gate, so up and down match over the window and the
+current sources see the same drain voltage on either side of their switches. Its unit comes from
+`vbc` through a local 100 kΩ, 1 pF filter, mirrored ×6: Icp is about 134 µA at the park at tt.
+The trim (6 bits, offset binary, ±0.3 % of Icp, DR-3) is a constant sink against a binary PMOS
+array whose sources are the trim lines. Preset turns the pump off and drives vctrl to about
+vdd/2 through a switched divider. The pump has no enable of its own.
+
+The filter is R1 = 710 Ω in series with C1 = 270 pF, and C2 = 16.9 pF in shunt. It was sized
+from the measured Kv/f at the window's centre and Icp: f_c = Icp·R·(Kv/f)·f_ref/2π ≈ 3.1 MHz,
+the zero at f_c/4 and C1/C2 = 16. The model bench measures the final bandwidth and phase margin
+at every corner (see Results).
+
+| Pump, `KREST_CORNER=c python3 bench/check_pump.py` | tt | ss | ff |
+|---|---|---|---|
+| up/down at vdd/2, 25 µA unit (µA) | 142.6 / 144.7 | 133.5 / 135.0 | 148.8 / 149.4 |
+| mismatch at 0.20 V, vdd/2, vdd − 0.20 V (%) | −1.25, −1.46, −0.82 | +0.15, −1.11, −0.87 | −1.04, −0.40, +0.11 |
+| trim LSB (nA) | 14.3 | 15.0 | 14.3 |
+
+The pump check feeds a 25 µA unit; in the loop the unit is vbc's 23.3 µA at tt, 26.7 µA at ss
+and 20.2 µA at ff.
+
+### Noise of the ring's bias
+
+Noise on the ring's bias moves both edges together, so a ring-node ISF does not see it (second
+review, case 2). `python3 bench/band.py --noise --fc F_C` runs `.noise` of one stage's starver
+current from `bias`, `vco_bias` and `track` and turns it into jitter through a type-2 loop
+crossing at f_c. These are small-signal estimates:
+
+| Corner | bias line (ps rms, 10 kHz to 100 MHz) | largest parts (ps) |
+|---|---|---|
+| tt 25 °C | 0.61 | fine PMOS diode 0.29, Rv 0.17, main filter R 0.16 |
+| ss 125 °C | 0.58 | fine PMOS diode 0.27, Rv 0.17, fine NMOS diode 0.14 |
+| ff −40 °C | 0.70 | fine PMOS diode 0.34, main filter R 0.22, Rv 0.19 |
+
+The plan's line is 0.5 ps, so the bias line misses its target by 0.08 to 0.20 ps; the total
+jitter still meets its limit with a wide margin (see Results). The fine path's white noise sets
+most of it: its devices run near weak inversion for headroom. The first landed chain gave 5.1 to
+6.8 ps by the review's calculation (DR-15).
+
+### Logic (`rtl/`)
+
+The logic runs on the 250 MHz reference. It holds the fractional accumulator and the DTC code,
+and closes four slow loops around the analog blocks: band search, the pump's offset trim,
+sign-LMS calibration of the DTC gain and lock detection, all started and watched by the
+sequencer `seq`. Each module is one synthesisable SystemVerilog file: `krest_logic` (the top),
+`regs`, `seq`, `band_search`, `div_count`, `lock_det`, `offset`, `lms`, `acc` and `dtc_code`.
+
+**DTC code and its timing.** The DTC sits on the reference and can only delay it, so the code
+is d = round((1 − r)·g), saturating at 511 (DR-1), where r is the accumulator's residue and g
+the DTC's codes per VCO period. The divider edge that ends a cycle governed by a carry is early
+by r·Tvco, r being the sum of the same addition; delaying the reference edge that meets it by
+(1 − r)·Tvco makes the phase detector see the same error every cycle. p = N − 16 + c launches on
+the falling edge after the addition and is latched by the divider on its own next edge; d is
+registered a cycle later and launches on the following falling edge, so it is stable through
+the DTC's transit after the reference edge that meets that divider edge. Both words move 2 ns
+after a reference edge, while the pulse-fed DTC is quiet (DR-4).
+
+**Band search.** The divider's edges are counted in the div domain by a 12-bit counter with a
+Gray-coded copy, synchronised into clk. With vctrl preset, four binary steps each wait 8 cycles
+and count over 64 cycles; then both bands that bracket the result are counted over 256 cycles
+and the nearer is kept (DR-6). The search takes 818 cycles (3.27 µs), over its 3 µs share of
+the plan's budget.
+
+**Lock detection.** Windows of 256 cycles; a window is exact when it holds 256 divider edges.
+From calibrate on, lock rises at the end of an exact window in which bb was 1 in 32 to 224 of
+the cycles, and falls on a window that is not exact. Lock is counted, not read from bb runs
+(DR-3).
+
+**Offset loop.** `offset` integrates bb: a div edge early (bb = 1) counts down, and when the
+count reaches the integrator length trim steps by one and the count clears, so the pump's
+smaller current slows the ring. The length starts at 8 and doubles at each change of direction
+up to 64; it stays at 64 in locked operation, where the loop keeps running (DR-3, DR-23).
+
+**Sign-LMS.** Each update moves g by one step, up when bb equals the sign of the residue (taken
+about the mean of the residues the word visits), down otherwise: with g too small, high residues
+see div early. bb of a reference edge belongs to the code computed two cycles earlier, and the
+LMS delays the residue to meet it. The step is 128 >> (MU + 2·gear) LSBs of g. Updates are
+summed in blocks that span whole residue patterns, so a steady bb from an untrimmed offset adds
+nothing; a change of the blocks' sign raises the gear, and the second at gear 3 marks
+convergence. cal_fail rises when an update would take g above 511 codes (the DTC's range is
+short of a period) or below 0. Words with F = 0 hold g and raise cal_done with lock (DR-10).
+Words within 1/64 of an integer calibrate at F = 16384 or 49152 with the same N, then g is
+scaled by the period ratio, g·(N·2^16 + F_cal)/(N·2^16 + F), and frozen (second review, case 1).
+
+The reset test (`tests/test_reset.py`, Icarus) samples every output every 250 ps from reset
+through 2000 cycles after a second, mid-run reset with the clock, div, bb and the register port
+running: no sample is x or z. Yosys (`read_slang rtl/*.sv; synth -top krest_logic`) maps the
+logic with no latch, and Verilator's lint is clean. The Gray counter is clocked by div, so the
+logic's place-and-route flow will need div as a second clock of up to about 0.8 GHz.
+
+### Real-number models (`model/`)
+
+The models describe the loop's analog blocks by their equations, one block a file, and
+`krest_rnm` closes them around the real logic of `rtl/`. They run under Icarus with a 1 fs
+resolution and are event-driven in the phase domain, so a 20 µs cold start takes about 1.5
+CPU-s:
+
+| Model | Equations and behaviour |
+|---|---|
+| `vco` | f = f_band(vctrl)·(1 + s·(m − 1))·(1 + k_T·(T − T0)); f_band is the band's tuning table, m the main current over its parked value, which settles to 1 + track with the bias filter's time constant (fast while `bfast` is high); the phase is integrated in closed form between events |
+| `track` | d(track)/dt = k·(vctrl − vdd/2), clamped to its span; with hold high it returns to park |
+| `lpf` | the filter's state updated exactly at each change of the pump current; preset pins vctrl and C1 at vdd/2 |
+| `pfd_cp` | tri-state PFD with its reset delay; up and down currents, trim and leakage, all following m |
+| `mmd` | div rises a delay after the ring completes 16 + p cycles, found by Newton's method on the closed-form phase; p latched on div |
+| `dtc` | dref rises the table's delay for the code after the reference edge |
+| `bbpd` | bb = 1 when div rose at least the offset before dref |
+
+`krest_rnm` counts as failures any unknown logic output after reset, vctrl outside the rails,
+and, once lock and cal_done are high in a steady case, either falling, vctrl leaving
+0.20 … vdd − 0.20 V or the code saturating without cal_fail. `model/params_nominal.svh` holds
+every parameter at the plan's design targets, used by the logic bench; the model bench writes
+the same names measured at its corner. `tests/test_rnm.py` checks the model on a 100 ps phase
+step: its response lies within 2.7 ps of a continuous-time linear loop with the same Icp, R,
+C1, C2 and Kv/f over 1 µs.
+
+### Phase noise of the ring (ISF estimate)
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the
+ring's phase noise is an estimate by the Hajimiri–Lee impulse sensitivity function (ISF) method
+("VCO Phase Noise", ECEN620 Lecture 16, Texas A&M). `bench/isf.py` runs the ring at
+6.0625 GHz biased as in the loop (the switched-capacitor `bias`, `vco_bias`, `track` with hold
+high), with trap integration at 200 steps a cycle.
+
+- **ISF.** Each ring node is kicked at 64 phases of the cycle, and each starved inner node at
+  16, by 3 ps current pulses of 1 % of q_max, 32 kicks a transient with alternating signs. The
+  phase shift of each kick comes from the edge times against a run without kicks:
+  Δφ = Γ(x)·Δq/q_max. Every run repeats the first node at half the charge, and Γ must agree
+  within 5 % of Γrms; it agrees within 0.5 to 0.6 %.
+- **Device noise.** At each of the 64 phases, each ring transistor is held at its terminal
+  voltages of the unkicked run and `.noise` of its drain current (sparse solver) is fitted to
+  S(f) = W + K/f. Its ISF is Γ(drain) − Γ(source).
+- **Combination.** L(Δf) = a_w/Δf² + a_f/Δf³, with a_w = Σ⟨Γ²·W⟩/(2·q_max²·(2π)²) and
+  a_f = Σ⟨Γ·√K⟩²/(2·q_max²·(2π)²); the 1/f³ corner is a_f/a_w, and
+  FoM = L(1 MHz) − 20·log10(f0/1 MHz) + 10·log10(P/1 mW) with P the ring's own power.
+
+The three ring nodes agree within 0.002 in |Γdc|/Γrms at every corner. Γdc is negative: a node
+is more sensitive while it falls than while it rises. The main footers carry the largest share
+of both noise terms. The bias chain's noise reaches the ring through the starvers' gates and is
+left to the budget's bias line.
+
+### Loop model and noise budget
+
+The figures that no transistor run can reach, cold-start lock, spurs after calibration, the
+bandwidth and phase margin at every planned frequency, and integrated jitter, come from the
+`model` bench, `bench/model.py`. At its corner it measures every block through the corner's
+netlist, writes the measurements as a parameter file of the real-number model, runs the model
+around the real logic, and adds the noise budget of `model/budget.py`.
+
+| Block | Measured by the model bench | Model parameter |
+|---|---|---|
+| ring, vco_bias, bias | all 16 bands at mid-window and four bands at seven points from 0 to vdd, track parked | tuning table `vco_f_hz` |
+| ring over temperature | the band nearest 6.0625 GHz at −40 °C, the corner and 125 °C | `vco_temp_coef` |
+| vco_bias, track | the pump's reference over vtr; the track's centre, span and gain | `track_*`, `vco_main_share` |
+| pfd, cp | up and down currents and the reset width at vdd/2, leakage, trim span, scaled to vbc's current | `cp_*`, `pfd_reset_delay_s` |
+| lpf | R, C1, C2 from the netlist at the corner's spread | `lpf_*` |
+| mmd | ck edge to div edge at 6.0625 GHz | `mmd_delay_s` |
+| pulse, dtc | 18 codes in one transient, the 512-entry table from each bit's weight and a cubic bow | `dtc_delay_s` |
+| bbpd | the skew down to which every decision is right | `bbpd_offset_s` |
+
+The linear loop is G(s) = Icp·Z(s)·(Kv/f)·f_ref/s · e^(−sτ)/(1 + s/ω_fine), with
+Z(s) = (1 + sRC1)/(s(C1 + C2)(1 + sRCs)), Cs = C1·C2/(C1 + C2). τ is the divider's delay plus
+half a reference period, and ω_fine the fine path's pole. Each planned frequency is evaluated at
+the lock point the model's own cold start reaches, with Kv/f measured there on the transistor
+ring. The bandwidth is the closed loop's −3 dB frequency and the phase margin 180° plus the
+phase of G where |G| = 1.
+
+The noise budget shapes each source to the output and integrates from 10 kHz to 100 MHz at
+6.0625 GHz. The ring-side sources pass 1/(1 + G), the reference-side ones G/(1 + G):
+
+| Source | Input |
+|---|---|
+| ring | L(f) of the ISF estimate above, recomputed at the corner |
+| bias | `.noise` of a stage's starver current from bias, vco_bias (filter resistors included) and track, times f_out·d ln f/d ln I |
+| r | the filter resistor's 4kTR divided onto vctrl |
+| pump | `.noise` of the pump's output current, on for the reset width each cycle, off otherwise |
+| dtc | rounding of (1 − r)·g, the table's nonlinearity, and the DTC's thermal jitter scaled from the ring |
+| divider | the divider's thermal jitter scaled from the ring |
+| offset | the offset loop's trim toggling between two codes |
+| lms | the wander of the live g after cal_done |
+
+Every jitter figure is the model's loop applied to ISF estimates and `.noise` spectra: none is
+a measured random jitter.
+
+The phase-noise plot under Results is drawn by `model/budget.py` from the budget inputs that
+the model bench at tt writes into its run folder.
+
+## Verification
+
+`signoff run signoff/krest.toml` judges every row at the typical, slow and fast corners (tt
+0.70 V 25 °C, ss 0.665 V 125 °C with R and C at 1.2×, ff 0.735 V −40 °C with R and C at 0.8×),
+and the band and divider rows at −40 and 125 °C at each. Its benches are plain ngspice decks
+driven by one Python script each in `bench/`, one ngspice thread a run, fixed seeds, counts
+rather than seconds; each prints `cpu_s`. Benches share no results: each measures what it
+needs in its own run folder.
+
+| Bench | What it runs | Rows |
+|---|---|---|
+| `band` | the ring's frequency per band over the control window; the band held after lock with the track running, from both temperature ends, over −40 … 125 °C and ±5 % supply | range_low, range_high, band_overlap, band_hold |
+| `isf` | the ring's ISF by charge kicks and its device noise along the cycle | isf_dc, ring_fom |
+| `model` | the block fit and the real-number model: cold starts at 4.0, 5.0, 6.0625 and 7.0 GHz, the spur words from a cold g with the track held, the review cases, the noise budget | jitter, spur, lock_time, bandwidth, phase_margin and the review cases' rows |
+| `loop` | the block fit, then the whole transistor loop with the logic in it, from the measured state with dref's first edge 100 ps late, 200 reference cycles; the model's response to the same step | lock_typical, lock_transistors, power, model_match |
+| `logic` | the real logic around the models at nominal parameters, ten self-checking cases | logic, cal_short_flagged |
+| `loopgain` | the linear loop at the band bench's lock points, at tt (the short bench of the loop filter's fault) | loopgain_bandwidth, loopgain_margin |
+| `mmd`, `dtc_edge`, `bias_start` | the design review's block cases | mmd_divides, dtc_one_edge, bias_settle |
+
+**The transistor loop.** The loop bench measures its start at its corner: band and vctrl from
+the band bench's tuning, corrected until the ring, loaded as in the loop, runs within 5e-5 of
+6.0625 GHz; C1 and C2 at vctrl; the switched-capacitor reference and the parked track at their
+operating points; g from the DTC's delay per code; the logic written to `resume` with the track
+parked and the LMS frozen. A probe slice finds div's first edge, and the reference is placed so
+that dref's first edge comes 100 ps after it. ref_in comes through two of the kit's inverters,
+and the logic's outputs drive the analog inputs through the kit's inverters sized as output
+cells. `phase_err_ps` is the rms about its mean of the PFD time error (dref rising − div rising,
+one value a reference cycle) over the last 0.3 µs; `settle_ns` is the time after which its
+4-cycle mean stays within 5 ps of its final mean; `step_err_pct` compares the transistors' and
+the model's 4-cycle means cycle by cycle.
+
+**The logic bench.** Each case checks that lock and cal_done come and stay, that the frequency
+is within 20 ppm of the word, that cal_fail stays low and vctrl ends inside the window, and that
+g ends within 3 % of the DTC's true codes per period:
+
+| Case | Word | What it adds |
+|---|---|---|
+| cold starts | 16, 20, 24 + 1/4, 28 | integer words hold g (DR-10); 6.0625 GHz calibrates from the reset g, 25 % high |
+| band boundary | 24 + 18041/65536 | the target midway between two bands (DR-6) |
+| new word, warm | 24.25, then 22.5 | the die warmed to 125 °C with the track moved, then a new word (DR-22) |
+| loss of lock, warm | 24.25 | the same, then vctrl pulled low: lock falls and comes back (DR-22) |
+| near-integer words | 24 + 1/1024, 23 + 255/256 | from a cold g 20 % high (second review, case 1) |
+| short DTC range | 24.25 | a DTC step of 0.3 ps, 153 ps of range against a 165 ps period: cal_fail must rise |
+
+The reset test (`tests/test_reset.py`) fails on any unknown logic output after reset, and
+`tests/test_rtl.py` closes the logic around a behavioural loop of its own.
+
+**Faults.** Each fault is a patch applied to a copy of the project, and `signoff run` checks
+that it turns a passing row into a failing one:
+
+| Fault | The slip | Caught by |
+|---|---|---|
+| `dtc_code_sign` | the DTC code from the residue itself, round(r·g), the sign error of DR-1 | row logic (25 failures against 0) |
+| `lpf_c2_large` | the loop filter's C2 at C1/4 instead of C1/16, its pole near the crossover | row loopgain_margin (39° against 60°) |
+
+The second circuit fault and the layout fault of the specification are not built yet.
+
+**Measurement code.** `bench/meas.py` holds the edge, phase-error and power measurements, the
+ISF extractor, the integrated-jitter integral and the spur finder. `tests/test_meas.py` checks
+each on signals of known answer (a known phase shift, a profile with a known integral, unequal
+spurs in both orders) and checks that missing or garbled input fails.
+`tests/test_budget.py` checks the loop equations on loops solved by hand, and
+`tests/test_rnm.py` the model's phase step against a linear loop.
+
+## Set-up and commands
+
+Two commands do all the set-up on a fresh machine of this project's kind (Debian with the EDA
+tools below on PATH):
+
+- `make datasheet` installs the Python packages the benches import, runs the band, isf, model,
+  loop and logic benches at the typical corner through `signoff sim`, and writes the results
+  table above, `doc/runs/` and the plots in `doc/img/`.
+- `make test` runs the tests of the measurement code, the model and the logic, then
+  `signoff run signoff/krest.toml`, then prints the pending list.
+
+Other targets:
+
+| Command | What it does |
+|---|---|
+| `make model FREQ=5.5` | the model's cold start, spur and jitter by source at the word nearest FREQ (GHz), at tt |
+| `make dtc-off` | the transistor loop at tt with the DTC on and with its code held at 0 (DR-1), recorded in `doc/runs/dtc_off_tt.txt`; about 50 CPU-min |
+| `make check-blocks` | the design review's block cases at every corner, the pump check at every corner, the bang-bang flop and output-buffer checks at tt |
+| `python3 bench/behav_loop.py` | the loop closed on behavioural blocks around the same RTL inside ngspice |
 
 ### Tools the project needs
 
@@ -154,17 +536,20 @@ again with gear (`bench/loop.py`, `notes/failures.md`).
   signed off. While rows stand on `signoff/pending` it ends **SIGNOFF OPEN**.
 - ngspice 45 with OSDI (the kit's BSIM-CMG model) and XSPICE `d_cosim`, with Icarus Verilog's
   `ivlng` library for the logic in the loop.
-- Icarus Verilog (RTL tests), Python 3.11 with numpy, scipy, matplotlib and pytest (installed by
-  the make targets and by `.ci/run` from `requirements.txt`).
+- Icarus Verilog 13 (the logic, the models, the RTL tests), Verilator (lint and the behavioural
+  loop's divider), Yosys.
+- Python 3.11 with numpy, scipy, matplotlib and pytest, installed by the make targets and by
+  `.ci/run` from `requirements.txt`.
 
-## Where things are
+### Where things are
 
 | Folder | What |
 |---|---|
-| `spice/` | one leaf block a file (sizing reasons beside the devices); `mmd.sp` and `krest_top.sp` are the levels above |
+| `spice/` | one leaf block a file; `mmd.sp` and `krest_top.sp` are the levels above |
 | `rtl/` | the logic, one module a file |
-| `bench/` | bench drivers (`band.py`, `loop.py`), block cases, the measurement code (`meas.py`), the ngspice runner (`sim.py`), the `d_cosim` wrapper (`cosim/`) |
+| `model/` | the real-number models, `krest_rnm`, the runner `rnm.py`, the noise budget `budget.py` |
+| `bench/` | the bench scripts, the measurement code (`meas.py`), the ngspice runner (`sim.py`), the `d_cosim` wrapper (`cosim/`) |
 | `signoff/` | the configuration, the locked limits (a copy of the specification's), the pending list |
-| `tests/` | tests of the measurement code and the RTL |
-| `doc/` | the design review table (`review.md`), the second review's cases (`design_review.rst`), generators of the table and plots |
+| `tests/` | tests of the measurement code, the model, the budget and the logic; `faults/` holds the planted faults |
+| `doc/` | the design review table (`design_review.rst`), the generators of the tables and plots, `runs/` and `img/` |
 | `notes/failures.md` | each design failure met: what failed, its cause, its fix |

@@ -27,12 +27,12 @@ order met. Figures name the deck or bench that showed them.
   again alone with a finer step.
 - A cascode on the fixed-current mirror made the temperature drift worse. Cause: its gate sat at
   ivn while its Vgs falls with temperature. Fix: reverted.
-- Still open: with the band held after lock, the ring runs 17–24 % faster at 125 °C than at
-  −40 °C at fixed vctrl, more than a band's tuning range (`hold_margin_mv` −67 to −477 mV over
-  the corners). Cause: the switched-capacitor reference (+11 %), the weak-inversion mirrors'
-  drain-voltage effects (+6 %, +5 %) and the fine part's offset (+9 %) all drift with
-  temperature. Listed on `signoff/pending`; the fix (a temperature-compensated reference voltage
-  for the SC reference and a replica cancelling the fine part's Vgs) is not built.
+- With the band held after lock, the ring ran 17–24 % faster at 125 °C than at −40 °C at fixed
+  vctrl, more than a band's tuning range (`hold_margin_mv` −67 to −477 mV over the corners).
+  Cause: the switched-capacitor reference (+11 %), the weak-inversion mirrors' drain-voltage
+  effects (+6 %, +5 %) and the fine part's offset (+9 %) all drift with temperature. Fix
+  (revision 2, DR-17): the track re-centres vctrl through the main current; `hold_margin_mv`
+  is now 62.6 mV worst.
 
 ## Ring bias start-up (`bench/check_bias.py`, second review case 3)
 
@@ -151,3 +151,236 @@ order met. Figures name the deck or bench that showed them.
   0…7e-07 s". Cause: 175 reference periods computed in Python came out a few 1e-22 s past the
   last time point ngspice wrote. Fix: the window ends at the last time point, which the reader
   has already checked against the stop time.
+
+## Revision 2: ring, vco_bias, track, bias and their checks
+
+- The bias line of the noise budget came out at 0.98 ps (tt, k = 1, crossover 3 MHz) with the
+  first fine path. Cause: the fine path folded vctrl's V-to-I through a wide weak-inversion PMOS
+  mirror, whose two devices and the NMOS diode each added about 0.45 ps of white noise.
+  Fix: the V-to-I drives the fine PMOS diode directly (slvt, low density, so the V-to-I stays
+  saturated at the window's top) and the mirror ratio fell from 8 to 2: 0.57 ps.
+- An earlier version of that fix (fine headers lvt at 6:1) compressed the tuning at the top of
+  the window: d ln I/d vctrl fell from 0.8 to 0.45 /V at 0.5 V. Cause: the fine diode's Vsg
+  (0.38 V) left the V-to-I's input device 70 mV of drain voltage. Fix: slvt fine headers and
+  diode at about 2.5 µA a fin.
+- The noise function first reported the starver noise too low. Cause: its output subtracted the
+  header's relative current from the footer's, cancelling the chain's common noise. Fix: the
+  output is their mean.
+- With the 200 pF main filter, the ring current was still 3 % short at the end of the 1 µs bias
+  wait (header side) and drifted 0.09 %/µs after it. Cause: 200 pF charged through the bypass
+  switch and the diode's 1/gm (τ about 0.26 µs), from a 0.4 V start. Fix: while `fast` is high,
+  three more diode units at the same density join each main diode, and the bypass switches are
+  wider (64 fins).
+- Raising the filter capacitors from 200 to 300 pF (for the filter resistors' noise) left ivp
+  still moving at the end of the wait at ss (0.1 mV in 40 ns) and the check's drift guard
+  failed (0.55 % still to come). Cause: the 64-fin bypass's Ron (about 0.5 kΩ at ss, 125 °C)
+  against 360 pF. Fix: 256-fin bypass switches: 0.024 % at ss, 0.28 % still to come.
+- After that fix the current stepped by +0.26 % when `fast` fell and crept back with the
+  filter's 16 µs (ff −40 °C). Causes: the boost legs ran at a slightly different density from
+  the main legs (their switches' drop), and the bypass froze the peak of vbr's 250 MHz ripple,
+  which now reached the 200 pF through the low-impedance boost. Fixes: an always-on switch of
+  the same drop in every main diode leg; the bypass switches open on `fast`, the boost one and
+  two gates later; 15 pF more on vbr inside vco_bias. The step is now about 0.1 % and stays
+  (no drift after the opening). An RC filter on vbr instead (10 kΩ, then 3 kΩ, with 5 pF) froze
+  less ripple but added 0.13–0.32 ps of its own noise to the bias line.
+- check_bias stopped on "timestep too small" just after fast's falling edge at ff −40 °C at
+  any trap step (with the 64-fin bypass). Cause: not found (the floating boost drains are
+  suspected). Fix: the check runs again with gear, then gear at half the step, notes it in
+  retries.log and prints step_retries. With the 256-fin bypass trap passes at all three corners.
+- The band bench's bias run stopped on "timestep too small" at a reference edge (ss, vdd + 5 %)
+  at every trap step, and gear failed too. Cause: with the pump's unit gone from `bias`, its
+  enable inverter (2 fins) was left driving only Npr's gate, and the reference's edges kicked it.
+  Fix: a 4-fin inverter; 27 trap runs (three corners, three temperatures, vdd and ±5 %) pass.
+- The track's centring loop crossed at 2.5 kHz at tt (plan: about 1 kHz). Cause: the OTA's gm
+  and the pair's d ln f/d vtr both came out higher than estimated. Fix: 80 pF at vtr and an
+  8 nA tail: 1.06 kHz at tt, but 0.39 kHz at ss and 1.88 kHz at ff (the OTA's weak-inversion gm
+  follows its tail and temperature); listed as open.
+- At ss 125 °C and vdd − 5 % the held band needed more main current than the track reached
+  (vctrl 0.372 V, 10 mV inside the window). Cause: the OTA's output stops about 0.13 V below
+  vdd at 125 °C (weak-inversion saturation), so with 8 kΩ of degeneration the pair reached only
+  +24 %. Fix: 2 kΩ, so the pair steers fully within ±0.2 V of vdd/2.
+
+### Pump check
+
+- At ss the check's up/down figures at the window ends were those of an unsettled dummy loop,
+  and its window ends (0.20, 0.35, 0.50 V) ignored the corner's supply (0.50 V is outside the
+  window at 0.665 V). Fix: each vctrl starts from a 40-cycle settling run's node voltages, and
+  the points are 0.20 V, vdd/2 and vdd − 0.20 V.
+
+### Band step
+
+- The band step reached 13.0 % at the fast end (tt −40 °C, bands 0 → 1), over the plan's 10 %.
+  Cause: a 100 fF unit against about 690 fF of fixed node capacitance. Fix: a 70 fF unit (switch
+  fins scaled with it): 9.0 % worst; fmin rises to 3.53 GHz worst (ff 125 °C), inside 4 GHz.
+
+## Logic, revision 2 (`rtl/`, `tests/cases/loop_tb.sv`)
+
+- The offset loop hardly moved in the offset state (trim 32 → 30 against a 5 ps offset), and
+  lock came 3 µs late. Cause: with g still 25 % off, the residue pattern's error (±15 ps) is
+  larger than the offset, and bb balances at the pattern's median whatever the trim. Fix: the
+  offset loop keeps its short integrator through calibrate, where the LMS shrinks the pattern.
+- Trim then oscillated by ±7 codes with a period of about 1 µs. Cause: at 8 bb a step the
+  integrator outran the loop's answer to a trim step (some 50 cycles). Fix: the integrator
+  length doubles at each change of direction, from 8 up to 64.
+- After a new word the LMS declared convergence 0.6 code off. Cause: its gear shift summed the
+  updates in blocks of 8, half of a 16-cycle residue pattern, so a steady bb made successive
+  blocks alternate and counted as reversals. Fix: blocks of 16 updates in gears 0 and 1 and 32
+  in gears 2 and 3.
+- A ring forced into a band that cannot reach the target still counted an exact 256 in
+  acquire, in the behavioural loop. Cause: the testbench's pump kicked the ring's phase by
+  Icp·R·Kv without the ring's tuning limit. Fix: the kick follows the tuning curve, clamped.
+- Band steps on acquire timeout took 5.1 µs each. Cause: four failed windows before a step.
+  Fix: three (4.1 µs a step).
+- The scaling of g by the period ratio took a 16 × 21-bit multiplier, some 430 of the logic's
+  4700 cells in yosys. Fix: a shift-and-add product over 16 cycles ahead of the division.
+- In the model bench's case of a loss of lock after the die warmed (`bench/logic.py`,
+  loss_warm), calibrate never ended. Cause: the noise-free loop settled into g stepping up
+  and down on alternate cycles, so every block summed to zero and never counted as a
+  reversal. Fix: a zero-sum block is a reversal; a block in which bb never changed is
+  skipped, so an untrimmed offset cannot end a gear early.
+- With 1 ps rms jitter, g settled up to 0.7 code off (6.0625 GHz, six seeds). Cause: the steps fell by 4 a gear,
+  and gear 3's 1/128 code could not correct what gear 2 left in two blocks. Fix: the steps
+  halve at each gear (0.5 to 1/16 code): within 0.32 code at 6.0625 GHz and 0.65 code at
+  24 + 1/1024 over six seeds.
+- In locked operation g wandered by up to 0.7 code (1 ps rms jitter, 6.0625 GHz). Cause: the
+  LMS kept gear 3's 1/16-code step on noisy bb. Fix: locked operation tracks with an eighth of
+  the gear's step (1/128 code).
+- A locked-mode offset integrator of 256 bb a step delayed lock at the integer words by two
+  windows. Cause: bb then stays on one side for longer than a window, and a centred loop
+  with 0.3 ps jitter and 0.375 ps trim steps can read bb = 1 in three cycles of four, at the
+  edge of the 64 … 192 balance. Fix: 64 bb a step in locked operation, and a balance of
+  32 … 224 ones in 256.
+- In the model bench's warm start (tests/test_rnm.py, a 40 ps step) the first cycle's error
+  grew instead of shrinking. Cause: the LMS ran at gear 3 through the bench's set-up cycles
+  and moved g across a rounding boundary of d (82 to 83, 1 ps) at the step. Fix: the tracking
+  step above; starts from a measured state should also set GEAR's freeze bit (bench/loop.py
+  writes GEAR = 7).
+
+## Real-number models and the logic bench (`model/`, `bench/logic.py`)
+
+- Icarus refused the tuning and DTC tables ("unpacked array parameters are not supported").
+  Fix: the tables are `real` arrays with initialisers in the `rnm_params` package.
+- Thousands of "vpip_scope_from_handle" errors and wrong times. Cause: `$realtime` called in a
+  package function has no time scope. Fix: a `` `now_s `` macro, expanded in each module.
+- "%load/v error: Net arg not a signal" on the test bench's case selection. Cause: Icarus
+  mishandles a `case` on a string. Fix: an if/else chain of string compares.
+- Assertions on known outputs failed. Cause: Icarus' `$isunknown` returns 1 for a
+  concatenation of known signals. Fix: an XOR reduction compared with 1'bx.
+- The divider stopped after its second edge. Cause: div's high time came from the previous
+  cycle, which at start-up (ring still slow) outlasted the next edge, so the rise was lost.
+  Fix: the high time comes from the present frequency, and div is forced low before a rise.
+- A stale prediction could fire an extra divider edge at the time of the old target. Fix: the
+  ring returns the target its prediction belongs to, and the divider waits only on a match.
+- A warm start ran at 30 % of the ring's frequency. Cause: the main current started from
+  `bias_start`. Fix: the warm start sets the main current settled.
+- The first register write after reset was lost (cold starts ran at the reset word). Cause:
+  the logic's two-flop reset synchroniser was still low. Fix: the bench waits three reference
+  edges after reset release before writing.
+- The cycle table failed to load. Cause: logic outputs are x before reset release. Fix: the
+  table starts at reset release, and an unknown value reads −1 (the assertions count it).
+- The relock case crashed under the fault patch (no lock, so no event). Fix: the event time
+  is optional; without it nothing relocks and the checks fail.
+
+## ISF bench and measurement code (`bench/isf.py`, `bench/meas.py`)
+
+- The half-charge check first disagreed by 12 % of Γrms, worst where Γ(x) is steep. Cause: the
+  phase shifts of earlier kicks in the same run added up (to about 1 ps), so later kicks landed
+  up to 0.04 rad away from their intended phase. Fix: the kicks alternate in sign, and each
+  kick's phase is read from the kicked run's own edges, then Γ is interpolated onto the grid;
+  the check then agreed within 0.5–0.7 %.
+- On the first ring (before revision 2) the edge-time difference kept creeping for several
+  cycles after a kick, shrinking by about 0.67 a cycle, so a mean over the cycles 2–3 after
+  each kick was off by several per cent. Cause: a slow mode of the ring and its unfiltered
+  bias nodes. Fix: the settled phase is fitted as level + c·r^n with r found in the first run
+  (kicks every 4 cycles); with the revision-2 ring, whose bias gates carry 200 pF, r's mode is
+  too small to matter (the fit and a plain mean agree within 0.04 % of Γrms).
+- The frequency trim of the isf deck read 6.066 GHz where the long run gave 6.091 GHz. Cause:
+  the first ring needed about 15 cycles to settle from its start kick and the probe measured
+  inside them. Fix: the probe skips the start; the revision-2 ring settles within 2 cycles,
+  and the reference run now fails if its periods still move by more than 0.1 % at the first
+  kick.
+- ngspice reported "no such vector onoise_spectrum" after the second `noise` in one deck.
+  Cause: every noise analysis makes two new plots (noise1, noise2, then noise3, noise4 …) and
+  the current one is the integrated noise. Fix: `setplot noise<2k+1>` before each `wrdata`.
+- The synthetic ISF test read one kick 5 % off. Cause: a phase jump placed exactly on a
+  crossing of the test sine moved that edge backwards in time, which a real kick cannot do.
+  Fix: the test's kicks sit half a grid step off the crossings.
+- The ring transient's operating point failed at ff −40 °C ("Timestep too small; initial
+  timepoint: trouble with node ref", every node NaN), with only vbr set by .ic. Cause: with the
+  switched-capacitor reference and the track's nA bias in the same deck, ngspice found no
+  operating point; any one of them alone converged. Fix: an operating point of the bias chain
+  with vbr held by a source (`isf_start`), whose node voltages start every ring transient by
+  .ic.
+- During revision 2 the isf deck once ran 9 % slow at the vctrl `band.tune` returned. Cause:
+  band.py still parked vtr at vdd/2 while the new track cell parked it at 0.45·vdd. Fix: the
+  bench trims vctrl in its own deck by secant steps until it runs within 0.1 % of 6.0625 GHz,
+  and fails beyond 0.2 %.
+- The runs took 6.9 CPU-min at tt with the revision-2 ring (32 phases on the inner nodes, kicks
+  every 4 cycles). Fix: 16 phases on the inner nodes (the noise terms moved by 2 %), two inner
+  nodes a run, and kicks every 2 cycles once the first run shows no slow mode (Γ within 0.1 %
+  of Γrms of the 4-cycle result): 4.5–5 CPU-min a corner.
+
+## Model bench and noise budget (`bench/model.py`, `model/budget.py`)
+
+- The DTC's whole table (512 codes in one transient, `check_dtc.delays`) ran over 7 CPU-min at
+  tt, more than half the bench's budget. Cause: 2 µs of the pulse and DTC decks at a 2 ps step.
+  Fix: 18 codes in one transient (8 CPU-s), the table from each bit's weight and a cubic bow
+  fitted to them; the fit is within 0.07 ps of the measured codes and its INL (0.53 ps) is near
+  the whole sweep's 0.43 ps.
+- The divider's delay took 125 CPU-s. Cause: check_mmd's 20 checked cycles at a 1 ps step.
+  Fix: the model bench runs the same case over 4 cycles; the delay and high time need no more.
+- The pump's `.noise` run stopped with "no such plot named noise1". Cause: the input source
+  named in `.noise` had no AC value. Fix: a separate input source with `ac 1`.
+- The DR-17 case lost lock with the die ramped from −40 to 125 °C in 40 µs (vctrl down to
+  0.08 V, 8223 failed assertions). Cause: the centring loop (about 1 kHz) cannot follow 4 K/µs;
+  the lag in vctrl is the ramp's share rate over the track's gain. Fix: the case ramps over
+  0.4 ms (0.41 K/µs), still faster than a die heats; at 1 ms vctrl stayed within 0.33 … 0.37 V.
+- The bench stopped on importing `bench/isf.py` for its netlist reader while that file was being
+  edited. Fix: the model bench reads its passives with its own short reader (`subckt_lines`).
+
+## The transistor loop from a 100 ps step (`bench/loop.py`)
+
+- The first div edge came at 0.44 ns, before the reference could start (the logic's set-up
+  burst ends at 0.66 ns), so the PFD would have pumped down for a whole cycle. Cause: the
+  divider started with div low (`.ic` on m3 = 0), and its cells' operating point put an output
+  edge within a few ck periods. Fix: the divider starts just past an output edge, div high
+  (m3 = vdd, o0…o3 = 0, 1, 1, 0), and the PFD's div flop starts reset (xd = 0, yd high); the
+  first div edge then comes a whole division later (3.6–4.1 ns).
+- The accumulator never stepped (p stayed 8, d constant) and the PFD error grew by 39 ps a
+  cycle at tt. Cause: the reset source started low, so the logic's asynchronous reset saw no
+  falling edge and the sequencer's state stayed unknown. Fix: the reset starts high and falls at
+  5 ps, then rises at 12 ps.
+- The ring ran 3.6 % fast at ss and about 10 % fast at ff in the loop against the same ring in
+  the loaded-ring run. Cause: the loop deck set vtr to vdd/2 at the operating point, while the
+  parked track sits elsewhere (0.299 V at ss, vdd/2 = 0.3325 V), and the 10 kHz filter kept the
+  main current there. Fix: vtr is taken from the loaded-ring run's operating point (track in,
+  hold high) and set with `.ic`.
+- Trap stopped at ff with "timestep too small" near the PFD's reset after a div edge. Cause:
+  bb, the BBPD's output, had no capacitance of its own (no wire load in krest_top, and only the
+  adc bridge after it). When div and dref come within about 3 ps of each other, as they do in
+  lock, the arbiter resolves slowly and the unloaded output node stalls the step control. A
+  BBPD deck alone at ff, with the two edges swept over ±3 ps in 50 fs steps, failed in 14 of
+  120 cases with q unloaded and in none with 0.15 fF on q. Fix: the bench loads bb with the
+  logic's input pin (a kit INVx1) and 0.15 fF; krest_top's missing `Cw_bb` is reported to A.
+- Still open: with bb loaded, the whole deck at ff (analog as of 02:53 UTC) stops with
+  "timestep too small … cause unrecorded" 1.6–2 ps after a div edge crosses mid-rail, 1414
+  iterations on the last time point (32.10 ns; 20.06 ns with div, bb or both taken from the
+  logic's inputs, so not the logic's bridges). Cause not found; the ff run is open.
+- The kit's extracted cells (asap7sc7p5t_28_R.sp) as drivers cost 35 % more CPU than the loop
+  without drivers (24 ns at tt: 53.4 s against 39.6 s), since each finger is a device and each
+  cell brings its RC network. Fix: the kit's schematic cells (asap7sc7p5t_28_R.cdl), 2 devices
+  a cell, with the deck's 0.15 fF on each net: 46.8 s.
+- The kit's cells did not run in ngspice as written ("incorrect model type"). Cause: their
+  devices are named M…, and ngspice binds the OSDI BSIM-CMG model only to N… instances. Fix:
+  the bench renames them N… and drops w (BSIM-CMG takes nfin) when it writes kit_cells.sp.
+
+## Design targets still missed
+
+- The bias line of the noise budget stays over the plan's 0.5 ps. Three attempts: (1) the fine
+  path's V-to-I drove the fine PMOS diode directly and its mirror ratio fell from 8 to 2 (0.98 to
+  0.57 ps at tt with the loop of that time); (2) the main filter's capacitors went from 200 to
+  300 pF a gate, for the filter resistors' noise; (3) an RC filter on vbr inside `vco_bias`
+  (10 kΩ, then 3 kΩ, with 5 pF) added 0.13–0.32 ps of its own and was replaced by 15 pF on vbr.
+  Best figures: 0.61, 0.58 and 0.70 ps at tt, ss and ff (`python3 bench/band.py --noise`),
+  0.60, 0.60 and 0.64 ps in the model bench's `jitter_bias_ps`. The fine path's devices, near
+  weak inversion for headroom, set most of it. Listed as `bias_line`.

@@ -836,7 +836,7 @@ def integrator_run(ctx, f_hz):
 
 
 def loop_bench(ctx):
-    """The loop bench (helper F's bench/loop.py): the transistor loop's start, the model fitted
+    """The loop bench (bench/loop.py): the transistor loop's start, the model fitted
     about it and its step run, the transistor loop from the same start, and their comparison."""
     import loop
     log("start state")

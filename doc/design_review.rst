@@ -32,42 +32,42 @@ case is not built or the row is missed; such a case stands on ``signoff/pending`
      - high
      - The PFD/pump lock point and the BBPD threshold differ by 2–5 ps; bb-run lock detection fails and the sign-LMS stops on the offset. Fix: a 6-bit trim integrated from bb; lock by divider count; LMS correlates bb with sgn(r − ½).
      - ``rtl/offset.sv``, ``rtl/lock_det.sv``; model bench case ``dr3`` (measured pump mismatch and leakage, flop offset + 5 ps), rows offset_trim and offset_lock; pump check.
-     - %DR3%
+     - Met: the model's DR-3 case settles the trim (code 40 to 41) and holds lock at tt, ss and ff (the clean-clone rehearsal of ``.ci/run``); pump mismatch within 1.5 % over the window at every corner (``bench/check_pump.py``).
    * - DR-4
      - high
      - The plain DTC passed ref's falling edge (an extra dref edge); the MMD could read p half old, half new. Fix: a 1 ns one-shot feeds the DTC; the MMD latches p on div; d one cycle behind p.
      - Rows dtc_one_edge (bench ``dtc_edge``) and mmd_divides (bench ``mmd``) at every corner.
-     - %DR4%
+     - Met: ``dtc_extra_edges`` 0 at tt, ss and ff; ``mmd_cycles_bad`` 0 at all six corner and temperature points (the clean-clone rehearsal of ``.ci/run``).
    * - DR-5
      - medium
      - The loop bench started from band and vctrl only, with g read-only. Fix: g writable, a ``resume`` entry, the bench starts from the full measured state.
      - Loop bench start (``loop.start_state``); rows lock_transistors and model_match.
-     - %DR5%
+     - Met at tt and ss: ``lock_transistors`` 0.82 and 1.44 ps; at ff the loop bench did not finish within its 45-minute limit in the rehearsal (gear integration, about 53 CPU-min; on the pending list). ``model_match``: see DR-18.
    * - DR-6
      - high
      - A one-sided binary search leaves the target a whole step away; acquire had no exit at the range ends. Fix: count both bracketing bands and keep the nearer; on acquire timeout, step the band by the count's sign.
      - ``rtl/band_search.sv``, ``rtl/seq.sv``; logic bench case ``band_boundary``; model cold starts at 4.0 and 7.0 GHz at every corner (``lock_us``).
-     - %DR6%
+     - Met: the logic bench's band-boundary case passes; the model's cold starts at 4.0, 5.0, 6.0625 and 7.0 GHz lock within 8.0, 9.2 and 8.2 µs (worst word) at tt, ss and ff (the clean-clone rehearsal of ``.ci/run``).
    * - DR-7
      - medium
      - Power, jitter and FoM targets disagreed. Fix: ring and vco_bias ≈ 12 mW at ≤ −156 dB; jitter target 1.2 ps RSS.
      - ISF bench ``fom_db``; model bench ``jitter_ps`` and its split by source; loop bench ``power_mw``.
-     - %DR7%
+     - Met: ``fom_db`` −159.5, −158.3, −159.6 dB (ISF estimate); ``jitter_ps`` 0.96, 1.10, 0.96 ps at tt, ss, ff (model, ISF estimate), split by source; loop power 11.7 mW at tt (the clean-clone rehearsal of ``.ci/run``).
    * - DR-8
      - medium
      - Resistor noise is set by Icp; 50–100 µA was too little at ss. Fix: Icp ≈ 100–200 µA.
      - Model bench ``jitter_r_ps`` at every corner.
-     - %DR8%
+     - Met: ``jitter_r_ps`` 0.32, 0.30, 0.35 ps at tt, ss, ff (the clean-clone rehearsal of ``.ci/run``), against the plan's 0.3 ps share.
    * - DR-9
      - medium
      - Two µs of the whole transistor loop at 200 steps a cycle exceed CI's time. Fix: 50 steps a cycle, about 1 µs from the model's state, every bench prints ``cpu_s``.
      - ``cpu_s`` of every bench; ``.ci/run``'s wall time.
-     - %DR9%
+     - Open, see DR-19.
    * - DR-10
      - high
      - At integer words the LMS has no gradient, so cal_done never comes. Fix: F = 0 holds d and g and raises cal_done with lock.
      - Logic bench cases ``cold_4g0``, ``cold_5g0``, ``cold_7g0``; model ``lock_us`` at the four planned frequencies.
-     - %DR10%
+     - Met: the logic bench's integer-word cases lock with cal_done; the model's ``lock_us`` covers 4.0, 5.0 and 7.0 GHz (F = 0) at every corner (the clean-clone rehearsal of ``.ci/run``).
    * - DR-11
      - low
      - The range rows' window ends were stated opposite to the ring's sense. Fix: sense-neutral wording; the plan fixes the senses.
@@ -77,12 +77,12 @@ case is not built or the row is missed; such a case stands on ``signoff/pending`
      - high
      - The ring could outrun the first divider cell, giving a false lock at the rail. Fix: the first cell sized for 1.2 × the ring's absolute maximum.
      - Band bench ``fabs_ghz``; bench ``mmd`` divides at 1.2 × fabs at ff (row mmd_divides).
-     - %DR12%
+     - Met: ``fabs_ghz`` 10.13 GHz at ff −40 °C and 11.44 GHz at ff 125 °C; the MMD divides at 1.2 × fabs at both (the clean-clone rehearsal of ``.ci/run``).
    * - DR-13
      - medium
      - 0.8 ps DTC INL puts the near-integer spur at −29 dBc. Fix: INL ≤ 0.5 ps, its fundamental ≤ 0.4 ps; static offset ≤ 0.2 ps.
      - The ``dtc`` bench with mismatch (not built); model ``spur_dbc`` by word.
-     - Open: the DTC bench with mismatch seeds is the next issue's (``dr13`` on the pending list). %DR13%
+     - Open: the DTC bench with mismatch seeds is not built yet (``dr13`` on the pending list). The model's worst spur is −45.3, −43.4 and −45.2 dBc at tt, ss and ff (the clean-clone rehearsal of ``.ci/run``), with the nominal DTC table.
    * - DR-14
      - high
      - An R-referenced ring current put the ring at 0.69–1.56× of tt. Fix: a switched-capacitor ring reference of the bank's capacitor type.
@@ -92,17 +92,17 @@ case is not built or the row is missed; such a case stands on ``signoff/pending`
      - medium
      - Sign-LMS at words within 1/64 of an integer steps g the wrong way after each wrap. Fix: calibrate at a quarter word, scale g by the period ratio, hold.
      - Logic bench cases ``near_int_24p1_1024`` and ``near_int_23p255_256`` from a cold g 20 % high; model ``spur_dbc`` at the near-integer words from a cold g.
-     - %R21%
+     - Met: the logic bench's near-integer cases from a cold g 20 % high pass; the model's spur words from a cold g give −43.4 dBc worst (ss) (the clean-clone rehearsal of ``.ci/run``).
    * - R2-2
      - medium
      - Bias noise moves the frequency directly and is invisible to a ring-node ISF. Fix: a bias line in the jitter budget.
      - ``band.starver_noise`` and the model bench's ``jitter_bias_ps``.
-     - %R22%
+     - Answered: ``jitter_bias_ps`` 0.60, 0.60, 0.64 ps at tt, ss, ff (the clean-clone rehearsal of ``.ci/run``); over the plan's 0.5 ps line (``bias_line`` on the pending list).
    * - R2-3
      - high
      - The filtered ring current may still settle when band search starts. Fix: ``fast`` bypasses the filter during a 1 µs bias wait.
      - Row bias_settle (bench ``bias_start``); ``rtl/seq.sv`` drives bfast; the model's bias settling.
-     - %R23%
+     - Met: ``bias_settle`` 0.013, 0.024 and 0.017 % at tt, ss and ff (the clean-clone rehearsal of ``.ci/run``); ``seq`` drives bfast for the 1 µs wait; the model starts the ring's main current unsettled.
    * - R2-4
      - high
      - A band chosen at one temperature may not hold the target after the die heats. Fix: the track (DR-17).
@@ -112,27 +112,27 @@ case is not built or the row is missed; such a case stands on ``signoff/pending`
      - high
      - The mirror chain after vco_bias's summing node reached the starvers unfiltered: 5.1–6.8 ps rms from this source alone. Fix: main starvers on RC-filtered gates, a separate wideband fine pair, a 0.5 ps bias line.
      - ``band.starver_noise`` (``python3 bench/band.py --noise``); model bench ``jitter_bias_ps`` at every corner.
-     - %DR15%
+     - Answered: the bias line is 0.60–0.64 ps (model bench) (the clean-clone rehearsal of ``.ci/run``), from 5.1–6.8 ps; 0.1 ps over the plan's 0.5 ps after three attempts (``bias_line``).
    * - DR-16
      - high
      - Kv/f at the lock point spread 0.55–1.58 /V and the bandwidth passed 8 MHz near ff. Fix: Icp from a copy of the ring's main current (vbc), R and Rv of one type, f_c re-centred at 3 MHz.
      - Model bench ``bw_mhz`` and ``pm_deg`` at the four planned frequencies and every corner (rows bandwidth, phase_margin).
-     - %DR16%
+     - Met: ``bw_mhz`` 4.98–5.20, 4.17–4.79 and 5.62–5.70 MHz and ``pm_deg`` 60.2–60.3, 59.9–60.6 and 58.2–58.3° over the four planned frequencies at tt, ss and ff (the clean-clone rehearsal of ``.ci/run``).
    * - DR-17
      - high
      - With the band held, vctrl left its window by up to 477 mV over temperature and supply. Fix: ``track``, a slow integrator that re-centres vctrl through the main current.
      - Row band_hold (band bench, the track path, both temperature ends, ±5 % supply, every corner); model case ``temp_ramp`` (rows temp_ramp_lock, temp_ramp_window).
-     - %DR17%
+     - Met: ``band_hold`` 78.7, 62.6 and 95.0 mV inside the window at tt, ss and ff (worst over both temperature ends and ±5 % supply); the model's ramp from −40 to 125 °C holds lock with vctrl 88, 50 and 114 mV inside 0.25 … vdd − 0.25 V (the clean-clone rehearsal of ``.ci/run``).
    * - DR-18
      - medium
      - The loop bench trimmed its start until aligned, so it showed lock held, never reached. Fix: start from the measured state with dref's first edge 100 ps late.
      - Loop bench ``settle_ns``, ``phase_err_ps`` over the last 0.3 µs, ``step_err_pct`` (row model_match).
-     - %DR18%
+     - Partly met: ``settle_ns`` 436 and 468 at tt and ss; ``step_err_pct`` 8.95 % at tt but 24.6 % at ss, over the 20 % of ``model_match`` (on the pending list); at ff the loop bench did not finish within its 45-minute limit in the rehearsal (gear integration, about 53 CPU-min; on the pending list).
    * - DR-19
      - medium
      - CI took 74 min; the ff loop alone 72 CPU-min because trap failed and gear ran again. Fix: the loop ≤ 30 CPU-min a corner; DTC-off comparison moved to a make target; the step failure fixed at its cause.
      - ``cpu_s`` of the loop bench; ``make dtc-off``; CI wall time.
-     - %DR19%
+     - Open: the DTC-off comparison is ``make dtc-off`` (``doc/runs/dtc_off_tt.txt``); the ff stop was traced to Newton failing at the bias's enable node, not fixed at its cause, and ff runs gear; the loop bench takes 29.9 (tt), 27.3 (ss) and about 53 CPU-min (ff) (``dr9`` on the pending list).
    * - DR-20
      - high
      - A track of ±20 % cannot re-centre a 24 % drift plus half a band step. Fix: the track moves the main current −30 % to +40 %.
@@ -142,19 +142,19 @@ case is not built or the row is missed; such a case stands on ``signoff/pending`
      - medium
      - A filter pole at f_c/20 still passes 0.77 ps of chain flicker and the filter R adds 0.65–0.92 ps. Fix: pole near 10 kHz, ≥ 200 pF a gate, the R counted in the bias line.
      - ``band.starver_noise`` and the model's ``jitter_bias_ps``.
-     - %DR21%
+     - Answered with DR-15: the filter resistors are in the bias line.
    * - DR-22
      - high
      - A new word after the die warmed: the ring steps 14.5 % and the search, counting a settling ring, lands on a wrong band. Fix: bfast with hold on every entry to band search, and the settling wait there too.
      - ``rtl/seq.sv``; logic bench cases ``new_word_warm`` and ``loss_warm``; model ``relock_us`` (row relock_time).
-     - %DR22%
+     - Met: the logic bench's new-word and loss-of-lock cases after the track moved pass; the model relocks in 8.5, 9.1 and 8.8 µs at tt, ss and ff (the clean-clone rehearsal of ``.ci/run``).
    * - DR-23
      - medium
      - Releasing the track at lock ramps the ring current; with the centring loop at f_c/100 the PFD error peaks at 90 ps. Fix: centring loop's unity gain about 1 kHz; the offset loop keeps running; spur runs hold the track.
      - ``band.track_gain``; model case ``release`` (``release_peak_ps``, row release_error).
-     - %DR23%
+     - Met: ``release_peak_ps`` 0.99, 1.06 and 0.67 ps at tt, ss and ff (the clean-clone rehearsal of ``.ci/run``); the centring loop crosses at 0.44–1.9 kHz (``track_unity`` on the pending list).
    * - DR-24
      - medium
      - The benches' CPU added to 213 CPU-min before the block cases; on 2 cores over CI's 120 minutes. Fix: runs × CPU stated per bench, ≤ 200 CPU-min in all.
      - ``cpu_s`` of every bench; the CI wall time in ``.ci/run``'s last line.
-     - %DR24%
+     - Open: about 215 CPU-min by the benches' ``cpu_s`` in the clean-clone rehearsal of ``.ci/run``, over the 200 (``dr24`` on the pending list); every bench prints ``cpu_s``.

@@ -59,6 +59,7 @@ def lock(run):
     model = folder / "model_step_pfd_error.txt"
     if model.exists():
         m = np.loadtxt(model)
+        m = m[m[:, 0] <= tx[-1, 0]]
         ax.plot((m[:, 0] - m[0, 0]) * 1e9, m[:, 1], "-", lw=0.8, label="model")
     ax.set_xlabel("time from dref's first edge (ns)")
     ax.set_ylabel("dref − div (ps)")

@@ -33,16 +33,139 @@ f_out = (N + F/2^16) · 250 MHz with N = 16 … 28; the typical point is 6.0625 
 
 Each figure names the run that made it and says what it comes from: the schematic (a
 transistor simulation on the kit's models), the model (the real-number loop fitted to the
-schematic's blocks at the same corner), or an ISF estimate. Rows named in the last column are
-the specification's, or the project's own rows for the design review's cases. The first table
-holds the typical corner's runs of `make datasheet`:
+schematic's blocks at the same corner), or an ISF estimate. Rows are the specification's, or
+the project's own rows for the design review's cases. The first table holds the typical
+corner's figures; `make datasheet` writes it from its own runs:
 
 <!-- results:begin -->
+<!-- Written by doc/table.py from the typical-corner runs named below; the figures are also in doc/runs/. -->
+
+Runs: the typical corner of the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) on 2026-12-22.
+
+| Figure | Value | Limit | Row | Source | Run |
+|---|---|---|---|---|---|
+| fmin_ghz | 2.607 GHz | ≤ 4 | range_low | schematic | band, tt -40 °C |
+| fmax_ghz | 8.575 GHz | ≥ 7 | range_high | schematic | band, tt -40 °C |
+| overlap_pct | 180.7 % | ≥ 20 | band_overlap | schematic | band, tt -40 °C |
+| hold_margin_mv | 78.71 mV | ≥ 0 | band_hold | schematic | band, tt -40 °C |
+| kvf_lo | 0.7073 | — | — | schematic | band, tt -40 °C |
+| kvf_mid | 0.8327 | — | — | schematic | band, tt -40 °C |
+| kvf_hi | 0.9083 | — | — | schematic | band, tt -40 °C |
+| fabs_ghz | 9.488 | — | — | schematic | band, tt -40 °C |
+| band_step_max_pct | 9.004 | — | — | schematic | band, tt -40 °C |
+| power_mw | 9.663 | — | — | schematic | band, tt -40 °C |
+| cpu_s | 80.19 | — | — | schematic | band, tt -40 °C |
+| fmin_ghz | 3.345 GHz | ≤ 4 | range_low | schematic | band, tt 125 °C |
+| fmax_ghz | 9.877 GHz | ≥ 7 | range_high | schematic | band, tt 125 °C |
+| overlap_pct | 162.4 % | ≥ 20 | band_overlap | schematic | band, tt 125 °C |
+| hold_margin_mv | 78.71 mV | ≥ 0 | band_hold | schematic | band, tt 125 °C |
+| kvf_lo | 0.6612 | — | — | schematic | band, tt 125 °C |
+| kvf_mid | 0.6777 | — | — | schematic | band, tt 125 °C |
+| kvf_hi | 0.6839 | — | — | schematic | band, tt 125 °C |
+| fabs_ghz | 10.6 | — | — | schematic | band, tt 125 °C |
+| band_step_max_pct | 7.369 | — | — | schematic | band, tt 125 °C |
+| power_mw | 13.44 | — | — | schematic | band, tt 125 °C |
+| cpu_s | 73.67 | — | — | schematic | band, tt 125 °C |
+| gamma_ratio | 0.0854  | ≤ 0.25 | isf_dc | ISF estimate | isf, tt |
+| fom_db | -159.5 dB | ≤ -150 | ring_fom | ISF estimate | isf, tt |
+| pn1m_dbc | -93.7 | — | — | ISF estimate | isf, tt |
+| f1f3_khz | 47.93 | — | — | ISF estimate | isf, tt |
+| cpu_s | 239.9 | — | — | ISF estimate | isf, tt |
+| failures | 0  | ≤ 0 | logic | RTL on the model | logic, tt |
+| short_range_flagged | 1  | ≥ 1 | cal_short_flagged | RTL on the model | logic, tt |
+| cpu_s | 43.19 | — | — | RTL on the model | logic, tt |
+| phase_err_ps | 0.8122 ps | ≤ 10 | lock_typical | schematic | loop, tt |
+| phase_err_ps | 0.8122 ps | ≤ 10 | lock_transistors | schematic | loop, tt |
+| step_err_pct | 8.954 % | ≤ 20 | model_match | schematic | loop, tt |
+| power_mw | 11.73 mW | ≤ 32 | power | schematic | loop, tt |
+| settle_ns | 436 | — | — | schematic | loop, tt |
+| phase_err_mean_ps | 7.373 | — | — | schematic | loop, tt |
+| f_locked_ghz | 6.061 | — | — | schematic | loop, tt |
+| cpu_s | 2253 | — | — | schematic | loop, tt |
+| jitter_ps | 0.9596 ps | ≤ 5 | jitter | model, ISF estimate | model, tt |
+| spur_dbc | -45.29 dBc | ≤ -28 | spur | model | model, tt |
+| lock_us | 8.01 us | ≤ 20 | lock_time | model | model, tt |
+| bw_mhz | 4.982 … 5.202 MHz | ≥ 3 and ≤ 8 | bandwidth | model | model, tt |
+| pm_deg | 60.22 … 60.26 deg | ≥ 50 | phase_margin | model | model, tt |
+| model_failures | 0  | ≤ 0 | model_asserts | model | model, tt |
+| dr3_trim_settled | 1  | ≥ 1 | offset_trim | model | model, tt |
+| dr3_lock_held | 1  | ≥ 1 | offset_lock | model | model, tt |
+| dr17_lock_held | 1  | ≥ 1 | temp_ramp_lock | model | model, tt |
+| dr17_margin_mv | 88.39 mV | ≥ 0 | temp_ramp_window | model | model, tt |
+| relock_us | 8.508 us | ≤ 20 | relock_time | model | model, tt |
+| release_peak_ps | 0.9862 ps | ≤ 12 | release_error | model | model, tt |
+| jitter_ring_ps | 0.6201 | — | — | model, ISF estimate | model, tt |
+| jitter_bias_ps | 0.5999 | — | — | model, ISF estimate | model, tt |
+| jitter_r_ps | 0.3179 | — | — | model, ISF estimate | model, tt |
+| jitter_pump_ps | 0.1257 | — | — | model, ISF estimate | model, tt |
+| jitter_dtc_ps | 0.05412 | — | — | model, ISF estimate | model, tt |
+| jitter_divider_ps | 0.115 | — | — | model, ISF estimate | model, tt |
+| jitter_lms_ps | 0.05062 | — | — | model, ISF estimate | model, tt |
+| cpu_s | 870.7 | — | — | model | model, tt |
+
 <!-- results:end -->
 
-The second table holds every row over the three corners, from a whole `signoff run`:
+The second table holds every row over the three corners, from a whole `signoff run`. That run
+failed on one row that was not yet on the pending list, lock_transistors at ff, where the loop
+bench did not finish within its 45 minutes; the row now stands on the pending list with
+model_match. The rows on the pending list are not met or not built yet (`make pending`).
 
 <!-- corners:begin -->
+<!-- Written by doc/table.py from the report of a whole `signoff run`. -->
+
+From the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) on 2026-12-22, 53 min wall on 8 cores; verdict of that run: FAIL.
+
+| Row | Limit | Source | Result |
+|---|---|---|---|
+| range_low | ≤ 4 GHz | schematic | pass: 3.53041 GHz (at most 4) at ff temp=125; 6 values from 2.3236 to 3.5304 |
+| range_high | ≥ 7 GHz | schematic | pass: 7.58455 GHz (at least 7) at ss temp=-40; 6 values from 7.5846 to 10.441 |
+| band_overlap | ≥ 20 % | schematic | pass: 99.3625 % (at least 20) at ss temp=-40; 6 values from 99.362 to 366.25 |
+| isf_dc | ≤ 0.25  | ISF estimate | pass: 0.0854018 (at most 0.25) at tt; 3 values from 0.072707 to 0.085402 |
+| dtc_inl | ≤ 1.5 ps | schematic | fail: there is no [[bench]] named dtc yet |
+| dtc_range | ≥ 250 ps | schematic | fail: there is no [[bench]] named dtc yet |
+| jitter | ≤ 5 ps | model | pass: 1.10487 ps (at most 5) at ss; 3 values from 0.95794 to 1.1049 |
+| spur | ≤ -28 dBc | model | pass: -43.411 dBc (at most -28) at ss; 3 values from -45.294 to -43.411 |
+| lock_time | ≤ 20 us | model | pass: 9.162 us (at most 20) at ss; 3 values from 8.01 to 9.162 |
+| bandwidth | ≥ 3 and ≤ 8 MHz | model | pass: 4.1659 MHz (at least 3, at most 8) at ss; 12 values from 4.1659 to 5.7009 |
+| phase_margin | ≥ 50 deg | model | pass: 58.1981 deg (at least 50) at ff; 12 values from 58.198 to 60.614 |
+| lock_typical | ≤ 10 ps | schematic | pass: 0.81221 ps (at most 10) at tt |
+| lock_transistors | ≤ 10 ps | schematic | error: 1 of 3 runs gave no value: at ff, the command of bench loop had not finished after 45 minutes (patience = 3 triples every time-out); see build/signoff/krest/spec/loop/ff/command.log |
+| model_match | ≤ 20 % | schematic | error: 1 of 3 runs gave no value: at ff, the command of bench loop had not finished after 45 minutes (patience = 3 triples every time-out); see build/signoff/krest/spec/loop/ff/command.log |
+| power | ≤ 32 mW | schematic | pass: 11.735 mW (at most 32) at tt |
+| logic | ≤ 0  | RTL on the model | pass: 0 (at most 0) at tt |
+| cal_short_flagged | ≥ 1  | RTL on the model | pass: 1 (at least 1) at tt |
+| logic_setup | ≥ 0 ps | routed logic | fail: there is no [[bench]] named flow yet |
+| logic_hold | ≥ 0 ps | routed logic | fail: there is no [[bench]] named flow yet |
+| logic_drc | ≤ 0  | routed logic | fail: there is no [[bench]] named flow yet |
+| model_asserts | ≤ 0  | model | pass: 0 (at most 0) at tt; 3 values from 0 to 0 |
+| offset_trim | ≥ 1  | model | pass: 1 (at least 1) at tt; 3 values from 1 to 1 |
+| offset_lock | ≥ 1  | model | pass: 1 (at least 1) at tt; 3 values from 1 to 1 |
+| temp_ramp_lock | ≥ 1  | model | pass: 1 (at least 1) at tt; 3 values from 1 to 1 |
+| temp_ramp_window | ≥ 0 mV | model | pass: 50.0545 mV (at least 0) at ss; 3 values from 50.054 to 114.04 |
+| relock_time | ≤ 20 us | model | pass: 9.084 us (at most 20) at ss; 3 values from 8.508 to 9.084 |
+| release_error | ≤ 12 ps | model | pass: 1.0625 ps (at most 12) at ss; 3 values from 0.66872 to 1.0625 |
+| loopgain_bandwidth | ≥ 3 and ≤ 8 MHz | model | pass: 4.97585 MHz (at least 3, at most 8) at tt; 4 values from 4.9759 to 5.1972 |
+| loopgain_margin | ≥ 50 deg | model | pass: 60.3065 deg (at least 50) at tt; 4 values from 60.306 to 60.341 |
+| mmd_divides | ≤ 0  | schematic | pass: 0 (at most 0) at tt temp=-40; 6 values from 0 to 0 |
+| band_hold | ≥ 0 mV | schematic | pass: 62.565 mV (at least 0) at ss temp=-40; 6 values from 62.565 to 94.966 |
+| dtc_one_edge | ≤ 0  | schematic | pass: 0 (at most 0) at tt; 3 values from 0 to 0 |
+| bias_settle | ≤ 1 % | schematic | pass: 0.02423 % (at most 1) at ss; 3 values from 0.01263 to 0.02423 |
+
+CPU of each bench in that run (`cpu_s`, CPU-minutes), by corner and temperature:
+
+| Bench | Runs | CPU-min each | CPU-min in all |
+|---|---|---|---|
+| band | 6 | ff -40 1.3, ff 125 1.3, ss -40 1.3, ss 125 1.2, tt -40 1.3, tt 125 1.2 | 7.6 |
+| bias_start | 3 | ff 0.4, ss 0.4, tt 0.4 | 1.2 |
+| dtc_edge | 3 | ff 0.4, ss 0.5, tt 0.4 | 1.3 |
+| isf | 3 | ff 4.2, ss 3.7, tt 4.0 | 11.9 |
+| logic | 1 | tt 0.7 | 0.7 |
+| loop | 3 | ff did not finish, ss 34.4, tt 37.5 | 71.9 |
+| loopgain | 1 | tt 5.5 | 5.5 |
+| mmd | 6 | ff -40 4.2, ff 125 3.9, ss -40 3.3, ss 125 2.8, tt -40 3.5, tt 125 3.0 | 20.7 |
+| model | 3 | ff 14.8, ss 14.1, tt 14.5 | 43.3 |
+| all | | | 164.2, and 1 run that did not finish |
+
 <!-- corners:end -->
 
 ![Ring tuning per band at tt, −40 and 125 °C](doc/img/tuning_tt.png)
@@ -118,7 +241,7 @@ locked operation; after a failed calibration it stays low and cal_fail is high.
 
 Run `make model FREQ=5.5` (GHz) before you choose a word. It fits the model to the blocks at
 the typical corner and prints the cold-start lock time, the fractional spur and the integrated
-jitter by source at the word nearest that frequency, in about 8 CPU-minutes. Words within 1/64
+jitter at the word nearest that frequency, in about 11 CPU-minutes. Words within 1/64
 of an integer calibrate the DTC at a quarter word and then hold g (second review, case 1); at
 F = 0 there is nothing to calibrate and cal_done rises with lock (DR-10).
 
@@ -475,7 +598,13 @@ and the logic's outputs drive the analog inputs through the kit's inverters size
 cells. `phase_err_ps` is the rms about its mean of the PFD time error (dref rising − div rising,
 one value a reference cycle) over the last 0.3 µs; `settle_ns` is the time after which its
 4-cycle mean stays within 5 ps of its final mean; `step_err_pct` compares the transistors' and
-the model's 4-cycle means cycle by cycle.
+the model's 4-cycle means cycle by cycle. For the model's run the bench fits only what a step
+from lock reads: the start band's tuning as a line through 6.0625 GHz at the start vctrl with
+the measured Kv/f, the pump at the start vctrl scaled to vbc's current, the filter, and the DTC
+codes the word uses; the rest stays at the nominal parameters. The decks run trap integration at
+tt and ss and gear at ff (printed as `gear_integration`): with trap at ff, Newton fails at the
+bias block's enable node, which rests within 1 µV of vss, at some divider edges. A looser
+voltage tolerance would move the tt figures, so it is not used (`notes/failures.md`).
 
 **The logic bench.** Each case checks that lock and cal_done come and stay, that the frequency
 is within 20 ppm of the word, that cal_fail stays low and vctrl ends inside the window, and that
@@ -525,7 +654,7 @@ Other targets:
 
 | Command | What it does |
 |---|---|
-| `make model FREQ=5.5` | the model's cold start, spur and jitter by source at the word nearest FREQ (GHz), at tt |
+| `make model FREQ=5.5` | the model's cold start, spur and jitter at the word nearest FREQ (GHz), at tt; the jitter by source is in `budget.json` in its run folder |
 | `make dtc-off` | the transistor loop at tt with the DTC on and with its code held at 0 (DR-1), recorded in `doc/runs/dtc_off_tt.txt`; about 50 CPU-min |
 | `make check-blocks` | the design review's block cases at every corner, the pump check at every corner, the bang-bang flop and output-buffer checks at tt |
 | `python3 bench/behav_loop.py` | the loop closed on behavioural blocks around the same RTL inside ngspice |

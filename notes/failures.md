@@ -361,11 +361,11 @@ order met. Figures name the deck or bench that showed them.
   lock, the arbiter resolves slowly and the unloaded output node stalls the step control. A
   BBPD deck alone at ff, with the two edges swept over ±3 ps in 50 fs steps, failed in 14 of
   120 cases with q unloaded and in none with 0.15 fF on q. Fix: the bench loads bb with the
-  logic's input pin (a kit INVx1) and 0.15 fF; krest_top's missing `Cw_bb` is reported to A.
-- Still open: with bb loaded, the whole deck at ff (analog as of 02:53 UTC) stops with
+  logic's input pin (a kit INVx1); krest_top now carries `Cw_bb` like every other local net.
+- With bb loaded, the whole deck at ff still stopped with
   "timestep too small … cause unrecorded" 1.6–2 ps after a div edge crosses mid-rail, 1414
   iterations on the last time point (32.10 ns; 20.06 ns with div, bb or both taken from the
-  logic's inputs, so not the logic's bridges). Cause not found; the ff run is open.
+  logic's inputs, so not the logic's bridges). See the next section.
 - The kit's extracted cells (asap7sc7p5t_28_R.sp) as drivers cost 35 % more CPU than the loop
   without drivers (24 ns at tt: 53.4 s against 39.6 s), since each finger is a device and each
   cell brings its RC network. Fix: the kit's schematic cells (asap7sc7p5t_28_R.cdl), 2 devices
@@ -373,6 +373,88 @@ order met. Figures name the deck or bench that showed them.
 - The kit's cells did not run in ngspice as written ("incorrect model type"). Cause: their
   devices are named M…, and ngspice binds the OSDI BSIM-CMG model only to N… instances. Fix:
   the bench renames them N… and drops w (BSIM-CMG takes nfin) when it writes kit_cells.sp.
+
+## The transistor loop at ff (`bench/loop.py`)
+
+All decks below are the whole transistor loop at ff −40 °C as the bench wrote it under
+`signoff sim signoff/krest.toml loop --corner ff`, cut to a short stop time and run by hand
+with ngspice. The stop
+is deterministic: the unchanged deck stops again at 32.1002 ns ("cause unrecorded", 1414
+iterations on the last time point = 14 Newton attempts of 100 iterations, the step divided by 8
+each time down to 3.3e-23 s).
+
+- Not the truncation error. ngspice lowers trtol from 7 to 1 for the whole circuit when the
+  deck has XSPICE devices (log line "Reducing trtol to 1 for xspice 'A' devices"). With
+  `set xtrtol=7` the deck stops at the same div edge (32.1037 ns), with 14 rejected steps
+  instead of 1463. The step never shrinks before the stop; Newton fails at every step size.
+- The failing node is the bias block's `xtop.xbias.enb`. With the logic replaced by PWL
+  sources replaying its outputs (no XSPICE device in the deck), the deck stops at the same div
+  edge (32.1052 ns) and ngspice names the node: "trouble with node xtop.xbias.enb". enb is the
+  en inverter's output, held at vss by Nen (en tied high); at ff -40 °C it rests 0.25 µV above
+  vss, within the 1 µV absolute tolerance (vntol) of the rail. Same stop and node with KLU
+  instead of Sparse, with 1 fF more on enb, and with 0.1 or 1 GΩ from enb to vdd; gear stops at
+  28.23 ns on the same node. enb lifted to about 0.1 V (10 kΩ to vdd, a test only) or vntol
+  1.5 µV or 2 µV: the slice passes 33.9 ns. So Newton's iterates at enb swing by 1.0–1.5 µV
+  at every step size, and never meet vntol. The model-level reason is not proven; a
+  likely one is Nen at Vds ≈ 0, where BSIM-CMG swaps drain and source.
+- The XSPICE bench hides the node. Every deck with the logic's bridges stops with "cause
+  unrecorded": something in the XSPICE devices keeps the Newton loop's non-convergence count
+  set, so the node test that would name enb does not run. One such source is XSPICE's default
+  limit on code-model analog inputs (0.1 V or 25 % per iteration, counted as
+  non-convergence). Switching it off (`convabsstep=10 convstep=10`) let the slice pass 36.3 ns
+  with trtol 7, but it stopped at 12.14 ns with the bench's trtol 1. vntol 2 µV alone stopped at
+  32.101 ns, and vntol 2 µV with the limit off stopped at 16.10 ns. Neither is a fix.
+- vntol 2 µV also moves tt: the first 11 PFD errors of a 45 ns tt slice differ from the
+  bench's by up to 0.14 ps (the unchanged 45 ns tt slice agrees with the 200-cycle tt run within
+  0.0001 ps). A vntol change is therefore not used.
+- Not found: the event that sets off the first Newton failure at a div edge, and
+  what in the XSPICE devices keeps the count set. Change made (the brief's fallback): gear
+  integration for the whole deck at ff, chosen by the corner in `bench/loop.py`, written in the
+  deck's `.options` and printed as `gear_integration = 1`. A 120 ns slice of the bench's ff
+  deck with gear passes: 461 CPU-s (3.8 CPU-s a ns; 57 192 accepted and 23 420 rejected
+  steps). A 36.3 ns gear slice also passed (141 CPU-s). Gear is not proven for the whole run:
+  without XSPICE it stopped at 28.23 ns on enb, and the first release needed a second gear try
+  with a shorter step.
+- krest_top had no wire load on bb. `Cw_bb` is now in `spice/krest_top.sp`, and the bench no
+  longer adds its own 0.15 fF on bb, so the net carries the same single 0.15 fF as before.
+
+## The model against the transistors (`bench/model.py --loop`)
+
+- `step_err_pct` (row model_match) missed at ss: 24.63 % (limit 20), from
+  `signoff sim signoff/krest.toml loop --corner ss`. At tt it is 8.953 %
+  (`... --corner tt`). Alignment checked: both sequences start at
+  dref's first edge (ss: transistors 99.955 ps, model 99.90 ps, both 4 ns a cycle), and the
+  model's VCO is at 6.0625 GHz at the start vctrl by construction (f error of the run 7.8 ppm).
+  Cause, not yet found: the transistors overshoot deeper than the model (4-cycle mean −36.6 ps
+  near cycle 42 against −13.7 ps near 47; the worst difference, 23.7 ps, is at cycle 38), and
+  they end at +10.1 ps where the model ends at +1.0 ps. At tt the same shape is smaller (−25 ps
+  against −17 ps, ends +8 ps against +0.8 ps). A sensitivity check of the model alone on the tt
+  fit (diagnostic, not a fit: Kv ×1.3/×1.6/×2, Icp ×1.5, R ×0.7, C1 ×0.7, C2 ×2, divider delay
+  ×10) only reproduced the deeper overshoot at the same timing with less damping (C1 ×0.7 or an
+  equivalent), so the next thing to measure is the transistor loop's own damping (the pump's
+  current at the real vctrl node against check_pump's voltage source, and the static +7 to
+  +10 ps offset, which the model's pump mismatch and leakage do not give). Attempts: 1 (the
+  measured fit as it stands). No parameter was changed to fit the curve.
+
+## The ISF at other words (`bench/isf.py`, `make model FREQ=…`)
+
+- `make model FREQ=5.5` (`KREST_CORNER=tt python3 bench/model.py --freq 5.5`) stopped in
+  `isf.ring_noise` with `IndexError: index 123 is out of bounds for axis 0 with size 121` in
+  `kick_run`. Cause: the reference run (no kicks) and the kick placement took their length
+  and start from the 6.0625 GHz period (`1 / F_TARGET`), not from the frequency asked for.
+  At 5.5 GHz the reference run, sized for 136 cycles at 6.0625 GHz, held only 121 usable
+  rising edges, while the first run's 32 kicks every 4 cycles needed edge 124. Fix: the
+  setup carries the frequency it was trimmed to (`Setup.f_hz`), and the reference run's
+  length, its settled-edge window and the first kick's cycle follow it. At 6.0625 GHz the
+  decks are unchanged.
+- The same slip could have shown as an IndexError again (too few edges). `reference` and
+  `kick_run` now raise `meas.MeasError` that names the edges found and needed.
+- Check after the fix: `KREST_CORNER=tt python3 bench/model.py --freq 5.5` and `--freq 4.0`
+  (each run from a copy of the tree so that their `model_freq` folders stay apart) finished
+  with exit 0: lock 7.378 µs both, spur −45.8 dBc (1.465 MHz) and −48.5 dBc (1.465 MHz),
+  jitter 0.968 ps and 0.954 ps (model, ISF estimate). `signoff sim signoff/krest.toml isf
+  --corner tt` printed the same figures as before the fix
+  (gamma_ratio 0.0854, fom_db −159.5, pn1m_dbc −93.70, f1f3_khz 47.9).
 
 ## Design targets still missed
 

@@ -40,6 +40,18 @@ F_TOLERANCE = 5e-5                            # loaded ring within this of F_OUT
 # Integration by corner. At ff -40 C trap stops with "timestep too small" at some div edges
 # (see the datasheet); gear runs there. The deck states its method and the bench prints it.
 METHOD = {"ff": "gear"}
+# The specification's two-run form (Verification) where the whole transistor loop takes over
+# 30 CPU-min: ss (36 CPU-min) and ff (over 45 with gear) in the clean-clone rehearsal of CI.
+# There the settling run puts a behavioural ring and divider, fitted at the corner, in the
+# loop of transistor blocks, and CYCLES_CHECK reference cycles of the whole transistor loop,
+# started in lock STEP_CHECK off, show the divider's count and the correction's sign.
+TWO_RUN = {"ss", "ff"}
+CYCLES_CHECK = 10
+STEP_CHECK = 20e-12
+SETTLE_MAX_STEP = 4e-12                        # no 6 GHz node; 8 ps moves the error by 0.4 ps
+DIV_RAMP = 0.15                                # behavioural div's rise, ring cycles (25 ps)
+DIV_BITS = 14                                  # the divider's target phase: 16383 cycles
+DIV_HIGH = 1e-9                                # div's high time: the divider model's delay
 # The logic's output delay. Its words move 2 ns before they are used, so 10 ps costs nothing,
 # and it leaves d_cosim room to cut a time step short when the logic answers.
 COSIM_DELAY = 10e-12
@@ -84,10 +96,11 @@ def cell_line(inst, cell, ports, nets):
     return f"{inst} {' '.join(nets[p.lower()] for p in ports[cell])} {cell}"
 
 
-def build_logic(folder, name, band_code, g_word):
-    """Compile the logic with its resume state, written on the set-up burst (see deck())."""
-    vvp = cosim.logic_image(folder, name, N_WORD=N_WORD, F_WORD=F_WORD, BAND=band_code | 16,
-                            G_WORD=g_word, TRIM=TRIM_ZERO, GEAR=7,
+def build_logic(folder, name, band_code, g_word, top="krest_cosim"):
+    """Compile the logic with its resume state, written on the set-up burst (see deck());
+    TOP krest_settle adds the settling run's divider."""
+    vvp = cosim.logic_image(folder, name, top, N_WORD=N_WORD, F_WORD=F_WORD,
+                            BAND=band_code | 16, G_WORD=g_word, TRIM=TRIM_ZERO, GEAR=7,
                             CTRL=cosim.CTRL_RESUME, WAIT=0)
     return vvp.name
 
@@ -106,40 +119,33 @@ def bank_ic(ring, vdd):
     return " ".join(f"v({ring}.x{n}{j})={vdd / 2:.4f}" for n in (1, 2, 3) for j in range(4))
 
 
-def deck(ctx, start, vvp, t_ref, tstop, table, ports):
-    """The whole transistor loop from START, the reference's first edge at T_REF."""
-    vdd = ctx.vdd
-    driven = [p for p in DRIVEN if p in cosim.OUTPUTS]
-    logic_nets = {port: "l" + port for port in cosim.OUTPUTS}
-    outputs = []
-    for port in driven:
-        cell = OUTPUT_CELL.get(port, OUTPUT_CELL_DEFAULT)
-        nets = {"vss": "0", "vdd": "vddl", "a": "n" + port, "y": port}
-        outputs.append(cell_line(f"xo_{port}", cell, ports, nets))
-    outputs = "\n".join(outputs)
-    inputs = "\n".join(cell_line(f"xi_{net}", INPUT_CELL, ports,
-                                 {"vss": "0", "vdd": "vddl", "a": net, "y": "i" + net})
-                       for net in SENSED)
-    nets = ["refb", "ref_in"] + driven + ["i" + net for net in SENSED]   # bb: krest_top's Cw_bb
-    wires = "\n".join(f"Cw_{net} {net} 0 {{0.15e-15*wires}}" for net in nets)
+def supplies(vdd, driven):
+    """The supplies, enable, reset pulse and the held inputs the logic does not drive."""
     held = "\n".join(f"v{port} {port} 0 {level * vdd:g}" for port, level in HELD.items()
                      if port not in driven)
-    first, second = REF_DRIVER
-    return f"""KREST whole transistor loop at 6.0625 GHz
-{ctx.includes()}.include {ROOT / 'spice' / 'mmd.sp'}
-.include {ROOT / 'spice' / 'krest_top.sp'}
-.include kit_cells.sp
-
-vdd vdd 0 {vdd}
+    return f"""vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
 ven en 0 {vdd}
 vrst rstv 0 pwl(0 {vdd} 4p {vdd} 6p 0 10p 0 12p {vdd})
-{held}
-xtop ref_in clk_out en bfast hold {' '.join(f'p{i}' for i in range(4))} {' '.join(f'd{i}' for i in range(9))}
-+ {' '.join(f'b{i}' for i in range(4))} {' '.join(f'trim{i}' for i in range(6))} preset
-+ dref div bb vctrl ck vdd 0 krest_top
+{held}"""
 
-* reference: a square wave through two of the kit's inverters
+
+def surroundings(ctx, t_ref, ports, driven, logic, nets=()):
+    """The bench around the analog blocks: the reference's driver, the LOGIC's d_cosim lines
+    with their bridges, output cells (DRIVEN) and input pins, and the wire loads of the bench's
+    own nets and NETS."""
+    vdd = ctx.vdd
+    outputs = "\n".join(cell_line(f"xo_{port}", OUTPUT_CELL.get(port, OUTPUT_CELL_DEFAULT),
+                                   ports, {"vss": "0", "vdd": "vddl", "a": "n" + port,
+                                           "y": port})
+                         for port in driven)
+    inputs = "\n".join(cell_line(f"xi_{net}", INPUT_CELL, ports,
+                                 {"vss": "0", "vdd": "vddl", "a": net, "y": "i" + net})
+                       for net in SENSED)
+    loads = list(nets) + ["refb", "ref_in"] + driven + ["i" + net for net in SENSED]
+    wires = "\n".join(f"Cw_{net} {net} 0 {{0.15e-15*wires}}" for net in loads)
+    first, second = REF_DRIVER
+    return f"""* reference: a square wave through two of the kit's inverters
 vsrc refs 0 pulse(0 {vdd} {t_ref:.6e} 20p 20p {T_REF / 2 - 20e-12:.6e} {T_REF:.6e})
 {cell_line("xref1", first, ports, {"vss": "0", "vdd": "vddl", "a": "refs", "y": "refb"})}
 {cell_line("xref2", second, ports, {"vss": "0", "vdd": "vddl", "a": "refb", "y": "ref_in"})}
@@ -150,8 +156,7 @@ vcfg cfgclk 0 pwl({cfg_pwl(vdd)})
 aadc [ref_in cfgclk rstv bb div] [lref lcfg lrst lbb ldiv] adcb
 aor [lref lcfg] lclk dor
 .model dor d_or(rise_delay=1e-12 fall_delay=1e-12)
-{cosim.logic_lines(vvp, dict(zip(cosim.INPUTS, ["lclk", "lrst", "lbb", "ldiv"])), logic_nets, delay=COSIM_DELAY)}
-* the logic's output cells; the bridges invert, the cells restore the level
+{logic}* the logic's output cells; the bridges invert, the cells restore the level
 adac [{' '.join('l' + p for p in driven)}] [{' '.join('n' + p for p in driven)}] dacb
 {outputs}
 .model adcb adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12)
@@ -161,7 +166,42 @@ adac [{' '.join('l' + p for p in driven)}] [{' '.join('n' + p for p in driven)}]
 {inputs}
 
 * local nets of the bench
-{wires}
+{wires}"""
+
+
+def control(table, tstop, step, vectors):
+    """The transient and its table of VECTORS."""
+    return f""".control
+save {' '.join(vectors)}
+tran 1p {tstop:.6e} 0 {step:.2e}
+set wr_singlescale
+set wr_vecnames
+wrdata {table}.txt {' '.join(vectors)}
+rusage all
+quit
+.endc
+.end
+"""
+
+
+def deck(ctx, start, vvp, t_ref, tstop, table, ports, save=()):
+    """The whole transistor loop from START, the reference's first edge at T_REF; SAVE: more
+    vectors for the table."""
+    vdd = ctx.vdd
+    driven = [p for p in DRIVEN if p in cosim.OUTPUTS]
+    logic = cosim.logic_lines(vvp, dict(zip(cosim.INPUTS, ["lclk", "lrst", "lbb", "ldiv"])),
+                              {port: "l" + port for port in cosim.OUTPUTS}, delay=COSIM_DELAY)
+    return f"""KREST whole transistor loop at 6.0625 GHz
+{ctx.includes()}.include {ROOT / 'spice' / 'mmd.sp'}
+.include {ROOT / 'spice' / 'krest_top.sp'}
+.include kit_cells.sp
+
+{supplies(vdd, driven)}
+xtop ref_in clk_out en bfast hold {' '.join(f'p{i}' for i in range(4))} {' '.join(f'd{i}' for i in range(9))}
++ {' '.join(f'b{i}' for i in range(4))} {' '.join(f'trim{i}' for i in range(6))} preset
++ dref div bb vctrl ck vdd 0 krest_top
+
+{surroundings(ctx, t_ref, ports, driven, logic)}
 
 * start: vctrl, C1, the ring reference and the parked track (vtr, so that the main current's
 * filter starts settled) at their measured levels, the ring kicked (n1 low);
@@ -175,27 +215,75 @@ adac [{' '.join('l' + p for p in driven)}] [{' '.join('n' + p for p in driven)}]
 + {bank_ic("xtop.xring", vdd)}
 * rshunt: the divider's TSPC nodes have no DC path at the operating point
 .options method={method(ctx)} rshunt=1e9
-.control
-save v(dref) v(div) v(vctrl) i(vdd)
-tran 1p {tstop:.6e} 0 {MAX_STEP:.2e}
-set wr_singlescale
-set wr_vecnames
-wrdata {table}.txt v(dref) v(div) v(vctrl) i(vdd)
-rusage all
-quit
-.endc
-.end
-"""
+{control(table, tstop, MAX_STEP, ["v(dref)", "v(div)", "v(vctrl)", "i(vdd)", *save])}"""
+
+
+def settling_deck(ctx, start, vvp, t_ref, tstop, table, ports, save=()):
+    """The two-run form's settling run from START: the loop's transistor blocks with a
+    behavioural ring (f_loaded at the start vctrl, Kv/f from the band bench) and divider (16 + p,
+    p latched on div's edge) in place of ring_vco, mmd and the output buffer."""
+    vdd = ctx.vdd
+    driven = [p for p in DRIVEN if p in cosim.OUTPUTS and not p.startswith(("p", "b"))]
+    top_nets = ["refp", "up", "upb", "dn", "dnb", "vbc", "vbr", "vtr", "ivn", "ivp", "fvn",
+                "fvp", "dref", "div", "bb"]                     # krest_top's wire loads
+    f0, kvf, v0 = start["f_loaded"], start["kvf"], start["vctrl"]
+    bits = [f"t{k}" for k in range(DIV_BITS - 1, -1, -1)]
+    target = "+".join(f"{2 ** k}*v(at{k})" for k in range(DIV_BITS))
+    logic = cosim.logic_lines(
+        vvp, dict(zip(cosim.SETTLE_INPUTS, ["lclk", "lrst", "lbb", "ldiv", "ddivl"])),
+        {port: "l" + port for port in cosim.OUTPUTS} | {b: b for b in bits},
+        delay=COSIM_DELAY, ports=(cosim.SETTLE_INPUTS, cosim.SETTLE_OUTPUTS))
+    d = " ".join(f"d{i}" for i in range(9))
+    trim = " ".join(f"trim{i}" for i in range(6))
+    return f"""KREST loop settling run at 6.0625 GHz: behavioural ring and divider
+{ctx.includes()}.include kit_cells.sp
+
+{supplies(vdd, driven)}
+* the analog top's transistor blocks
+xbias  en ref_in vbr vdd 0 bias
+xpulse ref_in refp vdd 0 pulse
+xdtc   refp {d} dref vdd 0 dtc
+xpfd   dref div up upb dn dnb vdd 0 pfd
+xcp    up upb dn dnb vbc {trim} preset vctrl vdd 0 cp
+xlpf   vctrl vdd 0 lpf
+xtrack vctrl hold vtr vdd 0 track
+xvb    vctrl vbr vtr ivn ivp fvn fvp vbc bfast vdd 0 vco_bias
+xbbpd  div dref bb vdd 0 bbpd
+
+* ring: phase in cycles, {f0 / 1e9:.6f} GHz at {v0:.5f} V plus phx, Kv/f {kvf:.4f} /V
+cphx phx 0 1n
+rphx phx 0 1e15
+bphx 0 phx i={{1e-9*{f0:.9e}*{kvf:.6f}*(v(vctrl)-{v0:.6f})}}
+
+* divider: div rises (a tanh edge, smooth for Newton) where the ring's phase reaches the
+* target, which the logic's image moves on by 16 + p {DIV_HIGH * 1e9:g} ns after each edge;
+* div high for the first 0.5 ns, as the MMD starts
+adly ldiv ddivl dhigh
+.model dhigh d_buffer(rise_delay={DIV_HIGH:g} fall_delay={DIV_HIGH:g})
+adact [{' '.join(bits)}] [{' '.join('a' + b for b in bits)}] dac1
+btgt tgt 0 v={{{target}}}
+vstart dstart 0 pwl(0 1 0.5n 1 0.52n 0)
+bup up01 0 v={{0.5*(1 + tanh(4*(({f0:.9e}*time + v(phx) - v(tgt))/{DIV_RAMP} - 0.5)))}}
+bdiv div 0 v={{{vdd}*(v(dstart) + v(up01) - v(dstart)*v(up01))}}
+.model dac1 dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise=2e-12 t_fall=2e-12)
+
+{surroundings(ctx, t_ref, ports, driven, logic, top_nets)}
+
+.ic v(vctrl)={v0:.5f} v(xlpf.vz)={v0:.5f} v(vbr)={start['vbr']:.5f} v(vtr)={start['vtr']:.5f}
++ v(phx)=0 v(xpfd.xu)={vdd} v(upb)={0.95 * vdd:.4f} v(xpfd.xd)=0 v(xpfd.yd)={0.95 * vdd:.4f}
+* trap at every corner: with gear at ff the time step collapsed at div's edges
+.options method=trap rshunt=1e9
+{control(table, tstop, SETTLE_MAX_STEP, ["v(dref)", "v(div)", "v(vctrl)", "i(vdd)", "v(phx)", *save])}"""
 
 
 def method(ctx):
     return METHOD.get(ctx.corner, "trap")
 
 
-def whole_steps(t):
+def whole_steps(t, step=MAX_STEP):
     """T rounded up to a whole number of maximum steps: a last step of a few attoseconds
     before the stop time aborts ngspice."""
-    return float(f"{math.ceil(t / MAX_STEP) * MAX_STEP:.6e}")
+    return float(f"{math.ceil(t / step) * step:.6e}")
 
 
 def simulate(ctx, name, text, tstop):
@@ -273,11 +361,11 @@ def start_state(ctx):
             "f_tuned": float(f_tuned), "vctrl_tuned": float(v0), "f_loaded": float(f_loaded)}
 
 
-def first_edges(ctx, start, vvp, ports, tag):
+def first_edges(ctx, start, vvp, ports, tag, make=deck, step=MAX_STEP):
     """Probe slice: the reference held back to T_PROBE, so div's first edge comes unpulled.
     Returns (div's first edge, dref's delay after the reference source's edge)."""
-    tstop = whole_steps(T_PROBE + 2.5e-9)
-    w, cpu = simulate(ctx, f"{tag}_probe", deck(ctx, start, vvp, T_PROBE, tstop,
+    tstop = whole_steps(T_PROBE + 2.5e-9, step)
+    w, cpu = simulate(ctx, f"{tag}_probe", make(ctx, start, vvp, T_PROBE, tstop,
                                                 f"{tag}_probe", ports), tstop)
     ref, div = edges(ctx, w)
     if ref.size != 1 or div.size < 1 or div[0] > T_PROBE:
@@ -285,22 +373,27 @@ def first_edges(ctx, start, vvp, ports, tag):
     return float(div[0]), float(ref[0] - T_PROBE), cpu
 
 
-def closed_loop(ctx, start, cycles=CYCLES, dtc=True, tag="loop"):
+def closed_loop(ctx, start, cycles=CYCLES, dtc=True, tag="loop", settling=False,
+                step=STEP, save=()):
     """Run the loop from START with dref's first edge STEP after div's first edge, for CYCLES
-    reference cycles. Returns the PFD time error per reference cycle (its times t, errors e,
-    in s; cycle 0 is dref's first edge), the figures, and writes TAG_pfd_error.txt."""
+    reference cycles: the whole transistor loop, or with SETTLING the two-run form's settling
+    run. Returns the PFD time error per reference cycle (its times t, errors e, in s; cycle 0
+    is dref's first edge), the figures and the waveforms (SAVE: more vectors), and writes
+    TAG_pfd_error.txt."""
     ports = kit_cells(ctx.dir, sorted(set(REF_DRIVER) | set(OUTPUT_CELL.values())
                                       | {OUTPUT_CELL_DEFAULT, INPUT_CELL}))
-    vvp = build_logic(ctx.dir, f"logic_{tag}", start["band"], start["g_word"] if dtc else 0)
-    div1, ref_delay, probe_cpu = first_edges(ctx, start, vvp, ports, tag)
-    t_ref = div1 + STEP - ref_delay
+    vvp = build_logic(ctx.dir, f"logic_{tag}", start["band"], start["g_word"] if dtc else 0,
+                      "krest_settle" if settling else "krest_cosim")
+    make, max_step = (settling_deck, SETTLE_MAX_STEP) if settling else (deck, MAX_STEP)
+    div1, ref_delay, probe_cpu = first_edges(ctx, start, vvp, ports, tag, make, max_step)
+    t_ref = div1 + step - ref_delay
     if t_ref < CFG_EDGES * 40e-12 + 0.2e-9:
         raise meas.MeasError(f"div's first edge at {div1 * 1e9:.3f} ns: the reference would "
                              "start inside the logic's set-up burst")
     print(f"{tag}: div's first edge {div1 * 1e9:.4f} ns, dref delay {ref_delay * 1e12:.1f} ps,"
           f" reference from {t_ref * 1e9:.4f} ns", file=sys.stderr)
-    tstop = whole_steps(t_ref + ref_delay + (cycles - 0.5) * T_REF)
-    w, cpu = simulate(ctx, tag, deck(ctx, start, vvp, t_ref, tstop, tag, ports), tstop)
+    tstop = whole_steps(t_ref + ref_delay + (cycles - 0.5) * T_REF, max_step)
+    w, cpu = simulate(ctx, tag, make(ctx, start, vvp, t_ref, tstop, tag, ports, save), tstop)
     ref, div = edges(ctx, w)
     err = meas.pd_error(ref, div, T_REF)
     t = w["time"]
@@ -318,6 +411,7 @@ def closed_loop(ctx, start, cycles=CYCLES, dtc=True, tag="loop"):
     else:
         settle = t4[outside[-1] + 1] - ref[0] if outside.size else 0.0
     divw = div[div >= t0]
+    steps = divider_steps(start, w, div) if settling else None
     return {
         "t": ref, "e": err, "first_error_ps": err[0] * 1e12,
         "settle_ns": settle * 1e9,
@@ -328,8 +422,74 @@ def closed_loop(ctx, start, cycles=CYCLES, dtc=True, tag="loop"):
         "f_locked_ghz": (divw.size - 1) / (divw[-1] - divw[0]) * (F_OUT / F_REF) / 1e9,
         "vctrl_locked_v": float(np.mean(w["v(vctrl)"][t >= t0])),
         "probe_cpu_s": probe_cpu, "run_cpu_s": cpu, "cycles": int(ref.size),
-        "method": method(ctx),
+        "method": "trap" if settling else method(ctx), "wave": w, "settling": settling,
+        "div_steps": steps,
     }
+
+
+def divider_steps(start, w, div):
+    """The settling run's divider: the ring's phase (cycles) from each div edge to the next,
+    which must be a whole 16 ... 31. Returns (whole steps, all steps)."""
+    t = w["time"]
+    phase = start["f_loaded"] * div + np.interp(div, t, w["v(phx)"])
+    step = np.diff(phase)
+    n = np.round(step)
+    whole = (np.abs(step - n) < 0.02) & (n >= 16) & (n <= 31)
+    return int(np.sum(whole)), int(step.size)
+
+
+def transistor_check(ctx, start):
+    """The two-run form's second run: CYCLES_CHECK reference cycles of the whole transistor
+    loop, started in lock with dref STEP_CHECK late, and again STEP_CHECK early. Returns,
+    over both, the divider's intervals that counted 16 + p (p latched on the interval's
+    opening div edge) and all intervals; for each, the error's first value and the mean of its
+    last three and vctrl's move (mV); the supply power of the late run's second half (mW).
+    The two runs' difference is the loop's correction, free of what they share (the start's
+    settling, the integration's frequency error)."""
+    out = {"counted": 0, "intervals": 0, "cpu_s": 0.0}
+    for name, step in (("late", STEP_CHECK), ("early", -STEP_CHECK)):
+        res = closed_loop(ctx, start, CYCLES_CHECK, tag=f"check_{name}", step=step,
+                          save=["v(ck)"] + [f"v(p{i})" for i in range(4)])
+        rows = divider_counts(ctx, res["wave"], f"check_{name}_counts.txt")
+        e = res["e"]
+        if e.size < CYCLES_CHECK - 1 or len(rows) < CYCLES_CHECK - 2:
+            raise meas.MeasError(f"transistor check, dref {name}: {e.size} PFD errors, "
+                                 f"{len(rows)} div intervals")
+        t, vc = res["wave"]["time"], res["wave"]["v(vctrl)"]
+        first = (t >= res["t"][0] - T_REF) & (t < res["t"][0])
+        end = t >= res["t"][-1] - T_REF
+        out["counted"] += sum(1 for _, word, c in rows if c == 16 + word)
+        out["intervals"] += len(rows)
+        out[f"{name}_first_ps"] = e[0] * 1e12
+        out[f"{name}_last_ps"] = float(np.mean(e[-3:])) * 1e12
+        out[f"{name}_dvctrl_mv"] = (float(np.mean(vc[end])) - float(np.mean(vc[first]))) * 1e3
+        out["cpu_s"] += res["probe_cpu_s"] + res["run_cpu_s"]
+        out["method"] = res["method"]
+        if name == "late":
+            out["power_mw"] = res["power_mw"]
+    out["gap_first_ps"] = out["late_first_ps"] - out["early_first_ps"]
+    out["gap_last_ps"] = out["late_last_ps"] - out["early_last_ps"]
+    out["dvctrl_mv"] = out["late_dvctrl_mv"] - out["early_dvctrl_mv"]
+    return out
+
+
+def divider_counts(ctx, w, name):
+    """Ring cycles counted between div edges against 16 + p, p read at the opening edge;
+    written to NAME in the run folder. Returns (edge time, p, count) an interval."""
+    vdd = ctx.vdd
+    t = w["time"]
+    ck = meas.edges(t, w["v(ck)"], vdd / 2)
+    up = meas.edges(t, w["v(div)"], vdd / 2)
+    rows = []
+    for t0, t1 in zip(up[:-1], up[1:]):
+        word = sum(int(np.interp(t0, t, w[f"v(p{i})"]) > vdd / 2) << i for i in range(4))
+        rows.append((t0, word, int(np.sum((ck > t0) & (ck <= t1)))))
+    with open(ctx.dir / name, "w") as fh:
+        fh.write(f"# transistor check at {ctx.corner}: div edge (ns), p, expected, counted\n")
+        for t0, word, count in rows:
+            fh.write(f"{t0 * 1e9:.4f} {word} {16 + word} {count}"
+                     f"{'' if count == 16 + word else '  WRONG'}\n")
+    return rows
 
 
 def average(t, e, n=AVERAGE):
@@ -408,10 +568,16 @@ def dtc_off(ctx, start, cycles):
 
 def print_loop(figures):
     """The loop run's figures; settle_ns only where the error settled within the run."""
-    for key in ("first_error_ps", "settle_ns", "phase_err_ps", "phase_err_mean_ps",
-                "phase_err_pp_ps", "f_locked_ghz", "vctrl_locked_v", "power_mw"):
+    keys = ["first_error_ps", "settle_ns", "phase_err_ps", "phase_err_mean_ps",
+            "phase_err_pp_ps", "f_locked_ghz", "vctrl_locked_v"]
+    if not figures["settling"]:
+        keys.append("power_mw")                     # the settling run has no ring
+    for key in keys:
         if not math.isnan(figures[key]):
             print(f"{key} = {figures[key]:.5g}")
+    if figures["settling"]:
+        print(f"settle_div_whole = {figures['div_steps'][0]}")
+        print(f"settle_div_intervals = {figures['div_steps'][1]}")
     print(f"loop_cpu_s = {figures['run_cpu_s']:.1f}")
     print(f"gear_integration = {int(figures['method'] == 'gear')}")
 

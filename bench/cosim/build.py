@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Build the d_cosim images of the KREST logic into a run folder."""
 
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -21,10 +20,14 @@ INPUTS = ["clk", "rst_n", "bb", "div"]
 OUTPUTS = ([f"p{i}" for i in range(3, -1, -1)] + [f"d{i}" for i in range(8, -1, -1)]
            + [f"b{i}" for i in range(3, -1, -1)] + [f"trim{i}" for i in range(5, -1, -1)]
            + ["preset", "bfast", "hold", "lock", "cal_done", "cal_fail", "out"])
+# The settling run's image (krest_settle.sv): the logic and a behavioural divider
+SETTLE_INPUTS = INPUTS + ["div_late"]
+SETTLE_OUTPUTS = OUTPUTS + [f"t{i}" for i in range(13, -1, -1)]
 
 
-def logic_image(folder, name="krest_cosim", **regs):
-    """Compile the logic and its register-writing wrapper into FOLDER/NAME.vvp."""
+def logic_image(folder, name="krest_cosim", top="krest_cosim", **regs):
+    """Compile the logic and its register-writing wrapper (or TOP, a wrapper around it) into
+    FOLDER/NAME.vvp."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     params = dict(DEFAULT_REGS)
@@ -33,41 +36,25 @@ def logic_image(folder, name="krest_cosim", **regs):
             raise KeyError(f"unknown register parameter {k}")
         params[k] = int(v)
     srcs = [str(ROOT / "rtl" / f) for f in RTL] + [str(COSIM / "krest_cosim.sv")]
-    cmd = ["iverilog", "-g2012", "-s", "krest_cosim", "-o", f"{name}.vvp"]
-    cmd += [f"-Pkrest_cosim.{k}={v}" for k, v in params.items()] + srcs
+    if top != "krest_cosim":
+        srcs.append(str(COSIM / f"{top}.sv"))
+    cmd = ["iverilog", "-g2012", "-s", top, "-o", f"{name}.vvp"]
+    cmd += [f"-P{top}.{k}={v}" for k, v in params.items()] + srcs
     with open(folder / f"{name}_iverilog.log", "w") as log:
         subprocess.run(cmd, cwd=folder, check=True, stdout=log, stderr=subprocess.STDOUT)
     return folder / f"{name}.vvp"
 
 
 def logic_lines(vvp, inputs=None, outputs=None, inst="alogic", model="krest_logic_cosim",
-                delay=1e-12):
-    """Deck lines for one d_cosim instance of VVP. INPUTS/OUTPUTS map the wrapper's ports
-    (INPUTS, OUTPUTS above) to the deck's digital nets; by default the nets take the ports'
-    names. DELAY is d_cosim's own output delay (its default, 1 ns, is far too long)."""
-    ins = [(inputs or {}).get(p, p) for p in INPUTS]
-    outs = [(outputs or {}).get(p, p) for p in OUTPUTS]
+                delay=1e-12, ports=(INPUTS, OUTPUTS)):
+    """Deck lines for one d_cosim instance of VVP. INPUTS/OUTPUTS map the wrapper's PORTS
+    (by default INPUTS, OUTPUTS above) to the deck's digital nets; by default the nets take
+    the ports' names. DELAY is d_cosim's own output delay (its default, 1 ns, is far too
+    long)."""
+    ins = [(inputs or {}).get(p, p) for p in ports[0]]
+    outs = [(outputs or {}).get(p, p) for p in ports[1]]
     return (f"{inst} [{' '.join(ins)}] [{' '.join(outs)}] {model}\n"
             f".model {model} d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay={delay:g}\n")
-
-
-def mmd_model(folder):
-    """Verilate bench/cosim/mmd_model.sv into FOLDER/mmd_model.so (ngspice vlnggen)."""
-    folder = Path(folder)
-    work = folder / "mmd"
-    if work.exists():
-        shutil.rmtree(work)
-    work.mkdir(parents=True)
-    shutil.copy(COSIM / "mmd_model.sv", work / "mmd_model.v")   # vlnggen names by *.v
-    with open(folder / "mmd_vlnggen.log", "w") as log:
-        subprocess.run(["ngspice", "vlnggen", "--", "-Wno-fatal", "mmd_model.v"], cwd=work,
-                       check=True, stdout=log, stderr=subprocess.STDOUT,
-                       stdin=subprocess.DEVNULL)
-    so = work / "mmd_model.so"
-    if not so.exists():
-        raise RuntimeError(f"{so} was not built: see {folder / 'mmd_vlnggen.log'}")
-    shutil.copy(so, folder / "mmd_model.so")
-    return folder / "mmd_model.so"
 
 
 def main(argv):

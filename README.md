@@ -583,7 +583,7 @@ needs in its own run folder.
 | `band` | the ring's frequency per band over the control window; the band held after lock with the track running, from both temperature ends, over −40 … 125 °C and ±5 % supply | range_low, range_high, band_overlap, band_hold |
 | `isf` | the ring's ISF by charge kicks and its device noise along the cycle | isf_dc, ring_fom |
 | `model` | the block fit and the real-number model: cold starts at 4.0, 5.0, 6.0625 and 7.0 GHz, the spur words from a cold g with the track held, the review cases, the noise budget | jitter, spur, lock_time, bandwidth, phase_margin and the review cases' rows |
-| `loop` | the block fit, then the whole transistor loop with the logic in it, from the measured state with dref's first edge 100 ps late, 200 reference cycles; the model's response to the same step | lock_typical, lock_transistors, power, model_match |
+| `loop` | the block fit, then the whole transistor loop with the logic in it, from the measured state with dref's first edge 100 ps late, 200 reference cycles (at ss and ff the specification's two-run form); the model's response to the same step | lock_typical, lock_transistors, power, model_match |
 | `logic` | the real logic around the models at nominal parameters, ten self-checking cases | logic, cal_short_flagged |
 | `loopgain` | the linear loop at the band bench's lock points, at tt (the short bench of the loop filter's fault) | loopgain_bandwidth, loopgain_margin |
 | `mmd`, `dtc_edge`, `bias_start` | the design review's block cases | mmd_divides, dtc_one_edge, bias_settle |
@@ -601,10 +601,37 @@ one value a reference cycle) over the last 0.3 µs; `settle_ns` is the time afte
 the model's 4-cycle means cycle by cycle. For the model's run the bench fits only what a step
 from lock reads: the start band's tuning as a line through 6.0625 GHz at the start vctrl with
 the measured Kv/f, the pump at the start vctrl scaled to vbc's current, the filter, and the DTC
-codes the word uses; the rest stays at the nominal parameters. The decks run trap integration at
-tt and ss and gear at ff (printed as `gear_integration`): with trap at ff, Newton fails at the
-bias block's enable node, which rests within 1 µV of vss, at some divider edges. A looser
-voltage tolerance would move the tt figures, so it is not used (`notes/failures.md`).
+codes the word uses; the rest stays at the nominal parameters.
+
+**The two-run form at ss and ff.** There the whole transistor loop takes over 30 CPU-min (36 at
+ss; at ff it did not finish within 45 minutes with gear, and trap stops at 16 ns), so the
+specification's two runs serve in its place, and the bench prints `two_run = 1`:
+
+- The settling run keeps every transistor block of the loop but the ring, the divider and the
+  output buffer. The ring becomes a phase integrator fitted at the corner (the loaded ring's
+  frequency at the start vctrl and the measured Kv/f), and the divider a model that counts
+  16 + p with p latched on div's edge, compiled into the logic's Icarus image
+  (`bench/cosim/krest_settle.sv`), so that the deck holds one `d_cosim` instance. The bench
+  checks that the ring's phase moves a whole 16 … 31 cycles from each div edge to the next
+  (`settle_div_whole` of `settle_div_intervals`). The run takes the same 100 ps step for 200
+  cycles, with a 4 ps maximum step, and gives `phase_err_ps`, `settle_ns` and `step_err_pct`
+  at that corner.
+- The transistor check runs ten reference cycles of the whole transistor loop from the same
+  start, once with dref 20 ps late and once 20 ps early. It prints the divider intervals that
+  counted 16 + p (`check_counted` of `check_intervals`, both runs), each run's first error and
+  the mean of its last three, the gap between the two runs at both ends
+  (`check_gap_first_ps`, `check_gap_last_ps`), the late run's vctrl move less the early run's
+  (`check_dvctrl_mv`), and the late run's supply power over its last five cycles (`power_mw`;
+  the row power holds tt only). The difference of the two runs is the loop's correction: what
+  they share, the start's own settling and the integration's frequency error (the loop bench's
+  loaded-ring deck at ff runs 3.4e-3 slower with gear than with trap), drops out. The bench fails unless every interval
+  counts right, the gap shrinks and vctrl moves down in the late run against the early one.
+
+The whole loop at tt stays on transistors, with trap integration, and the settling run uses
+trap at every corner (with gear at ff its time step collapsed at div's edges). The transistor
+check at ff runs gear: with trap, Newton fails at the bias block's enable node, which rests
+within 1 µV of vss, at some divider edges. A looser voltage tolerance would move the tt
+figures, so it is not used (`notes/failures.md`).
 
 **The logic bench.** Each case checks that lock and cal_done come and stay, that the frequency
 is within 20 ppm of the word, that cal_fail stays low and vctrl ends inside the window, and that
@@ -657,7 +684,6 @@ Other targets:
 | `make model FREQ=5.5` | the model's cold start, spur and jitter at the word nearest FREQ (GHz), at tt; the jitter by source is in `budget.json` in its run folder |
 | `make dtc-off` | the transistor loop at tt with the DTC on and with its code held at 0 (DR-1), recorded in `doc/runs/dtc_off_tt.txt`; about 50 CPU-min |
 | `make check-blocks` | the design review's block cases at every corner, the pump check at every corner, the bang-bang flop and output-buffer checks at tt |
-| `python3 bench/behav_loop.py` | the loop closed on behavioural blocks around the same RTL inside ngspice |
 
 ### Tools the project needs
 
@@ -665,8 +691,7 @@ Other targets:
   signed off. While rows stand on `signoff/pending` it ends **SIGNOFF OPEN**.
 - ngspice 45 with OSDI (the kit's BSIM-CMG model) and XSPICE `d_cosim`, with Icarus Verilog's
   `ivlng` library for the logic in the loop.
-- Icarus Verilog 13 (the logic, the models, the RTL tests), Verilator (lint and the behavioural
-  loop's divider), Yosys.
+- Icarus Verilog 13 (the logic, the models, the RTL tests), Verilator (lint), Yosys.
 - Python 3.11 with numpy, scipy, matplotlib and pytest, installed by the make targets and by
   `.ci/run` from `requirements.txt`.
 

@@ -103,7 +103,7 @@ order met. Figures name the deck or bench that showed them.
   Fix: 2 pF on the dummy node and a compensated amplifier; +1.6 %. At ss the dummy loop settles
   too slowly for the pump check to measure the window ends: open.
 
-## Logic and `d_cosim` (`bench/behav_loop.py`, `bench/cosim/`, `tests/test_rtl.py`)
+## Logic and `d_cosim` (`bench/cosim/`, `tests/test_rtl.py`)
 
 - Two Icarus `d_cosim` instances in one deck aborted (`codespace_init: Assertion
   current_chunk == 0`). Cause: libvvp keeps global state, so one Icarus image a process. Fix:
@@ -433,8 +433,44 @@ each time down to 3.3e-23 s).
   ×10) only reproduced the deeper overshoot at the same timing with less damping (C1 ×0.7 or an
   equivalent), so the next thing to measure is the transistor loop's own damping (the pump's
   current at the real vctrl node against check_pump's voltage source, and the static +7 to
-  +10 ps offset, which the model's pump mismatch and leakage do not give). Attempts: 1 (the
+  +10 ps offset, which the model's pump mismatch and leakage do not give). Attempt 1 (the
   measured fit as it stands). No parameter was changed to fit the curve.
+
+- Attempt 2 (analysis, no change to the design). The ss run's own vctrl, averaged a cycle,
+  falls by 1.1 mV from cycle 55 to 199 while the PFD error climbs from −33 to +10 ps: the loop
+  follows a ring that speeds up by about 7e-4 during the run. The ring's bias is not the source:
+  `bias`, `vco_bias` and `track` alone, driven as in the loop from the bench's start (ss, 800 ns),
+  hold ivn and ivp within 1 µV, and vbr settles within 0.2 mV in 200 ns. The time step is a
+  source: the tt deck's first 120 ns with the maximum step at 5 ps instead of 3.3 ps, or 1 ps,
+  move the PFD error by up to 56 ps, so a 6 GHz ring under trap carries a frequency error of
+  order 1e-3 that follows the step pattern. The whole-transistor step response is therefore
+  only as close to the model as the integration lets it be. At 6.6 ps trap stops at 2.3 ns.
+- Attempt 3: the specification's two-run form at ss and ff, where the whole transistor loop
+  takes over 30 CPU-min (ss 36, ff over 45 in the clean-clone rehearsal of CI). The settling
+  run keeps every transistor block but the ring, the divider and the output buffer, which
+  become a phase integrator (f_loaded at the start vctrl, the measured Kv/f) and a divider
+  model (16 + p, p latched on div's edge). Its first 60 cycles at ss with a 4 ps and an 8 ps
+  maximum step agree within 0.4 ps. `step_err_pct`: 5.195 % at ss and 6.902 % at ff from the
+  settling run (`signoff sim signoff/krest.toml loop --corner ss`, and `--corner ff` with the
+  fixes below); at tt the whole transistor loop stays, 8.95 %. Met at every corner.
+- The ff settling run stopped with "Timestep too small ... trouble with node bdiv#branch"
+  under gear (the integration of the ff decks then): at 391.7 ns with div's edge a clipped
+  ramp, at 278.6 ns with a tanh edge of the same 25 ps rise, and at 215.9 ns with the divider
+  model moved from a second `d_cosim` instance (Verilator) into the logic's Icarus image. A
+  series resistor on div (100 Ω or 1 kΩ) or a 20 ps ramp on the divider's target stopped it
+  already in the probe slice, at 12.25 ns. Cause: gear's step control at div's edges (not
+  isolated further). Fix: the settling run integrates with trap at every corner; at ff it then
+  ran its 200 cycles (experiment run of the deck: settled in 336 ns, 0.20 ps rms). The
+  divider stays in the logic's image, so the deck holds one `d_cosim` instance: with the
+  Verilator model not declared irreversible, div never rose.
+- The first transistor check at ff (ten cycles, dref 20 ps late only) failed its sign test:
+  the error went from 20.16 to 21.05 ps and vctrl rose 0.03 mV (`signoff sim
+  signoff/krest.toml loop --corner ff`). Cause: what the run shares with any start, vctrl's
+  own settling from its initial condition (−0.36 mV in the first cycle, then back) and gear's
+  frequency error (the loaded-ring deck at ff runs 3.4e-3 slower with gear than with trap),
+  is as large as ten cycles of correction. Fix: the check runs twice, dref 20 ps late and
+  20 ps early, and judges their difference: at ff the gap fell from 39.7 to 25.3 ps with
+  vctrl 0.45 mV lower in the late run (experiment run of the check).
 
 ## The ISF at other words (`bench/isf.py`, `make model FREQ=…`)
 

@@ -40,11 +40,7 @@ F_TOLERANCE = 5e-5                            # loaded ring within this of F_OUT
 # Integration by corner. At ff -40 C trap stops with "timestep too small" at some div edges
 # (see the datasheet); gear runs there. The deck states its method and the bench prints it.
 METHOD = {"ff": "gear"}
-# The specification's two-run form (Verification) where the whole transistor loop takes over
-# 30 CPU-min: ss (36 CPU-min) and ff (over 45 with gear) in the clean-clone rehearsal of CI.
-# There the settling run puts a behavioural ring and divider, fitted at the corner, in the
-# loop of transistor blocks, and CYCLES_CHECK reference cycles of the whole transistor loop,
-# started in lock STEP_CHECK off, show the divider's count and the correction's sign.
+# The specification's two-run form, at the corners where the whole loop takes over 30 CPU-min
 TWO_RUN = {"ss", "ff"}
 CYCLES_CHECK = 10
 STEP_CHECK = 20e-12

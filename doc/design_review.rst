@@ -42,7 +42,7 @@ case is not built or the row is missed; such a case stands on ``signoff/pending`
      - medium
      - The loop bench started from band and vctrl only, with g read-only. Fix: g writable, a ``resume`` entry, the bench starts from the full measured state.
      - Loop bench start (``loop.start_state``); rows lock_transistors and model_match.
-     - Met at tt and ss: ``lock_transistors`` 0.82 and 1.44 ps; at ff the loop bench did not finish within its 45-minute limit in the rehearsal (gear integration, about 53 CPU-min; on the pending list). ``model_match``: see DR-18.
+     - Met: ``lock_transistors`` 0.81 ps at tt (whole transistor loop), 1.20 and 0.20 ps at ss and ff (the specification's two-run form: the settling run, with the transistor check counting 18 of 18 divider intervals right and the late run's error gap shrinking, 40 to 28 ps at ss and 39.7 to 25.3 ps at ff) (the clean-clone rehearsal of ``.ci/run``). ``model_match``: see DR-18.
    * - DR-6
      - high
      - A one-sided binary search leaves the target a whole step away; acquire had no exit at the range ends. Fix: count both bracketing bands and keep the nearer; on acquire timeout, step the band by the count's sign.
@@ -127,12 +127,12 @@ case is not built or the row is missed; such a case stands on ``signoff/pending`
      - medium
      - The loop bench trimmed its start until aligned, so it showed lock held, never reached. Fix: start from the measured state with dref's first edge 100 ps late.
      - Loop bench ``settle_ns``, ``phase_err_ps`` over the last 0.3 µs, ``step_err_pct`` (row model_match).
-     - Partly met: ``settle_ns`` 436 and 468 at tt and ss; ``step_err_pct`` 8.95 % at tt but 24.6 % at ss, over the 20 % of ``model_match`` (on the pending list); at ff the loop bench did not finish within its 45-minute limit in the rehearsal (gear integration, about 53 CPU-min; on the pending list).
+     - Met: ``settle_ns`` 436, 424 and 336 and ``step_err_pct`` 8.95, 5.20 and 6.90 % at tt, ss and ff (tt the whole transistor loop, ss and ff the two-run form's settling run; the clean-clone rehearsal of ``.ci/run``). The whole transistor loop at ss had given 24.6 %; the attempts are in ``notes/failures.md``.
    * - DR-19
      - medium
      - CI took 74 min; the ff loop alone 72 CPU-min because trap failed and gear ran again. Fix: the loop ≤ 30 CPU-min a corner; DTC-off comparison moved to a make target; the step failure fixed at its cause.
      - ``cpu_s`` of the loop bench; ``make dtc-off``; CI wall time.
-     - Open: the DTC-off comparison is ``make dtc-off`` (``doc/runs/dtc_off_tt.txt``); the ff stop was traced to Newton failing at the bias's enable node, not fixed at its cause, and ff runs gear; the loop bench takes 29.9 (tt), 27.3 (ss) and about 53 CPU-min (ff) (``dr9`` on the pending list).
+     - Partly met: the DTC-off comparison is ``make dtc-off`` (``doc/runs/dtc_off_tt.txt``); the ff stop was traced to Newton failing at the bias's enable node, not fixed at its cause; ss and ff take the specification's two-run form, 15.8 and 21.3 CPU-min; tt keeps the whole transistor loop, 38.2 CPU-min with eight benches at once (29.9 alone) (``dr9`` on the pending list); CI 2708 s wall on 8 cores (the clean-clone rehearsal of ``.ci/run``).
    * - DR-20
      - high
      - A track of ±20 % cannot re-centre a 24 % drift plus half a band step. Fix: the track moves the main current −30 % to +40 %.
@@ -157,4 +157,4 @@ case is not built or the row is missed; such a case stands on ``signoff/pending`
      - medium
      - The benches' CPU added to 213 CPU-min before the block cases; on 2 cores over CI's 120 minutes. Fix: runs × CPU stated per bench, ≤ 200 CPU-min in all.
      - ``cpu_s`` of every bench; the CI wall time in ``.ci/run``'s last line.
-     - Open: about 215 CPU-min by the benches' ``cpu_s`` in the clean-clone rehearsal of ``.ci/run``, over the 200 (``dr24`` on the pending list); every bench prints ``cpu_s``.
+     - Met: 171.8 CPU-min by the benches' ``cpu_s`` and 5.2 more for the two fault runs in the clean-clone rehearsal of ``.ci/run`` (2708 s wall on 8 cores); every bench prints ``cpu_s``.

@@ -54,7 +54,7 @@ Runs: the typical corner of the clean-clone rehearsal of `.ci/run` (`signoff run
 | fabs_ghz | 9.488 | — | — | schematic | band, tt -40 °C |
 | band_step_max_pct | 9.004 | — | — | schematic | band, tt -40 °C |
 | power_mw | 9.663 | — | — | schematic | band, tt -40 °C |
-| cpu_s | 80.19 | — | — | schematic | band, tt -40 °C |
+| cpu_s | 117.2 | — | — | schematic | band, tt -40 °C |
 | fmin_ghz | 3.345 GHz | ≤ 4 | range_low | schematic | band, tt 125 °C |
 | fmax_ghz | 9.877 GHz | ≥ 7 | range_high | schematic | band, tt 125 °C |
 | overlap_pct | 162.4 % | ≥ 20 | band_overlap | schematic | band, tt 125 °C |
@@ -65,15 +65,15 @@ Runs: the typical corner of the clean-clone rehearsal of `.ci/run` (`signoff run
 | fabs_ghz | 10.6 | — | — | schematic | band, tt 125 °C |
 | band_step_max_pct | 7.369 | — | — | schematic | band, tt 125 °C |
 | power_mw | 13.44 | — | — | schematic | band, tt 125 °C |
-| cpu_s | 73.67 | — | — | schematic | band, tt 125 °C |
+| cpu_s | 107.3 | — | — | schematic | band, tt 125 °C |
 | gamma_ratio | 0.0854  | ≤ 0.25 | isf_dc | ISF estimate | isf, tt |
 | fom_db | -159.5 dB | ≤ -150 | ring_fom | ISF estimate | isf, tt |
 | pn1m_dbc | -93.7 | — | — | ISF estimate | isf, tt |
 | f1f3_khz | 47.93 | — | — | ISF estimate | isf, tt |
-| cpu_s | 239.9 | — | — | ISF estimate | isf, tt |
+| cpu_s | 294.6 | — | — | ISF estimate | isf, tt |
 | failures | 0  | ≤ 0 | logic | RTL on the model | logic, tt |
 | short_range_flagged | 1  | ≥ 1 | cal_short_flagged | RTL on the model | logic, tt |
-| cpu_s | 43.19 | — | — | RTL on the model | logic, tt |
+| cpu_s | 38.41 | — | — | RTL on the model | logic, tt |
 | phase_err_ps | 0.8122 ps | ≤ 10 | lock_typical | schematic | loop, tt |
 | phase_err_ps | 0.8122 ps | ≤ 10 | lock_transistors | schematic | loop, tt |
 | step_err_pct | 8.954 % | ≤ 20 | model_match | schematic | loop, tt |
@@ -81,7 +81,7 @@ Runs: the typical corner of the clean-clone rehearsal of `.ci/run` (`signoff run
 | settle_ns | 436 | — | — | schematic | loop, tt |
 | phase_err_mean_ps | 7.373 | — | — | schematic | loop, tt |
 | f_locked_ghz | 6.061 | — | — | schematic | loop, tt |
-| cpu_s | 2253 | — | — | schematic | loop, tt |
+| cpu_s | 2289 | — | — | schematic | loop, tt |
 | jitter_ps | 0.9596 ps | ≤ 5 | jitter | model, ISF estimate | model, tt |
 | spur_dbc | -45.29 dBc | ≤ -28 | spur | model | model, tt |
 | lock_us | 8.01 us | ≤ 20 | lock_time | model | model, tt |
@@ -101,19 +101,24 @@ Runs: the typical corner of the clean-clone rehearsal of `.ci/run` (`signoff run
 | jitter_dtc_ps | 0.05412 | — | — | model, ISF estimate | model, tt |
 | jitter_divider_ps | 0.115 | — | — | model, ISF estimate | model, tt |
 | jitter_lms_ps | 0.05062 | — | — | model, ISF estimate | model, tt |
-| cpu_s | 870.7 | — | — | model | model, tt |
+| cpu_s | 872 | — | — | model | model, tt |
 
 <!-- results:end -->
 
-The second table holds every row over the three corners, from a whole `signoff run`. That run
-failed on one row that was not yet on the pending list, lock_transistors at ff, where the loop
-bench did not finish within its 45 minutes; the row now stands on the pending list with
-model_match. The rows on the pending list are not met or not built yet (`make pending`).
+The second table holds every row over the three corners, from a whole `signoff run`, the test
+command of a clean clone with an empty HOME (`.ci/run`, 2708 s wall on 8 cores). That run ended
+SIGNOFF OPEN: every row it judged is met, and the rows that fail are the ones not built yet,
+which stand on the pending list (`make pending`). lock_transistors and model_match come from
+the whole transistor loop at tt and from the specification's two-run form at ss and ff: their
+figures there are the settling run's (the transistor blocks around a behavioural ring and
+divider), and the same bench's transistor check counted right and corrected with the right
+sign (see the loop bench under Verification). The benches' `cpu_s` add to 171.8 CPU-min; the
+two fault runs add 5.2 (lpf_c2_large 4.6, dtc_code_sign 0.6).
 
 <!-- corners:begin -->
 <!-- Written by doc/table.py from the report of a whole `signoff run`. -->
 
-From the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) on 2026-12-22, 53 min wall on 8 cores; verdict of that run: FAIL.
+From the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) on 2026-12-22, 45 min wall on 8 cores; verdict of that run: OPEN.
 
 | Row | Limit | Source | Result |
 |---|---|---|---|
@@ -129,8 +134,8 @@ From the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) o
 | bandwidth | ≥ 3 and ≤ 8 MHz | model | pass: 4.1659 MHz (at least 3, at most 8) at ss; 12 values from 4.1659 to 5.7009 |
 | phase_margin | ≥ 50 deg | model | pass: 58.1981 deg (at least 50) at ff; 12 values from 58.198 to 60.614 |
 | lock_typical | ≤ 10 ps | schematic | pass: 0.81221 ps (at most 10) at tt |
-| lock_transistors | ≤ 10 ps | schematic | error: 1 of 3 runs gave no value: at ff, the command of bench loop had not finished after 45 minutes (patience = 3 triples every time-out); see build/signoff/krest/spec/loop/ff/command.log |
-| model_match | ≤ 20 % | schematic | error: 1 of 3 runs gave no value: at ff, the command of bench loop had not finished after 45 minutes (patience = 3 triples every time-out); see build/signoff/krest/spec/loop/ff/command.log |
+| lock_transistors | ≤ 10 ps | schematic | pass: 1.2031 ps (at most 10) at ss; 3 values from 0.19887 to 1.2031 |
+| model_match | ≤ 20 % | schematic | pass: 8.954 % (at most 20) at tt; 3 values from 5.195 to 8.954 |
 | power | ≤ 32 mW | schematic | pass: 11.735 mW (at most 32) at tt |
 | logic | ≤ 0  | RTL on the model | pass: 0 (at most 0) at tt |
 | cal_short_flagged | ≥ 1  | RTL on the model | pass: 1 (at least 1) at tt |
@@ -155,16 +160,16 @@ CPU of each bench in that run (`cpu_s`, CPU-minutes), by corner and temperature:
 
 | Bench | Runs | CPU-min each | CPU-min in all |
 |---|---|---|---|
-| band | 6 | ff -40 1.3, ff 125 1.3, ss -40 1.3, ss 125 1.2, tt -40 1.3, tt 125 1.2 | 7.6 |
-| bias_start | 3 | ff 0.4, ss 0.4, tt 0.4 | 1.2 |
-| dtc_edge | 3 | ff 0.4, ss 0.5, tt 0.4 | 1.3 |
-| isf | 3 | ff 4.2, ss 3.7, tt 4.0 | 11.9 |
-| logic | 1 | tt 0.7 | 0.7 |
-| loop | 3 | ff did not finish, ss 34.4, tt 37.5 | 71.9 |
-| loopgain | 1 | tt 5.5 | 5.5 |
-| mmd | 6 | ff -40 4.2, ff 125 3.9, ss -40 3.3, ss 125 2.8, tt -40 3.5, tt 125 3.0 | 20.7 |
-| model | 3 | ff 14.8, ss 14.1, tt 14.5 | 43.3 |
-| all | | | 164.2, and 1 run that did not finish |
+| band | 6 | ff -40 1.8, ff 125 1.7, ss -40 1.9, ss 125 1.8, tt -40 2.0, tt 125 1.8 | 11.1 |
+| bias_start | 3 | ff 0.4, ss 0.4, tt 0.4 | 1.1 |
+| dtc_edge | 3 | ff 0.4, ss 0.4, tt 0.4 | 1.3 |
+| isf | 3 | ff 4.5, ss 4.7, tt 4.9 | 14.1 |
+| logic | 1 | tt 0.6 | 0.6 |
+| loop | 3 | ff 21.3, ss 15.8, tt 38.2 | 75.3 |
+| loopgain | 1 | tt 5.4 | 5.4 |
+| mmd | 6 | ff -40 4.3, ff 125 4.0, ss -40 2.8, ss 125 2.7, tt -40 2.6, tt 125 2.7 | 19.1 |
+| model | 3 | ff 14.5, ss 14.8, tt 14.5 | 43.9 |
+| all | | | 171.8 |
 
 <!-- corners:end -->
 
@@ -603,9 +608,10 @@ from lock reads: the start band's tuning as a line through 6.0625 GHz at the sta
 the measured Kv/f, the pump at the start vctrl scaled to vbc's current, the filter, and the DTC
 codes the word uses; the rest stays at the nominal parameters.
 
-**The two-run form at ss and ff.** There the whole transistor loop takes over 30 CPU-min (36 at
-ss; at ff it did not finish within 45 minutes with gear, and trap stops at 16 ns), so the
-specification's two runs serve in its place, and the bench prints `two_run = 1`:
+**The two-run form at ss and ff.** There the whole transistor loop takes over 30 CPU-min (34.4 at
+ss in the earlier clean-clone rehearsal of CI; at ff it did not finish within 45 minutes with
+gear, and trap stops at 16 ns), so the specification's two runs serve in its place, and the
+bench prints `two_run = 1`:
 
 - The settling run keeps every transistor block of the loop but the ring, the divider and the
   output buffer. The ring becomes a phase integrator fitted at the corner (the loaded ring's

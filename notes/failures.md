@@ -446,7 +446,7 @@ each time down to 3.3e-23 s).
   order 1e-3 that follows the step pattern. The whole-transistor step response is therefore
   only as close to the model as the integration lets it be. At 6.6 ps trap stops at 2.3 ns.
 - Attempt 3: the specification's two-run form at ss and ff, where the whole transistor loop
-  takes over 30 CPU-min (ss 36, ff over 45 in the clean-clone rehearsal of CI). The settling
+  takes over 30 CPU-min (ss 34.4, ff over 45 in the earlier clean-clone rehearsal of CI). The settling
   run keeps every transistor block but the ring, the divider and the output buffer, which
   become a phase integrator (f_loaded at the start vctrl, the measured Kv/f) and a divider
   model (16 + p, p latched on div's edge). Its first 60 cycles at ss with a 4 ps and an 8 ps
@@ -471,6 +471,18 @@ each time down to 3.3e-23 s).
   is as large as ten cycles of correction. Fix: the check runs twice, dref 20 ps late and
   20 ps early, and judges their difference: at ff the gap fell from 39.7 to 25.3 ps with
   vctrl 0.45 mV lower in the late run (experiment run of the check).
+
+## The loop bench's CPU (DR-9, DR-19)
+
+- The loop bench ran over the plan's 25–30 CPU-min a corner: 37.5 at tt and 34.4 at ss in the
+  clean-clone rehearsal of CI before this change, and at ff it did not finish within its
+  45 minutes. Attempt 1: 50 steps a VCO cycle (3.3 ps) and the DTC-off comparison moved to
+  `make dtc-off`; tt 29.9 CPU-min alone. Attempt 2: a longer maximum step; at 6.6 ps trap stops
+  at 2.3 ns, and 5 ps moves the PFD error by up to 56 ps (see the model against the
+  transistors, attempt 2). Attempt 3: the specification's two-run form at ss and ff, 15.8 and
+  21.3 CPU-min in the clean-clone rehearsal of CI on 2026-12-22. tt keeps the whole transistor
+  loop, over 30 CPU-min when eight benches share the machine; listed as `dr9`. The trap stop at
+  ff (Newton at the bias's enable node, above) is not fixed at its cause.
 
 ## The ISF at other words (`bench/isf.py`, `make model FREQ=…`)
 

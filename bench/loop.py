@@ -578,5 +578,41 @@ def print_loop(figures):
     print(f"gear_integration = {int(figures['method'] == 'gear')}")
 
 
+def settling_problems(figures):
+    """What voids the settling run beyond its settling: a divider interval not whole."""
+    whole, all_ = figures["div_steps"]
+    if whole == all_:
+        return []
+    return [f"settling run: {all_ - whole} of {all_} divider intervals were not a whole "
+            "16 ... 31 ring cycles"]
+
+
+def print_check(chk):
+    """The transistor check's figures; returns what fails it: a wrong count, or a correction
+    of the wrong sign (the late run's gap to the early run not shrinking, or vctrl not
+    falling against it)."""
+    print("two_run = 1")
+    print(f"check_intervals = {chk['intervals']}")
+    print(f"check_counted = {chk['counted']}")
+    for name in ("late", "early"):
+        print(f"check_{name}_first_ps = {chk[name + '_first_ps']:.4g}")
+        print(f"check_{name}_last_ps = {chk[name + '_last_ps']:.4g}")
+    print(f"check_gap_first_ps = {chk['gap_first_ps']:.4g}")
+    print(f"check_gap_last_ps = {chk['gap_last_ps']:.4g}")
+    print(f"check_dvctrl_mv = {chk['dvctrl_mv']:.4g}")
+    print(f"power_mw = {chk['power_mw']:.5g}")
+    print(f"check_gear_integration = {int(chk['method'] == 'gear')}")
+    print(f"check_cpu_s = {chk['cpu_s']:.1f}")
+    problems = []
+    if chk["counted"] != chk["intervals"]:
+        problems.append(f"transistor check: {chk['intervals'] - chk['counted']} of "
+                        f"{chk['intervals']} divider intervals did not count 16 + p")
+    if not (abs(chk["gap_last_ps"]) < abs(chk["gap_first_ps"]) and chk["dvctrl_mv"] < 0):
+        problems.append(f"transistor check: the correction has the wrong sign (late less "
+                        f"early: error {chk['gap_first_ps']:.2f} -> {chk['gap_last_ps']:.2f} "
+                        f"ps, vctrl {chk['dvctrl_mv']:+.3f} mV)")
+    return problems
+
+
 if __name__ == "__main__":
     main()

@@ -876,33 +876,12 @@ def loop_bench(ctx):
     if math.isnan(tx["settle_ns"]):
         problems.append(f"the PFD error had not settled within {loop.SETTLE_BAND * 1e12:g} ps "
                         "of its final mean by the run's end")
-    if two_run and tx["div_steps"][0] != tx["div_steps"][1]:
-        problems.append(f"settling run: {tx['div_steps'][1] - tx['div_steps'][0]} of "
-                        f"{tx['div_steps'][1]} divider intervals were not a whole 16 ... 31 "
-                        "ring cycles")
     if two_run:
+        problems += loop.settling_problems(tx)
         log(f"two-run form, transistor check: {loop.CYCLES_CHECK} reference cycles in lock, "
             f"dref {loop.STEP_CHECK * 1e12:g} ps late, then early")
         chk = loop.transistor_check(ctx, start)
-        print("two_run = 1")
-        print(f"check_intervals = {chk['intervals']}")
-        print(f"check_counted = {chk['counted']}")
-        for name in ("late", "early"):
-            print(f"check_{name}_first_ps = {chk[name + '_first_ps']:.4g}")
-            print(f"check_{name}_last_ps = {chk[name + '_last_ps']:.4g}")
-        print(f"check_gap_first_ps = {chk['gap_first_ps']:.4g}")
-        print(f"check_gap_last_ps = {chk['gap_last_ps']:.4g}")
-        print(f"check_dvctrl_mv = {chk['dvctrl_mv']:.4g}")
-        print(f"power_mw = {chk['power_mw']:.5g}")
-        print(f"check_gear_integration = {int(chk['method'] == 'gear')}")
-        print(f"check_cpu_s = {chk['cpu_s']:.1f}")
-        if chk["counted"] != chk["intervals"]:
-            problems.append(f"transistor check: {chk['intervals'] - chk['counted']} of "
-                            f"{chk['intervals']} divider intervals did not count 16 + p")
-        if not (abs(chk["gap_last_ps"]) < abs(chk["gap_first_ps"]) and chk["dvctrl_mv"] < 0):
-            problems.append(f"transistor check: the correction has the wrong sign (late less "
-                            f"early: error {chk['gap_first_ps']:.2f} -> "
-                            f"{chk['gap_last_ps']:.2f} ps, vctrl {chk['dvctrl_mv']:+.3f} mV)")
+        problems += loop.print_check(chk)
     print(f"cpu_s = {sim.cpu_s():.1f}")
     if problems:
         sys.exit("; ".join(problems))

@@ -629,9 +629,11 @@ bench prints `two_run = 1`:
   (`check_gap_first_ps`, `check_gap_last_ps`), the late run's vctrl move less the early run's
   (`check_dvctrl_mv`), and the late run's supply power over its last five cycles (`power_mw`;
   the row power holds tt only). The difference of the two runs is the loop's correction: what
-  they share, the start's own settling and the integration's frequency error (the loop bench's
-  loaded-ring deck at ff runs 3.4e-3 slower with gear than with trap), drops out. The bench fails unless every interval
-  counts right, the gap shrinks and vctrl moves down in the late run against the early one.
+  they share, the start's own settling and the integration's frequency error, drops out. (The
+  loop bench's loaded-ring deck at ff, from `signoff sim signoff/krest.toml loop --corner ff`
+  and run by hand with each method, gives 6.0625 GHz with trap and 6.0420 GHz with gear.) The
+  bench fails unless every interval counts right, the gap shrinks and vctrl moves down in the
+  late run against the early one.
 
 The whole loop at tt stays on transistors, with trap integration, and the settling run uses
 trap at every corner (with gear at ff its time step collapsed at div's edges). The transistor

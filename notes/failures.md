@@ -467,8 +467,8 @@ each time down to 3.3e-23 s).
   the error went from 20.16 to 21.05 ps and vctrl rose 0.03 mV (`signoff sim
   signoff/krest.toml loop --corner ff`). Cause: what the run shares with any start, vctrl's
   own settling from its initial condition (−0.36 mV in the first cycle, then back) and gear's
-  frequency error (the loaded-ring deck at ff runs 3.4e-3 slower with gear than with trap),
-  is as large as ten cycles of correction. Fix: the check runs twice, dref 20 ps late and
+  frequency error (the loop bench's loaded-ring deck at ff, run by hand: 6.0625 GHz with
+  trap, 6.0420 with gear), is as large as ten cycles of correction. Fix: the check runs twice, dref 20 ps late and
   20 ps early, and judges their difference: at ff the gap fell from 39.7 to 25.3 ps with
   vctrl 0.45 mV lower in the late run (experiment run of the check).
 

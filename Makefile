@@ -49,6 +49,32 @@ dtc-off: deps
 	  KREST_CORNER=tt $(PY) bench/loop.py --dtc-off; } > doc/runs/dtc_off_tt.txt.new
 	mv doc/runs/dtc_off_tt.txt.new doc/runs/dtc_off_tt.txt
 
+# The DTC's 512 codes in one transient for the nominal copy and one mismatch seed at one
+# corner, about 30 CPU-min; the dtc bench's fitted tables are checked against it.
+# make dtc-sweep CORNER=tt SEED=2
+CORNER ?= tt
+SEED ?= 2
+.PHONY: dtc-sweep
+dtc-sweep: deps
+	set -o pipefail; \
+	{ echo "# make dtc-sweep: KREST_CORNER=$(CORNER) $(PY) bench/dtc.py --sweep $(SEED)"; \
+	  KREST_CORNER=$(CORNER) $(PY) bench/dtc.py --sweep $(SEED); } > doc/runs/dtc_sweep_$(CORNER).txt.new
+	mv doc/runs/dtc_sweep_$(CORNER).txt.new doc/runs/dtc_sweep_$(CORNER).txt
+
+# The model's spur words at one corner with the DTC table of the dtc bench's worst-INL seed
+# there, about 20 CPU-min; recorded in doc/runs/dtc_spur_CORNER.txt. make dtc-spur CORNER=tt
+.PHONY: dtc-spur
+dtc-spur: deps
+	signoff sim $(CONFIG) dtc --corner $(CORNER) --out build/dtc-spur || [ $$? -eq 1 ]
+	set -o pipefail; \
+	{ echo "# make dtc-spur: signoff sim $(CONFIG) dtc --corner $(CORNER), then"; \
+	  echo "# KREST_CORNER=$(CORNER) $(PY) bench/model.py --dtc-table <its dtc_worst_table.txt>"; \
+	  head -1 build/dtc-spur/spec/dtc/$(CORNER)/dtc_worst_table.txt; \
+	  KREST_CORNER=$(CORNER) $(PY) bench/model.py \
+	    --dtc-table build/dtc-spur/spec/dtc/$(CORNER)/dtc_worst_table.txt 2>&1; } \
+	  > doc/runs/dtc_spur_$(CORNER).txt.new
+	mv doc/runs/dtc_spur_$(CORNER).txt.new doc/runs/dtc_spur_$(CORNER).txt
+
 # The model's cold start at one frequency (GHz) at tt, fitted to the blocks there: lock time,
 # spur and jitter by source (ISF estimate), about 10 CPU-min. make model FREQ=6.0625
 FREQ ?= 6.0625

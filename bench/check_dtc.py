@@ -20,7 +20,7 @@ SETTLE_MAX_NS = 1.8  # both transits over before the launch at 2 ns
 MAX_STEP = "2p"
 
 
-def _bit_source(codes, bit, vdd):
+def bit_source(codes, bit, vdd):
     """Smooth-step B-source of one d bit: cycle k's code is launched on the falling edge of
     cycle k-1, T_LAUNCH after its midpoint, with a ~20 ps edge. B-sources set no breakpoints:
     with PWL or PULSE sources ngspice stopped at one or another of the hundreds of breakpoints
@@ -48,7 +48,7 @@ def _deck(ctx, codes, name):
     tstop = T_FIRST + len(codes) * T_REF - 0.2e-9
     vdd = ctx.vdd
     # each bit through 1 kohm, the logic's output driver, onto its switch gate (up to ~8 fF)
-    bits = "\n".join(f"{_bit_source(codes, b, vdd)}\nRd{b} s{b} d{b} {{1e3*rfac}}"
+    bits = "\n".join(f"{bit_source(codes, b, vdd)}\nRd{b} s{b} d{b} {{1e3*rfac}}"
                       for b in range(NBITS))
     dports = " ".join(f"d{b}" for b in range(NBITS))
     return (f"* KREST dtc check: {name}\n{ctx.includes()}"

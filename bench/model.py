@@ -781,19 +781,8 @@ def model_bench(ctx):
         figs.append(("pm_deg", lk["pm"], f"model, {f_hz / 1e9:g} GHz"))
 
     # spurs over the plan's words, from a cold g 20 % high, the track held
-    worst, spur_typ = -math.inf, None
-    with open(Path(ctx.dir) / "spur_words.txt", "w") as fh:
-        fh.write("# N F spur_dbc f_spur_hz lock_us g_word g_true_word\n")
-        for n, f in SPUR_WORDS:
-            dbc, f_spur, res = spur(params, n, f, runs / f"spur_{n}_{f}")
-            fh.write(f"{n} {f} {dbc:.2f} {f_spur:.6g} {res['lock_time_us']:.3f} "
-                     f"{res['g_word']:.0f} {res['g_true_word']:.0f}\n")
-            log(f"spur {n} + {f}/65536: {dbc:.1f} dBc at {f_spur / 1e6:.3f} MHz, lock "
-                f"{res['lock_time_us']:.2f} us, g {res['g_word']:.0f} against "
-                f"{res['g_true_word']:.0f} (model)")
-            worst = max(worst, dbc)
-            if (n, f) == PLAN[F_TYPICAL]:
-                spur_typ = res
+    worst, results = spur_words(ctx, params, runs)
+    spur_typ = results[PLAN[F_TYPICAL]]
     figs.append(("spur_dbc", worst, "model"))
 
     # the noise budget at 6.0625 GHz
@@ -812,6 +801,40 @@ def model_bench(ctx):
     figs.append(("model_failures", sum(FAILURES.values()), "model"))
     for name, value, label in figs:
         print_figure(name, value, label)
+    print(f"cpu_s = {sim.cpu_s():.1f}")
+
+
+def spur_words(ctx, params, runs):
+    """The worst spur (dBc) over the spur words, and each word's run; writes spur_words.txt."""
+    worst, results = -math.inf, {}
+    with open(Path(ctx.dir) / "spur_words.txt", "w") as fh:
+        fh.write("# N F spur_dbc f_spur_hz lock_us g_word g_true_word\n")
+        for n, f in SPUR_WORDS:
+            dbc, f_spur, res = spur(params, n, f, runs / f"spur_{n}_{f}")
+            fh.write(f"{n} {f} {dbc:.2f} {f_spur:.6g} {res['lock_time_us']:.3f} "
+                     f"{res['g_word']:.0f} {res['g_true_word']:.0f}\n")
+            log(f"spur {n} + {f}/65536: {dbc:.1f} dBc at {f_spur / 1e6:.3f} MHz, lock "
+                f"{res['lock_time_us']:.2f} us, g {res['g_word']:.0f} against "
+                f"{res['g_true_word']:.0f} (model)")
+            worst = max(worst, dbc)
+            results[(n, f)] = res
+    return worst, results
+
+
+def mismatch_spurs(ctx, table_file):
+    """make dtc-spur: the spur words with the DTC table of one mismatch seed (the dtc bench's
+    worst), its code-0 delay moved onto the fitted table's."""
+    params, _ = fit(ctx)
+    params.pop("_extra")
+    seeded = np.loadtxt(table_file)
+    if seeded.shape != (512,) or not np.all(np.isfinite(seeded)):
+        raise meas.MeasError(f"{table_file}: not a 512-entry delay table")
+    nominal = np.asarray(params["dtc_delay_s"])
+    params["dtc_delay_s"] = list(seeded - seeded[0] + nominal[0])
+    log(f"DTC table from {table_file}: range {(seeded[-1] - seeded[0]) * 1e12:.2f} ps against "
+        f"{(nominal[-1] - nominal[0]) * 1e12:.2f} ps fitted at the corner")
+    worst, _ = spur_words(ctx, params, Path(ctx.dir) / "rnm")
+    print_figure("spur_dbc", worst, "model, the seed's DTC table")
     print(f"cpu_s = {sim.cpu_s():.1f}")
 
 
@@ -922,12 +945,16 @@ def main(argv=None):
                       help="cold start, spur and jitter at one frequency (make model)")
     mode.add_argument("--linear", action="store_true",
                       help="bandwidth and phase margin only, from the band bench's lock points")
+    mode.add_argument("--dtc-table", metavar="FILE",
+                      help="the spur words with this 512-entry DTC table (make dtc-spur)")
     args = ap.parse_args(argv)
     if args.linear:
         linear_bench(sim.context("loopgain", CELLS))
     elif args.loop:
         import loop
         loop_bench(sim.context("loop", loop.CELLS))
+    elif args.dtc_table:
+        mismatch_spurs(sim.context("dtc_spur", CELLS), args.dtc_table)
     elif args.freq is not None:
         integrator_run(sim.context("model_freq", CELLS), args.freq * 1e9)
     else:

@@ -36,8 +36,8 @@ case is not built or the row is missed; such a case stands on ``signoff/pending`
    * - DR-4
      - high
      - The plain DTC passed ref's falling edge (an extra dref edge); the MMD could read p half old, half new. Fix: a 1 ns one-shot feeds the DTC; the MMD latches p on div; d one cycle behind p.
-     - Rows dtc_one_edge (bench ``dtc_edge``) and mmd_divides (bench ``mmd``) at every corner.
-     - Met: ``dtc_extra_edges`` 0 at tt, ss and ff; ``mmd_cycles_bad`` 0 at all six corner and temperature points (the clean-clone rehearsal of ``.ci/run``).
+     - Rows dtc_one_edge and dtc_quiet_at_launch (bench ``dtc_edge``) and mmd_divides (bench ``mmd``) at every corner.
+     - Met: ``dtc_extra_edges`` 0 at tt, ss and ff; ``mmd_cycles_bad`` 0 at all six corner and temperature points (the clean-clone rehearsal of ``.ci/run``); ``dtc_late_cycles`` 0 at tt, ss and ff (``signoff sim signoff/krest.toml dtc_edge``, commit 15dbd53).
    * - DR-5
      - medium
      - The loop bench started from band and vctrl only, with g read-only. Fix: g writable, a ``resume`` entry, the bench starts from the full measured state.

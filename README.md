@@ -591,7 +591,7 @@ needs in its own run folder.
 | `loop` | the block fit, then the whole transistor loop with the logic in it, from the measured state with dref's first edge 100 ps late, 200 reference cycles (at ss and ff the specification's two-run form); the model's response to the same step | lock_typical, lock_transistors, power, model_match |
 | `logic` | the real logic around the models at nominal parameters, ten self-checking cases | logic, cal_short_flagged |
 | `loopgain` | the linear loop at the band bench's lock points, at tt (the short bench of the loop filter's fault) | loopgain_bandwidth, loopgain_margin |
-| `mmd`, `dtc_edge`, `bias_start` | the design review's block cases | mmd_divides, dtc_one_edge, bias_settle |
+| `mmd`, `dtc_edge`, `bias_start` | the design review's block cases | mmd_divides, dtc_one_edge, dtc_quiet_at_launch, bias_settle |
 
 **The transistor loop.** The loop bench measures its start at its corner: band and vctrl from
 the band bench's tuning, corrected until the ring, loaded as in the loop, runs within 5e-5 of
@@ -664,8 +664,15 @@ that it turns a passing row into a failing one:
 |---|---|---|
 | `dtc_code_sign` | the DTC code from the residue itself, round(r·g), the sign error of DR-1 | row logic (25 failures against 0) |
 | `lpf_c2_large` | the loop filter's C2 at C1/4 instead of C1/16, its pole near the crossover | row loopgain_margin (39° against 60°) |
+| `pulse_rc_long` | the one-shot's C1 at 1 pF instead of 100 fF, its RC a decade long: the DTC passes the whole high phase, the plain DTC of DR-4 | row dtc_quiet_at_launch (21 late cycles of 21 against 0, at tt, ss and ff) |
 
-The second circuit fault and the layout fault of the specification are not built yet.
+The figures of `pulse_rc_long` come from `signoff sim signoff/krest.toml dtc_edge --corner
+tt,ss,ff -j 1` at commit 15dbd53, once on a copy with the patch applied and once without. With
+the fault the DTC's output falls 2.09 to 2.20 ns after the reference edge, against 0.73 to
+1.62 ns without it, and its edge count stays 0: only the new row sees it. The fault's three runs
+take 1.85 CPU-min (cpu_s 34.7, 33.3 and 42.8 s at tt, ss and ff).
+
+The layout fault of the specification is not built yet.
 
 **Measurement code.** `bench/meas.py` holds the edge, phase-error and power measurements, the
 ISF extractor, the integrated-jitter integral and the spur finder. `tests/test_meas.py` checks

@@ -85,11 +85,12 @@ order met. Figures name the deck or bench that showed them.
   DTC check drives its inputs from B-sources with smooth edges.
 - With the one-shot's C1 a decade large (the plain DTC of DR-4), the edge case still counted 0
   extra edges at tt, ss and ff, while the output fell 2.09 to 2.20 ns after the reference edge,
-  past the launch (dtc_edge bench, commit 15dbd53). Only the bench's exit status caught it, and signoff reads a bench that exits non-zero as one
-  that cannot run, so no row failed and a planted fault there was no catch. Cause: the check
-  that the node is back low before the launch and the output has fallen by 1.8 ns was no
-  figure. Fix: the bench prints it as `dtc_late_cycles` under the row dtc_quiet_at_launch, and
-  exits non-zero only on a failed run or a short range.
+  past the launch (dtc_edge bench, commit 15dbd53). Only the bench's exit status caught it, and
+  signoff reads a bench that exits non-zero as one that cannot run, so no row failed and a
+  planted fault there was no catch. Cause: the check that the node is back low before the
+  launch and the output has fallen by 1.8 ns was no figure. Fix: the bench prints it as
+  `dtc_late_cycles` under the row dtc_quiet_at_launch, and exits non-zero only on a failed run
+  or a short range.
 
 ## PFD, pump, BBPD, output buffer (`spice/pfd.sp`, `cp.sp`, `bbpd.sp`, `outbuf.sp`)
 

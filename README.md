@@ -668,8 +668,8 @@ that it turns a passing row into a failing one:
 
 The figures of `pulse_rc_long` come from `signoff sim signoff/krest.toml dtc_edge --corner
 tt,ss,ff -j 1` at commit 15dbd53, once on a copy with the patch applied and once without. With
-the fault the DTC's output falls 2.09 to 2.20 ns after the reference edge, against 0.73 to
-1.62 ns without it, and its edge count stays 0: only the new row sees it. The fault's three runs
+the fault the DTC's latest output fall comes 2.09 to 2.20 ns after the reference edge, against
+0.73 to 1.62 ns without it, and its edge count stays 0: only the new row sees it. The fault's three runs
 take 1.85 CPU-min (cpu_s 34.7, 33.3 and 42.8 s at tt, ss and ff).
 
 The layout fault of the specification is not built yet.

@@ -75,6 +75,15 @@ dtc-spur: deps
 	  > doc/runs/dtc_spur_$(CORNER).txt.new
 	mv doc/runs/dtc_spur_$(CORNER).txt.new doc/runs/dtc_spur_$(CORNER).txt
 
+# The doubled-wire-load study: the whole sign-off with every local net's load doubled, as long
+# as `make test`'s. Each row's worst figure, status and corner go to doc/runs/wires2.txt; a row
+# missed there is the study's result, so only a run that could not be judged stops here.
+.PHONY: wires2
+wires2: deps
+	signoff run $(CONFIG) -D wires=2 -j $(JOBS) --out build/signoff/wires2 || [ $$? -eq 1 ]
+	$(PY) doc/table.py --wires2 build/signoff/wires2 \
+	  "\`make wires2\` (signoff run $(CONFIG) -D wires=2) on commit $$(git rev-parse --short HEAD)"
+
 # The model's cold start at one frequency (GHz) at tt, fitted to the blocks there: lock time,
 # spur and jitter by source (ISF estimate), about 10 CPU-min. make model FREQ=6.0625
 FREQ ?= 6.0625

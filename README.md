@@ -591,6 +591,7 @@ needs in its own run folder.
 | `loop` | the block fit, then the whole transistor loop with the logic in it, from the measured state with dref's first edge 100 ps late, 200 reference cycles (at ss and ff the specification's two-run form); the model's response to the same step | lock_typical, lock_transistors, power, model_match |
 | `logic` | the real logic around the models at nominal parameters, ten self-checking cases | logic, cal_short_flagged |
 | `loopgain` | the linear loop at the band bench's lock points, at tt (the short bench of the loop filter's fault) | loopgain_bandwidth, loopgain_margin |
+| `dtc` | the pulse and DTC under mismatch, driven as in the loop: the nominal copy and 16 fixed seeds in one transient of 20 codes, each seed's 512-entry table fitted to them | dtc_range, dtc_inl, dtc_fundamental, dtc_table_fit |
 | `mmd`, `dtc_edge`, `bias_start` | the design review's block cases | mmd_divides, dtc_one_edge, dtc_quiet_at_launch, bias_settle |
 
 **The transistor loop.** The loop bench measures its start at its corner: band and vctrl from
@@ -698,6 +699,9 @@ Other targets:
 |---|---|
 | `make model FREQ=5.5` | the model's cold start, spur and jitter at the word nearest FREQ (GHz), at tt; the jitter by source is in `budget.json` in its run folder |
 | `make dtc-off` | the transistor loop at tt with the DTC on and with its code held at 0 (DR-1), recorded in `doc/runs/dtc_off_tt.txt`; about 50 CPU-min |
+| `make dtc-sweep CORNER=tt SEED=2` | the DTC's 512 codes in one transient for the nominal copy and one mismatch seed, and each table fitted to the dtc bench's 20 codes checked against the codes left out of the fit, recorded in `doc/runs/dtc_sweep_CORNER.txt`; about 30 CPU-min |
+| `make dtc-spur CORNER=tt` | the dtc bench at one corner, then the model's spur words there with the DTC table of its worst-INL seed, recorded in `doc/runs/dtc_spur_CORNER.txt`; about 25 CPU-min |
+| `make wires2` | the whole sign-off with every local net's wire load doubled; each row's worst figure goes to `doc/runs/wires2.txt` |
 | `make check-blocks` | the design review's block cases at every corner, the pump check at every corner, the bang-bang flop and output-buffer checks at tt |
 
 ### Tools the project needs

@@ -92,6 +92,28 @@ order met. Figures name the deck or bench that showed them.
   `dtc_late_cycles` under the row dtc_quiet_at_launch, and exits non-zero only on a failed run
   or a short range.
 
+## The DTC under mismatch (`bench/dtc.py`)
+
+- The first deck (17 copies of pulse and DTC, each loaded by a whole PFD and BBPD, the codes
+  from a counter) stopped with "timestep too small" at every maximum step tried above 2 ps:
+  50, 30, 20, 15, 10 and 5 ps, with trap and with gear, and with itl4 = 100, xmu = 0.4 or
+  reltol = 1e-4. The pulse and DTC alone, driven by a PULSE source, stopped the same way at
+  10 ps and above and ran at 5 ps. Cause: every stop came at ngspice's first rejected time
+  points (14 of them), and a run with none rejected went through. A tanh B-source edge straight
+  into a gate stopped it the same way. Fix: a 2 ps maximum step, at which no point is rejected.
+- At 2 ps each code costs 2000 time points. 17 copies with their PFD and BBPD took 17.5 ms a
+  point at tt (8 codes in 310 s), so all 512 codes would take over 5 CPU-h a corner. Fix: 20
+  measured codes a seed, each seed's 512-entry table fitted to them (each bit's weight and a
+  bow), and dref loaded by the five gates that it drives in the PFD and BBPD in place of the
+  whole cells (7.5 ms a point). The plan's 512 codes a transient stay listed as `dtc_codes`;
+  `make dtc-sweep` runs them for the nominal copy and one seed.
+- The model bench's fit (bit weights and a cubic bow in the code) overstated the INL: 0.542
+  against 0.429 ps on the 512 delays of `bench/check_dtc.py --inl` at tt, 0.17 ps off at some
+  code. Fix: powers 2 to 5 in the bow, 0.466 ps and 0.064 ps on the same delays. The powers
+  were chosen on those delays.
+- At ff the operating point failed with singular matrices at the load gates' inner nodes
+  (drain, source and bulk tied). Fix: rshunt = 1e9, as in the loop deck.
+
 ## PFD, pump, BBPD, output buffer (`spice/pfd.sp`, `cp.sp`, `bbpd.sp`, `outbuf.sp`)
 
 - The output buffer's operating point failed at ff −40 °C. Cause: a self-biased slicer puts a

@@ -229,6 +229,44 @@ order met. Figures name the deck or bench that showed them.
   (vctrl 0.372 V, 10 mV inside the window). Cause: the OTA's output stops about 0.13 V below
   vdd at 125 °C (weak-inversion saturation), so with 8 kΩ of degeneration the pair reached only
   +24 %. Fix: 2 kΩ, so the pair steers fully within ±0.2 V of vdd/2.
+- Kv/f at the window's centre (the band bench's `kvf_mid`) spanned 0.606 /V (ss 125 °C) to
+  1.101 /V (ff −40 °C) against DR-2's 0.5–1.0 /V; at the loop's lock points it spanned 0.549 (ss,
+  7 GHz) to 1.196 /V (ff, 5 GHz). Cause: the ring follows its current (d ln f/d ln I 0.98 at
+  −40 °C, 1.06–1.08 at 125 °C), so Kv/f is about twice the fine slope over the starver current.
+  The main current at the park hardly moves over the corners (8.3–8.9 mA a footer at −40 °C),
+  but the fine slope 1/(Rv + 1/gm) does: 5.68 mS at ff −40 °C (Rv 120 Ω, 1/gm 56 Ω) against
+  3.28 mS at ss 125 °C (180 Ω, 124 Ω). From −40 to 125 °C the starver current also rises by
+  about 25 % while the slope falls by 7 %. The currents and slopes come from a DC sweep of
+  vctrl over vco_bias with one stage's starvers, drains at vdd/2 (the deck of `band.py
+  --noise`), vbr from the band bench's reference run and vtr parked; d ln f/d ln I is
+  `kvf_mid` over that sweep's d ln I/d vctrl. Tried: Rv from 150 to 180 Ω. A larger Rv does not
+  narrow the spread, since Rv and 1/gm move together over the corners (d ln I/d vctrl at the
+  centre, ff −40 °C over ss 125 °C, is 1.91 at 150 Ω and 1.90 at 180 and 200 Ω); it only
+  lowers Kv/f by about 11 %. Runs: `signoff sim signoff/krest.toml band --corner tt,ss,ff -j 1`
+  and `loopgain` likewise, at 720da82 (before) and 2e57a97 (after).
+
+  | Corner | `kvf_mid` before (1/V) | `kvf_mid` after (1/V) |
+  |---|---|---|
+  | tt −40 °C | 0.833 | 0.737 |
+  | tt 125 °C | 0.678 | 0.608 |
+  | ss −40 °C | 0.670 | 0.593 |
+  | ss 125 °C | 0.606 | 0.545 |
+  | ff −40 °C | 1.101 | 0.978 |
+  | ff 125 °C | 0.811 | 0.729 |
+
+  The band rows still hold (worst after, before in brackets): fmin 3.514 GHz at ff 125 °C
+  (3.530), fmax 7.447 GHz at ss −40 °C (7.585), overlap 76.3 % at ss −40 °C (99.4), band_hold
+  62.6 mV (62.6). The linear loop gives 3.72–5.11 MHz (4.16–5.68) and 57.5–61.0° (58.3–60.7°)
+  at each corner's own temperature. The bias line at a 3 MHz crossover (`python3 bench/band.py
+  --noise`, tt, ss, ff) moved from 0.604, 0.550 and 0.745 ps to 0.600, 0.529 and 0.741 ps.
+  Not kept: Rv stays 150 Ω. The change lowers the loop's gain by 11 % without narrowing the
+  span, takes 0.14 GHz of range_high's margin and 23 points of band overlap, and still misses
+  the plan elsewhere: `kvf_mid` is the band with the widest spread, and over all bands that
+  reach 4–7 GHz the centre's Kv/f spans 0.479 (ss 125 °C, band 1) to 0.992 /V (before
+  0.533–1.116), and at the lock points 0.495 (ss, 7 GHz) to 1.062 /V (ff, 5 GHz). That 2.07:1
+  span cannot fit a 2:1 window by the V-to-I's scale alone. It needs a fine slope that follows
+  the main current, or a main current that is flatter with temperature (attempt 1 of
+  `dr2_kvf`).
 
 ### Pump check
 

@@ -173,6 +173,16 @@ CPU of each bench in that run (`cpu_s`, CPU-minutes), by corner and temperature:
 
 <!-- corners:end -->
 
+### Wire loads
+
+No analog block is drawn on this kit, so every local net carries an estimated wire load of
+0.15 fF. The table below holds every row's worst figure over the corners with that load
+(wires = 1, the run of the table above) and with every wire load doubled (wires = 2,
+`make wires2`), each with its margin inside the limit and how far the margin moved.
+
+<!-- wires:begin -->
+<!-- wires:end -->
+
 ![Ring tuning per band at tt, −40 and 125 °C](doc/img/tuning_tt.png)
 
 ![The transistor loop and the model from a 100 ps phase step at 6.0625 GHz, tt](doc/img/lock_tt.png)
@@ -336,6 +346,26 @@ Note these points of the design:
   inverter's delay bends little over the codes. The switches' RC lag (about 12 ps) cancels most
   of the rest. Over all 512 codes the INL about the best-fit line is 0.43 ps at tt, 0.39 ps at
   ff and 0.45 ps at ss (`bench/check_dtc.py --inl`, nominal devices, first release).
+
+**Under mismatch.** The dtc bench gives every device of `pulse` and `dtc` its own threshold
+offset (`delvtrand`, σ = 15 mV/√(nfin·L/Lmin)) and runs the nominal copy and 16 fixed seeds
+side by side in one transient, each from its own pair of the kit's reference inverters, as in
+the loop. dref drives the five gates it drives in the loop, those of the PFD's ref input and
+the BBPD's clock. The codes come from the logic's launch time through 1 kΩ. ngspice needs a
+2 ps step with the kit's devices, so all 512 codes a seed would take over 2 CPU-h a corner: the
+bench measures 20 codes a seed (each bit alone, the carries into bits 7 and 8, both ends and a
+spread) and fits each seed's 512-entry table to them, as each bit's weight and a bow in the
+code. It prints the shortest range, the largest INL after gain trim (about the table's
+best-fit line) and the largest INL fundamental over the codes one 6.0 GHz period spans, which
+the near-integer spur words sweep (DR-13), each with its seed.
+
+`make dtc-sweep` checks the fit against all 512 codes at tt (`doc/runs/dtc_sweep_tt.txt`): the
+fitted tables read the INL 0.05 to 0.06 ps high (0.534 against 0.481 ps for the nominal copy,
+0.557 against 0.495 ps for seed 2), the fundamental within 0.004 ps, and miss no code by more
+than 0.09 ps. `make dtc-spur` runs the model's spur words at tt with the table of the dtc
+bench's worst-INL seed there, seed 14 (`doc/runs/dtc_spur_tt.txt`): the worst spur is
+−37.2 dBc at 23 + 255/256, against −45.3 dBc with the model's own nominal table in the
+clean-clone rehearsal of CI.
 
 ### Multi-modulus divider
 

@@ -49,6 +49,35 @@ dtc-off: deps
 	  KREST_CORNER=tt $(PY) bench/loop.py --dtc-off; } > doc/runs/dtc_off_tt.txt.new
 	mv doc/runs/dtc_off_tt.txt.new doc/runs/dtc_off_tt.txt
 
+# Crossings of the ranges, outside CI (make crossings JOBS=2)
+CROSSING_BENCHES := band bias_start mmd dtc_edge loopgain
+CROSSING_CHECKS := check_pump check_bbpd check_outbuf
+# corner, temperature (C), supply (V), rfac, cfac
+CROSSING_ss_cold := ss -40 0.665 1.2 1.2
+CROSSING_ff_hot_low_supply := ff 125 0.665 0.8 0.8
+CROSSING_ss_passives_low := ss 125 0.665 0.8 0.8
+CROSSING_ff_passives_high := ff -40 0.735 1.2 1.2
+CROSSINGS := $(addprefix crossing-,ss_cold ff_hot_low_supply ss_passives_low ff_passives_high)
+.PHONY: crossings $(CROSSINGS)
+crossings: $(CROSSINGS)
+
+# A failed bench or check is recorded, not fatal; an unreadable run stops make.
+$(CROSSINGS): crossing-%: deps
+	@set -- $(CROSSING_$*); logs=build/crossings/$*; rm -rf $$logs; mkdir -p $$logs; \
+	conditions="KREST_CORNER=$$1 KREST_TEMP=$$2 KREST_VDD=$$3 KREST_RFAC=$$4 KREST_CFAC=$$5"; \
+	command="signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner $$1 --at temp=$$2 --at vdd=$$3"; \
+	command+=" --at rfac=$$4 --at cfac=$$5 -j $(JOBS) --out build/signoff/crossing_$*"; \
+	echo "== crossing $*: $$command"; echo "$$command" > $$logs/signoff.cmd; \
+	$$command 2>&1 | tee $$logs/signoff.log; echo $${PIPESTATUS[0]} > $$logs/signoff.rc; \
+	for check in $(CROSSING_CHECKS); do \
+	  echo "== crossing $*: $$conditions $(PY) bench/$$check.py"; \
+	  echo "$$conditions $(PY) bench/$$check.py" > $$logs/$$check.cmd; \
+	  env $$conditions $(PY) bench/$$check.py > $$logs/$$check.log 2> $$logs/$$check.err; \
+	  echo $$? > $$logs/$$check.rc; cat $$logs/$$check.log; \
+	done; \
+	$(PY) doc/crossings.py $* --corner $$1 --temp $$2 --vdd $$3 --rfac $$4 --cfac $$5 \
+	  --benches "$(CROSSING_BENCHES)" --checks "$(CROSSING_CHECKS)"
+
 # The model's cold start at one frequency (GHz) at tt, fitted to the blocks there: lock time,
 # spur and jitter by source (ISF estimate), about 10 CPU-min. make model FREQ=6.0625
 FREQ ?= 6.0625

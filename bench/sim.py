@@ -108,6 +108,12 @@ def _locked_corners():
     return out
 
 
+def standalone_folder(bench, corner, vdd, temp, params):
+    """The run folder of a standalone run, named by all that KREST_* can set."""
+    name = f"{corner}_{temp:g}C_{vdd:g}V_rfac{params['rfac']:g}_cfac{params['cfac']:g}"
+    return ROOT / "build" / "standalone" / bench / name
+
+
 def context(bench, cells):
     """The simulation context of BENCH, whose decks use CELLS (leaf names under spice/)."""
     env = dict(os.environ)
@@ -119,7 +125,10 @@ def context(bench, cells):
     corner = env.get("KREST_CORNER", "tt")
     process, vdd, temp, params = _locked_corners()[corner]
     temp = float(env.get("KREST_TEMP", temp))
-    folder = ROOT / "build" / "standalone" / bench / f"{corner}_{temp:g}"
+    vdd = float(env.get("KREST_VDD", vdd))
+    params["rfac"] = float(env.get("KREST_RFAC", params["rfac"]))
+    params["cfac"] = float(env.get("KREST_CFAC", params["cfac"]))
+    folder = standalone_folder(bench, corner, vdd, temp, params)
     folder.mkdir(parents=True, exist_ok=True)
     pdk = env.get("PDK_ROOT", "/opt/pdk")
     (folder / ".spiceinit").write_text(
@@ -128,7 +137,8 @@ def context(bench, cells):
     env["SPICE_USERINIT_DIR"] = str(folder)
     header = folder / "header.spice"
     header.write_text(
-        f"* {corner} temp={temp:g} (standalone)\n"
+        f"* {corner} temp={temp:g} vdd={vdd:g} rfac={params['rfac']:g} "
+        f"cfac={params['cfac']:g} (standalone)\n"
         f".include {pdk}/asap7/models/ngspice/{MODEL_FILE[process]}\n"
         f".option seed=1\n.temp {temp:g}\n.param vdd={vdd}\n"
         + "".join(f".param {k}={v}\n" for k, v in params.items()))

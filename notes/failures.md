@@ -504,6 +504,31 @@ each time down to 3.3e-23 s).
   --corner tt` printed the same figures as before the fix
   (gamma_ratio 0.0854, fom_db −159.5, pn1m_dbc −93.70, f1f3_khz 47.9).
 
+## The crossings (`make crossings`)
+
+Every signoff row of the five short benches held at all four crossings (`make crossings JOBS=2`
+at f45d22e). The standalone checks ran to exit 0; two of their figures fall outside the plan.
+
+- clk_out's duty cycle at 7 GHz is 57.0 % at ss −40 °C, 0.665 V, and 55.02 % at ss 125 °C
+  with rfac = cfac = 0.8, against the plan's 45–55 % (`bench/check_outbuf.py` in that run). The
+  ss corner itself gives 55.7 % (`KREST_CORNER=ss python3 bench/check_outbuf.py`, same commit),
+  listed as duty_ss. Cause: at ss the fixed spine driver no longer swings clk_out to the rails
+  at 7 GHz (0.17 to 0.53 V at ss −40 °C, 0.19 to 0.49 V at ss 125 °C, against 0.03 to 0.63 V at
+  ff 125 °C and 0.665 V), so its slower rising edge moves the mid-rail crossing and the
+  outbuf's fixed pre-skew no longer balances it. The duty then climbs with frequency, from
+  49.6 % at 4 GHz to 57.0 % at 7 GHz at ss −40 °C. Not mended. A pre-skew about 2.5 points
+  smaller would bring every case run to about 50–55 % at 7 GHz, but it would leave ss 125 °C at about
+  44 % at 4 GHz (estimate, not run). A duty trim would cover both.
+- Preset leaves vctrl at 0.291 V at ss 125 °C with rfac = cfac = 0.8, 41 mV below vdd/2, and
+  at 0.389 V at ff −40 °C with rfac = cfac = 1.2, 21 mV above (`cp_preset_v` of the pump check
+  in that run). The ss and ff corners give 0.3075 V and 0.3786 V
+  (`KREST_CORNER=ss|ff python3 bench/check_pump.py`, same commit). No row or number covers it;
+  the plan asks for vdd/2. Cause: the divider's 650 Ω and 850 Ω scale with rfac, while its
+  PMOS head and NMOS foot switches follow the transistors, and the weaker switch takes a larger
+  share of the smaller resistors. Not mended. Larger divider resistors with the switches kept
+  would shrink that share, at the cost of a slower fill of C1 (already 1.1–2.4 µs to within
+  5 mV).
+
 ## Design targets still missed
 
 - The bias line of the noise budget stays over the plan's 0.5 ps. Three attempts: (1) the fine

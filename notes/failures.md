@@ -517,8 +517,8 @@ at f45d22e). The standalone checks ran to exit 0; two of their figures fall outs
   ff 125 °C and 0.665 V), so its slower rising edge moves the mid-rail crossing and the
   outbuf's fixed pre-skew no longer balances it. The duty then climbs with frequency, from
   49.6 % at 4 GHz to 57.0 % at 7 GHz at ss −40 °C. Not mended. A pre-skew about 2.5 points
-  smaller would bring every case run to about 50–55 % at 7 GHz, but it would leave ss 125 °C at about
-  44 % at 4 GHz (estimate, not run). A duty trim would cover both.
+  smaller would bring every case run to about 50–55 % at 7 GHz, but it would leave ss 125 °C
+  at about 44 % at 4 GHz (estimate, not run). A duty trim would cover both.
 - Preset leaves vctrl at 0.291 V at ss 125 °C with rfac = cfac = 0.8, 41 mV below vdd/2, and
   at 0.389 V at ff −40 °C with rfac = cfac = 1.2, 21 mV above (`cp_preset_v` of the pump check
   in that run). The ss and ff corners give 0.3075 V and 0.3786 V

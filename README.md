@@ -732,6 +732,7 @@ Other targets:
 | `make dtc-sweep CORNER=tt SEED=2` | the DTC's 512 codes in one transient for the nominal copy and one mismatch seed, and each table fitted to the dtc bench's 20 codes checked against the codes left out of the fit, recorded in `doc/runs/dtc_sweep_CORNER.txt`; about 30 CPU-min |
 | `make dtc-spur CORNER=tt` | the dtc bench at one corner, then the model's spur words there with the DTC table of its worst-INL seed, recorded in `doc/runs/dtc_spur_CORNER.txt`; about 25 CPU-min |
 | `make wires2` | the whole sign-off with every local net's wire load doubled; each row's worst figure goes to `doc/runs/wires2.txt` |
+| `make crossings JOBS=2` | every block's shortest bench once at each crossing of the ranges (ss at −40 °C; ff at 125 °C and 0.665 V; ss with rfac = cfac = 0.8; ff with rfac = cfac = 1.2), misses included, recorded in `doc/runs/crossing_NAME.txt` |
 | `make check-blocks` | the design review's block cases at every corner, the pump check at every corner, the bang-bang flop and output-buffer checks at tt |
 
 ### Tools the project needs

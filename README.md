@@ -703,8 +703,8 @@ either:
   as it is 55.7 % at ss itself. It stands on the pending list as `duty_ss`.
 - Preset leaves vctrl 41 mV below vdd/2 at ss with low passives and 21 mV above it at ff with
   high passives, because the divider's resistors follow rfac and its switches the transistors.
-  Band search and acquisition start from it, and the cold starts of the model bench lock from
-  the plain corners' preset.
+  Band search and acquisition start from it. The model's cold starts run at the plain corners
+  only, so no run here starts from these crossings' preset.
 
 **Faults.** Each fault is a patch applied to a copy of the project, and `signoff run` checks
 that it turns a passing row into a failing one:

@@ -267,6 +267,45 @@ order met. Figures name the deck or bench that showed them.
   span cannot fit a 2:1 window by the V-to-I's scale alone. It needs a fine slope that follows
   the main current, or a main current that is flatter with temperature (attempt 1 of
   `dr2_kvf`).
+- Second attempt on the centring loop (pending `track_unity`). Before, at commit 720da82, it
+  crossed at 1.11 kHz at tt, 0.44 at ss and 1.90 at ff, 4.3:1 (`band.track_gain`). Cause: the
+  loop's gain is Gm/Ct · (d ln f/d vtr)/(Kv/f). The tail, (vdd − Vgs)/Rb, gave Gm of 0.16, 0.11
+  and 0.25 µS; Ct moves with cfac; and the ratio (d ln f/d vtr)/(Kv/f) of vco_bias and the ring
+  falls from 3.46 at tt to 2.35 at ss 125 °C (3.06 at ff −40 °C). A PTAT tail (n·Vt·ln K/R)
+  would cancel only Vt and leave about 2.9:1 by estimate. Fix: the tail is I1²/Iref from a
+  weak-inversion translinear squarer, with I1 from a PTAT core (n·Vt·ln 8 over 9 MΩ) and
+  Iref = (vdd − Vgs)/Rb. Gm then grows about as T/R, so it rises when hot, where the ratio
+  falls. After, at commit 9cb5401: 1.14 kHz at tt, 0.84 at ss and 1.25 at ff, 1.48:1
+  (`KREST_CORNER=… python3 bench/band.py --noise`, `track_f_unity_khz`). Not kept (see the
+  loop bench below).
+  - Each corner at −40, 25 and 125 °C (not the sign-off points) spans 0.80 kHz (ss −40 °C) to
+    2.49 kHz (ff 125 °C), 3.1:1, against 0.44 to 1.90 kHz before (`KREST_TEMP` set, same
+    function). R and C move together by ±20 % with the corner, so 1/(RC) alone differs 2.25:1
+    between ss and ff at one temperature. Only a tail from the switched-capacitor reference
+    would cancel that, and it needs the reference clock inside the track.
+  - Band bench, `signoff sim signoff/krest.toml band --corner tt,ss,ff -j 1`, at 720da82 and
+    9cb5401: every figure is the same except the held band's. band_hold rises from 62.6 to
+    63.4 mV (ss −40 °C), and hold_room_pct at ss 125 °C from 3.5 to 4.1 %.
+  - Model bench at ss, `signoff sim signoff/krest.toml model --corner ss -j 1`, on the squarer
+    before Cn1 (below) went in; the model reads the track by operating points only. Every row is
+    met: temp_ramp_window 59.6 mV (50.1 mV in the datasheet's table over the corners),
+    relock_time 9.08 µs, release_error 1.07 ps (1.06), jitter_bias_ps 0.599. The isf bench at
+    ff meets its rows (gamma_ratio 0.0762, fom_db −159.6). The loop bench was not run.
+- With the squarer in, the bias_start check at ff stopped on "timestep too small" at en's
+  rising edge (node xbias.enb) with trap, gear and gear at half the step. Cause: not found.
+  The deck sits on a numerical edge there: the old track stops the same way with Rb at 55 or
+  65 MΩ instead of 60, and the new one passes or stops, in no order, with 10 fF to 1 pF on one
+  of its nodes. Fix: 200 fF × cfac on the core's gate line n1. The check then passes at all
+  three corners with the figures it had (0.0126, 0.0242 and 0.0165 % at tt, ss and ff). Any
+  later change to a cell in that deck may stop it again. From a 10 ns supply ramp (the track
+  alone), the capacitor makes the core start in about 5 µs at tt and 20 µs at ss 125 °C. The
+  track stays held until lock, and every bench starts from the operating point.
+- With the squarer and Cn1 in (commit 9cb5401), the loop bench's settling run at ff stopped
+  on "timestep too small" at 392 ns (`signoff sim signoff/krest.toml loop --corner ff`); it
+  runs to its end without them. The band rows also held at the four crossings with it. Cause:
+  not found; the settling run shares the bias and track blocks that stopped the bias_start
+  check. The track stays as it was (a tail of (vdd − Vgs)/Rb), and `track_unity` stays listed:
+  attempt 1 of the centring loop's spread over corners, best 1.14, 0.84 and 1.25 kHz.
 
 ### Pump check
 

@@ -305,7 +305,7 @@ order met. Figures name the deck or bench that showed them.
   runs to its end without them. The band rows also held at the four crossings with it. Cause:
   not found; the settling run shares the bias and track blocks that stopped the bias_start
   check. The track stays as it was (a tail of (vdd − Vgs)/Rb), and `track_unity` stays listed:
-  attempt 1 of the centring loop's spread over corners, best 1.14, 0.84 and 1.25 kHz.
+  attempt 2 of the centring loop's spread over corners, best 1.14, 0.84 and 1.25 kHz.
 
 ### Pump check
 

@@ -1,5 +1,6 @@
 """Bang-bang phase detector block check."""
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -22,12 +23,14 @@ def pwl(times, vdd):
     return "PWL(" + " ".join(pts) + ")"
 
 
-def main():
-    ctx = sim.context("check_bbpd", ["bbpd"])
+def decisions(ctx, skews, name="bb"):
+    """One transient, a reference cycle a skew (d before ck by SKEWS[k]): the wrong decisions,
+    the smallest skew decided right before the first wrong one, the decision times and the
+    power."""
     vdd = ctx.vdd
-    tck = [1e-9 + k * T_REF for k in range(len(SKEWS))]
-    td = [t - s for t, s in zip(tck, SKEWS)]
-    tstop = len(SKEWS) * T_REF
+    tck = [1e-9 + k * T_REF for k in range(len(skews))]
+    td = [t - s for t, s in zip(tck, skews)]
+    tstop = len(skews) * T_REF
     deck = ctx.includes() + f"""* bbpd block check
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -42,22 +45,25 @@ Cq q 0 1f
 run
 set wr_singlescale
 set wr_vecnames
-wrdata bb.txt v(q) i(Vdd)
+wrdata {name}.txt v(q) i(Vdd)
 quit
 .endc
 .end
 """
-    ctx.run("bb", deck)
-    w = ctx.read("bb", tstop)
+    ctx.run(name, deck)
+    w = ctx.read(name, tstop)
     t = w["time"]
     keep = np.concatenate([[True], np.diff(t) > 0])
     t, q = t[keep], w["v(q)"][keep]
     e = np.sort(np.concatenate([meas.edges(t, q, vdd / 2, True), meas.edges(t, q, vdd / 2, False)]))
     errors, tq, ok_down_to = 0, [], None
-    for k, s in enumerate(SKEWS):
+    for k, s in enumerate(skews):
         later = max(tck[k], td[k])
         want = s > 0
         got = np.interp(tck[k] + 0.9e-9, t, q) > vdd / 2
+        before = np.interp(tck[k] - 0.1e-9, t, q) > vdd / 2
+        print(f"bbpd: skew {s * 1e12:+.2f} ps: q {int(got)} after {int(before)}"
+              f"{'' if got == want else ', wrong'}", file=sys.stderr)
         if got != want:
             errors += 1
         elif errors == 0:
@@ -66,6 +72,17 @@ quit
         if ek.size:
             tq.append(ek[-1] - later)
     p = -np.trapezoid(w["i(Vdd)"][keep], t) / t[-1] * vdd
+    return errors, ok_down_to, tq, p
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--skews", help="skews in ps, d before ck, comma-separated (default: the "
+                                    "check's list)")
+    args = ap.parse_args()
+    skews = [float(x) * 1e-12 for x in args.skews.split(",")] if args.skews else SKEWS
+    ctx = sim.context("check_bbpd", ["bbpd"])
+    errors, ok_down_to, tq, p = decisions(ctx, skews)
     print(f"bbpd_errors = {errors}")
     print(f"bbpd_min_skew_ps = {(ok_down_to if ok_down_to is not None else float('nan')) * 1e12:.3g}")
     print(f"bbpd_tq_max_ps = {max(tq) * 1e12:.4g}")

@@ -91,38 +91,60 @@ quit
 """
 
 
-def settled(ctx, vc, code=32):
-    """The dummy loop's node voltages after N_PRE cycles at dt = 0 and VCTRL = VC: the start of
+def settled(ctx, vc, code=32, cycles=N_PRE):
+    """The dummy loop's node voltages after CYCLES cycles at dt = 0 and VCTRL = VC: the start of
     every run at that vctrl. From the default start it settles in some 25 ns at tt but not
     within the runs' N_SETTLE cycles at ss."""
-    key = (ctx.corner, ctx.vdd, ctx.temp, round(vc, 5), code)
+    key = (ctx.corner, ctx.vdd, ctx.temp, round(vc, 5), code, cycles)
     if key not in SETTLED:
-        tstop = N_PRE * T_REF
+        tstop = cycles * T_REF
         ctx.run("cp_settle", deck(ctx, 0.0, vc, code, tstop, table="cp_settle"))
         w = _clean(ctx.read("cp_settle", tstop))
         SETTLED[key] = {n: float(w[f"v(x2.{n})"][-1]) for n in LOOP_NODES}
     return SETTLED[key]
 
 
-def charge(ctx, dt, vc, code=32):
-    """Mean charge into vctrl per reference cycle, and the up/dn widths of the last cycle."""
+def _widths(ctx, t, w, after):
+    """The up and dn widths of the first pulses after AFTER."""
+    h = ctx.vdd / 2
+    widths = []
+    for n in ("v(up)", "v(dn)"):
+        r = meas.edges(t, w[n], h, True)
+        f = meas.edges(t, w[n], h, False)
+        r = r[r > after]
+        f = f[f > r[0]]
+        widths.append(f[0] - r[0])
+    return widths
+
+
+def settled_charge(ctx, vc, code=32):
+    """The settling run at VC made now and read as the charge run at dt = 0 as well: the mean
+    charge into vctrl per cycle over its last N_AVG cycles and the up/dn widths of its last
+    cycle."""
+    if (ctx.corner, ctx.vdd, ctx.temp, round(vc, 5), code, N_PRE) in SETTLED:
+        raise sim.SimError("settled_charge: the settling run at this vctrl was made earlier; "
+                           "its table may be overwritten")
+    settled(ctx, vc, code)
+    tstop = N_PRE * T_REF
+    w = _clean(ctx.read("cp_settle", tstop))
+    t = w["time"]
+    m = t >= (N_PRE - N_AVG) * T_REF
+    q = np.trapezoid(w["i(Vc)"][m], t[m]) / N_AVG
+    return q, _widths(ctx, t, w, (N_PRE - 1) * T_REF)
+
+
+def charge(ctx, dt, vc, code=32, pre=N_PRE):
+    """Mean charge into vctrl per reference cycle, and the up/dn widths of the last cycle, from
+    the state of a PRE-cycle settling run."""
     tstop = (N_SETTLE + N_AVG) * T_REF
-    ctx.run("cp", deck(ctx, dt, vc, code, state=settled(ctx, vc, code)))
+    ctx.run("cp", deck(ctx, dt, vc, code, state=settled(ctx, vc, code, pre)))
     w = _clean(ctx.read("cp", tstop))
     t = w["time"]
     m = t >= N_SETTLE * T_REF
     q = np.trapezoid(w["i(Vc)"][m], t[m]) / N_AVG       # the pump's current flows into Vc
     p = -np.trapezoid(w["i(Vdd)"][m], t[m]) / (t[m][-1] - t[m][0]) * ctx.vdd
     p -= 25e-6 * ctx.vdd                                  # the bias unit's current
-    h = ctx.vdd / 2
-    widths = []
-    for n in ("v(up)", "v(dn)"):
-        r = meas.edges(t, w[n], h, True)
-        f = meas.edges(t, w[n], h, False)
-        r = r[r > (N_SETTLE + N_AVG - 1) * T_REF]
-        f = f[f > r[0]]
-        widths.append(f[0] - r[0])
-    return q, widths, p
+    return q, _widths(ctx, t, w, (N_SETTLE + N_AVG - 1) * T_REF), p
 
 
 def trim_current(ctx, code, vc=0.35):

@@ -18,6 +18,7 @@ F_REF = 250e6
 PHASES = 64            # kick phases a cycle on each ring node
 INNER_PHASES = 16      # on the starved nodes between a switch and its starvers
 KICKS_PER_RUN = 32
+SEARCH_KICKS = 16      # the first run's, every fourth phase on the first ring node
 SPACING = 2            # cycles from one kick to the next
 FIRST_SPACING = 4      # in the first run, which looks for a slow mode
 SETTLE = 1             # cycles after a kick before its edges count
@@ -333,15 +334,16 @@ def operating_point(ctx, f_hz):
 
 # ---- ISF by charge kicks
 
-def reference(setup):
-    """The run without kicks: period, the first ring node's rising edges, power, q_max and
-    the waveforms the noise devices are biased from."""
+def reference(setup, spacing=SPACING):
+    """The run without kicks, long enough for KICKS_PER_RUN kicks every SPACING cycles: period,
+    the first ring node's rising edges, power, q_max and the waveforms the noise devices are
+    biased from."""
     ctx = setup.ctx
     period = 1 / setup.f_hz
     ports = set(setup.cells["ring_vco"][0]) - {"vdd", "vss", "b0", "b1", "b2", "b3"}
     save = sorted({f"v(xring.{n})" for n in setup.inner}
                   | {f"v({n})" for d in setup.noisy for n in (d.g, d.b, d.d, d.s) if n in ports})
-    w = simulate(setup, "isf_ref", *plan(period, KICKS_PER_RUN), save=save)
+    w = simulate(setup, "isf_ref", *plan(period, KICKS_PER_RUN, spacing), save=save)
     rise = node_edges(w, setup.ring[0], ctx.vdd, True)
     rise = rise[rise > (LEAD - 3) / setup.f_hz]
     if rise.size < 3:
@@ -416,10 +418,11 @@ def on_grid(x, gamma, grid):
 def measure_isf(setup, check=True):
     """Γ(x) of every ring and inner node on a grid of PHASES phases; the half-charge check.
 
-    The first run (the first ring node, every other phase) kicks every FIRST_SPACING cycles and
-    looks for a slow mode. Without one the phase has settled a cycle after a kick, and the
-    other runs kick every SPACING cycles; with one, they keep FIRST_SPACING and fit it out.
-    Inner nodes take INNER_PHASES phases, two nodes a run, kicked in turn."""
+    The first run (the first ring node, every fourth phase) kicks every FIRST_SPACING cycles
+    and looks for a slow mode. Without one the phase has settled a cycle after a kick, and the
+    other runs kick every SPACING cycles; with one, they keep FIRST_SPACING and fit it out, and
+    the reference run is made again to their length. Inner nodes take INNER_PHASES phases, two
+    nodes a run, kicked in turn."""
     grid = 2 * np.pi * np.arange(PHASES) / PHASES
     ref = reference(setup)
     samples = {n: ([], []) for n in setup.ring + setup.inner}
@@ -434,8 +437,16 @@ def measure_isf(setup, check=True):
 
     parts = PHASES // KICKS_PER_RUN
     first = setup.ring[0]
-    _, _, decay = run(f"isf_{first}_0", [first] * KICKS_PER_RUN, grid[::parts], FIRST_SPACING)
-    spacing = SPACING if decay == 0 else FIRST_SPACING
+    every = PHASES // SEARCH_KICKS
+    _, _, decay = run(f"isf_{first}_search", [first] * SEARCH_KICKS, grid[::every],
+                      FIRST_SPACING)
+    spacing = SPACING
+    if decay != 0:
+        spacing = FIRST_SPACING
+        ref = reference(setup, spacing)
+    # the rest of the first part, then the other parts
+    rest = [k for k in range(0, PHASES, parts) if k % every]
+    run(f"isf_{first}_0", [first] * len(rest), grid[rest], spacing, decay)
     for node in setup.ring:
         for part in range(parts):
             if (node, part) != (first, 0):

@@ -2,8 +2,6 @@
 """KREST model bench"""
 
 import argparse
-import contextlib
-import io
 import json
 import math
 import re
@@ -41,6 +39,8 @@ SHAPE_POINTS = (0.0, 1 / 7, 2 / 7, 0.5, 5 / 7, 6 / 7, 1.0)   # share of vdd
 KV_STEP = 0.02                       # V, Kv/f at the lock point from ±KV_STEP
 DTC_CODES = [0, 1, 2, 4, 8, 16, 32, 64, 128, 256, 511, 96, 192, 288, 384, 448, 255, 257]
 MMD_CYCLES = 4                       # divider cycles measured (delay and high time)
+PUMP_MEAN_PRE = 24                   # settling cycles before the mean current's runs
+BBPD_SKEWS = 4                       # the last skews of check_bbpd's list
 FLOP_OFFSET = 5e-12                  # DR-3's flop offset
 SPUR_LOCK_US = 20.0                  # spur runs: time allowed for lock and cal_done
 RAMP_RATE = 0.01                     # K/us, DR-17: -40 to 125 C in 16.5 ms
@@ -164,26 +164,8 @@ def pump(ctx, vctrl):
 
 
 def pump_at_start(ctx, vctrl):
-    """pump() without the trim's span, for --loop: the charge a cycle at dt = 0 comes from the
-    last cycles of check_pump's settling run at VCTRL (the same deck at dt = 0, run longer),
-    which saves a run."""
-    key = (ctx.corner, ctx.vdd, ctx.temp, round(vctrl, 5), 32)
-    if key in check_pump.SETTLED:
-        raise sim.SimError("pump_at_start: the settling run at this vctrl was made earlier; "
-                           "its table may be overwritten")
-    check_pump.settled(ctx, vctrl)
-    tstop = check_pump.N_PRE * check_pump.T_REF
-    w = check_pump._clean(ctx.read("cp_settle", tstop))
-    t = w["time"]
-    m = t >= (check_pump.N_PRE - check_pump.N_AVG) * check_pump.T_REF
-    q0 = np.trapezoid(w["i(Vc)"][m], t[m]) / check_pump.N_AVG
-    widths = []
-    for n in ("v(up)", "v(dn)"):
-        r = meas.edges(t, w[n], ctx.vdd / 2, True)
-        f = meas.edges(t, w[n], ctx.vdd / 2, False)
-        r = r[r > (check_pump.N_PRE - 1) * check_pump.T_REF]
-        f = f[f > r[0]]
-        widths.append(f[0] - r[0])
+    """pump() without the trim's span, for --loop."""
+    q0, widths = check_pump.settled_charge(ctx, vctrl)
     q_up = check_pump.charge(ctx, 20e-12, vctrl)[0]
     q_dn = check_pump.charge(ctx, -20e-12, vctrl)[0]
     i_up, i_dn = (q_up - q0) / 20e-12, (q0 - q_dn) / 20e-12
@@ -192,8 +174,9 @@ def pump_at_start(ctx, vctrl):
 
 
 def pump_mean(ctx, vctrl):
-    """The pump's mean current (A) at VCTRL, from the charge at dt = ±20 ps."""
-    q = [check_pump.charge(ctx, dt, vctrl)[0] for dt in (-20e-12, 20e-12)]
+    """The pump's mean current (A) at VCTRL, from the charge at dt = ±20 ps, both runs from a
+    PUMP_MEAN_PRE-cycle settling run."""
+    q = [check_pump.charge(ctx, dt, vctrl, pre=PUMP_MEAN_PRE)[0] for dt in (-20e-12, 20e-12)]
     return (q[1] - q[0]) / 40e-12
 
 
@@ -275,15 +258,18 @@ def dtc_table(ctx):
 
 
 def bbpd_offset(ctx):
-    """The flop's offset bound (s) and its decision time, from check_bbpd's skew list: the
-    decisions are right down to bbpd_min_skew_ps, so the offset is within it."""
-    text = io.StringIO()
-    with contextlib.redirect_stdout(text):
-        check_bbpd.main()
-    figs = dict(re.findall(r"^(\w+) = (\S+)$", text.getvalue(), re.M))
-    if int(float(figs["bbpd_errors"])) != 0:
-        raise meas.MeasError(f"bbpd: {figs['bbpd_errors']} wrong decisions down to 0.05 ps")
-    return float(figs["bbpd_min_skew_ps"]) * 1e-12, float(figs["bbpd_tq_max_ps"]) * 1e-12
+    """The flop's offset bound (s) and its decision time as check_bbpd's skew list gives them,
+    from its last BBPD_SKEWS skews: each of those follows the same decision as in the whole
+    list, the bound is the smallest skew decided right, and the longest decision comes at the
+    smallest skew. The list alternates in sign, so it cannot tell a right decision from a
+    toggle."""
+    errors, bound, tq, _ = check_bbpd.decisions(ctx, check_bbpd.SKEWS[-BBPD_SKEWS:],
+                                                name="model_bb")
+    if errors:
+        raise meas.MeasError(f"bbpd: {errors} wrong decisions down to "
+                             f"{abs(check_bbpd.SKEWS[-1]) * 1e12:g} ps")
+    # to the block check's printed digits, which the model's runs are sensitive to
+    return bound, float(f"{max(tq) * 1e12:.4g}") * 1e-12
 
 
 def measure(ctx):

@@ -512,7 +512,9 @@ ring's phase noise is an estimate by the Hajimiri–Lee impulse sensitivity func
 high), with trap integration at 200 steps a cycle.
 
 - **ISF.** Each ring node is kicked at 64 phases of the cycle, and each starved inner node at
-  16, by 3 ps current pulses of 1 % of q_max, 32 kicks a transient with alternating signs. The
+  16, by 3 ps current pulses of 1 % of q_max, 32 kicks a transient with alternating signs,
+  two cycles apart. The first transient kicks the first node at every fourth phase, four cycles
+  apart, and looks for a slow mode; with one, every run keeps four cycles and fits it out. The
   phase shift of each kick comes from the edge times against a run without kicks:
   Δφ = Γ(x)·Δq/q_max. Every run repeats the first node at half the charge, and Γ must agree
   within 5 % of Γrms; it agrees within 0.5 to 0.6 %.
@@ -545,7 +547,7 @@ around the real logic, and adds the noise budget of `model/budget.py`.
 | lpf | R, C1, C2 from the netlist at the corner's spread | `lpf_*` |
 | mmd | ck edge to div edge at 6.0625 GHz | `mmd_delay_s` |
 | pulse, dtc | 18 codes in one transient, the 512-entry table from each bit's weight and a cubic bow | `dtc_delay_s` |
-| bbpd | the skew down to which every decision is right | `bbpd_offset_s` |
+| bbpd | the last four skews of the block check, down to 0.05 ps: every decision right, the longest decision time | `bbpd_offset_s`, `bbpd_delay_s` |
 
 The linear loop is G(s) = Icp·Z(s)·(Kv/f)·f_ref/s · e^(−sτ)/(1 + s/ω_fine), with
 Z(s) = (1 + sRC1)/(s(C1 + C2)(1 + sRCs)), Cs = C1·C2/(C1 + C2). τ is the divider's delay plus

@@ -26,16 +26,20 @@ module band_search (
     logic [7:0]  timer;
     logic [3:0]  code, probe;
     logic        upper;                 // counting code + 1
-    logic [11:0] first, edges, lower_edges;
+    logic        second;                // counting the other bracketing band
+    logic [11:0] first, edges, kept, lower_edges, upper_edges;
     logic [12:0] lower_miss, upper_miss;
 
     assign edges = count - first;
 
     // distance of each bracketing count from 256
     always_comb begin
+        lower_edges = upper ? kept : edges;
+        upper_edges = upper ? edges : kept;
         lower_miss = (lower_edges >= 12'd256) ? {1'b0, lower_edges - 12'd256}
                                               : {1'b0, 12'd256 - lower_edges};
-        upper_miss = (edges >= 12'd256) ? {1'b0, edges - 12'd256} : {1'b0, 12'd256 - edges};
+        upper_miss = (upper_edges >= 12'd256) ? {1'b0, upper_edges - 12'd256}
+                                              : {1'b0, 12'd256 - upper_edges};
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -45,8 +49,9 @@ module band_search (
             code        <= '0;
             probe       <= '0;
             upper       <= 1'b0;
+            second      <= 1'b0;
             first       <= '0;
-            lower_edges <= '0;
+            kept        <= '0;
             band        <= '0;
             done        <= 1'b0;
         end else if (!active || phase == IDLE) begin
@@ -79,18 +84,18 @@ module band_search (
 
                 TRIAL_COUNT: if (timer == TRIAL) begin
                     // ring at least as fast as the target: keep the slower band's bit
+                    code  <= (edges >= 12'd64) ? (code | probe) : code;
+                    probe <= probe >> 1;
                     if (probe == 4'd1) begin
-                        band  <= (edges >= 12'd64) ? (code | probe) : code;
-                        code  <= (edges >= 12'd64) ? (code | probe) : code;
-                        upper <= 1'b0;
-                        phase <= PAIR_SETTLE;
+                        // this band brackets the result either way: its count runs on to 256
+                        upper  <= (edges < 12'd64);
+                        second <= 1'b0;
+                        phase  <= PAIR_COUNT;
                     end else begin
                         band  <= ((edges >= 12'd64) ? (code | probe) : code) | (probe >> 1);
-                        code  <= (edges >= 12'd64) ? (code | probe) : code;
+                        timer <= '0;
                         phase <= TRIAL_SETTLE;
                     end
-                    probe <= probe >> 1;
-                    timer <= '0;
                 end
 
                 // both bracketing bands over 256 cycles, the nearer kept
@@ -102,15 +107,16 @@ module band_search (
 
                 PAIR_COUNT: if (timer == PAIR) begin
                     timer <= '0;
-                    if (!upper) begin
-                        lower_edges <= edges;
-                        if (code == 4'd15) begin
+                    if (!second) begin
+                        kept <= edges;
+                        if (!upper && code == 4'd15) begin
                             done  <= 1'b1;
                             phase <= IDLE;
                         end else begin
-                            band  <= code + 4'd1;
-                            upper <= 1'b1;
-                            phase <= PAIR_SETTLE;
+                            band   <= upper ? code : code + 4'd1;
+                            upper  <= !upper;
+                            second <= 1'b1;
+                            phase  <= PAIR_SETTLE;
                         end
                     end else begin
                         band  <= (upper_miss < lower_miss) ? code + 4'd1 : code;

@@ -230,7 +230,7 @@ near lock (DR-5).
 |---|---|---|---|---|---|
 | 0 idle | 1 | 1 | 1 | nothing | until CTRL is written |
 | 1 bias wait | 1 | 1 | 1, then 0 | bias settling; bfast falls on the falling edge 50 ns before the end | 250 cycles (1 µs) |
-| 2 band search | 1 | 1 | 0 | binary search over 4 steps, then the nearer of the two bracketing bands | 818 cycles (3.27 µs) |
+| 2 band search | 1 | 1 | 0 | binary search over 4 steps, then the nearer of the two bracketing bands | 746 cycles (2.98 µs) |
 | 3 acquire | 0 | 1 | 0 | pump on; 256-cycle count windows | to the first exact window |
 | 4 offset | 0 | 1 | 0 | offset loop alone | 256 cycles (1 µs) |
 | 5 calibrate | 0 | 1 | 0 | sign-LMS and offset loop; lock may rise | 1.7 to 2.3 µs |
@@ -448,8 +448,10 @@ after a reference edge, while the pulse-fed DTC is quiet (DR-4).
 **Band search.** The divider's edges are counted in the div domain by a 12-bit counter with a
 Gray-coded copy, synchronised into clk. With vctrl preset, four binary steps each wait 8 cycles
 and count over 64 cycles; then both bands that bracket the result are counted over 256 cycles
-and the nearer is kept (DR-6). The search takes 818 cycles (3.27 µs), over its 3 µs share of
-the plan's budget.
+and the nearer is kept (DR-6). The fourth step's band brackets the result whichever way its
+64-cycle count decides, so its count runs on to 256 cycles as one of the pair, and only the
+other band waits and counts anew. The search takes 746 cycles (2.98 µs), within its 3 µs share
+of the plan's budget; each band still waits 8 cycles after its switch.
 
 **Lock detection.** Windows of 256 cycles; a window is exact when it holds 256 divider edges.
 From calibrate on, lock rises at the end of an exact window in which bb was 1 in 32 to 224 of

@@ -18,7 +18,7 @@ F_REF = 250e6
 PHASES = 64            # kick phases a cycle on each ring node
 INNER_PHASES = 16      # on the starved nodes between a switch and its starvers
 KICKS_PER_RUN = 32
-SEARCH_KICKS = 16      # the first run's, every fourth phase on the first ring node
+SEARCH_KICKS = 16      # the first run's without the half-charge check
 SPACING = 2            # cycles from one kick to the next
 FIRST_SPACING = 4      # in the first run, which looks for a slow mode
 SETTLE = 1             # cycles after a kick before its edges count
@@ -418,13 +418,16 @@ def on_grid(x, gamma, grid):
 def measure_isf(setup, check=True):
     """Γ(x) of every ring and inner node on a grid of PHASES phases; the half-charge check.
 
-    The first run (the first ring node, every fourth phase) kicks every FIRST_SPACING cycles
-    and looks for a slow mode. Without one the phase has settled a cycle after a kick, and the
-    other runs kick every SPACING cycles; with one, they keep FIRST_SPACING and fit it out, and
-    the reference run is made again to their length. Inner nodes take INNER_PHASES phases, two
-    nodes a run, kicked in turn."""
+    The first run (the first ring node) kicks every FIRST_SPACING cycles and looks for a slow
+    mode. Without one the phase has settled a cycle after a kick, and the other runs kick every
+    SPACING cycles; with one, they keep FIRST_SPACING and fit it out. With the half-charge
+    CHECK the first run takes every other phase, the phases and signs the check repeats;
+    without it, every fourth, and the reference run is only made as long as the runs at
+    FIRST_SPACING need when a slow mode shows. Inner nodes take INNER_PHASES phases, two nodes
+    a run, kicked in turn."""
     grid = 2 * np.pi * np.arange(PHASES) / PHASES
-    ref = reference(setup)
+    search = KICKS_PER_RUN if check else SEARCH_KICKS
+    ref = reference(setup, FIRST_SPACING if check else SPACING)
     samples = {n: ([], []) for n in setup.ring + setup.inner}
 
     def run(tag, nodes, phases, spacing, decay=None, charge=CHARGE):
@@ -437,16 +440,15 @@ def measure_isf(setup, check=True):
 
     parts = PHASES // KICKS_PER_RUN
     first = setup.ring[0]
-    every = PHASES // SEARCH_KICKS
-    _, _, decay = run(f"isf_{first}_search", [first] * SEARCH_KICKS, grid[::every],
-                      FIRST_SPACING)
-    spacing = SPACING
-    if decay != 0:
-        spacing = FIRST_SPACING
+    every = PHASES // search
+    _, _, decay = run(f"isf_{first}_search", [first] * search, grid[::every], FIRST_SPACING)
+    spacing = SPACING if decay == 0 else FIRST_SPACING
+    if not check and decay != 0:
         ref = reference(setup, spacing)
     # the rest of the first part, then the other parts
     rest = [k for k in range(0, PHASES, parts) if k % every]
-    run(f"isf_{first}_0", [first] * len(rest), grid[rest], spacing, decay)
+    if rest:
+        run(f"isf_{first}_0", [first] * len(rest), grid[rest], spacing, decay)
     for node in setup.ring:
         for part in range(parts):
             if (node, part) != (first, 0):

@@ -515,8 +515,9 @@ high), with trap integration at 200 steps a cycle.
 
 - **ISF.** Each ring node is kicked at 64 phases of the cycle, and each starved inner node at
   16, by 3 ps current pulses of 1 % of q_max, 32 kicks a transient with alternating signs,
-  two cycles apart. The first transient kicks the first node at every fourth phase, four cycles
-  apart, and looks for a slow mode; with one, every run keeps four cycles and fits it out. The
+  two cycles apart. The first transient kicks the first node at every other phase (every
+  fourth in the model bench, which leaves out the half-charge check), four cycles apart, and
+  looks for a slow mode; with one, every run keeps four cycles and fits it out. The
   phase shift of each kick comes from the edge times against a run without kicks:
   Δφ = Γ(x)·Δq/q_max. Every run repeats the first node at half the charge, and Γ must agree
   within 5 % of Γrms; it agrees within 0.5 to 0.6 %.

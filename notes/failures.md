@@ -103,6 +103,15 @@ order met. Figures name the deck or bench that showed them.
   Fix: 2 pF on the dummy node and a compensated amplifier; +1.6 %. At ss the dummy loop settles
   too slowly for the pump check to measure the window ends: open.
 
+- The flop check's skew list alternates in sign (+2, −2, +1, … +0.05, −0.05 ps), so a flop
+  that toggled each cycle would pass it. With each small skew after a large one of the same
+  sign (`KREST_CORNER=C python3 bench/check_bbpd.py --skews=-2,-0.2,-0.2,2,0.2,0.2`, commit
+  beaebb6), the first ±0.2 ps decision went against its sign at tt and ss, after a decision of
+  that sign, and the second came right; at ff all were right, and at tt ±1 ps (`--skews=
+  -2,-1,-1,2,1,1`) was right. At tt and ss the flop thus keeps a memory of its last decision
+  worth between 0.2 and 1 ps, which the model's offset bound of 0.05 ps leaves out. Cause not
+  found yet: open.
+
 ## Logic and `d_cosim` (`bench/cosim/`, `tests/test_rtl.py`)
 
 - Two Icarus `d_cosim` instances in one deck aborted (`codespace_init: Assertion
@@ -256,6 +265,22 @@ order met. Figures name the deck or bench that showed them.
   step above; starts from a measured state should also set GEAR's freeze bit (bench/loop.py
   writes GEAR = 7).
 
+- Band search took 818 reference cycles (3.27 µs) against its 3 µs share of the plan's lock
+  budget. Cause: four binary steps of an 8-cycle wait and a 64-cycle count (288 cycles), both
+  bracketing bands of an 8-cycle wait and a 256-cycle count (528) and two cycles of hand-over;
+  the fourth step's band was counted twice, for 64 cycles and again, after a switch back and a
+  wait, for 256. Fix: that band brackets the result whichever way its 64-cycle count decides,
+  so its count runs on to 256 cycles as one of the pair, and only the other bracketing band is
+  switched to, waited for and counted. Every cold start and relock of the model bench at tt now
+  searches for 746 cycles (2.98 µs), against 818 before (sequencer state 2 of STATUS in the
+  runs' cycle tables; `signoff sim signoff/krest.toml model --corner tt -j 1`, commits 7389416
+  and 720da82). No wait is shorter: each band still waits 8 cycles after its switch, and the
+  choice compares the same two 256-cycle counts, so the same bands are chosen (10, 6, 4 and 2
+  at 4.0, 5.0, 6.0625 and 7.0 GHz). The lock times moved with acquire's first window, whose
+  count depends on the PFD's phase when the pump starts: 8.11, 8.11, 7.72 and 7.09 µs against
+  7.38, 7.38, 8.01 and 7.38 (lock_us 8.114 against 8.01); at 4.0 and 5.0 GHz acquire needed a
+  second window. relock_us went from 8.508 to 8.156 µs.
+
 ## Real-number models and the logic bench (`model/`, `bench/logic.py`)
 
 - Icarus refused the tuning and DTC tables ("unpacked array parameters are not supported").
@@ -337,6 +362,52 @@ order met. Figures name the deck or bench that showed them.
   0.4 ms (0.41 K/µs), still faster than a die heats; at 1 ms vctrl stayed within 0.33 … 0.37 V.
 - The bench stopped on importing `bench/isf.py` for its netlist reader while that file was being
   edited. Fix: the model bench reads its passives with its own short reader (`subckt_lines`).
+
+- The bench took 14.5, 14.8 and 14.5 CPU-min at tt, ss and ff in the clean-clone rehearsal of
+  CI, over the plan's 12. Where it went at tt (`signoff sim signoff/krest.toml model --corner tt
+  -j 1`, commit 720da82, 812 CPU-s, each ngspice run timed in a standalone run of the same
+  commit): the ISF's ten transients 281 CPU-s, the pump's decks 255 (three 40-cycle settling
+  runs of about 42 CPU-s, seven 15-cycle charge runs of about 17, three trim runs), the ring's
+  table 76, the divider 75, the flop 73 (40 ns at a 0.1 ps step), the model's runs 93.
+- Attempt 1 (commit af5775b): the mean current's runs at the window ends start from a 24-cycle
+  settling run (their mean moved by 0.018 % at tt and 0.001 % at ss, at 0.25 V); the flop runs
+  the last four skews of its block check (+0.2, −0.2, +0.05, −0.05 ps), each after the same
+  decision as in the whole list, and its decision time is longest at −0.05 ps at all three
+  corners; the ISF's slow-mode search kicks the first node at 16 phases, so that the reference
+  run and the search cover 72 cycles in place of 136. CPU-s before and after (`signoff sim
+  signoff/krest.toml model --corner C -j 1`, two runs at once, commits 720da82 and af5775b):
+  tt 812 and 737, ss 790 and 712, ff 922 and 658. Other sessions' runs shared the machine: at tt
+  the ring's table, whose decks did not change, took 70 CPU-s before and 64 after. Every figure
+  of the model's runs (lock_us, spur_dbc, relock_us, release_peak_ps, the DR-3 and DR-17
+  figures, jitter_offset_ps, jitter_lms_ps, model_failures) is the same to its last printed
+  digit at all three corners; bw_mhz moved by at most 0.004 %, jitter_ring_ps by 0.010 %,
+  jitter_dtc_ps and jitter_divider_ps by 0.017 %, jitter_ps by 0.003 %, ring_pn1m_dbc by
+  0.001 dB. The loopgain bench's mean currents also start from the 24-cycle run: bw_mhz
+  4.9759 … 5.1972 became 4.9767 … 5.1982 MHz, pm_deg stayed 60.306 … 60.341, 269 and 214 CPU-s
+  (`signoff sim signoff/krest.toml loopgain --corner tt -j 1`, commits 720da82 and beaebb6).
+  The isf bench keeps a 32-kick search where its half-charge check follows: with the 16-kick
+  search its linear_dev_pct rose from 0.51 to 1.56 % at tt (commit af5775b), since the check
+  then met kicks of the other sign, and at commit beaebb6 it prints the figures of commit
+  720da82 (`signoff sim signoff/krest.toml isf --corner tt -j 1`). The loop bench's pump
+  (`pump_at_start`) reads the same runs as before; it was not run.
+- Tried and left out: a 4 ps maximum step in the pump's decks stopped with "timestep too small"
+  at 33 ns; 8 cycles in place of 12 before the pump's charge is averaged moved the mean current
+  by 0.27 % at ss. The charge at dt = 0 read from the settling run's last cycles (one charge run
+  less) and the divider over 2 cycles (about 20 CPU-s less) moved the model's parameters by at
+  most 4e-4 (pump currents, tt) and 4e-9 (divider delay, ss), yet moved the model runs' figures:
+  at ss spur_dbc −43.41 to −38.18 dBc, lock_us 9.162 to 8.778 µs, release_peak_ps 1.06 to 1.49
+  (that version, not kept, took 602 and 592 CPU-s at tt and ss).
+- The model's runs are that sensitive to their parameters: on the parameter file of commit
+  720da82's run at ss, the divider's delay changed in its ninth digit (1.032312817e-10 to
+  1.032312822e-10 s) takes the worst spur word from −43.41 to −39.00 dBc and DR-23's peak from
+  1.06 to 1.22 ps (the spur and release cases of `bench/model.py` run alone on that file). Those
+  figures carry several dB, or tenths of a microsecond, of noise from any change of a measured
+  parameter, so attempt 1 keeps every parameter the model's runs read to the last digit of the
+  parameter file; the flop's decision time is rounded to the four digits the block check
+  prints, as before.
+- Still open: whether 12 CPU-min holds with eight benches at once is for the next rehearsal.
+  The ISF's transients (225 of the 737 CPU-s at tt) feed only the noise budget, not the model's
+  runs, and are the next place to cut.
 
 ## The transistor loop from a 100 ps step (`bench/loop.py`)
 

@@ -240,7 +240,7 @@ near lock (DR-5).
 |---|---|---|---|---|---|
 | 0 idle | 1 | 1 | 1 | nothing | until CTRL is written |
 | 1 bias wait | 1 | 1 | 1, then 0 | bias settling; bfast falls on the falling edge 50 ns before the end | 250 cycles (1 µs) |
-| 2 band search | 1 | 1 | 0 | binary search over 4 steps, then the nearer of the two bracketing bands | 818 cycles (3.27 µs) |
+| 2 band search | 1 | 1 | 0 | binary search over 4 steps, then the nearer of the two bracketing bands | 746 cycles (2.98 µs) |
 | 3 acquire | 0 | 1 | 0 | pump on; 256-cycle count windows | to the first exact window |
 | 4 offset | 0 | 1 | 0 | offset loop alone | 256 cycles (1 µs) |
 | 5 calibrate | 0 | 1 | 0 | sign-LMS and offset loop; lock may rise | 1.7 to 2.3 µs |
@@ -478,8 +478,10 @@ after a reference edge, while the pulse-fed DTC is quiet (DR-4).
 **Band search.** The divider's edges are counted in the div domain by a 12-bit counter with a
 Gray-coded copy, synchronised into clk. With vctrl preset, four binary steps each wait 8 cycles
 and count over 64 cycles; then both bands that bracket the result are counted over 256 cycles
-and the nearer is kept (DR-6). The search takes 818 cycles (3.27 µs), over its 3 µs share of
-the plan's budget.
+and the nearer is kept (DR-6). The fourth step's band brackets the result whichever way its
+64-cycle count decides, so its count runs on to 256 cycles as one of the pair, and only the
+other band waits and counts anew. The search takes 746 cycles (2.98 µs), within its 3 µs share
+of the plan's budget; each band still waits 8 cycles after its switch.
 
 **Lock detection.** Windows of 256 cycles; a window is exact when it holds 256 divider edges.
 From calibrate on, lock rises at the end of an exact window in which bb was 1 in 32 to 224 of
@@ -542,7 +544,10 @@ ring's phase noise is an estimate by the Hajimiri–Lee impulse sensitivity func
 high), with trap integration at 200 steps a cycle.
 
 - **ISF.** Each ring node is kicked at 64 phases of the cycle, and each starved inner node at
-  16, by 3 ps current pulses of 1 % of q_max, 32 kicks a transient with alternating signs. The
+  16, by 3 ps current pulses of 1 % of q_max, 32 kicks a transient with alternating signs,
+  two cycles apart. The first transient kicks the first node at every other phase (every
+  fourth in the model bench, which leaves out the half-charge check), four cycles apart, and
+  looks for a slow mode; with one, every run keeps four cycles and fits it out. The
   phase shift of each kick comes from the edge times against a run without kicks:
   Δφ = Γ(x)·Δq/q_max. Every run repeats the first node at half the charge, and Γ must agree
   within 5 % of Γrms; it agrees within 0.5 to 0.6 %.
@@ -575,7 +580,7 @@ around the real logic, and adds the noise budget of `model/budget.py`.
 | lpf | R, C1, C2 from the netlist at the corner's spread | `lpf_*` |
 | mmd | ck edge to div edge at 6.0625 GHz | `mmd_delay_s` |
 | pulse, dtc | 18 codes in one transient, the 512-entry table from each bit's weight and a cubic bow | `dtc_delay_s` |
-| bbpd | the skew down to which every decision is right | `bbpd_offset_s` |
+| bbpd | the last four skews of the block check, down to 0.05 ps: every decision right, the longest decision time | `bbpd_offset_s`, `bbpd_delay_s` |
 
 The linear loop is G(s) = Icp·Z(s)·(Kv/f)·f_ref/s · e^(−sτ)/(1 + s/ω_fine), with
 Z(s) = (1 + sRC1)/(s(C1 + C2)(1 + sRCs)), Cs = C1·C2/(C1 + C2). τ is the divider's delay plus

@@ -210,6 +210,8 @@ def bias_start(setup):
 {setup.ctx.includes()}
 {bias_lines(setup)}
 Vhold_vbr vbr 0 {setup.vbr:.6f}
+* rshunt: with the wire loads doubled the operating point fails at ff -40 C (node xbias.enb)
+.options rshunt=1e9
 .control
 set numdgt=12
 op

@@ -667,8 +667,8 @@ each time down to 3.3e-23 s).
 - With every wire load doubled, the isf and model benches stopped at ff: the operating point of
   the bias chain and ring (`isf_start`, from `bench/isf.py`) failed with "timestep too small"
   at node xbias.enb, through gmin and source stepping (`make wires2`, commit 730e4c0). A
-  nodeset on xbias.enb, or rshunt = 1e9, let it converge. Fix: rshunt = 1e9 in that operating
-  point, as in the loop deck. At wires = 1 the isf bench then gives gamma_ratio 0.08557 at tt
+  nodeset on xbias.enb alone, or gmin = 1e-10, did not help; rshunt = 1e9 let it converge.
+  Fix: rshunt = 1e9 in that operating point, as in the loop deck. At wires = 1 the isf bench then gives gamma_ratio 0.08557 at tt
   and 0.07637 at ff against 0.08540 and 0.07617 before (`signoff sim signoff/krest.toml isf
   --corner tt,ff`, the rehearsal of CI on commit 730e4c0 for the figures before).
 

@@ -180,6 +180,20 @@ No analog block is drawn on this kit, so every local net carries an estimated wi
 (wires = 1, the run of the table above) and with every wire load doubled (wires = 2,
 `make wires2`), each with its margin inside the limit and how far the margin moved.
 
+The doubled load costs little where the nodes are large. The ring's gain hardly moves: the
+band bench's Kv/f at the window's centre is 0.606 to 1.098 /V over the corners and
+temperatures at wires = 2, as at wires = 1 within 0.3 %, so the loop needed no re-centring,
+and no row misses at wires = 2. The DTC moves most. Its capacitors are drawn so that each
+bit's on-off step is binary with the nominal load on its plate, and doubling that load shifts
+every bit's step by about 0.1 fF. Its INL under mismatch rises to 1.02, 1.09 and 0.80 ps at tt,
+ss and ff (0.97, 1.02 and 0.77 ps for the nominal copy), within the 1.5 ps limit but over the
+plan's 0.5 ps, and the model's worst spur rises to −40.1 dBc at tt and ss and −44.4 dBc at ff.
+
+In the doubled-load run the isf and model benches first stopped at ff: the operating point of
+the bias chain and ring would not converge. That operating point now carries rshunt = 1e9, as
+the loop deck does, and the ff figures of those two benches in the table come from their
+rerun with it (`doc/runs/wires2.txt` names both runs).
+
 <!-- wires:begin -->
 <!-- wires:end -->
 

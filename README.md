@@ -379,8 +379,8 @@ fitted tables read the INL 0.05 to 0.06 ps high (0.534 against 0.481 ps for the 
 than 0.09 ps. `make dtc-spur` runs the model's spur words at tt with the table of the dtc
 bench's worst-INL seed there, seed 14 (`doc/runs/dtc_spur_tt.txt`): the worst spur is
 −37.5 dBc at 23 + 255/256, against −44.0 dBc at tt with the model's own nominal table in the
-clean-clone rehearsal of CI. The near-integer words sweep the codes slowly, so the seed's
-bit-weight errors, which the fitted bow of the nominal table does not have, reach the output.
+clean-clone rehearsal of CI. That is within the −28 dBc limit and the plan's −36 dBc; which
+part of the seed's table sets the 6.5 dB was not analysed.
 
 ### Multi-modulus divider
 

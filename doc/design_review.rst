@@ -82,7 +82,7 @@ case is not built or the row is missed; such a case stands on ``signoff/pending`
      - medium
      - 0.8 ps DTC INL puts the near-integer spur at −29 dBc. Fix: INL ≤ 0.5 ps, its fundamental ≤ 0.4 ps; static offset ≤ 0.2 ps.
      - The ``dtc`` bench under mismatch (rows dtc_inl and dtc_fundamental); model ``spur_dbc`` by word; ``make dtc-spur`` (the spur words with the worst seed's table).
-     - Met: worst-seed INL 0.56, 0.53 and 0.48 ps and INL fundamental 0.05, 0.13 and 0.07 ps at tt, ss and ff (the clean-clone rehearsal of ``.ci/run``); the model's worst spur −44.0, −44.4 and −44.6 dBc there with the nominal table, and −37.5 dBc at tt with the worst seed's table (``doc/runs/dtc_spur_tt.txt``). The bench measures 20 codes a seed and fits the rest (``dtc_codes`` on the pending list).
+     - Met: worst-seed INL 0.56, 0.53 and 0.48 ps and INL fundamental 0.05, 0.13 and 0.07 ps at tt, ss and ff (the clean-clone rehearsal of ``.ci/run``); the model's worst spur −44.6, −44.4 and −44.0 dBc there with the nominal table, and −37.5 dBc at tt with the worst seed's table (``doc/runs/dtc_spur_tt.txt``). The bench measures 20 codes a seed and fits the rest (``dtc_codes`` on the pending list).
    * - DR-14
      - high
      - An R-referenced ring current put the ring at 0.69–1.56× of tt. Fix: a switched-capacitor ring reference of the bank's capacitor type.
@@ -132,7 +132,7 @@ case is not built or the row is missed; such a case stands on ``signoff/pending`
      - medium
      - CI took 74 min; the ff loop alone 72 CPU-min because trap failed and gear ran again. Fix: the loop ≤ 30 CPU-min a corner; DTC-off comparison moved to a make target; the step failure fixed at its cause.
      - ``cpu_s`` of the loop bench; ``make dtc-off``; CI wall time.
-     - Partly met: the DTC-off comparison is ``make dtc-off`` (``doc/runs/dtc_off_tt.txt``); the ff stop was traced to Newton failing at the bias's enable node, not fixed at its cause; ss and ff take the specification's two-run form, 15.8 and 21.3 CPU-min; tt keeps the whole transistor loop, 38.2 CPU-min with eight benches at once (29.9 alone) (``dr9`` on the pending list); CI 2708 s wall on 8 cores (the clean-clone rehearsal of ``.ci/run``).
+     - Partly met: the DTC-off comparison is ``make dtc-off`` (``doc/runs/dtc_off_tt.txt``); the ff stop was traced to Newton failing at the bias's enable node, not fixed at its cause; ss and ff take the specification's two-run form, 14.5 and 18.7 CPU-min; tt keeps the whole transistor loop, 33.5 CPU-min with eight benches at once (29.9 alone) (``dr9`` on the pending list); CI 2734 s wall on 8 cores (the clean-clone rehearsal of ``.ci/run``).
    * - DR-20
      - high
      - A track of ±20 % cannot re-centre a 24 % drift plus half a band step. Fix: the track moves the main current −30 % to +40 %.
@@ -147,14 +147,14 @@ case is not built or the row is missed; such a case stands on ``signoff/pending`
      - high
      - A new word after the die warmed: the ring steps 14.5 % and the search, counting a settling ring, lands on a wrong band. Fix: bfast with hold on every entry to band search, and the settling wait there too.
      - ``rtl/seq.sv``; logic bench cases ``new_word_warm`` and ``loss_warm``; model ``relock_us`` (row relock_time).
-     - Met: the logic bench's new-word and loss-of-lock cases after the track moved pass; the model relocks in 8.5, 9.1 and 8.8 µs at tt, ss and ff (the clean-clone rehearsal of ``.ci/run``).
+     - Met: the logic bench's new-word and loss-of-lock cases after the track moved pass; the model relocks in 8.2, 9.8 and 8.7 µs at tt, ss and ff (the clean-clone rehearsal of ``.ci/run``).
    * - DR-23
      - medium
      - Releasing the track at lock ramps the ring current; with the centring loop at f_c/100 the PFD error peaks at 90 ps. Fix: centring loop's unity gain about 1 kHz; the offset loop keeps running; spur runs hold the track.
      - ``band.track_gain``; model case ``release`` (``release_peak_ps``, row release_error).
-     - Met: ``release_peak_ps`` 0.99, 1.06 and 0.67 ps at tt, ss and ff (the clean-clone rehearsal of ``.ci/run``); the centring loop crosses at 0.44–1.9 kHz (``track_unity`` on the pending list).
+     - Met: ``release_peak_ps`` 0.97, 1.23 and 0.62 ps at tt, ss and ff (the clean-clone rehearsal of ``.ci/run``); the centring loop crosses at 0.44–1.9 kHz (``track_unity`` on the pending list; a second attempt, a PTAT-squared tail, was not kept).
    * - DR-24
      - medium
      - The benches' CPU added to 213 CPU-min before the block cases; on 2 cores over CI's 120 minutes. Fix: runs × CPU stated per bench, ≤ 200 CPU-min in all.
      - ``cpu_s`` of every bench; the CI wall time in ``.ci/run``'s last line.
-     - Met: 171.8 CPU-min by the benches' ``cpu_s`` and 5.2 more for the two fault runs in the clean-clone rehearsal of ``.ci/run`` (2708 s wall on 8 cores); every bench prints ``cpu_s``.
+     - Met: 162.1 CPU-min by the benches' ``cpu_s`` and 6.1 more for the three fault runs in the clean-clone rehearsal of ``.ci/run`` (2734 s wall on 8 cores); every bench prints ``cpu_s``.

@@ -40,7 +40,7 @@ corner's figures; `make datasheet` writes it from its own runs:
 <!-- results:begin -->
 <!-- Written by doc/table.py from the typical-corner runs named below; the figures are also in doc/runs/. -->
 
-Runs: the typical corner of the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) on 2026-12-22.
+Runs: the typical corner of the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) on commit 843f9e7, 2026-12-22.
 
 | Figure | Value | Limit | Row | Source | Run |
 |---|---|---|---|---|---|
@@ -54,7 +54,7 @@ Runs: the typical corner of the clean-clone rehearsal of `.ci/run` (`signoff run
 | fabs_ghz | 9.488 | — | — | schematic | band, tt -40 °C |
 | band_step_max_pct | 9.004 | — | — | schematic | band, tt -40 °C |
 | power_mw | 9.663 | — | — | schematic | band, tt -40 °C |
-| cpu_s | 117.2 | — | — | schematic | band, tt -40 °C |
+| cpu_s | 96.94 | — | — | schematic | band, tt -40 °C |
 | fmin_ghz | 3.345 GHz | ≤ 4 | range_low | schematic | band, tt 125 °C |
 | fmax_ghz | 9.877 GHz | ≥ 7 | range_high | schematic | band, tt 125 °C |
 | overlap_pct | 162.4 % | ≥ 20 | band_overlap | schematic | band, tt 125 °C |
@@ -65,15 +65,15 @@ Runs: the typical corner of the clean-clone rehearsal of `.ci/run` (`signoff run
 | fabs_ghz | 10.6 | — | — | schematic | band, tt 125 °C |
 | band_step_max_pct | 7.369 | — | — | schematic | band, tt 125 °C |
 | power_mw | 13.44 | — | — | schematic | band, tt 125 °C |
-| cpu_s | 107.3 | — | — | schematic | band, tt 125 °C |
-| gamma_ratio | 0.0854  | ≤ 0.25 | isf_dc | ISF estimate | isf, tt |
+| cpu_s | 92.18 | — | — | schematic | band, tt 125 °C |
+| gamma_ratio | 0.08557  | ≤ 0.25 | isf_dc | ISF estimate | isf, tt |
 | fom_db | -159.5 dB | ≤ -150 | ring_fom | ISF estimate | isf, tt |
-| pn1m_dbc | -93.7 | — | — | ISF estimate | isf, tt |
-| f1f3_khz | 47.93 | — | — | ISF estimate | isf, tt |
-| cpu_s | 294.6 | — | — | ISF estimate | isf, tt |
+| pn1m_dbc | -93.69 | — | — | ISF estimate | isf, tt |
+| f1f3_khz | 47.94 | — | — | ISF estimate | isf, tt |
+| cpu_s | 252.1 | — | — | ISF estimate | isf, tt |
 | failures | 0  | ≤ 0 | logic | RTL on the model | logic, tt |
 | short_range_flagged | 1  | ≥ 1 | cal_short_flagged | RTL on the model | logic, tt |
-| cpu_s | 38.41 | — | — | RTL on the model | logic, tt |
+| cpu_s | 40.33 | — | — | RTL on the model | logic, tt |
 | phase_err_ps | 0.8122 ps | ≤ 10 | lock_typical | schematic | loop, tt |
 | phase_err_ps | 0.8122 ps | ≤ 10 | lock_transistors | schematic | loop, tt |
 | step_err_pct | 8.954 % | ≤ 20 | model_match | schematic | loop, tt |
@@ -81,58 +81,59 @@ Runs: the typical corner of the clean-clone rehearsal of `.ci/run` (`signoff run
 | settle_ns | 436 | — | — | schematic | loop, tt |
 | phase_err_mean_ps | 7.373 | — | — | schematic | loop, tt |
 | f_locked_ghz | 6.061 | — | — | schematic | loop, tt |
-| cpu_s | 2289 | — | — | schematic | loop, tt |
-| jitter_ps | 0.9596 ps | ≤ 5 | jitter | model, ISF estimate | model, tt |
-| spur_dbc | -45.29 dBc | ≤ -28 | spur | model | model, tt |
-| lock_us | 8.01 us | ≤ 20 | lock_time | model | model, tt |
-| bw_mhz | 4.982 … 5.202 MHz | ≥ 3 and ≤ 8 | bandwidth | model | model, tt |
-| pm_deg | 60.22 … 60.26 deg | ≥ 50 | phase_margin | model | model, tt |
+| cpu_s | 2009 | — | — | schematic | loop, tt |
+| jitter_ps | 0.9599 ps | ≤ 5 | jitter | model, ISF estimate | model, tt |
+| spur_dbc | -44.64 dBc | ≤ -28 | spur | model | model, tt |
+| lock_us | 8.114 us | ≤ 20 | lock_time | model | model, tt |
+| bw_mhz | 4.875 … 5.319 MHz | ≥ 3 and ≤ 8 | bandwidth | model | model, tt |
+| pm_deg | 60.19 … 60.26 deg | ≥ 50 | phase_margin | model | model, tt |
 | model_failures | 0  | ≤ 0 | model_asserts | model | model, tt |
 | dr3_trim_settled | 1  | ≥ 1 | offset_trim | model | model, tt |
 | dr3_lock_held | 1  | ≥ 1 | offset_lock | model | model, tt |
 | dr17_lock_held | 1  | ≥ 1 | temp_ramp_lock | model | model, tt |
 | dr17_margin_mv | 88.39 mV | ≥ 0 | temp_ramp_window | model | model, tt |
-| relock_us | 8.508 us | ≤ 20 | relock_time | model | model, tt |
-| release_peak_ps | 0.9862 ps | ≤ 12 | release_error | model | model, tt |
-| jitter_ring_ps | 0.6201 | — | — | model, ISF estimate | model, tt |
+| relock_us | 8.156 us | ≤ 20 | relock_time | model | model, tt |
+| release_peak_ps | 0.9672 ps | ≤ 12 | release_error | model | model, tt |
+| jitter_ring_ps | 0.6202 | — | — | model, ISF estimate | model, tt |
 | jitter_bias_ps | 0.5999 | — | — | model, ISF estimate | model, tt |
 | jitter_r_ps | 0.3179 | — | — | model, ISF estimate | model, tt |
 | jitter_pump_ps | 0.1257 | — | — | model, ISF estimate | model, tt |
-| jitter_dtc_ps | 0.05412 | — | — | model, ISF estimate | model, tt |
-| jitter_divider_ps | 0.115 | — | — | model, ISF estimate | model, tt |
-| jitter_lms_ps | 0.05062 | — | — | model, ISF estimate | model, tt |
-| cpu_s | 872 | — | — | model | model, tt |
+| jitter_dtc_ps | 0.05417 | — | — | model, ISF estimate | model, tt |
+| jitter_divider_ps | 0.1151 | — | — | model, ISF estimate | model, tt |
+| jitter_lms_ps | 0.05068 | — | — | model, ISF estimate | model, tt |
+| cpu_s | 679.7 | — | — | model | model, tt |
 
 <!-- results:end -->
 
 The second table holds every row over the three corners, from a whole `signoff run`, the test
-command of a clean clone with an empty HOME (`.ci/run`, 2708 s wall on 8 cores). That run ended
+command of a clean clone with an empty HOME (`.ci/run` on commit 843f9e7, 2734 s wall on 8
+cores; a 6-CPU-min make target shared the machine for part of it). That run ended
 SIGNOFF OPEN: every row it judged is met, and the rows that fail are the ones not built yet,
 which stand on the pending list (`make pending`). lock_transistors and model_match come from
 the whole transistor loop at tt and from the specification's two-run form at ss and ff: their
 figures there are the settling run's (the transistor blocks around a behavioural ring and
 divider), and the same bench's transistor check counted right and corrected with the right
-sign (see the loop bench under Verification). The benches' `cpu_s` add to 171.8 CPU-min; the
-two fault runs add 5.2 (lpf_c2_large 4.6, dtc_code_sign 0.6).
+sign (see the loop bench under Verification). The benches' `cpu_s` add to 162.1 CPU-min; the
+three fault runs add 6.1 (lpf_c2_large 4.3, pulse_rc_long 1.2, dtc_code_sign 0.6).
 
 <!-- corners:begin -->
 <!-- Written by doc/table.py from the report of a whole `signoff run`. -->
 
-From the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) on 2026-12-22, 45 min wall on 8 cores; verdict of that run: OPEN.
+From the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) on commit 843f9e7, 2026-12-22, 2734 s wall on 8 cores; verdict of that run: OPEN.
 
 | Row | Limit | Source | Result |
 |---|---|---|---|
 | range_low | ≤ 4 GHz | schematic | pass: 3.53041 GHz (at most 4) at ff temp=125; 6 values from 2.3236 to 3.5304 |
 | range_high | ≥ 7 GHz | schematic | pass: 7.58455 GHz (at least 7) at ss temp=-40; 6 values from 7.5846 to 10.441 |
 | band_overlap | ≥ 20 % | schematic | pass: 99.3625 % (at least 20) at ss temp=-40; 6 values from 99.362 to 366.25 |
-| isf_dc | ≤ 0.25  | ISF estimate | pass: 0.0854018 (at most 0.25) at tt; 3 values from 0.072707 to 0.085402 |
-| dtc_inl | ≤ 1.5 ps | schematic | fail: there is no [[bench]] named dtc yet |
-| dtc_range | ≥ 250 ps | schematic | fail: there is no [[bench]] named dtc yet |
-| jitter | ≤ 5 ps | model | pass: 1.10487 ps (at most 5) at ss; 3 values from 0.95794 to 1.1049 |
-| spur | ≤ -28 dBc | model | pass: -43.411 dBc (at most -28) at ss; 3 values from -45.294 to -43.411 |
-| lock_time | ≤ 20 us | model | pass: 9.162 us (at most 20) at ss; 3 values from 8.01 to 9.162 |
-| bandwidth | ≥ 3 and ≤ 8 MHz | model | pass: 4.1659 MHz (at least 3, at most 8) at ss; 12 values from 4.1659 to 5.7009 |
-| phase_margin | ≥ 50 deg | model | pass: 58.1981 deg (at least 50) at ff; 12 values from 58.198 to 60.614 |
+| isf_dc | ≤ 0.25  | ISF estimate | pass: 0.0855651 (at most 0.25) at tt; 3 values from 0.073079 to 0.085565 |
+| dtc_inl | ≤ 1.5 ps | schematic | pass: 0.5606 ps (at most 1.5) at tt; 3 values from 0.4798 to 0.5606 |
+| dtc_range | ≥ 250 ps | schematic | pass: 304.193 ps (at least 250) at ff; 3 values from 304.19 to 806.45 |
+| jitter | ≤ 5 ps | model | pass: 1.10466 ps (at most 5) at ss; 3 values from 0.9584 to 1.1047 |
+| spur | ≤ -28 dBc | model | pass: -43.9729 dBc (at most -28) at ff; 3 values from -44.644 to -43.973 |
+| lock_time | ≤ 20 us | model | pass: 8.618 us (at most 20) at ss; 3 values from 8.114 to 8.618 |
+| bandwidth | ≥ 3 and ≤ 8 MHz | model | pass: 4.16603 MHz (at least 3, at most 8) at ss; 12 values from 4.166 to 5.7015 |
+| phase_margin | ≥ 50 deg | model | pass: 58.1984 deg (at least 50) at ff; 12 values from 58.198 to 60.614 |
 | lock_typical | ≤ 10 ps | schematic | pass: 0.81221 ps (at most 10) at tt |
 | lock_transistors | ≤ 10 ps | schematic | pass: 1.2031 ps (at most 10) at ss; 3 values from 0.19887 to 1.2031 |
 | model_match | ≤ 20 % | schematic | pass: 8.954 % (at most 20) at tt; 3 values from 5.195 to 8.954 |
@@ -146,30 +147,34 @@ From the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) o
 | offset_trim | ≥ 1  | model | pass: 1 (at least 1) at tt; 3 values from 1 to 1 |
 | offset_lock | ≥ 1  | model | pass: 1 (at least 1) at tt; 3 values from 1 to 1 |
 | temp_ramp_lock | ≥ 1  | model | pass: 1 (at least 1) at tt; 3 values from 1 to 1 |
-| temp_ramp_window | ≥ 0 mV | model | pass: 50.0545 mV (at least 0) at ss; 3 values from 50.054 to 114.04 |
-| relock_time | ≤ 20 us | model | pass: 9.084 us (at most 20) at ss; 3 values from 8.508 to 9.084 |
-| release_error | ≤ 12 ps | model | pass: 1.0625 ps (at most 12) at ss; 3 values from 0.66872 to 1.0625 |
-| loopgain_bandwidth | ≥ 3 and ≤ 8 MHz | model | pass: 4.97585 MHz (at least 3, at most 8) at tt; 4 values from 4.9759 to 5.1972 |
-| loopgain_margin | ≥ 50 deg | model | pass: 60.3065 deg (at least 50) at tt; 4 values from 60.306 to 60.341 |
+| temp_ramp_window | ≥ 0 mV | model | pass: 50.0552 mV (at least 0) at ss; 3 values from 50.055 to 114.04 |
+| relock_time | ≤ 20 us | model | pass: 9.82 us (at most 20) at ss; 3 values from 8.156 to 9.82 |
+| release_error | ≤ 12 ps | model | pass: 1.23322 ps (at most 12) at ss; 3 values from 0.61958 to 1.2332 |
+| loopgain_bandwidth | ≥ 3 and ≤ 8 MHz | model | pass: 4.97674 MHz (at least 3, at most 8) at tt; 4 values from 4.9767 to 5.1982 |
+| loopgain_margin | ≥ 50 deg | model | pass: 60.3063 deg (at least 50) at tt; 4 values from 60.306 to 60.341 |
 | mmd_divides | ≤ 0  | schematic | pass: 0 (at most 0) at tt temp=-40; 6 values from 0 to 0 |
 | band_hold | ≥ 0 mV | schematic | pass: 62.565 mV (at least 0) at ss temp=-40; 6 values from 62.565 to 94.966 |
 | dtc_one_edge | ≤ 0  | schematic | pass: 0 (at most 0) at tt; 3 values from 0 to 0 |
+| dtc_quiet_at_launch | ≤ 0  | schematic | pass: 0 (at most 0) at tt; 3 values from 0 to 0 |
+| dtc_fundamental | ≤ 0.4 ps | schematic | pass: 0.125 ps (at most 0.4) at ss; 3 values from 0.0505 to 0.125 |
+| dtc_table_fit | ≤ 0.25 ps | schematic | pass: 0.151 ps (at most 0.25) at ss; 3 values from 0.0278 to 0.151 |
 | bias_settle | ≤ 1 % | schematic | pass: 0.02423 % (at most 1) at ss; 3 values from 0.01263 to 0.02423 |
 
 CPU of each bench in that run (`cpu_s`, CPU-minutes), by corner and temperature:
 
 | Bench | Runs | CPU-min each | CPU-min in all |
 |---|---|---|---|
-| band | 6 | ff -40 1.8, ff 125 1.7, ss -40 1.9, ss 125 1.8, tt -40 2.0, tt 125 1.8 | 11.1 |
-| bias_start | 3 | ff 0.4, ss 0.4, tt 0.4 | 1.1 |
-| dtc_edge | 3 | ff 0.4, ss 0.4, tt 0.4 | 1.3 |
-| isf | 3 | ff 4.5, ss 4.7, tt 4.9 | 14.1 |
-| logic | 1 | tt 0.6 | 0.6 |
-| loop | 3 | ff 21.3, ss 15.8, tt 38.2 | 75.3 |
-| loopgain | 1 | tt 5.4 | 5.4 |
-| mmd | 6 | ff -40 4.3, ff 125 4.0, ss -40 2.8, ss 125 2.7, tt -40 2.6, tt 125 2.7 | 19.1 |
-| model | 3 | ff 14.5, ss 14.8, tt 14.5 | 43.9 |
-| all | | | 171.8 |
+| band | 6 | ff -40 1.6, ff 125 1.5, ss -40 1.6, ss 125 1.5, tt -40 1.6, tt 125 1.5 | 9.4 |
+| bias_start | 3 | ff 0.5, ss 0.5, tt 0.4 | 1.4 |
+| dtc | 3 | ff 4.8, ss 4.8, tt 4.6 | 14.2 |
+| dtc_edge | 3 | ff 0.4, ss 0.6, tt 0.4 | 1.4 |
+| isf | 3 | ff 4.2, ss 4.2, tt 4.2 | 12.6 |
+| logic | 1 | tt 0.7 | 0.7 |
+| loop | 3 | ff 18.7, ss 14.5, tt 33.5 | 66.7 |
+| loopgain | 1 | tt 3.8 | 3.8 |
+| mmd | 6 | ff -40 4.1, ff 125 4.1, ss -40 2.4, ss 125 2.6, tt -40 2.2, tt 125 2.4 | 17.8 |
+| model | 3 | ff 11.7, ss 11.1, tt 11.3 | 34.2 |
+| all | | | 162.1 |
 
 <!-- corners:end -->
 
@@ -195,6 +200,49 @@ the loop deck does, and the ff figures of those two benches in the table come fr
 rerun with it (`doc/runs/wires2.txt` names both runs).
 
 <!-- wires:begin -->
+<!-- Written by doc/table.py from a whole `signoff run` and doc/runs/wires2.txt. -->
+
+Wires = 1: the clean-clone rehearsal of `.ci/run` on commit 843f9e7, verdict OPEN. Wires = 2: `make wires2` (signoff run signoff/krest.toml -D wires=2) on commit 730e4c0; verdict FAIL.
+
+| Row | Limit | Wires = 1 (worst corner) | Margin | Wires = 2 (worst corner) | Margin | Moved |
+|---|---|---|---|---|---|---|
+| range_low | ≤ 4 GHz | 3.53 GHz (ff temp=125) | 0.4696 | 3.534 GHz (ff temp=125) | 0.4664 | -0.00323 |
+| range_high | ≥ 7 GHz | 7.585 GHz (ss temp=-40) | 0.5846 | 7.58 GHz (ss temp=-40) | 0.5798 | -0.00471 |
+| band_overlap | ≥ 20 % | 99.36 % (ss temp=-40) | 79.36 | 99.85 % (ss temp=-40) | 79.85 | +0.488 |
+| isf_dc | ≤ 0.25  | 0.08557  (tt) | 0.1644 | 0.08541  (tt) | 0.1646 | +0.000153 |
+| dtc_inl | ≤ 1.5 ps | 0.5606 ps (tt) | 0.9394 | 1.095 ps (ss) | 0.4054 | -0.534 |
+| dtc_range | ≥ 250 ps | 304.2 ps (ff) | 54.19 | 304.2 ps (ff) | 54.23 | +0.04 |
+| jitter | ≤ 5 ps | 1.105 ps (ss) | 3.895 | 1.126 ps (ss) | 3.874 | -0.0215 |
+| spur | ≤ -28 dBc | -43.97 dBc (ff) | 15.97 | -40.07 dBc (tt) | 12.07 | -3.9 |
+| lock_time | ≤ 20 us | 8.618 us (ss) | 11.38 | 8.874 us (ff) | 11.13 | -0.256 |
+| bandwidth | ≥ 3 and ≤ 8 MHz | 4.166 MHz (ss) | 1.166 | 4.169 MHz (ss) | 1.169 | +0.00292 |
+| phase_margin | ≥ 50 deg | 58.2 deg (ff) | 8.198 | 58.14 deg (ff) | 8.139 | -0.059 |
+| lock_typical | ≤ 10 ps | 0.8122 ps (tt) | 9.188 | 1.112 ps (tt) | 8.888 | -0.3 |
+| lock_transistors | ≤ 10 ps | 1.203 ps (ss) | 8.797 | 1.164 ps (ss) | 8.836 | +0.0387 |
+| model_match | ≤ 20 % | 8.954 % (tt) | 11.05 | 10.41 % (tt) | 9.59 | -1.46 |
+| power | ≤ 32 mW | 11.73 mW (tt) | 20.27 | 11.75 mW (tt) | 20.25 | -0.012 |
+| logic | ≤ 0  | 0  (tt) | 0 | 0  (tt) | 0 | +0 |
+| cal_short_flagged | ≥ 1  | 1  (tt) | 0 | 1  (tt) | 0 | +0 |
+| logic_setup | ≥ 0 ps | fail | — | fail | — | — |
+| logic_hold | ≥ 0 ps | fail | — | fail | — | — |
+| logic_drc | ≤ 0  | fail | — | fail | — | — |
+| model_asserts | ≤ 0  | 0  (tt) | 0 | 0  (ff) | 0 | +0 |
+| offset_trim | ≥ 1  | 1  (tt) | 0 | 1  (ff) | 0 | +0 |
+| offset_lock | ≥ 1  | 1  (tt) | 0 | 1  (ff) | 0 | +0 |
+| temp_ramp_lock | ≥ 1  | 1  (tt) | 0 | 1  (ff) | 0 | +0 |
+| temp_ramp_window | ≥ 0 mV | 50.06 mV (ss) | 50.06 | 50.34 mV (ss) | 50.34 | +0.28 |
+| relock_time | ≤ 20 us | 9.82 us (ss) | 10.18 | 9.628 us (ss) | 10.37 | +0.192 |
+| release_error | ≤ 12 ps | 1.233 ps (ss) | 10.77 | 1.378 ps (ss) | 10.62 | -0.144 |
+| loopgain_bandwidth | ≥ 3 and ≤ 8 MHz | 4.977 MHz (tt) | 1.977 | 4.973 MHz (tt) | 1.973 | -0.00335 |
+| loopgain_margin | ≥ 50 deg | 60.31 deg (tt) | 10.31 | 60.31 deg (tt) | 10.31 | -0.0002 |
+| mmd_divides | ≤ 0  | 0  (tt temp=-40) | 0 | 0  (tt temp=-40) | 0 | +0 |
+| band_hold | ≥ 0 mV | 62.56 mV (ss temp=-40) | 62.56 | 62.56 mV (ss temp=-40) | 62.56 | +0 |
+| dtc_one_edge | ≤ 0  | 0  (tt) | 0 | 0  (tt) | 0 | +0 |
+| dtc_quiet_at_launch | ≤ 0  | 0  (tt) | 0 | 0  (tt) | 0 | +0 |
+| dtc_fundamental | ≤ 0.4 ps | 0.125 ps (ss) | 0.275 | 0.1834 ps (ss) | 0.2166 | -0.0584 |
+| dtc_table_fit | ≤ 0.25 ps | 0.151 ps (ss) | 0.099 | 0.1715 ps (ss) | 0.0785 | -0.0205 |
+| bias_settle | ≤ 1 % | 0.02423 % (ss) | 0.9758 | 0.02422 % (ss) | 0.9758 | +1e-05 |
+
 <!-- wires:end -->
 
 ![Ring tuning per band at tt, −40 and 125 °C](doc/img/tuning_tt.png)
@@ -378,9 +426,9 @@ fitted tables read the INL 0.05 to 0.06 ps high (0.534 against 0.481 ps for the 
 0.557 against 0.495 ps for seed 2), the fundamental within 0.004 ps, and miss no code by more
 than 0.09 ps. `make dtc-spur` runs the model's spur words at tt with the table of the dtc
 bench's worst-INL seed there, seed 14 (`doc/runs/dtc_spur_tt.txt`): the worst spur is
-−37.5 dBc at 23 + 255/256, against −44.0 dBc at tt with the model's own nominal table in the
+−37.5 dBc at 23 + 255/256, against −44.6 dBc at tt with the model's own nominal table in the
 clean-clone rehearsal of CI. That is within the −28 dBc limit and the plan's −36 dBc; which
-part of the seed's table sets the 6.5 dB was not analysed.
+part of the seed's table sets the 7.1 dB was not analysed.
 
 ### Multi-modulus divider
 
@@ -731,7 +779,7 @@ that it turns a passing row into a failing one:
 
 | Fault | The slip | Caught by |
 |---|---|---|
-| `dtc_code_sign` | the DTC code from the residue itself, round(r·g), the sign error of DR-1 | row logic (25 failures against 0) |
+| `dtc_code_sign` | the DTC code from the residue itself, round(r·g), the sign error of DR-1 | row logic (24 failures against 0) |
 | `lpf_c2_large` | the loop filter's C2 at C1/4 instead of C1/16, its pole near the crossover | row loopgain_margin (39° against 60°) |
 | `pulse_rc_long` | the one-shot's C1 at 1 pF instead of 100 fF, its RC a decade long: the DTC passes the whole high phase, the plain DTC of DR-4 | row dtc_quiet_at_launch (21 late cycles of 21 against 0, at tt, ss and ff) |
 

@@ -497,6 +497,9 @@ order met. Figures name the deck or bench that showed them.
   then met kicks of the other sign, and at commit beaebb6 it prints the figures of commit
   720da82 (`signoff sim signoff/krest.toml isf --corner tt -j 1`). The loop bench's pump
   (`pump_at_start`) reads the same runs as before; it was not run.
+- In the clean-clone rehearsal of CI on commit 843f9e7 (eight benches at once) the model bench
+  took 11.3, 11.1 and 11.7 CPU-min at tt, ss and ff: within the plan's 12, and `model_cpu` is
+  off the pending list.
 - Tried and left out: a 4 ps maximum step in the pump's decks stopped with "timestep too small"
   at 33 ns; 8 cycles in place of 12 before the pump's charge is averaged moved the mean current
   by 0.27 % at ss. The charge at dt = 0 read from the settling run's last cycles (one charge run

@@ -419,7 +419,10 @@ bench measures 20 codes a seed (each bit alone, the carries into bits 7 and 8, b
 spread) and fits each seed's 512-entry table to them, as each bit's weight and a bow in the
 code. It prints the shortest range, the largest INL after gain trim (about the table's
 best-fit line) and the largest INL fundamental over the codes one 6.0 GHz period spans, which
-the near-integer spur words sweep (DR-13), each with its seed.
+the near-integer spur words sweep (DR-13), each with its seed. In the clean-clone rehearsal of
+CI the worst seed's range is 503.7, 806.4 and 304.2 ps and its INL 0.56, 0.53 and 0.48 ps at
+tt, ss and ff (the nominal copy's 0.53, 0.45 and 0.42 ps), and the fundamental is at most
+0.13 ps.
 
 `make dtc-sweep` checks the fit against all 512 codes at tt (`doc/runs/dtc_sweep_tt.txt`): the
 fitted tables read the INL 0.05 to 0.06 ps high (0.534 against 0.481 ps for the nominal copy,

@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import check_dtc  # noqa: E402
+import isf  # noqa: E402
 import loop  # noqa: E402
 import meas  # noqa: E402
 import sim  # noqa: E402
@@ -45,23 +46,14 @@ def _value(text):
     return float(m.group(1)) * scale.get(m.group(2), 1.0)
 
 
-def subckt(netlist, name):
-    body = re.search(rf"^\.subckt {name}\s.*?^\.ends", netlist, re.M | re.S | re.I)
-    if body is None:
-        raise sim.SimError(f"no subcircuit {name} in the cell netlist")
-    return body.group(0)
-
-
-def with_mismatch(text, name, seed):
-    """Copy of subcircuit TEXT renamed NAME_sSEED, each device given its own delvtrand drawn
-    from SEED (returns the copy and the offsets in volts)."""
+def with_mismatch(ports, lines, name, seed):
+    """Copy of subcircuit NAME (its PORTS and element LINES, as isf.subckts reads them) renamed
+    NAME_sSEED, each device given its own delvtrand drawn from SEED; seed 0 is the nominal copy.
+    Returns the copy's text and the offsets in volts."""
     rng = np.random.default_rng([seed, sum(name.encode())])
-    lines, offsets = [], []
-    for line in text.splitlines():
-        line = re.split(r"[;$]", line, maxsplit=1)[0].rstrip()
-        if re.match(r"^\.subckt\s", line, re.I):
-            line = re.sub(rf"^\.subckt {name}\b", f".subckt {name}_s{seed}", line, flags=re.I)
-        elif line[:1].upper() == "N":
+    out, offsets = [f".subckt {name}_s{seed} {' '.join(ports)}"], []
+    for line in lines:
+        if seed and line[:1].upper() == "N":
             nfin = re.search(r"\bnfin=(\d+)", line)
             length = re.search(r"\bl=(\S+)", line)
             if nfin is None or length is None:
@@ -69,8 +61,9 @@ def with_mismatch(text, name, seed):
             dv = rng.normal(0.0, sigma_v(int(nfin.group(1)), _value(length.group(1))))
             offsets.append(dv)
             line += f" delvtrand={dv:.6e}"
-        lines.append(line)
-    return "\n".join(lines) + "\n", np.array(offsets)
+        out.append(line)
+    out.append(f".ends {name}_s{seed}")
+    return "\n".join(out) + "\n", np.array(offsets)
 
 
 def deck(ctx, seeds, ports, copies, codes, name):
@@ -171,17 +164,13 @@ def worst(rows):
 def copies(ctx, seeds):
     """Write copies.sp, one pulse and DTC a seed (0 nominal), and the reference driver's kit
     cells; returns the cells' ports."""
-    netlist = ctx.netlist.read_text()
+    cells = isf.subckts(ctx.netlist)
     texts = []
     for cell in CELLS:
-        body = subckt(netlist, cell)
-        for s in seeds:
-            if s == 0:
-                texts.append(re.sub(rf"^\.subckt {cell}\b", f".subckt {cell}_s0", body,
-                                    flags=re.I))
-            else:
-                texts.append(with_mismatch(body, cell, s)[0])
-    (ctx.dir / "copies.sp").write_text("\n".join(texts) + "\n")
+        if cell not in cells:
+            raise sim.SimError(f"{ctx.netlist}: no subcircuit {cell}")
+        texts += [with_mismatch(*cells[cell], cell, s)[0] for s in seeds]
+    (ctx.dir / "copies.sp").write_text("\n".join(texts))
     return loop.kit_cells(ctx.dir, list(loop.REF_DRIVER))
 
 

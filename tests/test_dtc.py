@@ -8,6 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import dtc  # noqa: E402
+import isf  # noqa: E402
 import meas  # noqa: E402
 import sim  # noqa: E402
 
@@ -20,23 +21,27 @@ def test_sigma_follows_fins_and_length():
     assert dtc.sigma_v(2, 40e-9) == pytest.approx(7.5e-3)
 
 
-def test_mismatch_copy_renames_and_draws_per_device():
-    text = (".subckt dtc in out vdd vss\n"
-            "Nmp0 a in vdd vdd pmos_rvt nfin=8 l=20n ; comment\n"
-            "Nmn0 a in vss vss nmos_rvt nfin=1 l=40n\n"
-            "R1 a out {1e3*rfac}\n.ends dtc\n")
-    copy, dv = dtc.with_mismatch(text, "dtc", 3)
-    again, dv2 = dtc.with_mismatch(text, "dtc", 3)
-    other, dv3 = dtc.with_mismatch(text, "dtc", 4)
-    assert ".subckt dtc_s3 " in copy and copy == again
+def test_mismatch_copy_renames_and_draws_per_device(tmp_path):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text(".subckt dtc in out vdd vss\n"
+                       "Nmp0 a in vdd vdd pmos_rvt nfin=8 l=20n ; comment\n"
+                       "Nmn0 a in vss vss nmos_rvt\n+ nfin=1 l=40n\n"
+                       "R1 a out {1e3*rfac}\n.ends dtc\n")
+    ports, lines = isf.subckts(netlist)["dtc"]
+    copy, dv = dtc.with_mismatch(ports, lines, "dtc", 3)
+    again, dv2 = dtc.with_mismatch(ports, lines, "dtc", 3)
+    other, dv3 = dtc.with_mismatch(ports, lines, "dtc", 4)
+    nominal, none = dtc.with_mismatch(ports, lines, "dtc", 0)
+    assert copy.startswith(".subckt dtc_s3 in out vdd vss\n") and copy == again
     assert copy.count("delvtrand=") == 2 and "comment" not in copy
-    assert "R1 a out {1e3*rfac}\n" in copy
+    assert "R1 a out {1e3*rfac}\n" in copy and copy.endswith(".ends dtc_s3\n")
     assert dv.size == 2 and np.all(dv == dv2) and not np.any(dv == dv3)
+    assert "delvtrand" not in nominal and none.size == 0
 
 
 def test_mismatch_copy_needs_fins_and_length():
     with pytest.raises(sim.SimError):
-        dtc.with_mismatch(".subckt dtc a\nN1 a b c d nmos_rvt l=20n\n.ends\n", "dtc", 1)
+        dtc.with_mismatch(["a"], ["N1 a b c d nmos_rvt l=20n"], "dtc", 1)
 
 
 def test_inl_of_a_known_bow():

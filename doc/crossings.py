@@ -12,9 +12,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 import sim  # noqa: E402
+from table import LIMITS, RUNS, all_specs  # noqa: E402
 
-RUNS = ROOT / "doc" / "runs"
-CONFIGS = (ROOT / "signoff" / "krest.limits.toml", ROOT / "signoff" / "krest.toml")
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 
@@ -62,13 +61,8 @@ def check_header(path, want, after):
 
 def expected_rows(benches):
     """{row name: its about text} of every row whose figure comes from BENCHES."""
-    rows = {}
-    for path in CONFIGS:
-        with open(path, "rb") as fh:
-            for spec in tomllib.load(fh).get("spec", []):
-                if spec["figure"].split(".")[0] in benches:
-                    rows[spec["name"]] = spec.get("about") or spec["name"]
-    return rows
+    return {spec["name"]: spec.get("about") or spec["name"] for spec in all_specs()
+            if spec["figure"].split(".")[0] in benches}
 
 
 def signoff_part(args, want, logs, out):
@@ -140,7 +134,7 @@ def main():
     args = ap.parse_args()
     logs = ROOT / "build" / "crossings" / args.name
     out = ROOT / "build" / "signoff" / f"crossing_{args.name}"
-    with open(CONFIGS[0], "rb") as fh:
+    with open(LIMITS, "rb") as fh:
         process = {c["name"]: c["process"] for c in tomllib.load(fh)["corner"]}[args.corner]
     want = {"model": sim.MODEL_FILE[process], "temp": args.temp, "vdd": args.vdd,
             "rfac": args.rfac, "cfac": args.cfac}

@@ -78,6 +78,19 @@ def phase_noise(run):
                     "--plot", str(IMG / "noise_tt.png")], check=True)
 
 
+def layout(run):
+    found = sorted(run_folder("flow", run).glob("*/logic_layout.png"))
+    if not found:
+        sys.exit("no logic_layout.png: the flow bench did not finish")
+    fig, ax = plt.subplots(figsize=(4.0, 3.8))
+    ax.imshow(plt.imread(found[0]))
+    ax.set_axis_off()
+    ax.set_title("The logic after routing (flow bench, asap7)", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(IMG / "logic_layout.png", dpi=DPI)
+    plt.close(fig)
+
+
 def main():
     run = sys.argv[2] if len(sys.argv) == 3 and sys.argv[1] == "--run" else None
     IMG.mkdir(parents=True, exist_ok=True)
@@ -87,6 +100,8 @@ def main():
     lock(run)
     print("phase noise by source", file=sys.stderr)
     phase_noise(run)
+    print("routed logic", file=sys.stderr)
+    layout(run)
 
 
 if __name__ == "__main__":

@@ -14,7 +14,7 @@ FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 BEGIN, END = "<!-- results:begin -->", "<!-- results:end -->"
 CBEGIN, CEND = "<!-- corners:begin -->", "<!-- corners:end -->"
 WBEGIN, WEND = "<!-- wires:begin -->", "<!-- wires:end -->"
-BENCHES = ("band", "isf", "model", "loop", "logic")
+BENCHES = ("band", "isf", "model", "loop", "logic", "flow")
 # What each bench's figures are
 SOURCE = {"band": "schematic", "isf": "ISF estimate", "model": "model", "loop": "schematic",
           "logic": "RTL on the model", "loopgain": "model", "mmd": "schematic",
@@ -29,6 +29,7 @@ EXTRA = {
               "jitter_dtc_ps", "jitter_divider_ps", "jitter_lms_ps", "cpu_s"],
     "loop": ["settle_ns", "phase_err_mean_ps", "f_locked_ghz", "cpu_s"],
     "logic": ["cpu_s"],
+    "flow": ["cpu_s"],
 }
 
 
@@ -273,7 +274,7 @@ def main():
     args = sys.argv[1:]
     if len(args) in (2, 3) and args[0] == "--run":
         what = args[2] if len(args) == 3 else ("`signoff sim signoff/krest.toml band isf model "
-                                               "loop logic --corner tt` (make datasheet)")
+                                               "loop logic flow --corner tt` (make datasheet)")
         text = replace_block(text, BEGIN, END, table(collect(args[1], what), what),
                              "the typical-corner runs named below; the figures are also in doc/runs/")
     elif len(args) == 3 and args[0] == "--corners":

@@ -1,0 +1,28 @@
+# KREST logic timing and power after routing
+read_db $::env(RESULTS_DIR)/6_final.odb
+foreach lib $::env(REPORT_LIBS) {
+  read_liberty $lib
+}
+read_sdc $::env(SDC_FILE)
+set_propagated_clock [all_clocks]
+read_spef $::env(RESULTS_DIR)/6_final.spef
+set corner $::env(REPORT_CORNER)
+
+# timing with the 5 % derate
+if {$corner != "TC"} {
+  set_timing_derate -early 0.95
+  set_timing_derate -late 1.05
+  report_checks -path_delay max -group_path_count 3 -format end
+  report_checks -path_delay min -group_path_count 3 -format end
+  puts [format "setup_slack_ps = %.1f" [worst_slack -max]]
+  puts [format "hold_slack_ps = %.1f" [worst_slack -min]]
+  exit
+}
+
+# power at the typical corner, div at its locked rate
+create_clock -name div -period 4000 [get_ports div]
+set_propagated_clock [get_clocks div]
+set_power_activity -input -activity 0.1
+report_power
+set total [lindex [sta::design_power [sta::cmd_scene]] 3]
+puts [format "power_mw = %.3f" [expr {$total * 1e3}]]

@@ -17,12 +17,17 @@ if ! "${orfs[@]}" finish > "$work/flow.log" 2>&1; then
   echo "flow: the ORFS run failed; see $work/flow.log" >&2
   exit 1
 fi
-for f in "$results/6_final.odb" "$results/6_final.spef" "$reports/5_route_drc.rpt"; do
+for f in "$results/6_final.odb" "$results/6_final.v" "$results/6_final.spef" "$reports/5_route_drc.rpt"; do
   [ -f "$f" ] || { echo "flow: $f is missing" >&2; exit 1; }
 done
 
 # count the detailed router's design-rule violations
 echo "drc_violations = $(grep -c "violation type" "$reports/5_route_drc.rpt" || true)"
+
+# switching activity: the routed netlist in the loop model, locked at 6.0625 GHz
+echo "flow: gate-level loop run for the switching activity"
+python3 "$root/flow/activity.py" "$results/6_final.v" "$work/activity"
+export ACTIVITY_VCD=$work/activity/gate/logic.vcd
 
 # time at the slow and fast corners, power at the typical one
 for corner in WC BC TC; do

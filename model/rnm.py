@@ -145,15 +145,19 @@ def g_true_word(params, n, f):
 
 # ---- compile and run ----
 
-def compile_model(params, folder, rtl_dir=None):
+def compile_model(params, folder, rtl_dir=None, logic=None, tops=()):
+    """Compile the test bench with the logic of RTL_DIR (its *.sv), or with the files LOGIC
+    (a netlist and its cell models); each file of TOPS is a further top module of its name."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_params(params, folder / "params.svh")
-    rtl = sorted(Path(rtl_dir or ROOT / "rtl").glob("*.sv"))
+    rtl = list(logic) if logic else sorted(Path(rtl_dir or ROOT / "rtl").glob("*.sv"))
     if not rtl:
         raise RnmError(f"no logic sources in {rtl_dir or ROOT / 'rtl'}")
     cmd = ["iverilog", "-g2012", "-s", "rnm_tb", "-I", str(folder), "-o", str(folder / "rnm.vvp")]
-    cmd += [str(MODEL / m) for m in MODELS] + [str(s) for s in rtl]
+    for top in tops:
+        cmd += ["-s", Path(top).stem]
+    cmd += [str(MODEL / m) for m in MODELS] + [str(s) for s in rtl] + [str(s) for s in tops]
     proc = subprocess.run(cmd, capture_output=True, text=True)
     (folder / "compile.log").write_text(proc.stdout + proc.stderr)
     if proc.returncode != 0:
@@ -233,7 +237,7 @@ def run(case, params, n=24, f=16384, folder=None, rtl_dir=None, **options):
     folder = Path(folder or ROOT / "build" / "rnm" / case)
     start = cpu_s()
     log(f"{case}: N = {n}, F = {f}, in {folder}")
-    vvp = compile_model(params, folder, rtl_dir)
+    vvp = compile_model(params, folder, rtl_dir, options.get("logic"), options.get("tops", ()))
 
     args = {"case": bench_case, "n": n, "f": f, "t_stop_us": options.get("t_stop_us", t_stop)}
     g_true = options.get("g_true_word", g_true_word(params, n, f))

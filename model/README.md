@@ -30,6 +30,10 @@ res = rnm.run("cold", p, n=24, f=16384, folder="build/rnm/cold")
 print(res["lock_time_us"], res["failures"])
 ```
 
+`rnm.run(..., logic=[...], tops=[...])` runs a netlist and its cell models in place of `rtl/`,
+with further top modules beside the bench; `flow/activity.py` runs the routed logic this way and
+dumps its switching activity in lock with `flow/logic_vcd.sv`.
+
 The logic bench runs the models at nominal parameters: `python3 bench/logic.py`, or
 `signoff sim signoff/krest.toml logic`. `python3 -m pytest tests/test_rnm.py` checks the runner
 (a phase step of known size, broken parameter files).

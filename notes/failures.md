@@ -730,3 +730,80 @@ at f45d22e). The standalone checks ran to exit 0; two of their figures fall outs
   Best figures: 0.61, 0.58 and 0.70 ps at tt, ss and ff (`python3 bench/band.py --noise`),
   0.60, 0.60 and 0.64 ps in the model bench's `jitter_bias_ps`. The fine path's devices, near
   weak inversion for headroom, set most of it. Listed as `bias_line`.
+- Kv/f spreads over the plan's 0.5–1.0 /V (DR-2; pending `dr2_kvf`). Figures at commit f46970f
+  from `signoff sim signoff/krest.toml band --corner tt` (and `ss`, `ff`; both temperatures
+  each), worst band's `kvf_lo`/`kvf_mid`/`kvf_hi` in 1/V:
+
+  | Corner | −40 °C | 125 °C |
+  |---|---|---|
+  | tt | 0.707 / 0.833 / 0.908 | 0.661 / 0.678 / 0.684 |
+  | ss | 0.524 / 0.670 / 0.778 | 0.574 / 0.606 / 0.628 |
+  | ff | 1.012 / 1.101 / 1.124 | 0.845 / 0.810 / 0.775 |
+
+  Over the bands that reach 4–7 GHz the centre spans 0.533–1.116 (2.09:1) and the window's ends
+  with it 0.518–1.136 (2.19:1). Where it comes from: Kv/f = k · g / I, with g the fine starver
+  current per volt of vctrl, I the stage's whole current and k = d ln f/d ln I. A DC sweep of
+  vctrl over `vco_bias` with one stage's starvers (the deck of `band.py --noise`, vtr parked)
+  gives at the centre, −40/125 °C: g 8.74/8.29 mS at tt, 6.87/6.54 at ss, 11.35/10.72 at ff;
+  main footer current 8.89/10.98, 8.82/10.11 and 8.36/10.60 mA; and k (`kvf_mid` over that
+  sweep's d ln I/d vctrl) 0.98/1.07, 0.95/1.07, 1.01/1.02. The span's ends, ff −40 °C over ss
+  125 °C (1.82), split into the fine slope 1.74 (rfac alone 1.5 through Rv, the rest Nv's 1/gm),
+  the current 1.11 (ss at 125 °C carries more) and k 0.95. Over temperature at one corner (tt,
+  1.23) the current rises 24 % from −40 to 125 °C (the reference's vdd − vbr), the slope falls
+  5 % and k rises 9 %. The supply moves Kv/f against itself: by the same deck (k as above), at
+  tt vdd − 5 % raises it 6–7 % and vdd + 5 % lowers it 6–6.5 %, so ss's low and ff's high vdd
+  narrow the corner span a little. Sizes alone do not help: by that deck's estimate, Rv of
+  50–200 Ω and Nv of 100–1000 fins (slvt or lvt) leave the centre's span between 1.67 and 2.2:1.
+  Both parts are what keep the loop's gain (DR-16): Icp follows the main current and R follows
+  rfac, and I · rfac · Kv/f at the park (same deck) stays within ±2.1 % over the six points. A
+  Kv/f that no longer falls with rfac and with the main current spreads Icp·R·Kv/f by the same
+  factor, unless the lock points gain from it: the loop is slowest at ss, whose lock points sit
+  low in the window (vctrl 0.28–0.33 V, Kv/f 0.55–0.64), and fastest at ff (`signoff sim
+  signoff/krest.toml loopgain --corner tt,ss,ff -j 2`: 4.98–5.20 MHz and 60.3° at tt,
+  4.16–4.78 MHz and 60.0–60.7° at ss, 5.60–5.68 MHz and 58.3° at ff). The bias line at f46970f
+  (`KREST_CORNER=c python3 bench/band.py --noise --fc 3e6`): 0.604, 0.550 and 0.745 ps at tt, ss
+  and ff.
+
+  Attempt 2: a fine current that follows the main current. An lvt NMOS on `ivn`, the main
+  footers' filtered gate, stands beside Rv from `vr` to vss (160 fins, Rv 250 Ω). In triode its
+  conductance follows the main current's density and not rfac, so at ss it adds more slope than
+  at ff. Band bench (same commands): the centre narrowed, but the device saturates as vr rises,
+  so Kv/f falls by half across the window.
+
+  | Corner | −40 °C | 125 °C |
+  |---|---|---|
+  | tt | 1.122 / 0.776 / 0.525 | 0.834 / 0.590 / 0.399 |
+  | ss | 0.873 / 0.680 / 0.528 | 0.707 / 0.535 / 0.393 |
+  | ff | 1.383 / 0.953 / 0.669 | 1.032 / 0.726 / 0.506 |
+
+  Over the bands that reach 4–7 GHz: centre 0.571–0.972 (1.70:1), with the ends 0.425–1.393
+  (3.28:1). The rows held: fmin at most 3.567 GHz (ff 125 °C), fmax at least 7.741 GHz (ss
+  −40 °C), overlap at least 123.4 %, band_hold 62.6 mV. Loop and noise not run. Not kept: the
+  window's ends miss DR-2 by more than before.
+
+  Attempt 3: the same device smaller, so that its bend cancels the rise of Nv's slope at the
+  window's bottom: 32 fins, Rv 200 Ω. Band bench:
+
+  | Corner | −40 °C | 125 °C |
+  |---|---|---|
+  | tt | 0.704 / 0.724 / 0.731 | 0.573 / 0.528 / 0.490 |
+  | ss | 0.553 / 0.603 / 0.639 | 0.481 / 0.452 / 0.427 |
+  | ff | 0.968 / 0.939 / 0.902 | 0.768 / 0.707 / 0.655 |
+
+  Over the bands that reach 4–7 GHz: centre 0.482–0.957 (1.99:1), with the ends 0.459–0.971
+  (2.12:1). The rows held: fmin at most 3.523 GHz (ff 125 °C), fmax at least 7.472 GHz (ss
+  −40 °C), overlap at least 79.9 % (ss −40 °C), band_hold 62.6 mV. `loopgain --corner tt`:
+  4.14–4.56 MHz, 60.0–60.3°. Bias line 0.614, 0.553 and 0.751 ps at tt, ss and ff (+1.7, +0.5,
+  +0.8 %). Not kept: the span hardly narrowed (the worst band's centre 0.452–0.939, 2.08:1
+  against 1.82), the level fell under 0.5 /V at ss 125 °C and the loop at tt slowed 12–17 %; ss
+  and ff loopgain not run. A scratch deck outside the repository (the band bench's ring deck,
+  bands 1 and 9 only, at the window's ends and centre; 0.532–1.111 at the centre for the design
+  as it is, as the band bench) tried seven more sizes: Nv of 100–300 fins, Rv 200–250 Ω and
+  48–160 fins beside it. Their centres spanned 1.71–1.92:1 and their ends 2.16–2.79:1; none was
+  taken further. The DC sweep above had predicted 1.26–1.63:1 at the centre for the sizes it was
+  run on: it misses how the ring takes the fine current, so only ring runs judge Kv/f. The
+  device cannot take rfac out without bending the slope. What is left is the resistor (rfac
+  alone 1.5:1) and the main current's rise with temperature (1.24:1). A fine slope that follows
+  the main current over a constant voltage scale (a current multiplier, or a transconductance
+  held to the switched-capacitor reference) would remove both, and the pump would then have to
+  follow that slope to keep DR-16; neither fits in `vco_bias` alone. Listed as `dr2_kvf`.

@@ -749,7 +749,7 @@ at f45d22e). The standalone checks ran to exit 0; two of their figures fall outs
   sweep's d ln I/d vctrl) 0.98/1.07, 0.95/1.07, 1.01/1.02. The span's ends, ff −40 °C over ss
   125 °C (1.82), split into the fine slope 1.74 (rfac alone 1.5 through Rv, the rest Nv's 1/gm),
   the current 1.11 (ss at 125 °C carries more) and k 0.95. Over temperature at one corner (tt,
-  1.23) the current rises 24 % from −40 to 125 °C (the reference's vdd − vbr), the slope falls
+  1.23) the current rises 25 % from −40 to 125 °C (the reference's vdd − vbr), the slope falls
   5 % and k rises 9 %. The supply moves Kv/f against itself: by the same deck (k as above), at
   tt vdd − 5 % raises it 6–7 % and vdd + 5 % lowers it 6–6.5 %, so ss's low and ff's high vdd
   narrow the corner span a little. Sizes alone do not help: by that deck's estimate, Rv of
@@ -803,7 +803,8 @@ at f45d22e). The standalone checks ran to exit 0; two of their figures fall outs
   taken further. The DC sweep above had predicted 1.26–1.63:1 at the centre for the sizes it was
   run on: it misses how the ring takes the fine current, so only ring runs judge Kv/f. The
   device cannot take rfac out without bending the slope. What is left is the resistor (rfac
-  alone 1.5:1) and the main current's rise with temperature (1.24:1). A fine slope that follows
-  the main current over a constant voltage scale (a current multiplier, or a transconductance
-  held to the switched-capacitor reference) would remove both, and the pump would then have to
-  follow that slope to keep DR-16; neither fits in `vco_bias` alone. Listed as `dr2_kvf`.
+  alone 1.5:1) and the main current's rise with temperature (1.25:1 at tt). A fine slope that
+  follows the main current over a constant voltage scale (a current multiplier, or a
+  transconductance held to the switched-capacitor reference) would remove both, and the pump
+  would then have to follow that slope to keep DR-16; neither fits in `vco_bias` alone. Listed
+  as `dr2_kvf`.

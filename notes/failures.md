@@ -792,18 +792,21 @@ at f45d22e). The standalone checks ran to exit 0; two of their figures fall outs
 
   Over the bands that reach 4–7 GHz: centre 0.482–0.957 (1.99:1), with the ends 0.459–0.971
   (2.12:1). The rows held: fmin at most 3.523 GHz (ff 125 °C), fmax at least 7.472 GHz (ss
-  −40 °C), overlap at least 79.9 % (ss −40 °C), band_hold 62.6 mV. `loopgain --corner tt`:
-  4.14–4.56 MHz, 60.0–60.3°. Bias line 0.614, 0.553 and 0.751 ps at tt, ss and ff (+1.7, +0.5,
-  +0.8 %). Not kept: the span hardly narrowed (the worst band's centre 0.452–0.939, 2.08:1
-  against 1.82), the level fell under 0.5 /V at ss 125 °C and the loop at tt slowed 12–17 %; ss
-  and ff loopgain not run. A scratch deck outside the repository (the band bench's ring deck,
-  bands 1 and 9 only, at the window's ends and centre; 0.532–1.111 at the centre for the design
-  as it is, as the band bench) tried seven more sizes: Nv of 100–300 fins, Rv 200–250 Ω and
-  48–160 fins beside it. Their centres spanned 1.71–1.92:1 and their ends 2.16–2.79:1; none was
-  taken further. The DC sweep above had predicted 1.26–1.63:1 at the centre for the sizes it was
+  −40 °C), overlap at least 79.9 % (ss −40 °C), band_hold 62.6 mV. The linear loop (`loopgain`
+  at tt; at ss and ff in a copy of the tree with this `vco_bias`): Kv/f at the lock points
+  0.513–1.014 /V (before 0.549–1.196), bandwidth 4.14–4.56 MHz at tt, 3.88–4.35 at ss and
+  4.61–4.90 at ff (before 4.16–5.68 over all three), phase margin 56.6–60.9° (58.3–60.7°). Bias
+  line 0.614, 0.553 and 0.751 ps at tt, ss and ff (+1.7, +0.5, +0.8 %). Not kept: the span
+  hardly narrowed (the worst band's centre 0.452–0.939, 2.08:1 against 1.82; the lock points
+  1.98:1 against 2.18), the level fell under 0.5 /V at ss 125 °C, and the loop lost 0.28 MHz of
+  its margin over 3 MHz at ss and 1.6° of phase margin at ff. A scratch deck outside the
+  repository (the band bench's ring deck, bands 1 and 9 only, at the window's ends and centre;
+  0.532–1.111 at the centre for the design as it is, as the band bench) tried seven more sizes:
+  Nv of 100–300 fins, Rv 200–250 Ω and 48–160 fins beside it. Their centres spanned 1.71–1.92:1
+  and their ends 2.16–2.79:1; none was taken further. The DC sweep above had predicted 1.26–1.63:1 at the centre for the sizes it was
   run on: it misses how the ring takes the fine current, so only ring runs judge Kv/f. The
   device cannot take rfac out without bending the slope. What is left is the resistor (rfac
-  alone 1.5:1) and the main current's rise with temperature (1.25:1 at tt). A fine slope that
+  alone 1.5:1) and the starver current's rise with temperature (1.25:1 at tt). A fine slope that
   follows the main current over a constant voltage scale (a current multiplier, or a
   transconductance held to the switched-capacitor reference) would remove both, and the pump
   would then have to follow that slope to keep DR-16; neither fits in `vco_bias` alone. Listed

@@ -803,11 +803,11 @@ at f45d22e). The standalone checks ran to exit 0; two of their figures fall outs
   repository (the band bench's ring deck, bands 1 and 9 only, at the window's ends and centre;
   0.532–1.111 at the centre for the design as it is, as the band bench) tried seven more sizes:
   Nv of 100–300 fins, Rv 200–250 Ω and 48–160 fins beside it. Their centres spanned 1.71–1.92:1
-  and their ends 2.16–2.79:1; none was taken further. The DC sweep above had predicted 1.26–1.63:1 at the centre for the sizes it was
-  run on: it misses how the ring takes the fine current, so only ring runs judge Kv/f. The
-  device cannot take rfac out without bending the slope. What is left is the resistor (rfac
-  alone 1.5:1) and the starver current's rise with temperature (1.25:1 at tt). A fine slope that
-  follows the main current over a constant voltage scale (a current multiplier, or a
-  transconductance held to the switched-capacitor reference) would remove both, and the pump
-  would then have to follow that slope to keep DR-16; neither fits in `vco_bias` alone. Listed
-  as `dr2_kvf`.
+  and their ends 2.16–2.79:1; none was taken further. The DC sweep above had predicted
+  1.26–1.63:1 at the centre for the sizes it was run on: it misses how the ring takes the fine
+  current, so only ring runs judge Kv/f. The device cannot take rfac out without bending the
+  slope. What is left is the resistor (rfac alone 1.5:1) and the starver current's rise with
+  temperature (1.25:1 at tt). A fine slope that follows the main current over a constant voltage
+  scale (a current multiplier, or a transconductance held to the switched-capacitor reference)
+  would remove both, and the pump would then have to follow that slope to keep DR-16; neither
+  fits in `vco_bias` alone. Listed as `dr2_kvf`.

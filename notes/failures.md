@@ -157,6 +157,22 @@ order met. Figures name the deck or bench that showed them.
 - The RTL test reported an edge at 2 ns. Cause: p and d leave x at the first reset while clk is
   high. Fix: check edges only after the reset is released.
 
+## The logic's place-and-route flow (`flow/`)
+
+- The flow stopped at once: no rule for `platforms/asap7/krest_logic.sdc`. Cause: `?=` defers
+  `$(lastword $(MAKEFILE_LIST))` until ORFS has included its own makefiles. Fix: `:=`.
+- rdata[4] missed setup by 50 ps at the slow corner with the 5 % derate. Cause: STATUS[4] is
+  bfast, launched on the falling edge, so its path to the register port had half a cycle less
+  the 40 % output budget. Fix: the register port's budgets at 30 % of the cycle each side.
+- Hold at the fast corner held by 13 ps with the derate. Cause: the flow repaired hold to a
+  20 ps margin without the derate. Fix: HOLD_SLACK_MARGIN = 50.
+- KLayout's asap7 deck (`make drc`) had not finished after 5.5 CPU-min, on its GATE.S.2 rule
+  over the flat front-end layers of the kit's cells. Not fixed: the flow bench counts the
+  detailed router's violations after routing and does not run the deck.
+- Detailed routing takes most of the flow's CPU (about 10 of 13.5 CPU-min). A wider die
+  (30 % utilisation, density 0.35), cell padding and ABC's area script did not shorten it:
+  the router's first two passes each cost 3.5 to 4 CPU-min on the 4,400 cells.
+
 ## The transistor loop (`bench/loop.py`)
 
 - The loop started far from lock: the logic's register writes took 12 reference cycles (46 ns),

@@ -12,7 +12,13 @@ import sim   # noqa: E402
 
 T_REF = 4e-9
 TR = 15e-12
-SKEWS = [2e-12, -2e-12, 1e-12, -1e-12, 0.5e-12, -0.5e-12, 0.2e-12, -0.2e-12, 0.05e-12, -0.05e-12]
+# Alternating skews, then small ones after a large one of their own sign (a flop that kept a
+# memory of its last decision fails those), then the alternating tail that bench/model.py
+# reads: its first skew follows a 0, as it does when that tail runs alone.
+SKEWS = [2e-12, -2e-12, 1e-12, -1e-12, 0.5e-12, -0.5e-12,
+         -2e-12, -0.2e-12, -0.2e-12, 2e-12, 0.2e-12, 0.2e-12,
+         -2e-12, -0.05e-12, -0.05e-12, 2e-12, 0.05e-12, 0.05e-12,
+         -2e-12, 0.2e-12, -0.2e-12, 0.05e-12, -0.05e-12]
 
 
 def pwl(times, vdd):
@@ -67,7 +73,7 @@ quit
         if got != want:
             errors += 1
         elif errors == 0:
-            ok_down_to = abs(s)
+            ok_down_to = min(abs(s), ok_down_to if ok_down_to is not None else abs(s))
         ek = e[(e > tck[k] - 0.1e-9) & (e < tck[k] + 0.9e-9)]
         if ek.size:
             tq.append(ek[-1] - later)

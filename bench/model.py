@@ -261,8 +261,8 @@ def bbpd_offset(ctx):
     """The flop's offset bound (s) and its decision time as check_bbpd's skew list gives them,
     from its last BBPD_SKEWS skews: each of those follows the same decision as in the whole
     list, the bound is the smallest skew decided right, and the longest decision comes at the
-    smallest skew. The list alternates in sign, so it cannot tell a right decision from a
-    toggle."""
+    smallest skew. The tail alternates in sign, so it cannot tell a right decision from a
+    toggle; the block check's same-sign runs before it can."""
     errors, bound, tq, _ = check_bbpd.decisions(ctx, check_bbpd.SKEWS[-BBPD_SKEWS:],
                                                 name="model_bb")
     if errors:

@@ -468,9 +468,15 @@ inverter on dn delays both of its edges equally and does not move the lock point
 
 `bbpd` gives q = 1 when div's rising edge came before dref's. It is a symmetric arbiter of two
 cross-coupled NAND2 gates followed by a gated latch, so both inputs see the same circuit and
-the threshold sits at zero skew by construction; only device mismatch offsets it. The latch is
-written only while both inputs are high, so the loser's fall cannot rewrite it. An edge pair
-with no overlap, which happens only during acquisition, writes nothing.
+the threshold sits at zero skew by construction; only device mismatch offsets it. Between the
+arbiter and the latch's write stacks, a filter (an inverter a side, its PMOS sourced from the
+other arbiter output) holds both stacks off until the arbiter has decided, so the latch's write
+cannot kick back into an undecided arbiter and the flop keeps no memory of its last decision.
+The latch is written only while both inputs are high, so the loser's fall cannot rewrite it. An
+edge pair with no overlap, which happens only during acquisition, writes nothing. Its block
+check (`KREST_CORNER=C python3 bench/check_bbpd.py`, commit 8144749) decides all 23 skews
+right at tt, ss and ff, down to ±0.05 ps, alternating and after ±2 ps of the same sign; the
+longest decision is 94.6, 128.7 and 70.8 ps, and the power 0.30, 0.26 and 0.36 µW.
 
 ### Output buffer and clock spine
 

@@ -133,14 +133,27 @@ order met. Figures name the deck or bench that showed them.
   Fix: 2 pF on the dummy node and a compensated amplifier; +1.6 %. At ss the dummy loop settles
   too slowly for the pump check to measure the window ends: open.
 
-- The flop check's skew list alternates in sign (+2, −2, +1, … +0.05, −0.05 ps), so a flop
+- The flop check's skew list alternated in sign (+2, −2, +1, … +0.05, −0.05 ps), so a flop
   that toggled each cycle would pass it. With each small skew after a large one of the same
   sign (`KREST_CORNER=C python3 bench/check_bbpd.py --skews=-2,-0.2,-0.2,2,0.2,0.2`, commit
   beaebb6), the first ±0.2 ps decision went against its sign at tt and ss, after a decision of
   that sign, and the second came right; at ff all were right, and at tt ±1 ps (`--skews=
-  -2,-1,-1,2,1,1`) was right. At tt and ss the flop thus keeps a memory of its last decision
-  worth between 0.2 and 1 ps, which the model's offset bound of 0.05 ps leaves out. Cause not
-  found yet: open.
+  -2,-1,-1,2,1,1`) was right. At tt and ss the flop thus kept a memory of its last decision
+  worth between 0.2 and 1 ps, which the model's offset bound of 0.05 ps left out. At tt ±0.05 ps
+  after ±2 ps failed the same way (commit f46970f). Cause: each write stack was gated by an
+  arbiter output directly, and both outputs sit near mid-rail while the arbiter hangs, so the
+  stack whose latch node was high (the one that rewrites the latch) conducted before the
+  arbiter decided. Its middle node rose (bw1 to 0.34 V at tt, −0.2 ps after −2 ps) and kicked
+  the gating arbiter output up through the lower device, the direction that flips the latch.
+  Fix (commit 8144749): a filter between the arbiter and the stacks, an inverter a side whose
+  PMOS is sourced from the other arbiter output, so neither stack turns on until od and ock
+  part by a threshold, and the latch no longer loads the undecided arbiter. The check's default
+  list now holds ±0.2 and ±0.05 ps after ±2 ps of the same sign; the old cell fails 4 of its
+  23 decisions at tt, the new one none at tt, ss and ff. The longest decision rose from 68.1,
+  89.4 and 52.6 ps (old list, old cell) to 94.6, 128.7 and 70.8 ps (new list) at tt, ss and ff
+  (`KREST_CORNER=C python3 bench/check_bbpd.py`). A standalone run of `--skews=-2,-0.05,-0.05,
+  2,0.05,0.05` at tt stops with "timestep too small" at the PWL corners of the +0.05 ps pair
+  (16.99 ns, node vd#branch); the same pairs in the default list run through. Open.
 
 ## Logic and `d_cosim` (`bench/cosim/`, `tests/test_rtl.py`)
 

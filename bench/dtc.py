@@ -32,6 +32,14 @@ LOAD_GATES = [("pmos_rvt", 2), ("nmos_rvt", 4), ("pmos_rvt", 2), ("nmos_rvt", 2)
 # The near-integer spur words sit near 6.0 GHz: their codes span one period there
 F_NEAR_INTEGER = 6.0e9
 MAX_STEP = 2e-12               # a rejected time point stops ngspice with the kit's devices
+OPTIONS = "method=trap rshunt=1e9"
+# --steps: the bench's deck (first), a 1 ps reference, longer steps, and the truncation-error
+# control switched on (the kit's charges sit far below ngspice's default chgtol of 1e-14 C)
+STEP_TRIALS = [(2e-12, OPTIONS), (1e-12, OPTIONS), (5e-12, OPTIONS), (10e-12, OPTIONS),
+               (20e-12, OPTIONS + " chgtol=1e-18"),
+               (20e-12, "method=gear maxord=2 rshunt=1e9 chgtol=1e-19"),
+               (50e-12, "method=gear maxord=2 rshunt=1e9 chgtol=1e-19"),
+               (100e-12, "method=gear maxord=2 rshunt=1e9 chgtol=1e-19")]
 
 
 def sigma_v(nfin, length):
@@ -66,7 +74,7 @@ def with_mismatch(ports, lines, name, seed):
     return "\n".join(out) + "\n", np.array(offsets)
 
 
-def deck(ctx, seeds, ports, copies, codes, name):
+def deck(ctx, seeds, ports, copies, codes, name, step=MAX_STEP, options=OPTIONS):
     """One transient through CODES: the reference, the code bits and, for each seed, a
     reference driver, pulse and DTC, loaded as in the loop and all with that seed's mismatch."""
     vdd = ctx.vdd
@@ -97,8 +105,8 @@ def deck(ctx, seeds, ports, copies, codes, name):
         out += [f"Cw_{net} {net} 0 {{0.15e-15*wires}}" for net in nets]
     vectors = " ".join(f"v(dref_{s})" for s in seeds)
     # rshunt: the load gates' inner nodes have no DC path at the operating point
-    out += [".options method=trap rshunt=1e9",
-            ".control", f"save {vectors}", f"tran 1p {tstop:.9g} 0 {MAX_STEP:.3g}",
+    out += [f".options {options}",
+            ".control", f"save {vectors}", f"tran 1p {tstop:.9g} 0 {step:.3g}",
             "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt {vectors}",
             "rusage all", "quit", ".endc", ".end"]
     return "\n".join(out) + "\n", tstop
@@ -203,10 +211,45 @@ def sweep(ctx, seed):
     return 0
 
 
+def steps(ctx, seed, first, last):
+    """--steps: codes FIRST..LAST-1 for the nominal copy and SEED under each of STEP_TRIALS;
+    each trial's Newton iterations and points, and how far its delays move from the first's."""
+    seeds = (0, seed)
+    codes = list(range(first, last))
+    ports = copies(ctx, seeds)
+    base = None
+    for k, (step, options) in enumerate(STEP_TRIALS):
+        name = f"dtc_steps_{first}_{k}"
+        text, tstop = deck(ctx, seeds, ports, ctx.dir / "copies.sp", codes, name, step, options)
+        head = f"trial {k}: step {step * 1e12:g} ps, {options}:"
+        try:
+            log = ctx.run(name, text)
+            w = ctx.read(name, tstop)
+            d = [delays(w["time"], w[f"v(dref_{s})"], ctx.vdd, len(codes)) for s in seeds]
+        except (sim.SimError, meas.MeasError) as err:
+            print(f"{head} stopped ({str(err).split('; ')[-1]})", flush=True)
+            continue
+        count = {key: re.search(rf"{key} = (\d+)", log).group(1)
+                 for key in ("Transient iterations", "Accepted timepoints", "Rejected timepoints")}
+        base = d if base is None else base
+        moved = [np.max(np.abs((x - x[0]) - (b - b[0]))) for x, b in zip(d, base)]
+        shift = [x[0] - b[0] for x, b in zip(d, base)]
+        print(f"{head} {count['Transient iterations']} iterations, "
+              f"{count['Accepted timepoints']} points, {count['Rejected timepoints']} rejected; "
+              f"code-to-code delays moved by at most "
+              f"{' and '.join(f'{m * 1e12:.3f}' for m in moved)} ps, the first code's by "
+              f"{' and '.join(f'{x * 1e12:+.3f}' for x in shift)} ps (nominal, seed {seed})",
+              flush=True)
+    print(f"cpu_s = {sim.cpu_s():.1f}")
+    return 0
+
+
 def main(argv):
     ctx = sim.context("dtc", CELLS)
     if argv[:1] == ["--sweep"]:
         return sweep(ctx, int(argv[1]))
+    if argv[:1] == ["--steps"]:
+        return steps(ctx, *map(int, argv[1:4]))
     seeds = (0,) + SEEDS
     print(f"dtc: {len(seeds)} copies (nominal and seeds {SEEDS[0]}..{SEEDS[-1]}), "
           f"{len(CODES)} codes, sigma {SIGMA_MIN_V * 1e3:g} mV/sqrt(nfin L/Lmin)", flush=True)

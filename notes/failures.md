@@ -743,3 +743,18 @@ at f45d22e). The standalone checks ran to exit 0; two of their figures fall outs
   Best figures: 0.61, 0.58 and 0.70 ps at tt, ss and ff (`python3 bench/band.py --noise`),
   0.60, 0.60 and 0.64 ps in the model bench's `jitter_bias_ps`. The fine path's devices, near
   weak inversion for headroom, set most of it. Listed as `bias_line`.
+- The plan's 512 codes a seed in one transient stay out of CI (pending `dtc_codes`). Attempt 1
+  (commit 0619c1b, `KREST_CORNER=tt python3 bench/dtc.py --steps 2 0 16` and `--steps 2 248
+  264`: make dtc-sweep's deck, nominal copy and seed 2, codes 0–15 and 248–263). Why 2 ps:
+  ngspice's truncation-error control never acts on the kit's devices, whose charges (a fF at
+  0.7 V holds 0.7e-15 C) sit below its default chgtol of 1e-14 C, so a run takes about one
+  point a maximum step and rejects none or one (34613 points in 68.8 ns at 2 ps), and the step
+  alone sets the accuracy; with chgtol lowered the control acts. Against the 2 ps deck,
+  code-to-code delays move by at most 0.004–0.037 ps at 1 ps, 0.072–0.181 ps at 5 ps and
+  0.42–0.75 ps at 10 ps. With chgtol = 1e-18 and trap at 20 ps, ngspice rejects 1176–
+  1262 points and the delays move by up to 2.0 ps. With gear (maxord 2) and chgtol = 1e-19 the
+  step follows the edges: at 20, 50 and 100 ps about 10000–11900 points and 37302–41381 Newton
+  iterations against 74448–75076, half the work, but the delays move by 0.019–0.036 ps over
+  codes 248–263 and 0.056–0.061 ps over codes 0–15 (and the first code by −0.13 to −0.38 ps),
+  over the 0.02 ps the bench's figures may move. Half the work would still leave the 17 copies'
+  512 codes near 1 CPU-h a corner. Not kept; the bench's deck is unchanged.

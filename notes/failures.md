@@ -133,14 +133,14 @@ order met. Figures name the deck or bench that showed them.
   Fix: 2 pF on the dummy node and a compensated amplifier; +1.6 %. At ss the dummy loop settles
   too slowly for the pump check to measure the window ends: open.
 
-- The flop check's skew list alternated in sign (+2, −2, +1, … +0.05, −0.05 ps), so a flop
-  that toggled each cycle would pass it. With each small skew after a large one of the same
-  sign (`KREST_CORNER=C python3 bench/check_bbpd.py --skews=-2,-0.2,-0.2,2,0.2,0.2`, commit
+- The flop check's skew list alternated in sign (+2, −2, +1, … +0.05, −0.05 ps), so a flop that
+  toggled each cycle would pass it. With each small skew after a large one of the same sign
+  (`KREST_CORNER=C python3 bench/check_bbpd.py --skews=-2,-0.2,-0.2,2,0.2,0.2`, commit
   beaebb6), the first ±0.2 ps decision went against its sign at tt and ss, after a decision of
   that sign, and the second came right; at ff all were right, and at tt ±1 ps (`--skews=
   -2,-1,-1,2,1,1`) was right. At tt and ss the flop thus kept a memory of its last decision
-  worth between 0.2 and 1 ps, which the model's offset bound of 0.05 ps left out. At tt ±0.05 ps
-  after ±2 ps failed the same way (commit f46970f). Cause: each write stack was gated by an
+  worth between 0.2 and 1 ps, which the model's offset bound of 0.05 ps left out. At tt ±0.05
+  ps after ±2 ps failed the same way (commit f46970f). Cause: each write stack was gated by an
   arbiter output directly, and both outputs sit near mid-rail while the arbiter hangs, so the
   stack whose latch node was high (the one that rewrites the latch) conducted before the
   arbiter decided. Its middle node rose (bw1 to 0.34 V at tt, −0.2 ps after −2 ps) and kicked
@@ -148,12 +148,18 @@ order met. Figures name the deck or bench that showed them.
   Fix (commit 8144749): a filter between the arbiter and the stacks, an inverter a side whose
   PMOS is sourced from the other arbiter output, so neither stack turns on until od and ock
   part by a threshold, and the latch no longer loads the undecided arbiter. The check's default
-  list now holds ±0.2 and ±0.05 ps after ±2 ps of the same sign; the old cell fails 4 of its
-  23 decisions at tt, the new one none at tt, ss and ff. The longest decision rose from 68.1,
-  89.4 and 52.6 ps (old list, old cell) to 94.6, 128.7 and 70.8 ps (new list) at tt, ss and ff
-  (`KREST_CORNER=C python3 bench/check_bbpd.py`). A standalone run of `--skews=-2,-0.05,-0.05,
-  2,0.05,0.05` at tt stops with "timestep too small" at the PWL corners of the +0.05 ps pair
-  (16.99 ns, node vd#branch); the same pairs in the default list run through. Open.
+  list now holds ±0.2 and ±0.05 ps after ±2 ps of the same sign; the old cell fails 4 of its 23
+  decisions at tt, the new one none at tt, ss and ff. The longest decision rose from 68.1, 89.4
+  and 52.6 ps (old list, old cell) to 94.6, 128.7 and 70.8 ps (new list) at tt, ss and ff
+  (`KREST_CORNER=C python3 bench/check_bbpd.py`). At the four crossings of `make crossings`
+  (the check alone, with their KREST_* settings) all 23 come right too, the longest decision
+  134.8 ps at ss −40 °C; `doc/runs/crossing_*.txt` still hold the old cell's check. The model
+  bench at tt (`signoff sim signoff/krest.toml model --corner tt`, commit 8144749) reads an
+  offset bound of 0.05 ps and a decision time of 94.59 ps, and its rows come out as in the CI
+  rehearsal's tt run on 843f9e7: spur −44.64 dBc, jitter 0.960 ps, lock 8.114 µs. A standalone
+  run of `--skews=-2,-0.05,-0.05,2,0.05,0.05` at tt stops with "timestep too small" at the PWL
+  corners of the +0.05 ps pair (16.99 ns, node vd#branch); the same pairs in the default list
+  run through. Open.
 
 ## Logic and `d_cosim` (`bench/cosim/`, `tests/test_rtl.py`)
 

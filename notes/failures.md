@@ -159,7 +159,9 @@ order met. Figures name the deck or bench that showed them.
   rehearsal's tt run on 843f9e7: spur −44.64 dBc, jitter 0.960 ps, lock 8.114 µs. A standalone
   run of `--skews=-2,-0.05,-0.05,2,0.05,0.05` at tt stops with "timestep too small" at the PWL
   corners of the +0.05 ps pair (16.99 ns, node vd#branch); the same pairs in the default list
-  run through. Open.
+  run through, and so do ±0.04 and ±0.06 ps after ±2 ps, all decided right. Open. The model
+  bench's flop run (the tail's four skews, `--skews=0.2,-0.2,0.05,-0.05` at tt) takes 39.3
+  CPU-s in place of 32.3 with the old cell.
 
 ## Logic and `d_cosim` (`bench/cosim/`, `tests/test_rtl.py`)
 

@@ -133,14 +133,35 @@ order met. Figures name the deck or bench that showed them.
   Fix: 2 pF on the dummy node and a compensated amplifier; +1.6 %. At ss the dummy loop settles
   too slowly for the pump check to measure the window ends: open.
 
-- The flop check's skew list alternates in sign (+2, −2, +1, … +0.05, −0.05 ps), so a flop
-  that toggled each cycle would pass it. With each small skew after a large one of the same
-  sign (`KREST_CORNER=C python3 bench/check_bbpd.py --skews=-2,-0.2,-0.2,2,0.2,0.2`, commit
+- The flop check's skew list alternated in sign (+2, −2, +1, … +0.05, −0.05 ps), so a flop that
+  toggled each cycle would pass it. With each small skew after a large one of the same sign
+  (`KREST_CORNER=C python3 bench/check_bbpd.py --skews=-2,-0.2,-0.2,2,0.2,0.2`, commit
   beaebb6), the first ±0.2 ps decision went against its sign at tt and ss, after a decision of
   that sign, and the second came right; at ff all were right, and at tt ±1 ps (`--skews=
-  -2,-1,-1,2,1,1`) was right. At tt and ss the flop thus keeps a memory of its last decision
-  worth between 0.2 and 1 ps, which the model's offset bound of 0.05 ps leaves out. Cause not
-  found yet: open.
+  -2,-1,-1,2,1,1`) was right. At tt and ss the flop thus kept a memory of its last decision
+  worth between 0.2 and 1 ps, which the model's offset bound of 0.05 ps left out. At tt ±0.05
+  ps after ±2 ps failed the same way (commit f46970f). Cause: each write stack was gated by an
+  arbiter output directly, and both outputs sit near mid-rail while the arbiter hangs, so the
+  stack whose latch node was high (the one that rewrites the latch) conducted before the
+  arbiter decided. Its middle node rose (bw1 to 0.34 V at tt, −0.2 ps after −2 ps) and kicked
+  the gating arbiter output up through the lower device, the direction that flips the latch.
+  Fix (commit 8144749): a filter between the arbiter and the stacks, an inverter a side whose
+  PMOS is sourced from the other arbiter output, so neither stack turns on until od and ock
+  part by a threshold, and the latch no longer loads the undecided arbiter. The check's default
+  list now holds ±0.2 and ±0.05 ps after ±2 ps of the same sign; the old cell fails 4 of its 23
+  decisions at tt, the new one none at tt, ss and ff. The longest decision rose from 68.1, 89.4
+  and 52.6 ps (old list, old cell) to 94.6, 128.7 and 70.8 ps (new list) at tt, ss and ff
+  (`KREST_CORNER=C python3 bench/check_bbpd.py`). At the four crossings of `make crossings`
+  (the check alone, with their KREST_* settings) all 23 come right too, the longest decision
+  134.8 ps at ss −40 °C; `doc/runs/crossing_*.txt` still hold the old cell's check. The model
+  bench at tt (`signoff sim signoff/krest.toml model --corner tt`, commit 8144749) reads an
+  offset bound of 0.05 ps and a decision time of 94.59 ps, and its rows come out as in the CI
+  rehearsal's tt run on 843f9e7: spur −44.64 dBc, jitter 0.960 ps, lock 8.114 µs. A standalone
+  run of `--skews=-2,-0.05,-0.05,2,0.05,0.05` at tt stops with "timestep too small" at the PWL
+  corners of the +0.05 ps pair (16.99 ns, node vd#branch); the same pairs in the default list
+  run through, and so do ±0.04 and ±0.06 ps after ±2 ps, all decided right. Open. The model
+  bench's flop run (the tail's four skews, `--skews=0.2,-0.2,0.05,-0.05` at tt) takes 39.3
+  CPU-s in place of 32.3 with the old cell.
 
 ## Logic and `d_cosim` (`bench/cosim/`, `tests/test_rtl.py`)
 
@@ -827,3 +848,18 @@ at f45d22e). The standalone checks ran to exit 0; two of their figures fall outs
   scale (a current multiplier, or a transconductance held to the switched-capacitor reference)
   would remove both, and the pump would then have to follow that slope to keep DR-16; neither
   fits in `vco_bias` alone. Listed as `dr2_kvf`.
+- The plan's 512 codes a seed in one transient stay out of CI (pending `dtc_codes`). Attempt 1
+  (commit 0619c1b, `KREST_CORNER=tt python3 bench/dtc.py --steps 2 0 16` and `--steps 2 248
+  264`: make dtc-sweep's deck, nominal copy and seed 2, codes 0–15 and 248–263). Why 2 ps:
+  ngspice's truncation-error control never acts on the kit's devices, whose charges (a fF at
+  0.7 V holds 0.7e-15 C) sit below its default chgtol of 1e-14 C, so a run takes about one
+  point a maximum step and rejects none or one (34613 points in 68.8 ns at 2 ps), and the step
+  alone sets the accuracy; with chgtol lowered the control acts. Against the 2 ps deck,
+  code-to-code delays move by at most 0.004–0.037 ps at 1 ps, 0.072–0.181 ps at 5 ps and
+  0.42–0.75 ps at 10 ps. With chgtol = 1e-18 and trap at 20 ps, ngspice rejects 1176–
+  1262 points and the delays move by up to 2.0 ps. With gear (maxord 2) and chgtol = 1e-19 the
+  step follows the edges: at 20, 50 and 100 ps about 10000–11900 points and 37302–41381 Newton
+  iterations against 74448–75076, half the work, but the delays move by 0.019–0.036 ps over
+  codes 248–263 and 0.056–0.061 ps over codes 0–15 (and the first code by −0.13 to −0.38 ps),
+  over the 0.02 ps the bench's figures may move. Half the work would still leave the 17 copies'
+  512 codes near 1 CPU-h a corner. Not kept; the bench's deck is unchanged.

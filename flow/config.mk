@@ -22,4 +22,4 @@ export PLACE_DENSITY     = 0.60
 
 # margins for the 5 % sign-off derate
 export SETUP_SLACK_MARGIN = 100
-export HOLD_SLACK_MARGIN  = 50
+export HOLD_SLACK_MARGIN  = 30

@@ -579,8 +579,64 @@ scaled by the period ratio, g·(N·2^16 + F_cal)/(N·2^16 + F), and frozen (seco
 The reset test (`tests/test_reset.py`, Icarus) samples every output every 250 ps from reset
 through 2000 cycles after a second, mid-run reset with the clock, div, bb and the register port
 running: no sample is x or z. Yosys (`read_slang rtl/*.sv; synth -top krest_logic`) maps the
-logic with no latch, and Verilator's lint is clean. The Gray counter is clocked by div, so the
-logic's place-and-route flow will need div as a second clock of up to about 0.8 GHz.
+logic with no latch, and Verilator's lint is clean.
+
+### Logic layout (`flow/`)
+
+The logic is placed and routed by the kit's stock OpenROAD flow (ORFS, platform asap7, RVT
+cells), run by `flow/flow.sh` as the `flow` bench. Synthesis maps to the slow corner's
+libraries, and timing repair works at the slow and fast corners together. The block has about
+4,400 cells, 489 of them flip-flops, on a die of about 37 µm square at 40 % utilisation. The
+pins of the loop's nets face the analog top on the left edge, and the register port and status
+face the die on the right (`flow/pins.tcl`).
+
+The constraints (`flow/krest_logic.sdc`, in ps and fF) follow the analog blocks' timing:
+
+| Path | Constraint | Why |
+|---|---|---|
+| clk | 4000 ps, 20 ps uncertainty | the 250 MHz reference |
+| div | 1250 ps | the divider clocks the Gray counter at up to 0.8 GHz while band search runs the ring fastest |
+| Gray count, div to clk | at most 1000 ps, no hold check | every bit must arrive within one div period |
+| rst_n, bb | false paths | asynchronous, synchronised inside |
+| p, d (falling-edge launch) | land 1.8 ns after the reference edge at the earliest, 300 ps before the next at the latest | the MMD latches p on div's edge and the DTC transits until 1.8 ns; both must be quiet across those |
+| register port | 30 % of the cycle on each side | the die's register bus |
+| b, trim, preset, bfast, hold, status | settle within the cycle, 800 ps before its end | static controls |
+
+`flow/report.tcl` then times the routed block with its extracted parasitics, one corner loaded
+at a time, with a 5 % derate (early 0.95, late 1.05), and reports power at the typical corner.
+The power uses switching activity from a simulation of the routed netlist itself: the loop
+model closes around `6_final.v` with the kit's cell models, cold-starts at 6.0625 GHz and
+dumps 407 reference cycles of locked operation (`flow/activity.py`). The same run checks that
+the netlist locks and calibrates at the same times as the RTL. The cell models have no delays,
+so glitches are not counted and the combinational share is a lower bound.
+
+| Figure | Value | Limit | Row | Run |
+|---|---|---|---|---|
+| setup slack, slow corner (SS, 0.63 V, 100 °C) | 330.9 ps | ≥ 0 | logic_setup | flow bench |
+| setup slack, fast corner (FF, 0.77 V, 25 °C) | 562.2 ps | ≥ 0 | logic_setup | flow bench |
+| hold slack, slow corner | 103.2 ps | ≥ 0 | logic_hold | flow bench |
+| hold slack, fast corner | 36.4 ps | ≥ 0 | logic_hold | flow bench |
+| design-rule violations after routing | 0 | ≤ 0 | logic_drc | flow bench |
+| power at tt (TT, 0.7 V), locked at 6.0625 GHz | 0.377 mW | stretch | logic_power | flow bench |
+
+These figures come from `signoff sim signoff/krest.toml flow` at commit 0580e8d with the flow
+settings of commit 0dd2303 (the power step was run again on that routed block). The worst setup
+path runs from bfast, launched on the falling edge, to the register port's rdata. Vectorless
+activity (0.1 a cycle at the inputs, propagated) gives 3.7 mW for the same block, nearly all in
+the adders; the simulated figure replaces it.
+
+Note what the flow does not check:
+
+- The design-rule count is the detailed router's, over the routing layers and the cells' pins.
+  KLayout's asap7 deck is not run: it had not finished its front-end rules after 5.5 CPU-min on
+  this block. The cells' own front-end layers are the kit's, unchanged.
+- `make lvs` is not run, because it fails as installed. It would have compared the layout
+  extracted from the GDS with the flow's netlist, device by device and net by net, and found an
+  open or a short introduced by routing, fill or the GDS merge. The router reports shorts as
+  violations, and the flow stops if any net is left unrouted; nothing here checks the merged
+  GDS against the netlist.
+
+![The logic after routing (flow bench)](doc/img/logic_layout.png)
 
 ### Real-number models (`model/`)
 
@@ -700,6 +756,7 @@ needs in its own run folder.
 | `loopgain` | the linear loop at the band bench's lock points, at tt (the short bench of the loop filter's fault) | loopgain_bandwidth, loopgain_margin |
 | `dtc` | the pulse and DTC under mismatch, driven as in the loop: the nominal copy and 16 fixed seeds in one transient of 20 codes, each seed's 512-entry table fitted to them | dtc_range, dtc_inl, dtc_fundamental, dtc_table_fit |
 | `mmd`, `dtc_edge`, `bias_start` | the design review's block cases | mmd_divides, dtc_one_edge, dtc_quiet_at_launch, bias_settle |
+| `flow` | the logic through the stock OpenROAD flow: routed, timed at the slow and fast corners with a 5 % derate, power at tt from simulated activity | logic_setup, logic_hold, logic_drc, logic_power |
 
 **The transistor loop.** The loop bench measures its start at its corner: band and vctrl from
 the band bench's tuning, corrected until the ring, loaded as in the loop, runs within 5e-5 of
@@ -791,14 +848,13 @@ that it turns a passing row into a failing one:
 | `dtc_code_sign` | the DTC code from the residue itself, round(r·g), the sign error of DR-1 | row logic (24 failures against 0) |
 | `lpf_c2_large` | the loop filter's C2 at C1/4 instead of C1/16, its pole near the crossover | row loopgain_margin (39° against 60°) |
 | `pulse_rc_long` | the one-shot's C1 at 1 pF instead of 100 fF, its RC a decade long: the DTC passes the whole high phase, the plain DTC of DR-4 | row dtc_quiet_at_launch (21 late cycles of 21 against 0, at tt, ss and ff) |
+| `pd_window_absolute` | in the flow's constraints, the latest landing of p and d written as the time they must land by (3.7 ns) instead of the margin before the next reference edge (300 ps) | row logic_setup |
 
 The figures of `pulse_rc_long` come from `signoff sim signoff/krest.toml dtc_edge --corner
 tt,ss,ff -j 1` at commit 15dbd53, once on a copy with the patch applied and once without. With
 the fault the DTC's latest output fall comes 2.09 to 2.20 ns after the reference edge, against
 0.73 to 1.62 ns without it, and its edge count stays 0: only the new row sees it. The fault's three runs
 take 1.85 CPU-min (cpu_s 34.7, 33.3 and 42.8 s at tt, ss and ff).
-
-The layout fault of the specification is not built yet.
 
 **Measurement code.** `bench/meas.py` holds the edge, phase-error and power measurements, the
 ISF extractor, the integrated-jitter integral and the spur finder. `tests/test_meas.py` checks

@@ -85,8 +85,8 @@ wires2: deps
 	  "\`make wires2\` (signoff run $(CONFIG) -D wires=2) on commit $$(git rev-parse --short HEAD)"
 
 # Crossings of the ranges, outside CI (make crossings JOBS=2)
-CROSSING_BENCHES := band bias_start mmd dtc_edge loopgain
-CROSSING_CHECKS := check_pump check_bbpd check_outbuf
+CROSSING_BENCHES := band bias_start mmd dtc_edge loopgain outbuf
+CROSSING_CHECKS := check_pump check_bbpd
 # corner, temperature (C), supply (V), rfac, cfac
 CROSSING_ss_cold := ss -40 0.665 1.2 1.2
 CROSSING_ff_hot_low_supply := ff 125 0.665 0.8 0.8
@@ -121,10 +121,9 @@ model: deps
 	KREST_CORNER=tt $(PY) bench/model.py --freq $(FREQ)
 
 # The block cases: the design review's (rows of the project's configuration, every corner)
-# through signoff, then the pump check at every corner and the bang-bang flop and output-buffer
-# checks at the typical corner.
+# and the output buffer's through signoff, then the pump check at every corner and the
+# bang-bang flop check at the typical corner.
 check-blocks: deps
-	signoff sim $(CONFIG) mmd dtc_edge bias_start --corner tt,ss,ff -j $(JOBS)
+	signoff sim $(CONFIG) mmd dtc_edge bias_start outbuf --corner tt,ss,ff -j $(JOBS)
 	for c in tt ss ff; do KREST_CORNER=$$c $(PY) bench/check_pump.py || exit 1; done
 	KREST_CORNER=tt $(PY) bench/check_bbpd.py
-	KREST_CORNER=tt $(PY) bench/check_outbuf.py

@@ -3,8 +3,8 @@
 * taper: slicer, duty-adjust stage, driver
 Nob1 b in vdd vdd pmos_rvt nfin=2 l=20n   ; slicer: 2 fins, light load on the ring's tap
 Nob2 b in vss vss nmos_rvt nfin=2 l=20n
-Nob3 c b vdd vdd pmos_rvt nfin=6 l=20n   ; fixed part, pmos-strong
-Nob4 c b vss vss nmos_rvt nfin=3 l=20n
+Nob3 c b vdd vdd pmos_rvt nfin=6 l=20n    ; fixed part, pmos-strong: vc settles at
+Nob4 c b vss vss nmos_rvt nfin=3 l=20n    ; 0.30-0.36 V at every corner
 Nob7 c b h vdd pmos_rvt nfin=8 l=20n      ; adjusted part: vc high weakens the
 Nob8 c b f vss nmos_rvt nfin=8 l=20n      ; pull-up and strengthens the pull-down
 Nobh h vc vdd vdd pmos_lvt nfin=8 l=20n   ; header on vc
@@ -23,12 +23,13 @@ Rd2 vm vss {200e3*rfac}
 Cm vm vss {10e-15*cfac}
 
 * integrator: vc rises while the replica's mean is above vdd/2
-Nt  t vss vdd vdd pmos_rvt nfin=1 l=200n  ; tail, a few uA
+* (its output rests near the diode's 0.31-0.36 V, where vc settles: little offset)
+Nt  t vss vdd vdd pmos_rvt nfin=1 l=200n  ; tail 2.2-5.2 uA over the corners
 Na  d va t vdd pmos_slvt nfin=4 l=40n
 Nb  vc vm t vdd pmos_slvt nfin=4 l=40n
 Nd  d d vss vss nmos_rvt nfin=2 l=40n
 Ne  vc d vss vss nmos_rvt nfin=2 l=40n
-Ci  vc vss {100e-15*cfac}
+Ci  vc vss {100e-15*cfac}                 ; settles from cold in ~40 ns
 
 * local nets
 Cb b vss {0.15e-15*wires}

@@ -474,12 +474,34 @@ with no overlap, which happens only during acquisition, writes nothing.
 
 ### Output buffer and clock spine
 
-`outbuf` restores the ring's tap edge through three DC-coupled inverters tapering up by about 3
-each to the fixed 32-fin spine driver, which drives 100 fF. The spine driver's PMOS is weaker
-than its NMOS, so alone it would leave clk_out at about 44 % duty. The last two stages pre-skew
-the edge to compensate: clk_out runs at 51.6 % at tt, 50.3 % at ss and 53.1 % at ff at
-6.0625 GHz (`bench/check_outbuf.py`, first release). `spine_drv` is the die's clock-spine
-driver, the load KREST drives; it is fixed and not tuned.
+`outbuf` restores the ring's tap edge through three DC-coupled inverters to the fixed 32-fin
+spine driver, which drives 100 fF, and holds clk_out's duty cycle with a small loop. At ss the
+spine driver no longer swings clk_out to the rails at 7 GHz, and at ss −40 °C clk_out's duty
+moved 3.6 times as far as its input's (`doc/runs/crossing_ss_cold.txt`), so the first release's
+fixed pre-skew (55.7 % at ss) could not serve every corner. The middle stage now has a fixed
+part and a part whose pull-up and pull-down a control vc sets against each other. A 1/16 replica
+of the spine driver (2 fins into 6.25 fF) takes the same edge; its output, filtered over 0.5 ns,
+is compared with vdd/2 by a small OTA that integrates onto vc. From all nodes at 0 the loop
+settles in about 40 ns. The slicer's 2-fin devices on the ring's tap are unchanged. `spine_drv`
+is the die's clock-spine driver, the load KREST drives; it is fixed and not tuned.
+
+`bench/outbuf.sp` (the `outbuf` bench, row `outbuf_duty`) feeds a ring-node ramp at 7 GHz,
+each edge a third of the period, to a copy of the ring's tap inverter, which also drives the
+MMD's first cell, and measures clk_out over the last 20 of 421 cycles; a run takes about 35
+CPU-s. `signoff sim signoff/krest.toml outbuf --corner C`, and at ss also
+`--at rfac=0.8 --at cfac=0.8`, gives:
+
+| Corner | duty −40 °C (%) | duty 125 °C (%) | outbuf power −40 / 125 °C (µW) |
+|---|---|---|---|
+| tt | 50.75 | 50.84 | 48.6 / 46.9 |
+| ss | 50.56 | 51.06 | 35.9 / 34.7 |
+| ff | 50.98 | 51.31 | 61.8 / 61.4 |
+| ss, rfac = cfac = 0.8 | 50.87 | 51.33 | 36.1 / 35.1 |
+
+The same bench (61 cycles then) on the first release's outbuf gave 48.4–51.8 % at tt, ss and ff
+at both temperatures and 18.1–32.2 µW: through the tap inverter the old pre-skew happened to fit
+this ramp, while the retired `bench/check_outbuf.py`'s ideal 18 ps edge gave 55.7 % at ss. The
+loop removes that dependence on the tap's edge. The power is the outbuf's own supply.
 
 ### Charge pump (`cp`) and loop filter (`lpf`)
 

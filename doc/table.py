@@ -19,7 +19,7 @@ BENCHES = ("band", "isf", "model", "loop", "logic")
 SOURCE = {"band": "schematic", "isf": "ISF estimate", "model": "model", "loop": "schematic",
           "logic": "RTL on the model", "loopgain": "model", "mmd": "schematic",
           "dtc_edge": "schematic", "bias_start": "schematic", "flow": "routed logic",
-          "dtc": "schematic"}
+          "dtc": "schematic", "outbuf": "schematic"}
 # Figures shown beside the rows
 EXTRA = {
     "band": ["kvf_lo", "kvf_mid", "kvf_hi", "fabs_ghz", "band_step_max_pct", "power_mw",
@@ -137,8 +137,13 @@ def corners(run, what):
              "| Bench | Runs | CPU-min each | CPU-min in all |", "|---|---|---|---|"]
     total, unfinished = 0.0, 0
     for bench in sorted(p.name for p in (Path(run) / "spec").iterdir() if p.is_dir()):
+        runs = sorted(p for p in (Path(run) / "spec" / bench).iterdir() if p.is_dir())
+        if runs and not any((where / "command.log").exists() for where in runs):
+            # a deck bench (outbuf): ngspice prints no cpu_s figure
+            rows.append(f"| {bench} | {len(runs)} | a deck, no cpu_s printed | — |")
+            continue
         cpu = {}
-        for where in sorted(p for p in (Path(run) / "spec" / bench).iterdir() if p.is_dir()):
+        for where in runs:
             figs = figures(where / "command.log") if (where / "command.log").exists() else {}
             cpu[where.name] = figs["cpu_s"][-1] / 60 if "cpu_s" in figs else None
         done = [v for v in cpu.values() if v is not None]

@@ -3,12 +3,12 @@
 * taper: slicer, duty-adjust stage, driver
 Nob1 b in vdd vdd pmos_rvt nfin=2 l=20n   ; slicer: 2 fins, light load on the ring's tap
 Nob2 b in vss vss nmos_rvt nfin=2 l=20n
-Nob3 c b vdd vdd pmos_rvt nfin=6 l=20n    ; fixed part, pmos-strong: vc settles at
-Nob4 c b vss vss nmos_rvt nfin=3 l=20n    ; 0.30-0.36 V at every corner
-Nob7 c b h vdd pmos_rvt nfin=8 l=20n      ; adjusted part: vc high weakens the
-Nob8 c b f vss nmos_rvt nfin=8 l=20n      ; pull-up and strengthens the pull-down
-Nobh h vc vdd vdd pmos_lvt nfin=8 l=20n   ; header on vc
-Nobf f vc vss vss nmos_lvt nfin=8 l=20n   ; footer on vc
+Nob3 c b vdd vdd pmos_rvt nfin=4 l=20n    ; fixed part, pmos-strong: vc settles
+Nob4 c b vss vss nmos_rvt nfin=2 l=20n    ; near mid-rail at every corner
+Nob7 c b h vdd pmos_rvt nfin=12 l=20n     ; adjusted part, most of the stage: vc high
+Nob8 c b f vss nmos_rvt nfin=12 l=20n     ; weakens the pull-up, strengthens the pull-down
+Nobh h vc vdd vdd pmos_lvt nfin=12 l=20n  ; header on vc
+Nobf f vc vss vss nmos_lvt nfin=12 l=20n  ; footer on vc
 Nob5 out c vdd vdd pmos_rvt nfin=12 l=20n ; x3 to the spine's 64 fins
 Nob6 out c vss vss nmos_rvt nfin=20 l=20n
 

@@ -485,23 +485,31 @@ is compared with vdd/2 by a small OTA that integrates onto vc. From all nodes at
 settles in about 40 ns. The slicer's 2-fin devices on the ring's tap are unchanged. `spine_drv`
 is the die's clock-spine driver, the load KREST drives; it is fixed and not tuned.
 
-`bench/outbuf.sp` (the `outbuf` bench, row `outbuf_duty`) feeds a ring-node ramp at 7 GHz,
-each edge a third of the period, to a copy of the ring's tap inverter, which also drives the
-MMD's first cell, and measures clk_out over the last 20 of 421 cycles; a run takes about 35
-CPU-s. `signoff sim signoff/krest.toml outbuf --corner C`, and at ss also
-`--at rfac=0.8 --at cfac=0.8`, gives:
+`bench/outbuf.sp` (the `outbuf` bench, row `outbuf_duty`) feeds a ring-node ramp at 7 GHz, each
+edge a third of the period, to a copy of the ring's tap inverter, which also drives the MMD's
+first cell, and measures clk_out over the last 20 of 421 cycles; a run takes 43–52 CPU-s
+(signoff's user time for its two runs at a corner). `signoff sim signoff/krest.toml outbuf
+--corner C`, and at ss also `--at rfac=0.8 --at cfac=0.8`, gives:
 
 | Corner | duty −40 °C (%) | duty 125 °C (%) | outbuf power −40 / 125 °C (µW) |
 |---|---|---|---|
-| tt | 50.75 | 50.84 | 48.6 / 46.9 |
-| ss | 50.56 | 51.06 | 35.9 / 34.7 |
-| ff | 50.98 | 51.31 | 61.8 / 61.4 |
-| ss, rfac = cfac = 0.8 | 50.87 | 51.33 | 36.1 / 35.1 |
+| tt | 50.76 | 50.89 | 49.6 / 48.3 |
+| ss | 50.56 | 51.02 | 36.7 / 35.7 |
+| ff | 50.96 | 51.23 | 63.3 / 63.2 |
+| ss, rfac = cfac = 0.8 | 50.85 | 51.25 | 36.9 / 36.1 |
+
+The crossings ff 125 °C 0.665 V with rfac = cfac = 0.8 and ff −40 °C 0.735 V with 1.2 give 51.24
+% and 50.72 % (`--at temp=… --at vdd=… --at rfac=… --at cfac=…`). The deck edited and run by
+ngspice with the corner's model file shows how far the loop reaches: with the ring node high for
+45 % or 55 % of the period (the width of `Vn`'s PULSE), clk_out is at 51.37 / 50.51 % at tt 25
+°C, 50.84 / 50.41 % at ss −40 °C and 53.89 / 50.66 % at ff 125 °C, where vc stops at 0.466 V in
+the 45 % case; at ss −40 °C an ideal 18 ps edge straight into outbuf gives 50.63 %, and 4 GHz
+gives 50.71 %.
 
 The same bench (61 cycles then) on the first release's outbuf gave 48.4–51.8 % at tt, ss and ff
 at both temperatures and 18.1–32.2 µW: through the tap inverter the old pre-skew happened to fit
 this ramp, while the retired `bench/check_outbuf.py`'s ideal 18 ps edge gave 55.7 % at ss. The
-loop removes that dependence on the tap's edge. The power is the outbuf's own supply.
+power is the outbuf's own supply.
 
 ### Charge pump (`cp`) and loop filter (`lpf`)
 
@@ -521,8 +529,13 @@ at every corner (see Results).
 | Pump, `KREST_CORNER=c python3 bench/check_pump.py` | tt | ss | ff |
 |---|---|---|---|
 | up/down at vdd/2, 25 µA unit (µA) | 142.6 / 144.7 | 133.5 / 135.0 | 148.8 / 149.4 |
-| mismatch at 0.20 V, vdd/2, vdd − 0.20 V (%) | −1.25, −1.46, −0.82 | +0.15, −1.11, −0.87 | −1.04, −0.40, +0.11 |
+| mismatch at 0.20 V, vdd/2, vdd − 0.20 V (%) | −1.25, −1.46, −0.82 | −1.09, −1.11, −0.86 | −1.04, −0.40, +0.11 |
+| settling cycles at those points | 120, 80, 80 | 240, 80, 120 | 80, 80, 80 |
 | trim LSB (nA) | 14.3 | 15.0 | 14.3 |
+
+Before each point the check settles the pump's dummy loop by chained 40-cycle runs until no
+node of the loop moves by 0.1 mV in one. At ss and 0.20 V that takes 240 cycles: the loop's
+amplifier has little headroom there, and a single 40-cycle run left the mismatch at +0.15 %.
 
 The pump check feeds a 25 µA unit; in the loop the unit is vbc's 23.3 µA at tt, 26.7 µA at ss
 and 20.2 µA at ff.

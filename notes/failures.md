@@ -131,13 +131,13 @@ order met. Figures name the deck or bench that showed them.
   pass device with 0.35 V of drive. Fix: switched head and foot, a transmission gate.
 - Mismatch +3.1 % at ff, 0.5 V. Cause: the dummy loop reacted within a cycle to its node's kick.
   Fix: 2 pF on the dummy node and a compensated amplifier; +1.6 %. At ss the dummy loop settles
-  too slowly for the pump check to measure the window ends: open.
+  too slowly for the pump check to measure the window ends: mended in the bench, see below.
 - clk_out at 55.7 % duty at ss, 7 GHz (57.0 % at ss −40 °C, 55.0 % with rfac = cfac = 0.8;
   `bench/check_outbuf.py`). Cause: at ss the spine driver no longer swings clk_out to the rails,
   and its duty then moves 3.6 times as far as its input's, so no fixed pre-skew fits every
   corner; the old taper in `bench/outbuf.sp` (tap inverter, ramp input) gave 48.4–51.8 %
   instead, so the figure followed the tap's edge as well. Fix: a duty loop, a 1/16 spine replica
-  integrated against vdd/2 onto the middle stage; 50.6–51.3 % (`signoff sim
+  integrated against vdd/2 onto the middle stage; 50.6–51.2 % (`signoff sim
   signoff/krest.toml outbuf --corner tt|ss|ff`, −40 and 125 °C, and at ss rfac = cfac = 0.8).
 - The loop's first middle stage, header and footer on vc with no fixed path, had no range at
   ss −40 °C: c stuck high at vc = 0.30 V and low at 0.35 V. Cause: both stacked paths starve at
@@ -145,6 +145,17 @@ order met. Figures name the deck or bench that showed them.
   37–68 % there (open loop, a 1/8 replica at the time).
 - With 1 pF on vc the loop had not settled after 100 ns at ss −40 °C (vc rose 1.6 mV/ns).
   Cause: the OTA's 2 µA tail there. Fix: 100 fF on vc and the replica's filter at 0.5 ns.
+- With a fixed 6/3-fin part and an 8/8-fin adjusted part, a ring node high for 45 % or 55 % of
+  the period took vc to a rail: clk_out at 53.9 / 46.3 % at tt, 56.9 / 44.9 % at ss −40 °C
+  (`bench/outbuf.sp` with `Vn`'s width changed). Cause: the fixed part held too much of the
+  stage. Fix: fixed 4/2, adjusted 12/12 fins; 51.4 / 50.5 % and 50.8 / 50.4 % there.
+- The pump check's figure at 0.20 V moved with its settling: +0.15 % after the 40-cycle settling
+  run at ss, −0.88 % after 100 and −1.07 % after 200. Cause: at ss and 0.2 V the dummy loop's
+  amplifier has little headroom (its tail node at 53 mV, 274 mV at 0.465 V), and the loop falls
+  by e in some 90 ns, with a slower tail (vd − vctrl +28.6 mV after 10 cycles, +4.8 after 50,
+  −1.02 after 160, −1.17 after 200). The loop does settle, so the bench was at fault, not
+  `cp.sp`. Fix: the check chains 40-cycle settling runs until no loop node moves by 0.1 mV in
+  one (`cp_settle_cycles_*`: 240 at ss, 0.2 V); −1.09 % there.
 
 - The flop check's skew list alternates in sign (+2, −2, +1, … +0.05, −0.05 ps), so a flop
   that toggled each cycle would pass it. With each small skew after a large one of the same

@@ -45,7 +45,10 @@ print v(vbn)
 # the dummy loop's nodes, started from a settled run at each vctrl (see settled())
 LOOP_NODES = ("vbq", "cz", "vd", "sp", "sn", "pb1", "vbl", "tp", "at", "ad")
 SETTLED = {}
+PRE_USED = {}          # settling cycles each start state took
 N_PRE = 40             # reference cycles of the settling run
+PRE_TOL = 0.1e-3       # the check's settling: chained runs until no node moves this much in one
+PRE_RUNS = 10          # chained settling runs at most
 
 
 def deck(ctx, dt, vc, code=32, tstop=None, preset=False, state=None, table="cp"):
@@ -91,16 +94,31 @@ quit
 """
 
 
-def settled(ctx, vc, code=32, cycles=N_PRE):
+def settled(ctx, vc, code=32, cycles=N_PRE, until=None):
     """The dummy loop's node voltages after CYCLES cycles at dt = 0 and VCTRL = VC: the start of
     every run at that vctrl. From the default start it settles in some 25 ns at tt but not
-    within the runs' N_SETTLE cycles at ss."""
-    key = (ctx.corner, ctx.vdd, ctx.temp, round(vc, 5), code, cycles)
+    within the runs' N_SETTLE cycles at ss. With UNTIL (V), runs of CYCLES cycles are chained,
+    each from the last one's end, until no node moves by UNTIL over one: at ss and 0.2 V the
+    loop's slowest part takes some 90 ns to fall by e, and one run of 40 cycles leaves the
+    mismatch there 1.2 points off."""
+    key = (ctx.corner, ctx.vdd, ctx.temp, round(vc, 5), code, cycles, until)
     if key not in SETTLED:
         tstop = cycles * T_REF
-        ctx.run("cp_settle", deck(ctx, 0.0, vc, code, tstop, table="cp_settle"))
-        w = _clean(ctx.read("cp_settle", tstop))
-        SETTLED[key] = {n: float(w[f"v(x2.{n})"][-1]) for n in LOOP_NODES}
+        state, moved = None, None
+        for runs in range(1, (PRE_RUNS if until else 1) + 1):
+            ctx.run("cp_settle", deck(ctx, 0.0, vc, code, tstop, state=state, table="cp_settle"))
+            w = _clean(ctx.read("cp_settle", tstop))
+            new = {n: float(w[f"v(x2.{n})"][-1]) for n in LOOP_NODES}
+            if state is not None:
+                moved = max(abs(new[n] - state[n]) for n in LOOP_NODES)
+            state = new
+            if until is None or (moved is not None and moved < until):
+                break
+        else:
+            raise sim.SimError(f"the dummy loop at vctrl {vc:.3f} V still moves {moved * 1e3:.3f} mV "
+                               f"in {cycles} cycles after {PRE_RUNS} settling runs")
+        SETTLED[key] = state
+        PRE_USED[key] = cycles * runs
     return SETTLED[key]
 
 
@@ -121,7 +139,7 @@ def settled_charge(ctx, vc, code=32):
     """The settling run at VC made now and read as the charge run at dt = 0 as well: the mean
     charge into vctrl per cycle over its last N_AVG cycles and the up/dn widths of its last
     cycle."""
-    if (ctx.corner, ctx.vdd, ctx.temp, round(vc, 5), code, N_PRE) in SETTLED:
+    if (ctx.corner, ctx.vdd, ctx.temp, round(vc, 5), code, N_PRE, None) in SETTLED:
         raise sim.SimError("settled_charge: the settling run at this vctrl was made earlier; "
                            "its table may be overwritten")
     settled(ctx, vc, code)
@@ -133,11 +151,11 @@ def settled_charge(ctx, vc, code=32):
     return q, _widths(ctx, t, w, (N_PRE - 1) * T_REF)
 
 
-def charge(ctx, dt, vc, code=32, pre=N_PRE):
+def charge(ctx, dt, vc, code=32, pre=N_PRE, until=None):
     """Mean charge into vctrl per reference cycle, and the up/dn widths of the last cycle, from
-    the state of a PRE-cycle settling run."""
+    the state of a PRE-cycle settling run (chained runs with UNTIL, see settled())."""
     tstop = (N_SETTLE + N_AVG) * T_REF
-    ctx.run("cp", deck(ctx, dt, vc, code, state=settled(ctx, vc, code, pre)))
+    ctx.run("cp", deck(ctx, dt, vc, code, state=settled(ctx, vc, code, pre, until)))
     w = _clean(ctx.read("cp", tstop))
     t = w["time"]
     m = t >= N_SETTLE * T_REF
@@ -230,7 +248,7 @@ def main():
         dts = ((-200e-12, -20e-12, -2e-12, 0.0, 2e-12, 20e-12, 200e-12) if vc == mid
                else (-20e-12, 0.0, 20e-12))
         for dt in dts:
-            q[(vc, dt)], wid, p = charge(ctx, dt, vc)
+            q[(vc, dt)], wid, p = charge(ctx, dt, vc, until=PRE_TOL)
             if vc == mid and abs(dt) != 2e-12:
                 tag = f"{dt * 1e12:+.0f}".replace("+", "p").replace("-", "m")
                 out[f"pfd_up_ps_{tag}"] = wid[0] * 1e12
@@ -242,6 +260,8 @@ def main():
         iup = (q[(vc, 20e-12)] - q[(vc, 0.0)]) / 20e-12
         idn = (q[(vc, 0.0)] - q[(vc, -20e-12)]) / 20e-12
         v = {lo: "lo", mid: "mid", hi: "hi"}[vc]
+        out[f"cp_settle_cycles_{v}"] = PRE_USED[(ctx.corner, ctx.vdd, ctx.temp, round(vc, 5), 32,
+                                                 N_PRE, PRE_TOL)]
         out[f"cp_iup_ua_{v}"] = iup * 1e6
         out[f"cp_idn_ua_{v}"] = idn * 1e6
         out[f"cp_mismatch_pct_{v}"] = (iup - idn) / (0.5 * (iup + idn)) * 100

@@ -794,19 +794,22 @@ g ends within 3 % of the DTC's true codes per period:
 The reset test (`tests/test_reset.py`) fails on any unknown logic output after reset, and
 `tests/test_rtl.py` closes the logic around a behavioural loop of its own.
 
-**Crossings.** `make crossings` runs every block's shortest bench once, outside CI, at the
-four crossings of the ranges: ss at −40 °C and 0.665 V, ff at 125 °C and 0.665 V, ss with
-rfac = cfac = 0.8 and ff with rfac = cfac = 1.2. The signoff benches are band, bias_start, mmd,
-dtc_edge and loopgain, and the standalone checks are those of the pump, the bang-bang flop and
-the output buffer. Each crossing is one point: temperature, supply, rfac and cfac are all set,
-so the rows that hold two temperatures at a corner hold the crossing's one. The records are
-`doc/runs/crossing_*.txt`. Every signoff row is met at every crossing. The closest are the
-loop's bandwidth and phase margin at ss with low passives, 3.79 MHz and 54.1°, and range_high
-at ss −40 °C, 7.58 GHz. Two standalone figures miss the plan's targets, and no row covers
-either:
+**Crossings.** `make crossings` runs every block's shortest bench once, outside CI, at the four
+crossings of the ranges: ss at −40 °C and 0.665 V, ff at 125 °C and 0.665 V, ss with rfac = cfac
+= 0.8 and ff with rfac = cfac = 1.2. The signoff benches are band, bias_start, mmd, dtc_edge,
+loopgain and now outbuf, and the standalone checks are those of the pump and the bang-bang flop
+(the records below also hold the retired output-buffer check). Each crossing is one point:
+temperature, supply, rfac and cfac are all set, so the rows that hold two temperatures at a
+corner hold the crossing's one. The records are `doc/runs/crossing_*.txt`. Every signoff row is
+met at every crossing. The closest are the loop's bandwidth and phase margin at ss with low
+passives, 3.79 MHz and 54.1°, and range_high at ss −40 °C, 7.58 GHz. Two standalone figures
+missed the plan's targets in those records:
 
-- clk_out's duty cycle at 7 GHz is 57.0 % at ss −40 °C and 55.0 % at ss with low passives,
-  as it is 55.7 % at ss itself. It stands on the pending list as `duty_ss`.
+- clk_out's duty cycle at 7 GHz was 57.0 % at ss −40 °C and 55.0 % at ss with low passives,
+  as it was 55.7 % at ss itself. The outbuf's duty loop has mended it: the outbuf bench gives
+  50.56, 51.25, 51.24 and 50.72 % at the four crossings (`signoff sim signoff/krest.toml
+  outbuf` with the crossing's `--corner` and `--at` settings; see "Output buffer and clock
+  spine"), not yet rerun through `make crossings`.
 - Preset leaves vctrl 41 mV below vdd/2 at ss with low passives and 21 mV above it at ff with
   high passives, because the divider's resistors follow rfac and its switches the transistors.
   Band search and acquisition start from it. The model's cold starts run at the plain corners

@@ -480,12 +480,42 @@ longest decision is 94.6, 128.7 and 70.8 ps, and the power 0.30, 0.26 and 0.36 �
 
 ### Output buffer and clock spine
 
-`outbuf` restores the ring's tap edge through three DC-coupled inverters tapering up by about 3
-each to the fixed 32-fin spine driver, which drives 100 fF. The spine driver's PMOS is weaker
-than its NMOS, so alone it would leave clk_out at about 44 % duty. The last two stages pre-skew
-the edge to compensate: clk_out runs at 51.6 % at tt, 50.3 % at ss and 53.1 % at ff at
-6.0625 GHz (`bench/check_outbuf.py`, first release). `spine_drv` is the die's clock-spine
-driver, the load KREST drives; it is fixed and not tuned.
+`outbuf` restores the ring's tap edge through three DC-coupled inverters to the fixed 32-fin
+spine driver, which drives 100 fF, and holds clk_out's duty cycle with a small loop. At ss the
+spine driver no longer swings clk_out to the rails at 7 GHz, and at ss −40 °C clk_out's duty
+moved 3.6 times as far as its input's (`doc/runs/crossing_ss_cold.txt`), so the first release's
+fixed pre-skew (55.7 % at ss) could not serve every corner. The middle stage now has a fixed
+part and a part whose pull-up and pull-down a control vc sets against each other. A 1/16 replica
+of the spine driver (2 fins into 6.25 fF) takes the same edge; its output, filtered over 0.5 ns,
+is compared with vdd/2 by a small OTA that integrates onto vc. From all nodes at 0 the loop
+settles in about 40 ns. The slicer's 2-fin devices on the ring's tap are unchanged. `spine_drv`
+is the die's clock-spine driver, the load KREST drives; it is fixed and not tuned.
+
+`bench/outbuf.sp` (the `outbuf` bench, row `outbuf_duty`) feeds a ring-node ramp at 7 GHz, each
+edge a third of the period, to a copy of the ring's tap inverter, which also drives the MMD's
+first cell, and measures clk_out over the last 20 of 421 cycles; a run takes 43–52 CPU-s
+(signoff's user time for its two runs at a corner). `signoff sim signoff/krest.toml outbuf
+--corner C`, and at ss also `--at rfac=0.8 --at cfac=0.8`, gives:
+
+| Corner | duty −40 °C (%) | duty 125 °C (%) | outbuf power −40 / 125 °C (µW) |
+|---|---|---|---|
+| tt | 50.76 | 50.89 | 49.6 / 48.3 |
+| ss | 50.56 | 51.02 | 36.7 / 35.7 |
+| ff | 50.96 | 51.23 | 63.3 / 63.2 |
+| ss, rfac = cfac = 0.8 | 50.85 | 51.25 | 36.9 / 36.1 |
+
+The crossings ff 125 °C 0.665 V with rfac = cfac = 0.8 and ff −40 °C 0.735 V with 1.2 give 51.24
+% and 50.72 % (`--at temp=… --at vdd=… --at rfac=… --at cfac=…`). The deck edited and run by
+ngspice with the corner's model file shows how far the loop reaches: with the ring node high for
+45 % or 55 % of the period (the width of `Vn`'s PULSE), clk_out is at 51.37 / 50.51 % at tt 25
+°C, 50.84 / 50.41 % at ss −40 °C and 53.89 / 50.66 % at ff 125 °C, where vc stops at 0.466 V in
+the 45 % case; at ss −40 °C an ideal 18 ps edge straight into outbuf gives 50.63 %, and 4 GHz
+gives 50.71 %.
+
+The same bench (61 cycles then) on the first release's outbuf gave 48.4–51.8 % at tt, ss and ff
+at both temperatures and 18.1–32.2 µW: through the tap inverter the old pre-skew happened to fit
+this ramp, while the retired `bench/check_outbuf.py`'s ideal 18 ps edge gave 55.7 % at ss. The
+power is the outbuf's own supply.
 
 ### Charge pump (`cp`) and loop filter (`lpf`)
 
@@ -505,8 +535,13 @@ at every corner (see Results).
 | Pump, `KREST_CORNER=c python3 bench/check_pump.py` | tt | ss | ff |
 |---|---|---|---|
 | up/down at vdd/2, 25 µA unit (µA) | 142.6 / 144.7 | 133.5 / 135.0 | 148.8 / 149.4 |
-| mismatch at 0.20 V, vdd/2, vdd − 0.20 V (%) | −1.25, −1.46, −0.82 | +0.15, −1.11, −0.87 | −1.04, −0.40, +0.11 |
+| mismatch at 0.20 V, vdd/2, vdd − 0.20 V (%) | −1.25, −1.46, −0.82 | −1.09, −1.11, −0.86 | −1.04, −0.40, +0.11 |
+| settling cycles at those points | 120, 80, 80 | 240, 80, 120 | 80, 80, 80 |
 | trim LSB (nA) | 14.3 | 15.0 | 14.3 |
+
+Before each point the check settles the pump's dummy loop by chained 40-cycle runs until no
+node of the loop moves by 0.1 mV in one. At ss and 0.20 V that takes 240 cycles: the loop's
+amplifier has little headroom there, and a single 40-cycle run left the mismatch at +0.15 %.
 
 The pump check feeds a 25 µA unit; in the loop the unit is vbc's 23.3 µA at tt, 26.7 µA at ss
 and 20.2 µA at ff.
@@ -822,19 +857,22 @@ g ends within 3 % of the DTC's true codes per period:
 The reset test (`tests/test_reset.py`) fails on any unknown logic output after reset, and
 `tests/test_rtl.py` closes the logic around a behavioural loop of its own.
 
-**Crossings.** `make crossings` runs every block's shortest bench once, outside CI, at the
-four crossings of the ranges: ss at −40 °C and 0.665 V, ff at 125 °C and 0.665 V, ss with
-rfac = cfac = 0.8 and ff with rfac = cfac = 1.2. The signoff benches are band, bias_start, mmd,
-dtc_edge and loopgain, and the standalone checks are those of the pump, the bang-bang flop and
-the output buffer. Each crossing is one point: temperature, supply, rfac and cfac are all set,
-so the rows that hold two temperatures at a corner hold the crossing's one. The records are
-`doc/runs/crossing_*.txt`. Every signoff row is met at every crossing. The closest are the
-loop's bandwidth and phase margin at ss with low passives, 3.79 MHz and 54.1°, and range_high
-at ss −40 °C, 7.58 GHz. Two standalone figures miss the plan's targets, and no row covers
-either:
+**Crossings.** `make crossings` runs every block's shortest bench once, outside CI, at the four
+crossings of the ranges: ss at −40 °C and 0.665 V, ff at 125 °C and 0.665 V, ss with rfac = cfac
+= 0.8 and ff with rfac = cfac = 1.2. The signoff benches are band, bias_start, mmd, dtc_edge,
+loopgain and now outbuf, and the standalone checks are those of the pump and the bang-bang flop
+(the records below also hold the retired output-buffer check). Each crossing is one point:
+temperature, supply, rfac and cfac are all set, so the rows that hold two temperatures at a
+corner hold the crossing's one. The records are `doc/runs/crossing_*.txt`. Every signoff row is
+met at every crossing. The closest are the loop's bandwidth and phase margin at ss with low
+passives, 3.79 MHz and 54.1°, and range_high at ss −40 °C, 7.58 GHz. Two standalone figures
+missed the plan's targets in those records:
 
-- clk_out's duty cycle at 7 GHz is 57.0 % at ss −40 °C and 55.0 % at ss with low passives,
-  as it is 55.7 % at ss itself. It stands on the pending list as `duty_ss`.
+- clk_out's duty cycle at 7 GHz was 57.0 % at ss −40 °C and 55.0 % at ss with low passives,
+  as it was 55.7 % at ss itself. The outbuf's duty loop has mended it: the outbuf bench gives
+  50.56, 51.25, 51.24 and 50.72 % at the four crossings (`signoff sim signoff/krest.toml
+  outbuf` with the crossing's `--corner` and `--at` settings; see "Output buffer and clock
+  spine"), not yet rerun through `make crossings`.
 - Preset leaves vctrl 41 mV below vdd/2 at ss with low passives and 21 mV above it at ff with
   high passives, because the divider's resistors follow rfac and its switches the transistors.
   Band search and acquisition start from it. The model's cold starts run at the plain corners

@@ -23,11 +23,11 @@ Cw_ob ob 0 {0.15e-15*wires}
 
 .options method=trap rshunt=1e12
 .control
-* from all nodes at 0: the duty loop settles in about 40 ns
-let tstop = 421*$&per
+* from all nodes at 0; the MMD cell settles in a few cycles
+let tstop = 41*$&per
 tran 1p $&tstop 0 1p uic
 * the last 20 cycles
-let t0 = 400*$&per
+let t0 = 20*$&per
 meas tran r1 when v(clk_out)=$&vhalf rise=1 td=$&t0
 let k = 1
 let hi = 0
@@ -41,13 +41,7 @@ meas tran r21 when v(clk_out)=$&vhalf rise=21 td=$&t0
 let outbuf_duty = 100*hi/(r21 - r1)
 meas tran ib avg i(Vdd) from=$&r1 to=$&r21
 let outbuf_power_uw = -1e6*ib*2*$&vhalf
-* the duty loop's control, and its drift over the last 10 ns
-meas tran vc1 find v(x1.vc) at=$&r21
-let t1 = r21 - 10n
-meas tran vc0 find v(x1.vc) at=$&t1
-let outbuf_vc = vc1
-let outbuf_vc_drift_mv = 1e3*(vc1 - vc0)
-print outbuf_duty outbuf_power_uw outbuf_vc outbuf_vc_drift_mv
+print outbuf_duty outbuf_power_uw
 * the run's passives (they act inside the cells)
 echo "outbuf_rfac = $&rfac_run"
 echo "outbuf_cfac = $&cfac_run"

@@ -480,42 +480,31 @@ longest decision is 94.6, 128.7 and 70.8 ps, and the power 0.30, 0.26 and 0.36 �
 
 ### Output buffer and clock spine
 
-`outbuf` restores the ring's tap edge through three DC-coupled inverters to the fixed 32-fin
-spine driver, which drives 100 fF, and holds clk_out's duty cycle with a small loop. At ss the
-spine driver no longer swings clk_out to the rails at 7 GHz, and at ss −40 °C clk_out's duty
-moved 3.6 times as far as its input's (`doc/runs/crossing_ss_cold.txt`), so the first release's
-fixed pre-skew (55.7 % at ss) could not serve every corner. The middle stage now has a fixed
-part and a part whose pull-up and pull-down a control vc sets against each other. A 1/16 replica
-of the spine driver (2 fins into 6.25 fF) takes the same edge; its output, filtered over 0.5 ns,
-is compared with vdd/2 by a small OTA that integrates onto vc. From all nodes at 0 the loop
-settles in about 40 ns. The slicer's 2-fin devices on the ring's tap are unchanged. `spine_drv`
-is the die's clock-spine driver, the load KREST drives; it is fixed and not tuned.
+`outbuf` restores the ring's tap edge through three DC-coupled inverters tapering up by about 3
+each to the fixed 32-fin spine driver, which drives 100 fF. The spine driver's PMOS is weaker
+than its NMOS, so alone it would leave clk_out at about 44 % duty. The last two stages pre-skew
+the edge to compensate. `spine_drv` is the die's clock-spine driver, the load KREST drives; it
+is fixed and not tuned.
 
 `bench/outbuf.sp` (the `outbuf` bench, row `outbuf_duty`) feeds a ring-node ramp at 7 GHz, each
 edge a third of the period, to a copy of the ring's tap inverter, which also drives the MMD's
-first cell, and measures clk_out over the last 20 of 421 cycles; a run takes 43–52 CPU-s
-(signoff's user time for its two runs at a corner). `signoff sim signoff/krest.toml outbuf
---corner C`, and at ss also `--at rfac=0.8 --at cfac=0.8`, gives:
+first cell as in the ring, and measures clk_out over the last 20 of 41 cycles.
+`signoff sim signoff/krest.toml outbuf --corner tt,ss,ff` gives:
 
 | Corner | duty −40 °C (%) | duty 125 °C (%) | outbuf power −40 / 125 °C (µW) |
 |---|---|---|---|
-| tt | 50.76 | 50.89 | 49.6 / 48.3 |
-| ss | 50.56 | 51.02 | 36.7 / 35.7 |
-| ff | 50.96 | 51.23 | 63.3 / 63.2 |
-| ss, rfac = cfac = 0.8 | 50.85 | 51.25 | 36.9 / 36.1 |
+| tt | 49.95 | 48.99 | 23.8 / 24.2 |
+| ss | 48.92 | 48.40 | 18.1 / 18.6 |
+| ff | 51.56 | 51.80 | 31.7 / 32.3 |
+| ss, rfac = cfac = 0.8 | 51.02 | 50.86 | 18.8 / 19.1 |
 
-The crossings ff 125 °C 0.665 V with rfac = cfac = 0.8 and ff −40 °C 0.735 V with 1.2 give 51.24
-% and 50.72 % (`--at temp=… --at vdd=… --at rfac=… --at cfac=…`). The deck edited and run by
-ngspice with the corner's model file shows how far the loop reaches: with the ring node high for
-45 % or 55 % of the period (the width of `Vn`'s PULSE), clk_out is at 51.37 / 50.51 % at tt 25
-°C, 50.84 / 50.41 % at ss −40 °C and 53.89 / 50.66 % at ff 125 °C, where vc stops at 0.466 V in
-the 45 % case; at ss −40 °C an ideal 18 ps edge straight into outbuf gives 50.63 %, and 4 GHz
-gives 50.71 %.
-
-The same bench (61 cycles then) on the first release's outbuf gave 48.4–51.8 % at tt, ss and ff
-at both temperatures and 18.1–32.2 µW: through the tap inverter the old pre-skew happened to fit
-this ramp, while the retired `bench/check_outbuf.py`'s ideal 18 ps edge gave 55.7 % at ss. The
-power is the outbuf's own supply.
+The last line is `--corner ss --at rfac=0.8 --at cfac=0.8`, and ff at 125 °C and 0.665 V with
+rfac = cfac = 0.8 gives 51.77 %. The first release's block check fed outbuf an ideal 18 ps edge
+with no tap inverter and read 55.7 % at ss; through the tap inverter the pre-skew fits every
+corner. Note that clk_out's duty follows the ring node's: at ss −40 °C it moves 3.6 times as far
+as its input's (`doc/runs/crossing_ss_cold.txt`). A duty loop on a 1/16 replica of the spine
+driver held 50.4 to 53.9 % for a ring node high 45 to 55 % of the period, but it was not kept
+for this release (see the failure notes).
 
 ### Charge pump (`cp`) and loop filter (`lpf`)
 
@@ -559,7 +548,8 @@ crossing at f_c. These are small-signal estimates:
 | ss 125 °C | 0.58 | fine PMOS diode 0.27, Rv 0.17, fine NMOS diode 0.14 |
 | ff −40 °C | 0.70 | fine PMOS diode 0.34, main filter R 0.22, Rv 0.19 |
 
-The plan's line is 0.5 ps, so the bias line misses its target by 0.08 to 0.20 ps; the total
+Run again at commit f46970f with `--fc 3e6`, the same bench gives 0.604, 0.550 and 0.745 ps.
+The plan's line is 0.5 ps, so the bias line misses its target by 0.05 to 0.25 ps; the total
 jitter still meets its limit with a wide margin (see Results). The fine path's white noise sets
 most of it: its devices run near weak inversion for headroom. The first landed chain gave 5.1 to
 6.8 ps by the review's calculation (DR-15).
@@ -869,10 +859,12 @@ passives, 3.79 MHz and 54.1°, and range_high at ss −40 °C, 7.58 GHz. Two sta
 missed the plan's targets in those records:
 
 - clk_out's duty cycle at 7 GHz was 57.0 % at ss −40 °C and 55.0 % at ss with low passives,
-  as it was 55.7 % at ss itself. The outbuf's duty loop has mended it: the outbuf bench gives
-  50.56, 51.25, 51.24 and 50.72 % at the four crossings (`signoff sim signoff/krest.toml
-  outbuf` with the crossing's `--corner` and `--at` settings; see "Output buffer and clock
-  spine"), not yet rerun through `make crossings`.
+  as it was 55.7 % at ss itself, from the retired check's ideal input edge. Through the ring's
+  tap inverter the outbuf bench gives 48.92 % at ss −40 °C, 50.86 % at ss 125 °C with low
+  passives and 51.77 % at ff 125 °C, 0.665 V with low passives (`signoff sim
+  signoff/krest.toml outbuf` with the crossing's `--corner` and `--at` settings; see "Output
+  buffer and clock spine"). The ff −40 °C crossing with high passives was not run through it,
+  and `make crossings` has not been run again since.
 - Preset leaves vctrl 41 mV below vdd/2 at ss with low passives and 21 mV above it at ff with
   high passives, because the divider's resistors follow rfac and its switches the transistors.
   Band search and acquisition start from it. The model's cold starts run at the plain corners

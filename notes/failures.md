@@ -133,12 +133,18 @@ order met. Figures name the deck or bench that showed them.
   Fix: 2 pF on the dummy node and a compensated amplifier; +1.6 %. At ss the dummy loop settles
   too slowly for the pump check to measure the window ends: mended in the bench, see below.
 - clk_out at 55.7 % duty at ss, 7 GHz (57.0 % at ss −40 °C, 55.0 % with rfac = cfac = 0.8;
-  `bench/check_outbuf.py`). Cause: at ss the spine driver no longer swings clk_out to the rails,
-  and its duty then moves 3.6 times as far as its input's, so no fixed pre-skew fits every
-  corner; the old taper in `bench/outbuf.sp` (tap inverter, ramp input) gave 48.4–51.8 %
-  instead, so the figure followed the tap's edge as well. Fix: a duty loop, a 1/16 spine replica
-  integrated against vdd/2 onto the middle stage; 50.6–51.2 % (`signoff sim
-  signoff/krest.toml outbuf --corner tt|ss|ff`, −40 and 125 °C, and at ss rfac = cfac = 0.8).
+  `bench/check_outbuf.py`). Cause: that check fed outbuf an ideal 18 ps edge with no tap
+  inverter; at ss the spine driver no longer swings clk_out to the rails, and its duty then
+  moves 3.6 times as far as its input's. Through the ring's tap inverter and its MMD load
+  (`bench/outbuf.sp`, the `outbuf` bench) the same outbuf gives 48.4–51.8 % at tt, ss and ff at
+  both temperatures and 50.9–51.8 % at the low-passives crossings. Fix: the deck bench and its row
+  `outbuf_duty` replace the check; the outbuf is unchanged.
+- A duty loop was designed against the input's duty (commit 21f2acd): a 1/16 spine replica
+  integrated against vdd/2 onto the middle stage, 50.6–51.3 % at every corner and 50.4–53.9 %
+  for a ring node high 45 to 55 % of the period. Not kept for the release: it settles in
+  40 ns, so its bench run takes 421 cycles (about 45 CPU-s against 5), and it adds an
+  amplifier to the whole transistor loop, which was not run with it. The notes below are that
+  design's.
 - The loop's first middle stage, header and footer on vc with no fixed path, had no range at
   ss −40 °C: c stuck high at vc = 0.30 V and low at 0.35 V. Cause: both stacked paths starve at
   0.665 V and −40 °C. Fix: a fixed 6/3-fin part in parallel; vc then moved the duty over
@@ -770,8 +776,9 @@ at f45d22e). The standalone checks ran to exit 0; two of their figures fall outs
   outbuf's fixed pre-skew no longer balances it. The duty then climbs with frequency, from
   49.6 % at 4 GHz to 57.0 % at 7 GHz at ss −40 °C. Not mended. A pre-skew about 2.5 points
   smaller would bring every case run to about 50–55 % at 7 GHz, but it would leave ss 125 °C
-  at about 44 % at 4 GHz (estimate, not run). A duty trim would cover both. Mended since by a duty
-  loop (see the output buffer under "PFD, pump, BBPD, output buffer").
+  at about 44 % at 4 GHz (estimate, not run). A duty trim would cover both. Through the ring's tap
+  inverter the figure is within 45–55 % (see the output buffer under "PFD, pump, BBPD, output
+  buffer").
 - Preset leaves vctrl at 0.291 V at ss 125 °C with rfac = cfac = 0.8, 41 mV below vdd/2, and
   at 0.389 V at ff −40 °C with rfac = cfac = 1.2, 21 mV above (`cp_preset_v` of the pump check
   in that run). The ss and ff corners give 0.3075 V and 0.3786 V

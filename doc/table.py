@@ -249,6 +249,9 @@ def wires(run1, what1):
             continue
         if spec.get("stretch") or ("min" not in spec and "max" not in spec):
             continue
+        # the logic's layout carries no analog wire load
+        if spec["figure"].startswith("flow."):
+            continue
         cells = []
         for found in (one, two):
             value, status, where = found.get(name, (None, "not run", ""))

@@ -18,7 +18,7 @@ BENCHES = ("band", "isf", "model", "loop", "logic", "flow")
 # What each bench's figures are
 SOURCE = {"band": "schematic", "isf": "ISF estimate", "model": "model", "loop": "schematic",
           "logic": "RTL on the model", "loopgain": "model", "mmd": "schematic",
-          "dtc_edge": "schematic", "bias_start": "schematic", "flow": "routed logic",
+          "dtc_edge": "schematic", "bias_start": "schematic", "flow": "extracted layout",
           "dtc": "schematic", "outbuf": "schematic"}
 # Figures shown beside the rows
 EXTRA = {

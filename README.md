@@ -3,10 +3,11 @@
 KREST is the core clock synthesiser of a many-core accelerator die: a fractional-N ring PLL on
 the ASAP7 predictive FinFET kit (`asap7` under `$PDK_ROOT`). It makes 4.0 to 7.0 GHz from a
 250 MHz reference at 0.7 V ±5 % and −40 to 125 °C. The compute tiles budget their timing margin
-from this datasheet, so the jitter it quotes against power must hold. It is a pre-layout design
-on predictive models: every figure below says whether it comes from the schematic (transistor
-simulation), from the real-number model fitted to the schematic, or is an ISF estimate. None
-comes from an extracted layout.
+from this datasheet, so the jitter it quotes against power must hold. Its analog blocks are
+pre-layout, on predictive models: every figure below says whether it comes from the schematic
+(transistor simulation), from the real-number model fitted to the schematic, or is an ISF
+estimate. Only the logic is laid out, by the kit's OpenROAD flow, and its timing comes from
+that extracted layout.
 
 KREST starts cold by itself. After reset it waits for its bias, searches its band, acquires
 lock, trims the pump's offset, calibrates the DTC gain and re-centres its control voltage with

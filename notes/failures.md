@@ -220,9 +220,12 @@ order met. Figures name the deck or bench that showed them.
 - KLayout's asap7 deck (`make drc`) had not finished after 5.5 CPU-min, on its GATE.S.2 rule
   over the flat front-end layers of the kit's cells. Not fixed: the flow bench counts the
   detailed router's violations after routing and does not run the deck.
-- Detailed routing takes most of the flow's CPU (about 10 of 13.5 CPU-min). A wider die
-  (30 % utilisation, density 0.35), cell padding and ABC's area script did not shorten it:
-  the router's first two passes each cost 3.5 to 4 CPU-min on the 4,400 cells.
+- Detailed routing takes most of the flow's CPU (776 of 1045 CPU-s with the released settings,
+  18 CPU-min for the whole bench). A wider die (30 % utilisation, density 0.35), a denser one
+  (55 %, 0.75), cell padding, ABC's area script and M5 as the top routing layer did not shorten
+  it: the router's first two passes each cost 3.5 to 4.5 CPU-min on the 5,600 cells, of which
+  490 are tie cells for the flip-flops' unused set pins. With the layout fault's run the flow
+  costs about 36 CPU-min of the sign-off.
 
 ## The transistor loop (`bench/loop.py`)
 

@@ -252,7 +252,8 @@ Wires = 1: the clean-clone rehearsal of `.ci/run` on commit 843f9e7, verdict OPE
 
 ![Output phase noise by source at 6.0625 GHz, tt (model, ISF estimate)](doc/img/noise_tt.png)
 
-`doc/plots.py` draws the three plots from the typical-corner runs of `make datasheet`.
+`doc/plots.py` draws these three plots and the routed logic under "Logic layout" from the
+typical-corner runs of `make datasheet`, or of a whole `signoff run`.
 
 ## Using KREST
 
@@ -900,8 +901,8 @@ Two commands do all the set-up on a fresh machine of this project's kind (Debian
 tools below on PATH):
 
 - `make datasheet` installs the Python packages the benches import, runs the band, isf, model,
-  loop and logic benches at the typical corner through `signoff sim`, and writes the results
-  table above, `doc/runs/` and the plots in `doc/img/`.
+  loop, logic and flow benches at the typical corner through `signoff sim`, and writes the
+  results table above, `doc/runs/` and the plots in `doc/img/`.
 - `make test` runs the tests of the measurement code, the model and the logic, then
   `signoff run signoff/krest.toml`, then prints the pending list.
 
@@ -924,6 +925,8 @@ Other targets:
 - ngspice 45 with OSDI (the kit's BSIM-CMG model) and XSPICE `d_cosim`, with Icarus Verilog's
   `ivlng` library for the logic in the loop.
 - Icarus Verilog 13 (the logic, the models, the RTL tests), Verilator (lint), Yosys.
+- OpenROAD flow scripts (ORFS) in `$FLOW_HOME` with its asap7 platform, OpenROAD and Yosys with
+  `read_slang`, for the logic's layout (`flow/`).
 - Python 3.11 with numpy, scipy, matplotlib and pytest, installed by the make targets and by
   `.ci/run` from `requirements.txt`.
 
@@ -933,6 +936,7 @@ Other targets:
 |---|---|
 | `spice/` | one leaf block a file; `mmd.sp` and `krest_top.sp` are the levels above |
 | `rtl/` | the logic, one module a file |
+| `flow/` | the logic's place-and-route flow: ORFS configuration, constraints, pin sides, the timing and power report, the activity run |
 | `model/` | the real-number models, `krest_rnm`, the runner `rnm.py`, the noise budget `budget.py` |
 | `bench/` | the bench scripts, the measurement code (`meas.py`), the ngspice runner (`sim.py`), the `d_cosim` wrapper (`cosim/`) |
 | `signoff/` | the configuration, the locked limits (a copy of the specification's), the pending list |

@@ -8,6 +8,8 @@ severity, the fix or the reason for none, the test or run that covers it, and wh
 in this release. Severity is high where the case stops lock, calibration or a binding row, and
 medium where it costs margin or run time. A status of "open" means the part that answers the
 case is not built or the row is missed; such a case stands on ``signoff/pending``.
+A figure from "the clean-clone rehearsal of ``.ci/run``" comes from the rehearsal on commit
+843f9e7 unless another commit is named.
 
 .. list-table::
    :header-rows: 1
@@ -132,7 +134,7 @@ case is not built or the row is missed; such a case stands on ``signoff/pending`
      - medium
      - CI took 74 min; the ff loop alone 72 CPU-min because trap failed and gear ran again. Fix: the loop ≤ 30 CPU-min a corner; DTC-off comparison moved to a make target; the step failure fixed at its cause.
      - ``cpu_s`` of the loop bench; ``make dtc-off``; CI wall time.
-     - Partly met: the DTC-off comparison is ``make dtc-off`` (``doc/runs/dtc_off_tt.txt``); the ff stop was traced to Newton failing at the bias's enable node, not fixed at its cause; ss and ff take the specification's two-run form, 14.5 and 18.7 CPU-min; tt keeps the whole transistor loop, 33.5 CPU-min with eight benches at once (29.9 alone) (``dr9`` on the pending list); CI 2734 s wall on 8 cores (the clean-clone rehearsal of ``.ci/run``).
+     - Partly met: the DTC-off comparison is ``make dtc-off`` (``doc/runs/dtc_off_tt.txt``); the ff stop was traced to Newton failing at the bias's enable node, not fixed at its cause; ss and ff take the specification's two-run form, 13.7 and 18.0 CPU-min; tt keeps the whole transistor loop, 33.9 CPU-min with eight benches at once on commit b099a95 (29.9 alone earlier) (``dr9`` on the pending list); CI 2975 s wall on 8 cores (the clean-clone rehearsal of ``.ci/run``).
    * - DR-20
      - high
      - A track of ±20 % cannot re-centre a 24 % drift plus half a band step. Fix: the track moves the main current −30 % to +40 %.
@@ -157,4 +159,4 @@ case is not built or the row is missed; such a case stands on ``signoff/pending`
      - medium
      - The benches' CPU added to 213 CPU-min before the block cases; on 2 cores over CI's 120 minutes. Fix: runs × CPU stated per bench, ≤ 200 CPU-min in all.
      - ``cpu_s`` of every bench; the CI wall time in ``.ci/run``'s last line.
-     - Met: 162.1 CPU-min by the benches' ``cpu_s`` and 6.1 more for the three fault runs in the clean-clone rehearsal of ``.ci/run`` (2734 s wall on 8 cores); every bench prints ``cpu_s``.
+     - Met: 171.9 CPU-min by the benches' ``cpu_s``, about 0.35 more for the outbuf deck and 23.2 for the four fault runs (17.5 of them the layout fault's flow) in the clean-clone rehearsal of ``.ci/run`` on commit b099a95 (2975 s wall on 8 cores), about 195 CPU-min in all; every command bench prints ``cpu_s`` (the outbuf deck was timed apart).

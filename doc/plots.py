@@ -82,12 +82,17 @@ def layout(run):
     found = sorted(run_folder("flow", run).glob("*/logic_layout.png"))
     if not found:
         sys.exit("no logic_layout.png: the flow bench did not finish")
-    fig, ax = plt.subplots(figsize=(4.0, 3.8))
+    fig, ax = plt.subplots(figsize=(3.2, 3.0))
     ax.imshow(plt.imread(found[0]))
     ax.set_axis_off()
-    ax.set_title("The logic after routing (flow bench, asap7)", fontsize=9)
+    ax.set_title("The logic after routing (flow bench, asap7)", fontsize=8)
     fig.tight_layout()
-    fig.savefig(IMG / "logic_layout.png", dpi=DPI)
+    fig.canvas.draw()
+
+    # save with a 64-colour palette: the routing's detail makes a full-colour PNG large
+    from PIL import Image
+    rgb = Image.fromarray(np.asarray(fig.canvas.buffer_rgba())[:, :, :3])
+    rgb.quantize(colors=64).save(IMG / "logic_layout.png", optimize=True)
     plt.close(fig)
 
 

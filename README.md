@@ -41,7 +41,7 @@ corner's figures; `make datasheet` writes it from its own runs:
 <!-- results:begin -->
 <!-- Written by doc/table.py from the typical-corner runs named below; the figures are also in doc/runs/. -->
 
-Runs: the typical corner of the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) on commit 843f9e7, 2026-12-22.
+Runs: the typical corner of the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) on commit b099a95, 2026-12-23.
 
 | Figure | Value | Limit | Row | Source | Run |
 |---|---|---|---|---|---|
@@ -55,7 +55,7 @@ Runs: the typical corner of the clean-clone rehearsal of `.ci/run` (`signoff run
 | fabs_ghz | 9.488 | — | — | schematic | band, tt -40 °C |
 | band_step_max_pct | 9.004 | — | — | schematic | band, tt -40 °C |
 | power_mw | 9.663 | — | — | schematic | band, tt -40 °C |
-| cpu_s | 96.94 | — | — | schematic | band, tt -40 °C |
+| cpu_s | 91.37 | — | — | schematic | band, tt -40 °C |
 | fmin_ghz | 3.345 GHz | ≤ 4 | range_low | schematic | band, tt 125 °C |
 | fmax_ghz | 9.877 GHz | ≥ 7 | range_high | schematic | band, tt 125 °C |
 | overlap_pct | 162.4 % | ≥ 20 | band_overlap | schematic | band, tt 125 °C |
@@ -66,23 +66,28 @@ Runs: the typical corner of the clean-clone rehearsal of `.ci/run` (`signoff run
 | fabs_ghz | 10.6 | — | — | schematic | band, tt 125 °C |
 | band_step_max_pct | 7.369 | — | — | schematic | band, tt 125 °C |
 | power_mw | 13.44 | — | — | schematic | band, tt 125 °C |
-| cpu_s | 92.18 | — | — | schematic | band, tt 125 °C |
+| cpu_s | 82.31 | — | — | schematic | band, tt 125 °C |
+| setup_slack_ps | 331 … 563.1 ps | ≥ 0 | logic_setup | extracted layout | flow, tt |
+| hold_slack_ps | 20.4 … 64.8 ps | ≥ 0 | logic_hold | extracted layout | flow, tt |
+| drc_violations | 0  | ≤ 0 | logic_drc | extracted layout | flow, tt |
+| power_mw | 0.372 mW | (stretch) | logic_power | extracted layout | flow, tt |
+| cpu_s | 961.7 | — | — | extracted layout | flow, tt |
 | gamma_ratio | 0.08557  | ≤ 0.25 | isf_dc | ISF estimate | isf, tt |
 | fom_db | -159.5 dB | ≤ -150 | ring_fom | ISF estimate | isf, tt |
 | pn1m_dbc | -93.69 | — | — | ISF estimate | isf, tt |
 | f1f3_khz | 47.94 | — | — | ISF estimate | isf, tt |
-| cpu_s | 252.1 | — | — | ISF estimate | isf, tt |
+| cpu_s | 237.6 | — | — | ISF estimate | isf, tt |
 | failures | 0  | ≤ 0 | logic | RTL on the model | logic, tt |
 | short_range_flagged | 1  | ≥ 1 | cal_short_flagged | RTL on the model | logic, tt |
-| cpu_s | 40.33 | — | — | RTL on the model | logic, tt |
-| phase_err_ps | 0.8122 ps | ≤ 10 | lock_typical | schematic | loop, tt |
-| phase_err_ps | 0.8122 ps | ≤ 10 | lock_transistors | schematic | loop, tt |
-| step_err_pct | 8.954 % | ≤ 20 | model_match | schematic | loop, tt |
+| cpu_s | 37.74 | — | — | RTL on the model | logic, tt |
+| phase_err_ps | 0.8647 ps | ≤ 10 | lock_typical | schematic | loop, tt |
+| phase_err_ps | 0.8647 ps | ≤ 10 | lock_transistors | schematic | loop, tt |
+| step_err_pct | 8.829 % | ≤ 20 | model_match | schematic | loop, tt |
 | power_mw | 11.73 mW | ≤ 32 | power | schematic | loop, tt |
 | settle_ns | 436 | — | — | schematic | loop, tt |
-| phase_err_mean_ps | 7.373 | — | — | schematic | loop, tt |
+| phase_err_mean_ps | 7.407 | — | — | schematic | loop, tt |
 | f_locked_ghz | 6.061 | — | — | schematic | loop, tt |
-| cpu_s | 2009 | — | — | schematic | loop, tt |
+| cpu_s | 2036 | — | — | schematic | loop, tt |
 | jitter_ps | 0.9599 ps | ≤ 5 | jitter | model, ISF estimate | model, tt |
 | spur_dbc | -44.64 dBc | ≤ -28 | spur | model | model, tt |
 | lock_us | 8.114 us | ≤ 20 | lock_time | model | model, tt |
@@ -102,25 +107,28 @@ Runs: the typical corner of the clean-clone rehearsal of `.ci/run` (`signoff run
 | jitter_dtc_ps | 0.05417 | — | — | model, ISF estimate | model, tt |
 | jitter_divider_ps | 0.1151 | — | — | model, ISF estimate | model, tt |
 | jitter_lms_ps | 0.05068 | — | — | model, ISF estimate | model, tt |
-| cpu_s | 679.7 | — | — | model | model, tt |
+| cpu_s | 666 | — | — | model | model, tt |
 
 <!-- results:end -->
 
 The second table holds every row over the three corners, from a whole `signoff run`, the test
-command of a clean clone with an empty HOME (`.ci/run` on commit 843f9e7, 2734 s wall on 8
-cores; a 6-CPU-min make target shared the machine for part of it). That run ended
-SIGNOFF OPEN: every row it judged is met, and the rows that fail are the ones not built yet,
-which stand on the pending list (`make pending`). lock_transistors and model_match come from
-the whole transistor loop at tt and from the specification's two-run form at ss and ff: their
-figures there are the settling run's (the transistor blocks around a behavioural ring and
-divider), and the same bench's transistor check counted right and corrected with the right
-sign (see the loop bench under Verification). The benches' `cpu_s` add to 162.1 CPU-min; the
-three fault runs add 6.1 (lpf_c2_large 4.3, pulse_rc_long 1.2, dtc_code_sign 0.6).
+command of a clean clone with an empty HOME (`.ci/run` on commit b099a95, 2975 s wall on 8
+cores). That run ended **SIGNOFF PASS**: all 37 rows and the goal are met, and all four faults
+are caught. The pending list (`make pending`) holds only the plan's targets that are still
+missed, none of which is a row. lock_transistors and model_match come from the whole
+transistor loop at tt and from the specification's two-run form at ss and ff: their figures
+there are the settling run's (the transistor blocks around a behavioural ring and divider),
+and the same bench's transistor check counted right and corrected with the right sign (see the
+loop bench under Verification). The benches' `cpu_s` add to 171.9 CPU-min, and the outbuf
+deck's six runs take about 0.35 CPU-min more (timed apart, since a deck prints no `cpu_s`). The
+four fault runs add 23.2 (pd_window_absolute 17.5, lpf_c2_large 4.0, pulse_rc_long 1.1,
+dtc_code_sign 0.5), so the whole run took about 195 CPU-min. In that run the flow bench used 2
+threads; it now uses 4, which shortens the layout fault's run at the end of the sign-off.
 
 <!-- corners:begin -->
 <!-- Written by doc/table.py from the report of a whole `signoff run`. -->
 
-From the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) on commit 843f9e7, 2026-12-22, 2734 s wall on 8 cores; verdict of that run: OPEN.
+From the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) on commit b099a95, 2026-12-23, 2975 s wall on 8 cores; verdict of that run: PASS.
 
 | Row | Limit | Source | Result |
 |---|---|---|---|
@@ -135,15 +143,15 @@ From the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) o
 | lock_time | ≤ 20 us | model | pass: 8.618 us (at most 20) at ss; 3 values from 8.114 to 8.618 |
 | bandwidth | ≥ 3 and ≤ 8 MHz | model | pass: 4.16603 MHz (at least 3, at most 8) at ss; 12 values from 4.166 to 5.7015 |
 | phase_margin | ≥ 50 deg | model | pass: 58.1984 deg (at least 50) at ff; 12 values from 58.198 to 60.614 |
-| lock_typical | ≤ 10 ps | schematic | pass: 0.81221 ps (at most 10) at tt |
-| lock_transistors | ≤ 10 ps | schematic | pass: 1.2031 ps (at most 10) at ss; 3 values from 0.19887 to 1.2031 |
-| model_match | ≤ 20 % | schematic | pass: 8.954 % (at most 20) at tt; 3 values from 5.195 to 8.954 |
+| lock_typical | ≤ 10 ps | schematic | pass: 0.86472 ps (at most 10) at tt |
+| lock_transistors | ≤ 10 ps | schematic | pass: 1.1983 ps (at most 10) at ss; 3 values from 0.37929 to 1.1983 |
+| model_match | ≤ 20 % | schematic | pass: 8.829 % (at most 20) at tt; 3 values from 5.091 to 8.829 |
 | power | ≤ 32 mW | schematic | pass: 11.735 mW (at most 32) at tt |
 | logic | ≤ 0  | RTL on the model | pass: 0 (at most 0) at tt |
 | cal_short_flagged | ≥ 1  | RTL on the model | pass: 1 (at least 1) at tt |
-| logic_setup | ≥ 0 ps | routed logic | fail: there is no [[bench]] named flow yet |
-| logic_hold | ≥ 0 ps | routed logic | fail: there is no [[bench]] named flow yet |
-| logic_drc | ≤ 0  | routed logic | fail: there is no [[bench]] named flow yet |
+| logic_setup | ≥ 0 ps | extracted layout | pass: 331 ps (at least 0) at tt; 2 values from 331 to 563.1 |
+| logic_hold | ≥ 0 ps | extracted layout | pass: 20.4 ps (at least 0) at tt; 2 values from 20.4 to 64.8 |
+| logic_drc | ≤ 0  | extracted layout | pass: 0 (at most 0) at tt |
 | model_asserts | ≤ 0  | model | pass: 0 (at most 0) at tt; 3 values from 0 to 0 |
 | offset_trim | ≥ 1  | model | pass: 1 (at least 1) at tt; 3 values from 1 to 1 |
 | offset_lock | ≥ 1  | model | pass: 1 (at least 1) at tt; 3 values from 1 to 1 |
@@ -160,22 +168,25 @@ From the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) o
 | dtc_fundamental | ≤ 0.4 ps | schematic | pass: 0.125 ps (at most 0.4) at ss; 3 values from 0.0505 to 0.125 |
 | dtc_table_fit | ≤ 0.25 ps | schematic | pass: 0.151 ps (at most 0.25) at ss; 3 values from 0.0278 to 0.151 |
 | bias_settle | ≤ 1 % | schematic | pass: 0.02423 % (at most 1) at ss; 3 values from 0.01263 to 0.02423 |
+| outbuf_duty | ≥ 45 and ≤ 55 % | schematic | pass: 51.79923 % (at least 45, at most 55) at ff temp=125; 6 values from 48.403 to 51.799 |
 
 CPU of each bench in that run (`cpu_s`, CPU-minutes), by corner and temperature:
 
 | Bench | Runs | CPU-min each | CPU-min in all |
 |---|---|---|---|
-| band | 6 | ff -40 1.6, ff 125 1.5, ss -40 1.6, ss 125 1.5, tt -40 1.6, tt 125 1.5 | 9.4 |
-| bias_start | 3 | ff 0.5, ss 0.5, tt 0.4 | 1.4 |
-| dtc | 3 | ff 4.8, ss 4.8, tt 4.6 | 14.2 |
-| dtc_edge | 3 | ff 0.4, ss 0.6, tt 0.4 | 1.4 |
-| isf | 3 | ff 4.2, ss 4.2, tt 4.2 | 12.6 |
-| logic | 1 | tt 0.7 | 0.7 |
-| loop | 3 | ff 18.7, ss 14.5, tt 33.5 | 66.7 |
-| loopgain | 1 | tt 3.8 | 3.8 |
-| mmd | 6 | ff -40 4.1, ff 125 4.1, ss -40 2.4, ss 125 2.6, tt -40 2.2, tt 125 2.4 | 17.8 |
-| model | 3 | ff 11.7, ss 11.1, tt 11.3 | 34.2 |
-| all | | | 162.1 |
+| band | 6 | ff -40 1.4, ff 125 1.4, ss -40 1.4, ss 125 1.4, tt -40 1.5, tt 125 1.4 | 8.6 |
+| bias_start | 3 | ff 0.4, ss 0.4, tt 0.3 | 1.1 |
+| dtc | 3 | ff 4.6, ss 4.6, tt 4.5 | 13.7 |
+| dtc_edge | 3 | ff 0.4, ss 0.4, tt 0.4 | 1.1 |
+| flow | 1 | tt 16.0 | 16.0 |
+| isf | 3 | ff 4.1, ss 4.1, tt 4.0 | 12.1 |
+| logic | 1 | tt 0.6 | 0.6 |
+| loop | 3 | ff 18.0, ss 13.7, tt 33.9 | 65.6 |
+| loopgain | 1 | tt 4.0 | 4.0 |
+| mmd | 6 | ff -40 3.5, ff 125 3.6, ss -40 2.2, ss 125 2.2, tt -40 2.3, tt 125 2.2 | 16.0 |
+| model | 3 | ff 11.1, ss 10.9, tt 11.1 | 33.1 |
+| outbuf | 6 | a deck, no cpu_s printed | — |
+| all | | | 171.9 |
 
 <!-- corners:end -->
 
@@ -203,7 +214,7 @@ rerun with it (`doc/runs/wires2.txt` names both runs).
 <!-- wires:begin -->
 <!-- Written by doc/table.py from a whole `signoff run` and doc/runs/wires2.txt. -->
 
-Wires = 1: the clean-clone rehearsal of `.ci/run` on commit 843f9e7, verdict OPEN. Wires = 2: `make wires2` (signoff run signoff/krest.toml -D wires=2) on commit 730e4c0; verdict FAIL.
+Wires = 1: the clean-clone rehearsal of `.ci/run` on commit b099a95, verdict PASS. Wires = 2: `make wires2` (signoff run signoff/krest.toml -D wires=2) on commit 730e4c0; verdict FAIL.
 
 | Row | Limit | Wires = 1 (worst corner) | Margin | Wires = 2 (worst corner) | Margin | Moved |
 |---|---|---|---|---|---|---|
@@ -218,15 +229,12 @@ Wires = 1: the clean-clone rehearsal of `.ci/run` on commit 843f9e7, verdict OPE
 | lock_time | ≤ 20 us | 8.618 us (ss) | 11.38 | 8.874 us (ff) | 11.13 | -0.256 |
 | bandwidth | ≥ 3 and ≤ 8 MHz | 4.166 MHz (ss) | 1.166 | 4.169 MHz (ss) | 1.169 | +0.00292 |
 | phase_margin | ≥ 50 deg | 58.2 deg (ff) | 8.198 | 58.14 deg (ff) | 8.139 | -0.059 |
-| lock_typical | ≤ 10 ps | 0.8122 ps (tt) | 9.188 | 1.112 ps (tt) | 8.888 | -0.3 |
-| lock_transistors | ≤ 10 ps | 1.203 ps (ss) | 8.797 | 1.164 ps (ss) | 8.836 | +0.0387 |
-| model_match | ≤ 20 % | 8.954 % (tt) | 11.05 | 10.41 % (tt) | 9.59 | -1.46 |
+| lock_typical | ≤ 10 ps | 0.8647 ps (tt) | 9.135 | 1.112 ps (tt) | 8.888 | -0.247 |
+| lock_transistors | ≤ 10 ps | 1.198 ps (ss) | 8.802 | 1.164 ps (ss) | 8.836 | +0.0339 |
+| model_match | ≤ 20 % | 8.829 % (tt) | 11.17 | 10.41 % (tt) | 9.59 | -1.58 |
 | power | ≤ 32 mW | 11.73 mW (tt) | 20.27 | 11.75 mW (tt) | 20.25 | -0.012 |
 | logic | ≤ 0  | 0  (tt) | 0 | 0  (tt) | 0 | +0 |
 | cal_short_flagged | ≥ 1  | 1  (tt) | 0 | 1  (tt) | 0 | +0 |
-| logic_setup | ≥ 0 ps | fail | — | fail | — | — |
-| logic_hold | ≥ 0 ps | fail | — | fail | — | — |
-| logic_drc | ≤ 0  | fail | — | fail | — | — |
 | model_asserts | ≤ 0  | 0  (tt) | 0 | 0  (ff) | 0 | +0 |
 | offset_trim | ≥ 1  | 1  (tt) | 0 | 1  (ff) | 0 | +0 |
 | offset_lock | ≥ 1  | 1  (tt) | 0 | 1  (ff) | 0 | +0 |
@@ -243,6 +251,7 @@ Wires = 1: the clean-clone rehearsal of `.ci/run` on commit 843f9e7, verdict OPE
 | dtc_fundamental | ≤ 0.4 ps | 0.125 ps (ss) | 0.275 | 0.1834 ps (ss) | 0.2166 | -0.0584 |
 | dtc_table_fit | ≤ 0.25 ps | 0.151 ps (ss) | 0.099 | 0.1715 ps (ss) | 0.0785 | -0.0205 |
 | bias_settle | ≤ 1 % | 0.02423 % (ss) | 0.9758 | 0.02422 % (ss) | 0.9758 | +1e-05 |
+| outbuf_duty | ≥ 45 and ≤ 55 % | 51.8 % (ff temp=125) | 3.201 | not run | — | — |
 
 <!-- wires:end -->
 
@@ -612,8 +621,9 @@ logic with no latch, and Verilator's lint is clean.
 
 The logic is placed and routed by the kit's stock OpenROAD flow (ORFS, platform asap7, RVT
 cells), run by `flow/flow.sh` as the `flow` bench. Synthesis maps to the slow corner's
-libraries, and timing repair works at the slow and fast corners together. The block has about
-4,400 cells, 489 of them flip-flops, on a die of about 37 µm square at 40 % utilisation. The
+libraries, and timing repair works at the slow and fast corners together. The routed block has
+5,103 cells, 489 of them flip-flops and 490 the tie cells of their unused set pins, on a die
+41.4 µm square at 44 % utilisation. The
 pins of the loop's nets face the analog top on the left edge, and the register port and status
 face the die on the right (`flow/pins.tcl`).
 
@@ -639,18 +649,20 @@ so glitches are not counted and the combinational share is a lower bound.
 
 | Figure | Value | Limit | Row | Run |
 |---|---|---|---|---|
-| setup slack, slow corner (SS, 0.63 V, 100 °C) | 330.9 ps | ≥ 0 | logic_setup | flow bench |
-| setup slack, fast corner (FF, 0.77 V, 25 °C) | 562.2 ps | ≥ 0 | logic_setup | flow bench |
-| hold slack, slow corner | 103.2 ps | ≥ 0 | logic_hold | flow bench |
-| hold slack, fast corner | 36.4 ps | ≥ 0 | logic_hold | flow bench |
+| setup slack, slow corner (SS, 0.63 V, 100 °C) | 331.0 ps | ≥ 0 | logic_setup | flow bench |
+| setup slack, fast corner (FF, 0.77 V, 25 °C) | 563.1 ps | ≥ 0 | logic_setup | flow bench |
+| hold slack, slow corner | 64.8 ps | ≥ 0 | logic_hold | flow bench |
+| hold slack, fast corner | 20.4 ps | ≥ 0 | logic_hold | flow bench |
 | design-rule violations after routing | 0 | ≤ 0 | logic_drc | flow bench |
-| power at tt (TT, 0.7 V), locked at 6.0625 GHz | 0.377 mW | stretch | logic_power | flow bench |
+| power at tt (TT, 0.7 V), locked at 6.0625 GHz | 0.372 mW | stretch | logic_power | flow bench |
 
-These figures come from `signoff sim signoff/krest.toml flow` at commit 0580e8d with the flow
-settings of commit 0dd2303 (the power step was run again on that routed block). The worst setup
-path runs from bfast, launched on the falling edge, to the register port's rdata. Vectorless
-activity (0.1 a cycle at the inputs, propagated) gives 3.7 mW for the same block, nearly all in
-the adders; the simulated figure replaces it.
+These figures come from the clean-clone rehearsal of `.ci/run` on commit b099a95, where the
+flow bench took 16.0 CPU-min, 11 of them in detailed routing. The worst setup path runs from
+bfast, launched on the falling edge, to the register port's rdata. The worst hold path ends at
+the sequencer's hold flop at the fast corner, repaired to a 30 ps margin before the derate.
+Vectorless activity (0.1 a cycle at the inputs, propagated) gives 3.7 mW for the same block,
+nearly all in the adders; the simulated figure replaces it. With the loop's 11.7 mW at tt the
+goal total_power_mw is 12.1 mW, within 32 mW.
 
 Note what the flow does not check:
 
@@ -921,7 +933,7 @@ Other targets:
 ### Tools the project needs
 
 - `signoff`, the project's sign-off. Its verdict is its last line, and only **SIGNOFF PASS** is
-  signed off. While rows stand on `signoff/pending` it ends **SIGNOFF OPEN**.
+  signed off. A failing row that stands on `signoff/pending` makes it end **SIGNOFF OPEN**.
 - ngspice 45 with OSDI (the kit's BSIM-CMG model) and XSPICE `d_cosim`, with Icarus Verilog's
   `ivlng` library for the logic in the loop.
 - Icarus Verilog 13 (the logic, the models, the RTL tests), Verilator (lint), Yosys.

@@ -892,7 +892,7 @@ that it turns a passing row into a failing one:
 | `dtc_code_sign` | the DTC code from the residue itself, round(r·g), the sign error of DR-1 | row logic (24 failures against 0) |
 | `lpf_c2_large` | the loop filter's C2 at C1/4 instead of C1/16, its pole near the crossover | row loopgain_margin (39° against 60°) |
 | `pulse_rc_long` | the one-shot's C1 at 1 pF instead of 100 fF, its RC a decade long: the DTC passes the whole high phase, the plain DTC of DR-4 | row dtc_quiet_at_launch (21 late cycles of 21 against 0, at tt, ss and ff) |
-| `pd_window_absolute` | in the flow's constraints, the latest landing of p and d written as the time they must land by (3.7 ns) instead of the margin before the next reference edge (300 ps) | row logic_setup |
+| `pd_window_absolute` | in the flow's constraints, the latest landing of p and d written as the time they must land by (3.7 ns) instead of the margin before the next reference edge (300 ps) | row logic_setup (−2072.5 ps against 331.0 ps) |
 
 The figures of `pulse_rc_long` come from `signoff sim signoff/krest.toml dtc_edge --corner
 tt,ss,ff -j 1` at commit 15dbd53, once on a copy with the patch applied and once without. With
@@ -928,7 +928,7 @@ Other targets:
 | `make dtc-spur CORNER=tt` | the dtc bench at one corner, then the model's spur words there with the DTC table of its worst-INL seed, recorded in `doc/runs/dtc_spur_CORNER.txt`; about 25 CPU-min |
 | `make wires2` | the whole sign-off with every local net's wire load doubled; each row's worst figure goes to `doc/runs/wires2.txt` |
 | `make crossings JOBS=2` | every block's shortest bench once at each crossing of the ranges (ss at −40 °C; ff at 125 °C and 0.665 V; ss with rfac = cfac = 0.8; ff with rfac = cfac = 1.2), misses included, recorded in `doc/runs/crossing_NAME.txt` |
-| `make check-blocks` | the design review's block cases at every corner, the pump check at every corner, the bang-bang flop and output-buffer checks at tt |
+| `make check-blocks` | the design review's block cases and the outbuf bench at every corner, the pump check at every corner, the bang-bang flop check at tt |
 
 ### Tools the project needs
 

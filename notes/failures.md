@@ -162,6 +162,14 @@ order met. Figures name the deck or bench that showed them.
   −1.02 after 160, −1.17 after 200). The loop does settle, so the bench was at fault, not
   `cp.sp`. Fix: the check chains 40-cycle settling runs until no loop node moves by 0.1 mV in
   one (`cp_settle_cycles_*`: 240 at ss, 0.2 V); −1.09 % there.
+- The model bench still fits the pump after one 40-cycle settling run. Measured at ss (commit
+  f1bfdc2, `model.pump` and `model.pump_at_start` called alone, one 40-cycle run against the
+  check's chained runs): at vdd/2, where the model fits its pump, −1.11 % both ways (80 cycles
+  chained, 59 CPU-s more); at the loop bench's start vctrl, 0.282 V, −1.01 % against −1.26 %;
+  at 0.20 V, which no bench of the model uses, +0.15 % against −1.09 %. The 0.25 points at the
+  loop bench's start move the model's static offset by about 0.2 ps (0.25 % of the 71 ps reset
+  width) against a 100 ps step. Not changed: chained settling would add 1 to 2 CPU-min a corner
+  to the model and loop benches, which the sign-off's CPU budget has no room for.
 
 - The flop check's skew list alternated in sign (+2, −2, +1, … +0.05, −0.05 ps), so a flop that
   toggled each cycle would pass it. With each small skew after a large one of the same sign

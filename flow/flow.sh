@@ -3,7 +3,7 @@
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=${SIGNOFF_DIR:-$root/build/flow}
-cores=${FLOW_CORES:-4}
+cores=${FLOW_CORES:-2}
 config=$root/flow/config.mk
 orfs=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$config" WORK_HOME="$work" NUM_CORES="$cores")
 results=$work/results/asap7/krest_logic/base

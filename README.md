@@ -122,8 +122,10 @@ and the same bench's transistor check counted right and corrected with the right
 loop bench under Verification). The benches' `cpu_s` add to 171.9 CPU-min, and the outbuf
 deck's six runs take about 0.35 CPU-min more (timed apart, since a deck prints no `cpu_s`). The
 four fault runs add 23.2 (pd_window_absolute 17.5, lpf_c2_large 4.0, pulse_rc_long 1.1,
-dtc_code_sign 0.5), so the whole run took about 195 CPU-min. In that run the flow bench used 2
-threads; it now uses 4, which shortens the layout fault's run at the end of the sign-off.
+dtc_code_sign 0.5), so the whole run took about 195 CPU-min. The flow bench uses 2 threads: with
+4 its run took 1079 CPU-s in a `signoff run --release` on commit 504ed3d and 1143 in
+`signoff sim signoff/krest.toml flow --corner tt` on f1bfdc2, against 962, and the bench and the layout
+fault together would take the sign-off past its 200 CPU-min.
 
 <!-- corners:begin -->
 <!-- Written by doc/table.py from the report of a whole `signoff run`. -->

@@ -20,7 +20,7 @@ SETTLE_MAX_NS = 1.8  # both transits over before the launch at 2 ns
 MAX_STEP = "2p"
 
 
-def bit_source(codes, bit, vdd):
+def bit_source(codes, bit, vdd, period=T_REF):
     """Smooth-step B-source of one d bit: cycle k's code is launched on the falling edge of
     cycle k-1, T_LAUNCH after its midpoint, with a ~20 ps edge. B-sources set no breakpoints:
     with PWL or PULSE sources ngspice stopped at one or another of the hundreds of breakpoints
@@ -29,7 +29,7 @@ def bit_source(codes, bit, vdd):
     for k in range(1, len(codes)):
         old, new = (codes[k - 1] >> bit) & 1, (codes[k] >> bit) & 1
         if new != old:
-            t = T_FIRST + (k - 1) * T_REF + T_REF / 2 + T_LAUNCH
+            t = T_FIRST + (k - 1) * period + T_REF / 2 + T_LAUNCH
             terms.append(f"{new - old:+d}*(1+tanh((time-{t:.12g})/{T_EDGE / 4:.6g}))")
     lines = [f"{((codes[0] >> bit) & 1) * 2}"] + terms
     body = "\n+ ".join(" ".join(lines[i:i + 6]) for i in range(0, len(lines), 6))

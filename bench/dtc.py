@@ -40,6 +40,9 @@ STEP_TRIALS = [(2e-12, OPTIONS), (1e-12, OPTIONS), (5e-12, OPTIONS), (10e-12, OP
                (20e-12, "method=gear maxord=2 rshunt=1e9 chgtol=1e-19"),
                (50e-12, "method=gear maxord=2 rshunt=1e9 chgtol=1e-19"),
                (100e-12, "method=gear maxord=2 rshunt=1e9 chgtol=1e-19")]
+# --window: each code's time in the sweep; the high phase and the launch 15 ps after it are
+# kept, the low phase cut, at the bench's step and at 1 ps
+WINDOW_TRIALS = [(2e-12, 4e-9), (2e-12, 3.5e-9), (2e-12, 3e-9), (1e-12, 4e-9), (1e-12, 3.5e-9)]
 
 
 def sigma_v(nfin, length):
@@ -74,19 +77,19 @@ def with_mismatch(ports, lines, name, seed):
     return "\n".join(out) + "\n", np.array(offsets)
 
 
-def deck(ctx, seeds, ports, copies, codes, name, step=MAX_STEP, options=OPTIONS):
+def deck(ctx, seeds, ports, copies, codes, name, step=MAX_STEP, options=OPTIONS, period=T_REF):
     """One transient through CODES: the reference, the code bits and, for each seed, a
     reference driver, pulse and DTC, loaded as in the loop and all with that seed's mismatch."""
     vdd = ctx.vdd
     run = [codes[0]] + list(codes)                # a warm-up cycle first
-    tstop = T_FIRST + len(run) * T_REF - 0.2e-9
+    tstop = T_FIRST + len(run) * period - 0.2e-9
     first, second = loop.REF_DRIVER
     edge = 20e-12
     out = ["* KREST dtc under mismatch", ctx.includes().rstrip(), ".include kit_cells.sp",
            f".include {copies}", f"Vdd vdd 0 {vdd}",
            f"Vref refs 0 pulse(0 {vdd} {T_FIRST - edge / 2:.9g} {edge:.3g} {edge:.3g} "
-           f"{T_REF / 2 - edge:.9g} {T_REF:.9g})"]
-    out += [check_dtc.bit_source(run, b, vdd) for b in range(NBITS)]
+           f"{T_REF / 2 - edge:.9g} {period:.9g})"]
+    out += [check_dtc.bit_source(run, b, vdd, period) for b in range(NBITS)]
     for s in seeds:
         n = {"vss": "0", "vdd": "vdd"}
         bits = " ".join(f"d{b}_{s}" for b in range(NBITS))
@@ -112,10 +115,10 @@ def deck(ctx, seeds, ports, copies, codes, name, step=MAX_STEP, options=OPTIONS)
     return "\n".join(out) + "\n", tstop
 
 
-def delays(t, v, vdd, count):
+def delays(t, v, vdd, count, period=T_REF):
     """Delay (s) of each of COUNT codes from its reference edge, from one copy's dref."""
     rise = meas.edges(t, v, vdd / 2, rising=True)
-    ref = T_FIRST + np.arange(count + 1) * T_REF
+    ref = T_FIRST + np.arange(count + 1) * period
     if rise.size != ref.size:
         raise meas.MeasError(f"{rise.size} rising dref edges in {ref.size} cycles")
     out = rise - ref
@@ -211,6 +214,24 @@ def sweep(ctx, seed):
     return 0
 
 
+def _trial(ctx, seeds, ports, codes, name, step, options, period=T_REF):
+    """One deck of --steps or --window: each seed's delays and ngspice's counts."""
+    text, tstop = deck(ctx, seeds, ports, ctx.dir / "copies.sp", codes, name, step, options,
+                       period)
+    log = ctx.run(name, text)
+    w = ctx.read(name, tstop)
+    d = [delays(w["time"], w[f"v(dref_{s})"], ctx.vdd, len(codes), period) for s in seeds]
+    count = {key: re.search(rf"{key} = (\d+)", log).group(1)
+             for key in ("Transient iterations", "Accepted timepoints", "Rejected timepoints")}
+    return d, count
+
+
+def _moved(d, base):
+    """Largest code-to-code change of delays D against BASE, and the first code's, a seed."""
+    return ([np.max(np.abs((x - x[0]) - (b - b[0]))) for x, b in zip(d, base)],
+            [x[0] - b[0] for x, b in zip(d, base)])
+
+
 def steps(ctx, seed, first, last):
     """--steps: codes FIRST..LAST-1 for the nominal copy and SEED under each of STEP_TRIALS;
     each trial's Newton iterations and points, and how far its delays move from the first's."""
@@ -219,24 +240,41 @@ def steps(ctx, seed, first, last):
     ports = copies(ctx, seeds)
     base = None
     for k, (step, options) in enumerate(STEP_TRIALS):
-        name = f"dtc_steps_{first}_{k}"
-        text, tstop = deck(ctx, seeds, ports, ctx.dir / "copies.sp", codes, name, step, options)
         head = f"trial {k}: step {step * 1e12:g} ps, {options}:"
         try:
-            log = ctx.run(name, text)
-            w = ctx.read(name, tstop)
-            d = [delays(w["time"], w[f"v(dref_{s})"], ctx.vdd, len(codes)) for s in seeds]
+            d, count = _trial(ctx, seeds, ports, codes, f"dtc_steps_{first}_{k}", step, options)
         except (sim.SimError, meas.MeasError) as err:
             print(f"{head} stopped ({str(err).split('; ')[-1]})", flush=True)
             continue
-        count = {key: re.search(rf"{key} = (\d+)", log).group(1)
-                 for key in ("Transient iterations", "Accepted timepoints", "Rejected timepoints")}
         base = d if base is None else base
-        moved = [np.max(np.abs((x - x[0]) - (b - b[0]))) for x, b in zip(d, base)]
-        shift = [x[0] - b[0] for x, b in zip(d, base)]
+        moved, shift = _moved(d, base)
         print(f"{head} {count['Transient iterations']} iterations, "
               f"{count['Accepted timepoints']} points, {count['Rejected timepoints']} rejected; "
               f"code-to-code delays moved by at most "
+              f"{' and '.join(f'{m * 1e12:.3f}' for m in moved)} ps, the first code's by "
+              f"{' and '.join(f'{x * 1e12:+.3f}' for x in shift)} ps (nominal, seed {seed})",
+              flush=True)
+    print(f"cpu_s = {sim.cpu_s():.1f}")
+    return 0
+
+
+def window(ctx, seed, first, last):
+    """--window: codes FIRST..LAST-1 for the nominal copy and SEED under each of WINDOW_TRIALS;
+    delays against the 4 ns period at the same step."""
+    seeds = (0, seed)
+    codes = list(range(first, last))
+    ports = copies(ctx, seeds)
+    base = {}
+    for k, (step, period) in enumerate(WINDOW_TRIALS):
+        t0 = sim.cpu_s()
+        d, count = _trial(ctx, seeds, ports, codes, f"dtc_window_{first}_{k}", step, OPTIONS,
+                          period)
+        base.setdefault(step, d)
+        moved, shift = _moved(d, base[step])
+        print(f"trial {k}: step {step * 1e12:g} ps, period {period * 1e9:g} ns: "
+              f"{sim.cpu_s() - t0:.1f} CPU s, {count['Transient iterations']} iterations, "
+              f"{count['Accepted timepoints']} points; against {T_REF * 1e9:g} ns at "
+              f"{step * 1e12:g} ps the code-to-code delays moved by at most "
               f"{' and '.join(f'{m * 1e12:.3f}' for m in moved)} ps, the first code's by "
               f"{' and '.join(f'{x * 1e12:+.3f}' for x in shift)} ps (nominal, seed {seed})",
               flush=True)
@@ -250,6 +288,8 @@ def main(argv):
         return sweep(ctx, int(argv[1]))
     if argv[:1] == ["--steps"]:
         return steps(ctx, *map(int, argv[1:4]))
+    if argv[:1] == ["--window"]:
+        return window(ctx, *map(int, argv[1:4]))
     seeds = (0,) + SEEDS
     print(f"dtc: {len(seeds)} copies (nominal and seeds {SEEDS[0]}..{SEEDS[-1]}), "
           f"{len(CODES)} codes, sigma {SIGMA_MIN_V * 1e3:g} mV/sqrt(nfin L/Lmin)", flush=True)

@@ -24,16 +24,32 @@ def bit_source(codes, bit, vdd, period=T_REF):
     """Smooth-step B-source of one d bit: cycle k's code is launched on the falling edge of
     cycle k-1, T_LAUNCH after its midpoint, with a ~20 ps edge. B-sources set no breakpoints:
     with PWL or PULSE sources ngspice stopped at one or another of the hundreds of breakpoints
-    with 'timestep too small', whatever the options."""
-    terms = []
+    with 'timestep too small', whatever the options. The expression is a tree of time tests
+    down to the bit's edge nearest in time, at least half a period from the next, where the
+    others' tanh are exactly +-1: the same values as the sum of all the edges, but ngspice
+    evaluates one branch, not all 512 terms a Newton iteration."""
+    edges = []                                     # (launch time, old, new)
     for k in range(1, len(codes)):
         old, new = (codes[k - 1] >> bit) & 1, (codes[k] >> bit) & 1
         if new != old:
-            t = T_FIRST + (k - 1) * period + T_REF / 2 + T_LAUNCH
-            terms.append(f"{new - old:+d}*(1+tanh((time-{t:.12g})/{T_EDGE / 4:.6g}))")
-    lines = [f"{((codes[0] >> bit) & 1) * 2}"] + terms
-    body = "\n+ ".join(" ".join(lines[i:i + 6]) for i in range(0, len(lines), 6))
-    return f"Bd{bit} s{bit} 0 V = {vdd / 2:.6g}*(\n+ {body})"
+            edges.append((T_FIRST + (k - 1) * period + T_REF / 2 + T_LAUNCH, old, new))
+    if not edges:
+        return f"Bd{bit} s{bit} 0 V = {vdd / 2:.6g}*{((codes[0] >> bit) & 1) * 2}"
+
+    def tree(lo, hi):
+        if lo == hi:
+            t, old, new = edges[lo]
+            return [f"({2 * old} {new - old:+d}*(1+tanh((time-{t:.12g})/{T_EDGE / 4:.6g})))"]
+        mid = (lo + hi) // 2
+        cut = (edges[mid][0] + edges[mid + 1][0]) / 2
+        return [f"(time<{cut:.12g} ?"] + tree(lo, mid) + [":"] + tree(mid + 1, hi) + [")"]
+
+    lines = [""]
+    for tok in tree(0, len(edges) - 1):
+        if lines[-1] and len(lines[-1]) + len(tok) > 90:
+            lines.append("")
+        lines[-1] += (" " if lines[-1] else "") + tok
+    return f"Bd{bit} s{bit} 0 V = {vdd / 2:.6g}*(\n+ " + "\n+ ".join(lines) + ")"
 
 
 def _ref_source(vdd):

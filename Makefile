@@ -50,7 +50,7 @@ dtc-off: deps
 	mv doc/runs/dtc_off_tt.txt.new doc/runs/dtc_off_tt.txt
 
 # The DTC's 512 codes in one transient for the nominal copy and one mismatch seed at one
-# corner, about 30 CPU-min; the dtc bench's fitted tables are checked against it.
+# corner, about 13 CPU-min; the dtc bench's fitted tables are checked against it.
 # make dtc-sweep CORNER=tt SEED=2
 CORNER ?= tt
 SEED ?= 2

@@ -898,6 +898,43 @@ at f45d22e). The standalone checks ran to exit 0; two of their figures fall outs
   codes 248–263 and 0.056–0.061 ps over codes 0–15 (and the first code by −0.13 to −0.38 ps),
   over the 0.02 ps the bench's figures may move. Half the work would still leave the 17 copies'
   512 codes near 1 CPU-h a corner. Not kept; the bench's deck is unchanged.
+  Attempt 2 (commit 91e8db5, `KREST_CORNER=tt python3 bench/dtc.py --window 2 0 16` and
+  `--window 2 248 264`): less time a code, the reference's 2 ns high phase and the code's launch
+  15 ps after it kept and the low phase cut. At 3.5 ns a code, 30363 points and 65929–66579
+  Newton iterations against 34613 and 74448–75076 at 4 ns (−12 %), 31.9 and 29.9 CPU s against
+  31.6 and 41.5 (two runs at once on a shared machine: CPU seconds scatter by about 20 %, the
+  counts do not); code-to-code delays moved by up to 0.057 and 0.046 ps over codes 0–15
+  (nominal, seed 2) and 0.011 and 0.007 ps over 248–263. At 3 ns, 26113 points (−25 %), 22.6 and
+  24.2 CPU s, moves of 0.145, 0.083, 0.075 and 0.060 ps. The DTC keeps no memory of the shorter
+  cycle: at the reference edge its nodes sit within 10 µV of the 4 ns run's, and at a 1 ps step
+  3.5 ns moves the delays by 0.004–0.006 ps. The pulse's RC does: it recovers through the whole
+  low phase (r 7.6 mV low at 3.5 ns, 44 mV at 3 ns), so dref comes 0.5 and 2.7 ps early, and an
+  edge moved against the 2 ps grid changes the grid's own error, which alternates with the
+  code's parity (0.023–0.037 ps against 1 ps over codes 0–15). So any change that moves the
+  edges by part of a step fails the 0.02 ps bar. A scratch driver outside the repository, at 2
+  ps on the same codes: the five load gates as 0.512 fF (their charge over the swing at tt)
+  moved the delays by 0.018–0.046 ps; the reference inverters replaced by the ideal source by
+  0.008–0.018 ps, with 7.6–8.1 % more iterations; `bypass=1` changed nothing (the kit's OSDI
+  devices are never bypassed); gear with chgtol = 1e-19 and trtol = 1 at 20 ps rejected
+  5825–5969 points, took 73150–75483 iterations and moved 0.002–0.039 ps. Newton takes 2.15
+  iterations a point and ngspice at least 2, so looser tolerances could save at most 7 %. Not
+  kept; the sweep's deck is unchanged.
+  Attempt 3 (commit 13a70ec, make dtc-sweep's command `KREST_CORNER=tt python3 bench/dtc.py
+  --sweep 2`): the code bits' sources. Each was the sum of one tanh step an edge of its bit,
+  1022 terms over the nine bits at 512 codes, all evaluated at every Newton iteration: 13.7 CPU
+  s for the nine sources alone over 34409 points, about 0.2 ms an iteration, near a third of the
+  two-copy deck. Each source is now a tree of time tests down to the edge nearest in time; the
+  other edges are at least half a period away, where tanh is exactly ±1, so the waveforms are
+  the same to the bit (written out for both forms) and the sources alone take 0.7 s. The
+  two-copy deck through all 512 codes, cut after 16: 38.3 and 42.1 CPU s before, 27.3 and 30.5
+  after, the same 74452 iterations and 34613 points. Codes 0–15 and 248–263 (nominal, seed 2):
+  the same iterations and points as the 2 ps deck and delays moved by 0.000 ps, the first code's
+  too. make dtc-sweep: 1032565 points, 2244685 iterations and 789.7 CPU s against the 990.9
+  recorded before, every other figure of `doc/runs/dtc_sweep_tt.txt` the same. The 17 copies
+  share the sources, so there the cut is about 5 %: 17 copies through 512 codes, cut after 16,
+  take 8.54 ms a point (295.7 CPU s, the scratch driver on 13a70ec), so the plan's 512 codes a
+  seed take about 1.03 million points and 2.45 CPU-h a corner (2.6 with the sum), against the
+  plan's 10 CPU-min. Kept; the plan's 512 codes a seed stay out of CI.
 - The track's centring loop still spreads over the corners (pending `track_unity`; plan about
   1 kHz). Attempts 1 and 2 are under revision 2 above: 80 pF with an 8 nA tail (1.11, 0.44 and
   1.90 kHz at tt, ss and ff), then a PTAT-squared tail (1.14, 0.84 and 1.25 kHz), not kept.

@@ -427,7 +427,8 @@ offset (`delvtrand`, σ = 15 mV/√(nfin·L/Lmin)) and runs the nominal copy and
 side by side in one transient, each from its own pair of the kit's reference inverters, as in
 the loop. dref drives the five gates it drives in the loop, those of the PFD's ref input and
 the BBPD's clock. The codes come from the logic's launch time through 1 kΩ. ngspice needs a
-2 ps step with the kit's devices, so all 512 codes a seed would take over 2 CPU-h a corner: the
+2 ps step with the kit's devices, so all 512 codes a seed would take about 2.45 CPU-h a corner
+(three ways to cut it are recorded in the failure notes): the
 bench measures 20 codes a seed (each bit alone, the carries into bits 7 and 8, both ends and a
 spread) and fits each seed's 512-entry table to them, as each bit's weight and a bow in the
 code. It prints the shortest range, the largest INL after gain trim (about the table's

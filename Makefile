@@ -49,6 +49,15 @@ dtc-off: deps
 	  KREST_CORNER=tt $(PY) bench/loop.py --dtc-off; } > doc/runs/dtc_off_tt.txt.new
 	mv doc/runs/dtc_off_tt.txt.new doc/runs/dtc_off_tt.txt
 
+# The whole transistor loop at tt, 200 reference cycles from dref's first edge 100 ps late, about
+# 30 CPU-min; CI runs the two-run form. Recorded in doc/runs/loop_whole_tt.txt.
+.PHONY: loop-whole
+loop-whole: deps
+	set -o pipefail; \
+	{ echo "# make loop-whole: KREST_CORNER=tt $(PY) bench/loop.py (corner tt, commit $$(git rev-parse --short HEAD))"; \
+	  KREST_CORNER=tt $(PY) bench/loop.py; } > doc/runs/loop_whole_tt.txt.new
+	mv doc/runs/loop_whole_tt.txt.new doc/runs/loop_whole_tt.txt
+
 # The DTC's 512 codes in one transient for the nominal copy and one mismatch seed at one
 # corner, about 13 CPU-min; the dtc bench's fitted tables are checked against it.
 # make dtc-sweep CORNER=tt SEED=2

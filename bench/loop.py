@@ -40,8 +40,8 @@ F_TOLERANCE = 5e-5                            # loaded ring within this of F_OUT
 # Integration by corner. At ff -40 C trap stops with "timestep too small" at some div edges
 # (see the datasheet); gear runs there. The deck states its method and the bench prints it.
 METHOD = {"ff": "gear"}
-# The specification's two-run form, at the corners where the whole loop takes over 30 CPU-min
-TWO_RUN = {"ss", "ff"}
+# The specification's two-run form: the whole loop takes over 30 CPU-min at every corner in CI
+TWO_RUN = {"tt", "ss", "ff"}
 CYCLES_CHECK = 10
 STEP_CHECK = 20e-12
 SETTLE_MAX_STEP = 4e-12                        # no 6 GHz node; 8 ps moves the error by 0.4 ps

@@ -49,13 +49,19 @@ def tuning(run):
 
 
 def lock(run):
+    # the whole transistor loop, or the two-run form's settling run
     found = sorted(run_folder("loop", run).glob("tt*/loop_pfd_error.txt"))
+    label = "transistors"
     if not found:
-        sys.exit("no loop_pfd_error.txt at tt: the loop bench did not finish")
+        found = sorted(run_folder("loop", run).glob("tt*/settle_pfd_error.txt"))
+        label = "transistor blocks, behavioural ring and divider (settling run)"
+    if not found:
+        sys.exit("no loop_pfd_error.txt or settle_pfd_error.txt at tt: the loop bench did not "
+                 "finish")
     folder = found[0].parent
     fig, ax = plt.subplots(figsize=SIZE)
     tx = np.loadtxt(found[0])
-    ax.plot((tx[:, 0] - tx[0, 0]) * 1e9, tx[:, 1], ".", ms=2, label="transistors")
+    ax.plot((tx[:, 0] - tx[0, 0]) * 1e9, tx[:, 1], ".", ms=2, label=label)
     model = folder / "model_step_pfd_error.txt"
     if model.exists():
         m = np.loadtxt(model)

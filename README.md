@@ -41,7 +41,7 @@ corner's figures; `make datasheet` writes it from its own runs:
 <!-- results:begin -->
 <!-- Written by doc/table.py from the typical-corner runs named below; the figures are also in doc/runs/. -->
 
-Runs: the typical corner of the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) on commit b099a95, 2026-12-23.
+Runs: the typical corner of the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) on commit e7248d2, 2026-12-23.
 
 | Figure | Value | Limit | Row | Source | Run |
 |---|---|---|---|---|---|
@@ -55,7 +55,7 @@ Runs: the typical corner of the clean-clone rehearsal of `.ci/run` (`signoff run
 | fabs_ghz | 9.488 | — | — | schematic | band, tt -40 °C |
 | band_step_max_pct | 9.004 | — | — | schematic | band, tt -40 °C |
 | power_mw | 9.663 | — | — | schematic | band, tt -40 °C |
-| cpu_s | 91.37 | — | — | schematic | band, tt -40 °C |
+| cpu_s | 103.5 | — | — | schematic | band, tt -40 °C |
 | fmin_ghz | 3.345 GHz | ≤ 4 | range_low | schematic | band, tt 125 °C |
 | fmax_ghz | 9.877 GHz | ≥ 7 | range_high | schematic | band, tt 125 °C |
 | overlap_pct | 162.4 % | ≥ 20 | band_overlap | schematic | band, tt 125 °C |
@@ -66,20 +66,20 @@ Runs: the typical corner of the clean-clone rehearsal of `.ci/run` (`signoff run
 | fabs_ghz | 10.6 | — | — | schematic | band, tt 125 °C |
 | band_step_max_pct | 7.369 | — | — | schematic | band, tt 125 °C |
 | power_mw | 13.44 | — | — | schematic | band, tt 125 °C |
-| cpu_s | 82.31 | — | — | schematic | band, tt 125 °C |
+| cpu_s | 90.56 | — | — | schematic | band, tt 125 °C |
 | setup_slack_ps | 331 … 563.1 ps | ≥ 0 | logic_setup | extracted layout | flow, tt |
 | hold_slack_ps | 20.4 … 64.8 ps | ≥ 0 | logic_hold | extracted layout | flow, tt |
 | drc_violations | 0  | ≤ 0 | logic_drc | extracted layout | flow, tt |
 | power_mw | 0.372 mW | (stretch) | logic_power | extracted layout | flow, tt |
-| cpu_s | 961.7 | — | — | extracted layout | flow, tt |
+| cpu_s | 1014 | — | — | extracted layout | flow, tt |
 | gamma_ratio | 0.08557  | ≤ 0.25 | isf_dc | ISF estimate | isf, tt |
 | fom_db | -159.5 dB | ≤ -150 | ring_fom | ISF estimate | isf, tt |
 | pn1m_dbc | -93.69 | — | — | ISF estimate | isf, tt |
 | f1f3_khz | 47.94 | — | — | ISF estimate | isf, tt |
-| cpu_s | 237.6 | — | — | ISF estimate | isf, tt |
+| cpu_s | 282.7 | — | — | ISF estimate | isf, tt |
 | failures | 0  | ≤ 0 | logic | RTL on the model | logic, tt |
 | short_range_flagged | 1  | ≥ 1 | cal_short_flagged | RTL on the model | logic, tt |
-| cpu_s | 37.74 | — | — | RTL on the model | logic, tt |
+| cpu_s | 40.53 | — | — | RTL on the model | logic, tt |
 | phase_err_ps | 0.8647 ps | ≤ 10 | lock_typical | schematic | loop, tt |
 | phase_err_ps | 0.8647 ps | ≤ 10 | lock_transistors | schematic | loop, tt |
 | step_err_pct | 8.829 % | ≤ 20 | model_match | schematic | loop, tt |
@@ -87,7 +87,7 @@ Runs: the typical corner of the clean-clone rehearsal of `.ci/run` (`signoff run
 | settle_ns | 436 | — | — | schematic | loop, tt |
 | phase_err_mean_ps | 7.407 | — | — | schematic | loop, tt |
 | f_locked_ghz | 6.061 | — | — | schematic | loop, tt |
-| cpu_s | 2036 | — | — | schematic | loop, tt |
+| cpu_s | 2095 | — | — | schematic | loop, tt |
 | jitter_ps | 0.9599 ps | ≤ 5 | jitter | model, ISF estimate | model, tt |
 | spur_dbc | -44.64 dBc | ≤ -28 | spur | model | model, tt |
 | lock_us | 8.114 us | ≤ 20 | lock_time | model | model, tt |
@@ -107,7 +107,7 @@ Runs: the typical corner of the clean-clone rehearsal of `.ci/run` (`signoff run
 | jitter_dtc_ps | 0.05417 | — | — | model, ISF estimate | model, tt |
 | jitter_divider_ps | 0.1151 | — | — | model, ISF estimate | model, tt |
 | jitter_lms_ps | 0.05068 | — | — | model, ISF estimate | model, tt |
-| cpu_s | 666 | — | — | model | model, tt |
+| cpu_s | 760.9 | — | — | model | model, tt |
 
 <!-- results:end -->
 
@@ -130,7 +130,7 @@ fault together would take the sign-off past its 200 CPU-min.
 <!-- corners:begin -->
 <!-- Written by doc/table.py from the report of a whole `signoff run`. -->
 
-From the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) on commit b099a95, 2026-12-23, 2975 s wall on 8 cores; verdict of that run: PASS.
+From the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) on commit e7248d2, 2026-12-23, 2999 s wall on 8 cores; verdict of that run: PASS.
 
 | Row | Limit | Source | Result |
 |---|---|---|---|
@@ -176,19 +176,19 @@ CPU of each bench in that run (`cpu_s`, CPU-minutes), by corner and temperature:
 
 | Bench | Runs | CPU-min each | CPU-min in all |
 |---|---|---|---|
-| band | 6 | ff -40 1.4, ff 125 1.4, ss -40 1.4, ss 125 1.4, tt -40 1.5, tt 125 1.4 | 8.6 |
+| band | 6 | ff -40 1.7, ff 125 1.5, ss -40 1.7, ss 125 1.6, tt -40 1.7, tt 125 1.5 | 9.7 |
 | bias_start | 3 | ff 0.4, ss 0.4, tt 0.3 | 1.1 |
-| dtc | 3 | ff 4.6, ss 4.6, tt 4.5 | 13.7 |
-| dtc_edge | 3 | ff 0.4, ss 0.4, tt 0.4 | 1.1 |
-| flow | 1 | tt 16.0 | 16.0 |
-| isf | 3 | ff 4.1, ss 4.1, tt 4.0 | 12.1 |
-| logic | 1 | tt 0.6 | 0.6 |
-| loop | 3 | ff 18.0, ss 13.7, tt 33.9 | 65.6 |
-| loopgain | 1 | tt 4.0 | 4.0 |
-| mmd | 6 | ff -40 3.5, ff 125 3.6, ss -40 2.2, ss 125 2.2, tt -40 2.3, tt 125 2.2 | 16.0 |
-| model | 3 | ff 11.1, ss 10.9, tt 11.1 | 33.1 |
+| dtc | 3 | ff 4.7, ss 5.1, tt 5.1 | 14.9 |
+| dtc_edge | 3 | ff 0.4, ss 0.3, tt 0.3 | 1.0 |
+| flow | 1 | tt 16.9 | 16.9 |
+| isf | 3 | ff 4.9, ss 4.3, tt 4.7 | 13.9 |
+| logic | 1 | tt 0.7 | 0.7 |
+| loop | 3 | ff 18.7, ss 14.7, tt 34.9 | 68.3 |
+| loopgain | 1 | tt 4.2 | 4.2 |
+| mmd | 6 | ff -40 3.9, ff 125 3.7, ss -40 2.6, ss 125 2.5, tt -40 2.5, tt 125 2.6 | 17.7 |
+| model | 3 | ff 12.4, ss 12.0, tt 12.7 | 37.1 |
 | outbuf | 6 | a deck, no cpu_s printed | — |
-| all | | | 171.9 |
+| all | | | 185.5 |
 
 <!-- corners:end -->
 
@@ -216,7 +216,7 @@ rerun with it (`doc/runs/wires2.txt` names both runs).
 <!-- wires:begin -->
 <!-- Written by doc/table.py from a whole `signoff run` and doc/runs/wires2.txt. -->
 
-Wires = 1: the clean-clone rehearsal of `.ci/run` on commit b099a95, verdict PASS. Wires = 2: `make wires2` (signoff run signoff/krest.toml -D wires=2) on commit 730e4c0; verdict FAIL.
+Wires = 1: the clean-clone rehearsal of `.ci/run` on commit e7248d2, verdict PASS. Wires = 2: `make wires2` (signoff run signoff/krest.toml -D wires=2) on commit 730e4c0; verdict FAIL.
 
 | Row | Limit | Wires = 1 (worst corner) | Margin | Wires = 2 (worst corner) | Margin | Moved |
 |---|---|---|---|---|---|---|
@@ -793,7 +793,7 @@ needs in its own run folder.
 | `band` | the ring's frequency per band over the control window; the band held after lock with the track running, from both temperature ends, over −40 … 125 °C and ±5 % supply | range_low, range_high, band_overlap, band_hold |
 | `isf` | the ring's ISF by charge kicks and its device noise along the cycle | isf_dc, ring_fom |
 | `model` | the block fit and the real-number model: cold starts at 4.0, 5.0, 6.0625 and 7.0 GHz, the spur words from a cold g with the track held, the review cases, the noise budget | jitter, spur, lock_time, bandwidth, phase_margin and the review cases' rows |
-| `loop` | the block fit, then the whole transistor loop with the logic in it, from the measured state with dref's first edge 100 ps late, 200 reference cycles (at ss and ff the specification's two-run form); the model's response to the same step | lock_typical, lock_transistors, power, model_match |
+| `loop` | the block fit, then the loop with the logic in it, from the measured state with dref's first edge 100 ps late, in the specification's two-run form (200 reference cycles of the transistor blocks around a behavioural ring and divider, then ten cycles of the whole transistor loop); the model's response to the same step | lock_typical, lock_transistors, power, model_match |
 | `logic` | the real logic around the models at nominal parameters, ten self-checking cases | logic, cal_short_flagged |
 | `loopgain` | the linear loop at the band bench's lock points, at tt (the short bench of the loop filter's fault) | loopgain_bandwidth, loopgain_margin |
 | `dtc` | the pulse and DTC under mismatch, driven as in the loop: the nominal copy and 16 fixed seeds in one transient of 20 codes, each seed's 512-entry table fitted to them | dtc_range, dtc_inl, dtc_fundamental, dtc_table_fit |
@@ -815,10 +815,10 @@ from lock reads: the start band's tuning as a line through 6.0625 GHz at the sta
 the measured Kv/f, the pump at the start vctrl scaled to vbc's current, the filter, and the DTC
 codes the word uses; the rest stays at the nominal parameters.
 
-**The two-run form at ss and ff.** There the whole transistor loop takes over 30 CPU-min (34.4 at
-ss in the earlier clean-clone rehearsal of CI; at ff it did not finish within 45 minutes with
-gear, and trap stops at 16 ns), so the specification's two runs serve in its place, and the
-bench prints `two_run = 1`:
+**The two-run form.** The whole transistor loop takes over 30 CPU-min at every corner in CI
+(34.9 at tt in the clean-clone rehearsal of `.ci/run` on commit e7248d2, 34.4 at ss in an
+earlier one; at ff it did not finish within 45 minutes with gear, and trap stops at 16 ns), so
+the specification's two runs serve in its place, and the bench prints `two_run = 1`:
 
 - The settling run keeps every transistor block of the loop but the ring, the divider and the
   output buffer. The ring becomes a phase integrator fitted at the corner (the loaded ring's
@@ -842,7 +842,8 @@ bench prints `two_run = 1`:
   bench fails unless every interval counts right, the gap shrinks and vctrl moves down in the
   late run against the early one.
 
-The whole loop at tt stays on transistors, with trap integration, and the settling run uses
+The whole transistor loop at tt, 200 cycles with trap integration, runs outside CI as `make
+loop-whole` (`doc/runs/loop_whole_tt.txt`; see "Set-up and commands"). The settling run uses
 trap at every corner (with gear at ff its time step collapsed at div's edges). The transistor
 check at ff runs gear: with trap, Newton fails at the bias block's enable node, which rests
 within 1 µV of vss, at some divider edges. A looser voltage tolerance would move the tt
@@ -926,6 +927,7 @@ Other targets:
 | Command | What it does |
 |---|---|
 | `make model FREQ=5.5` | the model's cold start, spur and jitter at the word nearest FREQ (GHz), at tt; the jitter by source is in `budget.json` in its run folder |
+| `make loop-whole` | the whole transistor loop at tt, 200 reference cycles from dref's first edge 100 ps late, with no model, recorded in `doc/runs/loop_whole_tt.txt`; about 30 CPU-min |
 | `make dtc-off` | the transistor loop at tt with the DTC on and with its code held at 0 (DR-1), recorded in `doc/runs/dtc_off_tt.txt`; about 50 CPU-min |
 | `make dtc-sweep CORNER=tt SEED=2` | the DTC's 512 codes in one transient for the nominal copy and one mismatch seed, and each table fitted to the dtc bench's 20 codes checked against the codes left out of the fit, recorded in `doc/runs/dtc_sweep_CORNER.txt`; about 13 CPU-min |
 | `make dtc-spur CORNER=tt` | the dtc bench at one corner, then the model's spur words there with the DTC table of its worst-INL seed, recorded in `doc/runs/dtc_spur_CORNER.txt`; about 25 CPU-min |

@@ -742,6 +742,16 @@ each time down to 3.3e-23 s).
   21.3 CPU-min in the clean-clone rehearsal of CI on 2026-12-22. tt keeps the whole transistor
   loop, over 30 CPU-min when eight benches share the machine; listed as `dr9`. The trap stop at
   ff (Newton at the bias's enable node, above) is not fixed at its cause.
+- The clean-clone rehearsal of CI on commit e7248d2 took about 206 CPU-min, over the sign-off's
+  200: the benches' `cpu_s` 185.5 (the whole loop at tt 34.9), the outbuf deck about 0.35 and
+  the four faults 20.5. The same benches took 171.9 on commit b099a95 on the machine before;
+  here every bench ran 5 to 15 % longer, and the whole loop at tt alone set the run's length
+  (it started 5 minutes in, and the faults start after the last bench). Fix: the two-run form
+  at tt too, as the specification allows where the whole loop would take over 30 minutes a
+  corner. At tt it took 12.8 CPU-min (`signoff sim signoff/krest.toml loop --corner tt`,
+  commit 32db4be): phase_err_ps 0.43, settle_ns 388, step_err_pct 5.0 %, the check's 18 of 18
+  intervals counted, its gap 40.0 to 25.5 ps, vctrl −0.66 mV, and power 11.71 mW. The whole
+  loop at tt stays as `make loop-whole`.
 
 ## The doubled wire loads (`make wires2`)
 

@@ -192,6 +192,25 @@ CPU of each bench in that run (`cpu_s`, CPU-minutes), by corner and temperature:
 
 <!-- corners:end -->
 
+### Release verdict
+
+`signoff run signoff/krest.toml --release -j 8` ran once for this release, on commit fb6c3eb in
+a clean clone beside a copy of the specification's folder, on 2026-12-23 (2037 s wall on 8
+cores, with `make loop-whole` running beside it). Its last line was **SIGNOFF PASS**, with
+nothing left open. Its list:
+
+| Check | Result |
+|---|---|
+| lock | pass: 2 of 2 (the limits file equals the specification's locked copy, and the configuration includes it) |
+| spec | pass: 37 of 37 rows, 1495 s |
+| goals | pass: 1 of 1, total_power_mw 12.084 mW (within 32) |
+| faults | pass: 4 of 4 caught, 541 s |
+| logic, liberty, arcs, reference | not applicable: KREST has no Liberty view; its rows are judged by the project's benches |
+| rebuilt | not applicable: no committed view is rebuilt |
+
+The plan's targets on the pending list are not rows, so the release does not judge them; each
+stands there with its best figure and its attempts (see "Set-up and commands").
+
 ### Wire loads
 
 No analog block is drawn on this kit, so every local net carries an estimated wire load of
@@ -843,7 +862,9 @@ the specification's two runs serve in its place, and the bench prints `two_run =
   late run against the early one.
 
 The whole transistor loop at tt, 200 cycles with trap integration, runs outside CI as `make
-loop-whole` (`doc/runs/loop_whole_tt.txt`; see "Set-up and commands"). The settling run uses
+loop-whole` (`doc/runs/loop_whole_tt.txt`; see "Set-up and commands"). On commit fb6c3eb it
+settled in 436 ns to 0.86 ps rms about its mean, locked at 11.74 mW, in 28.8 CPU-min (run
+beside the release's sign-off). The settling run uses
 trap at every corner (with gear at ff its time step collapsed at div's edges). The transistor
 check at ff runs gear: with trap, Newton fails at the bias block's enable node, which rests
 within 1 µV of vss, at some divider edges. A looser voltage tolerance would move the tt

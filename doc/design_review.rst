@@ -44,7 +44,7 @@ A figure from "the clean-clone rehearsal of ``.ci/run``" comes from the rehearsa
      - medium
      - The loop bench started from band and vctrl only, with g read-only. Fix: g writable, a ``resume`` entry, the bench starts from the full measured state.
      - Loop bench start (``loop.start_state``); rows lock_transistors and model_match.
-     - Met: ``lock_transistors`` 0.81 ps at tt (whole transistor loop), 1.20 and 0.20 ps at ss and ff (the specification's two-run form: the settling run, with the transistor check counting 18 of 18 divider intervals right and the late run's error gap shrinking, 40 to 28 ps at ss and 39.7 to 25.3 ps at ff) (the clean-clone rehearsal of ``.ci/run``). ``model_match``: see DR-18.
+     - Met: ``lock_transistors`` 0.43, 1.20 and 0.38 ps at tt, ss and ff (the specification's two-run form: the settling run, with the transistor check counting 18 of 18 divider intervals right and the late run's error gap shrinking, 40.0 to 25.5, 40.1 to 28.0 and 39.8 to 25.3 ps) (the clean-clone rehearsal of ``.ci/run`` on commit eb48c49); the whole transistor loop at tt, 0.86 ps (``make loop-whole`` on commit fb6c3eb). ``model_match``: see DR-18.
    * - DR-6
      - high
      - A one-sided binary search leaves the target a whole step away; acquire had no exit at the range ends. Fix: count both bracketing bands and keep the nearer; on acquire timeout, step the band by the count's sign.
@@ -129,12 +129,12 @@ A figure from "the clean-clone rehearsal of ``.ci/run``" comes from the rehearsa
      - medium
      - The loop bench trimmed its start until aligned, so it showed lock held, never reached. Fix: start from the measured state with dref's first edge 100 ps late.
      - Loop bench ``settle_ns``, ``phase_err_ps`` over the last 0.3 µs, ``step_err_pct`` (row model_match).
-     - Met: ``settle_ns`` 436, 424 and 336 and ``step_err_pct`` 8.95, 5.20 and 6.90 % at tt, ss and ff (tt the whole transistor loop, ss and ff the two-run form's settling run; the clean-clone rehearsal of ``.ci/run``). The whole transistor loop at ss had given 24.6 %; the attempts are in ``notes/failures.md``.
+     - Met: ``settle_ns`` 388, 424 and 340 and ``step_err_pct`` 5.01, 5.09 and 6.92 % at tt, ss and ff (the two-run form's settling run; the clean-clone rehearsal of ``.ci/run`` on commit eb48c49); the whole transistor loop at tt settles in 436 ns (``make loop-whole`` on commit fb6c3eb), and gave ``step_err_pct`` 8.95 % in the rehearsal on 843f9e7. The whole transistor loop at ss had given 24.6 %; the attempts are in ``notes/failures.md``.
    * - DR-19
      - medium
      - CI took 74 min; the ff loop alone 72 CPU-min because trap failed and gear ran again. Fix: the loop ≤ 30 CPU-min a corner; DTC-off comparison moved to a make target; the step failure fixed at its cause.
      - ``cpu_s`` of the loop bench; ``make dtc-off``; CI wall time.
-     - Partly met: the DTC-off comparison is ``make dtc-off`` (``doc/runs/dtc_off_tt.txt``); the ff stop was traced to Newton failing at the bias's enable node, not fixed at its cause; ss and ff take the specification's two-run form, 13.7 and 18.0 CPU-min; tt keeps the whole transistor loop, 33.9 CPU-min with eight benches at once on commit b099a95 (29.9 alone earlier) (``dr9`` on the pending list); CI 2975 s wall on 8 cores (the clean-clone rehearsal of ``.ci/run``).
+     - Partly met: the DTC-off comparison is ``make dtc-off`` (``doc/runs/dtc_off_tt.txt``); every corner takes the specification's two-run form, 14.2, 13.8 and 18.9 CPU-min at tt, ss and ff, and ``.ci/run`` took 2453 s on 8 cores (the clean-clone rehearsal on commit eb48c49); the whole transistor loop at tt, 34.9 CPU-min in CI on commit e7248d2, runs as ``make loop-whole``; the ff stop was traced to Newton failing at the bias's enable node, not fixed at its cause (``dr9`` on the pending list).
    * - DR-20
      - high
      - A track of ±20 % cannot re-centre a 24 % drift plus half a band step. Fix: the track moves the main current −30 % to +40 %.
@@ -159,4 +159,4 @@ A figure from "the clean-clone rehearsal of ``.ci/run``" comes from the rehearsa
      - medium
      - The benches' CPU added to 213 CPU-min before the block cases; on 2 cores over CI's 120 minutes. Fix: runs × CPU stated per bench, ≤ 200 CPU-min in all.
      - ``cpu_s`` of every bench; the CI wall time in ``.ci/run``'s last line.
-     - Met: 171.9 CPU-min by the benches' ``cpu_s``, about 0.35 more for the outbuf deck and 23.2 for the four fault runs (17.5 of them the layout fault's flow) in the clean-clone rehearsal of ``.ci/run`` on commit b099a95 (2975 s wall on 8 cores), about 195 CPU-min in all; every command bench prints ``cpu_s`` (the outbuf deck was timed apart).
+     - Met: 149.6 CPU-min by the benches' ``cpu_s``, about 0.35 more for the outbuf deck and 21.9 for the four fault runs (16.2 of them the layout fault's flow) in the clean-clone rehearsal of ``.ci/run`` on commit eb48c49 (2453 s on 8 cores), about 172 CPU-min in all; the rehearsal on e7248d2, before the two-run form at tt, took about 206; every command bench prints ``cpu_s`` (the outbuf deck was timed apart).

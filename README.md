@@ -41,7 +41,7 @@ corner's figures; `make datasheet` writes it from its own runs:
 <!-- results:begin -->
 <!-- Written by doc/table.py from the typical-corner runs named below; the figures are also in doc/runs/. -->
 
-Runs: the typical corner of the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) on commit e7248d2, 2026-12-23.
+Runs: the typical corner of the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) on commit eb48c49, 2026-12-23.
 
 | Figure | Value | Limit | Row | Source | Run |
 |---|---|---|---|---|---|
@@ -55,7 +55,7 @@ Runs: the typical corner of the clean-clone rehearsal of `.ci/run` (`signoff run
 | fabs_ghz | 9.488 | — | — | schematic | band, tt -40 °C |
 | band_step_max_pct | 9.004 | — | — | schematic | band, tt -40 °C |
 | power_mw | 9.663 | — | — | schematic | band, tt -40 °C |
-| cpu_s | 103.5 | — | — | schematic | band, tt -40 °C |
+| cpu_s | 94.1 | — | — | schematic | band, tt -40 °C |
 | fmin_ghz | 3.345 GHz | ≤ 4 | range_low | schematic | band, tt 125 °C |
 | fmax_ghz | 9.877 GHz | ≥ 7 | range_high | schematic | band, tt 125 °C |
 | overlap_pct | 162.4 % | ≥ 20 | band_overlap | schematic | band, tt 125 °C |
@@ -66,28 +66,28 @@ Runs: the typical corner of the clean-clone rehearsal of `.ci/run` (`signoff run
 | fabs_ghz | 10.6 | — | — | schematic | band, tt 125 °C |
 | band_step_max_pct | 7.369 | — | — | schematic | band, tt 125 °C |
 | power_mw | 13.44 | — | — | schematic | band, tt 125 °C |
-| cpu_s | 90.56 | — | — | schematic | band, tt 125 °C |
+| cpu_s | 89 | — | — | schematic | band, tt 125 °C |
 | setup_slack_ps | 331 … 563.1 ps | ≥ 0 | logic_setup | extracted layout | flow, tt |
 | hold_slack_ps | 20.4 … 64.8 ps | ≥ 0 | logic_hold | extracted layout | flow, tt |
 | drc_violations | 0  | ≤ 0 | logic_drc | extracted layout | flow, tt |
 | power_mw | 0.372 mW | (stretch) | logic_power | extracted layout | flow, tt |
-| cpu_s | 1014 | — | — | extracted layout | flow, tt |
+| cpu_s | 888.4 | — | — | extracted layout | flow, tt |
 | gamma_ratio | 0.08557  | ≤ 0.25 | isf_dc | ISF estimate | isf, tt |
 | fom_db | -159.5 dB | ≤ -150 | ring_fom | ISF estimate | isf, tt |
 | pn1m_dbc | -93.69 | — | — | ISF estimate | isf, tt |
 | f1f3_khz | 47.94 | — | — | ISF estimate | isf, tt |
-| cpu_s | 282.7 | — | — | ISF estimate | isf, tt |
+| cpu_s | 240.6 | — | — | ISF estimate | isf, tt |
 | failures | 0  | ≤ 0 | logic | RTL on the model | logic, tt |
 | short_range_flagged | 1  | ≥ 1 | cal_short_flagged | RTL on the model | logic, tt |
-| cpu_s | 40.53 | — | — | RTL on the model | logic, tt |
-| phase_err_ps | 0.8647 ps | ≤ 10 | lock_typical | schematic | loop, tt |
-| phase_err_ps | 0.8647 ps | ≤ 10 | lock_transistors | schematic | loop, tt |
-| step_err_pct | 8.829 % | ≤ 20 | model_match | schematic | loop, tt |
-| power_mw | 11.73 mW | ≤ 32 | power | schematic | loop, tt |
-| settle_ns | 436 | — | — | schematic | loop, tt |
-| phase_err_mean_ps | 7.407 | — | — | schematic | loop, tt |
+| cpu_s | 34.76 | — | — | RTL on the model | logic, tt |
+| phase_err_ps | 0.4318 ps | ≤ 10 | lock_typical | schematic | loop, tt |
+| phase_err_ps | 0.4318 ps | ≤ 10 | lock_transistors | schematic | loop, tt |
+| step_err_pct | 5.007 % | ≤ 20 | model_match | schematic | loop, tt |
+| power_mw | 11.71 mW | ≤ 32 | power | schematic | loop, tt |
+| settle_ns | 388 | — | — | schematic | loop, tt |
+| phase_err_mean_ps | 0.6171 | — | — | schematic | loop, tt |
 | f_locked_ghz | 6.061 | — | — | schematic | loop, tt |
-| cpu_s | 2095 | — | — | schematic | loop, tt |
+| cpu_s | 852.9 | — | — | schematic | loop, tt |
 | jitter_ps | 0.9599 ps | ≤ 5 | jitter | model, ISF estimate | model, tt |
 | spur_dbc | -44.64 dBc | ≤ -28 | spur | model | model, tt |
 | lock_us | 8.114 us | ≤ 20 | lock_time | model | model, tt |
@@ -107,30 +107,30 @@ Runs: the typical corner of the clean-clone rehearsal of `.ci/run` (`signoff run
 | jitter_dtc_ps | 0.05417 | — | — | model, ISF estimate | model, tt |
 | jitter_divider_ps | 0.1151 | — | — | model, ISF estimate | model, tt |
 | jitter_lms_ps | 0.05068 | — | — | model, ISF estimate | model, tt |
-| cpu_s | 760.9 | — | — | model | model, tt |
+| cpu_s | 630.7 | — | — | model | model, tt |
 
 <!-- results:end -->
 
 The second table holds every row over the three corners, from a whole `signoff run`, the test
-command of a clean clone with an empty HOME (`.ci/run` on commit b099a95, 2975 s wall on 8
-cores). That run ended **SIGNOFF PASS**: all 37 rows and the goal are met, and all four faults
-are caught. The pending list (`make pending`) holds only the plan's targets that are still
-missed, none of which is a row. lock_transistors and model_match come from the whole
-transistor loop at tt and from the specification's two-run form at ss and ff: their figures
-there are the settling run's (the transistor blocks around a behavioural ring and divider),
-and the same bench's transistor check counted right and corrected with the right sign (see the
-loop bench under Verification). The benches' `cpu_s` add to 171.9 CPU-min, and the outbuf
-deck's six runs take about 0.35 CPU-min more (timed apart, since a deck prints no `cpu_s`). The
-four fault runs add 23.2 (pd_window_absolute 17.5, lpf_c2_large 4.0, pulse_rc_long 1.1,
-dtc_code_sign 0.5), so the whole run took about 195 CPU-min. The flow bench uses 2 threads: with
-4 its run took 1079 CPU-s in a `signoff run --release` on commit 504ed3d and 1143 in
-`signoff sim signoff/krest.toml flow --corner tt` on f1bfdc2, against 962, and the bench and the layout
-fault together would take the sign-off past its 200 CPU-min.
+command of a clean clone with an empty HOME (`.ci/run` on commit eb48c49: 2453 s in all on 8
+cores, 2146 s of them in `make test`). That run ended **SIGNOFF PASS**: all 37 rows and the goal
+are met, and all four faults are caught. The pending list (`make pending`) holds only the plan's
+targets that are still missed, none of which is a row. lock_transistors, model_match and power
+come from the specification's two-run form at every corner: phase error and step from the
+settling run (the transistor blocks around a behavioural ring and divider), power from the
+transistor check's ten cycles of the whole transistor loop, which counted right and corrected
+with the right sign (see the loop bench under Verification). The benches' `cpu_s` add to
+149.6 CPU-min, and the outbuf deck's six runs take about 0.35 CPU-min more (timed apart, since
+a deck prints no `cpu_s`). The four fault runs add 21.9 (pd_window_absolute 16.2, lpf_c2_large
+3.9, pulse_rc_long 1.1, dtc_code_sign 0.6), so the whole run took about 172 CPU-min. The flow
+bench uses 2 threads: with 4 its run took 1079 CPU-s in a `signoff run --release` on commit
+504ed3d and 1143 in `signoff sim signoff/krest.toml flow --corner tt` on f1bfdc2, against 890
+to 1014 with 2.
 
 <!-- corners:begin -->
 <!-- Written by doc/table.py from the report of a whole `signoff run`. -->
 
-From the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) on commit e7248d2, 2026-12-23, 2999 s wall on 8 cores; verdict of that run: PASS.
+From the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) on commit eb48c49, 2026-12-23, 2146 s for make test on 8 cores; verdict of that run: PASS.
 
 | Row | Limit | Source | Result |
 |---|---|---|---|
@@ -145,10 +145,10 @@ From the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) o
 | lock_time | ≤ 20 us | model | pass: 8.618 us (at most 20) at ss; 3 values from 8.114 to 8.618 |
 | bandwidth | ≥ 3 and ≤ 8 MHz | model | pass: 4.16603 MHz (at least 3, at most 8) at ss; 12 values from 4.166 to 5.7015 |
 | phase_margin | ≥ 50 deg | model | pass: 58.1984 deg (at least 50) at ff; 12 values from 58.198 to 60.614 |
-| lock_typical | ≤ 10 ps | schematic | pass: 0.86472 ps (at most 10) at tt |
+| lock_typical | ≤ 10 ps | schematic | pass: 0.43179 ps (at most 10) at tt |
 | lock_transistors | ≤ 10 ps | schematic | pass: 1.1983 ps (at most 10) at ss; 3 values from 0.37929 to 1.1983 |
-| model_match | ≤ 20 % | schematic | pass: 8.829 % (at most 20) at tt; 3 values from 5.091 to 8.829 |
-| power | ≤ 32 mW | schematic | pass: 11.735 mW (at most 32) at tt |
+| model_match | ≤ 20 % | schematic | pass: 6.92 % (at most 20) at ff; 3 values from 5.007 to 6.92 |
+| power | ≤ 32 mW | schematic | pass: 11.712 mW (at most 32) at tt |
 | logic | ≤ 0  | RTL on the model | pass: 0 (at most 0) at tt |
 | cal_short_flagged | ≥ 1  | RTL on the model | pass: 1 (at least 1) at tt |
 | logic_setup | ≥ 0 ps | extracted layout | pass: 331 ps (at least 0) at tt; 2 values from 331 to 563.1 |
@@ -176,19 +176,19 @@ CPU of each bench in that run (`cpu_s`, CPU-minutes), by corner and temperature:
 
 | Bench | Runs | CPU-min each | CPU-min in all |
 |---|---|---|---|
-| band | 6 | ff -40 1.7, ff 125 1.5, ss -40 1.7, ss 125 1.6, tt -40 1.7, tt 125 1.5 | 9.7 |
-| bias_start | 3 | ff 0.4, ss 0.4, tt 0.3 | 1.1 |
-| dtc | 3 | ff 4.7, ss 5.1, tt 5.1 | 14.9 |
-| dtc_edge | 3 | ff 0.4, ss 0.3, tt 0.3 | 1.0 |
-| flow | 1 | tt 16.9 | 16.9 |
-| isf | 3 | ff 4.9, ss 4.3, tt 4.7 | 13.9 |
-| logic | 1 | tt 0.7 | 0.7 |
-| loop | 3 | ff 18.7, ss 14.7, tt 34.9 | 68.3 |
-| loopgain | 1 | tt 4.2 | 4.2 |
-| mmd | 6 | ff -40 3.9, ff 125 3.7, ss -40 2.6, ss 125 2.5, tt -40 2.5, tt 125 2.6 | 17.7 |
-| model | 3 | ff 12.4, ss 12.0, tt 12.7 | 37.1 |
+| band | 6 | ff -40 1.5, ff 125 1.5, ss -40 1.6, ss 125 1.4, tt -40 1.6, tt 125 1.5 | 9.1 |
+| bias_start | 3 | ff 0.4, ss 0.4, tt 0.4 | 1.1 |
+| dtc | 3 | ff 4.1, ss 4.1, tt 4.1 | 12.3 |
+| dtc_edge | 3 | ff 0.3, ss 0.3, tt 0.4 | 1.1 |
+| flow | 1 | tt 14.8 | 14.8 |
+| isf | 3 | ff 4.0, ss 4.1, tt 4.0 | 12.1 |
+| logic | 1 | tt 0.6 | 0.6 |
+| loop | 3 | ff 18.9, ss 13.8, tt 14.2 | 47.0 |
+| loopgain | 1 | tt 3.6 | 3.6 |
+| mmd | 6 | ff -40 4.1, ff 125 3.9, ss -40 2.2, ss 125 2.3, tt -40 2.1, tt 125 2.2 | 16.9 |
+| model | 3 | ff 10.4, ss 10.3, tt 10.5 | 31.1 |
 | outbuf | 6 | a deck, no cpu_s printed | — |
-| all | | | 185.5 |
+| all | | | 149.6 |
 
 <!-- corners:end -->
 
@@ -221,7 +221,9 @@ No analog block is drawn on this kit, so every local net carries an estimated wi
 The doubled load costs little where the nodes are large. The ring's gain hardly moves: the
 band bench's Kv/f at the window's centre is 0.606 to 1.098 /V over the corners and
 temperatures at wires = 2, as at wires = 1 within 0.3 %, so the loop needed no re-centring,
-and no row misses at wires = 2. The DTC moves most. Its capacitors are drawn so that each
+and no row misses at wires = 2. The loop bench's tt figures at wires = 1 come from the two-run
+form and those at wires = 2 (commit 730e4c0) from the whole transistor loop, so their moves at
+tt (lock_typical, model_match, power) mix the two runs. The DTC moves most. Its capacitors are drawn so that each
 bit's on-off step is binary with the nominal load on its plate, and doubling that load shifts
 every bit's step by about 0.1 fF. Its INL under mismatch rises to 1.02, 1.09 and 0.80 ps at tt,
 ss and ff (0.97, 1.02 and 0.77 ps for the nominal copy), within the 1.5 ps limit but over the
@@ -235,7 +237,7 @@ rerun with it (`doc/runs/wires2.txt` names both runs).
 <!-- wires:begin -->
 <!-- Written by doc/table.py from a whole `signoff run` and doc/runs/wires2.txt. -->
 
-Wires = 1: the clean-clone rehearsal of `.ci/run` on commit e7248d2, verdict PASS. Wires = 2: `make wires2` (signoff run signoff/krest.toml -D wires=2) on commit 730e4c0; verdict FAIL.
+Wires = 1: the clean-clone rehearsal of `.ci/run` on commit eb48c49, verdict PASS. Wires = 2: `make wires2` (signoff run signoff/krest.toml -D wires=2) on commit 730e4c0; verdict FAIL.
 
 | Row | Limit | Wires = 1 (worst corner) | Margin | Wires = 2 (worst corner) | Margin | Moved |
 |---|---|---|---|---|---|---|
@@ -250,10 +252,10 @@ Wires = 1: the clean-clone rehearsal of `.ci/run` on commit e7248d2, verdict PAS
 | lock_time | ≤ 20 us | 8.618 us (ss) | 11.38 | 8.874 us (ff) | 11.13 | -0.256 |
 | bandwidth | ≥ 3 and ≤ 8 MHz | 4.166 MHz (ss) | 1.166 | 4.169 MHz (ss) | 1.169 | +0.00292 |
 | phase_margin | ≥ 50 deg | 58.2 deg (ff) | 8.198 | 58.14 deg (ff) | 8.139 | -0.059 |
-| lock_typical | ≤ 10 ps | 0.8647 ps (tt) | 9.135 | 1.112 ps (tt) | 8.888 | -0.247 |
+| lock_typical | ≤ 10 ps | 0.4318 ps (tt) | 9.568 | 1.112 ps (tt) | 8.888 | -0.68 |
 | lock_transistors | ≤ 10 ps | 1.198 ps (ss) | 8.802 | 1.164 ps (ss) | 8.836 | +0.0339 |
-| model_match | ≤ 20 % | 8.829 % (tt) | 11.17 | 10.41 % (tt) | 9.59 | -1.58 |
-| power | ≤ 32 mW | 11.73 mW (tt) | 20.27 | 11.75 mW (tt) | 20.25 | -0.012 |
+| model_match | ≤ 20 % | 6.92 % (ff) | 13.08 | 10.41 % (tt) | 9.59 | -3.49 |
+| power | ≤ 32 mW | 11.71 mW (tt) | 20.29 | 11.75 mW (tt) | 20.25 | -0.035 |
 | logic | ≤ 0  | 0  (tt) | 0 | 0  (tt) | 0 | +0 |
 | cal_short_flagged | ≥ 1  | 1  (tt) | 0 | 1  (tt) | 0 | +0 |
 | model_asserts | ≤ 0  | 0  (tt) | 0 | 0  (ff) | 0 | +0 |
@@ -278,7 +280,7 @@ Wires = 1: the clean-clone rehearsal of `.ci/run` on commit e7248d2, verdict PAS
 
 ![Ring tuning per band at tt, −40 and 125 °C](doc/img/tuning_tt.png)
 
-![The transistor loop and the model from a 100 ps phase step at 6.0625 GHz, tt](doc/img/lock_tt.png)
+![The loop bench's settling run (transistor blocks, behavioural ring and divider) and the model from a 100 ps phase step at 6.0625 GHz, tt](doc/img/lock_tt.png)
 
 ![Output phase noise by source at 6.0625 GHz, tt (model, ISF estimate)](doc/img/noise_tt.png)
 
@@ -678,8 +680,9 @@ so glitches are not counted and the combinational share is a lower bound.
 | design-rule violations after routing | 0 | ≤ 0 | logic_drc | flow bench |
 | power at tt (TT, 0.7 V), locked at 6.0625 GHz | 0.372 mW | stretch | logic_power | flow bench |
 
-These figures come from the clean-clone rehearsal of `.ci/run` on commit b099a95, where the
-flow bench took 16.0 CPU-min, 11 of them in detailed routing. The worst setup path runs from
+These figures come from the clean-clone rehearsal of `.ci/run` on commit eb48c49, where the
+flow bench took 14.8 CPU-min; in the rehearsal on e7248d2 detailed routing took 11.8 of its
+16.9. The worst setup path runs from
 bfast, launched on the falling edge, to the register port's rdata. The worst hold path ends at
 the sequencer's hold flop at the fast corner, repaired to a 30 ps margin before the derate.
 Vectorless activity (0.1 a cycle at the inputs, propagated) gives 3.7 mW for the same block,

@@ -3,7 +3,8 @@ KREST design review table
 
 This table keeps the result of the design reviews of the plan and of the first transistor loop:
 DR-1 to DR-14 (the plan), R2-1 to R2-4 (the second review's cases), DR-15 to DR-19 (the first
-loop) and DR-20 to DR-24 (revision 2 of the plan). Each row gives the failing case, its
+loop), DR-20 to DR-24 (revision 2 of the plan) and DR-25 to DR-32 (revision 3: supply rejection,
+spread spectrum and the loop bench's records, not built in this release). Each row gives the failing case, its
 severity, the fix or the reason for none, the test or run that covers it, and where it stands
 in this release. Severity is high where the case stops lock, calibration or a binding row, and
 medium where it costs margin or run time. A status of "open" means the part that answers the
@@ -160,3 +161,43 @@ A figure from "the clean-clone rehearsal of ``.ci/run``" comes from the rehearsa
      - The benches' CPU added to 213 CPU-min before the block cases; on 2 cores over CI's 120 minutes. Fix: runs × CPU stated per bench, ≤ 200 CPU-min in all.
      - ``cpu_s`` of every bench; the CI wall time in ``.ci/run``'s last line.
      - Met: 149.6 CPU-min by the benches' ``cpu_s``, about 0.35 more for the outbuf deck and 21.9 for the four fault runs (16.2 of them the layout fault's flow) in the clean-clone rehearsal of ``.ci/run`` on commit eb48c49 (2453 s on 8 cores), about 172 CPU-min in all; the rehearsal on e7248d2, before the two-run form at tt, took about 206; every command bench prints ``cpu_s`` (the outbuf deck was timed apart).
+   * - DR-25
+     - high
+     - A 10 mV supply step moves the landed ring −1.45 % (Kvdd/f −1.45 /V, 1.7 × Kv/f); 1 mV rms of white supply noise adds 19 ps rms through the loop. Fix: supply rejection (revision 3): a supply bench, a compensation that holds over temperature, the budget's supply line.
+     - Rows supply_pushing and supply_jitter; the supply bench at every corner and both temperatures.
+     - Open: supply rejection is not built in this release; both rows stand on ``signoff/pending``.
+   * - DR-26
+     - high
+     - SSC at an integer word leaves g at its reset (206.25 codes against 145), a (1 − r)·60 ps sawtooth of 7–17 ps rms; the LMS's sign threshold under SSC is wrong. Fix: integer and near-integer words calibrate at the quarter word and scale g before the ramp; the tracking LMS runs whenever SSC is on, threshold at ½.
+     - Row ssc_jitter at 5.0, 6.0625 and 7.0 GHz at every corner; logic bench case "SSC at F = 0".
+     - Open: spread spectrum is not built in this release; the ssc rows stand on ``signoff/pending``.
+   * - DR-27
+     - high
+     - N = 16 with 0.5 % down-spread dips to 15.94 and the divider runs at ÷31; a new word under SSC kept the old step. Fix: refuse such words with SSC off and a status bit; recompute the step on every new word; a new word or loss of lock returns the ramp to 0.
+     - Logic bench: SSC on at 24.25, then 16.0625 (refused, relocked) and 28.0625.
+     - Open: spread spectrum is not built in this release.
+   * - DR-28
+     - medium
+     - ``f_locked_ghz`` reads 6.0609 GHz for a 6.0625 GHz word: it averages div edges over a window that is not a whole number of residue patterns. Fix: measure over whole patterns or from ck.
+     - A measurement-code test on a synthetic fractional divider sequence.
+     - Open: not mended; the loop bench still prints 6.0608–6.0609 GHz at tt, ss and ff (the clean-clone rehearsal of ``.ci/run`` on commit eb48c49) and ``make loop-whole`` 6.0609 GHz.
+   * - DR-29
+     - medium
+     - The transistor loop settles at +7.4 ps mean PFD error with the trim at its preset, the model near 0: the model's pump does not carry the transistors' static offset. Fix: find its cause; the model's pump reproduces it before trim; the datasheet shows the offset loop taking it out.
+     - The loop bench prints the model's static offset beside the transistors'.
+     - Open: not answered in this release; ``make loop-whole`` on commit fb6c3eb gives ``phase_err_mean_ps`` 7.41.
+   * - DR-30
+     - high
+     - Under SSC the loop follows the ramp with a constant PFD error (2.8 ps at tt, 5 ps at ss for 0.5 %) that flips at every turn; the offset loop chases it and the trim swings ±14 … 23 of ±32 LSB. Fix: a slope term in the offset loop learned from bb against the ramp's direction; the 1.0 % setting dropped.
+     - Row ssc_jitter ≤ 5 ps at every corner; the trim never at a rail.
+     - Open: spread spectrum is not built in this release.
+   * - DR-31
+     - high
+     - The capacitive split's gain follows gm/I, which moves about ±22 % from −40 to 125 °C; a fixed k leaves ±0.3 /V at the ends, and the fine path is not compensated. Fix: the bench runs both temperature ends first; a gain that follows temperature or a regulator; supply_pushing ≤ 0.14 /V.
+     - Supply bench at −40 and 125 °C at every corner; row supply_jitter at every corner.
+     - Open: supply rejection is not built in this release.
+   * - DR-32
+     - medium
+     - Five supply tones of one period each cost 10 … 40 CPU-min a point, 60 … 240 CPU-min on a CI of 168. Fix: kvdd from the 60 ns step, the frequency dependence from an ``.ac`` of vco_bias alone, one 100 MHz tone; the slower tones a make target.
+     - The supply bench's ``cpu_s`` ≤ 3 min a point; the whole run ≤ 200 CPU-min.
+     - Open: the supply bench is not built; the whole run took about 172 CPU-min without it (the clean-clone rehearsal of ``.ci/run`` on commit eb48c49).

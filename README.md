@@ -114,8 +114,9 @@ Runs: the typical corner of the clean-clone rehearsal of `.ci/run` (`signoff run
 The second table holds every row over the three corners, from a whole `signoff run`, the test
 command of a clean clone with an empty HOME (`.ci/run` on commit eb48c49: 2453 s in all on 8
 cores, 2146 s of them in `make test`). That run ended **SIGNOFF PASS**: all 37 rows and the goal
-are met, and all four faults are caught. The pending list (`make pending`) holds only the plan's
-targets that are still missed, none of which is a row. lock_transistors, model_match and power
+are met, and all four faults are caught. The pending list (`make pending`) holds the plan's targets
+that are still missed and the specification's revision-3 rows, supply rejection and spread
+spectrum, not built in this release. lock_transistors, model_match and power
 come from the specification's two-run form at every corner: phase error and step from the
 settling run (the transistor blocks around a behavioural ring and divider), power from the
 transistor check's ten cycles of the whole transistor loop, which counted right and corrected
@@ -208,8 +209,10 @@ nothing left open. Its list:
 | logic, liberty, arcs, reference | not applicable: KREST has no Liberty view; its rows are judged by the project's benches |
 | rebuilt | not applicable: no committed view is rebuilt |
 
-The plan's targets on the pending list are not rows, so the release does not judge them; each
-stands there with its best figure and its attempts (see "Set-up and commands").
+The release judges the rows of the locked limits file. The pending list also holds the plan's
+targets that are still missed, each with its best figure and its attempts, and the
+specification's revision-3 rows (supply_pushing, supply_jitter and the ssc rows), which are not
+in that file and not built in this release.
 
 ### Wire loads
 

@@ -415,7 +415,8 @@ def closed_loop(ctx, start, cycles=CYCLES, dtc=True, tag="loop", settling=False,
         "phase_err_mean_ps": mean * 1e12,
         "phase_err_pp_ps": float(np.ptp(last)) * 1e12,
         "power_mw": -meas.mean_power(t, w["i(vdd)"], ctx.vdd, t0, t1) * 1e3,
-        "f_locked_ghz": (divw.size - 1) / (divw[-1] - divw[0]) * (F_OUT / F_REF) / 1e9,
+        "f_locked_ghz": meas.locked_frequency(divw, F_OUT / F_REF,
+                                              meas.pattern_length(F_WORD)) / 1e9,
         "vctrl_locked_v": float(np.mean(w["v(vctrl)"][t >= t0])),
         "probe_cpu_s": probe_cpu, "run_cpu_s": cpu, "cycles": int(ref.size),
         "method": "trap" if settling else method(ctx), "wave": w, "settling": settling,
@@ -570,7 +571,8 @@ def print_loop(figures):
         keys.append("power_mw")                     # the settling run has no ring
     for key in keys:
         if not math.isnan(figures[key]):
-            print(f"{key} = {figures[key]:.5g}")
+            digits = 7 if key == "f_locked_ghz" else 5      # 0.1 ppm of the word
+            print(f"{key} = {figures[key]:.{digits}g}")
     if figures["settling"]:
         print(f"settle_div_whole = {figures['div_steps'][0]}")
         print(f"settle_div_intervals = {figures['div_steps'][1]}")

@@ -1,5 +1,7 @@
 """Measurements on simulated waveforms, phase-noise profiles and phase sequences."""
 
+import math
+
 import numpy as np
 
 
@@ -49,6 +51,37 @@ def frequency(t, v, level, t0=None, t1=None):
     if e.size < 3:
         raise MeasError(f"too few rising edges to measure a frequency: {e.size}")
     return (e.size - 1) / (e[-1] - e[0])
+
+
+def pattern_length(f_word, bits=16):
+    """Divider cycles in one residue pattern of a first-order accumulator adding F_WORD modulo
+    2^BITS: 2^BITS/gcd(F_WORD, 2^BITS)."""
+    try:
+        f_word, bits = int(f_word), int(bits)
+    except (TypeError, ValueError):
+        raise MeasError(f"fractional word: non-numeric: {f_word!r}, {bits!r}") from None
+    if bits < 1 or not 0 <= f_word < 2 ** bits:
+        raise MeasError(f"fractional word {f_word} outside 0 ... 2^{bits} - 1")
+    return 2 ** bits // math.gcd(f_word, 2 ** bits)
+
+
+def locked_frequency(div_edges, ratio, pattern):
+    """Output frequency (Hz) of a locked fractional divider from its output edges: RATIO, the
+    word N + F/2^k, times the edges' rate over the last whole number of PATTERN intervals.
+
+    Each interval counts N or N + 1 output cycles, so only whole patterns hold RATIO cycles a
+    divider cycle; a window cut inside a pattern misreads the rate by up to a cycle in its
+    span."""
+    div = _increasing(_series(div_edges, "divider edges", 2), "divider edges")
+    ratio = _positive(ratio, "division ratio")
+    if int(pattern) != pattern or pattern < 1:
+        raise MeasError(f"pattern length {pattern!r} must be a positive whole number")
+    pattern = int(pattern)
+    whole = (div.size - 1) // pattern * pattern
+    if whole == 0:
+        raise MeasError(f"{div.size} divider edges: fewer than one pattern of {pattern} "
+                        "intervals")
+    return ratio * whole / (div[-1] - div[-1 - whole])
 
 
 def pd_error(ref_edges, div_edges, period):

@@ -51,6 +51,54 @@ def test_pd_error_refuses_an_unlocked_pair():
         meas.pd_error(ref, div, 4e-9)
 
 
+# A locked fractional divider (DR-28)
+
+def fractional_divider(n_word, f_word, intervals, f_ref=250e6, residue=12345, jitter=0.0):
+    """Div edges of a divider locked at (N + F/65536)·f_ref: an accumulator adds F each cycle,
+    the interval counts N + carry ring cycles, and each edge falls on a whole ring period."""
+    f_out = (n_word + f_word / 65536) * f_ref
+    cycles = [0]
+    for _ in range(intervals):
+        residue += f_word
+        cycles.append(cycles[-1] + n_word + residue // 65536)
+        residue %= 65536
+    edges = 1e-9 + np.array(cycles) / f_out
+    noise = np.random.default_rng(7).normal(0, jitter, edges.size)
+    return edges + noise, f_out
+
+
+@pytest.mark.parametrize("f_word, pattern", [(16384, 4), (4096, 16), (19660, 16384)])
+def test_pattern_length_of_the_word(f_word, pattern):
+    assert meas.pattern_length(f_word) == pattern
+
+
+@pytest.mark.parametrize("f_word, intervals", [(16384, 74), (16384, 75), (4096, 70)])
+def test_locked_frequency_over_whole_patterns(f_word, intervals):
+    div, f_out = fractional_divider(24, f_word, intervals)
+    ratio = 24 + f_word / 65536
+    got = meas.locked_frequency(div, ratio, meas.pattern_length(f_word))
+    assert got == pytest.approx(f_out, rel=1e-9)
+    # the old reading, every edge of the window, is off by up to a ring cycle in its span
+    partial = (div.size - 1) / (div[-1] - div[0]) * ratio
+    assert abs(partial / f_out - 1) > 1e-4
+
+
+def test_locked_frequency_with_edge_jitter():
+    div, f_out = fractional_divider(24, 16384, 75, jitter=0.5e-12)
+    got = meas.locked_frequency(div, 24.25, 4)
+    assert got == pytest.approx(f_out, rel=5e-6)            # 2 x 0.5 ps in 288 ns
+
+
+def test_locked_frequency_needs_a_whole_pattern():
+    div, _ = fractional_divider(24, 4096, 10)
+    with pytest.raises(meas.MeasError, match="fewer than one pattern"):
+        meas.locked_frequency(div, 24.0625, 16)
+    with pytest.raises(meas.MeasError, match="positive whole"):
+        meas.locked_frequency(div, 24.0625, 2.5)
+    with pytest.raises(meas.MeasError, match="outside"):
+        meas.pattern_length(65536)
+
+
 def test_mean_power_of_a_known_current():
     t = np.linspace(0, 1e-6, 100001)
     i = 10e-3 + 4e-3 * np.sin(2 * np.pi * 10e6 * t)   # whole periods average to 10 mA

@@ -407,6 +407,7 @@ def closed_loop(ctx, start, cycles=CYCLES, dtc=True, tag="loop", settling=False,
     else:
         settle = t4[outside[-1] + 1] - ref[0] if outside.size else 0.0
     divw = div[div >= t0]
+    window = int(np.searchsorted(ref, t0))
     steps = divider_steps(start, w, div) if settling else None
     return {
         "t": ref, "e": err, "first_error_ps": err[0] * 1e12,
@@ -418,10 +419,23 @@ def closed_loop(ctx, start, cycles=CYCLES, dtc=True, tag="loop", settling=False,
         "f_locked_ghz": meas.locked_frequency(divw, F_OUT / F_REF,
                                               meas.pattern_length(F_WORD)) / 1e9,
         "vctrl_locked_v": float(np.mean(w["v(vctrl)"][t >= t0])),
+        "vctrl_slope_mv_us": vctrl_slope(t, w["v(vctrl)"], ref[window:]) * 1e-3,
+        "window": window,
         "probe_cpu_s": probe_cpu, "run_cpu_s": cpu, "cycles": int(ref.size),
         "method": "trap" if settling else method(ctx), "wave": w, "settling": settling,
         "div_steps": steps,
     }
+
+
+def vctrl_slope(t, v, ref):
+    """vctrl's slope (V/s) through its means over the reference cycles from the edges REF: a
+    loop that follows a drift of the ring holds a PFD error of Ctot·slope·T_ref/Icp. NaN
+    (not printed) under three cycles, as in the transistor check's short runs."""
+    cycles = np.searchsorted(t, ref)
+    means = [np.mean(v[a:b]) for a, b in zip(cycles[:-1], cycles[1:])]
+    if len(means) < 3:
+        return math.nan
+    return float(np.polyfit(ref[:-1], means, 1)[0])
 
 
 def divider_steps(start, w, div):
@@ -566,12 +580,12 @@ def dtc_off(ctx, start, cycles):
 def print_loop(figures):
     """The loop run's figures; settle_ns only where the error settled within the run."""
     keys = ["first_error_ps", "settle_ns", "phase_err_ps", "phase_err_mean_ps",
-            "phase_err_pp_ps", "f_locked_ghz", "vctrl_locked_v"]
+            "phase_err_pp_ps", "f_locked_ghz", "vctrl_locked_v", "vctrl_slope_mv_us"]
     if not figures["settling"]:
         keys.append("power_mw")                     # the settling run has no ring
     for key in keys:
         if not math.isnan(figures[key]):
-            digits = 7 if key == "f_locked_ghz" else 5      # 0.1 ppm of the word
+            digits = 7 if key == "f_locked_ghz" else 5      # to 1 kHz: a ppm shows
             print(f"{key} = {figures[key]:.{digits}g}")
     if figures["settling"]:
         print(f"settle_div_whole = {figures['div_steps'][0]}")

@@ -147,19 +147,20 @@ def loop_filter(ctx):
 
 
 def pump(ctx, vctrl):
-    """Up and down currents at VCTRL, the PFD's reset width, the leakage at trim code 32, the
-    switches' charge, the static offset and the trim's full scale (check_pump's decks)."""
+    """Up and down currents at VCTRL, the PFD's reset width, the leakage at trim code 32 and
+    the trim's full scale (check_pump's decks)."""
     q = {}
     widths = None
     for dt in (-20e-12, 0.0, 20e-12):
         q[dt], wid, _ = check_pump.charge(ctx, dt, vctrl)
         if dt == 0.0:
             widths = wid
+    i_up = (q[20e-12] - q[0.0]) / 20e-12
+    i_dn = (q[0.0] - q[-20e-12]) / 20e-12
+    leak = check_pump.trim_current(ctx, 32, vctrl)
     i0, i63 = (check_pump.trim_current(ctx, c, vctrl) for c in (0, 63))
-    out = pump_terms(q[-20e-12], q[0.0], q[20e-12], widths,
-                     check_pump.trim_current(ctx, 32, vctrl))
-    out["trim_span"] = 0.5 * (i63 - i0) / out["i_up"]
-    return out
+    return {"i_up": i_up, "i_dn": i_dn, "reset": min(widths), "leak": leak,
+            "trim_span": 0.5 * (i63 - i0) / i_up, "offset_s": -q[0.0] / (0.5 * (i_up + i_dn))}
 
 
 def pump_at_start(ctx, vctrl):
@@ -167,22 +168,9 @@ def pump_at_start(ctx, vctrl):
     q0, widths = check_pump.settled_charge(ctx, vctrl)
     q_up = check_pump.charge(ctx, 20e-12, vctrl)[0]
     q_dn = check_pump.charge(ctx, -20e-12, vctrl)[0]
-    return pump_terms(q_dn, q0, q_up, widths, check_pump.trim_current(ctx, 32, vctrl))
-
-
-def pump_terms(q_dn, q0, q_up, widths, leak):
-    """The pump's model terms from its charge a cycle (C) with div 20 ps early, on time and
-    20 ps late, the up and dn widths on time and the idle leakage LEAK (A).
-
-    What the model's overlap (both currents for the shorter width) and the leakage leave of
-    the on-time charge is the switches' own: injection, feedthrough and the widths' difference.
-    offset_s is the error t_dref − t_div at which the charge sums to zero, the pump's static
-    offset: div early by it, dn alone adds its current for that long."""
     i_up, i_dn = (q_up - q0) / 20e-12, (q0 - q_dn) / 20e-12
-    reset = min(widths)
-    switch = q0 - (i_up - i_dn) * reset - leak * check_pump.T_REF
-    return {"i_up": i_up, "i_dn": i_dn, "reset": reset, "leak": leak, "switch_charge": switch,
-            "offset_s": q0 / (i_dn if q0 > 0 else i_up)}
+    return {"i_up": i_up, "i_dn": i_dn, "reset": min(widths),
+            "leak": check_pump.trim_current(ctx, 32, vctrl)}
 
 
 def pump_mean(ctx, vctrl):
@@ -339,7 +327,6 @@ def measure(ctx):
         mid[key] *= scale
     p["cp_i_up_a"], p["cp_i_dn_a"] = mid["i_up"], mid["i_dn"]
     p["cp_leak_a"] = mid["leak"]
-    p["cp_switch_charge_c"] = mid["switch_charge"]
     p["cp_trim_span"] = mid["trim_span"]
     p["pfd_reset_delay_s"] = mid["reset"]
     extra["pump"] = mid
@@ -347,8 +334,7 @@ def measure(ctx):
                     vdd / 2: 0.5 * (mid["i_up"] + mid["i_dn"]),
                     vdd - 0.25: pump_mean(ctx, vdd - 0.25) * scale}
     log(f"pump: up {mid['i_up'] * 1e6:.1f} uA, down {mid['i_dn'] * 1e6:.1f} uA, "
-        f"leak {mid['leak'] * 1e9:.2f} nA, switches {mid['switch_charge'] * 1e18:.0f} aC, "
-        f"reset {mid['reset'] * 1e12:.1f} ps")
+        f"leak {mid['leak'] * 1e9:.2f} nA, reset {mid['reset'] * 1e12:.1f} ps")
 
     log("divider at 6.0625 GHz")
     mmd = divider(ctx)
@@ -405,8 +391,7 @@ def fit_step(ctx, start):
     """The parameters rnm's step case reads, measured about the loop bench's START (from
     loop.start_state): the start band's tuning, the pump at the start vctrl, the filter and
     the DTC near g. Everything else (other bands, drift, track, bbpd, trim span, divider)
-    stays nominal: the step run holds the band, the track, g and the temperature. Returns
-    the parameters and the pump's measurement (pump_terms)."""
+    stays nominal: the step run holds the band, the track, g and the temperature."""
     p = rnm.nominal()
     vdd = ctx.vdd
     p["vdd_v"] = vdd
@@ -433,11 +418,9 @@ def fit_step(ctx, start):
     cp = pump_at_start(ctx, vctrl)
     p["cp_i_up_a"], p["cp_i_dn_a"] = cp["i_up"] * scale, cp["i_dn"] * scale
     p["cp_leak_a"] = cp["leak"] * scale
-    p["cp_switch_charge_c"] = cp["switch_charge"]
     p["pfd_reset_delay_s"] = cp["reset"]
     log(f"pump: up {p['cp_i_up_a'] * 1e6:.1f} uA, down {p['cp_i_dn_a'] * 1e6:.1f} uA, "
-        f"leak {p['cp_leak_a'] * 1e9:.2f} nA, switches {cp['switch_charge'] * 1e18:.0f} aC, "
-        f"reset {cp['reset'] * 1e12:.1f} ps; static offset {cp['offset_s'] * 1e12:+.2f} ps")
+        f"leak {p['cp_leak_a'] * 1e9:.2f} nA, reset {cp['reset'] * 1e12:.1f} ps")
 
     # The divider's delay stays nominal: the step run places div's first edge itself, and
     # the delay's share of the loop's phase (25 ps against 75 ps measured) is 0.03 degree
@@ -451,7 +434,7 @@ def fit_step(ctx, start):
     path = Path(ctx.dir) / "params_fit.svh"
     rnm.write_params(p, path, f"KREST model parameters for the step run at {ctx.corner}, "
                      f"{ctx.temp:g} C, vdd {ctx.vdd} V (bench/model.py --loop)")
-    return p, cp
+    return p
 
 
 def run_step(params, state, folder, step_s=100e-12):
@@ -868,7 +851,7 @@ def loop_bench(ctx):
     log("start state")
     start = loop.start_state(ctx)
     loop.print_start(start)
-    params, cp = fit_step(ctx, start)
+    params = fit_step(ctx, start)
 
     state = {"band": start["band"], "vctrl_v": start["vctrl"], "vz_v": start["vctrl"],
              "g_word": start["g_word"], "trim": start["trim"]}
@@ -890,9 +873,9 @@ def loop_bench(ctx):
         tx = loop.closed_loop(ctx, start)
     loop.print_loop(tx)
 
-    # DR-29: the pump's static offset, transistors and model, beside the loop's mean error
+    # DR-29: the model's static offset beside the transistors' mean error; the model's own
+    # over the same cycles, the loop's transient and the trim's steps included
     last = slice(tx["window"], tx["t"].size)
-    print(f"static_offset_pump_ps = {cp['offset_s'] * 1e12:.4g}")
     print(f"static_offset_model_ps = {rnm.static_offset_s(params) * 1e12:.4g}")
     print(f"phase_err_mean_model_ps = {float(np.mean(e_model[last])) * 1e12:.4g}")
 

@@ -39,7 +39,6 @@ localparam real cp_i_up_a = 0.00015;  // A, pump up current at the parked main c
 localparam real cp_i_dn_a = 0.00015;  // A, pump down current at the parked main current
 localparam real cp_trim_span = 0.003;  // 1, trim current per 32 codes from 32, share of the up current
 localparam real cp_leak_a = 0;  // A, leakage into vctrl
-localparam real cp_switch_charge_c = 0;  // C, charge into vctrl each PFD cycle at zero error besides the currents and leakage: the switches' injection and feedthrough
 localparam real cp_headroom_v = 0.08;  // V, the pump's sources stop this close to their rail
 localparam real pfd_reset_delay_s = 6e-11;  // s, PFD reset delay
 localparam real lpf_r_ohm = 503;  // ohm, filter R in series with C1

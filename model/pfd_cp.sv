@@ -44,14 +44,12 @@ module pfd_cp import rnm_params::*; (
 
     // Currents follow the ring's main current m, as the pump's reference is a copy of it.
     // Trim: (code − 32)/32 · cp_trim_span of the up current, into vctrl.
-    // The switches' charge a cycle is spread over the cycle: the loop sees its mean.
     always @* begin
         real icp, code;
         icp    = cp_i_up_a * m_main;
         code   = $isunknown(trim) ? 32.0 : trim;
         i_up_a = up ? icp : 0.0;
         i_dn_a = dn ? cp_i_dn_a * m_main : 0.0;
-        i_dc_a = (code - 32.0) / 32.0 * cp_trim_span * icp + cp_leak_a
-                 + cp_switch_charge_c * f_ref_hz;
+        i_dc_a = (code - 32.0) / 32.0 * cp_trim_span * icp + cp_leak_a;
     end
 endmodule

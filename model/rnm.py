@@ -37,8 +37,6 @@ PARAMS = [
     ("cp_i_dn_a", "A", "pump down current at the parked main current"),
     ("cp_trim_span", "1", "trim current per 32 codes from 32, share of the up current"),
     ("cp_leak_a", "A", "leakage into vctrl"),
-    ("cp_switch_charge_c", "C", "charge into vctrl each PFD cycle at zero error besides the "
-     "currents and leakage: the switches' injection and feedthrough"),
     ("cp_headroom_v", "V", "the pump's sources stop this close to their rail"),
     ("pfd_reset_delay_s", "s", "PFD reset delay"),
     ("lpf_r_ohm", "ohm", "filter R in series with C1"),
@@ -138,10 +136,9 @@ def word_hz(params, n, f):
 def static_offset_s(params):
     """The PFD time error t_dref − t_div (s) at which the pump's charge a cycle sums to zero,
     the trim at 32 and the main current parked. With the reference e late, dn is on for
-    e + t_reset and up for t_reset: I_dn·(e + t_reset) = I_up·t_reset + I_leak·T_ref + Q_sw."""
+    e + t_reset and up for t_reset: I_dn·(e + t_reset) = I_up·t_reset + I_leak·T_ref."""
     return (params["pfd_reset_delay_s"] * (params["cp_i_up_a"] - params["cp_i_dn_a"])
-            + params["cp_leak_a"] / params["f_ref_hz"] + params["cp_switch_charge_c"]
-            ) / params["cp_i_dn_a"]
+            + params["cp_leak_a"] / params["f_ref_hz"]) / params["cp_i_dn_a"]
 
 
 def dtc_lsb_s(params):

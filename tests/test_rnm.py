@@ -97,11 +97,10 @@ def test_opposite_step_gives_opposite_error(tmp_path):
 
 def test_step_settles_at_the_pumps_static_offset(tmp_path):
     p = rnm.nominal()
-    p.update(cp_i_up_a=150e-6, cp_i_dn_a=152e-6, cp_leak_a=30e-9, cp_switch_charge_c=0.15e-15,
-             pfd_reset_delay_s=50e-12)
+    p.update(cp_i_up_a=150e-6, cp_i_dn_a=152e-6, cp_leak_a=60e-9, pfd_reset_delay_s=50e-12)
     p["cp_trim_span"] = 0.0           # the offset loop's trim moves no current
     offset = rnm.static_offset_s(p)
-    assert offset == pytest.approx((50e-12 * -2e-6 + 30e-9 * 4e-9 + 0.15e-15) / 152e-6)
+    assert offset == pytest.approx((50e-12 * -2e-6 + 60e-9 * 4e-9) / 152e-6)
     v = locked_vctrl(p, 6, rnm.word_hz(p, 24, 16384))
     state = dict(band=6, vctrl_v=v, vz_v=v, g_word=rnm.g_true_word(p, 24, 16384), trim=32)
     res = rnm.run("step", p, 24, 16384, folder=tmp_path, state=state, t_stop_us=2.5)

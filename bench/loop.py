@@ -429,7 +429,7 @@ def closed_loop(ctx, start, cycles=CYCLES, dtc=True, tag="loop", settling=False,
 
 def vctrl_slope(t, v, ref):
     """vctrl's slope (V/s) through its means over the reference cycles from the edges REF: a
-    loop that follows a drift of the ring holds a PFD error of Ctot·slope·T_ref/Icp. NaN
+    loop that follows a drift of the ring holds a PFD error of −Ctot·slope·T_ref/Icp. NaN
     (not printed) under three cycles, as in the transistor check's short runs."""
     cycles = np.searchsorted(t, ref)
     means = [np.mean(v[a:b]) for a, b in zip(cycles[:-1], cycles[1:])]

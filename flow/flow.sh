@@ -8,6 +8,7 @@ config=$root/flow/config.mk
 orfs=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$config" WORK_HOME="$work" NUM_CORES="$cores")
 results=$work/results/asap7/krest_logic/base
 reports=$work/reports/asap7/krest_logic/base
+logs=$work/logs/asap7/krest_logic/base
 mkdir -p "$work"
 
 # run the stock flow to the routed block
@@ -17,12 +18,21 @@ if ! "${orfs[@]}" finish > "$work/flow.log" 2>&1; then
   echo "flow: the ORFS run failed; see $work/flow.log" >&2
   exit 1
 fi
-for f in "$results/6_final.odb" "$results/6_final.v" "$results/6_final.spef" "$reports/5_route_drc.rpt"; do
+for f in "$results/6_final.odb" "$results/6_final.v" "$results/6_final.spef" "$reports/5_route_drc.rpt" \
+         "$logs/6_report.json"; do
   [ -f "$f" ] || { echo "flow: $f is missing" >&2; exit 1; }
 done
 
 # count the detailed router's design-rule violations
 echo "drc_violations = $(grep -c "violation type" "$reports/5_route_drc.rpt" || true)"
+
+# the die and its utilisation, for the area estimate
+python3 - "$logs/6_report.json" <<'EOF_METRICS'
+import json, sys
+metrics = json.load(open(sys.argv[1]))
+print(f"die_area_um2 = {metrics['finish__design__die__area']:.1f}")
+print(f"utilisation_pct = {100 * metrics['finish__design__instance__utilization']:.1f}")
+EOF_METRICS
 
 # switching activity: the routed netlist in the loop model, locked at 6.0625 GHz
 echo "flow: gate-level loop run for the switching activity"

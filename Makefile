@@ -15,7 +15,7 @@ deps:
 # A missed row makes signoff sim exit 1 with its runs complete, and the table shows the miss;
 # doc/table.py fails on a run that printed no figure. Any other exit stops here.
 datasheet: deps
-	signoff sim $(CONFIG) band isf model loop logic flow --corner tt -j $(JOBS) --out $(DATASHEET) \
+	signoff sim $(CONFIG) band isf model loop logic flow supply supply_paths --corner tt -j $(JOBS) --out $(DATASHEET) \
 	  || [ $$? -eq 1 ]
 	$(MAKE) plots table
 
@@ -143,3 +143,13 @@ check-blocks: deps
 	signoff sim $(CONFIG) mmd dtc_edge bias_start outbuf --corner tt,ss,ff -j $(JOBS)
 	for c in tt ss ff; do KREST_CORNER=$$c $(PY) bench/check_pump.py || exit 1; done
 	KREST_CORNER=tt $(PY) bench/check_bbpd.py
+
+# DR-32: the ring's answer to supply tones at 1, 3, 10 and 30 MHz at one corner, one period
+# each after 10 ns, against the model's k(f) from the step and the .ac; about 15 CPU-min at tt.
+# Recorded in doc/runs/supply_tones_CORNER.txt. make supply-tones CORNER=tt
+.PHONY: supply-tones
+supply-tones: deps
+	set -o pipefail; \
+	{ echo "# make supply-tones: KREST_CORNER=$(CORNER) $(PY) bench/supply_tones.py (commit $$(git rev-parse --short HEAD))"; \
+	  KREST_CORNER=$(CORNER) $(PY) bench/supply_tones.py; } > doc/runs/supply_tones_$(CORNER).txt.new
+	mv doc/runs/supply_tones_$(CORNER).txt.new doc/runs/supply_tones_$(CORNER).txt

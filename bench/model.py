@@ -46,10 +46,57 @@ SPUR_LOCK_US = 20.0                  # spur runs: time allowed for lock and cal_
 RAMP_RATE = 0.01                     # K/us, DR-17: -40 to 125 C in 16.5 ms
 RAMP_US = 200.0                      # the same ramp's length in the model's run
 WINDOW_INNER = 0.25                  # DR-17: vctrl inside 0.25 ... vdd - 0.25 while locked
+SPLIT_AT = 10e6                      # Hz, the split's transfer in the step's band
+SPLIT_LEAST = 0.01                   # a smaller transfer there is no split
 
 
 def log(text):
     print(f"model: [{sim.cpu_s():.0f} CPU-s] {text}", file=sys.stderr, flush=True)
+
+
+# ---- supply decks
+
+SUPPLY_FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
+
+
+def supply_deck(ctx, name, params):
+    """Run bench/NAME.sp at CTX's corner with its .param lines PARAMS replaced; its figures."""
+    text = (ROOT / "bench" / f"{name}.sp").read_text()
+    title, body = text.split("\n", 1)
+    body = body.replace(".include spice/", f".include {ROOT / 'spice'}/")
+    for key, value in params.items():
+        body, count = re.subn(rf"^\.param {key}=\S+$", f".param {key}={value}", body,
+                              flags=re.MULTILINE)
+        if count != 1:
+            raise sim.SimError(f"bench/{name}.sp: no .param {key} to set")
+    log_text = ctx.run(f"model_{name}", f"{title}\n{ctx.includes()}{body}")
+    return {k: float(v) for k, v in SUPPLY_FIGURE.findall(log_text)}
+
+
+def supply_transfers(ctx):
+    """The supply line's inputs: the ring's step (no tone), the split's .ac, both paths."""
+    log("supply: the ring's 10 mV step and the bias's .ac (bench/supply.sp, no tone)")
+    ring = supply_deck(ctx, "supply", {"ttone": "1", "tstop": "80n"})
+    ac = sim.read_wrdata(Path(ctx.dir) / "supply_ac.txt")
+    log("supply: the reference and divider paths (bench/supply_paths.sp)")
+    paths = supply_deck(ctx, "supply_paths", {})
+    for key, fig in (("kvdd_rel", ring), ("ref_ps_per_mv", paths), ("div_ps_per_mv", paths)):
+        if key not in fig:
+            raise meas.MeasError(f"supply decks: no {key} printed")
+    f_ac = ac["frequency"]
+    split = (ac["gate_n"] + ac["gate_p"]) / 2
+    at = float(np.interp(math.log(SPLIT_AT), np.log(f_ac), split))
+    use = f_ac <= budget.F_HIGH * 2
+    log(f"supply: Kvdd/f {ring['kvdd_rel']:+.3f} /V, reference path "
+        f"{paths['ref_ps_per_mv']:+.3f} ps/mV, divider path {paths['div_ps_per_mv']:+.3f} ps/mV, "
+        f"split {at:.3f} at {SPLIT_AT / 1e6:g} MHz")
+    supply = budget.Supply(k_step=ring["kvdd_rel"], k0=-1 / ctx.vdd,
+                           d_ref=paths["ref_ps_per_mv"] * 1e-9,
+                           d_div=paths["div_ps_per_mv"] * 1e-9)
+    # a ring without a split has nothing to fade: its k is the step's at every offset
+    if at >= SPLIT_LEAST:
+        supply.f_ac, supply.m_ac = f_ac[use], split[use] / at
+    return supply
 
 
 # ---- block measurements
@@ -779,6 +826,15 @@ def model_bench(ctx):
     for name, value in jit.items():
         figs.append((f"jitter_{name}_ps", value * 1e12, "model, ISF estimate"))
     figs.append(("ring_pn1m_dbc", float(ring.pn(1e6)), "ISF estimate"))
+
+    # the supply line: 1 mV rms of white noise on vdd, and a sinusoid's jitter per mV
+    supply = supply_transfers(ctx)
+    loop = locks[F_TYPICAL]["loop"]
+    figs.append(("supply_jitter_ps", supply.jitter(loop, F_TYPICAL) * 1e12, "model, supply decks"))
+    tones = np.logspace(4, 8, 41)
+    np.savetxt(Path(ctx.dir) / "supply_tones.txt",
+               np.column_stack([tones, supply.tone_jitter(loop, F_TYPICAL, tones) * 1e-3 * 1e12]),
+               header="f_hz jitter_ps_per_mv_rms (model, supply decks)")
 
     # the design reviews' cases
     for name, value in dr_cases(params, extra, runs).items():

@@ -84,6 +84,23 @@ def phase_noise(run):
                     "--plot", str(IMG / "noise_tt.png")], check=True)
 
 
+def supply(run):
+    found = sorted(run_folder("model", run).glob("tt*/supply_tones.txt"))
+    if not found:
+        sys.exit("no supply_tones.txt at tt: the model bench did not finish")
+    data = np.loadtxt(found[0])
+    fig, ax = plt.subplots(figsize=SIZE)
+    ax.loglog(data[:, 0], data[:, 1], "-")
+    ax.set_xlabel("supply sinusoid (Hz)")
+    ax.set_ylabel("added jitter (ps rms per mV rms)")
+    ax.grid(True, which="both", alpha=0.3)
+    ax.set_title("Jitter added by a sinusoid on vdd at 6.0625 GHz, tt (model, supply decks)",
+                 fontsize=9)
+    fig.tight_layout()
+    fig.savefig(IMG / "supply_tt.png", dpi=DPI)
+    plt.close(fig)
+
+
 def layout(run):
     found = sorted(run_folder("flow", run).glob("*/logic_layout.png"))
     if not found:
@@ -111,6 +128,8 @@ def main():
     lock(run)
     print("phase noise by source", file=sys.stderr)
     phase_noise(run)
+    print("supply tones", file=sys.stderr)
+    supply(run)
     print("routed logic", file=sys.stderr)
     layout(run)
 

@@ -231,6 +231,50 @@ class Budget:
         return sum(self.profiles.values())
 
 
+# ---- supply: one noise voltage through the ring and the two paths, correlated
+
+@dataclass
+class Supply:
+    """The output's answer to a voltage on vdd, per volt at each offset.
+
+    The ring moves by Kvdd/f: Δf/f_out = k(f)·v, so Φ_ring = f_out·k(f)·v/(j·f), through E.
+    k(f) = k0 + (k_step − k0)·m(f): the step's k above the compensation's corner, k0 = −1/vdd
+    (the swing at a fixed current) where the bias's capacitive split has faded; m(f) is the
+    split's transfer from vdd to the ring's main gates over its value at f_split.
+    The reference path (pulse, DTC) and the divider path (ck to div) move their edges by
+    d_ref·v and d_div·v; the phase detector sees d_ref − d_div, through T.
+    """
+    k_step: float              # 1/V, the supply bench's kvdd_rel
+    k0: float                  # 1/V, the swing term alone
+    d_ref: float               # s/V
+    d_div: float               # s/V
+    f_ac: np.ndarray = None    # Hz, the .ac's grid
+    m_ac: np.ndarray = None    # the split's transfer over its value at f_split
+
+    def k(self, f):
+        if self.f_ac is None:
+            return np.full(np.shape(f), self.k_step)
+        m = np.interp(np.log(f), np.log(self.f_ac), self.m_ac)
+        return self.k0 + (self.k_step - self.k0) * m
+
+    def phase_per_volt(self, loop, f_out, f):
+        """Output phase per volt on vdd (rad/V, complex) at offsets F."""
+        f = np.asarray(f, dtype=float)
+        ring = f_out * self.k(f) / (1j * f) * loop.error(f)
+        paths = 2 * math.pi * f_out * (self.d_ref - self.d_div) * loop.closed_loop(f)
+        return ring + paths
+
+    def jitter(self, loop, f_out, v_rms=1e-3, f=GRID):
+        """rms jitter (s) for V_RMS of white noise on vdd over F_LOW … F_HIGH."""
+        s_v = v_rms ** 2 / (F_HIGH - F_LOW)
+        s_phi = np.abs(self.phase_per_volt(loop, f_out, f)) ** 2 * s_v
+        return integrated_jitter(f, s_phi, f_out)
+
+    def tone_jitter(self, loop, f_out, f):
+        """rms jitter (s) per volt rms of a supply sinusoid at F."""
+        return np.abs(self.phase_per_volt(loop, f_out, f)) / (2 * math.pi * f_out)
+
+
 def integrated_jitter(f, s_phi, f_out):
     """rms jitter (s) of a one-sided output phase PSD S_phi (rad²/Hz) over F_LOW … F_HIGH,
     through the measurement code's integrator, which takes L(f) = S_phi/2 in dBc/Hz."""

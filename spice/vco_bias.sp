@@ -26,11 +26,14 @@ Ngb  vdn vdd yb vss nmos_slvt nfin=16 l=20n    $   so both run at one current de
 Ngc  vdp vdd yc vss nmos_slvt nfin=16 l=20n
 Ngd  vdp vss yd vdd pmos_slvt nfin=16 l=20n
 
-* main filter: 53 kOhm and 300 pF a gate, pole 10 kHz
+* main filter: 53 kOhm and 300 pF a gate, pole 10 kHz; above it 11.5 % of each gate's
+* capacitor sits on the opposite rail, so the starvers' current rises with vdd as the swing does
 Rfn  vdn ivn {53e3*rfac}                       $ its noise at the gate falls as 1/sqrt(C)
-Cn   ivn vss {300e-12*cfac}
+Cn   ivn vss {265.5e-12*cfac}
+Cns  ivn vdd {34.5e-12*cfac}                   $ split: cancels Kvdd/f at each corner's own temperature
 Rfp  vdp ivp {53e3*rfac}
-Cp   ivp vdd {300e-12*cfac}                    $ to vdd: the headers' gate follows the supply
+Cp   ivp vdd {265.5e-12*cfac}                  $ to vdd: the headers' gate follows the supply
+Cps  ivp vss {34.5e-12*cfac}                   $ split, as Cns
 Nsn  vdn fast ivn vss nmos_slvt nfin=256 l=20n $ bypass while fast is high: with 1/4 of the
 *                                                diode's 1/gm, 300 pF settle in ~0.1 us at ss
 Nsp  vdp fast ivp vss nmos_slvt nfin=256 l=20n $ both on fast itself: they open before the boost stops

@@ -1,0 +1,64 @@
+"""Supply bench: the ring's answer to the 100 MHz tone."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import meas  # noqa: E402
+
+STEP_V = 0.01          # the deck's supply step and tone amplitude
+SKIP_S = 10e-9         # the tone's start left out of its fit
+FOLDER = Path(os.environ.get("SIGNOFF_DIR", "."))
+
+
+def deck_param(deck, name):
+    """A numeric .param of the run's deck, with an engineering suffix."""
+    found = re.search(rf"^\.param\s+{name}\s*=\s*([0-9.eE+-]+)([a-z]*)", deck, re.MULTILINE)
+    if not found:
+        raise SystemExit(f"supply post: no .param {name} in run.sp")
+    scale = {"": 1, "n": 1e-9, "p": 1e-12, "u": 1e-6}[found.group(2)]
+    return float(found.group(1)) * scale
+
+
+def tone_gain(t_ck, t_start, t_stop, t_tone, f_tone):
+    """In-phase and quadrature relative frequency per volt at the tone F_TONE, from ck's
+    periods between T_START and T_STOP."""
+    mid = (t_ck[1:] + t_ck[:-1]) / 2
+    freq = 1 / np.diff(t_ck)
+    keep = (mid > t_start) & (mid < t_stop)
+    phase = 2 * np.pi * f_tone * (mid[keep] - t_tone)
+    basis = np.column_stack([np.ones(phase.size), np.sin(phase), np.cos(phase)])
+    coef, *_ = np.linalg.lstsq(basis, freq[keep], rcond=None)
+    return coef[1] / coef[0] / STEP_V, coef[2] / coef[0] / STEP_V
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    deck = (FOLDER / (argv[0] if argv else "run.sp")).read_text()
+    t_tone = deck_param(deck, "ttone")
+    t_stop = deck_param(deck, "tstop")
+    f_tone = deck_param(deck, "ftone")
+
+    # read the transient
+    print("supply post: reading supply_tran.txt", file=sys.stderr)
+    data = np.loadtxt(FOLDER / "supply_tran.txt", skiprows=1)
+    time, ck, supply = data[:, 0], data[:, 1], data[:, 2]
+
+    # ck edges at the supply's own midpoint
+    t_ck = meas.edges(time, ck - supply / 2, 0.0)
+    if t_ck.size < 100 or t_ck[-1] < t_stop - 1e-9:
+        raise meas.MeasError(f"{t_ck.size} ck edges, the last at {t_ck[-1]:.4g} s")
+    in_phase, quadrature = tone_gain(t_ck, t_tone + SKIP_S, t_stop, t_tone, f_tone)
+
+    tag = f"{f_tone / 1e6:g}m"
+    print(f"kvdd_tone_{tag} = {in_phase:.4f}")
+    print(f"kvdd_tone_{tag}_quad = {quadrature:.4f}")
+    return f_tone, in_phase, quadrature
+
+
+if __name__ == "__main__":
+    main()

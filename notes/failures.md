@@ -810,6 +810,50 @@ at f45d22e). The standalone checks ran to exit 0; two of their figures fall outs
   would shrink that share, at the cost of a slower fill of C1 (already 1.1–2.4 µs to within
   5 mV).
 
+## Supply rejection (`bench/supply.sp`, DR-25, DR-31)
+
+- The first supply deck stopped at its operating point ("timestep too small" in the transient
+  operating point, tt −40 °C). Cause: the ring's tap drove the divider and the output buffer
+  from its trip point, and the divider's TSPC nodes had no DC path. Fix: `.ic` on two ring
+  nodes (n1 low, n2 high) as in the loop bench, and `rshunt = 1e9`.
+- With the ring running, the bias took 80 ns to settle and the deck cost 8.6 CPU-min a point.
+  Fix: the bias settles first in a run with vctrl and vbr at 0, so that the ring has no current
+  and stands still, and the second run starts from vbr as it settled. The reference and divider
+  paths moved to their own deck, `bench/supply_paths.sp`, which needs no ring. The supply deck's
+  ck load became a capacitor for the MMD's first cell. With a divider cell there, the `.ac`
+  found no operating point. The `.ac` also needs a `.nodeset` with the ring at its trip point,
+  since `.ic` does not reach it.
+- Without compensation the ring's pushing is −0.99 to −1.59 /V over the six points (ss −40 °C
+  and ff 125 °C the ends), −1.46 /V at tt −40 °C. Figures from the supply deck run by hand with
+  ngspice on this issue's working tree, with the split edited into `vco_bias`:
+
+  | Split k (both gates) | tt −40 | tt 125 | ss −40 | ss 125 | ff −40 | ff 125 |
+  |---|---|---|---|---|---|---|
+  | 0 | −1.457 | | −0.987 | | | −1.590 |
+  | 0.10 | −0.034 | −0.391 | +0.268 | −0.131 | −0.209 | −0.567 |
+  | 0.15 | | | +0.899 | +0.282 | +0.601 | −0.052 |
+  | 0.20 | +1.401 | +0.522 | | | | |
+
+  Attempt 1, a fixed capacitive split on both main gates. The split's gain per unit of k is
+  12.4–16.2 /V at −40 °C and 8.3–10.3 /V at 125 °C, a ratio of 1.4–1.6. The k that cancels the
+  pushing runs from 0.079 (ss −40 °C) to 0.155 (ff 125 °C), because the uncompensated pushing
+  itself spreads 1.6:1 as well. The best single k, 0.113, leaves about ±0.43 /V at those two
+  points. Kept at k = 0.115, because it cancels the pushing at each corner's own temperature
+  (tt 25 °C, ss 125 °C, ff −40 °C), where the `supply_jitter` row is judged, and takes the added
+  jitter from about 19 ps to under 1 ps there. `supply_pushing` at −40 and 125 °C is missed.
+- Attempt 2, the split on one gate only. k = 0.2 on the footers' gate alone gives 7.9 /V per
+  unit at ss −40 °C and 6.4 at ff 125 °C (ratio 1.23), and on the headers' gate alone 4.6 and
+  3.8 (1.21). The two gates follow temperature alike, so no mix of them narrows the spread.
+  Not kept.
+- Attempt 3, switched segments of the split, each point with its own k from a 3-bit scale of
+  0.075 … 0.1625 in steps of 0.0125: −0.034, −0.049, −0.046, −0.028, −0.007 and −0.052 /V at
+  tt −40/125, ss −40/125 and ff −40/125 °C. Every point meets 0.14 /V when its code is right.
+  The right code tracks the ring's speed at band 4 and vdd/2 (4.96 GHz at ss −40 °C for k 0.079,
+  7.01 GHz at ff 125 °C for 0.155), so it could follow from the band search's result and the
+  word. The switches and the code's selection are not built, so this is not kept. The
+  alternative, a regulator for the ring with 20 dB of rejection at 60 mV of headroom, is not
+  built either.
+
 ## Design targets still missed
 
 - The bias line of the noise budget stays over the plan's 0.5 ps. Three attempts: (1) the fine

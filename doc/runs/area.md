@@ -36,8 +36,10 @@ These passives each take at least 2 % of the total area, together 93.7 %.
 
 | Element | Value | Area (µm²) | Share of the total |
 |---|---|---|---|
-| xvb.Cn | 300 pF | 30,000 | 26.9 % |
-| xvb.Cp | 300 pF | 30,000 | 26.9 % |
 | xlpf.C1 | 270 pF | 27,000 | 24.2 % |
+| xvb.Cn | 266 pF | 26,550 | 23.8 % |
+| xvb.Cp | 266 pF | 26,550 | 23.8 % |
 | xtrack.Rb | 60 MΩ | 9,600 | 8.6 % |
 | xtrack.Ct | 80 pF | 8,000 | 7.2 % |
+| xvb.Cns | 34.5 pF | 3,450 | 3.1 % |
+| xvb.Cps | 34.5 pF | 3,450 | 3.1 % |

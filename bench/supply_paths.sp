@@ -1,7 +1,7 @@
 * KREST supply paths: reference and divider delays for a 10 mV step on vdd
 .include spice/mmd.sp
-.param tstep=12n
-.param tstop=50n
+.param tstep=20n
+.param tstop=60n
 .param fck=6.0625e9
 .csparam tstep={tstep}
 .csparam tstop={tstop}
@@ -28,6 +28,9 @@ Vp3 p3 0 {vdd}
 Xmmd ck p0 p1 p2 p3 div vdd 0 mmd
 Cdiv div 0 4f
 
+* the divider just past an output edge: at 125 C its operating point has no solution without
+.ic v(xmmd.m3)={vdd} v(xmmd.o0)=0 v(xmmd.o1)={vdd} v(xmmd.o2)={vdd} v(xmmd.o3)=0
+
 * rshunt: the divider's TSPC nodes have no DC path at the operating point
 .options method=trap rshunt=1e9
 .control
@@ -35,25 +38,25 @@ tran 2p $&tstop 0 2p
 let vh0 = $&vnom/2
 let vh1 = ($&vnom + 0.01)/2
 
-* reference path delay: ref edges at 5 and 9 ns before, 17 ... 45 ns after
+* reference path delay: ref edges at 5 ... 17 ns before, 25 ... 57 ns after
 let k = 0
 let dsum = 0
-while k lt 2
+while k lt 4
   let tk = 4.9n + 4n*k
   meas tran dk trig v(ref) val=$&vh0 rise=1 td=$&tk targ v(dref) val=$&vh0 rise=1 td=$&tk
   let dsum = dsum + dk
   let k = k + 1
 end
-let dref_before = dsum/2
+let dref_before = dsum/4
 let k = 0
 let dsum = 0
-while k lt 8
-  let tk = 16.9n + 4n*k
+while k lt 9
+  let tk = 24.9n + 4n*k
   meas tran dk trig v(ref) val=$&vh0 rise=1 td=$&tk targ v(dref) val=$&vh1 rise=1 td=$&tk
   let dsum = dsum + dk
   let k = k + 1
 end
-let dref_after = dsum/8
+let dref_after = dsum/9
 let ref_ps_per_mv = (dref_after - dref_before)/10*1e12
 
 * divider path: div edges against the ideal clock's grid, 24 periods apart

@@ -4,7 +4,7 @@ KREST design review table
 This table keeps the result of the design reviews of the plan and of the first transistor loop:
 DR-1 to DR-14 (the plan), R2-1 to R2-4 (the second review's cases), DR-15 to DR-19 (the first
 loop), DR-20 to DR-24 (revision 2 of the plan) and DR-25 to DR-32 (revision 3: supply rejection,
-spread spectrum and the loop bench's records, not built in this release). Each row gives the failing case, its
+spread spectrum and the loop bench's records; spread spectrum is not built yet). Each row gives the failing case, its
 severity, the fix or the reason for none, the test or run that covers it, and where it stands
 in this release. Severity is high where the case stops lock, calibration or a binding row, and
 medium where it costs margin or run time. A status of "open" means the part that answers the
@@ -165,7 +165,7 @@ A figure from "the clean-clone rehearsal of ``.ci/run``" comes from the rehearsa
      - high
      - A 10 mV supply step moves the landed ring −1.45 % (Kvdd/f −1.45 /V, 1.7 × Kv/f); 1 mV rms of white supply noise adds 19 ps rms through the loop. Fix: supply rejection (revision 3): a supply bench, a compensation that holds over temperature, the budget's supply line.
      - Rows supply_pushing and supply_jitter; the supply bench at every corner and both temperatures.
-     - Open: supply rejection is not built in this release; both rows stand on ``signoff/pending``.
+     - Partly met. The supply bench and a capacitive split of the main gates' filter capacitors (11.5 %) are built. At each corner's own temperature Kvdd/f is −0.058, −0.007 and +0.033 /V (tt, ss, ff; the model bench's step), and ``supply_jitter`` is 0.79, 0.20 and 0.40 ps against 2.0, met (the clean-clone rehearsal of ``.ci/run`` on commit b9ec9a9). ``supply_pushing`` is missed at four of the six temperature ends (worst +0.457 /V at ss −40 °C and −0.413 /V at ff 125 °C) and stands on ``signoff/pending``.
    * - DR-26
      - high
      - SSC at an integer word leaves g at its reset (206.25 codes against 145), a (1 − r)·60 ps sawtooth of 7–17 ps rms; the LMS's sign threshold under SSC is wrong. Fix: integer and near-integer words calibrate at the quarter word and scale g before the ramp; the tracking LMS runs whenever SSC is on, threshold at ½.
@@ -180,12 +180,12 @@ A figure from "the clean-clone rehearsal of ``.ci/run``" comes from the rehearsa
      - medium
      - ``f_locked_ghz`` reads 6.0609 GHz for a 6.0625 GHz word: it averages div edges over a window that is not a whole number of residue patterns. Fix: measure over whole patterns or from ck.
      - A measurement-code test on a synthetic fractional divider sequence.
-     - Open: not mended; the loop bench still prints 6.0608–6.0609 GHz at tt, ss and ff (the clean-clone rehearsal of ``.ci/run`` on commit eb48c49) and ``make loop-whole`` 6.0609 GHz.
+     - Met. ``f_locked_ghz`` averages div's edges over the last whole number of residue patterns (``meas.locked_frequency``), checked by ``tests/test_meas.py`` on a synthetic accumulator divider. The loop bench prints 6.062529, 6.062582 and 6.062479 GHz at tt, ss and ff (the clean-clone rehearsal of ``.ci/run`` on commit b9ec9a9), and the fb6c3eb waveform of ``make loop-whole`` reads 6.062551 GHz this way.
    * - DR-29
      - medium
      - The transistor loop settles at +7.4 ps mean PFD error with the trim at its preset, the model near 0: the model's pump does not carry the transistors' static offset. Fix: find its cause; the model's pump reproduces it before trim; the datasheet shows the offset loop taking it out.
      - The loop bench prints the model's static offset beside the transistors'.
-     - Open: not answered in this release; ``make loop-whole`` on commit fb6c3eb gives ``phase_err_mean_ps`` 7.41.
+     - Met. Most of the +7.4 ps is the ring's drift at a held vctrl while the band bank's floating plates settle from the bench's start at vdd/2 (about 5 MHz/µs in an open-loop run of the loop-whole ring made by hand): the loop follows it with vctrl falling 1.0 mV/µs. The pump's own offset is about +0.6 ps (0.5 % more down current over the 49.6 ps reset, 31 nA of trim-DAC leakage), which the model's pump carries. The loop bench prints ``static_offset_model_ps`` (0.60, 1.56 and 1.09 ps at tt, ss and ff) and ``phase_err_mean_model_ps`` beside the transistors' ``phase_err_mean_ps``, and ``vctrl_slope_mv_us`` (the clean-clone rehearsal of ``.ci/run`` on commit b9ec9a9). The README's loop bench section explains it.
    * - DR-30
      - high
      - Under SSC the loop follows the ramp with a constant PFD error (2.8 ps at tt, 5 ps at ss for 0.5 %) that flips at every turn; the offset loop chases it and the trim swings ±14 … 23 of ±32 LSB. Fix: a slope term in the offset loop learned from bb against the ramp's direction; the 1.0 % setting dropped.
@@ -195,9 +195,9 @@ A figure from "the clean-clone rehearsal of ``.ci/run``" comes from the rehearsa
      - high
      - The capacitive split's gain follows gm/I, which moves about ±22 % from −40 to 125 °C; a fixed k leaves ±0.3 /V at the ends, and the fine path is not compensated. Fix: the bench runs both temperature ends first; a gain that follows temperature or a regulator; supply_pushing ≤ 0.14 /V.
      - Supply bench at −40 and 125 °C at every corner; row supply_jitter at every corner.
-     - Open: supply rejection is not built in this release.
+     - Open. The supply bench runs both ends at every corner. The fixed split leaves +0.457 … −0.413 /V (``supply_pushing`` on ``signoff/pending``), because the split's gain per unit falls 1.4–1.6 times from −40 to 125 °C and the uncompensated pushing itself spreads −0.99 … −1.59 /V. Switched segments with a code per point bring all six points within 0.06 /V when run by hand, but their switches and the code's selection are not built, nor is a regulator (``notes/failures.md``).
    * - DR-32
      - medium
      - Five supply tones of one period each cost 10 … 40 CPU-min a point, 60 … 240 CPU-min on a CI of 168. Fix: kvdd from the 60 ns step, the frequency dependence from an ``.ac`` of vco_bias alone, one 100 MHz tone; the slower tones a make target.
      - The supply bench's ``cpu_s`` ≤ 3 min a point; the whole run ≤ 200 CPU-min.
-     - Open: the supply bench is not built; the whole run took about 172 CPU-min without it (the clean-clone rehearsal of ``.ci/run`` on commit eb48c49).
+     - Open. The supply deck takes about 1.5 minutes a point (its six runs, timed by their files' times, since a deck prints no ``cpu_s``), and the model bench's two supply runs about 1.9 CPU-min a corner. The tones at 1, 3, 10 and 30 MHz are ``make supply-tones`` (924.6 CPU-s at tt on commit a3b3cf0, ``doc/runs/supply_tones_tt.txt``), and agree with the step and the ``.ac`` within 0.018 /V. The whole run took about 216 CPU-min in the clean-clone rehearsal of ``.ci/run`` on commit b9ec9a9, over the 200 allowed. That run was slower than those before it (bias_start at tt 29.9 CPU-s in it, 21.6 alone after it, 22.8 on eb48c49); at eb48c49's speed it is about 188. Listed as ``dr32`` on ``signoff/pending``.

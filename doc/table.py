@@ -15,6 +15,8 @@ BEGIN, END = "<!-- results:begin -->", "<!-- results:end -->"
 CBEGIN, CEND = "<!-- corners:begin -->", "<!-- corners:end -->"
 WBEGIN, WEND = "<!-- wires:begin -->", "<!-- wires:end -->"
 BENCHES = ("band", "isf", "model", "loop", "logic", "flow", "supply", "supply_paths")
+# Benches with no row, which `signoff run` leaves out
+ROWLESS = ("supply_paths",)
 # What each bench's figures are
 SOURCE = {"band": "schematic", "isf": "ISF estimate", "model": "model", "loop": "schematic",
           "logic": "RTL on the model", "loopgain": "model", "mmd": "schematic",
@@ -81,6 +83,10 @@ def collect(run, what):
             base = ROOT / "build" / "signoff" / f"krest.sim.{bench}" / "spec" / bench
         else:
             base = Path(run) / "spec" / bench
+        if not base.is_dir() and run is not None and bench in ROWLESS:
+            print(f"{bench}: no run folder in {run} (a whole signoff run leaves out a bench "
+                  "with no row)", file=sys.stderr)
+            continue
         if not base.is_dir():
             sys.exit(f"no run folder {base}: run `make datasheet` first")
         for where in sorted(p for p in base.iterdir() if p.is_dir()):

@@ -41,7 +41,7 @@ corner's figures; `make datasheet` writes it from its own runs:
 <!-- results:begin -->
 <!-- Written by doc/table.py from the typical-corner runs named below; the figures are also in doc/runs/. -->
 
-Runs: the typical corner of the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) on commit eb48c49, 2026-12-23.
+Runs: the typical corner of the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) on commit b9ec9a9, 2026-12-23.
 
 | Figure | Value | Limit | Row | Source | Run |
 |---|---|---|---|---|---|
@@ -55,7 +55,7 @@ Runs: the typical corner of the clean-clone rehearsal of `.ci/run` (`signoff run
 | fabs_ghz | 9.488 | — | — | schematic | band, tt -40 °C |
 | band_step_max_pct | 9.004 | — | — | schematic | band, tt -40 °C |
 | power_mw | 9.663 | — | — | schematic | band, tt -40 °C |
-| cpu_s | 94.1 | — | — | schematic | band, tt -40 °C |
+| cpu_s | 100.2 | — | — | schematic | band, tt -40 °C |
 | fmin_ghz | 3.345 GHz | ≤ 4 | range_low | schematic | band, tt 125 °C |
 | fmax_ghz | 9.877 GHz | ≥ 7 | range_high | schematic | band, tt 125 °C |
 | overlap_pct | 162.4 % | ≥ 20 | band_overlap | schematic | band, tt 125 °C |
@@ -66,28 +66,31 @@ Runs: the typical corner of the clean-clone rehearsal of `.ci/run` (`signoff run
 | fabs_ghz | 10.6 | — | — | schematic | band, tt 125 °C |
 | band_step_max_pct | 7.369 | — | — | schematic | band, tt 125 °C |
 | power_mw | 13.44 | — | — | schematic | band, tt 125 °C |
-| cpu_s | 89 | — | — | schematic | band, tt 125 °C |
+| cpu_s | 88.83 | — | — | schematic | band, tt 125 °C |
 | setup_slack_ps | 331 … 563.1 ps | ≥ 0 | logic_setup | extracted layout | flow, tt |
 | hold_slack_ps | 20.4 … 64.8 ps | ≥ 0 | logic_hold | extracted layout | flow, tt |
 | drc_violations | 0  | ≤ 0 | logic_drc | extracted layout | flow, tt |
 | power_mw | 0.372 mW | (stretch) | logic_power | extracted layout | flow, tt |
-| cpu_s | 888.4 | — | — | extracted layout | flow, tt |
+| cpu_s | 1049 | — | — | extracted layout | flow, tt |
 | gamma_ratio | 0.08557  | ≤ 0.25 | isf_dc | ISF estimate | isf, tt |
 | fom_db | -159.5 dB | ≤ -150 | ring_fom | ISF estimate | isf, tt |
 | pn1m_dbc | -93.69 | — | — | ISF estimate | isf, tt |
 | f1f3_khz | 47.94 | — | — | ISF estimate | isf, tt |
-| cpu_s | 240.6 | — | — | ISF estimate | isf, tt |
+| cpu_s | 245 | — | — | ISF estimate | isf, tt |
 | failures | 0  | ≤ 0 | logic | RTL on the model | logic, tt |
 | short_range_flagged | 1  | ≥ 1 | cal_short_flagged | RTL on the model | logic, tt |
-| cpu_s | 34.76 | — | — | RTL on the model | logic, tt |
+| cpu_s | 34.57 | — | — | RTL on the model | logic, tt |
 | phase_err_ps | 0.4318 ps | ≤ 10 | lock_typical | schematic | loop, tt |
 | phase_err_ps | 0.4318 ps | ≤ 10 | lock_transistors | schematic | loop, tt |
 | step_err_pct | 5.007 % | ≤ 20 | model_match | schematic | loop, tt |
 | power_mw | 11.71 mW | ≤ 32 | power | schematic | loop, tt |
 | settle_ns | 388 | — | — | schematic | loop, tt |
 | phase_err_mean_ps | 0.6171 | — | — | schematic | loop, tt |
-| f_locked_ghz | 6.061 | — | — | schematic | loop, tt |
-| cpu_s | 852.9 | — | — | schematic | loop, tt |
+| phase_err_mean_model_ps | 0.3049 | — | — | schematic | loop, tt |
+| static_offset_model_ps | 0.5957 | — | — | schematic | loop, tt |
+| vctrl_slope_mv_us | -0.04927 | — | — | schematic | loop, tt |
+| f_locked_ghz | 6.063 | — | — | schematic | loop, tt |
+| cpu_s | 1003 | — | — | schematic | loop, tt |
 | jitter_ps | 0.9599 ps | ≤ 5 | jitter | model, ISF estimate | model, tt |
 | spur_dbc | -44.64 dBc | ≤ -28 | spur | model | model, tt |
 | lock_us | 8.114 us | ≤ 20 | lock_time | model | model, tt |
@@ -100,6 +103,7 @@ Runs: the typical corner of the clean-clone rehearsal of `.ci/run` (`signoff run
 | dr17_margin_mv | 88.39 mV | ≥ 0 | temp_ramp_window | model | model, tt |
 | relock_us | 8.156 us | ≤ 20 | relock_time | model | model, tt |
 | release_peak_ps | 0.9672 ps | ≤ 12 | release_error | model | model, tt |
+| supply_jitter_ps | 0.7857 ps | ≤ 2 | supply_jitter | model | model, tt |
 | jitter_ring_ps | 0.6202 | — | — | model, ISF estimate | model, tt |
 | jitter_bias_ps | 0.5999 | — | — | model, ISF estimate | model, tt |
 | jitter_r_ps | 0.3179 | — | — | model, ISF estimate | model, tt |
@@ -107,31 +111,40 @@ Runs: the typical corner of the clean-clone rehearsal of `.ci/run` (`signoff run
 | jitter_dtc_ps | 0.05417 | — | — | model, ISF estimate | model, tt |
 | jitter_divider_ps | 0.1151 | — | — | model, ISF estimate | model, tt |
 | jitter_lms_ps | 0.05068 | — | — | model, ISF estimate | model, tt |
-| cpu_s | 630.7 | — | — | model | model, tt |
+| cpu_s | 840.6 | — | — | model | model, tt |
+| kvdd_rel | 0.1806 /V | ≥ -0.14 and ≤ 0.14 | supply_pushing | schematic | supply, tt -40 °C |
+| f_ring_ghz | 5.464 | — | — | schematic | supply, tt -40 °C |
+| kvdd_tone_100m | 0.1703 | — | — | schematic | supply, tt -40 °C |
+| main_n_1m | 0.1153 | — | — | schematic | supply, tt -40 °C |
+| main_p_1m | 0.1154 | — | — | schematic | supply, tt -40 °C |
+| kvdd_rel | -0.2545 /V | ≥ -0.14 and ≤ 0.14 | supply_pushing | schematic | supply, tt 125 °C |
+| f_ring_ghz | 6.811 | — | — | schematic | supply, tt 125 °C |
+| kvdd_tone_100m | -0.2602 | — | — | schematic | supply, tt 125 °C |
+| main_n_1m | 0.1153 | — | — | schematic | supply, tt 125 °C |
+| main_p_1m | 0.1155 | — | — | schematic | supply, tt 125 °C |
 
 <!-- results:end -->
 
 The second table holds every row over the three corners, from a whole `signoff run`, the test
-command of a clean clone with an empty HOME (`.ci/run` on commit eb48c49: 2453 s in all on 8
-cores, 2146 s of them in `make test`). That run ended **SIGNOFF PASS**: all 37 rows and the goal
-are met, and all four faults are caught. The pending list (`make pending`) holds the plan's targets
-that are still missed and the specification's revision-3 rows, supply rejection and spread
-spectrum, not built in this release. lock_transistors, model_match and power
-come from the specification's two-run form at every corner: phase error and step from the
-settling run (the transistor blocks around a behavioural ring and divider), power from the
-transistor check's ten cycles of the whole transistor loop, which counted right and corrected
-with the right sign (see the loop bench under Verification). The benches' `cpu_s` add to
-149.6 CPU-min, and the outbuf deck's six runs take about 0.35 CPU-min more (timed apart, since
-a deck prints no `cpu_s`). The four fault runs add 21.9 (pd_window_absolute 16.2, lpf_c2_large
-3.9, pulse_rc_long 1.1, dtc_code_sign 0.6), so the whole run took about 172 CPU-min. The flow
-bench uses 2 threads: with 4 its run took 1079 CPU-s in a `signoff run --release` on commit
-504ed3d and 1143 in `signoff sim signoff/krest.toml flow --corner tt` on f1bfdc2, against 890
-to 1014 with 2.
+command of a clean clone with an empty HOME (`.ci/run` on commit b9ec9a9, 2487 s in `make test` on 8
+cores). That run ended **SIGNOFF OPEN**: every row is met but
+`supply_pushing`, which stands on the pending list with its attempts, the goal is met, and all
+four faults are caught. The pending list (`make pending`) also holds the plan's targets that are
+still missed and the specification's spread-spectrum rows, not built yet. lock_transistors,
+model_match and power come from the specification's two-run form at every corner: phase error
+and step from the settling run (the transistor blocks around a behavioural ring and divider),
+power from the transistor check's ten cycles of the whole transistor loop, which counted right
+and corrected with the right sign (see the loop bench under Verification). The benches' `cpu_s`
+add to 177.8 CPU-min, the supply deck's six runs take about 12 CPU-min and the outbuf deck's
+about 0.35 (timed by their files, since a deck prints no `cpu_s`), and the four fault runs add
+26.2 (pd_window_absolute 19.2, lpf_c2_large 4.9, pulse_rc_long 1.4, dtc_code_sign 0.8), so the whole run took about 216 CPU-min, over the 200 CPU-min that CI's budget allows. That run was slower than the ones before it: the bias_start bench at tt took 29.9 CPU-s in it, 21.6 CPU-s alone after it (`signoff sim`, same commit) and 22.8 in the rehearsal on eb48c49. At that rehearsal's speed the whole run is about 188 CPU-min, 16 more than before, for the supply deck and the model bench's two supply runs. The budget as measured is not met, and it stands on the pending list as `dr32`. The flow bench uses 2 threads: with 4 its run
+took 1079 CPU-s in a `signoff run --release` on commit 504ed3d and 1143 in `signoff sim
+signoff/krest.toml flow --corner tt` on f1bfdc2, against 890 to 1014 with 2.
 
 <!-- corners:begin -->
 <!-- Written by doc/table.py from the report of a whole `signoff run`. -->
 
-From the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) on commit eb48c49, 2026-12-23, 2146 s for make test on 8 cores; verdict of that run: PASS.
+From the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) on commit b9ec9a9, 2026-12-23, 2487 s for make test on 8 cores; verdict of that run: OPEN.
 
 | Row | Limit | Source | Result |
 |---|---|---|---|
@@ -141,13 +154,13 @@ From the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) o
 | isf_dc | ≤ 0.25  | ISF estimate | pass: 0.0855651 (at most 0.25) at tt; 3 values from 0.073079 to 0.085565 |
 | dtc_inl | ≤ 1.5 ps | schematic | pass: 0.5606 ps (at most 1.5) at tt; 3 values from 0.4798 to 0.5606 |
 | dtc_range | ≥ 250 ps | schematic | pass: 304.193 ps (at least 250) at ff; 3 values from 304.19 to 806.45 |
-| jitter | ≤ 5 ps | model | pass: 1.10466 ps (at most 5) at ss; 3 values from 0.9584 to 1.1047 |
-| spur | ≤ -28 dBc | model | pass: -43.9729 dBc (at most -28) at ff; 3 values from -44.644 to -43.973 |
+| jitter | ≤ 5 ps | model | pass: 1.10466 ps (at most 5) at ss; 3 values from 0.95833 to 1.1047 |
+| spur | ≤ -28 dBc | model | pass: -43.9724 dBc (at most -28) at ff; 3 values from -44.644 to -43.972 |
 | lock_time | ≤ 20 us | model | pass: 8.618 us (at most 20) at ss; 3 values from 8.114 to 8.618 |
 | bandwidth | ≥ 3 and ≤ 8 MHz | model | pass: 4.16603 MHz (at least 3, at most 8) at ss; 12 values from 4.166 to 5.7015 |
 | phase_margin | ≥ 50 deg | model | pass: 58.1984 deg (at least 50) at ff; 12 values from 58.198 to 60.614 |
-| lock_typical | ≤ 10 ps | schematic | pass: 0.43179 ps (at most 10) at tt |
-| lock_transistors | ≤ 10 ps | schematic | pass: 1.1983 ps (at most 10) at ss; 3 values from 0.37929 to 1.1983 |
+| lock_typical | ≤ 10 ps | schematic | pass: 0.4318 ps (at most 10) at tt |
+| lock_transistors | ≤ 10 ps | schematic | pass: 1.1983 ps (at most 10) at ss; 3 values from 0.38192 to 1.1983 |
 | model_match | ≤ 20 % | schematic | pass: 6.92 % (at most 20) at ff; 3 values from 5.007 to 6.92 |
 | power | ≤ 32 mW | schematic | pass: 11.712 mW (at most 32) at tt |
 | logic | ≤ 0  | RTL on the model | pass: 0 (at most 0) at tt |
@@ -161,7 +174,7 @@ From the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) o
 | temp_ramp_lock | ≥ 1  | model | pass: 1 (at least 1) at tt; 3 values from 1 to 1 |
 | temp_ramp_window | ≥ 0 mV | model | pass: 50.0552 mV (at least 0) at ss; 3 values from 50.055 to 114.04 |
 | relock_time | ≤ 20 us | model | pass: 9.82 us (at most 20) at ss; 3 values from 8.156 to 9.82 |
-| release_error | ≤ 12 ps | model | pass: 1.23322 ps (at most 12) at ss; 3 values from 0.61958 to 1.2332 |
+| release_error | ≤ 12 ps | model | pass: 1.23323 ps (at most 12) at ss; 3 values from 0.61958 to 1.2332 |
 | loopgain_bandwidth | ≥ 3 and ≤ 8 MHz | model | pass: 4.97674 MHz (at least 3, at most 8) at tt; 4 values from 4.9767 to 5.1982 |
 | loopgain_margin | ≥ 50 deg | model | pass: 60.3063 deg (at least 50) at tt; 4 values from 60.306 to 60.341 |
 | mmd_divides | ≤ 0  | schematic | pass: 0 (at most 0) at tt temp=-40; 6 values from 0 to 0 |
@@ -172,26 +185,73 @@ From the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) o
 | dtc_table_fit | ≤ 0.25 ps | schematic | pass: 0.151 ps (at most 0.25) at ss; 3 values from 0.0278 to 0.151 |
 | bias_settle | ≤ 1 % | schematic | pass: 0.02423 % (at most 1) at ss; 3 values from 0.01263 to 0.02423 |
 | outbuf_duty | ≥ 45 and ≤ 55 % | schematic | pass: 51.79923 % (at least 45, at most 55) at ff temp=125; 6 values from 48.403 to 51.799 |
+| supply_pushing | ≥ -0.14 and ≤ 0.14 /V | schematic | fail: 0.4572565 /V (at least -0.14, at most 0.14) at ss temp=-40; 6 values from -0.41263 to 0.45726, 4 outside |
+| supply_jitter | ≤ 2 ps | model | pass: 0.78567 ps (at most 2) at tt; 3 values from 0.20023 to 0.78567 |
 
 CPU of each bench in that run (`cpu_s`, CPU-minutes), by corner and temperature:
 
 | Bench | Runs | CPU-min each | CPU-min in all |
 |---|---|---|---|
-| band | 6 | ff -40 1.5, ff 125 1.5, ss -40 1.6, ss 125 1.4, tt -40 1.6, tt 125 1.5 | 9.1 |
-| bias_start | 3 | ff 0.4, ss 0.4, tt 0.4 | 1.1 |
-| dtc | 3 | ff 4.1, ss 4.1, tt 4.1 | 12.3 |
-| dtc_edge | 3 | ff 0.3, ss 0.3, tt 0.4 | 1.1 |
-| flow | 1 | tt 14.8 | 14.8 |
-| isf | 3 | ff 4.0, ss 4.1, tt 4.0 | 12.1 |
+| band | 6 | ff -40 1.5, ff 125 1.5, ss -40 1.5, ss 125 1.5, tt -40 1.7, tt 125 1.5 | 9.3 |
+| bias_start | 3 | ff 0.6, ss 0.6, tt 0.5 | 1.7 |
+| dtc | 3 | ff 4.1, ss 4.2, tt 4.1 | 12.4 |
+| dtc_edge | 3 | ff 0.5, ss 0.4, tt 0.4 | 1.4 |
+| flow | 1 | tt 17.5 | 17.5 |
+| isf | 3 | ff 3.9, ss 4.1, tt 4.1 | 12.1 |
 | logic | 1 | tt 0.6 | 0.6 |
-| loop | 3 | ff 18.9, ss 13.8, tt 14.2 | 47.0 |
-| loopgain | 1 | tt 3.6 | 3.6 |
-| mmd | 6 | ff -40 4.1, ff 125 3.9, ss -40 2.2, ss 125 2.3, tt -40 2.1, tt 125 2.2 | 16.9 |
-| model | 3 | ff 10.4, ss 10.3, tt 10.5 | 31.1 |
+| loop | 3 | ff 22.7, ss 16.6, tt 16.7 | 56.0 |
+| loopgain | 1 | tt 4.5 | 4.5 |
+| mmd | 6 | ff -40 4.7, ff 125 4.7, ss -40 2.7, ss 125 2.7, tt -40 2.5, tt 125 2.6 | 19.8 |
+| model | 3 | ff 14.7, ss 13.9, tt 14.0 | 42.6 |
 | outbuf | 6 | a deck, no cpu_s printed | — |
-| all | | | 149.6 |
+| supply | 6 | a deck, no cpu_s printed | — |
+| all | | | 177.8 |
 
 <!-- corners:end -->
+
+### Supply rejection
+
+The compute tiles sit on a noisy supply, so the datasheet states the jitter that supply noise
+adds beside the random jitter. Through the loop, 1 mV rms of white noise on vdd from 10 kHz to
+100 MHz adds the `supply_jitter` figure below at 6.0625 GHz. The random jitter at the same point
+is the `jitter` row's figure (model, ISF estimate). Both are integrated over 10 kHz to 100 MHz,
+and they add in quadrature.
+
+| Corner | Random jitter (`jitter`) | Added by 1 mV rms on vdd (`supply_jitter`) | Kvdd/f at the corner's temperature | Reference path | Divider path |
+|---|---|---|---|---|---|
+| tt, 25 °C | 0.96 ps | 0.79 ps | −0.058 /V | −0.413 ps/mV | −0.167 ps/mV |
+| ss, 125 °C | 1.10 ps | 0.20 ps | −0.007 /V | −0.760 ps/mV | −0.248 ps/mV |
+| ff, −40 °C | 0.96 ps | 0.40 ps | +0.033 /V | −0.217 ps/mV | −0.103 ps/mV |
+
+The model bench makes this line from two short runs at the corner (`model/budget.py`, class
+`Supply`). The supply deck's step gives the ring's Kvdd/f, and its `.ac` gives how the
+capacitive split fades below the gate filter's 10 kHz pole. The paths deck gives the delay per
+mV of the reference path (pulse and DTC at mid code) and of the divider path (ck to div). The
+ring's part passes the loop's high-pass, and the two paths' difference passes its low-pass. The
+three are correlated, so they add as phasors. The figures come from the clean-clone rehearsal of
+`.ci/run` on commit b9ec9a9.
+
+The ring's pushing Kvdd/f, from the supply bench at both temperature ends (same run):
+
+| Corner | −40 °C | 125 °C | Ring at band 4, vdd/2 | 100 MHz tone (−40 / 125 °C) |
+|---|---|---|---|---|
+| tt | +0.181 /V | −0.255 /V | 5.46 / 6.81 GHz | +0.170 / −0.260 /V |
+| ss | +0.457 /V | −0.007 /V | 4.96 / 5.80 GHz | +0.436 / −0.014 /V |
+| ff | +0.033 /V | −0.413 /V | 5.55 / 7.01 GHz | +0.038 / −0.419 /V |
+
+Without the split the pushing is −0.99 to −1.59 /V over these points (`notes/failures.md`). The
+split cancels it near each corner's own temperature, but the row `supply_pushing`
+(|Kvdd/f| ≤ 0.14 /V at −40 and 125 °C) is missed at four of the six points and stands on the
+pending list with its three attempts. A switched split with a code per point meets it by hand;
+its switches and the choice of its code are not built. The 100 MHz tone agrees with the step,
+so the ring itself is flat with frequency. `make supply-tones` at tt (commit a3b3cf0,
+`doc/runs/supply_tones_tt.txt`) gives −0.071, −0.067, −0.065 and −0.064 /V at 1, 3, 10 and
+30 MHz against −0.053 … −0.058 /V from the step and the `.ac`.
+
+![Jitter added at 6.0625 GHz by a supply sinusoid of 1 mV rms against its frequency, tt (model, supply decks)](doc/img/supply_tt.png)
+
+A sinusoid near the loop's bandwidth costs the most, because the loop neither tracks nor
+filters the ring's pushing there. At tt a 1 mV rms tone at 2 MHz adds about 3.3 ps rms.
 
 ### Release verdict
 
@@ -211,8 +271,9 @@ nothing left open. Its list:
 
 The release judges the rows of the locked limits file. The pending list also holds the plan's
 targets that are still missed, each with its best figure and its attempts, and the
-specification's revision-3 rows (supply_pushing, supply_jitter and the ssc rows), which are not
-in that file and not built in this release.
+specification's revision-3 rows, which are not in that file: supply_pushing, built after the
+release and missed at the temperature ends, and the ssc rows, not built yet. supply_jitter,
+also built after the release, is met (see "Supply rejection").
 
 ### Wire loads
 
@@ -287,7 +348,7 @@ Wires = 1: the clean-clone rehearsal of `.ci/run` on commit eb48c49, verdict PAS
 
 ![Output phase noise by source at 6.0625 GHz, tt (model, ISF estimate)](doc/img/noise_tt.png)
 
-`doc/plots.py` draws these three plots and the routed logic under "Logic layout" from the
+`doc/plots.py` draws these three plots, the supply plot under "Supply rejection" and the routed logic under "Logic layout" from the
 typical-corner runs of `make datasheet`, or of a whole `signoff run`.
 
 ## Using KREST
@@ -393,8 +454,10 @@ it. Four elements dominate:
 | xob | outbuf | 48 | 0.21 | 0 | 0 | 0 | 0 | 0 | 0.21 | 0.0 % |
 | xspine | spine_drv | 64 | 0.28 | 0.1 | 10 | 0 | 0 | 0 | 10.3 | 0.0 % |
 | analog | all blocks | 40,897 | 219 | 1,000 | 100,005 | 60,629 | 121,258 | 9,701 | 109,924 | 98.5 % |
-| logic | krest_logic, routed | | | | | | | | 1,714 | 1.5 % |
-| total | | | | | | | | | 111,638 | 100 % |
+| logic | krest_logic, routed | | | | | | | | 1,712 | 1.5 % |
+| total | | | | | | | | | 111,636 | 100 % |
+
+The table is `make area` on commit b9ec9a9's tree, with the logic's die from the flow record of the rehearsal of `.ci/run` on that commit (`doc/runs/flow_tt.txt`).
 
 ## Design
 
@@ -870,6 +933,8 @@ needs in its own run folder.
 | `loopgain` | the linear loop at the band bench's lock points, at tt (the short bench of the loop filter's fault) | loopgain_bandwidth, loopgain_margin |
 | `dtc` | the pulse and DTC under mismatch, driven as in the loop: the nominal copy and 16 fixed seeds in one transient of 20 codes, each seed's 512-entry table fitted to them | dtc_range, dtc_inl, dtc_fundamental, dtc_table_fit |
 | `mmd`, `dtc_edge`, `bias_start` | the design review's block cases | mmd_divides, dtc_one_edge, dtc_quiet_at_launch, bias_settle |
+| `supply` | a deck (`bench/supply.sp`): the ring and its bias with vctrl, vbr and vtr held, a 10 mV step on vdd, then a 10 mV 100 MHz tone; the `.ac` from vdd to the ring's four gates; its post script fits the tone | supply_pushing |
+| `supply_paths` | a deck (`bench/supply_paths.sp`): the pulse and DTC at mid code and the MMD from an ideal clock under the same step; the model bench runs it again for its supply line, so `signoff run` leaves it out (it has no row) | none |
 | `flow` | the logic through the stock OpenROAD flow: routed, timed at the slow and fast corners with a 5 % derate, power at tt from simulated activity | logic_setup, logic_hold, logic_drc, logic_power |
 
 **The transistor loop.** The loop bench measures its start at its corner: band and vctrl from
@@ -1031,6 +1096,8 @@ Other targets:
 | `make dtc-spur CORNER=tt` | the dtc bench at one corner, then the model's spur words there with the DTC table of its worst-INL seed, recorded in `doc/runs/dtc_spur_CORNER.txt`; about 25 CPU-min |
 | `make wires2` | the whole sign-off with every local net's wire load doubled; each row's worst figure goes to `doc/runs/wires2.txt` |
 | `make crossings JOBS=2` | every block's shortest bench once at each crossing of the ranges (ss at −40 °C; ff at 125 °C and 0.665 V; ss with rfac = cfac = 0.8; ff with rfac = cfac = 1.2), misses included, recorded in `doc/runs/crossing_NAME.txt` |
+| `make supply-tones CORNER=tt` | the supply deck with tones at 1, 3, 10 and 30 MHz, one period each, against the model's k(f) from the step and the `.ac` (DR-32), recorded in `doc/runs/supply_tones_CORNER.txt`; about 15 CPU-min |
+| `make area` | the area estimate by block from `spice/` and the flow's record, written to `doc/runs/area.md` |
 | `make check-blocks` | the design review's block cases and the outbuf bench at every corner, the pump check at every corner, the bang-bang flop check at tt |
 
 ### Tools the project needs

@@ -25,10 +25,10 @@
 | xob | outbuf | 48 | 0.21 | 0 | 0 | 0 | 0 | 0 | 0.21 | 0.0 % |
 | xspine | spine_drv | 64 | 0.28 | 0.1 | 10 | 0 | 0 | 0 | 10.3 | 0.0 % |
 | analog | all blocks | 40,897 | 219 | 1,000 | 100,005 | 60,629 | 121,258 | 9,701 | 109,924 | 98.5 % |
-| logic | krest_logic, routed | | | | | | | | 1,714 | 1.5 % |
-| total | | | | | | | | | 111,638 | 100 % |
+| logic | krest_logic, routed | | | | | | | | 1,712 | 1.5 % |
+| total | | | | | | | | | 111,636 | 100 % |
 
-The logic's die is 1,714 µm² (41.4 µm square) at 44 % utilisation, from the datasheet's Logic layout section (the rehearsal on commit b099a95). The total is 0.112 mm², the analog blocks' 0.110 mm² and the logic's 0.0017 mm².
+The logic's die is 1,712 µm² (41.4 µm square) at 44.1 % utilisation, from the flow record. The total is 0.112 mm², the analog blocks' 0.110 mm² and the logic's 0.0017 mm².
 
 ### Dominant elements
 

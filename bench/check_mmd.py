@@ -18,6 +18,8 @@ N_SKIP = 2          # div edges left for the start-up (the deck starts from all 
 T_LAUNCH = 2e-9     # the word moves half a reference period after each div edge
 T_EDGE = 10e-12     # ideal clock edges
 MAX_STEP = "1p"     # ASAP7 needs <= 1 ps steps at 16 GHz
+MAX_STEP_SLOW = "2p"  # at 10 GHz and below: 70 steps a cycle at 7 GHz
+F_SLOW = 10e9
 WORDS = (7, 8)      # 0111 <-> 1000: every bit moves at once
 
 
@@ -50,7 +52,7 @@ def _deck(ctx, f_ck, name):
             f".model dacp dac_bridge(out_low=0 out_high={vdd} t_rise=20e-12 t_fall=20e-12)\n"
             "Rp3 pq p3 1k\nRp2 pqb p2 1k\nRp1 pqb p1 1k\nRp0 pqb p0 1k\n"   # the logic's drivers
             ".options method=trap\n"
-            f".tran 1p {tstop:.6g} 0 {MAX_STEP} uic\n"
+            f".tran 1p {tstop:.6g} 0 {MAX_STEP_SLOW if f_ck <= F_SLOW else MAX_STEP} uic\n"
             ".control\nrun\nset wr_singlescale\nset wr_vecnames\n"
             f"wrdata {name}.txt v(ck) v(xmmd.o0) v(xmmd.o1) v(xmmd.o2) v(div) v(p3) v(p0) "
             "i(vdd)\nquit\n.endc\n.end\n", tstop)

@@ -49,9 +49,10 @@ PRE_USED = {}          # settling cycles each start state took
 N_PRE = 40             # reference cycles of the settling run
 PRE_TOL = 0.1e-3       # the check's settling: chained runs until no node moves this much in one
 PRE_RUNS = 10          # chained settling runs at most
+SETTLE_STEP = "5p"     # settling runs: their end state only starts the 2 ps charge runs
 
 
-def deck(ctx, dt, vc, code=32, tstop=None, preset=False, state=None, table="cp"):
+def deck(ctx, dt, vc, code=32, tstop=None, preset=False, state=None, table="cp", step="2p"):
     vdd = ctx.vdd
     vb = vbn(ctx)
     tstop = tstop or (N_SETTLE + N_AVG) * T_REF
@@ -82,7 +83,7 @@ X1 ref div up upb dn dnb vdd vss pfd
 {out}X2 up upb dn dnb vbn trim0 trim1 trim2 trim3 trim4 trim5 preset vctrl vdd vss cp
 {start}
 .options method=trap rshunt=1e12
-.tran 2p {tstop} uic
+.tran {step} {tstop} uic
 .control
 run
 set wr_singlescale
@@ -94,19 +95,23 @@ quit
 """
 
 
-def settled(ctx, vc, code=32, cycles=N_PRE, until=None):
+def settled(ctx, vc, code=32, cycles=N_PRE, until=None, step=SETTLE_STEP):
     """The dummy loop's node voltages after CYCLES cycles at dt = 0 and VCTRL = VC: the start of
     every run at that vctrl. From the default start it settles in some 25 ns at tt but not
     within the runs' N_SETTLE cycles at ss. With UNTIL (V), runs of CYCLES cycles are chained,
     each from the last one's end, until no node moves by UNTIL over one: at ss and 0.2 V the
     loop's slowest part takes some 90 ns to fall by e, and one run of 40 cycles leaves the
-    mismatch there 1.2 points off."""
-    key = (ctx.corner, ctx.vdd, ctx.temp, round(vc, 5), code, cycles, until)
+    mismatch there 1.2 points off. STEP is the runs' time step."""
+    key = (ctx.corner, ctx.vdd, ctx.temp, round(vc, 5), code, cycles, until, step)
+    fine = key[:-1] + ("2p",)
+    if fine in SETTLED:                # a 2 ps settling run (settled_charge) serves as well
+        return SETTLED[fine]
     if key not in SETTLED:
         tstop = cycles * T_REF
         state, moved = None, None
         for runs in range(1, (PRE_RUNS if until else 1) + 1):
-            ctx.run("cp_settle", deck(ctx, 0.0, vc, code, tstop, state=state, table="cp_settle"))
+            ctx.run("cp_settle", deck(ctx, 0.0, vc, code, tstop, state=state, table="cp_settle",
+                                      step=step))
             w = _clean(ctx.read("cp_settle", tstop))
             new = {n: float(w[f"v(x2.{n})"][-1]) for n in LOOP_NODES}
             if state is not None:
@@ -139,10 +144,10 @@ def settled_charge(ctx, vc, code=32):
     """The settling run at VC made now and read as the charge run at dt = 0 as well: the mean
     charge into vctrl per cycle over its last N_AVG cycles and the up/dn widths of its last
     cycle."""
-    if (ctx.corner, ctx.vdd, ctx.temp, round(vc, 5), code, N_PRE, None) in SETTLED:
+    if (ctx.corner, ctx.vdd, ctx.temp, round(vc, 5), code, N_PRE, None, "2p") in SETTLED:
         raise sim.SimError("settled_charge: the settling run at this vctrl was made earlier; "
                            "its table may be overwritten")
-    settled(ctx, vc, code)
+    settled(ctx, vc, code, step="2p")
     tstop = N_PRE * T_REF
     w = _clean(ctx.read("cp_settle", tstop))
     t = w["time"]

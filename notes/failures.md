@@ -753,6 +753,37 @@ each time down to 3.3e-23 s).
   intervals counted, its gap 40.0 to 25.5 ps, vctrl −0.66 mV, and power 11.71 mW. The whole
   loop at tt stays as `make loop-whole`.
 
+## The whole run's CPU on a slower machine (DR-32)
+
+- The clean-clone rehearsal of CI on commit ef06f1b (empty HOME, a copy of shared/ beside it,
+  2026-12-23, on this session's machine) exited 0 with SIGNOFF OPEN but took about 366 CPU-min
+  and 4182 s of wall time: the benches' `cpu_s` 304.7 (loop 92.9, model 71.4, mmd 35.4,
+  flow 34.3, dtc 23.6, isf 19.1, band 15.2, loopgain 6.8, bias_start 2.4, dtc_edge 2.2,
+  logic 1.4), the supply deck about 21.3 (six runs of 199–227 s by file times), outbuf about
+  0.6 and the four faults 39.2 (pd_window_absolute 30.4, lpf_c2_large 6.0, pulse_rc_long 1.6,
+  dtc_code_sign 1.1). The same commit's benches took 177.8 CPU-min in the rehearsal on b9ec9a9:
+  this machine runs the same decks 1.5–1.8 times slower (bias_start at tt 38.5 and 32.8 CPU-s
+  alone here, 21.6 on the machine before; the model bench at tt 1421 CPU-s alone here against
+  840.6). A helper's flow run and two short test runs shared the machine for part of it.
+- Cut 1, kept: the pump check's settling runs (`bench/check_pump.py`, `settled`) at a 5 ps
+  step in place of 2 ps. Their end state only starts the 2 ps charge runs, which settle
+  12 cycles more. At tt the model's pump figures agree to six digits (up 142.6307 uA in both,
+  down 144.7333 against 144.7332 uA, offset −1.4695 ps in both, the mean current at 0.25 V
+  147.2541 uA in both; `model.pump` and `model.pump_mean` run standalone), and the pump's CPU falls from 388 to 297 CPU-s a corner. The loop bench's start (`settled_charge`)
+  reads its settling run as the charge at dt = 0 and keeps 2 ps: at 5 ps that charge moves by
+  1 % (3.0255 against 2.9958 fC), and a charge run at 10 ps stops.
+- Cut 2, kept: the MMD check at 2 ps in place of 1 ps at 10 GHz and below (`bench/check_mmd.py`;
+  the 1.2 × fabs case at ff keeps 1 ps). `signoff sim signoff/krest.toml mmd` at every corner
+  and both temperatures: no wrongly divided cycle, the delay 0.04–0.24 ps longer (tt 69.64 and
+  80.52 ps at −40 and 125 °C against 69.50 and 80.45; ss 89.20 and 103.16 against 89.12 and
+  103.12; ff 56.60 and 65.09 against 56.36 and 64.92), the same power and div high time, and
+  the bench's CPU from 2123 to 1104 CPU-s.
+- Attempt 3, not kept: the pump's charge runs at 5 ps (see cut 1): 1 % in the charge.
+- What is left is the loop bench's two runs (the settling run at 4 ps, the ten-cycle check at
+  3.3 ps; longer steps were tried in "The loop bench's CPU" above), the ISF (the isf bench and
+  the model bench's own ring noise), the flow and its layout fault. On this machine the run
+  stays near 345 CPU-min after the cuts; listed as `dr32`.
+
 ## The doubled wire loads (`make wires2`)
 
 - With every wire load doubled, the isf and model benches stopped at ff: the operating point of

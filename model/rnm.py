@@ -163,6 +163,8 @@ def compile_model(params, folder, rtl_dir=None, logic=None, tops=()):
     if not rtl:
         raise RnmError(f"no logic sources in {rtl_dir or ROOT / 'rtl'}")
     cmd = ["iverilog", "-g2012", "-s", "rnm_tb", "-I", str(folder), "-o", str(folder / "rnm.vvp")]
+    if logic:
+        cmd.append("-DRNM_NETLIST")
     for top in tops:
         cmd += ["-s", Path(top).stem]
     cmd += [str(MODEL / m) for m in MODELS] + [str(s) for s in rtl] + [str(s) for s in tops]
@@ -199,7 +201,9 @@ def simulate(vvp, folder, plusargs):
 
 COLUMNS = ["t", "phase", "vctrl", "vz", "band", "lock", "cal_done", "cal_fail", "hold", "bfast",
            "preset", "trim", "g", "err", "pfd_cycles", "share", "m_main", "f_hz", "d", "p",
-           "temp", "status"]
+           "temp", "status", "ramp", "word"]
+# ramp: the SSC ramp R, 2^-24 of a ring period; word: the word in use, N 2^24 + F 2^8 - R;
+# both -1 (unknown) for a netlist
 
 
 def read_cycles(path):
@@ -234,7 +238,12 @@ CASES = {
     "relock": ("relock", 40.0),
     "loss": ("loss", 40.0),
     "release": ("release", 30.0),
+    "ssc": ("ssc", 60.0),
 }
+# ssc options: ssc (the code), ssc_when ("lock": ssc_us after lock and cal_done; "reset";
+# "calibrate": at the entry to calibration); n2, f2 written word2_us after the code (or after
+# lock), n3, f3 word3_us after the relock; ssc2, a second code, ssc2_us after the last event.
+SSC_WHEN = ("lock", "reset", "calibrate")
 
 
 def run(case, params, n=24, f=16384, folder=None, rtl_dir=None, **options):
@@ -273,6 +282,14 @@ def run(case, params, n=24, f=16384, folder=None, rtl_dir=None, **options):
         args["share"] = options.get("share", 0.0)
         args["temp_end_c"] = options.get("temp_end_c", options.get("temp_c", params["temp_nom_c"]))
         args["disturb_v"] = options.get("disturb_v", 0.0)
+    if case == "ssc":
+        when = options.get("ssc_when", "lock")
+        if when not in SSC_WHEN:
+            raise RnmError(f"ssc_when {when!r}; one of {', '.join(SSC_WHEN)}")
+        args.update(ssc=options.get("ssc", 2), ssc_when=when, ssc_us=options.get("ssc_us", 1.0))
+        for key in ("n2", "f2", "word2_us", "n3", "f3", "word3_us", "ssc2", "ssc2_us"):
+            if key in options:
+                args[key] = options[key]
     if "settle_us" in options:
         args["settle_us"] = options["settle_us"]
 
@@ -283,6 +300,13 @@ def run(case, params, n=24, f=16384, folder=None, rtl_dir=None, **options):
     if case == "relock":
         f_target = word_hz(params, args["n2"], args["f2"])
         g_true = options.get("g_true_word", g_true_word(params, args["n2"], args["f2"]))
+    if case == "ssc":
+        for key in ("3", "2"):
+            if args.get(f"word{key}_us", -1) >= 0:
+                f_target = word_hz(params, args[f"n{key}"], args[f"f{key}"])
+                g_true = options.get("g_true_word",
+                                     g_true_word(params, args[f"n{key}"], args[f"f{key}"]))
+                break
 
     # common figures
     both = (c["lock"] > 0) & (c["cal_done"] > 0)
@@ -329,6 +353,25 @@ def run(case, params, n=24, f=16384, folder=None, rtl_dir=None, **options):
         after = c["t"] >= t_event
         res["lock_fell"] = int(np.any(~both[after]))
         res["share_at_event"] = float(np.interp(t_event, c["t"], c["share"]))
+    if case == "ssc":
+        # each new word: lock and cal_done back (us after the write); held outside them
+        first = np.nonzero(both)[0]
+        expect = np.zeros_like(both)
+        if first.size:
+            expect[first[0]:] = True
+        for key in ("word2", "word3"):
+            t_w = res.get(f"t_{key}_s")
+            if t_w is None:
+                continue
+            after = np.nonzero((c["t"] >= t_w) & ~both)[0]
+            back = np.nonzero((c["t"] >= t_w) & both)[0]
+            back = back[back > after[0]] if after.size else back[:0]
+            res[f"relock_{key}_us"] = (float((c["t"][back[0]] - t_w) * 1e6) if back.size
+                                       else math.nan)
+            end = back[0] if back.size else c["t"].size
+            expect[(c["t"] >= t_w).argmax():end] = False
+        res["ssc_lock_held"] = int(bool(first.size) and np.all(both[expect]))
+        res["ssc_ramp"] = c["ramp"]
     if case == "release":
         fall = np.nonzero((c["hold"][:-1] > 0) & (c["hold"][1:] == 0))[0]
         if fall.size:

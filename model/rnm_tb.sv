@@ -21,6 +21,10 @@ module rnm_tb import rnm_params::*; ;
     real   settle_us = 2.0, vctrl0 = vdd_v / 2, vz0 = vdd_v / 2;
     real   step_s = 100e-12, share0 = 0.0, disturb_v = 0.0;
     int    dump, hold_opt = 0;
+    int    ssc_code = 0, ssc2 = -1, n3 = 24, f3 = 16384;
+    real   ssc_us = 1.0, ssc2_us = 1.0, word2_us = -1.0, word3_us = -1.0;
+    string ssc_when = "lock";
+    logic [15:0] status_q = 16'd0;
 
     // register write, between rising edges
     task automatic write(input logic [3:0] a, input logic [15:0] v);
@@ -31,10 +35,23 @@ module rnm_tb import rnm_params::*; ;
     endtask
 
     // wait for lock and cal_done (or the stop time), then settle_us more
-    task automatic wait_locked();
+    task automatic wait_done();
         while (!(lock === 1'b1 && cal_done === 1'b1) && `now_s < t_stop_us * 1e-6)
             @(posedge u_rnm.ref_clk);
+    endtask
+
+    task automatic wait_locked();
+        wait_done();
         #(settle_us * 1e6);
+    endtask
+
+    // a new word: lock and cal_done fall, then come back
+    task automatic new_word(input int n, input int f, input string tag);
+        $display("RES t_%s_s = %.12e", tag, `now_s);
+        write(4'h0, 16'(n));
+        write(4'h1, 16'(f));
+        while (cal_done === 1'b1 && `now_s < t_stop_us * 1e-6) @(posedge u_rnm.ref_clk);
+        wait_done();
     endtask
 
     // Start a cold start from reset: bias from bias_start, filter empty.
@@ -99,12 +116,22 @@ module rnm_tb import rnm_params::*; ;
             #1 status = rdata;
             addr = 4'h3;
         end
+        if (!we) status_q = status;
         $fwrite(dump, {"%.12e %.17e %.6e %.6e %0d %0d %0d %0d %0d %0d %0d %0d %0d ",
-                       "%.6e %0d %.6e %.6e %.6e %0d %0d %.3f %0d\n"},
+                       "%.6e %0d %.6e %.6e %.6e %0d %0d %.3f %0d "},
                 t, phase, u_rnm.vctrl_v, u_rnm.vz_v, u_rnm.b,
                 lock, cal_done, cal_fail, u_rnm.hold, u_rnm.bfast, u_rnm.preset, u_rnm.trim,
                 g, u_rnm.err_s, u_rnm.cycles, u_rnm.share, u_rnm.m_main, u_rnm.f_hz,
                 u_rnm.d, u_rnm.p, temp_c, status);
+        // the SSC ramp R and the word in use, N 2^24 + F 2^8 - R (2^-24 of a period); a
+        // netlist has no such nets
+`ifdef RNM_NETLIST
+        $fwrite(dump, "x x\n");
+`else
+        $fwrite(dump, "%0d %0d\n", u_rnm.u_logic.u_ssc.ramp,
+                int'(u_rnm.u_logic.word_n) * 2**24 + int'(u_rnm.u_logic.f_in_use) * 2**8
+                - int'(u_rnm.u_logic.u_ssc.ramp));
+`endif
     end
 
     initial begin
@@ -127,6 +154,15 @@ module rnm_tb import rnm_params::*; ;
         void'($value$plusargs("step_s=%f", step_s));
         void'($value$plusargs("share=%f", share0));
         void'($value$plusargs("disturb_v=%f", disturb_v));
+        void'($value$plusargs("ssc=%d", ssc_code));
+        void'($value$plusargs("ssc_when=%s", ssc_when));
+        void'($value$plusargs("ssc_us=%f", ssc_us));
+        void'($value$plusargs("ssc2=%d", ssc2));
+        void'($value$plusargs("ssc2_us=%f", ssc2_us));
+        void'($value$plusargs("word2_us=%f", word2_us));
+        void'($value$plusargs("word3_us=%f", word3_us));
+        void'($value$plusargs("n3=%d", n3));
+        void'($value$plusargs("f3=%d", f3));
         temp_c = temp0;
         hold_track = hold_opt[0];
 
@@ -171,6 +207,42 @@ module rnm_tb import rnm_params::*; ;
                     write(4'h1, 16'(f2));
                 end else
                     u_rnm.u_lpf.set_state(disturb_v, disturb_v);
+            end
+        end
+
+        // SSC (DR-26, DR-27, DR-30): the code written at reset, at the entry to calibration,
+        // or ssc_us after lock; a second word word2_us after that, a third word3_us after the
+        // relock; a second code ssc2 ssc2_us after the last of these
+        else if (case_name == "ssc") begin
+            steady = (word2_us < 0.0 && word3_us < 0.0);
+            cold_start();
+            if (ssc_when == "reset") begin
+                $display("RES t_ssc_s = %.12e", `now_s);
+                write(4'h9, 16'(ssc_code));
+            end else if (ssc_when == "calibrate") begin
+                while (status_q[11:8] != 4'd5 && `now_s < t_stop_us * 1e-6)
+                    @(posedge u_rnm.ref_clk);
+                $display("RES t_ssc_s = %.12e", `now_s);
+                write(4'h9, 16'(ssc_code));
+            end
+            wait_done();
+            if (ssc_when == "lock") begin
+                #(ssc_us * 1e6);
+                $display("RES t_ssc_s = %.12e", `now_s);
+                write(4'h9, 16'(ssc_code));
+            end
+            if (word2_us >= 0.0) begin
+                #(word2_us * 1e6);
+                new_word(n2, f2, "word2");
+            end
+            if (word3_us >= 0.0) begin
+                #(word3_us * 1e6);
+                new_word(n3, f3, "word3");
+            end
+            if (ssc2 >= 0) begin
+                #(ssc2_us * 1e6);
+                $display("RES t_ssc2_s = %.12e", `now_s);
+                write(4'h9, 16'(ssc2));
             end
         end
 

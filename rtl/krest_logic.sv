@@ -35,7 +35,8 @@ module krest_logic (
     logic [5:0]  set_trim;
     logic [1:0]  set_gear;
     logic        band_override, freeze, park;
-    logic        band_written, g_written, trim_written, gear_written;
+    logic [1:0]  ssc_code;
+    logic        band_written, g_written, trim_written, gear_written, ssc_written;
     logic        new_word, cold_start, resume_start, stop;
 
     logic [3:0]  band_code;
@@ -43,14 +44,16 @@ module krest_logic (
     logic [5:0]  trim_code;
     logic [1:0]  gear;
     logic        lms_fail;
+    logic        ssc_on, ssc_refused;
 
     regs u_regs (
         .clk, .rst_n(rst_s), .addr, .wdata, .we, .rdata,
         .band_live(band_code), .g_live(g), .trim_live(trim_code), .gear_live(gear),
         .lock, .cal_done, .cal_fail(lms_fail), .hold, .bfast, .preset, .state,
+        .ssc_on, .ssc_refused,
         .n(word_n), .f(word_f), .band_override, .mu, .freeze, .park,
-        .band(set_band), .g(set_g), .trim(set_trim), .gear(set_gear),
-        .band_written, .g_written, .trim_written, .gear_written,
+        .band(set_band), .g(set_g), .trim(set_trim), .gear(set_gear), .ssc(ssc_code),
+        .band_written, .g_written, .trim_written, .gear_written, .ssc_written,
         .new_word, .cold_start, .resume_start, .stop
     );
 
@@ -66,7 +69,7 @@ module krest_logic (
     div_count u_div_count (.clk, .rst_n(rst_s), .div, .count(div_edges));
 
     // word in use
-    // Words within 1/64 of an integer calibrate at the quarter of the same N.
+    // Integer words and words within 1/64 of one calibrate at the quarter of the same N.
     logic        integer_word, near_integer, quarter_word;
     logic [15:0] quarter_f, f_in_use;
     assign integer_word = (word_f == 16'd0);
@@ -78,17 +81,26 @@ module krest_logic (
     logic band_done, searching, search_start, band_up, band_down;
     logic window, exact, over, window_restart, lock_arm, lock_mask;
     logic lms_clear, lms_start, lms_run, lms_tracking, converged, scale, scaled;
-    logic offset_start, offset_run, offset_fast, resume_load, acc_en;
+    logic offset_start, offset_run, offset_fast, resume_load, acc_en, locked_op;
     logic preset_q, hold_q, out_q;
 
     seq u_seq (
         .clk, .rst_n(rst_s), .cold_start, .resume_start, .stop, .new_word, .park,
-        .near_integer, .integer_word, .freeze, .band_done, .window, .exact, .over, .lock,
-        .converged, .fail(lms_fail), .scaled,
+        .near_integer, .integer_word, .ssc_on, .freeze, .band_done, .window, .exact, .over,
+        .lock, .converged, .fail(lms_fail), .scaled,
         .state, .preset(preset_q), .hold(hold_q), .bfast, .out(out_q), .cal_done,
         .searching, .search_start, .band_up, .band_down, .window_restart, .lock_arm,
-        .lock_mask, .lms_clear, .lms_start, .lms_run, .lms_tracking, .offset_start,
+        .lock_mask, .lms_clear, .lms_start, .lms_run, .lms_tracking, .locked_op, .offset_start,
         .offset_run, .offset_fast, .quarter_word, .scale, .resume_load, .acc_en
+    );
+
+    // spread-spectrum ramp
+    logic [22:0] ssc_ramp;
+    logic        ssc_down;
+    ssc u_ssc (
+        .clk, .rst_n(rst_s), .code(ssc_code), .written(ssc_written), .new_word,
+        .word({word_n, word_f}), .locked(locked_op), .go(lock && cal_done), .g,
+        .ramp(ssc_ramp), .on(ssc_on), .down(ssc_down), .refused(ssc_refused)
     );
 
     band_search u_band_search (
@@ -106,7 +118,8 @@ module krest_logic (
     offset u_offset (
         .clk, .rst_n(rst_s), .start(offset_start), .run(offset_run), .fast(offset_fast),
         .bb(bb_q),
-        .load(trim_written || resume_load), .load_trim(set_trim), .trim(trim_code)
+        .load(trim_written || resume_load), .load_trim(set_trim),
+        .slope_on(ssc_on), .down(ssc_down), .trim(trim_code)
     );
 
     // accumulator
@@ -116,7 +129,7 @@ module krest_logic (
     logic        acc_c;
     /* verilator lint_on UNUSEDSIGNAL */
     acc u_acc (
-        .clk, .rst_n(rst_s), .en(acc_en), .n(word_n), .f(f_in_use),
+        .clk, .rst_n(rst_s), .en(acc_en), .n(word_n), .f(f_in_use), .ramp(ssc_ramp),
         .r(acc_r), .c(acc_c), .p(p_next)
     );
 
@@ -126,7 +139,7 @@ module krest_logic (
         .load(g_written || gear_written || resume_load),
         .load_g(g_written || resume_load ? set_g : g),
         .load_gear(gear_written || resume_load ? set_gear : gear),
-        .r(acc_r), .f(f_in_use), .bb(bb_q), .mu, .scale,
+        .r(acc_r), .f(f_in_use), .ssc(ssc_on), .bb(bb_q), .mu, .scale,
         .word_from({word_n, quarter_f}), .word_to({word_n, word_f}),
         .g, .gear, .converged, .fail(lms_fail), .scaled
     );

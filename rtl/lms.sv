@@ -13,6 +13,7 @@ module lms (
     input  logic [1:0]  load_gear,
     input  logic [15:0] r,             // accumulator residue
     input  logic [15:0] f,             // fractional word in use
+    input  logic        ssc,           // SSC ramp running: sign about 1/2
     input  logic        bb,            // 1: div rose before dref
     input  logic [3:0]  mu,            // gear 0 step: 128 >> mu
     input  logic        scale,         // g = g * word_from / word_to
@@ -38,11 +39,12 @@ module lms (
 
     // residue sign about the pattern's mean
     // The residues of F step by F's lowest set bit, so their mean lies half a step below 1/2;
-    // the sign is taken about it so that a steady bb does not push g.
+    // the sign is taken about it so that a steady bb does not push g. The swept word of SSC
+    // follows no such pattern: its sign is taken about 1/2.
     logic [15:0] f_step;
     logic        r_high, raise;
     assign f_step = f & (~f + 16'd1);
-    assign r_high = (r_pair >= 16'd32768 - (f_step >> 1));
+    assign r_high = (r_pair >= 16'd32768 - (ssc ? 16'd0 : (f_step >> 1)));
     // g too small leaves an error that rises with r
     assign raise  = (bb == r_high);
 

@@ -19,6 +19,8 @@ module regs (
     input  logic        bfast,
     input  logic        preset,
     input  logic [3:0]  state,
+    input  logic        ssc_on,
+    input  logic        ssc_refused,
     // fields
     output logic [4:0]  n,
     output logic [15:0] f,
@@ -30,11 +32,13 @@ module regs (
     output logic [15:0] g,
     output logic [5:0]  trim,
     output logic [1:0]  gear,
+    output logic [1:0]  ssc,
     // one-cycle strobes, the cycle after the write
     output logic        band_written,
     output logic        g_written,
     output logic        trim_written,
     output logic        gear_written,
+    output logic        ssc_written,
     output logic        new_word,
     output logic        cold_start,
     output logic        resume_start,
@@ -42,7 +46,7 @@ module regs (
 );
     localparam logic [3:0] A_N = 4'h0, A_F = 4'h1, A_BAND = 4'h2, A_G = 4'h3,
                            A_TRIM = 4'h4, A_MU = 4'h5, A_GEAR = 4'h6, A_CTRL = 4'h7,
-                           A_STATUS = 4'h8;
+                           A_STATUS = 4'h8, A_SSC = 4'h9;
 
     logic run, resume;
 
@@ -56,6 +60,7 @@ module regs (
             trim          <= 6'd32;
             mu            <= 4'd1;
             gear          <= 2'd3;
+            ssc           <= 2'd0;
             freeze        <= 1'b0;
             run           <= 1'b1;
             resume        <= 1'b0;
@@ -64,6 +69,7 @@ module regs (
             g_written     <= 1'b0;
             trim_written  <= 1'b0;
             gear_written  <= 1'b0;
+            ssc_written   <= 1'b0;
             new_word      <= 1'b0;
             cold_start    <= 1'b0;
             resume_start  <= 1'b0;
@@ -73,6 +79,7 @@ module regs (
             g_written    <= we && addr == A_G;
             trim_written <= we && addr == A_TRIM;
             gear_written <= we && addr == A_GEAR;
+            ssc_written  <= we && addr == A_SSC;
             new_word     <= we && (addr == A_N || addr == A_F);
             // CTRL acts on a rising run or resume; clearing both stops the loop
             cold_start   <= we && addr == A_CTRL && wdata[0] && !run && !wdata[1];
@@ -88,6 +95,7 @@ module regs (
                     A_MU:   mu <= wdata[3:0];
                     A_GEAR: {freeze, gear} <= wdata[2:0];
                     A_CTRL: {park, resume, run} <= wdata[2:0];
+                    A_SSC:  ssc <= wdata[1:0];
                     default: ;
                 endcase
             end
@@ -104,7 +112,9 @@ module regs (
             A_MU:     rdata = {12'd0, mu};
             A_GEAR:   rdata = {13'd0, freeze, gear_live};
             A_CTRL:   rdata = {13'd0, park, resume, run};
-            A_STATUS: rdata = {4'd0, state, 2'd0, preset, bfast, hold, cal_fail, cal_done, lock};
+            A_STATUS: rdata = {4'd0, state, ssc_refused, ssc_on, preset, bfast, hold, cal_fail,
+                               cal_done, lock};
+            A_SSC:    rdata = {14'd0, ssc};
             default:  rdata = 16'd0;
         endcase
     end

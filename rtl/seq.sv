@@ -9,7 +9,8 @@ module seq (
     input  logic       new_word,      // N or F written
     input  logic       park,          // hold stays high in locked operation
     input  logic       near_integer,  // calibrate at the nearby quarter word
-    input  logic       integer_word,  // F = 0: nothing to calibrate
+    input  logic       integer_word,  // F = 0: calibrate at the quarter word too
+    input  logic       ssc_on,        // SSC ramp running: the LMS tracks
     input  logic       freeze,        // g held: nothing to calibrate
     input  logic       band_done,
     input  logic       window,
@@ -36,6 +37,7 @@ module seq (
     output logic       lms_start,
     output logic       lms_run,
     output logic       lms_tracking,
+    output logic       locked_op,     // locked operation
     output logic       offset_start,
     output logic       offset_run,
     output logic       offset_fast,
@@ -115,7 +117,7 @@ module seq (
                 state        <= WAIT;
                 timer        <= '0;
                 resumed      <= 1'b0;
-                quarter_word <= near_integer && !freeze;
+                quarter_word <= (near_integer || integer_word) && !freeze;
                 lms_clear    <= 1'b1;
             end else begin
                 case (state)
@@ -154,7 +156,7 @@ module seq (
                     end
 
                     OFFSET: if (timer == OFFSET_END) begin
-                        if (integer_word || freeze) begin
+                        if (freeze) begin
                             state <= LOCKED;
                         end else begin
                             state     <= CALIBRATE;
@@ -203,8 +205,9 @@ module seq (
                           state == LOCKED);
     assign lock_mask   = (state == SCALE || state == SETTLE);
     assign lms_run     = (state == CALIBRATE) ||
-                         (state == LOCKED && !near_integer && !integer_word);
+                         (state == LOCKED && (ssc_on || (!near_integer && !integer_word)));
     assign lms_tracking = (state == LOCKED);
+    assign locked_op   = (state == LOCKED);
     assign offset_run  = (state == OFFSET || lock_arm);
     assign offset_fast = (state == OFFSET || state == CALIBRATE);
     assign acc_en      = (state != IDLE && state != WAIT);

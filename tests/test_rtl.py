@@ -143,9 +143,10 @@ def test_cold_start_calibrates(tmp_path, n, f):
     assert 0.2 <= res["vctrl"] <= 0.5, res
 
 
-@pytest.mark.parametrize("n,f", [(24, 64), (23, 65280)])
+@pytest.mark.parametrize("n,f", [(24, 64), (23, 65280), (16, 0), (24, 0), (28, 0)])
 def test_near_integer_word_scales_g(tmp_path, n, f):
-    """Calibrated at the quarter word of the same N, then g scaled to the word asked for."""
+    """Calibrated at the quarter word of the same N, then g scaled to the word asked for;
+    integer words (F = 0: 4.0, 6.0, 7.0 GHz) too, so that g is right for SSC (DR-26)."""
     res, lines = run_loop(tmp_path, N_WORD=n, F_WORD=f)
     assert_calibrated(res, n, f)
     assert abs(res["g"] - g_true(n, f)) <= 128, (res["g"], g_true(n, f))
@@ -155,14 +156,6 @@ def test_near_integer_word_scales_g(tmp_path, n, f):
     g_cal, g_scaled = (int(st[4].split("=")[1]) for st in states[-3:-1])
     word, quarter = n * 65536 + f, n * 65536 + (16384 if f <= 1024 else 49152)
     assert g_scaled == (g_cal * quarter + word // 2) // word, (g_cal, g_scaled)
-
-
-@pytest.mark.parametrize("n", [16, 24, 28])
-def test_integer_word_holds_g(tmp_path, n):
-    """F = 0 (4.0, 6.0, 7.0 GHz): no calibration, g held, cal_done with lock (DR-10)."""
-    res, _ = run_loop(tmp_path, N_WORD=n, F_WORD=0)
-    assert_calibrated(res, n, 0)
-    assert res["g"] == 26400 and res["t_cal_us"] - res["t_lock_us"] < 0.01, res
 
 
 @pytest.mark.parametrize("f", [16384, 64])

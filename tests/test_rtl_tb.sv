@@ -48,6 +48,11 @@ module test_rtl_tb #(
         wr(4'h5, 16'd5);    rd(4'h5, 16'd5);
         wr(4'h6, 16'd4);    rd(4'h6, 16'd4);        // LMS frozen, gear 0
         wr(4'h8, 16'hffff); rd(4'h8, 16'h0138);     // status is read-only
+        rd(4'h9, 16'd0);
+        wr(4'h9, 16'hffff); rd(4'h9, 16'd3);        // SSC code 3: refused
+        rd(4'h8, 16'h01b8);
+        wr(4'h9, 16'd0);    rd(4'h9, 16'd0);
+        rd(4'h8, 16'h0138);
         wr(4'h0, 16'(N_WORD)); rd(4'h0, 16'(N_WORD));
         wr(4'h1, 16'(F_WORD)); rd(4'h1, 16'(F_WORD));
         wr(4'h3, 16'(G_WORD)); rd(4'h3, 16'(G_WORD));

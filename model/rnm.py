@@ -371,7 +371,6 @@ def run(case, params, n=24, f=16384, folder=None, rtl_dir=None, **options):
             end = back[0] if back.size else c["t"].size
             expect[(c["t"] >= t_w).argmax():end] = False
         res["ssc_lock_held"] = int(bool(first.size) and np.all(both[expect]))
-        res["ssc_ramp"] = c["ramp"]
     if case == "release":
         fall = np.nonzero((c["hold"][:-1] > 0) & (c["hold"][1:] == 0))[0]
         if fall.size:

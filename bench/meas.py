@@ -333,3 +333,100 @@ def worst_spur(phase, f_ref, f_min=0.0):
     if amp[peak] <= 0:
         raise MeasError("no spur: the phase sequence is a straight line")
     return float(20 * np.log10(amp[peak] / 2)), float(peak * f_ref / n)
+
+
+# ---- spread spectrum ----
+
+def ssc_frequency(phase, f_ref, average):
+    """Output frequency (Hz) from the ring phase (cycles) sampled once a reference period:
+    the phase advance over AVERAGE periods, one value a window, as a gated counter reads it."""
+    x = _series(phase, "phase sequence", 2 * int(average) + 1)
+    f_ref = _positive(f_ref, "reference frequency")
+    n = int(average)
+    if n < 1:
+        raise MeasError(f"average {average}: at least one period is needed")
+    k = (x.size - 1) // n
+    ends = x[: k * n + 1 : n]
+    return np.diff(ends) * f_ref / n
+
+
+def ssc_depth(freq, f_nominal):
+    """Peak-to-peak of the frequency sequence over the nominal frequency (%)."""
+    f = _series(freq, "frequency sequence", 3)
+    return float(100 * (f.max() - f.min()) / _positive(f_nominal, "nominal frequency"))
+
+
+def ssc_rate(freq, f_sample):
+    """Modulation rate (Hz) of a frequency sequence sampled at F_SAMPLE: the mean spacing of
+    its falling crossings through the midpoint of its range, with a hysteresis of a quarter
+    of the range either side so that noise at the crossing counts once. At least two
+    falling crossings are needed."""
+    f = _series(freq, "frequency sequence", 8)
+    f_sample = _positive(f_sample, "sample rate")
+    lo, hi = f.min(), f.max()
+    if not hi > lo:
+        raise MeasError("frequency sequence is flat: no modulation")
+    mid, band = (lo + hi) / 2, (hi - lo) / 4
+    falls, armed = [], False
+    for k in range(1, f.size):
+        if f[k] > mid + band:
+            armed = True
+        if armed and f[k - 1] >= mid > f[k]:
+            falls.append(k - 1 + (f[k - 1] - mid) / (f[k - 1] - f[k]))
+            armed = False
+    if len(falls) < 2:
+        raise MeasError(f"{len(falls)} falling crossings: a whole modulation period is needed")
+    return float(f_sample / np.mean(np.diff(falls)))
+
+
+def band_spectrum(phase, f_ref, f_carrier, rbw):
+    """(offsets, shares): the share (0 ... 1) of a carrier's power in each band of width RBW
+    (Hz), centred at each offset from F_CARRIER (Hz, one bin apart), from the ring phase
+    (cycles) sampled once a reference period: the periodogram of
+    exp(j·2π·(phase − f_carrier·t)) with a rectangular window (a record of whole modulation
+    periods leaks nothing), summed over RBW-wide runs of bins."""
+    x = _series(phase, "phase sequence", 64)
+    f_ref = _positive(f_ref, "reference frequency")
+    rbw = _positive(rbw, "resolution bandwidth")
+    n = x.size
+    k = np.arange(n)
+    base = np.exp(2j * np.pi * (x - x[0] - _positive(f_carrier, "carrier") / f_ref * k))
+    power = np.abs(np.fft.fft(base)) ** 2
+    power = np.fft.fftshift(power / power.sum())
+    bins = int(round(rbw * n / f_ref))
+    if bins < 1 or bins >= n:
+        raise MeasError(f"resolution bandwidth {rbw:g} Hz is not 1 ... {n - 1} bins of "
+                        f"{f_ref / n:g} Hz")
+    ring = np.concatenate([power[n - bins // 2:], power, power[:bins - 1 - bins // 2]])
+    shares = np.convolve(ring, np.ones(bins), mode="valid")
+    return np.fft.fftshift(np.fft.fftfreq(n, 1 / f_ref)), shares
+
+
+def band_peak_share(phase, f_ref, f_carrier, rbw):
+    """Largest share (0 ... 1) of a carrier's power in any band of width RBW (band_spectrum)."""
+    return float(band_spectrum(phase, f_ref, f_carrier, rbw)[1].max())
+
+
+def ssc_reduction(phase_off, phase_on, f_ref, f_carrier, rbw=1e6):
+    """Reduction (dB) of the spectrum's peak in RBW with the spread on against off."""
+    off = band_peak_share(phase_off, f_ref, f_carrier, rbw)
+    on = band_peak_share(phase_on, f_ref, f_carrier, rbw)
+    return float(10 * np.log10(off / on))
+
+
+def band_rms(x, f_sample, f1, f2):
+    """Rms of the part of X (sampled at F_SAMPLE) from F1 to F2 Hz: its mean removed, the
+    one-sided periodogram of the record (rectangular window) summed over its bins from F1 to
+    F2. A record of whole modulation periods puts the modulation's harmonics on bins."""
+    x = _series(x, "sequence", 16)
+    f_sample = _positive(f_sample, "sample rate")
+    f1, f2 = _positive(f1, "f1"), _positive(f2, "f2")
+    if not f1 < f2 <= f_sample / 2:
+        raise MeasError(f"band {f1:g} ... {f2:g} Hz must lie below f_sample/2 = "
+                        f"{f_sample / 2:g} Hz")
+    n = x.size
+    spec = np.fft.rfft(x - x.mean())
+    f = np.arange(spec.size) * f_sample / n
+    weight = np.where((f == 0) | ((n % 2 == 0) & (np.arange(spec.size) == n // 2)), 1.0, 2.0)
+    inside = (f >= f1) & (f <= f2)
+    return float(np.sqrt(np.sum(weight[inside] * np.abs(spec[inside]) ** 2)) / n)

@@ -46,6 +46,14 @@ SPUR_LOCK_US = 20.0                  # spur runs: time allowed for lock and cal_
 RAMP_RATE = 0.01                     # K/us, DR-17: -40 to 125 C in 16.5 ms
 RAMP_US = 200.0                      # the same ramp's length in the model's run
 WINDOW_INNER = 0.25                  # DR-17: vctrl inside 0.25 ... vdd - 0.25 while locked
+SSC_WORDS = {5.0e9: (20, 0), 6.0625e9: (24, 16384), 7.0e9: (28, 0)}
+SSC_CODE = 2                         # 0.5 % down-spread
+SSC_PERIOD = 8000                    # reference cycles a period
+SSC_OFF_US = 34.0                    # after lock and cal_done: the unspread stretch, then on
+SSC_ON_US = 72.0                     # on for 2.25 periods, then off: the ramp ends its period
+SSC_TAIL_US = 30.0                   # after the off write: the ramp's return, then held
+SSC_GATE = 64                        # cycles: the frequency counter's gate
+SSC_LAGS = range(0, 5)               # the logic's word-to-phase latency, cycles, searched
 SPLIT_AT = 10e6                      # Hz, the split's transfer in the step's band
 SPLIT_LEAST = 0.01                   # a smaller transfer there is no split
 
@@ -697,6 +705,57 @@ def dr_cases(params, extra, folder):
     return out
 
 
+def ssc_run(params, n, f, folder):
+    """The model locked at (N, F), an unspread stretch, SSC at 0.5 % enabled for 2.25 periods
+    and disabled: depth, rate, spectral reduction, lock held, jitter about the ideal profile
+    and the trim's least distance from its rails (codes)."""
+    res = model_run("ssc", params, folder, n=n, f=f, ssc=SSC_CODE, ssc_when="lock",
+                    ssc_us=SSC_OFF_US, ssc2=0, ssc2_us=SSC_ON_US,
+                    t_stop_us=SPUR_LOCK_US + SSC_OFF_US + SSC_ON_US + SSC_TAIL_US)
+    c = res["cycles"]
+    f_out = rnm.word_hz(params, n, f)
+    ramp = c["ramp"]
+    moving = np.nonzero(ramp > 0)[0]
+    if moving.size == 0:
+        raise meas.MeasError(f"{folder}: the SSC ramp never moved (lock {res['lock_time_us']} us)")
+    on = moving[0] - 1
+    if on < SSC_PERIOD or on + 2 * SSC_PERIOD > ramp.size:
+        raise meas.MeasError(f"{folder}: the ramp starts at cycle {on} of {ramp.size}: no whole "
+                             "unspread period before it or two spread periods after it")
+    phase_on = c["phase"][on:on + 2 * SSC_PERIOD]
+    phase_off = c["phase"][on - SSC_PERIOD:on]
+    freq = meas.ssc_frequency(phase_on, F_REF, SSC_GATE)
+
+    # the ideal profile: the phase the word in use adds, cycle by cycle, at the latency that
+    # fits best (the logic's pipeline), its constant phase free
+    word = c["word"] / 2 ** 24
+    best = None
+    for lag in SSC_LAGS:
+        ideal = np.cumsum(word[on - lag:on - lag + 2 * SSC_PERIOD])
+        err = (phase_on - ideal) / f_out
+        rms = meas.band_rms(err, F_REF, 1e4, 1e8)
+        if best is None or rms < best[0]:
+            best = (rms, lag)
+    both = (c["lock"] > 0) & (c["cal_done"] > 0)
+    trim = c["trim"][on:]
+    offsets, off = meas.band_spectrum(phase_off, F_REF, f_out, 1e6)
+    on_at = np.interp(offsets, *meas.band_spectrum(phase_on, F_REF, f_out, 1e6))
+    np.savetxt(Path(folder) / "ssc_spectrum.txt",
+               np.column_stack([offsets, 10 * np.log10(np.maximum(off, 1e-30)),
+                                10 * np.log10(np.maximum(on_at, 1e-30))]),
+               fmt="%.6g", header=f"Output spectrum in 1 MHz about {f_out:.6g} Hz, share of the "
+                                  "carrier's power (dB): offset_hz ssc_off_db ssc_on_db (model)")
+    return {
+        "depth_pct": meas.ssc_depth(freq, f_out),
+        "rate_khz": meas.ssc_rate(freq, F_REF / SSC_GATE) / 1e3,
+        "reduction_db": meas.ssc_reduction(phase_off, phase_on, F_REF, f_out),
+        "lock_held": int(np.all(both[on - SSC_PERIOD:]) and res["ssc_lock_held"] == 1),
+        "jitter_ps": best[0] * 1e12, "lag": best[1],
+        "trim_margin": int(min(trim.min(), 63 - trim.max())),
+        "returned": int(ramp[-1] == 0), "res": res,
+    }
+
+
 def gate_jitter(ring, temp_c, p_block, f_block, delay):
     """rms jitter (s) of a block's edge: the thermal bound sqrt(2kT/E)·delay for the energy E it
     switches per operation, times the ring's own excess over that bound (the ring's period
@@ -817,6 +876,21 @@ def model_bench(ctx):
     worst, results = spur_words(ctx, params, runs)
     spur_typ = results[PLAN[F_TYPICAL]]
     figs.append(("spur_dbc", worst, "model"))
+
+    # spread spectrum at 0.5 %: enabled and disabled while locked
+    sscs = {f_hz: ssc_run(params, n, f, runs / f"ssc_{f_hz / 1e9:g}")
+            for f_hz, (n, f) in SSC_WORDS.items()}
+    for f_hz, r in sscs.items():
+        log(f"SSC at {f_hz / 1e9:g} GHz: depth {r['depth_pct']:.3f} %, rate "
+            f"{r['rate_khz']:.2f} kHz, reduction {r['reduction_db']:.1f} dB, jitter "
+            f"{r['jitter_ps']:.2f} ps about the profile (latency {r['lag']} cycles), trim "
+            f"{r['trim_margin']} codes from a rail, ramp back at 0: {r['returned']} (model)")
+    for key, name in (("depth_pct", "ssc_depth_pct"), ("rate_khz", "ssc_rate_khz"),
+                      ("reduction_db", "ssc_reduction_db"), ("lock_held", "ssc_lock_held"),
+                      ("jitter_ps", "ssc_jitter_ps"), ("trim_margin", "ssc_trim_margin"),
+                      ("returned", "ssc_returned")):
+        for f_hz, r in sscs.items():
+            figs.append((name, r[key], f"model, SSC 0.5 %, {f_hz / 1e9:g} GHz"))
 
     # the noise budget at 6.0625 GHz
     n, f = PLAN[F_TYPICAL]

@@ -101,6 +101,26 @@ def supply(run):
     plt.close(fig)
 
 
+def ssc(run):
+    found = sorted(run_folder("model", run).glob("tt*/rnm/ssc_6.0625/ssc_spectrum.txt"))
+    if not found:
+        sys.exit("no ssc_spectrum.txt at tt: the model bench did not finish")
+    data = np.loadtxt(found[0])
+    keep = np.abs(data[:, 0]) <= 50e6
+    fig, ax = plt.subplots(figsize=SIZE)
+    ax.plot(data[keep, 0] / 1e6, data[keep, 1], "-", label="SSC off")
+    ax.plot(data[keep, 0] / 1e6, data[keep, 2], "-", label="SSC 0.5 % down-spread")
+    ax.set_xlabel("offset from 6.0625 GHz (MHz)")
+    ax.set_ylabel("power in 1 MHz (dB of the carrier)")
+    ax.set_ylim(-60, 3)
+    ax.grid(True, alpha=0.3)
+    ax.legend(fontsize=8)
+    ax.set_title("Output spectrum in a 1 MHz resolution bandwidth, tt (model)", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(IMG / "ssc_tt.png", dpi=DPI)
+    plt.close(fig)
+
+
 def layout(run):
     found = sorted(run_folder("flow", run).glob("*/logic_layout.png"))
     if not found:
@@ -130,6 +150,8 @@ def main():
     phase_noise(run)
     print("supply tones", file=sys.stderr)
     supply(run)
+    print("spread spectrum", file=sys.stderr)
+    ssc(run)
     print("routed logic", file=sys.stderr)
     layout(run)
 

@@ -317,6 +317,65 @@ def test_spur_finder_reads_the_smaller_tone_above_f_min():
     assert abs(f - 12.3e6) <= f_ref / 4096
 
 
+# Spread spectrum: a word swept as a triangle, 4000 cycles down and 4000 up, down-spread
+
+F_REF = 250e6
+
+
+def swept_phase(word, depth, periods=2, half=4000):
+    """Ring phase (cycles) at each reference edge for WORD swept down by DEPTH (a share) as a
+    triangle, and the swept word per cycle."""
+    tri = np.concatenate([np.arange(half), half - np.arange(half)]) / half
+    w = word * (1 - depth * np.tile(tri, periods))
+    return np.concatenate([[0.0], np.cumsum(w)])[:-1], w
+
+
+def test_ssc_depth_and_rate_of_a_known_triangle():
+    phase, _ = swept_phase(24.25, 0.005)
+    f = meas.ssc_frequency(phase, F_REF, 64)
+    depth = meas.ssc_depth(f, 24.25 * F_REF)
+    # a 64-cycle gate rounds each turn by at most half a gate of the 4000-cycle half
+    assert 0.5 * (1 - 2 * 32 / 4000) <= depth <= 0.5
+    assert meas.ssc_rate(f, F_REF / 64) == pytest.approx(31250, rel=1e-6)
+
+
+def test_ssc_rate_with_noise_counts_each_crossing_once():
+    phase, _ = swept_phase(20.0, 0.005, periods=3)
+    rng = np.random.default_rng(7)
+    f = meas.ssc_frequency(phase + rng.normal(0, 2e-4, phase.size), F_REF, 16)
+    assert meas.ssc_rate(f, F_REF / 16) == pytest.approx(31250, rel=2e-3)
+
+
+def test_ssc_rate_needs_a_whole_period():
+    phase, _ = swept_phase(20.0, 0.005, periods=1)
+    with pytest.raises(meas.MeasError, match="falling crossings"):
+        meas.ssc_rate(meas.ssc_frequency(phase, F_REF, 64), F_REF / 64)
+
+
+def test_ssc_reduction_of_a_flat_spread():
+    # 0.5 % of 6.0625 GHz spreads over 30.3 MHz: about 10·log10(30.3) dB in 1 MHz
+    phase, _ = swept_phase(24.25, 0.005)
+    steady = 24.25 * np.arange(phase.size)
+    red = meas.ssc_reduction(steady, phase, F_REF, 24.25 * F_REF)
+    assert 13.5 < red < 15.5
+    assert meas.ssc_reduction(steady, steady, F_REF, 24.25 * F_REF) == pytest.approx(0, abs=1e-9)
+
+
+def test_band_rms_keeps_the_band_only():
+    k = np.arange(16000)
+    inside = 1e-12 * np.sin(2 * np.pi * 1e6 * k / F_REF)
+    outside = 3e-12 * np.sin(2 * np.pi * 110e6 * k / F_REF)
+    assert meas.band_rms(inside + outside + 5e-12, F_REF, 1e4, 1e8) == pytest.approx(
+        1e-12 / np.sqrt(2), rel=1e-9)
+
+
+def test_band_rms_of_a_square_wave_error():
+    # the loop's error following a triangle: a square wave of the modulation's period
+    k = np.arange(16000)
+    square = 3e-12 * np.where((k % 8000) < 4000, 1.0, -1.0)
+    assert meas.band_rms(square, F_REF, 1e4, 1e8) == pytest.approx(3e-12, rel=0.01)
+
+
 # Missing or garbled inputs
 
 GOOD_EDGES = np.arange(40) * 1e-10
@@ -345,6 +404,11 @@ GOOD_EDGES = np.arange(40) * 1e-10
     (lambda: meas.worst_spur(np.zeros((64, 2)), 250e6), "shape"),
     (lambda: meas.worst_spur(np.r_[np.zeros(99), np.inf], 250e6), "NaN"),
     (lambda: meas.worst_spur(np.ones(100), -250e6), "positive"),
+    (lambda: meas.ssc_frequency(np.arange(10.0), F_REF, 64), "too short"),
+    (lambda: meas.ssc_rate(np.ones(100), F_REF), "flat"),
+    (lambda: meas.band_peak_share(np.arange(100.0), F_REF, 6e9, 1e3), "bins"),
+    (lambda: meas.band_rms(np.ones(100), F_REF, 1e4, 2e8), "below f_sample/2"),
+    (lambda: meas.band_rms(np.r_[np.ones(99), np.nan], F_REF, 1e4, 1e8), "NaN"),
 ])
 def test_garbled_inputs_fail(call, what):
     with pytest.raises(meas.MeasError, match=what):

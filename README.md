@@ -381,11 +381,12 @@ The analog top `krest_top` (`spice/krest_top.sp`) and the logic top `krest_logic
 | 0x1 | F | [15:0] fractional word | 16384 |
 | 0x2 | BAND | [3:0] band; [4] override (band search skipped); read: live band | 0 |
 | 0x3 | G | [15:0] DTC codes per VCO period, unsigned 9.7; a write sets the LMS's g; read: live g | 26400 (206.25 codes) |
-| 0x4 | TRIM | [5:0] pump trim; a write sets the offset loop; read: live trim | 32 (no trim current) |
+| 0x4 | TRIM | [5:0] pump trim; a write sets the offset loop; read: the trim applied, with SSC's slope term | 32 (no trim current) |
 | 0x5 | MU | [3:0] gear 0's LMS step as a right shift: 128 >> (MU + 2·gear) LSBs of g | 1 (0.5 code) |
 | 0x6 | GEAR | [1:0] LMS gear, read live; [2] freeze: g held and calibration skipped | gear 3, freeze 0 |
 | 0x7 | CTRL | [0] run, [1] resume, [2] park (hold stays high in locked operation) | run = 1 |
-| 0x8 | STATUS | read only: [0] lock, [1] cal_done, [2] cal_fail, [3] hold, [4] bfast, [5] preset, [11:8] sequencer state | — |
+| 0x8 | STATUS | read only: [0] lock, [1] cal_done, [2] cal_fail, [3] hold, [4] bfast, [5] preset, [6] ssc_on (the ramp runs or returns), [7] ssc_refused, [11:8] sequencer state | — |
+| 0x9 | SSC | [1:0] spread spectrum: 0 off, 1 0.25 % down-spread, 2 0.5 % down-spread, 3 refused | 0 |
 
 The CTRL bits act on their rising edges. With run = 1 at reset, releasing reset starts a cold
 start at the reset word, 6.0625 GHz. To start at another word, write N and F after releasing
@@ -393,6 +394,15 @@ reset: a write of N or F while the loop runs is a new word, and the sequencer st
 the bias wait. Clearing run and resume stops the loop. Resume enters locked operation directly
 with the BAND, G, TRIM and GEAR values written last, which is how a test bench starts the loop
 near lock (DR-5).
+
+SSC spreads the output down by 0.25 or 0.5 % in a triangle of 8000 reference cycles
+(31.25 kHz): 4000 cycles down, 4000 up. It starts from the word asked for in locked
+operation (lock and cal_done), so enabling it moves the frequency without a step; written during
+band search or calibration, it waits for lock. Writing 0 lets the period end at the word asked
+for. A new word or a loss of lock returns the ramp to 0 at once, and a new word recomputes its
+step. A word whose spread would take N below 16, or g past the DTC's last code, is refused at the
+write of SSC and at every new word: SSC stays off and ssc_refused is set, until a word that fits
+(the register keeps its code). Code 3 is refused the same way.
 
 ### Start-up
 
@@ -404,8 +414,8 @@ near lock (DR-5).
 | 3 acquire | 0 | 1 | 0 | pump on; 256-cycle count windows | to the first exact window |
 | 4 offset | 0 | 1 | 0 | offset loop alone | 256 cycles (1 µs) |
 | 5 calibrate | 0 | 1 | 0 | sign-LMS and offset loop; lock may rise | 1.7 to 2.3 µs |
-| 6 scale, 7 settle | 0 | 1 | 0 | words within 1/64 of an integer only: g scaled to the word asked for | 55 and 256 cycles |
-| 8 locked | 0 | park | 0 | track released; offset loop and LMS keep running slowly | — |
+| 6 scale, 7 settle | 0 | 1 | 0 | integer words and words within 1/64 of one: g scaled to the word asked for | 55 and 256 cycles |
+| 8 locked | 0 | park | 0 | track released; offset loop and LMS keep running slowly; SSC's ramp | — |
 
 A loss of lock (a 256-cycle window whose divider count is not exact) or a new word sends the
 sequencer back to the bias wait with hold and bfast high (DR-22). In acquire, three windows in a
@@ -416,9 +426,10 @@ locked operation; after a failed calibration it stays low and cal_fail is high.
 
 Run `make model FREQ=5.5` (GHz) before you choose a word. It fits the model to the blocks at
 the typical corner and prints the cold-start lock time, the fractional spur and the integrated
-jitter at the word nearest that frequency, in about 11 CPU-minutes. Words within 1/64
-of an integer calibrate the DTC at a quarter word and then hold g (second review, case 1); at
-F = 0 there is nothing to calibrate and cal_done rises with lock (DR-10).
+jitter at the word nearest that frequency, in about 11 CPU-minutes. Integer words and words
+within 1/64 of an integer calibrate the DTC at a quarter word of the same N and scale g to the
+word (second review, case 1; DR-26), so g is right when SSC is enabled later; g then holds,
+and under SSC the LMS tracks it. A word to be spread must keep N·(1 − depth) at 16 or above.
 
 ### Area estimate
 
@@ -707,8 +718,9 @@ most of it: its devices run near weak inversion for headroom. The first landed c
 The logic runs on the 250 MHz reference. It holds the fractional accumulator and the DTC code,
 and closes four slow loops around the analog blocks: band search, the pump's offset trim,
 sign-LMS calibration of the DTC gain and lock detection, all started and watched by the
-sequencer `seq`. Each module is one synthesisable SystemVerilog file: `krest_logic` (the top),
-`regs`, `seq`, `band_search`, `div_count`, `lock_det`, `offset`, `lms`, `acc` and `dtc_code`.
+sequencer `seq`, and the spread-spectrum ramp `ssc`. Each module is one synthesisable
+SystemVerilog file: `krest_logic` (the top), `regs`, `seq`, `band_search`, `div_count`,
+`lock_det`, `offset`, `lms`, `acc`, `dtc_code` and `ssc`.
 
 **DTC code and its timing.** The DTC sits on the reference and can only delay it, so the code
 is d = round((1 − r)·g), saturating at 511 (DR-1), where r is the accumulator's residue and g
@@ -745,9 +757,22 @@ LMS delays the residue to meet it. The step is 128 >> (MU + 2·gear) LSBs of g. 
 summed in blocks that span whole residue patterns, so a steady bb from an untrimmed offset adds
 nothing; a change of the blocks' sign raises the gear, and the second at gear 3 marks
 convergence. cal_fail rises when an update would take g above 511 codes (the DTC's range is
-short of a period) or below 0. Words with F = 0 hold g and raise cal_done with lock (DR-10).
-Words within 1/64 of an integer calibrate at F = 16384 or 49152 with the same N, then g is
-scaled by the period ratio, g·(N·2^16 + F_cal)/(N·2^16 + F), and frozen (second review, case 1).
+short of a period) or below 0. Integer words and words within 1/64 of an integer calibrate at
+F = 16384 or 49152 with the same N, then g is scaled by the period ratio,
+g·(N·2^16 + F_cal)/(N·2^16 + F), and held (second review, case 1; DR-10, DR-26). Under SSC the
+tracking LMS runs at every word, its sign taken about ½, since the swept residues no longer step
+by F's lowest set bit.
+
+**Spread spectrum.** `ssc` carries the ramp R in units of 2^-24 of a ring period (8 bits below
+F's LSB), and `acc` sums the word {N, F, 8'h00} − R with its borrow into N: p = N − 16 + carry −
+borrow, and the residue's top 16 bits go to the DTC code and the LMS. The step per cycle,
+round(W·2^8·depth/4000) with W = N·2^16 + F, is round(W/3125) at 0.5 % and round(W/6250) at
+0.25 %, worked out as W·K/2^34 or /2^35 with K = ⌈2^34/3125⌉ by a 21-cycle shift-and-add on
+every write of SSC or the word; over N = 16 … 28 it rounds the depth by under 0.001 %. A type-2
+loop follows a frequency ramp with a constant PFD error that flips at each turn (DR-30), so
+`offset` adds a slope term s: a second integrator of bb taken against the ramp's direction,
+128 bb a step, and the trim applied is base + s in the down half and base − s in the up half.
+s clears when SSC is off; with SSC off the trim is the base alone.
 
 The reset test (`tests/test_reset.py`, Icarus) samples every output every 250 ps from reset
 through 2000 cycles after a second, mid-run reset with the clock, div, bb and the register port
@@ -1018,12 +1043,16 @@ g ends within 3 % of the DTC's true codes per period:
 
 | Case | Word | What it adds |
 |---|---|---|
-| cold starts | 16, 20, 24 + 1/4, 28 | integer words hold g (DR-10); 6.0625 GHz calibrates from the reset g, 25 % high |
+| cold starts | 16, 20, 24 + 1/4, 28 | integer words calibrate at the quarter word and scale g (DR-10, DR-26); 6.0625 GHz calibrates from the reset g, 25 % high |
 | band boundary | 24 + 18041/65536 | the target midway between two bands (DR-6) |
 | new word, warm | 24.25, then 22.5 | the die warmed to 125 °C with the track moved, then a new word (DR-22) |
 | loss of lock, warm | 24.25 | the same, then vctrl pulled low: lock falls and comes back (DR-22) |
 | near-integer words | 24 + 1/1024, 23 + 255/256 | from a cold g 20 % high (second review, case 1) |
 | short DTC range | 24.25 | a DTC step of 0.3 ps, 153 ps of range against a 165 ps period: cal_fail must rise |
+| SSC refused | 16 + 1/16 at 0.5 %, code 3 | SSC stays off, ssc_refused set, lock and cal_done held (DR-27) |
+| new word under SSC | 24.25, then 16.0625, then 28.0625 | 16.0625 refused and relocked; 28.0625 relocked and spread 0.50 % (DR-27) |
+| SSC at F = 0 | 28, 20 | the quarter-word calibration, g within 3 % of true, then the ramp (DR-26) |
+| SSC during calibration | 24.25 | SSC written in calibration starts at lock |
 
 The reset test (`tests/test_reset.py`) fails on any unknown logic output after reset, and
 `tests/test_rtl.py` closes the logic around a behavioural loop of its own.

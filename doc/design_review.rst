@@ -160,7 +160,7 @@ A figure from "the clean-clone rehearsal of ``.ci/run``" comes from the rehearsa
      - medium
      - The benches' CPU added to 213 CPU-min before the block cases; on 2 cores over CI's 120 minutes. Fix: runs × CPU stated per bench, ≤ 200 CPU-min in all.
      - ``cpu_s`` of every bench; the CI wall time in ``.ci/run``'s last line.
-     - Met: 149.6 CPU-min by the benches' ``cpu_s``, about 0.35 more for the outbuf deck and 21.9 for the four fault runs (16.2 of them the layout fault's flow) in the clean-clone rehearsal of ``.ci/run`` on commit eb48c49 (2453 s on 8 cores), about 172 CPU-min in all; the rehearsal on e7248d2, before the two-run form at tt, took about 206; every command bench prints ``cpu_s`` (the outbuf deck was timed apart).
+     - Met on the machine of that time, not on this session's (see DR-32): 149.6 CPU-min by the benches' ``cpu_s``, about 0.35 more for the outbuf deck and 21.9 for the four fault runs (16.2 of them the layout fault's flow) in the clean-clone rehearsal of ``.ci/run`` on commit eb48c49 (2453 s on 8 cores), about 172 CPU-min in all; the rehearsal on e7248d2, before the two-run form at tt, took about 206; every command bench prints ``cpu_s`` (the outbuf deck was timed apart).
    * - DR-25
      - high
      - A 10 mV supply step moves the landed ring −1.45 % (Kvdd/f −1.45 /V, 1.7 × Kv/f); 1 mV rms of white supply noise adds 19 ps rms through the loop. Fix: supply rejection (revision 3): a supply bench, a compensation that holds over temperature, the budget's supply line.
@@ -170,12 +170,12 @@ A figure from "the clean-clone rehearsal of ``.ci/run``" comes from the rehearsa
      - high
      - SSC at an integer word leaves g at its reset (206.25 codes against 145), a (1 − r)·60 ps sawtooth of 7–17 ps rms; the LMS's sign threshold under SSC is wrong. Fix: integer and near-integer words calibrate at the quarter word and scale g before the ramp; the tracking LMS runs whenever SSC is on, threshold at ½.
      - Row ssc_jitter at 5.0, 6.0625 and 7.0 GHz at every corner; logic bench case "SSC at F = 0".
-     - Open: spread spectrum is not built in this release; the ssc rows stand on ``signoff/pending``.
+     - Met. Integer and near-integer words calibrate at the quarter word of the same N and scale g (``seq``, ``lms``); under SSC the tracking LMS runs at every word with its sign about ½. ``ssc_jitter`` is 0.59–0.64, 1.04–1.26 and 0.35–0.39 ps at tt, ss and ff over 5.0, 6.0625 and 7.0 GHz; the logic bench's "SSC at F = 0" case at 28 + 0 calibrates at 28.25 and starts the ramp with g 0.993 of true.
    * - DR-27
      - high
      - N = 16 with 0.5 % down-spread dips to 15.94 and the divider runs at ÷31; a new word under SSC kept the old step. Fix: refuse such words with SSC off and a status bit; recompute the step on every new word; a new word or loss of lock returns the ramp to 0.
      - Logic bench: SSC on at 24.25, then 16.0625 (refused, relocked) and 28.0625.
-     - Open: spread spectrum is not built in this release.
+     - Met. ``ssc`` refuses a word whose spread takes N below 16, at the write of SSC and at every new word, and a g past the DTC's last code at the lowest frequency, whenever the ramp would start, with SSC off and STATUS[7] set; the step is recomputed on every new word, and a new word or a loss of lock returns the ramp to 0. The logic bench's cases pass: 16.0625 refused and relocked in 9.33 µs, then 28.0625 relocked in 8.05 µs and spread 0.500 %; code 3 refused; ``tests/test_ssc.py`` checks the step against its exact value over N = 16 … 28.
    * - DR-28
      - medium
      - ``f_locked_ghz`` reads 6.0609 GHz for a 6.0625 GHz word: it averages div edges over a window that is not a whole number of residue patterns. Fix: measure over whole patterns or from ck.
@@ -190,7 +190,7 @@ A figure from "the clean-clone rehearsal of ``.ci/run``" comes from the rehearsa
      - high
      - Under SSC the loop follows the ramp with a constant PFD error (2.8 ps at tt, 5 ps at ss for 0.5 %) that flips at every turn; the offset loop chases it and the trim swings ±14 … 23 of ±32 LSB. Fix: a slope term in the offset loop learned from bb against the ramp's direction; the 1.0 % setting dropped.
      - Row ssc_jitter ≤ 5 ps at every corner; the trim never at a rail.
-     - Open: spread spectrum is not built in this release.
+     - Met. ``offset`` adds a slope term learned from bb against the ramp's direction (128 bb a step), applied with the half's sign; only the 0.25 and 0.5 % settings exist. ``ssc_jitter`` is at most 1.26 ps (ss, 7.0 GHz) and the trim stays 18 or more codes from its rails (row ``ssc_trim_rail``).
    * - DR-31
      - high
      - The capacitive split's gain follows gm/I, which moves about ±22 % from −40 to 125 °C; a fixed k leaves ±0.3 /V at the ends, and the fine path is not compensated. Fix: the bench runs both temperature ends first; a gain that follows temperature or a regulator; supply_pushing ≤ 0.14 /V.
@@ -200,4 +200,4 @@ A figure from "the clean-clone rehearsal of ``.ci/run``" comes from the rehearsa
      - medium
      - Five supply tones of one period each cost 10 … 40 CPU-min a point, 60 … 240 CPU-min on a CI of 168. Fix: kvdd from the 60 ns step, the frequency dependence from an ``.ac`` of vco_bias alone, one 100 MHz tone; the slower tones a make target.
      - The supply bench's ``cpu_s`` ≤ 3 min a point; the whole run ≤ 200 CPU-min.
-     - Open. The supply deck takes about 1.5 minutes a point (its six runs, timed by their files' times, since a deck prints no ``cpu_s``), and the model bench's two supply runs about 1.9 CPU-min a corner. The tones at 1, 3, 10 and 30 MHz are ``make supply-tones`` (924.6 CPU-s at tt on commit a3b3cf0, ``doc/runs/supply_tones_tt.txt``), and agree with the step and the ``.ac`` within 0.018 /V. The whole run took about 216 CPU-min in the clean-clone rehearsal of ``.ci/run`` on commit b9ec9a9, over the 200 allowed. That run was slower than those before it (bias_start at tt 29.9 CPU-s in it, 21.6 alone after it, 22.8 on eb48c49); at eb48c49's speed it is about 188. Listed as ``dr32`` on ``signoff/pending``.
+     - Open. The tones at 1, 3, 10 and 30 MHz are ``make supply-tones`` (924.6 CPU-s at tt on commit a3b3cf0, ``doc/runs/supply_tones_tt.txt``), and agree with the step and the ``.ac`` within 0.018 /V. The supply deck took about 1.5 minutes a point on the machine of the rehearsal on b9ec9a9, and 2.4 to 3.9 minutes a point on this session's machine (144 to 231 s by its files' times in the clean-clone rehearsal of ``.ci/run`` on commit edf50fa), which runs the same decks 1.5 to 1.8 times slower (bias_start at tt 32.8 to 38.5 CPU-s alone against 21.6). In that rehearsal the whole run took about 367 CPU-min: the benches' ``cpu_s`` 299.2, the supply deck 19.0, outbuf 0.9 and the five faults 48.0. The pump check's settling runs at 5 ps and the MMD check at 2 ps below 10 GHz took about 20 CPU-min off it (``notes/failures.md``). Listed as ``dr32`` on ``signoff/pending``.

@@ -41,7 +41,7 @@ corner's figures; `make datasheet` writes it from its own runs:
 <!-- results:begin -->
 <!-- Written by doc/table.py from the typical-corner runs named below; the figures are also in doc/runs/. -->
 
-Runs: the typical corner of the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) on commit b9ec9a9, 2026-12-23.
+Runs: the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) on commit edf50fa, 2026-12-23.
 
 | Figure | Value | Limit | Row | Source | Run |
 |---|---|---|---|---|---|
@@ -55,7 +55,7 @@ Runs: the typical corner of the clean-clone rehearsal of `.ci/run` (`signoff run
 | fabs_ghz | 9.488 | — | — | schematic | band, tt -40 °C |
 | band_step_max_pct | 9.004 | — | — | schematic | band, tt -40 °C |
 | power_mw | 9.663 | — | — | schematic | band, tt -40 °C |
-| cpu_s | 100.2 | — | — | schematic | band, tt -40 °C |
+| cpu_s | 185.3 | — | — | schematic | band, tt -40 °C |
 | fmin_ghz | 3.345 GHz | ≤ 4 | range_low | schematic | band, tt 125 °C |
 | fmax_ghz | 9.877 GHz | ≥ 7 | range_high | schematic | band, tt 125 °C |
 | overlap_pct | 162.4 % | ≥ 20 | band_overlap | schematic | band, tt 125 °C |
@@ -66,20 +66,20 @@ Runs: the typical corner of the clean-clone rehearsal of `.ci/run` (`signoff run
 | fabs_ghz | 10.6 | — | — | schematic | band, tt 125 °C |
 | band_step_max_pct | 7.369 | — | — | schematic | band, tt 125 °C |
 | power_mw | 13.44 | — | — | schematic | band, tt 125 °C |
-| cpu_s | 88.83 | — | — | schematic | band, tt 125 °C |
-| setup_slack_ps | 331 … 563.1 ps | ≥ 0 | logic_setup | extracted layout | flow, tt |
-| hold_slack_ps | 20.4 … 64.8 ps | ≥ 0 | logic_hold | extracted layout | flow, tt |
+| cpu_s | 168.5 | — | — | schematic | band, tt 125 °C |
+| setup_slack_ps | 316.9 … 553.4 ps | ≥ 0 | logic_setup | extracted layout | flow, tt |
+| hold_slack_ps | 20 … 66 ps | ≥ 0 | logic_hold | extracted layout | flow, tt |
 | drc_violations | 0  | ≤ 0 | logic_drc | extracted layout | flow, tt |
-| power_mw | 0.372 mW | (stretch) | logic_power | extracted layout | flow, tt |
-| cpu_s | 1049 | — | — | extracted layout | flow, tt |
+| power_mw | 0.449 mW | (stretch) | logic_power | extracted layout | flow, tt |
+| cpu_s | 2439 | — | — | extracted layout | flow, tt |
 | gamma_ratio | 0.08557  | ≤ 0.25 | isf_dc | ISF estimate | isf, tt |
 | fom_db | -159.5 dB | ≤ -150 | ring_fom | ISF estimate | isf, tt |
 | pn1m_dbc | -93.69 | — | — | ISF estimate | isf, tt |
 | f1f3_khz | 47.94 | — | — | ISF estimate | isf, tt |
-| cpu_s | 245 | — | — | ISF estimate | isf, tt |
+| cpu_s | 452.3 | — | — | ISF estimate | isf, tt |
 | failures | 0  | ≤ 0 | logic | RTL on the model | logic, tt |
 | short_range_flagged | 1  | ≥ 1 | cal_short_flagged | RTL on the model | logic, tt |
-| cpu_s | 34.57 | — | — | RTL on the model | logic, tt |
+| cpu_s | 109.5 | — | — | RTL on the model | logic, tt |
 | phase_err_ps | 0.4318 ps | ≤ 10 | lock_typical | schematic | loop, tt |
 | phase_err_ps | 0.4318 ps | ≤ 10 | lock_transistors | schematic | loop, tt |
 | step_err_pct | 5.007 % | ≤ 20 | model_match | schematic | loop, tt |
@@ -90,11 +90,11 @@ Runs: the typical corner of the clean-clone rehearsal of `.ci/run` (`signoff run
 | static_offset_model_ps | 0.5957 | — | — | schematic | loop, tt |
 | vctrl_slope_mv_us | -0.04927 | — | — | schematic | loop, tt |
 | f_locked_ghz | 6.063 | — | — | schematic | loop, tt |
-| cpu_s | 1003 | — | — | schematic | loop, tt |
-| jitter_ps | 0.9599 ps | ≤ 5 | jitter | model, ISF estimate | model, tt |
+| cpu_s | 1697 | — | — | schematic | loop, tt |
+| jitter_ps | 0.96 ps | ≤ 5 | jitter | model, ISF estimate | model, tt |
 | spur_dbc | -44.64 dBc | ≤ -28 | spur | model | model, tt |
-| lock_us | 8.114 us | ≤ 20 | lock_time | model | model, tt |
-| bw_mhz | 4.875 … 5.319 MHz | ≥ 3 and ≤ 8 | bandwidth | model | model, tt |
+| lock_us | 10.09 us | ≤ 20 | lock_time | model | model, tt |
+| bw_mhz | 4.978 … 5.324 MHz | ≥ 3 and ≤ 8 | bandwidth | model | model, tt |
 | pm_deg | 60.19 … 60.26 deg | ≥ 50 | phase_margin | model | model, tt |
 | model_failures | 0  | ≤ 0 | model_asserts | model | model, tt |
 | dr3_trim_settled | 1  | ≥ 1 | offset_trim | model | model, tt |
@@ -102,16 +102,22 @@ Runs: the typical corner of the clean-clone rehearsal of `.ci/run` (`signoff run
 | dr17_lock_held | 1  | ≥ 1 | temp_ramp_lock | model | model, tt |
 | dr17_margin_mv | 88.39 mV | ≥ 0 | temp_ramp_window | model | model, tt |
 | relock_us | 8.156 us | ≤ 20 | relock_time | model | model, tt |
-| release_peak_ps | 0.9672 ps | ≤ 12 | release_error | model | model, tt |
+| release_peak_ps | 0.9673 ps | ≤ 12 | release_error | model | model, tt |
 | supply_jitter_ps | 0.7857 ps | ≤ 2 | supply_jitter | model | model, tt |
+| ssc_depth_pct | 0.495 … 0.4956 % | ≥ 0.45 and ≤ 0.55 | ssc_depth | model | model, tt |
+| ssc_rate_khz | 31.25 … 31.25 kHz | ≥ 30 and ≤ 33 | ssc_rate | model | model, tt |
+| ssc_reduction_db | 13.45 … 14.63 dB | ≥ 10 | ssc_reduction | model | model, tt |
+| ssc_lock_held | 1  | ≥ 1 | ssc_lock_held | model | model, tt |
+| ssc_jitter_ps | 0.5929 … 0.6402 ps | ≤ 5 | ssc_jitter | model | model, tt |
+| ssc_trim_margin | 19 … 21  | ≥ 1 | ssc_trim_rail | model | model, tt |
 | jitter_ring_ps | 0.6202 | — | — | model, ISF estimate | model, tt |
 | jitter_bias_ps | 0.5999 | — | — | model, ISF estimate | model, tt |
 | jitter_r_ps | 0.3179 | — | — | model, ISF estimate | model, tt |
 | jitter_pump_ps | 0.1257 | — | — | model, ISF estimate | model, tt |
 | jitter_dtc_ps | 0.05417 | — | — | model, ISF estimate | model, tt |
-| jitter_divider_ps | 0.1151 | — | — | model, ISF estimate | model, tt |
+| jitter_divider_ps | 0.1153 | — | — | model, ISF estimate | model, tt |
 | jitter_lms_ps | 0.05068 | — | — | model, ISF estimate | model, tt |
-| cpu_s | 840.6 | — | — | model | model, tt |
+| cpu_s | 1353 | — | — | model | model, tt |
 | kvdd_rel | 0.1806 /V | ≥ -0.14 and ≤ 0.14 | supply_pushing | schematic | supply, tt -40 °C |
 | f_ring_ghz | 5.464 | — | — | schematic | supply, tt -40 °C |
 | kvdd_tone_100m | 0.1703 | — | — | schematic | supply, tt -40 °C |
@@ -126,25 +132,37 @@ Runs: the typical corner of the clean-clone rehearsal of `.ci/run` (`signoff run
 <!-- results:end -->
 
 The second table holds every row over the three corners, from a whole `signoff run`, the test
-command of a clean clone with an empty HOME (`.ci/run` on commit b9ec9a9, 2487 s in `make test` on 8
-cores). That run ended **SIGNOFF OPEN**: every row is met but
-`supply_pushing`, which stands on the pending list with its attempts, the goal is met, and all
-four faults are caught. The pending list (`make pending`) also holds the plan's targets that are
-still missed and the specification's spread-spectrum rows, not built yet. lock_transistors,
-model_match and power come from the specification's two-run form at every corner: phase error
-and step from the settling run (the transistor blocks around a behavioural ring and divider),
-power from the transistor check's ten cycles of the whole transistor loop, which counted right
-and corrected with the right sign (see the loop bench under Verification). The benches' `cpu_s`
-add to 177.8 CPU-min, the supply deck's six runs take about 12 CPU-min and the outbuf deck's
-about 0.35 (timed by their files, since a deck prints no `cpu_s`), and the four fault runs add
-26.2 (pd_window_absolute 19.2, lpf_c2_large 4.9, pulse_rc_long 1.4, dtc_code_sign 0.8), so the whole run took about 216 CPU-min, over the 200 CPU-min that CI's budget allows. That run was slower than the ones before it: the bias_start bench at tt took 29.9 CPU-s in it, 21.6 CPU-s alone after it (`signoff sim`, same commit) and 22.8 in the rehearsal on eb48c49. At that rehearsal's speed the whole run is about 188 CPU-min, 16 more than before, for the supply deck and the model bench's two supply runs. The budget as measured is not met, and it stands on the pending list as `dr32`. The flow bench uses 2 threads: with 4 its run
+command of a clean clone with an empty HOME (`.ci/run` on commit edf50fa, 4338 s in `make test`
+on 8 cores). That run ended **SIGNOFF OPEN**: every row is met but `supply_pushing`, which
+stands on the pending list with its attempts, the goal is met, and all five faults are caught.
+The pending list (`make pending`) also holds the plan's targets that are still missed and the
+spread-spectrum transistor check, not built. lock_transistors, model_match and power come from
+the specification's two-run form at every corner: phase error and step from the settling run
+(the transistor blocks around a behavioural ring and divider), power from the transistor
+check's ten cycles of the whole transistor loop, which counted right and corrected with the
+right sign (see the loop bench under Verification).
+
+The run's CPU is over the 200 CPU-min that CI's budget allows. The benches' `cpu_s` add to
+299.2 CPU-min (loop 89.6, model 70.3, flow 40.6, dtc 24.1, mmd 23.6, isf 21.8, band 17.6,
+loopgain 5.2, bias_start 2.7, logic 1.8, dtc_edge 1.8), the supply deck's six runs take about
+19.0 CPU-min and the outbuf deck's under 1 (timed by their files, since a deck prints no
+`cpu_s`), and the five fault runs add 48.0 (pd_window_absolute 37.8, lpf_c2_large 4.9, ssc_step_shift 1.9, dtc_code_sign 1.7, pulse_rc_long 1.6), about 367 CPU-min in all. This
+machine runs the same decks 1.5 to 1.8 times slower than the one of the rehearsals before:
+the same commit ef06f1b took 177.8 CPU-min of benches there and 304.7 here, and bias_start at
+tt takes 32.8 to 38.5 CPU-s here alone against 21.6. The pump check's settling runs at 5 ps
+and the MMD check at 2 ps below 10 GHz took about 20 CPU-min off the benches (the mmd bench
+35.4 CPU-min on ef06f1b and 23.6 on edf50fa; the model bench's pump 410 and 218 CPU-s at tt;
+`notes/failures.md`, "The whole run's CPU on a slower machine"), and the spread-spectrum runs
+added about 5. The
+budget stands on the pending list as `dr32`. The flow bench uses 2 threads: with 4 its run
 took 1079 CPU-s in a `signoff run --release` on commit 504ed3d and 1143 in `signoff sim
-signoff/krest.toml flow --corner tt` on f1bfdc2, against 890 to 1014 with 2.
+signoff/krest.toml flow --corner tt` on f1bfdc2, against 890 to 1014 with 2, on the machine
+before.
 
 <!-- corners:begin -->
 <!-- Written by doc/table.py from the report of a whole `signoff run`. -->
 
-From the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) on commit b9ec9a9, 2026-12-23, 2487 s for make test on 8 cores; verdict of that run: OPEN.
+From the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) on commit edf50fa, 2026-12-23, 4338 s for make test on 8 cores; verdict of that run: OPEN.
 
 | Row | Limit | Source | Result |
 |---|---|---|---|
@@ -154,19 +172,19 @@ From the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) o
 | isf_dc | ≤ 0.25  | ISF estimate | pass: 0.0855651 (at most 0.25) at tt; 3 values from 0.073079 to 0.085565 |
 | dtc_inl | ≤ 1.5 ps | schematic | pass: 0.5606 ps (at most 1.5) at tt; 3 values from 0.4798 to 0.5606 |
 | dtc_range | ≥ 250 ps | schematic | pass: 304.193 ps (at least 250) at ff; 3 values from 304.19 to 806.45 |
-| jitter | ≤ 5 ps | model | pass: 1.10466 ps (at most 5) at ss; 3 values from 0.95833 to 1.1047 |
-| spur | ≤ -28 dBc | model | pass: -43.9724 dBc (at most -28) at ff; 3 values from -44.644 to -43.972 |
-| lock_time | ≤ 20 us | model | pass: 8.618 us (at most 20) at ss; 3 values from 8.114 to 8.618 |
-| bandwidth | ≥ 3 and ≤ 8 MHz | model | pass: 4.16603 MHz (at least 3, at most 8) at ss; 12 values from 4.166 to 5.7015 |
-| phase_margin | ≥ 50 deg | model | pass: 58.1984 deg (at least 50) at ff; 12 values from 58.198 to 60.614 |
+| jitter | ≤ 5 ps | model | pass: 1.10467 ps (at most 5) at ss; 3 values from 0.95844 to 1.1047 |
+| spur | ≤ -28 dBc | model | pass: -43.9728 dBc (at most -28) at ff; 3 values from -44.644 to -43.973 |
+| lock_time | ≤ 20 us | model | pass: 10.534 us (at most 20) at ss; 3 values from 10.086 to 10.534 |
+| bandwidth | ≥ 3 and ≤ 8 MHz | model | pass: 4.16393 MHz (at least 3, at most 8) at ss; 12 values from 4.1639 to 5.7678 |
+| phase_margin | ≥ 50 deg | model | pass: 58.1954 deg (at least 50) at ff; 12 values from 58.195 to 60.615 |
 | lock_typical | ≤ 10 ps | schematic | pass: 0.4318 ps (at most 10) at tt |
 | lock_transistors | ≤ 10 ps | schematic | pass: 1.1983 ps (at most 10) at ss; 3 values from 0.38192 to 1.1983 |
 | model_match | ≤ 20 % | schematic | pass: 6.92 % (at most 20) at ff; 3 values from 5.007 to 6.92 |
 | power | ≤ 32 mW | schematic | pass: 11.712 mW (at most 32) at tt |
 | logic | ≤ 0  | RTL on the model | pass: 0 (at most 0) at tt |
 | cal_short_flagged | ≥ 1  | RTL on the model | pass: 1 (at least 1) at tt |
-| logic_setup | ≥ 0 ps | extracted layout | pass: 331 ps (at least 0) at tt; 2 values from 331 to 563.1 |
-| logic_hold | ≥ 0 ps | extracted layout | pass: 20.4 ps (at least 0) at tt; 2 values from 20.4 to 64.8 |
+| logic_setup | ≥ 0 ps | extracted layout | pass: 316.9 ps (at least 0) at tt; 2 values from 316.9 to 553.4 |
+| logic_hold | ≥ 0 ps | extracted layout | pass: 20 ps (at least 0) at tt; 2 values from 20 to 66 |
 | logic_drc | ≤ 0  | extracted layout | pass: 0 (at most 0) at tt |
 | model_asserts | ≤ 0  | model | pass: 0 (at most 0) at tt; 3 values from 0 to 0 |
 | offset_trim | ≥ 1  | model | pass: 1 (at least 1) at tt; 3 values from 1 to 1 |
@@ -174,7 +192,7 @@ From the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) o
 | temp_ramp_lock | ≥ 1  | model | pass: 1 (at least 1) at tt; 3 values from 1 to 1 |
 | temp_ramp_window | ≥ 0 mV | model | pass: 50.0552 mV (at least 0) at ss; 3 values from 50.055 to 114.04 |
 | relock_time | ≤ 20 us | model | pass: 9.82 us (at most 20) at ss; 3 values from 8.156 to 9.82 |
-| release_error | ≤ 12 ps | model | pass: 1.23323 ps (at most 12) at ss; 3 values from 0.61958 to 1.2332 |
+| release_error | ≤ 12 ps | model | pass: 1.23326 ps (at most 12) at ss; 3 values from 0.61959 to 1.2333 |
 | loopgain_bandwidth | ≥ 3 and ≤ 8 MHz | model | pass: 4.97674 MHz (at least 3, at most 8) at tt; 4 values from 4.9767 to 5.1982 |
 | loopgain_margin | ≥ 50 deg | model | pass: 60.3063 deg (at least 50) at tt; 4 values from 60.306 to 60.341 |
 | mmd_divides | ≤ 0  | schematic | pass: 0 (at most 0) at tt temp=-40; 6 values from 0 to 0 |
@@ -186,26 +204,32 @@ From the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) o
 | bias_settle | ≤ 1 % | schematic | pass: 0.02423 % (at most 1) at ss; 3 values from 0.01263 to 0.02423 |
 | outbuf_duty | ≥ 45 and ≤ 55 % | schematic | pass: 51.79923 % (at least 45, at most 55) at ff temp=125; 6 values from 48.403 to 51.799 |
 | supply_pushing | ≥ -0.14 and ≤ 0.14 /V | schematic | fail: 0.4572565 /V (at least -0.14, at most 0.14) at ss temp=-40; 6 values from -0.41263 to 0.45726, 4 outside |
-| supply_jitter | ≤ 2 ps | model | pass: 0.78567 ps (at most 2) at tt; 3 values from 0.20023 to 0.78567 |
+| supply_jitter | ≤ 2 ps | model | pass: 0.785672 ps (at most 2) at tt; 3 values from 0.20023 to 0.78567 |
+| ssc_depth | ≥ 0.45 and ≤ 0.55 % | model | pass: 0.494205 % (at least 0.45, at most 0.55) at ff; 9 values from 0.49421 to 0.49563 |
+| ssc_rate | ≥ 30 and ≤ 33 kHz | model | pass: 31.2457 kHz (at least 30, at most 33) at tt; 9 values from 31.246 to 31.256 |
+| ssc_reduction | ≥ 10 dB | model | pass: 13.4211 dB (at least 10) at ff; 9 values from 13.421 to 14.63 |
+| ssc_lock_held | ≥ 1  | model | pass: 1 (at least 1) at tt; 3 values from 1 to 1 |
+| ssc_jitter | ≤ 5 ps | model | pass: 1.2614 ps (at most 5) at ss; 9 values from 0.34518 to 1.2614 |
+| ssc_trim_rail | ≥ 1  | model | pass: 18 (at least 1) at ss; 6 values from 18 to 24 |
 
 CPU of each bench in that run (`cpu_s`, CPU-minutes), by corner and temperature:
 
 | Bench | Runs | CPU-min each | CPU-min in all |
 |---|---|---|---|
-| band | 6 | ff -40 1.5, ff 125 1.5, ss -40 1.5, ss 125 1.5, tt -40 1.7, tt 125 1.5 | 9.3 |
-| bias_start | 3 | ff 0.6, ss 0.6, tt 0.5 | 1.7 |
-| dtc | 3 | ff 4.1, ss 4.2, tt 4.1 | 12.4 |
-| dtc_edge | 3 | ff 0.5, ss 0.4, tt 0.4 | 1.4 |
-| flow | 1 | tt 17.5 | 17.5 |
-| isf | 3 | ff 3.9, ss 4.1, tt 4.1 | 12.1 |
-| logic | 1 | tt 0.6 | 0.6 |
-| loop | 3 | ff 22.7, ss 16.6, tt 16.7 | 56.0 |
-| loopgain | 1 | tt 4.5 | 4.5 |
-| mmd | 6 | ff -40 4.7, ff 125 4.7, ss -40 2.7, ss 125 2.7, tt -40 2.5, tt 125 2.6 | 19.8 |
-| model | 3 | ff 14.7, ss 13.9, tt 14.0 | 42.6 |
+| band | 6 | ff -40 3.0, ff 125 2.9, ss -40 3.1, ss 125 2.8, tt -40 3.1, tt 125 2.8 | 17.6 |
+| bias_start | 3 | ff 1.0, ss 0.9, tt 0.7 | 2.7 |
+| dtc | 3 | ff 7.9, ss 8.2, tt 8.0 | 24.1 |
+| dtc_edge | 3 | ff 0.6, ss 0.6, tt 0.6 | 1.8 |
+| flow | 1 | tt 40.6 | 40.6 |
+| isf | 3 | ff 6.9, ss 7.3, tt 7.5 | 21.8 |
+| logic | 1 | tt 1.8 | 1.8 |
+| loop | 3 | ff 34.2, ss 27.1, tt 28.3 | 89.6 |
+| loopgain | 1 | tt 5.2 | 5.2 |
+| mmd | 6 | ff -40 6.3, ff 125 6.2, ss -40 3.0, ss 125 3.2, tt -40 2.3, tt 125 2.5 | 23.6 |
+| model | 3 | ff 24.1, ss 23.7, tt 22.5 | 70.3 |
 | outbuf | 6 | a deck, no cpu_s printed | — |
 | supply | 6 | a deck, no cpu_s printed | — |
-| all | | | 177.8 |
+| all | | | 299.2 |
 
 <!-- corners:end -->
 
@@ -229,7 +253,7 @@ capacitive split fades below the gate filter's 10 kHz pole. The paths deck gives
 mV of the reference path (pulse and DTC at mid code) and of the divider path (ck to div). The
 ring's part passes the loop's high-pass, and the two paths' difference passes its low-pass. The
 three are correlated, so they add as phasors. The figures come from the clean-clone rehearsal of
-`.ci/run` on commit b9ec9a9.
+`.ci/run` on commit b9ec9a9, and the rehearsal on edf50fa gave the same.
 
 The ring's pushing Kvdd/f, from the supply bench at both temperature ends (same run):
 
@@ -253,6 +277,35 @@ so the ring itself is flat with frequency. `make supply-tones` at tt (commit a3b
 A sinusoid near the loop's bandwidth costs the most, because the loop neither tracks nor
 filters the ring's pushing there. At tt a 1 mV rms tone at 2 MHz adds about 3.3 ps rms.
 
+### Spread spectrum
+
+SSC spreads the output down by 0.5 % (or 0.25 %) in a triangle of 31.25 kHz, for the die's EMI
+budget. The model runs it at every corner at 5.0, 6.0625 and 7.0 GHz: locked, a period
+unspread, then SSC enabled for 2.25 periods, disabled, and the ramp's return to the word
+(`bench/model.py`, `ssc_run`). Worst of the three words at each corner:
+
+| Corner | Depth (`ssc_depth`, 0.45 … 0.55 %) | Rate (`ssc_rate`, 30 … 33 kHz) | Peak in 1 MHz, off against on (`ssc_reduction`, ≥ 10 dB) | Jitter about the profile (`ssc_jitter`, ≤ 5 ps) | Trim from a rail (`ssc_trim_rail`, ≥ 1) |
+|---|---|---|---|---|---|
+| tt | 0.495 % | 31.25 kHz | 13.5 dB | 0.64 ps | 19 codes |
+| ss | 0.495 % | 31.25 kHz | 13.5 dB | 1.26 ps | 18 codes |
+| ff | 0.494 % | 31.25 kHz | 13.4 dB | 0.39 ps | 22 codes |
+
+Lock and cal_done stay high throughout at every word and corner (`ssc_lock_held`). The depth is
+read through a 64-cycle (256 ns) frequency gate, which rounds each turn by at most half a gate,
+so 0.5 % reads 0.494 … 0.496 %. The jitter is 10 kHz … 100 MHz of the output phase less the
+phase the swept word adds, three reference cycles earlier (the logic's latency, searched over
+0 … 4 cycles and the same at every run). The spread is flat over 30 MHz, so 1 MHz holds about
+1/30 of the power (14.8 dB); the 5 GHz word's narrower spread gives the least. The figures come
+from the clean-clone rehearsal of `.ci/run` on commit edf50fa.
+
+![Output spectrum at 6.0625 GHz in a 1 MHz resolution bandwidth with SSC off and on, tt (model)](doc/img/ssc_tt.png)
+
+The slope term of the offset loop (DR-30) holds the trim 18 or more codes from its rails. The
+logic bench checks the refusals, the new words under SSC, SSC at F = 0 and SSC written during
+calibration at nominal parameters. The specification's ten-cycle transistor form with the word
+moving every cycle is not built (`ssc_transistor_check` on the pending list); the block checks
+mmd and dtc_edge show the divider and the DTC taking words that change every cycle.
+
 ### Release verdict
 
 `signoff run signoff/krest.toml --release -j 8` ran once for this release, on commit fb6c3eb in
@@ -272,8 +325,9 @@ nothing left open. Its list:
 The release judges the rows of the locked limits file. The pending list also holds the plan's
 targets that are still missed, each with its best figure and its attempts, and the
 specification's revision-3 rows, which are not in that file: supply_pushing, built after the
-release and missed at the temperature ends, and the ssc rows, not built yet. supply_jitter,
-also built after the release, is met (see "Supply rejection").
+release and missed at the temperature ends, and the spread-spectrum transistor check, not
+built. supply_jitter and the ssc rows, also built after the release, are met (see "Supply
+rejection" and "Spread spectrum").
 
 ### Wire loads
 
@@ -400,9 +454,10 @@ SSC spreads the output down by 0.25 or 0.5 % in a triangle of 8000 reference cyc
 operation (lock and cal_done), so enabling it moves the frequency without a step; written during
 band search or calibration, it waits for lock. Writing 0 lets the period end at the word asked
 for. A new word or a loss of lock returns the ramp to 0 at once, and a new word recomputes its
-step. A word whose spread would take N below 16, or g past the DTC's last code, is refused at the
-write of SSC and at every new word: SSC stays off and ssc_refused is set, until a word that fits
-(the register keeps its code). Code 3 is refused the same way.
+step. A word whose spread would take N below 16 is refused at the write of SSC and at every new
+word, and a g that would pass the DTC's last code at the lowest frequency is refused whenever
+the ramp would start from 0: SSC stays off and ssc_refused is set, until a word that fits (the
+register keeps its code). Code 3 is refused the same way.
 
 ### Start-up
 
@@ -456,19 +511,26 @@ it. Four elements dominate:
 | xdtc | dtc | 380 | 1.66 | 0.643 | 64.3 | 1.1 | 2.2 | 0.176 | 66.2 | 0.1 % |
 | xpfd | pfd | 61 | 0.273 | 0 | 0 | 0 | 0 | 0 | 0.273 | 0.0 % |
 | xcp | cp | 349 | 1.97 | 7 | 700 | 104 | 208 | 16.6 | 719 | 0.6 % |
-| xlpf | lpf | 0 | 0 | 287 | 28,690 | 0.71 | 1.42 | 0.114 | 28,690 | 25.7 % |
-| xtrack | track | 76 | 0.916 | 80 | 8,000 | 60,006 | 120,012 | 9,601 | 17,602 | 15.8 % |
-| xvb | vco_bias | 4,600 | 26.3 | 616 | 61,600 | 508 | 1,016 | 81.3 | 61,708 | 55.3 % |
+| xlpf | lpf | 0 | 0 | 287 | 28,690 | 0.71 | 1.42 | 0.114 | 28,690 | 25.6 % |
+| xtrack | track | 76 | 0.916 | 80 | 8,000 | 60,006 | 120,012 | 9,601 | 17,602 | 15.7 % |
+| xvb | vco_bias | 4,600 | 26.3 | 616 | 61,600 | 508 | 1,016 | 81.3 | 61,708 | 55.1 % |
 | xring | ring_vco | 34,914 | 185 | 4.14 | 414 | 0 | 0 | 0 | 600 | 0.5 % |
 | xmmd | mmd (mmd23 x4) | 267 | 1.17 | 0 | 0 | 0 | 0 | 0 | 1.17 | 0.0 % |
 | xbbpd | bbpd | 36 | 0.164 | 0 | 0 | 0 | 0 | 0 | 0.164 | 0.0 % |
 | xob | outbuf | 48 | 0.21 | 0 | 0 | 0 | 0 | 0 | 0.21 | 0.0 % |
 | xspine | spine_drv | 64 | 0.28 | 0.1 | 10 | 0 | 0 | 0 | 10.3 | 0.0 % |
-| analog | all blocks | 40,897 | 219 | 1,000 | 100,005 | 60,629 | 121,258 | 9,701 | 109,924 | 98.5 % |
-| logic | krest_logic, routed | | | | | | | | 1,712 | 1.5 % |
-| total | | | | | | | | | 111,636 | 100 % |
+| analog | all blocks | 40,897 | 219 | 1,000 | 100,005 | 60,629 | 121,258 | 9,701 | 109,924 | 98.1 % |
+| logic | krest_logic, routed | | | | | | | | 2,165 | 1.9 % |
+| total | | | | | | | | | 112,089 | 100 % |
+| xlpf.C1 | 270 pF | 27,000 | 24.1 % |
+| xvb.Cn | 266 pF | 26,550 | 23.7 % |
+| xvb.Cp | 266 pF | 26,550 | 23.7 % |
+| xtrack.Rb | 60 MΩ | 9,600 | 8.6 % |
+| xtrack.Ct | 80 pF | 8,000 | 7.1 % |
+| xvb.Cns | 34.5 pF | 3,450 | 3.1 % |
+| xvb.Cps | 34.5 pF | 3,450 | 3.1 % |
 
-The table is `make area` on commit b9ec9a9's tree, with the logic's die from the flow record of the rehearsal of `.ci/run` on that commit (`doc/runs/flow_tt.txt`).
+The table is `make area` on commit edf50fa's tree, with the logic's die from the flow record of the rehearsal of `.ci/run` on that commit (`doc/runs/flow_tt.txt`).
 
 ## Design
 
@@ -784,8 +846,8 @@ logic with no latch, and Verilator's lint is clean.
 The logic is placed and routed by the kit's stock OpenROAD flow (ORFS, platform asap7, RVT
 cells), run by `flow/flow.sh` as the `flow` bench. Synthesis maps to the slow corner's
 libraries, and timing repair works at the slow and fast corners together. The routed block has
-5,103 cells, 489 of them flip-flops and 490 the tie cells of their unused set pins, on a die
-41.4 µm square at 44 % utilisation. The
+611 flip-flops and 612 tie cells of their unused set pins (6,911 instances in the flow's count,
+fill and tap cells included), on a die 46.5 µm square at 43.6 % utilisation. The
 pins of the loop's nets face the analog top on the left edge, and the register port and status
 face the die on the right (`flow/pins.tcl`).
 
@@ -811,21 +873,21 @@ so glitches are not counted and the combinational share is a lower bound.
 
 | Figure | Value | Limit | Row | Run |
 |---|---|---|---|---|
-| setup slack, slow corner (SS, 0.63 V, 100 °C) | 331.0 ps | ≥ 0 | logic_setup | flow bench |
-| setup slack, fast corner (FF, 0.77 V, 25 °C) | 563.1 ps | ≥ 0 | logic_setup | flow bench |
-| hold slack, slow corner | 64.8 ps | ≥ 0 | logic_hold | flow bench |
-| hold slack, fast corner | 20.4 ps | ≥ 0 | logic_hold | flow bench |
+| setup slack, slow corner (SS, 0.63 V, 100 °C) | 316.9 ps | ≥ 0 | logic_setup | flow bench |
+| setup slack, fast corner (FF, 0.77 V, 25 °C) | 553.4 ps | ≥ 0 | logic_setup | flow bench |
+| hold slack, slow corner | 66 ps | ≥ 0 | logic_hold | flow bench |
+| hold slack, fast corner | 20 ps | ≥ 0 | logic_hold | flow bench |
 | design-rule violations after routing | 0 | ≤ 0 | logic_drc | flow bench |
-| power at tt (TT, 0.7 V), locked at 6.0625 GHz | 0.372 mW | stretch | logic_power | flow bench |
+| power at tt (TT, 0.7 V), locked at 6.0625 GHz | 0.449 mW | stretch | logic_power | flow bench |
 
-These figures come from the clean-clone rehearsal of `.ci/run` on commit eb48c49, where the
-flow bench took 14.8 CPU-min; in the rehearsal on e7248d2 detailed routing took 11.8 of its
-16.9. The worst setup path runs from
+These figures come from the clean-clone rehearsal of `.ci/run` on commit edf50fa, with the
+spread-spectrum logic, where the flow bench took 40.6 CPU-min on that machine (14.8 on eb48c49
+on a faster one). The worst setup path in the rehearsal on eb48c49 ran runs from
 bfast, launched on the falling edge, to the register port's rdata. The worst hold path ends at
 the sequencer's hold flop at the fast corner, repaired to a 30 ps margin before the derate.
 Vectorless activity (0.1 a cycle at the inputs, propagated) gives 3.7 mW for the same block,
 nearly all in the adders; the simulated figure replaces it. With the loop's 11.7 mW at tt the
-goal total_power_mw is 12.1 mW, within 32 mW.
+goal total_power_mw is 12.2 mW, within 32 mW (rehearsal on edf50fa).
 
 Note what the flow does not check:
 
@@ -952,9 +1014,9 @@ needs in its own run folder.
 |---|---|---|
 | `band` | the ring's frequency per band over the control window; the band held after lock with the track running, from both temperature ends, over −40 … 125 °C and ±5 % supply | range_low, range_high, band_overlap, band_hold |
 | `isf` | the ring's ISF by charge kicks and its device noise along the cycle | isf_dc, ring_fom |
-| `model` | the block fit and the real-number model: cold starts at 4.0, 5.0, 6.0625 and 7.0 GHz, the spur words from a cold g with the track held, the review cases, the noise budget | jitter, spur, lock_time, bandwidth, phase_margin and the review cases' rows |
+| `model` | the block fit and the real-number model: cold starts at 4.0, 5.0, 6.0625 and 7.0 GHz, the spur words from a cold g with the track held, SSC at 0.5 % at 5.0, 6.0625 and 7.0 GHz, the review cases, the noise budget | jitter, spur, lock_time, bandwidth, phase_margin, supply_jitter, the ssc rows and the review cases' rows |
 | `loop` | the block fit, then the loop with the logic in it, from the measured state with dref's first edge 100 ps late, in the specification's two-run form (200 reference cycles of the transistor blocks around a behavioural ring and divider, then ten cycles of the whole transistor loop); the model's response to the same step | lock_typical, lock_transistors, power, model_match |
-| `logic` | the real logic around the models at nominal parameters, ten self-checking cases | logic, cal_short_flagged |
+| `logic` | the real logic around the models at nominal parameters, fourteen self-checking cases, four of them SSC's | logic, cal_short_flagged |
 | `loopgain` | the linear loop at the band bench's lock points, at tt (the short bench of the loop filter's fault) | loopgain_bandwidth, loopgain_margin |
 | `dtc` | the pulse and DTC under mismatch, driven as in the loop: the nominal copy and 16 fixed seeds in one transient of 20 codes, each seed's 512-entry table fitted to them | dtc_range, dtc_inl, dtc_fundamental, dtc_table_fit |
 | `mmd`, `dtc_edge`, `bias_start` | the design review's block cases | mmd_divides, dtc_one_edge, dtc_quiet_at_launch, bias_settle |
@@ -1081,13 +1143,16 @@ missed the plan's targets in those records:
   only, so no run here starts from these crossings' preset.
 
 **Faults.** Each fault is a patch applied to a copy of the project, and `signoff run` checks
-that it turns a passing row into a failing one:
+that it turns a passing row into a failing one. The spread-spectrum fault is aimed at the logic
+bench, the model's shortest SSC runs at nominal parameters: a fault on the model rows reruns
+the whole model bench at three corners, about 70 CPU-min on this machine.
 
 | Fault | The slip | Caught by |
 |---|---|---|
 | `dtc_code_sign` | the DTC code from the residue itself, round(r·g), the sign error of DR-1 | row logic (24 failures against 0) |
 | `lpf_c2_large` | the loop filter's C2 at C1/4 instead of C1/16, its pole near the crossover | row loopgain_margin (39° against 60°) |
 | `pulse_rc_long` | the one-shot's C1 at 1 pF instead of 100 fF, its RC a decade long: the DTC passes the whole high phase, the plain DTC of DR-4 | row dtc_quiet_at_launch (21 late cycles of 21 against 0, at tt, ss and ff) |
+| `ssc_step_shift` | the SSC ramp's step for 0.5 % shifted by one bit too few, so the 0.5 % code spreads 1.0 % | row logic: the logic bench's depth cases read 1.000, 0.9997 and 1.000 % against 0.45 … 0.55 % (3 failures against 0), in the clean-clone rehearsal of `.ci/run` on commit edf50fa |
 | `pd_window_absolute` | in the flow's constraints, the latest landing of p and d written as the time they must land by (3.7 ns) instead of the margin before the next reference edge (300 ps) | row logic_setup (−2072.5 ps against 331.0 ps) |
 
 The figures of `pulse_rc_long` come from `signoff sim signoff/krest.toml dtc_edge --corner

@@ -781,8 +781,10 @@ each time down to 3.3e-23 s).
 - Attempt 3, not kept: the pump's charge runs at 5 ps (see cut 1): 1 % in the charge.
 - What is left is the loop bench's two runs (the settling run at 4 ps, the ten-cycle check at
   3.3 ps; longer steps were tried in "The loop bench's CPU" above), the ISF (the isf bench and
-  the model bench's own ring noise), the flow and its layout fault. On this machine the run
-  stays near 345 CPU-min after the cuts; listed as `dr32`.
+  the model bench's own ring noise), the flow and its layout fault. With the cuts, the
+  spread-spectrum runs and a fifth fault, the clean-clone rehearsal of CI on edf50fa took about
+  367 CPU-min here (benches 299.2, the supply deck 19.0, outbuf 0.9, faults 48.0), with two
+  model bench runs sharing its first minutes; listed as `dr32`.
 
 ## The doubled wire loads (`make wires2`)
 

@@ -148,7 +148,7 @@ loopgain 5.2, bias_start 2.7, logic 1.8, dtc_edge 1.8), the supply deck's six ru
 19.0 CPU-min and the outbuf deck's under 1 (timed by their files, since a deck prints no
 `cpu_s`), and the five fault runs add 48.0 (pd_window_absolute 37.8, lpf_c2_large 4.9, ssc_step_shift 1.9, dtc_code_sign 1.7, pulse_rc_long 1.6), about 367 CPU-min in all. This
 machine runs the same decks 1.5 to 1.8 times slower than the one of the rehearsals before:
-the same commit ef06f1b took 177.8 CPU-min of benches there and 304.7 here, and bias_start at
+the benches of commit b9ec9a9, which ef06f1b keeps unchanged, took 177.8 CPU-min there, and ef06f1b's 304.7 here, and bias_start at
 tt takes 32.8 to 38.5 CPU-s here alone against 21.6. The pump check's settling runs at 5 ps
 and the MMD check at 2 ps below 10 GHz took about 20 CPU-min off the benches (the mmd bench
 35.4 CPU-min on ef06f1b and 23.6 on edf50fa; the model bench's pump 410 and 218 CPU-s at tt;

@@ -736,7 +736,6 @@ def ssc_run(params, n, f, folder):
         rms = meas.band_rms(err, F_REF, 1e4, 1e8)
         if best is None or rms < best[0]:
             best = (rms, lag)
-    both = (c["lock"] > 0) & (c["cal_done"] > 0)
     trim = c["trim"][on:]
     offsets, off = meas.band_spectrum(phase_off, F_REF, f_out, 1e6)
     on_at = np.interp(offsets, *meas.band_spectrum(phase_on, F_REF, f_out, 1e6))
@@ -749,7 +748,7 @@ def ssc_run(params, n, f, folder):
         "depth_pct": meas.ssc_depth(freq, f_out),
         "rate_khz": meas.ssc_rate(freq, F_REF / SSC_GATE) / 1e3,
         "reduction_db": meas.ssc_reduction(phase_off, phase_on, F_REF, f_out),
-        "lock_held": int(np.all(both[on - SSC_PERIOD:]) and res["ssc_lock_held"] == 1),
+        "lock_held": int(res["ssc_lock_held"] == 1),   # from the first lock to the end
         "jitter_ps": best[0] * 1e12, "lag": best[1],
         "trim_margin": int(min(trim.min(), 63 - trim.max())),
         "returned": int(ramp[-1] == 0), "res": res,

@@ -1,11 +1,18 @@
-# KREST logic timing and power after routing
-read_db $::env(RESULTS_DIR)/6_final.odb
+# KREST logic timing and power
+read_db $::env(RESULTS_ODB)
 foreach lib $::env(REPORT_LIBS) {
   read_liberty $lib
 }
 read_sdc $::env(SDC_FILE)
 set_propagated_clock [all_clocks]
-read_spef $::env(RESULTS_DIR)/6_final.spef
+
+# routed parasitics, or the platform's wire RC on the placement
+if {$::env(RESULTS_SPEF) != ""} {
+  read_spef $::env(RESULTS_SPEF)
+} else {
+  source $::env(FLOW_HOME)/platforms/asap7/setRC.tcl
+  estimate_parasitics -placement
+}
 set corner $::env(REPORT_CORNER)
 
 # timing with the 5 % derate

@@ -863,7 +863,13 @@ The constraints (`flow/krest_logic.sdc`, in ps and fF) follow the analog blocks'
 | register port | 30 % of the cycle on each side | the die's register bus |
 | b, trim, preset, bfast, hold, status | settle within the cycle, 800 ps before its end | static controls |
 
-`flow/report.tcl` then times the routed block with its extracted parasitics, one corner loaded
+The flow runs in two steps. After clock-tree synthesis, `flow/report.tcl` times the block at
+the slow and fast corners with the platform's wire RC on the placement and the same derate, and
+prints `cts_setup_slack_ps`. A block with negative setup slack there is not routed: that slack
+stands as `setup_slack_ps`, and the hold, design-rule and power figures are not printed, so
+their rows fail as unmeasured. This takes about 3 CPU-min where the routed flow takes about
+20, which is what the layout fault `pd_window_absolute` needs. Otherwise the flow routes, and
+`flow/report.tcl` times the routed block with its extracted parasitics, one corner loaded
 at a time, with a 5 % derate (early 0.95, late 1.05), and reports power at the typical corner.
 The power uses switching activity from a simulation of the routed netlist itself: the loop
 model closes around `6_final.v` with the kit's cell models, cold-starts at 6.0625 GHz and

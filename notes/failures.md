@@ -561,7 +561,7 @@ order met. Figures name the deck or bench that showed them.
   corners; the ISF's slow-mode search kicks the first node at 16 phases, so that the reference
   run and the search cover 72 cycles in place of 136. CPU-s before and after (`signoff sim
   signoff/krest.toml model --corner C -j 1`, two runs at once, commits 720da82 and af5775b):
-  tt 812 and 737, ss 790 and 712, ff 922 and 658. Other sessions' runs shared the machine: at tt
+  tt 812 and 737, ss 790 and 712, ff 922 and 658. Other runs shared the machine: at tt
   the ring's table, whose decks did not change, took 70 CPU-s before and 64 after. Every figure
   of the model's runs (lock_us, spur_dbc, relock_us, release_peak_ps, the DR-3 and DR-17
   figures, jitter_offset_ps, jitter_lms_ps, model_failures) is the same to its last printed
@@ -667,7 +667,7 @@ each time down to 3.3e-23 s).
   bench's by up to 0.14 ps (the unchanged 45 ns tt slice agrees with the 200-cycle tt run within
   0.0001 ps). A vntol change is therefore not used.
 - Not found: the event that sets off the first Newton failure at a div edge, and
-  what in the XSPICE devices keeps the count set. Change made (the brief's fallback): gear
+  what in the XSPICE devices keeps the count set. Change made, as a fallback: gear
   integration for the whole deck at ff, chosen by the corner in `bench/loop.py`, written in the
   deck's `.options` and printed as `gear_integration = 1`. A 120 ns slice of the bench's ff
   deck with gear passes: 461 CPU-s (3.8 CPU-s a ns; 57 192 accepted and 23 420 rejected
@@ -756,7 +756,7 @@ each time down to 3.3e-23 s).
 ## The whole run's CPU on a slower machine (DR-32)
 
 - The clean-clone rehearsal of CI on commit ef06f1b (empty HOME, a copy of shared/ beside it,
-  2026-12-23, on this session's machine) exited 0 with SIGNOFF OPEN but took about 366 CPU-min
+  2026-12-23, on the machine of the rehearsal on edf50fa) exited 0 with SIGNOFF OPEN but took about 366 CPU-min
   and 4182 s of wall time: the benches' `cpu_s` 304.7 (loop 92.9, model 71.4, mmd 35.4,
   flow 34.3, dtc 23.6, isf 19.1, band 15.2, loopgain 6.8, bias_start 2.4, dtc_edge 2.2,
   logic 1.4), the supply deck about 21.3 (six runs of 199–227 s by file times), outbuf about
@@ -764,7 +764,7 @@ each time down to 3.3e-23 s).
   dtc_code_sign 1.1). The same commit's benches took 177.8 CPU-min in the rehearsal on b9ec9a9:
   this machine runs the same decks 1.5–1.8 times slower (bias_start at tt 38.5 and 32.8 CPU-s
   alone here, 21.6 on the machine before; the model bench at tt 1421 CPU-s alone here against
-  840.6). A helper's flow run and two short test runs shared the machine for part of it.
+  840.6). A separate flow run and two short test runs shared the machine for part of it.
 - Cut 1, kept: the pump check's settling runs (`bench/check_pump.py`, `settled`) at a 5 ps
   step in place of 2 ps. Their end state only starts the 2 ps charge runs, which settle
   12 cycles more. At tt the model's pump figures agree to six digits (up 142.6307 uA in both,
@@ -858,7 +858,7 @@ at f45d22e). The standalone checks ran to exit 0; two of their figures fall outs
   since `.ic` does not reach it.
 - Without compensation the ring's pushing is −0.99 to −1.59 /V over the six points (ss −40 °C
   and ff 125 °C the ends), −1.46 /V at tt −40 °C. Figures from the supply deck run by hand with
-  ngspice on this issue's working tree, with the split edited into `vco_bias`:
+  ngspice on the tree of commit a3b3cf0 before its split was chosen, with the split edited into `vco_bias`:
 
   | Split k (both gates) | tt −40 | tt 125 | ss −40 | ss 125 | ff −40 | ff 125 |
   |---|---|---|---|---|---|---|

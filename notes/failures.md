@@ -786,6 +786,28 @@ each time down to 3.3e-23 s).
   367 CPU-min here (benches 299.2, the supply deck 19.0, outbuf 0.9, faults 48.0), with two
   model bench runs sharing its first minutes; listed as `dr32`.
 
+## The run's CPU against the CPU reference (DR-32, DR-40)
+
+- The frozen CPU reference (`reference_cpu_s`, the median of three runs of the 31-stage ring
+  deck) gave 57.5 CPU-s (57.5, 56.4, 60.3) alone on the machine of the clean-clone rehearsal
+  recorded in `doc/runs/cpu.md`, before any run of the project there. The review's machine gave about 64.
+- Measured at tt on commit 8f19f2e, four benches at once on 8 cores (`signoff sim
+  signoff/krest.toml loop model flow isf --corner tt -j 4`): loop 906.3 CPU-s (start state and
+  step fit 120, settling run 491.6, transistor check 283.7), model 802.9 (ring table 60, pump
+  168, ISF and device noise 205, supply decks 130, the model's runs about 200), isf 236.4.
+- Cut 4, kept: the layout fault's flow stops after clock-tree synthesis. `flow/flow.sh` runs
+  ORFS to `cts`, times `4_cts.odb` at the slow and fast corners with the platform's wire RC on
+  the placement and the 5 % derate, and routes only if the setup slack there is positive. On
+  the product (`flow/flow.sh` alone on commit b58f614): `cts_setup_slack_ps` 296.5 and 540.5,
+  then the routed figures unchanged (setup 316.9 and 553.4 ps, hold 66 and 20 ps, 0
+  violations, 0.449 mW), 1023.7 CPU-s. With `pd_window_absolute` applied to a copy:
+  `setup_slack_ps` −2089.0 after the clock tree, not routed, 175.3 CPU-s against about
+  21 CPU-min for the routed flow on the review's machine.
+- Attempt 5, not kept: the loop's settling run shortened from 200 reference cycles. Cut from
+  the tt run above after the fact, the last 0.3 µs then starts before the error has settled
+  (388 ns): `phase_err_ps` 1.05 ps at 180 cycles and 2.77 at 150 against 0.43, `step_err_pct`
+  unchanged. The window's figure would move, so the run keeps its 200 cycles.
+
 ## The doubled wire loads (`make wires2`)
 
 - With every wire load doubled, the isf and model benches stopped at ff: the operating point of

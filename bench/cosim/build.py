@@ -14,6 +14,9 @@ RTL = sorted(p.name for p in (ROOT / "rtl").glob("*.sv"))
 CTRL_RESUME = 0b110
 DEFAULT_REGS = {"N_WORD": 24, "F_WORD": 16384, "BAND": 0, "G_WORD": 26392, "TRIM": 32,
                 "MU": 1, "GEAR": 3, "CTRL": CTRL_RESUME}
+# Parameters passed only where given: the first write's wait, the SSC code (written only when
+# not 0) and the lock preset, which only krest_cosim itself takes
+OPTIONAL = ("WAIT", "SSC", "LOCK")
 
 # d_cosim port order: the wrapper's ports, inputs then outputs, each vector MSB first.
 INPUTS = ["clk", "rst_n", "bb", "div"]
@@ -32,7 +35,7 @@ def logic_image(folder, name="krest_cosim", top="krest_cosim", **regs):
     folder.mkdir(parents=True, exist_ok=True)
     params = dict(DEFAULT_REGS)
     for k, v in regs.items():
-        if k not in params and k != "WAIT":
+        if k not in params and k not in OPTIONAL:
             raise KeyError(f"unknown register parameter {k}")
         params[k] = int(v)
     srcs = [str(ROOT / "rtl" / f) for f in RTL] + [str(COSIM / "krest_cosim.sv")]

@@ -9,7 +9,9 @@ module krest_cosim #(
     parameter int MU     = 1,       // gear 0 step as a right shift
     parameter int GEAR   = 3,       // [1:0] gear, [2] freeze
     parameter int CTRL   = 6,       // [0] run [1] resume [2] park
-    parameter int WAIT   = 4        // cycles after reset release before the first write
+    parameter int WAIT   = 4,       // cycles after reset release before the first write
+    parameter int SSC    = 0,       // spread-spectrum code, written before CTRL
+    parameter int LOCK   = 0        // 1: the lock detector's flag held high
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -45,7 +47,8 @@ module krest_cosim #(
     // its reference starts clocks clk with a burst of fast edges of its own first.
     localparam bit WRITE_MU   = (MU != 1);
     localparam bit WRITE_GEAR = (GEAR != 3);
-    localparam int NW = 6 + int'(WRITE_MU) + int'(WRITE_GEAR);
+    localparam bit WRITE_SSC  = (SSC != 0);
+    localparam int NW = 6 + int'(WRITE_MU) + int'(WRITE_GEAR) + int'(WRITE_SSC);
     logic [19:0] script [NW];
     assign script[0] = {4'h0, 16'(N_WORD)};
     assign script[1] = {4'h1, 16'(F_WORD)};
@@ -58,6 +61,18 @@ module krest_cosim #(
         end
         if (WRITE_GEAR) begin : g_gear
             assign script[5 + int'(WRITE_MU)] = {4'h6, 16'(GEAR)};
+        end
+        if (WRITE_SSC) begin : g_ssc
+            assign script[NW - 2] = {4'h9, 16'(SSC)};
+        end
+    endgenerate
+
+    // lock preset
+    // A bench that starts in lock with the spread running holds the lock detector's flag, so
+    // that the ramp's go (lock and cal_done) comes at resume and not after a 256-cycle window.
+    generate
+        if (LOCK != 0) begin : g_lock
+            initial force u_logic.u_lock_det.lock = 1'b1;
         end
     endgenerate
     assign script[NW - 1] = {4'h7, 16'(CTRL)};

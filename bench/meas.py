@@ -430,3 +430,86 @@ def band_rms(x, f_sample, f1, f2):
     weight = np.where((f == 0) | ((n % 2 == 0) & (np.arange(spec.size) == n // 2)), 1.0, 2.0)
     inside = (f >= f1) & (f <= f2)
     return float(np.sqrt(np.sum(weight[inside] * np.abs(spec[inside]) ** 2)) / n)
+
+
+# ---- the swept word's codes ----
+
+def ssc_step(word, code):
+    """The SSC ramp's step (2^-24 of a period a cycle) for the word W = N 2^16 + F: round(W 2^8
+    depth / 4000), half up, that is round(W / 3125) at 0.5 % (code 2), W / 6250 at 0.25 %."""
+    if code not in (1, 2):
+        raise MeasError(f"SSC code {code}: only 1 (0.25 %) and 2 (0.5 %) spread")
+    den = 3125 if code == 2 else 6250
+    return (2 * int(word) + den) // (2 * den)
+
+
+def dtc_code(r, g_word):
+    """DTC code round((1 − r)·g) of the 16-bit residue R with g a 9.7 word, half up, at most
+    511."""
+    return min(((65536 - int(r)) * int(g_word) + (1 << 22)) >> 23, 511)
+
+
+def swept_codes(n, f, g_word, step, edges, first, ramp_from):
+    """The accumulator's modulus word p and DTC code d launched after each of EDGES clock edges
+    for the word N 2^24 + F 2^8 − R (2^-24 of a period): the accumulator runs from edge FIRST
+    (its residue 0 before), R is 0 up to edge RAMP_FROM and rises by STEP at it and each edge
+    after. d is the code of the residue one edge earlier. Returns arrays p, d, ramp (R after
+    each edge) and residue (24 bits after each edge)."""
+    if not 16 <= n <= 31 or not 0 <= f < 65536:
+        raise MeasError(f"word N {n}, F {f}: N must be 16 ... 31, F 16 bits")
+    frac_word = int(f) << 8
+    p, d, ramp, residue = [], [], [], []
+    r, r_before, ramp_now = 0, 0, 0
+    for edge in range(edges):
+        d.append(dtc_code(r_before >> 8, g_word))
+        if edge >= first:
+            frac = frac_word - ramp_now
+            total = r + (frac % (1 << 24))
+            carry, borrow, r = total >> 24, int(frac < 0), total % (1 << 24)
+        else:
+            carry, borrow, r = 0, 0, 0
+        p.append((n - 16 + carry - borrow) % 16)
+        if edge >= ramp_from:
+            ramp_now += step
+        ramp.append(ramp_now)
+        residue.append(r)
+        r_before = r
+    return {"p": np.array(p), "d": np.array(d), "ramp": np.array(ramp),
+            "residue": np.array(residue)}
+
+
+def code_phase(p, d, n, f, g_word):
+    """Phase (ring periods) that the reference cycles' words P (at each div edge) and codes D
+    (at each dref edge) put between dref and div, relative to cycle 0: i·(N + F/2^16) less the
+    ring cycles counted before cycle i, plus d_i/g less d_0/g."""
+    p = np.asarray(p, dtype=float)
+    d = np.asarray(d, dtype=float)
+    if p.size != d.size or p.size < 2:
+        raise MeasError(f"{p.size} words against {d.size} codes")
+    i = np.arange(p.size)
+    counted = np.r_[0.0, np.cumsum(16 + p[:-1])]
+    x = i * (n + f / 65536) - counted + d * 128 / g_word
+    return x - x[0]
+
+
+def ramp_phase(ramp, first_cycle, cycles):
+    """The ideal profile's phase (ring periods) over CYCLES reference cycles, relative to the
+    first: the ramp R (2^-24 of a period after each clock edge, as swept_codes gives it) summed
+    over the edges whose carries the cycles' div edges count, the first reference cycle being
+    clock edge FIRST_CYCLE. The word at an edge is the one less R of the edge before."""
+    r = np.asarray(ramp, dtype=float)
+    if first_cycle < 2 or first_cycle + cycles - 3 > r.size:
+        raise MeasError(f"ramp of {r.size} edges for {cycles} cycles from edge {first_cycle}")
+    return np.r_[0.0, np.cumsum(r[first_cycle - 2:first_cycle + cycles - 3])] / 2 ** 24
+
+
+def through_loop(x, step_response):
+    """The error a loop leaves of an added phase X per cycle (X[0] = 0), from its measured
+    response to a step at cycle 0 (STEP_RESPONSE[0] = 1): each cycle's increment of X decays as
+    the step did."""
+    x = np.asarray(x, dtype=float)
+    s = np.asarray(step_response, dtype=float)
+    if s.size < x.size:
+        raise MeasError(f"step response of {s.size} cycles for {x.size} cycles of phase")
+    dx = np.diff(x, prepend=0.0)
+    return np.array([np.sum(dx[:i + 1] * s[i::-1]) for i in range(x.size)])

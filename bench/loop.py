@@ -2,6 +2,7 @@
 """KREST transistor loop bench."""
 
 import argparse
+import functools
 import math
 import os
 import re
@@ -44,6 +45,21 @@ METHOD = {"ff": "gear"}
 TWO_RUN = {"tt", "ss", "ff"}
 CYCLES_CHECK = 10
 STEP_CHECK = 20e-12
+# The spread-spectrum check: the late run again with SSC at 0.5 % running and the lock flag
+# preset. Its burst lets the ramp's step multiply finish and the ramp run 24 edges before the
+# reference, and holds the accumulator's phase of the late run (57 - 10 = 16 - 9 mod 4). The
+# burst, 11 edges of resume and ten cycles stay under the 64 bb counts of a trim step.
+SSC_CODE = 2
+SSC_BURST = 57
+# The register script's edges (tests/test_ssc_check.py holds them to the logic): with seven
+# words the accumulator runs from edge 9; with eight (SSC written) from edge 10, and the ramp's
+# first step comes at edge 33, 24 edges after the SSC strobe.
+LATE_ACC_FIRST = 9
+SSC_ACC_FIRST = 10
+SSC_RAMP_FROM = 33
+# The SSC run's PFD error less the late run's against the codes' phase through the loop, in means
+# over the fractional pattern's period: within half a DTC code (see ssc_check)
+SSC_FOLLOW_CODES = 0.5
 SETTLE_MAX_STEP = 4e-12                        # no 6 GHz node; 8 ps moves the error by 0.4 ps
 DIV_RAMP = 0.15                                # behavioural div's rise, ring cycles (25 ps)
 DIV_BITS = 14                                  # the divider's target phase: 16383 cycles
@@ -92,19 +108,19 @@ def cell_line(inst, cell, ports, nets):
     return f"{inst} {' '.join(nets[p.lower()] for p in ports[cell])} {cell}"
 
 
-def build_logic(folder, name, band_code, g_word, top="krest_cosim"):
+def build_logic(folder, name, band_code, g_word, top="krest_cosim", **more):
     """Compile the logic with its resume state, written on the set-up burst (see deck());
-    TOP krest_settle adds the settling run's divider."""
+    TOP krest_settle adds the settling run's divider; MORE: the wrapper's SSC and LOCK."""
     vvp = cosim.logic_image(folder, name, top, N_WORD=N_WORD, F_WORD=F_WORD,
                             BAND=band_code | 16, G_WORD=g_word, TRIM=TRIM_ZERO, GEAR=7,
-                            CTRL=cosim.CTRL_RESUME, WAIT=0)
+                            CTRL=cosim.CTRL_RESUME, WAIT=0, **more)
     return vvp.name
 
 
-def cfg_pwl(vdd):
-    """The set-up burst: CFG_EDGES pulses of 20 ps, one each 40 ps from 20 ps on."""
+def cfg_pwl(vdd, burst=CFG_EDGES):
+    """The set-up burst: BURST pulses of 20 ps, one each 40 ps from 20 ps on."""
     pts = [(0.0, 0.0)]
-    for k in range(CFG_EDGES):
+    for k in range(burst):
         t = 20e-12 + 40e-12 * k
         pts += [(t, 0.0), (t + 2e-12, vdd), (t + 20e-12, vdd), (t + 22e-12, 0.0)]
     return " ".join(f"{t:.4g} {v:g}" for t, v in pts)
@@ -126,10 +142,10 @@ vrst rstv 0 pwl(0 {vdd} 4p {vdd} 6p 0 10p 0 12p {vdd})
 {held}"""
 
 
-def surroundings(ctx, t_ref, ports, driven, logic, nets=()):
+def surroundings(ctx, t_ref, ports, driven, logic, nets=(), burst=CFG_EDGES):
     """The bench around the analog blocks: the reference's driver, the LOGIC's d_cosim lines
-    with their bridges, output cells (DRIVEN) and input pins, and the wire loads of the bench's
-    own nets and NETS."""
+    with their bridges and set-up burst of BURST edges, output cells (DRIVEN) and input pins,
+    and the wire loads of the bench's own nets and NETS."""
     vdd = ctx.vdd
     outputs = "\n".join(cell_line(f"xo_{port}", OUTPUT_CELL.get(port, OUTPUT_CELL_DEFAULT),
                                    ports, {"vss": "0", "vdd": "vddl", "a": "n" + port,
@@ -148,7 +164,7 @@ vsrc refs 0 pulse(0 {vdd} {t_ref:.6e} 20p 20p {T_REF / 2 - 20e-12:.6e} {T_REF:.6
 
 * the logic, clocked by ref_in after a burst of 40 ps edges in which it writes its resume
 * state (DR-5); the burst comes from this deck so that ngspice sets its times
-vcfg cfgclk 0 pwl({cfg_pwl(vdd)})
+vcfg cfgclk 0 pwl({cfg_pwl(vdd, burst)})
 aadc [ref_in cfgclk rstv bb div] [lref lcfg lrst lbb ldiv] adcb
 aor [lref lcfg] lclk dor
 .model dor d_or(rise_delay=1e-12 fall_delay=1e-12)
@@ -180,9 +196,9 @@ quit
 """
 
 
-def deck(ctx, start, vvp, t_ref, tstop, table, ports, save=()):
+def deck(ctx, start, vvp, t_ref, tstop, table, ports, save=(), burst=CFG_EDGES):
     """The whole transistor loop from START, the reference's first edge at T_REF; SAVE: more
-    vectors for the table."""
+    vectors for the table; BURST: the set-up burst's edges."""
     vdd = ctx.vdd
     driven = [p for p in DRIVEN if p in cosim.OUTPUTS]
     logic = cosim.logic_lines(vvp, dict(zip(cosim.INPUTS, ["lclk", "lrst", "lbb", "ldiv"])),
@@ -197,7 +213,7 @@ xtop ref_in clk_out en bfast hold {' '.join(f'p{i}' for i in range(4))} {' '.joi
 + {' '.join(f'b{i}' for i in range(4))} {' '.join(f'trim{i}' for i in range(6))} preset
 + dref div bb vctrl ck vdd 0 krest_top
 
-{surroundings(ctx, t_ref, ports, driven, logic)}
+{surroundings(ctx, t_ref, ports, driven, logic, burst=burst)}
 
 * start: vctrl, C1, the ring reference and the parked track (vtr, so that the main current's
 * filter starts settled) at their measured levels, the ring kicked (n1 low);
@@ -370,20 +386,23 @@ def first_edges(ctx, start, vvp, ports, tag, make=deck, step=MAX_STEP):
 
 
 def closed_loop(ctx, start, cycles=CYCLES, dtc=True, tag="loop", settling=False,
-                step=STEP, save=()):
+                step=STEP, save=(), burst=CFG_EDGES, **more):
     """Run the loop from START with dref's first edge STEP after div's first edge, for CYCLES
     reference cycles: the whole transistor loop, or with SETTLING the two-run form's settling
     run. Returns the PFD time error per reference cycle (its times t, errors e, in s; cycle 0
     is dref's first edge), the figures and the waveforms (SAVE: more vectors), and writes
-    TAG_pfd_error.txt."""
+    TAG_pfd_error.txt. BURST: the set-up burst's edges; MORE: the wrapper's SSC and LOCK."""
     ports = kit_cells(ctx.dir, sorted(set(REF_DRIVER) | set(OUTPUT_CELL.values())
                                       | {OUTPUT_CELL_DEFAULT, INPUT_CELL}))
     vvp = build_logic(ctx.dir, f"logic_{tag}", start["band"], start["g_word"] if dtc else 0,
-                      "krest_settle" if settling else "krest_cosim")
-    make, max_step = (settling_deck, SETTLE_MAX_STEP) if settling else (deck, MAX_STEP)
+                      "krest_settle" if settling else "krest_cosim", **more)
+    if settling:
+        make, max_step = settling_deck, SETTLE_MAX_STEP
+    else:
+        make, max_step = functools.partial(deck, burst=burst), MAX_STEP
     div1, ref_delay, probe_cpu = first_edges(ctx, start, vvp, ports, tag, make, max_step)
     t_ref = div1 + step - ref_delay
-    if t_ref < CFG_EDGES * 40e-12 + 0.2e-9:
+    if t_ref < burst * 40e-12 + 0.2e-9:
         raise meas.MeasError(f"div's first edge at {div1 * 1e9:.3f} ns: the reference would "
                              "start inside the logic's set-up burst")
     print(f"{tag}: div's first edge {div1 * 1e9:.4f} ns, dref delay {ref_delay * 1e12:.1f} ps,"
@@ -454,7 +473,8 @@ def transistor_check(ctx, start):
     loop, started in lock with dref STEP_CHECK late, and again STEP_CHECK early. Returns,
     over both, the divider's intervals that counted 16 + p (p latched on the interval's
     opening div edge) and all intervals; for each, the error's first value and the mean of its
-    last three and vctrl's move (mV); the supply power of the late run's second half (mW).
+    last three and vctrl's move (mV); the supply power of the late run's second half (mW);
+    each run's PFD errors and the late run's divider intervals (for ssc_check).
     The two runs' difference is the loop's correction, free of what they share (the start's
     settling, the integration's frequency error)."""
     out = {"counted": 0, "intervals": 0, "cpu_s": 0.0}
@@ -476,8 +496,10 @@ def transistor_check(ctx, start):
         out[f"{name}_dvctrl_mv"] = (float(np.mean(vc[end])) - float(np.mean(vc[first]))) * 1e3
         out["cpu_s"] += res["probe_cpu_s"] + res["run_cpu_s"]
         out["method"] = res["method"]
+        out[f"{name}_e"] = e
         if name == "late":
             out["power_mw"] = res["power_mw"]
+            out["late_rows"] = rows
     out["gap_first_ps"] = out["late_first_ps"] - out["early_first_ps"]
     out["gap_last_ps"] = out["late_last_ps"] - out["early_last_ps"]
     out["dvctrl_mv"] = out["late_dvctrl_mv"] - out["early_dvctrl_mv"]
@@ -501,6 +523,140 @@ def divider_counts(ctx, w, name):
             fh.write(f"{t0 * 1e9:.4f} {word} {16 + word} {count}"
                      f"{'' if count == 16 + word else '  WRONG'}\n")
     return rows
+
+
+def ssc_check(ctx, start, chk):
+    """The spread-spectrum check: the late run of transistor_check (CHK) again with SSC at
+    0.5 % running from before the first reference cycle, so that the word steps every cycle.
+    Returns the divider's intervals that counted 16 + p; the p read at each div edge and the d
+    at each reference edge against the accumulator's for the swept word (meas.swept_codes),
+    and the cycles in which they differ from the unswept word's; the PFD error less the late
+    run's against the codes' phase through the loop (ps and DTC codes); the trim's moves."""
+    vdd, g_word = ctx.vdd, start["g_word"]
+    d_nets = [f"v(d{i})" for i in range(9)]
+    p_nets = [f"v(p{i})" for i in range(4)]
+    trim_nets = [f"v(trim{i})" for i in range(6)]
+    res = closed_loop(ctx, start, CYCLES_CHECK, tag="check_ssc", step=STEP_CHECK,
+                      save=["v(ck)", "v(ref_in)", *p_nets, *d_nets, *trim_nets],
+                      burst=SSC_BURST, SSC=SSC_CODE, LOCK=1)
+    w, e = res["wave"], res["e"]
+    t = w["time"]
+    rows = divider_counts(ctx, w, "check_ssc_counts.txt")
+    if e.size < CYCLES_CHECK - 1 or len(rows) < CYCLES_CHECK - 2:
+        raise meas.MeasError(f"SSC check: {e.size} PFD errors, {len(rows)} div intervals")
+
+    # the accumulator's codes: swept, unswept, and the late run's
+    edges_ssc = SSC_BURST + CYCLES_CHECK + 2
+    edges_late = CFG_EDGES + CYCLES_CHECK + 2
+    step = meas.ssc_step(N_WORD * 65536 + F_WORD, SSC_CODE)
+    swept = meas.swept_codes(N_WORD, F_WORD, g_word, step, edges_ssc, SSC_ACC_FIRST,
+                             SSC_RAMP_FROM)
+    plain = meas.swept_codes(N_WORD, F_WORD, g_word, 0, edges_ssc, SSC_ACC_FIRST, edges_ssc)
+    late = meas.swept_codes(N_WORD, F_WORD, g_word, 0, edges_late, LATE_ACC_FIRST, edges_late)
+
+    # codes on the transistor nets: d at each reference edge, p at each div edge, each the
+    # word launched on the last falling clock edge before it
+    rises = meas.edges(t, w["v(ref_in)"], vdd / 2)
+    falls = meas.edges(t, w["v(ref_in)"], vdd / 2, rising=False)
+
+    def word(nets, times):
+        return sum((np.interp(times, t, w[net]) > vdd / 2).astype(int) << k
+                   for k, net in enumerate(nets))
+
+    d_seen = word(d_nets, rises)
+    d_at = SSC_BURST - 1 + np.searchsorted(falls, rises)
+    divs = np.array([row[0] for row in rows])
+    p_seen = np.array([row[1] for row in rows])
+    p_at = SSC_BURST - 1 + np.searchsorted(falls, divs)
+    if d_at.max() >= edges_ssc or p_at.max() >= edges_ssc:
+        raise meas.MeasError("SSC check: more reference cycles than the reference computed")
+    moved = set(d_at[d_seen != plain["d"][d_at]]) | set(p_at[p_seen != plain["p"][p_at]])
+    trims = word(trim_nets, rises)
+
+    # the late run's p against its codes: the launch timing's check on a run without SSC;
+    # its div edge k comes in reference cycle k
+    late_p = np.array([row[1] for row in chk["late_rows"]])
+    late_bad = int(np.sum(late_p != late["p"][CFG_EDGES - 1 + np.arange(late_p.size)]))
+
+    # PFD error: the SSC run less the late run, cycle 0 calibrated out by each run's probe,
+    # against the phase the two runs' codes put between dref and div, through the loop's
+    # response to a step (the late run less the early run)
+    m = min(e.size, chk["late_e"].size, chk["early_e"].size)
+    k = np.arange(m)
+    t_vco = 1 / F_OUT
+    added = t_vco * (meas.code_phase(swept["p"][SSC_BURST - 1 + k], swept["d"][SSC_BURST - 1 + k],
+                                     N_WORD, F_WORD, g_word)
+                     - meas.code_phase(late["p"][CFG_EDGES - 1 + k], late["d"][CFG_EDGES - 1 + k],
+                                       N_WORD, F_WORD, g_word))
+    profile = t_vco * meas.ramp_phase(swept["ramp"], SSC_BURST, m)
+    gap = chk["late_e"][:m] - chk["early_e"][:m]
+    expected = meas.through_loop(added, gap / gap[0])
+    seen = (e[:m] - e[0]) - (chk["late_e"][:m] - chk["late_e"][0])
+    code_ps = t_vco * 128 / g_word
+    np.savetxt(ctx.dir / "check_ssc_profile.txt",
+               np.c_[k, seen * 1e12, profile * 1e12, added * 1e12, expected * 1e12],
+               fmt="%d %.4f %.4f %.4f %.4f",
+               header=f"SSC check at {ctx.corner}: cycle, PFD error less the late run's (ps), "
+                      "ideal profile T_vco sum R (ps), the codes' phase (ps), the same through "
+                      "the loop (ps)")
+    # Each cycle of the two runs differs by about a code step beside the codes' phase: the
+    # divider's edge comes about 0.7 ps later after a count of 25 than of 24 (tt), and the
+    # carry falls one cycle later in the SSC run (its residue 1 - R where the late run's is 0).
+    # Over the pattern's period each run holds each carry and code once, so the means are held
+    # to half a code: a DTC that missed the sweep leaves about a code by the run's end, one
+    # that missed the wrap a whole period.
+    follow = float(np.max(np.abs(np.convolve(seen - expected, np.ones(AVERAGE) / AVERAGE,
+                                             mode="valid"))))
+    follow_cycle = float(np.max(np.abs(seen - expected)))
+    return {
+        "step": step, "intervals": len(rows),
+        "counted": sum(1 for _, p, c in rows if c == 16 + p),
+        "p_cycles": int(p_seen.size), "p_mismatch": int(np.sum(p_seen != swept["p"][p_at])),
+        "d_cycles": int(d_seen.size), "d_mismatch": int(np.sum(d_seen != swept["d"][d_at])),
+        "swept_cycles": len(moved), "late_p_mismatch": late_bad,
+        "ramp_first": int(swept["ramp"][SSC_BURST - 1]),
+        "trim_moves": int(np.sum(np.diff(trims) != 0)),
+        "first_ps": e[0] * 1e12, "last_ps": float(np.mean(e[-3:])) * 1e12,
+        "profile_ps": float(profile[-1]) * 1e12, "codes_ps": float(added[-1]) * 1e12,
+        "follow_ps": follow * 1e12, "follow_codes": follow / code_ps,
+        "follow_cycle_ps": follow_cycle * 1e12,
+        "cpu_s": res["probe_cpu_s"] + res["run_cpu_s"], "method": res["method"],
+    }
+
+
+def print_ssc_check(ssc):
+    """The SSC check's figures; returns what fails it: a wrong count, a code on the nets that
+    is not the swept word's, no cycle that differs from the unswept word, the late run's p not
+    its reference's (the check's own timing wrong), the trim moving, or the PFD error leaving
+    the codes' phase by more than SSC_FOLLOW_CODES in a mean over the pattern's period."""
+    for key in ("step", "intervals", "p_cycles", "p_mismatch", "d_cycles", "d_mismatch",
+                "swept_cycles", "late_p_mismatch", "ramp_first", "trim_moves"):
+        print(f"ssc_check_{key} = {ssc[key]}")
+    print(f"ssc_check_bad_intervals = {ssc['intervals'] - ssc['counted']}")
+    print(f"ssc_check_code_mismatch = {ssc['p_mismatch'] + ssc['d_mismatch']}")
+    for key in ("first_ps", "last_ps", "profile_ps", "codes_ps", "follow_ps", "follow_codes",
+                "follow_cycle_ps"):
+        print(f"ssc_check_{key} = {ssc[key]:.4g}")
+    print(f"ssc_check_gear_integration = {int(ssc['method'] == 'gear')}")
+    print(f"ssc_check_cpu_s = {ssc['cpu_s']:.1f}")
+    problems = []
+    if ssc["counted"] != ssc["intervals"]:
+        problems.append(f"SSC check: {ssc['intervals'] - ssc['counted']} of {ssc['intervals']} "
+                        "divider intervals did not count 16 + p")
+    if ssc["p_mismatch"] or ssc["d_mismatch"]:
+        problems.append(f"SSC check: {ssc['p_mismatch']} p and {ssc['d_mismatch']} d on the "
+                        "nets are not the swept word's")
+    if ssc["swept_cycles"] == 0:
+        problems.append("SSC check: no cycle's code differs from the unswept word's")
+    if ssc["late_p_mismatch"]:
+        problems.append(f"SSC check: {ssc['late_p_mismatch']} p of the late run are not its "
+                        "reference's: the check's timing is wrong")
+    if ssc["trim_moves"]:
+        problems.append(f"SSC check: the pump trim moved {ssc['trim_moves']} times")
+    if not ssc["follow_codes"] <= SSC_FOLLOW_CODES:
+        problems.append(f"SSC check: the PFD error's {AVERAGE}-cycle mean left the codes' "
+                        f"phase by {ssc['follow_ps']:.3f} ps ({ssc['follow_codes']:.2f} codes)")
+    return problems
 
 
 def average(t, e, n=AVERAGE):

@@ -1026,6 +1026,9 @@ def loop_bench(ctx):
             f"dref {loop.STEP_CHECK * 1e12:g} ps late, then early")
         chk = loop.transistor_check(ctx, start)
         problems += loop.print_check(chk)
+        log(f"spread-spectrum check: the late run again with SSC at 0.5 % stepping the word "
+            f"every cycle, {loop.SSC_BURST} set-up edges")
+        problems += loop.print_ssc_check(loop.ssc_check(ctx, start, chk))
     print(f"cpu_s = {sim.cpu_s():.1f}")
     if problems:
         sys.exit("; ".join(problems))

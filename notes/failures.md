@@ -731,6 +731,37 @@ each time down to 3.3e-23 s).
   20 ps early, and judges their difference: at ff the gap fell from 39.7 to 25.3 ps with
   vctrl 0.45 mV lower in the late run (experiment run of the check).
 
+## The spread-spectrum transistor check (`bench/loop.py`, `ssc_check`)
+
+- The ramp never started in a ten-cycle run from resume: `go` is lock and cal_done, and lock
+  comes only at the end of the lock detector's 256-cycle window. Fix: the bench wrapper's LOCK
+  parameter holds the lock detector's flag with a `force` (the wrapper only; cal_done follows a
+  cycle after resume), and SSC = 2 is written before CTRL. The step's multiply ends 24 edges
+  after the SSC strobe, so the set-up burst grew from 16 to 57 edges for this run alone.
+- The burst's length is bounded: bb is constant during the burst, and the offset loop's base
+  integrator steps the trim after 64 like counts in locked operation. With 57 edges, resume
+  and ten cycles stay at 58 counts (`tests/test_ssc_check.py`, bb held 0 and 1), and the ramp
+  runs 24 steps before the reference. 57 also keeps the accumulator's phase of the late run
+  (57 − 10 and 16 − 9 are equal mod 4). At ss the reference starts at 2.529 ns, 49 ps after
+  the burst's end plus its 0.2 ns margin.
+- The PFD error less the late run's left the codes' phase (the ideal profile T_vco·ΣR with both
+  runs' rounding, through the loop's step response) by up to 1.11 ps in single cycles at tt
+  against a tolerance of half a code (0.50 ps). Cause: the SSC run carries one cycle later than
+  the late run (its residue is 1 − R where the late run's is 0), and the divider's edge comes
+  later after a count of 25 than of 24 (75.6 against 74.9 ps after the last ck edge at tt,
+  101.8 against 100.8 at ss, 57.6 against 57.0 at ff), so single cycles differ by ±1 ps
+  (±2.8 ps at ss, where the wrap's code near 0 in place of 102 also shows the DTC's slope,
+  1.610 ps a code against T_vco/g = 1.623). Fix: 4-cycle means (the fractional pattern's
+  period), in which each run holds each carry once: 0.25 codes at tt.
+- With half a code on the 4-cycle means, ff failed: 0.50 ps, 0.83 of its 0.61 ps code (tt 0.26
+  ps, 0.25 codes; ss 0.63 ps, 0.39 codes). What is left is about 0.5 ps at every corner, the
+  DTC's step between the neighbouring codes the two runs use and the loop's own pattern. The
+  DTC alone (dref less ref_in in the SSC run, cycles 1 to 9, against d·T_vco/g with its offset
+  free) follows its codes within 0.29 ps at tt, 0.04 at ff and 0.85 at ss, whose slope is
+  0.8 % short of T_vco/g. Fix: the means are held to one code step, the
+  size of a sawtooth that a DTC missing the sweep's steps would leave; a DTC that missed the
+  wrap leaves a whole period, one a cycle late a quarter period each cycle.
+
 ## The loop bench's CPU (DR-9, DR-19)
 
 - The loop bench ran over the plan's 25–30 CPU-min a corner: 37.5 at tt and 34.4 at ss in the

@@ -135,8 +135,9 @@ The second table holds every row over the three corners, from a whole `signoff r
 command of a clean clone with an empty HOME (`.ci/run` on commit edf50fa, 4338 s in `make test`
 on 8 cores). That run ended **SIGNOFF OPEN**: every row is met but `supply_pushing`, which
 stands on the pending list with its attempts, the goal is met, and all five faults are caught.
-The pending list (`make pending`) also holds the plan's targets that are still missed and the
-spread-spectrum transistor check, not built. lock_transistors, model_match and power come from
+The pending list (`make pending`) also holds the plan's targets that are still missed; the
+spread-spectrum transistor check, not built then, came after that run (see "Spread
+spectrum"). lock_transistors, model_match and power come from
 the specification's two-run form at every corner: phase error and step from the settling run
 (the transistor blocks around a behavioural ring and divider), power from the transistor
 check's ten cycles of the whole transistor loop, which counted right and corrected with the
@@ -303,8 +304,19 @@ from the clean-clone rehearsal of `.ci/run` on commit edf50fa.
 The slope term of the offset loop (DR-30) holds the trim 18 or more codes from its rails. The
 logic bench checks the refusals, the new words under SSC, SSC at F = 0 and SSC written during
 calibration at nominal parameters. The specification's ten-cycle transistor form with the word
-moving every cycle is not built (`ssc_transistor_check` on the pending list); the block checks
-mmd and dtc_edge show the divider and the DTC taking words that change every cycle.
+moving every cycle is the loop bench's SSC check (see "Verification"): the late run of the
+transistor check again, with SSC at 0.5 % running from before the first reference cycle. Its
+figures from `signoff sim signoff/krest.toml loop` on this revision (tt; ss and ff with `-j 2`):
+
+| Corner | Intervals that did not count 16 + p (`ssc_check_divides`, 0) | p and d not the swept word's (`ssc_check_codes`, 0) | Cycles that differ from the unswept word (`ssc_check_swept`, ≥ 1) | 4-cycle mean against the codes' phase (`ssc_check_follow`, ≤ 1 code) | The same, worst single cycle | CPU of the run |
+|---|---|---|---|---|---|---|
+| tt | 0 of 9 | 0 of 19 | 10 of 10 | 0.25 codes (0.26 ps) | 1.11 ps | 142.4 CPU-s |
+| ss | 0 of 9 | 0 of 19 | 10 of 10 | 0.39 codes (0.63 ps) | 2.85 ps | 127.0 CPU-s |
+| ff | 0 of 9 | 0 of 19 | 10 of 10 | 0.83 codes (0.50 ps) | 1.07 ps | 250.0 CPU-s (gear) |
+
+The ideal profile T_vco·ΣR adds 1.22 ps over the ten cycles; the swept word's first wrap in
+the run trades a count of 25 and a code near g for a code near 0 a cycle later, which the
+divider and the DTC take within the same cycle.
 
 ### Release verdict
 
@@ -325,8 +337,8 @@ nothing left open. Its list:
 The release judges the rows of the locked limits file. The pending list also holds the plan's
 targets that are still missed, each with its best figure and its attempts, and the
 specification's revision-3 rows, which are not in that file: supply_pushing, built after the
-release and missed at the temperature ends, and the spread-spectrum transistor check, not
-built. supply_jitter and the ssc rows, also built after the release, are met (see "Supply
+release and missed at the temperature ends, and the spread-spectrum transistor check, built
+after the release (the rows `ssc_check_*`, met at every corner; see "Spread spectrum"). supply_jitter and the ssc rows, also built after the release, are met (see "Supply
 rejection" and "Spread spectrum").
 
 ### Wire loads
@@ -1065,6 +1077,25 @@ the specification's two runs serve in its place, and the bench prints `two_run =
   and run by hand with each method, gives 6.0625 GHz with trap and 6.0420 GHz with gear.) The
   bench fails unless every interval counts right, the gap shrinks and vctrl moves down in the
   late run against the early one.
+- The SSC check (`ssc_check` in `bench/loop.py`) runs the late run again with SSC at 0.5 %,
+  so that the word steps every reference cycle. The bench wrapper writes SSC = 2 before CTRL
+  and holds the lock detector's flag (its LOCK parameter, a `force` in the wrapper only), so
+  that go, lock and cal_done, comes at resume; its set-up burst of 57 edges lets the step's
+  multiply finish and the ramp run 24 steps before the reference. The bench reads p at each
+  div edge and d at each reference edge on the transistor nets and compares them with the
+  accumulator's for the word less the ramp (`meas.swept_codes`, the ramp from its step
+  round(W/3125) = 509 and its first edge; `tests/test_ssc_check.py` holds the reference to
+  sequences of known answer and to the wrapper's codes). It prints the intervals that did not
+  count 16 + p (`ssc_check_bad_intervals`), the codes that are not the swept word's
+  (`ssc_check_code_mismatch`), the cycles whose codes differ from the unswept word's
+  (`ssc_check_swept_cycles`), and the PFD error less the late run's against the phase of the
+  two runs' codes (the ideal profile T_vco·ΣR with their rounding) through the loop's measured
+  step response (the late run less the early one), in 4-cycle means and DTC codes
+  (`ssc_check_follow_codes`, at most one code). Single cycles differ by 1 to 3 ps: the SSC
+  run carries a cycle later than the late run, and the divider's edge comes 0.6 to 0.9 ps
+  later after a count of 25 than of 24 (`notes/failures.md`). The bench fails on any wrong
+  count or code, on no swept cycle, on the trim moving, or on a mean past one code. The run
+  adds 2.1 to 4.2 CPU-min a corner.
 
 The whole transistor loop at tt, 200 cycles with trap integration, runs outside CI as `make
 loop-whole` (`doc/runs/loop_whole_tt.txt`; see "Set-up and commands"). On commit fb6c3eb it

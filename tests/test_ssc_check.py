@@ -1,6 +1,4 @@
-"""The SSC check's reference computation (bench/meas.py swept_codes, code_phase, ramp_phase,
-through_loop) on sequences of known answer, and held to the logic in the loop bench's
-wrapper."""
+"""The SSC check's reference on sequences of known answer and against the loop bench's logic."""
 
 import shutil
 import subprocess

@@ -160,7 +160,7 @@ A figure from "the clean-clone rehearsal of ``.ci/run``" comes from the rehearsa
      - medium
      - The benches' CPU added to 213 CPU-min before the block cases; on 2 cores over CI's 120 minutes. Fix: runs × CPU stated per bench, ≤ 200 CPU-min in all.
      - ``cpu_s`` of every bench; the CI wall time in ``.ci/run``'s last line.
-     - Met on the machine of that time, not on the one of the rehearsal on edf50fa (see DR-32): 149.6 CPU-min by the benches' ``cpu_s``, about 0.35 more for the outbuf deck and 21.9 for the four fault runs (16.2 of them the layout fault's flow) in the clean-clone rehearsal of ``.ci/run`` on commit eb48c49 (2453 s on 8 cores), about 172 CPU-min in all; the rehearsal on e7248d2, before the two-run form at tt, took about 206; every command bench prints ``cpu_s`` (the outbuf deck was timed apart).
+     - Met: 189.4 CPU-min in all in the clean-clone rehearsal of ``.ci/run`` on commit 29d83eb (``doc/runs/cpu.md``, 2136 s in ``make test`` on 8 cores); it was over on the machine of the rehearsal on edf50fa (see DR-32). Before that, 149.6 CPU-min by the benches' ``cpu_s``, about 0.35 more for the outbuf deck and 21.9 for the four fault runs (16.2 of them the layout fault's flow) in the clean-clone rehearsal of ``.ci/run`` on commit eb48c49 (2453 s on 8 cores), about 172 CPU-min in all; the rehearsal on e7248d2, before the two-run form at tt, took about 206; every command bench prints ``cpu_s`` (the outbuf deck was timed apart).
    * - DR-25
      - high
      - A 10 mV supply step moves the landed ring −1.45 % (Kvdd/f −1.45 /V, 1.7 × Kv/f); 1 mV rms of white supply noise adds 19 ps rms through the loop. Fix: supply rejection (revision 3): a supply bench, a compensation that holds over temperature, the budget's supply line.
@@ -200,4 +200,4 @@ A figure from "the clean-clone rehearsal of ``.ci/run``" comes from the rehearsa
      - medium
      - Five supply tones of one period each cost 10 … 40 CPU-min a point, 60 … 240 CPU-min on a CI of 168. Fix: kvdd from the 60 ns step, the frequency dependence from an ``.ac`` of vco_bias alone, one 100 MHz tone; the slower tones a make target.
      - The supply bench's ``cpu_s`` ≤ 3 min a point; the whole run ≤ 200 CPU-min.
-     - Open. The tones at 1, 3, 10 and 30 MHz are ``make supply-tones`` (924.6 CPU-s at tt on commit a3b3cf0, ``doc/runs/supply_tones_tt.txt``), and agree with the step and the ``.ac`` within 0.018 /V. The supply deck took about 1.5 minutes a point on the machine of the rehearsal on b9ec9a9, and 2.4 to 3.9 minutes a point on the machine of the rehearsal on edf50fa (144 to 231 s by its files' times in the clean-clone rehearsal of ``.ci/run`` on commit edf50fa), which runs the same decks 1.5 to 1.8 times slower (bias_start at tt 32.8 to 38.5 CPU-s alone against 21.6). In that rehearsal the whole run took about 367 CPU-min: the benches' ``cpu_s`` 299.2, the supply deck 19.0, outbuf 0.9 and the five faults 48.0. The pump check's settling runs at 5 ps and the MMD check at 2 ps below 10 GHz took about 20 CPU-min off it (``notes/failures.md``). Listed as ``dr32`` on ``signoff/pending``.
+     - Met for these bounds, open for the run's cost of revision 4. The tones at 1, 3, 10 and 30 MHz are ``make supply-tones`` (924.6 CPU-s at tt on commit a3b3cf0, ``doc/runs/supply_tones_tt.txt``), and agree with the step and the ``.ac`` within 0.018 /V. In the clean-clone rehearsal of ``.ci/run`` on commit 29d83eb the supply deck took 10.3 CPU-min for its six points (1.7 a point, by its files' times) and the whole run 189.4 CPU-min: the benches' ``cpu_s`` 168.6, the supply and outbuf decks 10.6 and the five faults 10.1 (``doc/runs/cpu.md``). The layout fault's flow stops after clock-tree synthesis (3.0 CPU-min against about 21 routed), and the pump check's settling runs at 5 ps and the MMD check at 2 ps below 10 GHz took about 20 CPU-min off an earlier run (``notes/failures.md``). Against the frozen CPU reference (57.5 CPU-s alone on the same machine) the run is 197.6 times ``reference_cpu_s``, over the 155 that revision 4 asks, and ``make test`` took 2136 s against 35 minutes: listed as ``dr32`` on ``signoff/pending``.

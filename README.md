@@ -41,7 +41,7 @@ corner's figures; `make datasheet` writes it from its own runs:
 <!-- results:begin -->
 <!-- Written by doc/table.py from the typical-corner runs named below; the figures are also in doc/runs/. -->
 
-Runs: the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) on commit edf50fa, 2026-12-23.
+Runs: the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) on commit 29d83eb, 2026-12-24.
 
 | Figure | Value | Limit | Row | Source | Run |
 |---|---|---|---|---|---|
@@ -55,7 +55,7 @@ Runs: the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) 
 | fabs_ghz | 9.488 | — | — | schematic | band, tt -40 °C |
 | band_step_max_pct | 9.004 | — | — | schematic | band, tt -40 °C |
 | power_mw | 9.663 | — | — | schematic | band, tt -40 °C |
-| cpu_s | 185.3 | — | — | schematic | band, tt -40 °C |
+| cpu_s | 90.83 | — | — | schematic | band, tt -40 °C |
 | fmin_ghz | 3.345 GHz | ≤ 4 | range_low | schematic | band, tt 125 °C |
 | fmax_ghz | 9.877 GHz | ≥ 7 | range_high | schematic | band, tt 125 °C |
 | overlap_pct | 162.4 % | ≥ 20 | band_overlap | schematic | band, tt 125 °C |
@@ -66,36 +66,46 @@ Runs: the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) 
 | fabs_ghz | 10.6 | — | — | schematic | band, tt 125 °C |
 | band_step_max_pct | 7.369 | — | — | schematic | band, tt 125 °C |
 | power_mw | 13.44 | — | — | schematic | band, tt 125 °C |
-| cpu_s | 168.5 | — | — | schematic | band, tt 125 °C |
+| cpu_s | 80.62 | — | — | schematic | band, tt 125 °C |
 | setup_slack_ps | 316.9 … 553.4 ps | ≥ 0 | logic_setup | extracted layout | flow, tt |
 | hold_slack_ps | 20 … 66 ps | ≥ 0 | logic_hold | extracted layout | flow, tt |
 | drc_violations | 0  | ≤ 0 | logic_drc | extracted layout | flow, tt |
 | power_mw | 0.449 mW | (stretch) | logic_power | extracted layout | flow, tt |
-| cpu_s | 2439 | — | — | extracted layout | flow, tt |
+| cpu_s | 1157 | — | — | extracted layout | flow, tt |
 | gamma_ratio | 0.08557  | ≤ 0.25 | isf_dc | ISF estimate | isf, tt |
 | fom_db | -159.5 dB | ≤ -150 | ring_fom | ISF estimate | isf, tt |
 | pn1m_dbc | -93.69 | — | — | ISF estimate | isf, tt |
 | f1f3_khz | 47.94 | — | — | ISF estimate | isf, tt |
-| cpu_s | 452.3 | — | — | ISF estimate | isf, tt |
+| cpu_s | 240.6 | — | — | ISF estimate | isf, tt |
 | failures | 0  | ≤ 0 | logic | RTL on the model | logic, tt |
 | short_range_flagged | 1  | ≥ 1 | cal_short_flagged | RTL on the model | logic, tt |
-| cpu_s | 109.5 | — | — | RTL on the model | logic, tt |
+| cpu_s | 60.63 | — | — | RTL on the model | logic, tt |
 | phase_err_ps | 0.4318 ps | ≤ 10 | lock_typical | schematic | loop, tt |
 | phase_err_ps | 0.4318 ps | ≤ 10 | lock_transistors | schematic | loop, tt |
 | step_err_pct | 5.007 % | ≤ 20 | model_match | schematic | loop, tt |
 | power_mw | 11.71 mW | ≤ 32 | power | schematic | loop, tt |
+| ssc_check_bad_intervals | 0  | ≤ 0 | ssc_check_divides | schematic | loop, tt |
+| ssc_check_code_mismatch | 0  | ≤ 0 | ssc_check_codes | schematic | loop, tt |
+| ssc_check_swept_cycles | 10  | ≥ 1 | ssc_check_swept | schematic | loop, tt |
+| ssc_check_follow_codes | 0.2535  | ≤ 0.5 | ssc_check_follow | schematic | loop, tt |
 | settle_ns | 388 | — | — | schematic | loop, tt |
 | phase_err_mean_ps | 0.6171 | — | — | schematic | loop, tt |
 | phase_err_mean_model_ps | 0.3049 | — | — | schematic | loop, tt |
 | static_offset_model_ps | 0.5957 | — | — | schematic | loop, tt |
 | vctrl_slope_mv_us | -0.04927 | — | — | schematic | loop, tt |
 | f_locked_ghz | 6.063 | — | — | schematic | loop, tt |
-| cpu_s | 1697 | — | — | schematic | loop, tt |
+| cpu_s | 1067 | — | — | schematic | loop, tt |
 | jitter_ps | 0.96 ps | ≤ 5 | jitter | model, ISF estimate | model, tt |
 | spur_dbc | -44.64 dBc | ≤ -28 | spur | model | model, tt |
 | lock_us | 10.09 us | ≤ 20 | lock_time | model | model, tt |
 | bw_mhz | 4.978 … 5.324 MHz | ≥ 3 and ≤ 8 | bandwidth | model | model, tt |
 | pm_deg | 60.19 … 60.26 deg | ≥ 50 | phase_margin | model | model, tt |
+| supply_jitter_ps | 0.7857 ps | ≤ 2 | supply_jitter | model | model, tt |
+| ssc_depth_pct | 0.495 … 0.4956 % | ≥ 0.45 and ≤ 0.55 | ssc_depth | model | model, tt |
+| ssc_rate_khz | 31.25 … 31.25 kHz | ≥ 30 and ≤ 33 | ssc_rate | model | model, tt |
+| ssc_reduction_db | 13.45 … 14.63 dB | ≥ 10 | ssc_reduction | model | model, tt |
+| ssc_lock_held | 1  | ≥ 1 | ssc_lock_held | model | model, tt |
+| ssc_jitter_ps | 0.5929 … 0.6402 ps | ≤ 5 | ssc_jitter | model | model, tt |
 | model_failures | 0  | ≤ 0 | model_asserts | model | model, tt |
 | dr3_trim_settled | 1  | ≥ 1 | offset_trim | model | model, tt |
 | dr3_lock_held | 1  | ≥ 1 | offset_lock | model | model, tt |
@@ -103,12 +113,6 @@ Runs: the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) 
 | dr17_margin_mv | 88.39 mV | ≥ 0 | temp_ramp_window | model | model, tt |
 | relock_us | 8.156 us | ≤ 20 | relock_time | model | model, tt |
 | release_peak_ps | 0.9673 ps | ≤ 12 | release_error | model | model, tt |
-| supply_jitter_ps | 0.7857 ps | ≤ 2 | supply_jitter | model | model, tt |
-| ssc_depth_pct | 0.495 … 0.4956 % | ≥ 0.45 and ≤ 0.55 | ssc_depth | model | model, tt |
-| ssc_rate_khz | 31.25 … 31.25 kHz | ≥ 30 and ≤ 33 | ssc_rate | model | model, tt |
-| ssc_reduction_db | 13.45 … 14.63 dB | ≥ 10 | ssc_reduction | model | model, tt |
-| ssc_lock_held | 1  | ≥ 1 | ssc_lock_held | model | model, tt |
-| ssc_jitter_ps | 0.5929 … 0.6402 ps | ≤ 5 | ssc_jitter | model | model, tt |
 | ssc_trim_margin | 19 … 21  | ≥ 1 | ssc_trim_rail | model | model, tt |
 | jitter_ring_ps | 0.6202 | — | — | model, ISF estimate | model, tt |
 | jitter_bias_ps | 0.5999 | — | — | model, ISF estimate | model, tt |
@@ -117,7 +121,7 @@ Runs: the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) 
 | jitter_dtc_ps | 0.05417 | — | — | model, ISF estimate | model, tt |
 | jitter_divider_ps | 0.1153 | — | — | model, ISF estimate | model, tt |
 | jitter_lms_ps | 0.05068 | — | — | model, ISF estimate | model, tt |
-| cpu_s | 1353 | — | — | model | model, tt |
+| cpu_s | 785.9 | — | — | model | model, tt |
 | kvdd_rel | 0.1806 /V | ≥ -0.14 and ≤ 0.14 | supply_pushing | schematic | supply, tt -40 °C |
 | f_ring_ghz | 5.464 | — | — | schematic | supply, tt -40 °C |
 | kvdd_tone_100m | 0.1703 | — | — | schematic | supply, tt -40 °C |
@@ -132,38 +136,33 @@ Runs: the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) 
 <!-- results:end -->
 
 The second table holds every row over the three corners, from a whole `signoff run`, the test
-command of a clean clone with an empty HOME (`.ci/run` on commit edf50fa, 4338 s in `make test`
-on 8 cores). That run ended **SIGNOFF OPEN**: every row is met but `supply_pushing`, which
-stands on the pending list with its attempts, the goal is met, and all five faults are caught.
-The pending list (`make pending`) also holds the plan's targets that are still missed; the
-spread-spectrum transistor check, not built then, came after that run (see "Spread
-spectrum"). lock_transistors, model_match and power come from
+command of a clean clone with an empty HOME (`.ci/run` on commit 29d83eb, 2136 s in `make test`
+on 8 cores). That run ended **SIGNOFF OPEN**: every row is met but `supply_pushing` and
+`ssc_check_follow` (at ff), which stand on the pending list with their figures and attempts,
+the goal is met, and all five faults are caught. The pending list (`make pending`) also holds
+the plan's targets that are still missed. lock_transistors, model_match and power come from
 the specification's two-run form at every corner: phase error and step from the settling run
 (the transistor blocks around a behavioural ring and divider), power from the transistor
 check's ten cycles of the whole transistor loop, which counted right and corrected with the
 right sign (see the loop bench under Verification).
 
-The run's CPU is over the 200 CPU-min that CI's budget allows. The benches' `cpu_s` add to
-299.2 CPU-min (loop 89.6, model 70.3, flow 40.6, dtc 24.1, mmd 23.6, isf 21.8, band 17.6,
-loopgain 5.2, bias_start 2.7, logic 1.8, dtc_edge 1.8), the supply deck's six runs take about
-19.0 CPU-min and the outbuf deck's under 1 (timed by their files, since a deck prints no
-`cpu_s`), and the five fault runs add 48.0 (pd_window_absolute 37.8, lpf_c2_large 4.9, ssc_step_shift 1.9, dtc_code_sign 1.7, pulse_rc_long 1.6), about 367 CPU-min in all. This
-machine runs the same decks 1.5 to 1.8 times slower than the one of the rehearsals before:
-the benches of commit b9ec9a9, which ef06f1b keeps unchanged, took 177.8 CPU-min there, and ef06f1b's 304.7 here, and bias_start at
-tt takes 32.8 to 38.5 CPU-s here alone against 21.6. The pump check's settling runs at 5 ps
-and the MMD check at 2 ps below 10 GHz took about 20 CPU-min off the benches (the mmd bench
-35.4 CPU-min on ef06f1b and 23.6 on edf50fa; the model bench's pump 410 and 218 CPU-s at tt;
-`notes/failures.md`, "The whole run's CPU on a slower machine"), and the spread-spectrum runs
-added about 5. The
-budget stands on the pending list as `dr32`. The flow bench uses 2 threads: with 4 its run
-took 1079 CPU-s in a `signoff run --release` on commit 504ed3d and 1143 in `signoff sim
-signoff/krest.toml flow --corner tt` on f1bfdc2, against 890 to 1014 with 2, on the machine
-before.
+The whole run took 189.4 CPU-min in that rehearsal, within the 200 CPU-min that CI's budget
+allows (`doc/runs/cpu.md`, written by `doc/table.py --cpu` from the run's folder). The benches'
+`cpu_s` add to 168.6 CPU-min, the supply deck's six runs take 10.3 and the outbuf deck's 0.3
+(timed by their files, since a deck prints no `cpu_s`), and the five fault runs add 10.1. The
+layout fault's flow now stops after clock-tree synthesis on its negative setup slack (3.0
+CPU-min against about 21 routed), and the loop bench's SSC check adds 9.6 CPU-min over the
+three corners. The frozen CPU reference took 57.5 CPU-s alone on the same machine, so the run
+is 197.6 times `reference_cpu_s`, against the 155 that the run's cost asks of it (about
+149 CPU-min here). That budget stands on the pending list as `dr32`. The flow bench uses 2
+threads: with 4 its run took 1079 CPU-s in a `signoff run --release` on commit 504ed3d and
+1143 in `signoff sim signoff/krest.toml flow --corner tt` on f1bfdc2, against 890 to 1014
+with 2, on an earlier machine.
 
 <!-- corners:begin -->
 <!-- Written by doc/table.py from the report of a whole `signoff run`. -->
 
-From the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) on commit edf50fa, 2026-12-23, 4338 s for make test on 8 cores; verdict of that run: OPEN.
+From the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) on commit 29d83eb, 2026-12-24; verdict of that run: OPEN.
 
 | Row | Limit | Source | Result |
 |---|---|---|---|
@@ -187,6 +186,13 @@ From the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) o
 | logic_setup | ≥ 0 ps | extracted layout | pass: 316.9 ps (at least 0) at tt; 2 values from 316.9 to 553.4 |
 | logic_hold | ≥ 0 ps | extracted layout | pass: 20 ps (at least 0) at tt; 2 values from 20 to 66 |
 | logic_drc | ≤ 0  | extracted layout | pass: 0 (at most 0) at tt |
+| supply_jitter | ≤ 2 ps | model | pass: 0.785672 ps (at most 2) at tt; 3 values from 0.20023 to 0.78567 |
+| supply_pushing | ≥ -0.14 and ≤ 0.14 /V | schematic | fail: 0.4572565 /V (at least -0.14, at most 0.14) at ss temp=-40; 6 values from -0.41263 to 0.45726, 4 outside |
+| ssc_depth | ≥ 0.45 and ≤ 0.55 % | model | pass: 0.494205 % (at least 0.45, at most 0.55) at ff; 9 values from 0.49421 to 0.49563 |
+| ssc_rate | ≥ 30 and ≤ 33 kHz | model | pass: 31.2457 kHz (at least 30, at most 33) at tt; 9 values from 31.246 to 31.256 |
+| ssc_reduction | ≥ 10 dB | model | pass: 13.4211 dB (at least 10) at ff; 9 values from 13.421 to 14.63 |
+| ssc_lock_held | ≥ 1  | model | pass: 1 (at least 1) at tt; 3 values from 1 to 1 |
+| ssc_jitter | ≤ 5 ps | model | pass: 1.2614 ps (at most 5) at ss; 9 values from 0.34518 to 1.2614 |
 | model_asserts | ≤ 0  | model | pass: 0 (at most 0) at tt; 3 values from 0 to 0 |
 | offset_trim | ≥ 1  | model | pass: 1 (at least 1) at tt; 3 values from 1 to 1 |
 | offset_lock | ≥ 1  | model | pass: 1 (at least 1) at tt; 3 values from 1 to 1 |
@@ -204,33 +210,30 @@ From the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) o
 | dtc_table_fit | ≤ 0.25 ps | schematic | pass: 0.151 ps (at most 0.25) at ss; 3 values from 0.0278 to 0.151 |
 | bias_settle | ≤ 1 % | schematic | pass: 0.02423 % (at most 1) at ss; 3 values from 0.01263 to 0.02423 |
 | outbuf_duty | ≥ 45 and ≤ 55 % | schematic | pass: 51.79923 % (at least 45, at most 55) at ff temp=125; 6 values from 48.403 to 51.799 |
-| supply_pushing | ≥ -0.14 and ≤ 0.14 /V | schematic | fail: 0.4572565 /V (at least -0.14, at most 0.14) at ss temp=-40; 6 values from -0.41263 to 0.45726, 4 outside |
-| supply_jitter | ≤ 2 ps | model | pass: 0.785672 ps (at most 2) at tt; 3 values from 0.20023 to 0.78567 |
-| ssc_depth | ≥ 0.45 and ≤ 0.55 % | model | pass: 0.494205 % (at least 0.45, at most 0.55) at ff; 9 values from 0.49421 to 0.49563 |
-| ssc_rate | ≥ 30 and ≤ 33 kHz | model | pass: 31.2457 kHz (at least 30, at most 33) at tt; 9 values from 31.246 to 31.256 |
-| ssc_reduction | ≥ 10 dB | model | pass: 13.4211 dB (at least 10) at ff; 9 values from 13.421 to 14.63 |
-| ssc_lock_held | ≥ 1  | model | pass: 1 (at least 1) at tt; 3 values from 1 to 1 |
-| ssc_jitter | ≤ 5 ps | model | pass: 1.2614 ps (at most 5) at ss; 9 values from 0.34518 to 1.2614 |
 | ssc_trim_rail | ≥ 1  | model | pass: 18 (at least 1) at ss; 6 values from 18 to 24 |
+| ssc_check_divides | ≤ 0  | schematic | pass: 0 (at most 0) at tt; 3 values from 0 to 0 |
+| ssc_check_codes | ≤ 0  | schematic | pass: 0 (at most 0) at tt; 3 values from 0 to 0 |
+| ssc_check_swept | ≥ 1  | schematic | pass: 10 (at least 1) at tt; 3 values from 10 to 10 |
+| ssc_check_follow | ≤ 0.5  | schematic | fail: 0.8285 (at most 0.5) at ff; 3 values from 0.2535 to 0.8285, 1 outside |
 
 CPU of each bench in that run (`cpu_s`, CPU-minutes), by corner and temperature:
 
 | Bench | Runs | CPU-min each | CPU-min in all |
 |---|---|---|---|
-| band | 6 | ff -40 3.0, ff 125 2.9, ss -40 3.1, ss 125 2.8, tt -40 3.1, tt 125 2.8 | 17.6 |
-| bias_start | 3 | ff 1.0, ss 0.9, tt 0.7 | 2.7 |
-| dtc | 3 | ff 7.9, ss 8.2, tt 8.0 | 24.1 |
-| dtc_edge | 3 | ff 0.6, ss 0.6, tt 0.6 | 1.8 |
-| flow | 1 | tt 40.6 | 40.6 |
-| isf | 3 | ff 6.9, ss 7.3, tt 7.5 | 21.8 |
-| logic | 1 | tt 1.8 | 1.8 |
-| loop | 3 | ff 34.2, ss 27.1, tt 28.3 | 89.6 |
-| loopgain | 1 | tt 5.2 | 5.2 |
-| mmd | 6 | ff -40 6.3, ff 125 6.2, ss -40 3.0, ss 125 3.2, tt -40 2.3, tt 125 2.5 | 23.6 |
-| model | 3 | ff 24.1, ss 23.7, tt 22.5 | 70.3 |
+| band | 6 | ff -40 1.4, ff 125 1.4, ss -40 1.4, ss 125 1.4, tt -40 1.5, tt 125 1.3 | 8.5 |
+| bias_start | 3 | ff 0.5, ss 0.4, tt 0.4 | 1.4 |
+| dtc | 3 | ff 4.3, ss 4.4, tt 4.5 | 13.2 |
+| dtc_edge | 3 | ff 0.4, ss 0.4, tt 0.4 | 1.2 |
+| flow | 1 | tt 19.3 | 19.3 |
+| isf | 3 | ff 4.2, ss 3.9, tt 4.0 | 12.1 |
+| logic | 1 | tt 1.0 | 1.0 |
+| loop | 3 | ff 24.0, ss 16.6, tt 17.8 | 58.4 |
+| loopgain | 1 | tt 3.2 | 3.2 |
+| mmd | 6 | ff -40 3.2, ff 125 3.1, ss -40 1.4, ss 125 1.5, tt -40 1.3, tt 125 1.3 | 11.8 |
+| model | 3 | ff 13.0, ss 12.6, tt 13.1 | 38.6 |
 | outbuf | 6 | a deck, no cpu_s printed | — |
 | supply | 6 | a deck, no cpu_s printed | — |
-| all | | | 299.2 |
+| all | | | 168.6 |
 
 <!-- corners:end -->
 
@@ -306,13 +309,13 @@ logic bench checks the refusals, the new words under SSC, SSC at F = 0 and SSC w
 calibration at nominal parameters. The specification's ten-cycle transistor form with the word
 moving every cycle is the loop bench's SSC check (see "Verification"): the late run of the
 transistor check again, with SSC at 0.5 % running from before the first reference cycle. Its
-figures from `signoff sim signoff/krest.toml loop` on commits f0371ea (tt, ss) and cfa0bbd (ff):
+figures from the clean-clone rehearsal of `.ci/run` on commit 29d83eb:
 
 | Corner | Intervals that did not count 16 + p (`ssc_check_divides`, 0) | p and d not the swept word's (`ssc_check_codes`, 0) | Cycles that differ from the unswept word (`ssc_check_swept`, ≥ 1) | 4-cycle mean against the codes' phase (`ssc_check_follow`, ≤ 0.5 code) | The same, worst single cycle | CPU of the run |
 |---|---|---|---|---|---|---|
-| tt | 0 of 9 | 0 of 19 | 10 of 10 | 0.25 codes (0.26 ps) | 1.11 ps | 142.4 CPU-s |
-| ss | 0 of 9 | 0 of 19 | 10 of 10 | 0.39 codes (0.63 ps) | 2.85 ps | 127.0 CPU-s |
-| ff | 0 of 9 | 0 of 19 | 10 of 10 | 0.83 codes (0.50 ps) | 1.07 ps | 250.0 CPU-s (gear) |
+| tt | 0 of 9 | 0 of 19 | 10 of 10 | 0.25 codes (0.26 ps) | 1.11 ps | 162.6 CPU-s |
+| ss | 0 of 9 | 0 of 19 | 10 of 10 | 0.39 codes (0.63 ps) | 2.85 ps | 124.3 CPU-s |
+| ff | 0 of 9 | 0 of 19 | 10 of 10 | 0.83 codes (0.50 ps) | 1.07 ps | 292.0 CPU-s (gear) |
 
 The ideal profile T_vco·ΣR adds 1.22 ps over the ten cycles; the swept word's first wrap in
 the run trades a count of 25 and a code near g for a code near 0 a cycle later, which the
@@ -542,7 +545,7 @@ it. Four elements dominate:
 | xvb.Cns | 34.5 pF | 3,450 | 3.1 % |
 | xvb.Cps | 34.5 pF | 3,450 | 3.1 % |
 
-The table is `make area` on commit edf50fa's tree, with the logic's die from the flow record of the rehearsal of `.ci/run` on that commit (`doc/runs/flow_tt.txt`).
+The table is `make area` on commit edf50fa's tree, with the logic's die from the flow record of the rehearsal of `.ci/run` on that commit (`doc/runs/flow_tt.txt`, whose die of 2165.1 µm² the rehearsal on 29d83eb repeats).
 
 ## Design
 
@@ -898,9 +901,10 @@ so glitches are not counted and the combinational share is a lower bound.
 | design-rule violations after routing | 0 | ≤ 0 | logic_drc | flow bench |
 | power at tt (TT, 0.7 V), locked at 6.0625 GHz | 0.449 mW | stretch | logic_power | flow bench |
 
-These figures come from the clean-clone rehearsal of `.ci/run` on commit edf50fa, with the
-spread-spectrum logic, where the flow bench took 40.6 CPU-min on that machine (14.8 on eb48c49
-on a faster one). The worst setup path in the rehearsal on eb48c49 ran runs from
+These figures come from the clean-clone rehearsal of `.ci/run` on commit 29d83eb, with the
+spread-spectrum logic, where the flow bench took 19.3 CPU-min (40.6 on edf50fa on a slower
+machine). The slack after clock-tree synthesis there was 296.5 ps at the slow corner and
+540.5 ps at the fast one. The worst setup path in the rehearsal on eb48c49 ran from
 bfast, launched on the falling edge, to the register port's rdata. The worst hold path ends at
 the sequencer's hold flop at the fast corner, repaired to a 30 ps margin before the derate.
 Vectorless activity (0.1 a cycle at the inputs, propagated) gives 3.7 mW for the same block,
@@ -1033,14 +1037,14 @@ needs in its own run folder.
 | `band` | the ring's frequency per band over the control window; the band held after lock with the track running, from both temperature ends, over −40 … 125 °C and ±5 % supply | range_low, range_high, band_overlap, band_hold |
 | `isf` | the ring's ISF by charge kicks and its device noise along the cycle | isf_dc, ring_fom |
 | `model` | the block fit and the real-number model: cold starts at 4.0, 5.0, 6.0625 and 7.0 GHz, the spur words from a cold g with the track held, SSC at 0.5 % at 5.0, 6.0625 and 7.0 GHz, the review cases, the noise budget | jitter, spur, lock_time, bandwidth, phase_margin, supply_jitter, the ssc rows and the review cases' rows |
-| `loop` | the block fit, then the loop with the logic in it, from the measured state with dref's first edge 100 ps late, in the specification's two-run form (200 reference cycles of the transistor blocks around a behavioural ring and divider, then ten cycles of the whole transistor loop); the model's response to the same step | lock_typical, lock_transistors, power, model_match |
+| `loop` | the block fit, then the loop with the logic in it, from the measured state with dref's first edge 100 ps late, in the specification's two-run form (200 reference cycles of the transistor blocks around a behavioural ring and divider, then ten cycles of the whole transistor loop, dref late, early, and late again with SSC at 0.5 % stepping the word every cycle); the model's response to the same step | lock_typical, lock_transistors, power, model_match, the ssc_check rows |
 | `logic` | the real logic around the models at nominal parameters, fourteen self-checking cases, four of them SSC's | logic, cal_short_flagged |
 | `loopgain` | the linear loop at the band bench's lock points, at tt (the short bench of the loop filter's fault) | loopgain_bandwidth, loopgain_margin |
 | `dtc` | the pulse and DTC under mismatch, driven as in the loop: the nominal copy and 16 fixed seeds in one transient of 20 codes, each seed's 512-entry table fitted to them | dtc_range, dtc_inl, dtc_fundamental, dtc_table_fit |
 | `mmd`, `dtc_edge`, `bias_start` | the design review's block cases | mmd_divides, dtc_one_edge, dtc_quiet_at_launch, bias_settle |
 | `supply` | a deck (`bench/supply.sp`): the ring and its bias with vctrl, vbr and vtr held, a 10 mV step on vdd, then a 10 mV 100 MHz tone; the `.ac` from vdd to the ring's four gates; its post script fits the tone | supply_pushing |
 | `supply_paths` | a deck (`bench/supply_paths.sp`): the pulse and DTC at mid code and the MMD from an ideal clock under the same step; the model bench runs it again for its supply line, so `signoff run` leaves it out (it has no row) | none |
-| `flow` | the logic through the stock OpenROAD flow: routed, timed at the slow and fast corners with a 5 % derate, power at tt from simulated activity | logic_setup, logic_hold, logic_drc, logic_power |
+| `flow` | the logic through the stock OpenROAD flow: timed after the clock tree and routed only with positive setup slack there, then timed at the slow and fast corners with a 5 % derate, power at tt from simulated activity | logic_setup, logic_hold, logic_drc, logic_power |
 
 **The transistor loop.** The loop bench measures its start at its corner: band and vctrl from
 the band bench's tuning, corrected until the ring, loaded as in the loop, runs within 5e-5 of
@@ -1102,7 +1106,7 @@ the specification's two runs serve in its place, and the bench prints `two_run =
   later after a count of 25 than of 24 (`notes/failures.md`). The bench fails on any wrong
   count or code, on no swept cycle or on the trim moving. At ff the means leave the codes'
   phase by 0.83 of ff's 0.61 ps code, a miss on the pending list (`ssc_check_follow`). The run
-  adds 2.1 to 4.2 CPU-min a corner.
+  adds 2.1 to 4.9 CPU-min a corner (rehearsal on commit 29d83eb).
 
 The whole transistor loop at tt, 200 cycles with trap integration, runs outside CI as `make
 loop-whole` (`doc/runs/loop_whole_tt.txt`; see "Set-up and commands"). On commit fb6c3eb it
@@ -1187,11 +1191,11 @@ the whole model bench at three corners, about 70 CPU-min on this machine.
 
 | Fault | The slip | Caught by |
 |---|---|---|
-| `dtc_code_sign` | the DTC code from the residue itself, round(r·g), the sign error of DR-1 | row logic (24 failures against 0) |
+| `dtc_code_sign` | the DTC code from the residue itself, round(r·g), the sign error of DR-1 | row logic (64 failures against 0 in the clean-clone rehearsal of `.ci/run` on commit 29d83eb) |
 | `lpf_c2_large` | the loop filter's C2 at C1/4 instead of C1/16, its pole near the crossover | row loopgain_margin (39° against 60°) |
 | `pulse_rc_long` | the one-shot's C1 at 1 pF instead of 100 fF, its RC a decade long: the DTC passes the whole high phase, the plain DTC of DR-4 | row dtc_quiet_at_launch (21 late cycles of 21 against 0, at tt, ss and ff) |
 | `ssc_step_shift` | the SSC ramp's step for 0.5 % shifted by one bit too few, so the 0.5 % code spreads 1.0 % | row logic: the logic bench's depth cases read 1.000, 0.9997 and 1.000 % against 0.45 … 0.55 % (3 failures against 0), in the clean-clone rehearsal of `.ci/run` on commit edf50fa |
-| `pd_window_absolute` | in the flow's constraints, the latest landing of p and d written as the time they must land by (3.7 ns) instead of the margin before the next reference edge (300 ps) | row logic_setup (−2072.5 ps against 331.0 ps) |
+| `pd_window_absolute` | in the flow's constraints, the latest landing of p and d written as the time they must land by (3.7 ns) instead of the margin before the next reference edge (300 ps) | row logic_setup: −2089.0 ps after clock-tree synthesis, where the flow stops without routing (177.4 CPU-s), against 316.9 ps routed, in the clean-clone rehearsal of `.ci/run` on commit 29d83eb |
 
 The figures of `pulse_rc_long` come from `signoff sim signoff/krest.toml dtc_edge --corner
 tt,ss,ff -j 1` at commit 15dbd53, once on a copy with the patch applied and once without. With
@@ -1222,6 +1226,7 @@ Other targets:
 | Command | What it does |
 |---|---|
 | `make model FREQ=5.5` | the model's cold start, spur and jitter at the word nearest FREQ (GHz), at tt; the jitter by source is in `budget.json` in its run folder |
+| `python3 doc/table.py --cpu build/signoff/krest REFERENCE_CPU_S "RUN"` | after a whole `signoff run`, the run's CPU by bench, deck and fault, its total and its ratio to the frozen CPU reference's `reference_cpu_s`, taken alone on the same machine, into `doc/runs/cpu.md`; the reference is not part of CI |
 | `make loop-whole` | the whole transistor loop at tt, 200 reference cycles from dref's first edge 100 ps late, with no model, recorded in `doc/runs/loop_whole_tt.txt`; about 30 CPU-min |
 | `make dtc-off` | the transistor loop at tt with the DTC on and with its code held at 0 (DR-1), recorded in `doc/runs/dtc_off_tt.txt`; about 50 CPU-min |
 | `make dtc-sweep CORNER=tt SEED=2` | the DTC's 512 codes in one transient for the nominal copy and one mismatch seed, and each table fitted to the dtc bench's 20 codes checked against the codes left out of the fit, recorded in `doc/runs/dtc_sweep_CORNER.txt`; about 13 CPU-min |

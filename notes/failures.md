@@ -841,6 +841,11 @@ each time down to 3.3e-23 s).
   the tt run above after the fact, the last 0.3 µs then starts before the error has settled
   (388 ns): `phase_err_ps` 1.05 ps at 180 cycles and 2.77 at 150 against 0.43, `step_err_pct`
   unchanged. The window's figure would move, so the run keeps its 200 cycles.
+- The clean-clone rehearsal of `.ci/run` on commit 29d83eb, with cut 4 and the loop bench's
+  SSC check, took 189.4 CPU-min (`doc/runs/cpu.md`): benches 168.6 (loop 58.4, model 38.6,
+  flow 19.3, dtc 13.2, isf 12.1, mmd 11.8, band 8.5), the supply deck 10.3, outbuf 0.3 and
+  the faults 10.1 (pd_window_absolute 3.0). That is within 200 CPU-min but 197.6 times
+  `reference_cpu_s` against 155, and `make test` took 2136 s; `dr32` stays on the pending list.
 
 ## The doubled wire loads (`make wires2`)
 

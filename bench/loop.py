@@ -601,9 +601,8 @@ def ssc_check(ctx, start, chk):
     # cycle later in the SSC run (its residue 1 - R where the late run's is 0), with a code
     # near 0 in place of one near g. Over the pattern's period each run holds each carry and
     # code once; what is left (0.3 to 0.6 ps at tt, ss and ff) is the DTC's step between the
-    # neighbouring codes the two runs use and the loop's own pattern. The means are held to a
-    # code step: a DTC that missed the wrap leaves a whole period in the window, one a cycle
-    # late a quarter period each cycle.
+    # neighbouring codes the two runs use and the loop's own pattern. The row ssc_check_follow
+    # judges the means, in DTC codes.
     follow = float(np.max(np.abs(np.convolve(seen - expected, np.ones(AVERAGE) / AVERAGE,
                                              mode="valid"))))
     follow_cycle = float(np.max(np.abs(seen - expected)))

@@ -4,7 +4,7 @@ KREST design review table
 This table keeps the result of the design reviews of the plan and of the first transistor loop:
 DR-1 to DR-14 (the plan), R2-1 to R2-4 (the second review's cases), DR-15 to DR-19 (the first
 loop), DR-20 to DR-24 (revision 2 of the plan) and DR-25 to DR-32 (revision 3: supply rejection,
-spread spectrum and the loop bench's records). Each row gives the failing case, its
+spread spectrum and the loop bench's records) and DR-33 to DR-40 (revision 4). Each row gives the failing case, its
 severity, the fix or the reason for none, the test or run that covers it, and where it stands
 in this release. Severity is high where the case stops lock, calibration or a binding row, and
 medium where it costs margin or run time. A status of "open" means the part that answers the
@@ -201,3 +201,43 @@ A figure from "the clean-clone rehearsal of ``.ci/run``" comes from the rehearsa
      - Five supply tones of one period each cost 10 … 40 CPU-min a point, 60 … 240 CPU-min on a CI of 168. Fix: kvdd from the 60 ns step, the frequency dependence from an ``.ac`` of vco_bias alone, one 100 MHz tone; the slower tones a make target.
      - The supply bench's ``cpu_s`` ≤ 3 min a point; the whole run ≤ 200 CPU-min.
      - Met for these bounds, open for the run's cost of revision 4. The tones at 1, 3, 10 and 30 MHz are ``make supply-tones`` (924.6 CPU-s at tt on commit a3b3cf0, ``doc/runs/supply_tones_tt.txt``), and agree with the step and the ``.ac`` within 0.018 /V. In the clean-clone rehearsal of ``.ci/run`` on commit 29d83eb the supply deck took 10.3 CPU-min for its six points (1.7 a point, by its files' times) and the whole run 189.4 CPU-min: the benches' ``cpu_s`` 168.6, the supply and outbuf decks 10.6 and the five faults 10.1 (``doc/runs/cpu.md``). The layout fault's flow stops after clock-tree synthesis (3.0 CPU-min against about 21 routed), and the pump check's settling runs at 5 ps and the MMD check at 2 ps below 10 GHz took about 20 CPU-min off an earlier run (``notes/failures.md``). Against the frozen CPU reference (57.5 CPU-s alone on the same machine) the run is 197.6 times ``reference_cpu_s``, over the 155 that revision 4 asks, and ``make test`` took 2136 s against 35 minutes: listed as ``dr32`` on ``signoff/pending``.
+   * - DR-33
+     - high
+     - The fixed capacitive split (k = 0.115) cancels the ring's supply pushing only at each corner's own temperature: +0.46 /V at ss −40 °C, −0.39 /V at ff 125 °C, about 11 to 27 ps rms per mV rms near the loop's bandwidth. Fix: revision 4's candidates in order (starvers that alone set the current, switched split segments with a temperature-following code, a regulator).
+     - Row supply_pushing at every corner and both temperatures; the supply-induced jitter at the six points.
+     - Open. The clean-clone rehearsal of ``.ci/run`` on commit 29d83eb gives +0.457 … −0.413 /V; ``supply_pushing`` stands on ``signoff/pending``. Revision 4's candidates are not yet tried.
+   * - DR-34
+     - high
+     - If the reference stops, the logic stops with it: lock stays high while the PFD holds dn and clk_out falls. Fix: a monitor clocked by div drops lock and raises ``ref_lost`` after 8 div edges without a reference edge; relock from band search.
+     - Model rows ref_loss_detect, ref_loss_frequency and ref_loss_relock at every corner.
+     - Open: not built (``ref_loss`` on ``signoff/pending``).
+   * - DR-35
+     - medium
+     - Cold lock grew from 8.11 to 10.09 µs at tt (10.53 at ss) with the quarter-word calibration of integer words, past the budget's 10 µs target. Fix: the model prints each step's time; shorten the step that grew or explain it.
+     - lock_time by step at every corner.
+     - Open: the steps' times are not printed yet. lock_us is 10.086 at tt in the rehearsal on 29d83eb, within the 20 µs row.
+   * - DR-36
+     - high
+     - Raising hold on reference loss parks vtr in 0.14 µs, and after a lock at −40 °C warmed to 125 °C clk_out settles 1.8 … 5.4 % above the locked frequency. Fix: the monitor never touches hold; the row runs from the states after the DR-17 ramp in both directions.
+     - Row ref_loss_frequency from both ramp states.
+     - Open: not built (``ref_loss`` on ``signoff/pending``).
+   * - DR-37
+     - medium
+     - A main-current share set by a resistor from vdd does nothing within the bench's 60 ns behind the gate filter, and ahead of it brings back DR-15's bias noise. Fix: dropped as a candidate; a vdd-referenced share only on a wideband branch after its ``.noise`` fits the bias line.
+     - Supply bench at six points; jitter_bias_ps ≤ 0.6 at every corner.
+     - Open with DR-33: no such share is built. jitter_bias_ps is 0.60 ps at tt in the rehearsal on 29d83eb.
+   * - DR-38
+     - high
+     - Switched split segments moved while locked kick the ring 6 … 11 %. Fix: each segment's plate moves through a resistor over ≥ 260 µs before its switch closes; the DR-17 ramp carries the code steps.
+     - A transistor run of one code step; the model's ramp with code steps.
+     - Open: switched segments are not built.
+   * - DR-39
+     - medium
+     - An output divider after outbuf strips outbuf's pre-skew at ÷1, and outdiv's supply-driven delay is outside supply_jitter. Fix: outdiv between the ring's tap and outbuf; outbuf_duty through outdiv at ÷1, ÷2 and ÷4; outdiv's delay per mV in supply_jitter.
+     - The outbuf deck with outdiv at every corner and both temperatures.
+     - Open: outdiv is not built (``outdiv`` on ``signoff/pending``).
+   * - DR-40
+     - medium
+     - The places listed for the run's cost saved too little, and the layout fault's routed flow (about 21 CPU-min) was not listed. Fix: budget as a ratio ≤ 155 to the frozen CPU reference; the layout fault caught before routing.
+     - ``doc/runs/cpu.md`` from a clean-clone rehearsal: the ratio and the wall time.
+     - Open. The layout fault is caught after clock-tree synthesis (3.0 CPU-min). The rehearsal on 29d83eb took 189.4 CPU-min, 197.6 times ``reference_cpu_s``, and 2136 s in ``make test`` (``dr32`` on ``signoff/pending``).

@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "bench"
 LIMITS = ROOT / "signoff" / "krest.limits.toml"
 MODEL_FILE = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 # Lines of an ngspice log that void a run. A "singular matrix" warning during the operating
@@ -56,6 +57,17 @@ class Sim:
                            f"{bad[0] if bad else 'see ' + str(log)}")
         return text
 
+    def run_deck(self, tag, deck, **params):
+        """Run the deck bench/DECK.sp as TAG.sp in the run folder, its .params set from PARAMS
+        (see fill) and this corner's models and cells included after its title line."""
+        return self.run(tag, with_includes(fill(deck, **params), self.includes()))
+
+    def write_data(self, name, columns):
+        """Write COLUMNS (equal-length sequences) as NAME, one row a line, for a deck's
+        filesource or a post script to read."""
+        rows = zip(*[np.asarray(c, dtype=float) for c in columns])
+        (self.dir / name).write_text("".join(" ".join(f"{x:.12e}" for x in r) + "\n" for r in rows))
+
     def read(self, name, tstop=None):
         """Read NAME.txt written by `wrdata` (wr_singlescale, wr_vecnames): {vector: array}.
 
@@ -63,6 +75,26 @@ class Sim:
         (ASAP7 can abort with exit code 0) fails here.
         """
         return read_wrdata(self.dir / f"{name}.txt", tstop)
+
+
+def fill(deck, **params):
+    """The text of bench/DECK.sp with the value of each `.param NAME=VALUE` line named in PARAMS
+    set to PARAMS[NAME]. Each name must stand on exactly one such line."""
+    path = BENCH / f"{deck}.sp"
+    text = path.read_text()
+    for name, value in params.items():
+        pattern = re.compile(rf"^(\.param\s+{re.escape(name)}\s*=\s*)\S+", re.MULTILINE | re.IGNORECASE)
+        value = f"{value:.12g}" if isinstance(value, (int, float, np.number)) else str(value)
+        text, count = pattern.subn(lambda m: m.group(1) + value, text)
+        if count != 1:
+            raise SimError(f"{path}: .param {name} stands {count} times, not once")
+    return text
+
+
+def with_includes(text, includes):
+    """TEXT with INCLUDES placed after its title line."""
+    title, _, body = text.partition("\n")
+    return f"{title}\n{includes}{body}"
 
 
 def read_wrdata(path, tstop=None):

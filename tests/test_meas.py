@@ -442,3 +442,13 @@ def test_isf_refuses_a_port_without_a_net():
         isf.instance("Xb", "bias", cells, {"en": "en", "vdd": "vdd", "vss": "vss"})
     with pytest.raises(sim.SimError, match="not in the netlist"):
         isf.instance("Xt", "track", cells, {})
+
+
+def test_fill_sets_named_params(tmp_path, monkeypatch):
+    monkeypatch.setattr(sim, "BENCH", tmp_path)
+    (tmp_path / "d.sp").write_text("* title\n.param tstop=1n\n.param vc=0.35\nR1 a 0 1k\n")
+    text = sim.fill("d", tstop=2e-9)
+    assert ".param tstop=2e-09\n" in text and ".param vc=0.35\n" in text
+    assert sim.with_includes(text, ".include h\n").startswith("* title\n.include h\n.param")
+    with pytest.raises(sim.SimError, match="0 times"):
+        sim.fill("d", absent=1)

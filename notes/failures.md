@@ -636,7 +636,7 @@ order met. Figures name the deck or bench that showed them.
 ## The transistor loop at ff (`bench/loop.py`)
 
 All decks below are the whole transistor loop at ff −40 °C as the bench wrote it under
-`signoff sim signoff/krest.toml loop --corner ff`, cut to a short stop time and run by hand
+`signoff sim signoff/krest.toml loop --corner ff`, cut to a short stop time and rerun alone
 with ngspice. The stop
 is deterministic: the unchanged deck stops again at 32.1002 ns ("cause unrecorded", 1414
 iterations on the last time point = 14 Newton attempts of 100 iterations, the step divided by 8
@@ -726,7 +726,7 @@ each time down to 3.3e-23 s).
   the error went from 20.16 to 21.05 ps and vctrl rose 0.03 mV (`signoff sim
   signoff/krest.toml loop --corner ff`). Cause: what the run shares with any start, vctrl's
   own settling from its initial condition (−0.36 mV in the first cycle, then back) and gear's
-  frequency error (the loop bench's loaded-ring deck at ff, run by hand: 6.0625 GHz with
+  frequency error (the loop bench's loaded-ring deck at ff, rerun alone: 6.0625 GHz with
   trap, 6.0420 with gear), is as large as ten cycles of correction. Fix: the check runs twice, dref 20 ps late and
   20 ps early, and judges their difference: at ff the gap fell from 39.7 to 25.3 ps with
   vctrl 0.45 mV lower in the late run (experiment run of the check).
@@ -918,7 +918,7 @@ at f45d22e). The standalone checks ran to exit 0; two of their figures fall outs
   found no operating point. The `.ac` also needs a `.nodeset` with the ring at its trip point,
   since `.ic` does not reach it.
 - Without compensation the ring's pushing is −0.99 to −1.59 /V over the six points (ss −40 °C
-  and ff 125 °C the ends), −1.46 /V at tt −40 °C. Figures from the supply deck run by hand with
+  and ff 125 °C the ends), −1.46 /V at tt −40 °C. Figures from the supply deck run alone with
   ngspice on the tree of commit a3b3cf0 before its split was chosen, with the split edited into `vco_bias`:
 
   | Split k (both gates) | tt −40 | tt 125 | ss −40 | ss 125 | ff −40 | ff 125 |

@@ -35,7 +35,7 @@ def status(path):
 
 
 def header_conditions(path):
-    """Process model, temperature, supply, rfac and cfac that a run's header.spice sets."""
+    """Process model, temperature, supply, rfac and cfac that a run's header sets."""
     text = read(path)
     found = {"model": re.search(r"(?m)^\.include\s+\S*/(7nm_\w+\.pm)\s*$", text),
              "temp": re.search(r"(?m)^\.temp\s+(\S+)", text)}
@@ -80,7 +80,9 @@ def signoff_part(args, want, logs, out):
         folders = [p for p in (out / "spec" / bench).glob("*") if p.is_dir()]
         if len(folders) != 1:
             raise Unusable(f"{out / 'spec' / bench}: {len(folders)} run folders, not 1")
-        check_header(folders[0] / "header.spice", want, started)
+        # a command bench's header, or a deck bench's run.sp, which holds its header
+        header = folders[0] / "header.spice"
+        check_header(header if header.exists() else folders[0] / "run.sp", want, started)
     table = read(out / "spec" / "table.md").rstrip()
     missed = []
     for name, about in expected_rows(args.benches).items():

@@ -2,16 +2,18 @@
 
 KREST is the core clock synthesiser of a many-core accelerator die: a fractional-N ring PLL on
 the ASAP7 predictive FinFET kit (`asap7` under `$PDK_ROOT`). It makes 4.0 to 7.0 GHz from a
-250 MHz reference at 0.7 V ±5 % and −40 to 125 °C. The compute tiles budget their timing margin
-from this datasheet, so the jitter it quotes against power must hold. Its analog blocks are
-pre-layout, on predictive models: every figure below says whether it comes from the schematic
-(transistor simulation), from the real-number model fitted to the schematic, or is an ISF
-estimate. Only the logic is laid out, by the kit's OpenROAD flow, and its timing comes from
-that extracted layout.
+250 MHz reference at 0.7 V ±5 % and −40 to 125 °C, with an optional 0.25 or 0.5 % down-spread.
+The compute tiles budget their timing margin from this datasheet, so the jitter it quotes
+against power must hold. Its analog blocks are pre-layout, on predictive models: every figure
+says whether it comes from the schematic (transistor simulation), from the real-number model
+fitted to the schematic, or is an ISF estimate. Only the logic is laid out, by the kit's
+OpenROAD flow, and its timing comes from that extracted layout.
 
 KREST starts cold by itself. After reset it waits for its bias, searches its band, acquires
 lock, trims the pump's offset, calibrates the DTC gain and re-centres its control voltage with
-temperature, all from its own logic.
+temperature, all from its own logic. The reasons for each block's sizes, the logic, the models
+and the benches are in the [design notes](doc/design.md); the design review's cases and their
+statuses are in the [design review table](doc/design_review.rst).
 
 ## Block diagram
 
@@ -34,9 +36,10 @@ f_out = (N + F/2^16) · 250 MHz with N = 16 … 28; the typical point is 6.0625 
 
 Each figure names the run that made it and says what it comes from: the schematic (a
 transistor simulation on the kit's models), the model (the real-number loop fitted to the
-schematic's blocks at the same corner), or an ISF estimate. Rows are the specification's, or
-the project's own rows for the design review's cases. The first table holds the typical
-corner's figures; `make datasheet` writes it from its own runs:
+schematic's blocks at the same corner), or an ISF estimate. Every jitter figure is the model's
+loop applied to ISF estimates and `.noise` spectra, not a measured random jitter. Rows are the
+specification's, or the project's own rows for the design review's cases. The first table holds
+the typical corner's figures; `make datasheet` writes it from its own runs:
 
 <!-- results:begin -->
 <!-- Written by doc/table.py from the typical-corner runs named below; the figures are also in doc/runs/. -->
@@ -135,29 +138,23 @@ Runs: the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) 
 
 <!-- results:end -->
 
+The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, R and C at 1.2×) and ff (0.735 V,
+−40 °C, R and C at 0.8×); the band and divider rows are also judged at −40 and 125 °C at each.
 The second table holds every row over the three corners, from a whole `signoff run`, the test
 command of a clean clone with an empty HOME (`.ci/run` on commit 29d83eb, 2136 s in `make test`
 on 8 cores). That run ended **SIGNOFF OPEN**: every row is met but `supply_pushing` and
 `ssc_check_follow` (at ff), which stand on the pending list with their figures and attempts,
 the goal is met, and all five faults are caught. The pending list (`make pending`) also holds
-the plan's targets that are still missed. lock_transistors, model_match and power come from
-the specification's two-run form at every corner: phase error and step from the settling run
-(the transistor blocks around a behavioural ring and divider), power from the transistor
-check's ten cycles of the whole transistor loop, which counted right and corrected with the
-right sign (see the loop bench under Verification).
+the plan's targets that are still missed, and two parts not built yet: the reference-loss
+monitor and the output divider. lock_transistors, model_match and power come from the
+specification's two-run form at every corner: phase error and step from the settling run (the
+transistor blocks around a behavioural ring and divider), power from the transistor check's
+ten cycles of the whole transistor loop, which counted right and corrected with the right sign
+(see [the transistor loop](doc/design.md#the-transistor-loop)).
 
-The whole run took 189.4 CPU-min in that rehearsal, within the 200 CPU-min that CI's budget
-allows (`doc/runs/cpu.md`, written by `doc/table.py --cpu` from the run's folder). The benches'
-`cpu_s` add to 168.6 CPU-min, the supply deck's six runs take 10.3 and the outbuf deck's 0.3
-(timed by their files, since a deck prints no `cpu_s`), and the five fault runs add 10.1. The
-layout fault's flow now stops after clock-tree synthesis on its negative setup slack (3.0
-CPU-min against about 21 routed), and the loop bench's SSC check adds 9.6 CPU-min over the
-three corners. The frozen CPU reference took 57.5 CPU-s alone on the same machine, so the run
-is 197.6 times `reference_cpu_s`, against the 155 that the run's cost asks of it (about
-149 CPU-min here). That budget stands on the pending list as `dr32`. The flow bench uses 2
-threads: with 4 its run took 1079 CPU-s in a `signoff run --release` on commit 504ed3d and
-1143 in `signoff sim signoff/krest.toml flow --corner tt` on f1bfdc2, against 890 to 1014
-with 2, on an earlier machine.
+The whole run took 189.4 CPU-min in that rehearsal, within CI's 200 CPU-min but 197.6 times
+`reference_cpu_s` against the 155 the run's cost asks, on the pending list as `dr32`
+([doc/runs/cpu.md](doc/runs/cpu.md); [the breakdown](doc/design.md#cpu-of-the-sign-off)).
 
 <!-- corners:begin -->
 <!-- Written by doc/table.py from the report of a whole `signoff run`. -->
@@ -239,11 +236,11 @@ CPU of each bench in that run (`cpu_s`, CPU-minutes), by corner and temperature:
 
 ### Supply rejection
 
-The compute tiles sit on a noisy supply, so the datasheet states the jitter that supply noise
-adds beside the random jitter. Through the loop, 1 mV rms of white noise on vdd from 10 kHz to
-100 MHz adds the `supply_jitter` figure below at 6.0625 GHz. The random jitter at the same point
-is the `jitter` row's figure (model, ISF estimate). Both are integrated over 10 kHz to 100 MHz,
-and they add in quadrature.
+Through the loop, 1 mV rms of white noise on vdd from 10 kHz to 100 MHz adds the
+`supply_jitter` figure at 6.0625 GHz, beside the random jitter (`jitter`, model, ISF estimate).
+Both are integrated over 10 kHz to 100 MHz and add in quadrature. The reference and divider
+paths are the delay per mV of the pulse and DTC at mid code and of ck to div
+([how the line is made](doc/design.md#loop-model-and-noise-budget)).
 
 | Corner | Random jitter (`jitter`) | Added by 1 mV rms on vdd (`supply_jitter`) | Kvdd/f at the corner's temperature | Reference path | Divider path |
 |---|---|---|---|---|---|
@@ -251,15 +248,9 @@ and they add in quadrature.
 | ss, 125 °C | 1.10 ps | 0.20 ps | −0.007 /V | −0.760 ps/mV | −0.248 ps/mV |
 | ff, −40 °C | 0.96 ps | 0.40 ps | +0.033 /V | −0.217 ps/mV | −0.103 ps/mV |
 
-The model bench makes this line from two short runs at the corner (`model/budget.py`, class
-`Supply`). The supply deck's step gives the ring's Kvdd/f, and its `.ac` gives how the
-capacitive split fades below the gate filter's 10 kHz pole. The paths deck gives the delay per
-mV of the reference path (pulse and DTC at mid code) and of the divider path (ck to div). The
-ring's part passes the loop's high-pass, and the two paths' difference passes its low-pass. The
-three are correlated, so they add as phasors. The figures come from the clean-clone rehearsal of
-`.ci/run` on commit b9ec9a9, and the rehearsal on edf50fa gave the same.
-
-The ring's pushing Kvdd/f, from the supply bench at both temperature ends (same run):
+The figures come from the clean-clone rehearsal of `.ci/run` on commit b9ec9a9, and the
+rehearsal on edf50fa gave the same. The ring's pushing Kvdd/f, from the supply bench at both
+temperature ends (same run):
 
 | Corner | −40 °C | 125 °C | Ring at band 4, vdd/2 | 100 MHz tone (−40 / 125 °C) |
 |---|---|---|---|---|
@@ -267,26 +258,24 @@ The ring's pushing Kvdd/f, from the supply bench at both temperature ends (same 
 | ss | +0.457 /V | −0.007 /V | 4.96 / 5.80 GHz | +0.436 / −0.014 /V |
 | ff | +0.033 /V | −0.413 /V | 5.55 / 7.01 GHz | +0.038 / −0.419 /V |
 
-Without the split the pushing is −0.99 to −1.59 /V over these points (`notes/failures.md`). The
-split cancels it near each corner's own temperature, but the row `supply_pushing`
-(|Kvdd/f| ≤ 0.14 /V at −40 and 125 °C) is missed at four of the six points and stands on the
-pending list with its three attempts. A switched split with a code per point meets it by hand;
-its switches and the choice of its code are not built. The 100 MHz tone agrees with the step,
-so the ring itself is flat with frequency. `make supply-tones` at tt (commit a3b3cf0,
-`doc/runs/supply_tones_tt.txt`) gives −0.071, −0.067, −0.065 and −0.064 /V at 1, 3, 10 and
-30 MHz against −0.053 … −0.058 /V from the step and the `.ac`.
+Without the ring bias's capacitive split the pushing is −0.99 to −1.59 /V over these points
+(`notes/failures.md`). The split cancels it near each corner's own temperature, but the row
+`supply_pushing` (|Kvdd/f| ≤ 0.14 /V at −40 and 125 °C) is missed at four of the six points and
+stands on the pending list with its three attempts. A switched split with a code per point
+meets it by hand; its switches and the choice of its code are not built. The 100 MHz tone
+agrees with the step, so the ring itself is flat with frequency (tones from 1 to 30 MHz:
+[the supply line](doc/design.md#loop-model-and-noise-budget)).
 
 ![Jitter added at 6.0625 GHz by a supply sinusoid of 1 mV rms against its frequency, tt (model, supply decks)](doc/img/supply_tt.png)
 
-A sinusoid near the loop's bandwidth costs the most, because the loop neither tracks nor
-filters the ring's pushing there. At tt a 1 mV rms tone at 2 MHz adds about 3.3 ps rms.
+A sinusoid near the loop's bandwidth costs the most: at tt a 1 mV rms tone at 2 MHz adds about
+3.3 ps rms.
 
 ### Spread spectrum
 
 SSC spreads the output down by 0.5 % (or 0.25 %) in a triangle of 31.25 kHz, for the die's EMI
-budget. The model runs it at every corner at 5.0, 6.0625 and 7.0 GHz: locked, a period
-unspread, then SSC enabled for 2.25 periods, disabled, and the ramp's return to the word
-(`bench/model.py`, `ssc_run`). Worst of the three words at each corner:
+budget. The model runs it at every corner at 5.0, 6.0625 and 7.0 GHz
+([how](doc/design.md#loop-model-and-noise-budget)). Worst of the three words at each corner:
 
 | Corner | Depth (`ssc_depth`, 0.45 … 0.55 %) | Rate (`ssc_rate`, 30 … 33 kHz) | Peak in 1 MHz, off against on (`ssc_reduction`, ≥ 10 dB) | Jitter about the profile (`ssc_jitter`, ≤ 5 ps) | Trim from a rail (`ssc_trim_rail`, ≥ 1) |
 |---|---|---|---|---|---|
@@ -294,22 +283,15 @@ unspread, then SSC enabled for 2.25 periods, disabled, and the ramp's return to 
 | ss | 0.495 % | 31.25 kHz | 13.5 dB | 1.26 ps | 18 codes |
 | ff | 0.494 % | 31.25 kHz | 13.4 dB | 0.39 ps | 22 codes |
 
-Lock and cal_done stay high throughout at every word and corner (`ssc_lock_held`). The depth is
-read through a 64-cycle (256 ns) frequency gate, which rounds each turn by at most half a gate,
-so 0.5 % reads 0.494 … 0.496 %. The jitter is 10 kHz … 100 MHz of the output phase less the
-phase the swept word adds, three reference cycles earlier (the logic's latency, searched over
-0 … 4 cycles and the same at every run). The spread is flat over 30 MHz, so 1 MHz holds about
-1/30 of the power (14.8 dB); the 5 GHz word's narrower spread gives the least. The figures come
-from the clean-clone rehearsal of `.ci/run` on commit edf50fa.
+Lock and cal_done stay high throughout at every word and corner (`ssc_lock_held`). The depth's
+64-cycle frequency gate reads 0.5 % as 0.494 … 0.496 %, and the jitter is that about the swept
+word's own phase. The figures come from the clean-clone rehearsal of `.ci/run` on commit edf50fa.
 
 ![Output spectrum at 6.0625 GHz in a 1 MHz resolution bandwidth with SSC off and on, tt (model)](doc/img/ssc_tt.png)
 
-The slope term of the offset loop (DR-30) holds the trim 18 or more codes from its rails. The
-logic bench checks the refusals, the new words under SSC, SSC at F = 0 and SSC written during
-calibration at nominal parameters. The specification's ten-cycle transistor form with the word
-moving every cycle is the loop bench's SSC check (see "Verification"): the late run of the
-transistor check again, with SSC at 0.5 % running from before the first reference cycle. Its
-figures from the clean-clone rehearsal of `.ci/run` on commit 29d83eb:
+The loop bench's SSC check is the specification's ten-cycle transistor form with the word moving
+every cycle ([the SSC check](doc/design.md#the-transistor-loop)). Its figures from the
+clean-clone rehearsal of `.ci/run` on commit 29d83eb:
 
 | Corner | Intervals that did not count 16 + p (`ssc_check_divides`, 0) | p and d not the swept word's (`ssc_check_codes`, 0) | Cycles that differ from the unswept word (`ssc_check_swept`, ≥ 1) | 4-cycle mean against the codes' phase (`ssc_check_follow`, ≤ 0.5 code) | The same, worst single cycle | CPU of the run |
 |---|---|---|---|---|---|---|
@@ -317,55 +299,31 @@ figures from the clean-clone rehearsal of `.ci/run` on commit 29d83eb:
 | ss | 0 of 9 | 0 of 19 | 10 of 10 | 0.39 codes (0.63 ps) | 2.85 ps | 124.3 CPU-s |
 | ff | 0 of 9 | 0 of 19 | 10 of 10 | 0.83 codes (0.50 ps) | 1.07 ps | 292.0 CPU-s (gear) |
 
-The ideal profile T_vco·ΣR adds 1.22 ps over the ten cycles; the swept word's first wrap in
-the run trades a count of 25 and a code near g for a code near 0 a cycle later, which the
-divider and the DTC take within the same cycle.
+ff misses `ssc_check_follow`, which stands on the pending list.
 
 ### Release verdict
 
 `signoff run signoff/krest.toml --release -j 8` ran once for this release, on commit fb6c3eb in
 a clean clone beside a copy of the specification's folder, on 2026-12-23 (2037 s wall on 8
 cores, with `make loop-whole` running beside it). Its last line was **SIGNOFF PASS**, with
-nothing left open. Its list:
+nothing left open: lock 2 of 2 (the limits file equals the specification's locked copy, and the
+configuration includes it), spec 37 of 37 rows (1495 s), goals 1 of 1 (total_power_mw
+12.084 mW, within 32), faults 4 of 4 caught (541 s). The logic, liberty, arcs and reference
+checks do not apply (KREST has no Liberty view; its rows are judged by the project's benches),
+nor does rebuilt (no committed view is rebuilt).
 
-| Check | Result |
-|---|---|
-| lock | pass: 2 of 2 (the limits file equals the specification's locked copy, and the configuration includes it) |
-| spec | pass: 37 of 37 rows, 1495 s |
-| goals | pass: 1 of 1, total_power_mw 12.084 mW (within 32) |
-| faults | pass: 4 of 4 caught, 541 s |
-| logic, liberty, arcs, reference | not applicable: KREST has no Liberty view; its rows are judged by the project's benches |
-| rebuilt | not applicable: no committed view is rebuilt |
-
-The release judges the rows of the locked limits file. The pending list also holds the plan's
-targets that are still missed, each with its best figure and its attempts, and the
-specification's revision-3 rows, which are not in that file: supply_pushing, built after the
-release and missed at the temperature ends, and the spread-spectrum transistor check, built
-after the release (the rows `ssc_check_*`, met at every corner; see "Spread spectrum"). supply_jitter and the ssc rows, also built after the release, are met (see "Supply
-rejection" and "Spread spectrum").
+The release judges the rows of the locked limits file. The specification's revision-3 rows are
+not in that file and were built after the release: supply_pushing, missed at the temperature
+ends, and the spread-spectrum transistor check (`ssc_check_*`), whose follow row misses at ff
+in the later run above, both on the pending list; supply_jitter and the ssc rows are met.
 
 ### Wire loads
 
 No analog block is drawn on this kit, so every local net carries an estimated wire load of
-0.15 fF. The table below holds every row's worst figure over the corners with that load
-(wires = 1, the run of the table above) and with every wire load doubled (wires = 2,
-`make wires2`), each with its margin inside the limit and how far the margin moved.
-
-The doubled load costs little where the nodes are large. The ring's gain hardly moves: the
-band bench's Kv/f at the window's centre is 0.606 to 1.098 /V over the corners and
-temperatures at wires = 2, as at wires = 1 within 0.3 %, so the loop needed no re-centring,
-and no row misses at wires = 2. The loop bench's tt figures at wires = 1 come from the two-run
-form and those at wires = 2 (commit 730e4c0) from the whole transistor loop, so their moves at
-tt (lock_typical, model_match, power) mix the two runs. The DTC moves most. Its capacitors are drawn so that each
-bit's on-off step is binary with the nominal load on its plate, and doubling that load shifts
-every bit's step by about 0.1 fF. Its INL under mismatch rises to 1.02, 1.09 and 0.80 ps at tt,
-ss and ff (0.97, 1.02 and 0.77 ps for the nominal copy), within the 1.5 ps limit but over the
-plan's 0.5 ps, and the model's worst spur rises to −40.1 dBc at tt and ss and −44.4 dBc at ff.
-
-In the doubled-load run the isf and model benches first stopped at ff: the operating point of
-the bias chain and ring would not converge. That operating point now carries rshunt = 1e9, as
-the loop deck does, and the ff figures of those two benches in the table come from their
-rerun with it (`doc/runs/wires2.txt` names both runs).
+0.15 fF. The table holds every row's worst figure over the corners with that load (wires = 1)
+and with every wire load doubled (wires = 2, `make wires2`, [doc/runs/wires2.txt](doc/runs/wires2.txt)).
+No row misses at wires = 2; outbuf_duty was not run there. The DTC moves most: its INL stays
+within the 1.5 ps limit but passes the plan's 0.5 ps ([what moves and why](doc/design.md#wire-loads)).
 
 <!-- wires:begin -->
 <!-- Written by doc/table.py from a whole `signoff run` and doc/runs/wires2.txt. -->
@@ -411,14 +369,17 @@ Wires = 1: the clean-clone rehearsal of `.ci/run` on commit eb48c49, verdict PAS
 
 <!-- wires:end -->
 
+### Plots
+
 ![Ring tuning per band at tt, −40 and 125 °C](doc/img/tuning_tt.png)
 
 ![The loop bench's settling run (transistor blocks, behavioural ring and divider) and the model from a 100 ps phase step at 6.0625 GHz, tt](doc/img/lock_tt.png)
 
 ![Output phase noise by source at 6.0625 GHz, tt (model, ISF estimate)](doc/img/noise_tt.png)
 
-`doc/plots.py` draws these three plots, the supply plot under "Supply rejection" and the routed logic under "Logic layout" from the
-typical-corner runs of `make datasheet`, or of a whole `signoff run`.
+`doc/plots.py` draws these plots, the supply and SSC plots above and the
+[routed logic](doc/design.md#logic-layout-flow) from the typical-corner runs of
+`make datasheet`, or of a whole `signoff run`.
 
 ## Using KREST
 
@@ -465,14 +426,14 @@ with the BAND, G, TRIM and GEAR values written last, which is how a test bench s
 near lock (DR-5).
 
 SSC spreads the output down by 0.25 or 0.5 % in a triangle of 8000 reference cycles
-(31.25 kHz): 4000 cycles down, 4000 up. It starts from the word asked for in locked
-operation (lock and cal_done), so enabling it moves the frequency without a step; written during
-band search or calibration, it waits for lock. Writing 0 lets the period end at the word asked
-for. A new word or a loss of lock returns the ramp to 0 at once, and a new word recomputes its
-step. A word whose spread would take N below 16 is refused at the write of SSC and at every new
-word, and a g that would pass the DTC's last code at the lowest frequency is refused whenever
-the ramp would start from 0: SSC stays off and ssc_refused is set, until a word that fits (the
-register keeps its code). Code 3 is refused the same way.
+(31.25 kHz): 4000 cycles down, 4000 up. It starts from the word asked for in locked operation
+(lock and cal_done), so enabling it moves the frequency without a step; written during band
+search or calibration, it waits for lock. Writing 0 lets the period end at the word asked for.
+A new word or a loss of lock returns the ramp to 0 at once, and a new word recomputes its step.
+A word whose spread would take N below 16 is refused at the write of SSC and at every new word,
+and a g that would pass the DTC's last code at the lowest frequency is refused whenever the ramp
+would start from 0: SSC stays off and ssc_refused is set, until a word that fits (the register
+keeps its code). Code 3 is refused the same way.
 
 ### Start-up
 
@@ -504,738 +465,33 @@ and under SSC the LMS tracks it. A word to be spread must keep N·(1 − depth) 
 ### Area estimate
 
 ASAP7 is a predictive kit that draws neither capacitors nor resistors, and nothing analog is
-laid out, so the area is an estimate from the netlists (`make area`, `doc/runs/area.md`). It
-assumes a thin-oxide MOS capacitor of 10 fF/µm², a 500 Ω/sq high-resistance layer 0.2 µm wide,
-and a fin of 54 nm × 27 nm × 3 for contacts and spacing. The logic's routed die comes from the
-flow. On these assumptions KREST takes about 0.112 mm², and the capacitors alone take 90 % of
-it. Four elements dominate:
-
-- The bias's gate filter capacitors, 2 × 300 pF with their splits (54 %). On silicon they sit
-  as MOS capacitors under the ring and its bias. A current-scaled or switched-capacitor filter
-  would need less capacitance for the same pole.
-- The loop filter's C1, 270 pF (24 %). A capacitance multiplier, or a lower pump current with a
-  scaled filter, would shrink it.
-- The track's 60 MΩ bias resistor, 120,000 squares (9 %). A subthreshold current reference or a
-  switched-capacitor resistor would replace it.
-- The track's 80 pF capacitor (7 %).
-
-| Block | Cell | Fins | Fin area (µm²) | Capacitance (pF) | Capacitor area (µm²) | Resistance (kΩ) | Squares | Resistor area (µm²) | Block area (µm²) | Share |
-|---|---|---|---|---|---|---|---|---|---|---|
-| xbias | bias | 82 | 0.411 | 5.16 | 516 | 0 | 0 | 0 | 516 | 0.5 % |
-| xpulse | pulse | 20 | 0.0875 | 0.1 | 10 | 9.1 | 18.2 | 1.46 | 11.5 | 0.0 % |
-| xdtc | dtc | 380 | 1.66 | 0.643 | 64.3 | 1.1 | 2.2 | 0.176 | 66.2 | 0.1 % |
-| xpfd | pfd | 61 | 0.273 | 0 | 0 | 0 | 0 | 0 | 0.273 | 0.0 % |
-| xcp | cp | 349 | 1.97 | 7 | 700 | 104 | 208 | 16.6 | 719 | 0.6 % |
-| xlpf | lpf | 0 | 0 | 287 | 28,690 | 0.71 | 1.42 | 0.114 | 28,690 | 25.6 % |
-| xtrack | track | 76 | 0.916 | 80 | 8,000 | 60,006 | 120,012 | 9,601 | 17,602 | 15.7 % |
-| xvb | vco_bias | 4,600 | 26.3 | 616 | 61,600 | 508 | 1,016 | 81.3 | 61,708 | 55.1 % |
-| xring | ring_vco | 34,914 | 185 | 4.14 | 414 | 0 | 0 | 0 | 600 | 0.5 % |
-| xmmd | mmd (mmd23 x4) | 267 | 1.17 | 0 | 0 | 0 | 0 | 0 | 1.17 | 0.0 % |
-| xbbpd | bbpd | 36 | 0.164 | 0 | 0 | 0 | 0 | 0 | 0.164 | 0.0 % |
-| xob | outbuf | 48 | 0.21 | 0 | 0 | 0 | 0 | 0 | 0.21 | 0.0 % |
-| xspine | spine_drv | 64 | 0.28 | 0.1 | 10 | 0 | 0 | 0 | 10.3 | 0.0 % |
-| analog | all blocks | 40,897 | 219 | 1,000 | 100,005 | 60,629 | 121,258 | 9,701 | 109,924 | 98.1 % |
-| logic | krest_logic, routed | | | | | | | | 2,165 | 1.9 % |
-| total | | | | | | | | | 112,089 | 100 % |
-| xlpf.C1 | 270 pF | 27,000 | 24.1 % |
-| xvb.Cn | 266 pF | 26,550 | 23.7 % |
-| xvb.Cp | 266 pF | 26,550 | 23.7 % |
-| xtrack.Rb | 60 MΩ | 9,600 | 8.6 % |
-| xtrack.Ct | 80 pF | 8,000 | 7.1 % |
-| xvb.Cns | 34.5 pF | 3,450 | 3.1 % |
-| xvb.Cps | 34.5 pF | 3,450 | 3.1 % |
-
-The table is `make area` on commit edf50fa's tree, with the logic's die from the flow record of the rehearsal of `.ci/run` on that commit (`doc/runs/flow_tt.txt`, whose die of 2165.1 µm² the rehearsal on 29d83eb repeats).
-
-## Design
-
-Each analog block is one hand-written SPICE subcircuit in `spice/`, with the reason for each
-size beside its device. Every resistor is `{R*rfac}`, every capacitor `{C*cfac}` (ideal, ±20 %
-with the corner, since the kit has none), and every local net carries `{0.15e-15*wires}` of
-estimated wire load.
-
-### Ring (`ring_vco`)
-
-The ring is three single-ended inverters, each starved at both rails by two starver pairs in
-parallel. The main pair, on the filtered gates `ivn` and `ivp`, carries about 85 % of the
-current and sets the band's centre. The fine pair, on `fvn` and `fvp`, carries the rest and
-follows vctrl with the loop's full bandwidth, so Kv/f is the fine path's slope over the whole
-current (DR-2, DR-15). Note these choices:
-
-- The main starvers are at 2·Lmin for flicker. The headers are 8 % wider than the footers, so
-  that rise and fall run at equal speed and the ISF's DC term stays small.
-- The inverter switches are slvt with 2/3 of the starvers' fins, so the starvers, not the
-  switches, set the edges down to ss, 125 °C and 0.665 V.
-- Each node carries a fixed 330 fF and a binary bank of 70 fF units. Both are ideal capacitors
-  of the type of the switched-capacitor reference in `bias`, so cfac cancels in the ring's I/C
-  (DR-14). The 70 fF unit keeps the band step within 9 %.
-- An identical tap inverter sits on every node for equal loading; the one on n1 drives `ck`.
-
-### Ring bias (`vco_bias`) and reference (`bias`)
-
-`bias` makes `vbr`, the diode voltage of a switched-capacitor current: with ref low a 160 fF
-capacitor of the bank's type charges to vdd, with ref high it dumps into the diode. The current
-is Cs·(vdd − vbr)·f_ref, 20 µA at tt, free of cfac.
-
-`vco_bias` makes the four starver gates and the pump's reference from `vbr` and the track's
-`vtr`. In the main path the summing diode takes a fixed copy of vbr and the output of a
-degenerated pair that compares vtr with its park level; over vtr's range the main current moves
-from about −40 % to +40 … 60 % of its parked value (DR-20). The summing diode is mirrored into
-the main diodes, and each reaches its starver gate through 53 kΩ with 300 pF on the gate: a
-10 kHz pole, below f_c/300, so the mirror chain's noise stays under the bias line (DR-15,
-DR-21). While `fast` is high, switches short the filter resistors and extra diode units are
-switched in, so the gates settle within the 1 µs bias wait (second review, case 3).
-
-The starver currents are held against their own rails, so without help a supply step leaves
-them alone and the ring slows as its swing grows: −1.46 /V at tt −40 °C, 1.7 times Kv/f. Above
-the filter's pole, 11.5 % of each gate's 300 pF therefore sits on the opposite rail (34.5 pF
-from ivn to vdd, and from ivp to vss). A step on vdd then moves the footers' gate up and the
-headers' gate down by 11.5 % of it, and the starvers' current rises with the supply about as
-fast as the swing does. The split costs no current and adds no noise, and the DC operating
-point, the tuning and the loop are unchanged. Its gain follows the starvers' gm/I, which falls
-with temperature, and the pushing it has to cancel spreads as well, so one fixed split cancels
-the pushing only near each corner's own temperature (see "Supply rejection" under Results).
-
-The fine path drives a wide slvt device degenerated by Rv = 150 Ω straight into the fine PMOS
-diode, copied 1:1 into the fine NMOS diode, at a mirror ratio of 2. Its bandwidth is 5 to
-10 GHz. Its slope is 1/(Rv + 1/gm) with Rv of the loop filter's resistor type.
-
-`vbc` carries a quarter of the main current into the pump's unit diode. The pump's current
-therefore follows the ring's main current, and Icp·R·Kv/f follows R/Rv (DR-16): over the three
-corners at the park it holds within ±5 %.
-
-### Track (`track`)
-
-`track` re-centres vctrl slowly by moving the main current (DR-17). A symmetrical OTA with an
-8 nA tail compares vctrl with vdd/2 from a divider of two equal resistors and charges 80 pF at
-`vtr`. With `hold` high a transmission gate parks vtr at 0.45·vdd, where the OTA can still
-drive both ways at 125 °C. The centring loop crosses at 1.11 kHz at tt, 0.44 kHz at ss and
-1.90 kHz at ff (`band.track_gain`), well under the main filter's 10 kHz pole, so its release at
-lock moves the phase error slowly (DR-23). Its spread follows the OTA's weak-inversion gm.
-
-### Pulse and DTC
-
-The DTC delays the reference edge that meets each divider edge by (1 − r)·Tvco, where r is the
-accumulator's residue, so that the phase detector sees the same time error every cycle.
-
-`pulse` turns each rising reference edge into a high pulse of about 1 ns: its output is `in`
-AND NOT (`in` delayed by an RC of 0.91 ns). A PMOS resets the RC while `in` is low, so the width
-does not depend on the previous cycle. The width follows rfac·cfac (1.00 ns at tt, 0.64 ns at
-ff, 1.41 ns at ss), as the resistor-set DTC delay does, so the DTC's longest transit (0.72,
-0.44 and 1.14 ns) keeps 0.2 to 0.3 ns of margin inside the pulse at every corner. The DTC is
-then quiet when the logic moves its code on the falling reference edge at 2 ns (DR-4).
-
-`dtc` charges a node x through a PMOS switch and a 1.1 kΩ resistor. The node carries a fixed
-128 fF and nine binary switched capacitors (LSB 1 fF), each from x to a bottom plate that an
-NMOS switch holds at vss when its bit is set. A 24-fin restoring inverter and an output inverter
-follow. The delay to the restoring inverter's threshold is R·(C0 + code·Clsb)·ln(vdd/(vdd − Vm)),
-linear in the code. The resistor makes the delay follow rfac·cfac, as the pulse width does, rather
-than the PMOS drive, which moves 2.7× from ss to ff.
-
-Note these points of the design:
-
-- x idles low, so an off capacitor's plate rises with x and returns, and its RVT switch never
-  conducts. The delay then has no memory of past codes, and a code moved while `in` is low
-  cannot make an edge.
-- Each capacitor is drawn so that its on-off step C²/(C + Cp), with the plate's wire load and
-  switch, is exactly 2^k fF at the nominal wire load.
-- The fixed 128 fF load narrows the span of x's slope from 25:1 to 5:1, so the restoring
-  inverter's delay bends little over the codes. The switches' RC lag (about 12 ps) cancels most
-  of the rest. Over all 512 codes the INL about the best-fit line is 0.43 ps at tt, 0.39 ps at
-  ff and 0.45 ps at ss (`bench/check_dtc.py --inl`, nominal devices, first release).
-
-**Under mismatch.** The dtc bench gives every device of `pulse` and `dtc` its own threshold
-offset (`delvtrand`, σ = 15 mV/√(nfin·L/Lmin)) and runs the nominal copy and 16 fixed seeds
-side by side in one transient, each from its own pair of the kit's reference inverters, as in
-the loop. dref drives the five gates it drives in the loop, those of the PFD's ref input and
-the BBPD's clock. The codes come from the logic's launch time through 1 kΩ. ngspice needs a
-2 ps step with the kit's devices, so all 512 codes a seed would take about 2.45 CPU-h a corner
-(three ways to cut it are recorded in the failure notes): the
-bench measures 20 codes a seed (each bit alone, the carries into bits 7 and 8, both ends and a
-spread) and fits each seed's 512-entry table to them, as each bit's weight and a bow in the
-code. It prints the shortest range, the largest INL after gain trim (about the table's
-best-fit line) and the largest INL fundamental over the codes one 6.0 GHz period spans, which
-the near-integer spur words sweep (DR-13), each with its seed. In the clean-clone rehearsal of
-CI the worst seed's range is 503.7, 806.4 and 304.2 ps and its INL 0.56, 0.53 and 0.48 ps at
-tt, ss and ff (the nominal copy's 0.53, 0.45 and 0.42 ps), and the fundamental is at most
-0.13 ps.
-
-`make dtc-sweep` checks the fit against all 512 codes at tt (`doc/runs/dtc_sweep_tt.txt`): the
-fitted tables read the INL 0.05 to 0.06 ps high (0.534 against 0.481 ps for the nominal copy,
-0.557 against 0.495 ps for seed 2), the fundamental within 0.004 ps, and miss no code by more
-than 0.09 ps. `make dtc-spur` runs the model's spur words at tt with the table of the dtc
-bench's worst-INL seed there, seed 14 (`doc/runs/dtc_spur_tt.txt`): the worst spur is
-−37.5 dBc at 23 + 255/256, against −44.6 dBc at tt with the model's own nominal table in the
-clean-clone rehearsal of CI. That is within the −28 dBc limit and the plan's −36 dBc; which
-part of the seed's table sets the 7.1 dB was not analysed.
-
-### Multi-modulus divider
-
-`mmd` divides the ring's clock by 16 + p with four `mmd23` cells of the Vaucher type and a
-4-bit register that latches p on the divider's own output edge (DR-4). Each cell holds two
-true-single-phase flops on the one clock, each with its logic folded into its precharged stage:
-
-| Flop | Clock edge | Next state | Effect |
-|---|---|---|---|
-| A | rising | o = !o + p·mo | o toggles; with mo and p high it stays high one more period (divide by 3) |
-| B | falling | mo = !mo·o·mi | a one-period pulse once in each output period in which mi is high |
-
-`o` clocks the next cell and `mo` goes to the previous cell's `mi`; the last cell's `mi` is tied
-high. Every signal a precharged stage reads is still while it evaluates. The first cell is sized
-to toggle at 1.2 × the ring's absolute maximum at ff (DR-12); one file serves all four cells.
-
-`div` is the last cell's `mo`, buffered. Its rising edge is the cycle boundary and always comes
-through the same path, four flop delays after a rising ck edge, so its delay does not depend on
-p. The register's master follows p while div is low and its slave passes the word while div is
-high. The word present at div's rising edge k is latched there and governs the cycle from edge k
-to edge k + 1. The cells read it 4 to 11 ck periods later, and the register output moves 4 ck
-periods before the first read. The logic's word may therefore move at any time except across a
-rising div edge. The dynamic nodes have no DC path: a deck starts with `uic` or finds its
-operating point with `.options rshunt=1e9`.
-
-### Phase detector and bang-bang flop
-
-`pfd` is a tri-state detector of two dynamic flip-flops set by the rising edges of dref and
-div. When both outputs are high, a NOR and two slow inverters reset them; the delay keeps the
-shortest pulse longer than the pump's switch turn-on, so there is no dead zone. On the up side
-upb falls before up rises, and on the down side dn rises before dnb falls, so both of the pump's
-switch pairs make before they break and its current sources' drains never float. The extra
-inverter on dn delays both of its edges equally and does not move the lock point.
-
-`bbpd` gives q = 1 when div's rising edge came before dref's. It is a symmetric arbiter of two
-cross-coupled NAND2 gates followed by a gated latch, so both inputs see the same circuit and
-the threshold sits at zero skew by construction; only device mismatch offsets it. Between the
-arbiter and the latch's write stacks, a filter (an inverter a side, its PMOS sourced from the
-other arbiter output) holds both stacks off until the arbiter has decided, so the latch's write
-cannot kick back into an undecided arbiter and the flop keeps no memory of its last decision.
-The latch is written only while both inputs are high, so the loser's fall cannot rewrite it. An
-edge pair with no overlap, which happens only during acquisition, writes nothing. Its block
-check (`KREST_CORNER=C python3 bench/check_bbpd.py`, commit 8144749) decides all 23 skews
-right at tt, ss and ff, down to ±0.05 ps, alternating and after ±2 ps of the same sign; the
-longest decision is 94.6, 128.7 and 70.8 ps, and the power 0.30, 0.26 and 0.36 µW.
-
-### Output buffer and clock spine
-
-`outbuf` restores the ring's tap edge through three DC-coupled inverters tapering up by about 3
-each to the fixed 32-fin spine driver, which drives 100 fF. The spine driver's PMOS is weaker
-than its NMOS, so alone it would leave clk_out at about 44 % duty. The last two stages pre-skew
-the edge to compensate. `spine_drv` is the die's clock-spine driver, the load KREST drives; it
-is fixed and not tuned.
-
-`bench/outbuf.sp` (the `outbuf` bench, row `outbuf_duty`) feeds a ring-node ramp at 7 GHz, each
-edge a third of the period, to a copy of the ring's tap inverter, which also drives the MMD's
-first cell as in the ring, and measures clk_out over the last 20 of 41 cycles.
-`signoff sim signoff/krest.toml outbuf --corner tt,ss,ff` gives:
-
-| Corner | duty −40 °C (%) | duty 125 °C (%) | outbuf power −40 / 125 °C (µW) |
-|---|---|---|---|
-| tt | 49.95 | 48.99 | 23.8 / 24.2 |
-| ss | 48.92 | 48.40 | 18.1 / 18.6 |
-| ff | 51.56 | 51.80 | 31.7 / 32.3 |
-| ss, rfac = cfac = 0.8 | 51.02 | 50.86 | 18.8 / 19.1 |
-
-The last line is `--corner ss --at rfac=0.8 --at cfac=0.8`, and ff at 125 °C and 0.665 V with
-rfac = cfac = 0.8 gives 51.77 %. The first release's block check fed outbuf an ideal 18 ps edge
-with no tap inverter and read 55.7 % at ss; through the tap inverter the pre-skew fits every
-corner. Note that clk_out's duty follows the ring node's: at ss −40 °C it moves 3.6 times as far
-as its input's (`doc/runs/crossing_ss_cold.txt`). A duty loop on a 1/16 replica of the spine
-driver held 50.4 to 53.9 % for a ring node high 45 to 55 % of the period, but it was not kept
-for this release (see the failure notes).
-
-### Charge pump (`cp`) and loop filter (`lpf`)
-
-The pump steers a source and a sink between vctrl and a dummy node that a 5-transistor
-amplifier holds at vctrl through the sink's gate, so up and down match over the window and the
-current sources see the same drain voltage on either side of their switches. Its unit comes from
-`vbc` through a local 100 kΩ, 1 pF filter, mirrored ×6: Icp is about 134 µA at the park at tt.
-The trim (6 bits, offset binary, ±0.3 % of Icp, DR-3) is a constant sink against a binary PMOS
-array whose sources are the trim lines. Preset turns the pump off and drives vctrl to about
-vdd/2 through a switched divider. The pump has no enable of its own.
-
-The filter is R1 = 710 Ω in series with C1 = 270 pF, and C2 = 16.9 pF in shunt. It was sized
-from the measured Kv/f at the window's centre and Icp: f_c = Icp·R·(Kv/f)·f_ref/2π ≈ 3.1 MHz,
-the zero at f_c/4 and C1/C2 = 16. The model bench measures the final bandwidth and phase margin
-at every corner (see Results).
-
-| Pump, `KREST_CORNER=c python3 bench/check_pump.py` | tt | ss | ff |
-|---|---|---|---|
-| up/down at vdd/2, 25 µA unit (µA) | 142.6 / 144.7 | 133.5 / 135.0 | 148.8 / 149.4 |
-| mismatch at 0.20 V, vdd/2, vdd − 0.20 V (%) | −1.25, −1.46, −0.82 | −1.09, −1.11, −0.86 | −1.04, −0.40, +0.11 |
-| settling cycles at those points | 120, 80, 80 | 240, 80, 120 | 80, 80, 80 |
-| trim LSB (nA) | 14.3 | 15.0 | 14.3 |
-
-Before each point the check settles the pump's dummy loop by chained 40-cycle runs until no
-node of the loop moves by 0.1 mV in one. At ss and 0.20 V that takes 240 cycles: the loop's
-amplifier has little headroom there, and a single 40-cycle run left the mismatch at +0.15 %.
-
-The pump check feeds a 25 µA unit; in the loop the unit is vbc's 23.3 µA at tt, 26.7 µA at ss
-and 20.2 µA at ff.
-
-### Noise of the ring's bias
-
-Noise on the ring's bias moves both edges together, so a ring-node ISF does not see it (second
-review, case 2). `python3 bench/band.py --noise --fc F_C` runs `.noise` of one stage's starver
-current from `bias`, `vco_bias` and `track` and turns it into jitter through a type-2 loop
-crossing at f_c. These are small-signal estimates:
-
-| Corner | bias line (ps rms, 10 kHz to 100 MHz) | largest parts (ps) |
-|---|---|---|
-| tt 25 °C | 0.61 | fine PMOS diode 0.29, Rv 0.17, main filter R 0.16 |
-| ss 125 °C | 0.58 | fine PMOS diode 0.27, Rv 0.17, fine NMOS diode 0.14 |
-| ff −40 °C | 0.70 | fine PMOS diode 0.34, main filter R 0.22, Rv 0.19 |
-
-Run again at commit f46970f with `--fc 3e6`, the same bench gives 0.604, 0.550 and 0.745 ps.
-The plan's line is 0.5 ps, so the bias line misses its target by 0.05 to 0.25 ps; the total
-jitter still meets its limit with a wide margin (see Results). The fine path's white noise sets
-most of it: its devices run near weak inversion for headroom. The first landed chain gave 5.1 to
-6.8 ps by the review's calculation (DR-15).
-
-### Logic (`rtl/`)
-
-The logic runs on the 250 MHz reference. It holds the fractional accumulator and the DTC code,
-and closes four slow loops around the analog blocks: band search, the pump's offset trim,
-sign-LMS calibration of the DTC gain and lock detection, all started and watched by the
-sequencer `seq`, and the spread-spectrum ramp `ssc`. Each module is one synthesisable
-SystemVerilog file: `krest_logic` (the top), `regs`, `seq`, `band_search`, `div_count`,
-`lock_det`, `offset`, `lms`, `acc`, `dtc_code` and `ssc`.
-
-**DTC code and its timing.** The DTC sits on the reference and can only delay it, so the code
-is d = round((1 − r)·g), saturating at 511 (DR-1), where r is the accumulator's residue and g
-the DTC's codes per VCO period. The divider edge that ends a cycle governed by a carry is early
-by r·Tvco, r being the sum of the same addition; delaying the reference edge that meets it by
-(1 − r)·Tvco makes the phase detector see the same error every cycle. p = N − 16 + c launches on
-the falling edge after the addition and is latched by the divider on its own next edge; d is
-registered a cycle later and launches on the following falling edge, so it is stable through
-the DTC's transit after the reference edge that meets that divider edge. Both words move 2 ns
-after a reference edge, while the pulse-fed DTC is quiet (DR-4).
-
-**Band search.** The divider's edges are counted in the div domain by a 12-bit counter with a
-Gray-coded copy, synchronised into clk. With vctrl preset, four binary steps each wait 8 cycles
-and count over 64 cycles; then both bands that bracket the result are counted over 256 cycles
-and the nearer is kept (DR-6). The fourth step's band brackets the result whichever way its
-64-cycle count decides, so its count runs on to 256 cycles as one of the pair, and only the
-other band waits and counts anew. The search takes 746 cycles (2.98 µs), within its 3 µs share
-of the plan's budget; each band still waits 8 cycles after its switch.
-
-**Lock detection.** Windows of 256 cycles; a window is exact when it holds 256 divider edges.
-From calibrate on, lock rises at the end of an exact window in which bb was 1 in 32 to 224 of
-the cycles, and falls on a window that is not exact. Lock is counted, not read from bb runs
-(DR-3).
-
-**Offset loop.** `offset` integrates bb: a div edge early (bb = 1) counts down, and when the
-count reaches the integrator length trim steps by one and the count clears, so the pump's
-smaller current slows the ring. The length starts at 8 and doubles at each change of direction
-up to 64; it stays at 64 in locked operation, where the loop keeps running (DR-3, DR-23).
-
-**Sign-LMS.** Each update moves g by one step, up when bb equals the sign of the residue (taken
-about the mean of the residues the word visits), down otherwise: with g too small, high residues
-see div early. bb of a reference edge belongs to the code computed two cycles earlier, and the
-LMS delays the residue to meet it. The step is 128 >> (MU + 2·gear) LSBs of g. Updates are
-summed in blocks that span whole residue patterns, so a steady bb from an untrimmed offset adds
-nothing; a change of the blocks' sign raises the gear, and the second at gear 3 marks
-convergence. cal_fail rises when an update would take g above 511 codes (the DTC's range is
-short of a period) or below 0. Integer words and words within 1/64 of an integer calibrate at
-F = 16384 or 49152 with the same N, then g is scaled by the period ratio,
-g·(N·2^16 + F_cal)/(N·2^16 + F), and held (second review, case 1; DR-10, DR-26). Under SSC the
-tracking LMS runs at every word, its sign taken about ½, since the swept residues no longer step
-by F's lowest set bit.
-
-**Spread spectrum.** `ssc` carries the ramp R in units of 2^-24 of a ring period (8 bits below
-F's LSB), and `acc` sums the word {N, F, 8'h00} − R with its borrow into N: p = N − 16 + carry −
-borrow, and the residue's top 16 bits go to the DTC code and the LMS. The step per cycle,
-round(W·2^8·depth/4000) with W = N·2^16 + F, is round(W/3125) at 0.5 % and round(W/6250) at
-0.25 %, worked out as W·K/2^34 or /2^35 with K = ⌈2^34/3125⌉ by a 21-cycle shift-and-add on
-every write of SSC or the word; over N = 16 … 28 it rounds the depth by under 0.001 %. A type-2
-loop follows a frequency ramp with a constant PFD error that flips at each turn (DR-30), so
-`offset` adds a slope term s: a second integrator of bb taken against the ramp's direction,
-128 bb a step, and the trim applied is base + s in the down half and base − s in the up half.
-s clears when SSC is off; with SSC off the trim is the base alone.
-
-The reset test (`tests/test_reset.py`, Icarus) samples every output every 250 ps from reset
-through 2000 cycles after a second, mid-run reset with the clock, div, bb and the register port
-running: no sample is x or z. Yosys (`read_slang rtl/*.sv; synth -top krest_logic`) maps the
-logic with no latch, and Verilator's lint is clean.
-
-### Logic layout (`flow/`)
-
-The logic is placed and routed by the kit's stock OpenROAD flow (ORFS, platform asap7, RVT
-cells), run by `flow/flow.sh` as the `flow` bench. Synthesis maps to the slow corner's
-libraries, and timing repair works at the slow and fast corners together. The routed block has
-611 flip-flops and 612 tie cells of their unused set pins (6,911 instances in the flow's count,
-fill and tap cells included), on a die 46.5 µm square at 43.6 % utilisation. The
-pins of the loop's nets face the analog top on the left edge, and the register port and status
-face the die on the right (`flow/pins.tcl`).
-
-The constraints (`flow/krest_logic.sdc`, in ps and fF) follow the analog blocks' timing:
-
-| Path | Constraint | Why |
-|---|---|---|
-| clk | 4000 ps, 20 ps uncertainty | the 250 MHz reference |
-| div | 1250 ps | the divider clocks the Gray counter at up to 0.8 GHz while band search runs the ring fastest |
-| Gray count, div to clk | at most 1000 ps, no hold check | every bit must arrive within one div period |
-| rst_n, bb | false paths | asynchronous, synchronised inside |
-| p, d (falling-edge launch) | land 1.8 ns after the reference edge at the earliest, 300 ps before the next at the latest | the MMD latches p on div's edge and the DTC transits until 1.8 ns; both must be quiet across those |
-| register port | 30 % of the cycle on each side | the die's register bus |
-| b, trim, preset, bfast, hold, status | settle within the cycle, 800 ps before its end | static controls |
-
-The flow runs in two steps. After clock-tree synthesis, `flow/report.tcl` times the block at
-the slow and fast corners with the platform's wire RC on the placement and the same derate, and
-prints `cts_setup_slack_ps`. A block with negative setup slack there is not routed: that slack
-stands as `setup_slack_ps`, and the hold, design-rule and power figures are not printed, so
-their rows fail as unmeasured. This takes about 3 CPU-min where the routed flow takes about
-20, which is what the layout fault `pd_window_absolute` needs. Otherwise the flow routes, and
-`flow/report.tcl` times the routed block with its extracted parasitics, one corner loaded
-at a time, with a 5 % derate (early 0.95, late 1.05), and reports power at the typical corner.
-The power uses switching activity from a simulation of the routed netlist itself: the loop
-model closes around `6_final.v` with the kit's cell models, cold-starts at 6.0625 GHz and
-dumps 407 reference cycles of locked operation (`flow/activity.py`). The same run checks that
-the netlist locks and calibrates at the same times as the RTL. The cell models have no delays,
-so glitches are not counted and the combinational share is a lower bound.
-
-| Figure | Value | Limit | Row | Run |
-|---|---|---|---|---|
-| setup slack, slow corner (SS, 0.63 V, 100 °C) | 316.9 ps | ≥ 0 | logic_setup | flow bench |
-| setup slack, fast corner (FF, 0.77 V, 25 °C) | 553.4 ps | ≥ 0 | logic_setup | flow bench |
-| hold slack, slow corner | 66 ps | ≥ 0 | logic_hold | flow bench |
-| hold slack, fast corner | 20 ps | ≥ 0 | logic_hold | flow bench |
-| design-rule violations after routing | 0 | ≤ 0 | logic_drc | flow bench |
-| power at tt (TT, 0.7 V), locked at 6.0625 GHz | 0.449 mW | stretch | logic_power | flow bench |
-
-These figures come from the clean-clone rehearsal of `.ci/run` on commit 29d83eb, with the
-spread-spectrum logic, where the flow bench took 19.3 CPU-min (40.6 on edf50fa on a slower
-machine). The slack after clock-tree synthesis there was 296.5 ps at the slow corner and
-540.5 ps at the fast one. The worst setup path in the rehearsal on eb48c49 ran from
-bfast, launched on the falling edge, to the register port's rdata. The worst hold path ends at
-the sequencer's hold flop at the fast corner, repaired to a 30 ps margin before the derate.
-Vectorless activity (0.1 a cycle at the inputs, propagated) gives 3.7 mW for the same block,
-nearly all in the adders; the simulated figure replaces it. With the loop's 11.7 mW at tt the
-goal total_power_mw is 12.2 mW, within 32 mW (rehearsal on edf50fa).
-
-Note what the flow does not check:
-
-- The design-rule count is the detailed router's, over the routing layers and the cells' pins.
-  KLayout's asap7 deck is not run: it had not finished its front-end rules after 5.5 CPU-min on
-  this block. The cells' own front-end layers are the kit's, unchanged.
-- `make lvs` is not run, because it fails as installed. It would have compared the layout
-  extracted from the GDS with the flow's netlist, device by device and net by net, and found an
-  open or a short introduced by routing, fill or the GDS merge. The router reports shorts as
-  violations, and the flow stops if any net is left unrouted; nothing here checks the merged
-  GDS against the netlist.
-
-![The logic after routing (flow bench)](doc/img/logic_layout.png)
-
-### Real-number models (`model/`)
-
-The models describe the loop's analog blocks by their equations, one block a file, and
-`krest_rnm` closes them around the real logic of `rtl/`. They run under Icarus with a 1 fs
-resolution and are event-driven in the phase domain, so a 20 µs cold start takes about 1.5
-CPU-s:
-
-| Model | Equations and behaviour |
-|---|---|
-| `vco` | f = f_band(vctrl)·(1 + s·(m − 1))·(1 + k_T·(T − T0)); f_band is the band's tuning table, m the main current over its parked value, which settles to 1 + track with the bias filter's time constant (fast while `bfast` is high); the phase is integrated in closed form between events |
-| `track` | d(track)/dt = k·(vctrl − vdd/2), clamped to its span; with hold high it returns to park |
-| `lpf` | the filter's state updated exactly at each change of the pump current; preset pins vctrl and C1 at vdd/2 |
-| `pfd_cp` | tri-state PFD with its reset delay; up and down currents, trim and leakage, all following m |
-| `mmd` | div rises a delay after the ring completes 16 + p cycles, found by Newton's method on the closed-form phase; p latched on div |
-| `dtc` | dref rises the table's delay for the code after the reference edge |
-| `bbpd` | bb = 1 when div rose at least the offset before dref |
-
-`krest_rnm` counts as failures any unknown logic output after reset, vctrl outside the rails,
-and, once lock and cal_done are high in a steady case, either falling, vctrl leaving
-0.20 … vdd − 0.20 V or the code saturating without cal_fail. `model/params_nominal.svh` holds
-every parameter at the plan's design targets, used by the logic bench; the model bench writes
-the same names measured at its corner. `tests/test_rnm.py` checks the model on a 100 ps phase
-step: its response lies within 2.7 ps of a continuous-time linear loop with the same Icp, R,
-C1, C2 and Kv/f over 1 µs.
-
-### Phase noise of the ring (ISF estimate)
-
-ngspice has no periodic noise analysis and its devices are silent in a transient, so the
-ring's phase noise is an estimate by the Hajimiri–Lee impulse sensitivity function (ISF) method
-("VCO Phase Noise", ECEN620 Lecture 16, Texas A&M). `bench/isf.py` runs the ring at
-6.0625 GHz biased as in the loop (the switched-capacitor `bias`, `vco_bias`, `track` with hold
-high), with trap integration at 200 steps a cycle.
-
-- **ISF.** Each ring node is kicked at 64 phases of the cycle, and each starved inner node at
-  16, by 3 ps current pulses of 1 % of q_max, 32 kicks a transient with alternating signs,
-  two cycles apart. The first transient kicks the first node at every other phase (every
-  fourth in the model bench, which leaves out the half-charge check), four cycles apart, and
-  looks for a slow mode; with one, every run keeps four cycles and fits it out. The
-  phase shift of each kick comes from the edge times against a run without kicks:
-  Δφ = Γ(x)·Δq/q_max. Every run repeats the first node at half the charge, and Γ must agree
-  within 5 % of Γrms; it agrees within 0.5 to 0.6 %.
-- **Device noise.** At each of the 64 phases, each ring transistor is held at its terminal
-  voltages of the unkicked run and `.noise` of its drain current (sparse solver) is fitted to
-  S(f) = W + K/f. Its ISF is Γ(drain) − Γ(source).
-- **Combination.** L(Δf) = a_w/Δf² + a_f/Δf³, with a_w = Σ⟨Γ²·W⟩/(2·q_max²·(2π)²) and
-  a_f = Σ⟨Γ·√K⟩²/(2·q_max²·(2π)²); the 1/f³ corner is a_f/a_w, and
-  FoM = L(1 MHz) − 20·log10(f0/1 MHz) + 10·log10(P/1 mW) with P the ring's own power.
-
-The three ring nodes agree within 0.002 in |Γdc|/Γrms at every corner. Γdc is negative: a node
-is more sensitive while it falls than while it rises. The main footers carry the largest share
-of both noise terms. The bias chain's noise reaches the ring through the starvers' gates and is
-left to the budget's bias line.
-
-### Loop model and noise budget
-
-The figures that no transistor run can reach, cold-start lock, spurs after calibration, the
-bandwidth and phase margin at every planned frequency, and integrated jitter, come from the
-`model` bench, `bench/model.py`. At its corner it measures every block through the corner's
-netlist, writes the measurements as a parameter file of the real-number model, runs the model
-around the real logic, and adds the noise budget of `model/budget.py`.
-
-| Block | Measured by the model bench | Model parameter |
-|---|---|---|
-| ring, vco_bias, bias | all 16 bands at mid-window and four bands at seven points from 0 to vdd, track parked | tuning table `vco_f_hz` |
-| ring over temperature | the band nearest 6.0625 GHz at −40 °C, the corner and 125 °C | `vco_temp_coef` |
-| vco_bias, track | the pump's reference over vtr; the track's centre, span and gain | `track_*`, `vco_main_share` |
-| pfd, cp | up and down currents and the reset width at vdd/2, leakage, trim span, scaled to vbc's current | `cp_*`, `pfd_reset_delay_s` |
-| lpf | R, C1, C2 from the netlist at the corner's spread | `lpf_*` |
-| mmd | ck edge to div edge at 6.0625 GHz | `mmd_delay_s` |
-| pulse, dtc | 18 codes in one transient, the 512-entry table from each bit's weight and a cubic bow | `dtc_delay_s` |
-| bbpd | the last four skews of the block check, down to 0.05 ps: every decision right, the longest decision time | `bbpd_offset_s`, `bbpd_delay_s` |
-
-The linear loop is G(s) = Icp·Z(s)·(Kv/f)·f_ref/s · e^(−sτ)/(1 + s/ω_fine), with
-Z(s) = (1 + sRC1)/(s(C1 + C2)(1 + sRCs)), Cs = C1·C2/(C1 + C2). τ is the divider's delay plus
-half a reference period, and ω_fine the fine path's pole. Each planned frequency is evaluated at
-the lock point the model's own cold start reaches, with Kv/f measured there on the transistor
-ring. The bandwidth is the closed loop's −3 dB frequency and the phase margin 180° plus the
-phase of G where |G| = 1.
-
-The noise budget shapes each source to the output and integrates from 10 kHz to 100 MHz at
-6.0625 GHz. The ring-side sources pass 1/(1 + G), the reference-side ones G/(1 + G):
-
-| Source | Input |
-|---|---|
-| ring | L(f) of the ISF estimate above, recomputed at the corner |
-| bias | `.noise` of a stage's starver current from bias, vco_bias (filter resistors included) and track, times f_out·d ln f/d ln I |
-| r | the filter resistor's 4kTR divided onto vctrl |
-| pump | `.noise` of the pump's output current, on for the reset width each cycle, off otherwise |
-| dtc | rounding of (1 − r)·g, the table's nonlinearity, and the DTC's thermal jitter scaled from the ring |
-| divider | the divider's thermal jitter scaled from the ring |
-| offset | the offset loop's trim toggling between two codes |
-| lms | the wander of the live g after cal_done |
-
-Every jitter figure is the model's loop applied to ISF estimates and `.noise` spectra: none is
-a measured random jitter.
-
-The phase-noise plot under Results is drawn by `model/budget.py` from the budget inputs that
-the model bench at tt writes into its run folder.
-
-## Verification
-
-`signoff run signoff/krest.toml` judges every row at the typical, slow and fast corners (tt
-0.70 V 25 °C, ss 0.665 V 125 °C with R and C at 1.2×, ff 0.735 V −40 °C with R and C at 0.8×),
-and the band and divider rows at −40 and 125 °C at each. Its benches are plain ngspice decks
-driven by one Python script each in `bench/`, one ngspice thread a run, fixed seeds, counts
-rather than seconds; each prints `cpu_s`. Benches share no results: each measures what it
-needs in its own run folder.
-
-| Bench | What it runs | Rows |
-|---|---|---|
-| `band` | the ring's frequency per band over the control window; the band held after lock with the track running, from both temperature ends, over −40 … 125 °C and ±5 % supply | range_low, range_high, band_overlap, band_hold |
-| `isf` | the ring's ISF by charge kicks and its device noise along the cycle | isf_dc, ring_fom |
-| `model` | the block fit and the real-number model: cold starts at 4.0, 5.0, 6.0625 and 7.0 GHz, the spur words from a cold g with the track held, SSC at 0.5 % at 5.0, 6.0625 and 7.0 GHz, the review cases, the noise budget | jitter, spur, lock_time, bandwidth, phase_margin, supply_jitter, the ssc rows and the review cases' rows |
-| `loop` | the block fit, then the loop with the logic in it, from the measured state with dref's first edge 100 ps late, in the specification's two-run form (200 reference cycles of the transistor blocks around a behavioural ring and divider, then ten cycles of the whole transistor loop, dref late, early, and late again with SSC at 0.5 % stepping the word every cycle); the model's response to the same step | lock_typical, lock_transistors, power, model_match, the ssc_check rows |
-| `logic` | the real logic around the models at nominal parameters, fourteen self-checking cases, four of them SSC's | logic, cal_short_flagged |
-| `loopgain` | the linear loop at the band bench's lock points, at tt (the short bench of the loop filter's fault) | loopgain_bandwidth, loopgain_margin |
-| `dtc` | the pulse and DTC under mismatch, driven as in the loop: the nominal copy and 16 fixed seeds in one transient of 20 codes, each seed's 512-entry table fitted to them | dtc_range, dtc_inl, dtc_fundamental, dtc_table_fit |
-| `mmd`, `dtc_edge`, `bias_start` | the design review's block cases | mmd_divides, dtc_one_edge, dtc_quiet_at_launch, bias_settle |
-| `supply` | a deck (`bench/supply.sp`): the ring and its bias with vctrl, vbr and vtr held, a 10 mV step on vdd, then a 10 mV 100 MHz tone; the `.ac` from vdd to the ring's four gates; its post script fits the tone | supply_pushing |
-| `supply_paths` | a deck (`bench/supply_paths.sp`): the pulse and DTC at mid code and the MMD from an ideal clock under the same step; the model bench runs it again for its supply line, so `signoff run` leaves it out (it has no row) | none |
-| `flow` | the logic through the stock OpenROAD flow: timed after the clock tree and routed only with positive setup slack there, then timed at the slow and fast corners with a 5 % derate, power at tt from simulated activity | logic_setup, logic_hold, logic_drc, logic_power |
-
-**The transistor loop.** The loop bench measures its start at its corner: band and vctrl from
-the band bench's tuning, corrected until the ring, loaded as in the loop, runs within 5e-5 of
-6.0625 GHz; C1 and C2 at vctrl; the switched-capacitor reference and the parked track at their
-operating points; g from the DTC's delay per code; the logic written to `resume` with the track
-parked and the LMS frozen. A probe slice finds div's first edge, and the reference is placed so
-that dref's first edge comes 100 ps after it. ref_in comes through two of the kit's inverters,
-and the logic's outputs drive the analog inputs through the kit's inverters sized as output
-cells. `phase_err_ps` is the rms about its mean of the PFD time error (dref rising − div rising,
-one value a reference cycle) over the last 0.3 µs; `settle_ns` is the time after which its
-4-cycle mean stays within 5 ps of its final mean; `step_err_pct` compares the transistors' and
-the model's 4-cycle means cycle by cycle. For the model's run the bench fits only what a step
-from lock reads: the start band's tuning as a line through 6.0625 GHz at the start vctrl with
-the measured Kv/f, the pump at the start vctrl scaled to vbc's current, the filter, and the DTC
-codes the word uses; the rest stays at the nominal parameters.
-
-**The two-run form.** The whole transistor loop takes over 30 CPU-min at every corner in CI
-(34.9 at tt in the clean-clone rehearsal of `.ci/run` on commit e7248d2, 34.4 at ss in an
-earlier one; at ff it did not finish within 45 minutes with gear, and trap stops at 16 ns), so
-the specification's two runs serve in its place, and the bench prints `two_run = 1`:
-
-- The settling run keeps every transistor block of the loop but the ring, the divider and the
-  output buffer. The ring becomes a phase integrator fitted at the corner (the loaded ring's
-  frequency at the start vctrl and the measured Kv/f), and the divider a model that counts
-  16 + p with p latched on div's edge, compiled into the logic's Icarus image
-  (`bench/cosim/krest_settle.sv`), so that the deck holds one `d_cosim` instance. The bench
-  checks that the ring's phase moves a whole 16 … 31 cycles from each div edge to the next
-  (`settle_div_whole` of `settle_div_intervals`). The run takes the same 100 ps step for 200
-  cycles, with a 4 ps maximum step, and gives `phase_err_ps`, `settle_ns` and `step_err_pct`
-  at that corner.
-- The transistor check runs ten reference cycles of the whole transistor loop from the same
-  start, once with dref 20 ps late and once 20 ps early. It prints the divider intervals that
-  counted 16 + p (`check_counted` of `check_intervals`, both runs), each run's first error and
-  the mean of its last three, the gap between the two runs at both ends
-  (`check_gap_first_ps`, `check_gap_last_ps`), the late run's vctrl move less the early run's
-  (`check_dvctrl_mv`), and the late run's supply power over its last five cycles (`power_mw`;
-  the row power holds tt only). The difference of the two runs is the loop's correction: what
-  they share, the start's own settling and the integration's frequency error, drops out. (The
-  loop bench's loaded-ring deck at ff, from `signoff sim signoff/krest.toml loop --corner ff`
-  and run by hand with each method, gives 6.0625 GHz with trap and 6.0420 GHz with gear.) The
-  bench fails unless every interval counts right, the gap shrinks and vctrl moves down in the
-  late run against the early one.
-- The SSC check (`ssc_check` in `bench/loop.py`) runs the late run again with SSC at 0.5 %,
-  so that the word steps every reference cycle. The bench wrapper writes SSC = 2 before CTRL
-  and holds the lock detector's flag (its LOCK parameter, a `force` in the wrapper only), so
-  that go, lock and cal_done, comes at resume; its set-up burst of 57 edges lets the step's
-  multiply finish and the ramp run 24 steps before the reference. The bench reads p at each
-  div edge and d at each reference edge on the transistor nets and compares them with the
-  accumulator's for the word less the ramp (`meas.swept_codes`, the ramp from its step
-  round(W/3125) = 509 and its first edge; `tests/test_ssc_check.py` holds the reference to
-  sequences of known answer and to the wrapper's codes). It prints the intervals that did not
-  count 16 + p (`ssc_check_bad_intervals`), the codes that are not the swept word's
-  (`ssc_check_code_mismatch`), the cycles whose codes differ from the unswept word's
-  (`ssc_check_swept_cycles`), and the PFD error less the late run's against the phase of the
-  two runs' codes (the ideal profile T_vco·ΣR with their rounding) through the loop's measured
-  step response (the late run less the early one), in 4-cycle means and DTC codes
-  (`ssc_check_follow_codes`, at most half a code). Single cycles differ by 1 to 3 ps: the SSC
-  run carries a cycle later than the late run, and the divider's edge comes 0.6 to 0.9 ps
-  later after a count of 25 than of 24 (`notes/failures.md`). The bench fails on any wrong
-  count or code, on no swept cycle or on the trim moving. At ff the means leave the codes'
-  phase by 0.83 of ff's 0.61 ps code, a miss on the pending list (`ssc_check_follow`). The run
-  adds 2.1 to 4.9 CPU-min a corner (rehearsal on commit 29d83eb).
-
-The whole transistor loop at tt, 200 cycles with trap integration, runs outside CI as `make
-loop-whole` (`doc/runs/loop_whole_tt.txt`; see "Set-up and commands"). On commit fb6c3eb it
-settled in 436 ns to 0.86 ps rms about its mean, locked at 11.74 mW, in 28.8 CPU-min (run
-beside the release's sign-off). The settling run uses
-trap at every corner (with gear at ff its time step collapsed at div's edges). The transistor
-check at ff runs gear: with trap, Newton fails at the bias block's enable node, which rests
-within 1 µV of vss, at some divider edges. A looser voltage tolerance would move the tt
-figures, so it is not used (`notes/failures.md`).
-
-**Locked frequency and static offset (DR-28, DR-29).** `f_locked_ghz` averages div's edges over
-the last whole number of the word's residue patterns in the window (2^16/gcd(F, 2^16) reference
-cycles, 4 at 6.0625 GHz), so a fractional word reads its own frequency. A window cut inside a
-pattern read 6.0609 GHz before. Read this way, the fb6c3eb waveform of `make loop-whole` gives
-6.062551 GHz, and `tests/test_meas.py` checks the reader on a synthetic accumulator divider.
-
-The whole transistor loop at tt ends its 200 cycles at +7.4 ps mean PFD error (`make
-loop-whole` on fb6c3eb), but little of that is an offset of the pump. The off bits of the
-ring's band bank leave their capacitors' plates floating. The bench starts them at vdd/2, far
-from where they settle, so at a held vctrl the ring speeds up by about 5 MHz/µs while they
-settle (an open-loop run of the loop-whole ring from the same start, 0.8 µs). The loop follows
-that drift with vctrl falling 1.0 mV/µs, which needs about 7 to 8 ps of steady error. The
-pump's own static offset is small. At the lock point the down current is 0.5 % above the up
-current, −0.26 ps over the 49.6 ps reset overlap, and the trim DAC's zero code leaks 31 nA into
-vctrl, +0.86 ps, so about +0.6 ps in all (the model bench's pump measurement at the lock vctrl,
-tt). The model's pump carries this offset. The loop bench prints it as
-`static_offset_model_ps` and the model's mean error over the transistors' window as
-`phase_err_mean_model_ps`, beside the transistors' `phase_err_mean_ps`, and it prints
-`vctrl_slope_mv_us`, whose steady error is −Ctot·slope·Tref/Icp. The offset loop takes the
-offset out after calibration. It moves the trim one step per 64 bang-bang decisions until the
-mean error sits at the flop's threshold. In a 400-cycle settling run at tt (the loop bench's
-settling form run longer by hand, not part of CI) the error held +0.76 to +0.82 ps from 1.0 to
-1.2 µs, and the trim had moved from 32 to 30 by 1.43 µs.
-
-**The logic bench.** Each case checks that lock and cal_done come and stay, that the frequency
-is within 20 ppm of the word, that cal_fail stays low and vctrl ends inside the window, and that
-g ends within 3 % of the DTC's true codes per period:
-
-| Case | Word | What it adds |
-|---|---|---|
-| cold starts | 16, 20, 24 + 1/4, 28 | integer words calibrate at the quarter word and scale g (DR-10, DR-26); 6.0625 GHz calibrates from the reset g, 25 % high |
-| band boundary | 24 + 18041/65536 | the target midway between two bands (DR-6) |
-| new word, warm | 24.25, then 22.5 | the die warmed to 125 °C with the track moved, then a new word (DR-22) |
-| loss of lock, warm | 24.25 | the same, then vctrl pulled low: lock falls and comes back (DR-22) |
-| near-integer words | 24 + 1/1024, 23 + 255/256 | from a cold g 20 % high (second review, case 1) |
-| short DTC range | 24.25 | a DTC step of 0.3 ps, 153 ps of range against a 165 ps period: cal_fail must rise |
-| SSC refused | 16 + 1/16 at 0.5 %, code 3 | SSC stays off, ssc_refused set, lock and cal_done held (DR-27) |
-| new word under SSC | 24.25, then 16.0625, then 28.0625 | 16.0625 refused and relocked; 28.0625 relocked and spread 0.50 % (DR-27) |
-| SSC at F = 0 | 28, 20 | the quarter-word calibration, g within 3 % of true, then the ramp (DR-26) |
-| SSC during calibration | 24.25 | SSC written in calibration starts at lock |
-
-The reset test (`tests/test_reset.py`) fails on any unknown logic output after reset, and
-`tests/test_rtl.py` closes the logic around a behavioural loop of its own.
-
-**Crossings.** `make crossings` runs every block's shortest bench once, outside CI, at the four
-crossings of the ranges: ss at −40 °C and 0.665 V, ff at 125 °C and 0.665 V, ss with rfac = cfac
-= 0.8 and ff with rfac = cfac = 1.2. The signoff benches are band, bias_start, mmd, dtc_edge,
-loopgain and now outbuf, and the standalone checks are those of the pump and the bang-bang flop
-(the records below also hold the retired output-buffer check). Each crossing is one point:
-temperature, supply, rfac and cfac are all set, so the rows that hold two temperatures at a
-corner hold the crossing's one. The records are `doc/runs/crossing_*.txt`. Every signoff row is
-met at every crossing. The closest are the loop's bandwidth and phase margin at ss with low
-passives, 3.79 MHz and 54.1°, and range_high at ss −40 °C, 7.58 GHz. Two standalone figures
-missed the plan's targets in those records:
-
-- clk_out's duty cycle at 7 GHz was 57.0 % at ss −40 °C and 55.0 % at ss with low passives,
-  as it was 55.7 % at ss itself, from the retired check's ideal input edge. Through the ring's
-  tap inverter the outbuf bench gives 48.92 % at ss −40 °C, 50.86 % at ss 125 °C with low
-  passives and 51.77 % at ff 125 °C, 0.665 V with low passives (`signoff sim
-  signoff/krest.toml outbuf` with the crossing's `--corner` and `--at` settings; see "Output
-  buffer and clock spine"). The ff −40 °C crossing with high passives was not run through it,
-  and `make crossings` has not been run again since.
-- Preset leaves vctrl 41 mV below vdd/2 at ss with low passives and 21 mV above it at ff with
-  high passives, because the divider's resistors follow rfac and its switches the transistors.
-  Band search and acquisition start from it. The model's cold starts run at the plain corners
-  only, so no run here starts from these crossings' preset.
-
-**Faults.** Each fault is a patch applied to a copy of the project, and `signoff run` checks
-that it turns a passing row into a failing one. The spread-spectrum fault is aimed at the logic
-bench, the model's shortest SSC runs at nominal parameters: a fault on the model rows reruns
-the whole model bench at three corners, about 70 CPU-min on this machine.
-
-| Fault | The slip | Caught by |
-|---|---|---|
-| `dtc_code_sign` | the DTC code from the residue itself, round(r·g), the sign error of DR-1 | row logic (64 failures against 0 in the clean-clone rehearsal of `.ci/run` on commit 29d83eb) |
-| `lpf_c2_large` | the loop filter's C2 at C1/4 instead of C1/16, its pole near the crossover | row loopgain_margin (39° against 60°) |
-| `pulse_rc_long` | the one-shot's C1 at 1 pF instead of 100 fF, its RC a decade long: the DTC passes the whole high phase, the plain DTC of DR-4 | row dtc_quiet_at_launch (21 late cycles of 21 against 0, at tt, ss and ff) |
-| `ssc_step_shift` | the SSC ramp's step for 0.5 % shifted by one bit too few, so the 0.5 % code spreads 1.0 % | row logic: the logic bench's depth cases read 1.000, 0.9997 and 1.000 % against 0.45 … 0.55 % (3 failures against 0), in the clean-clone rehearsal of `.ci/run` on commit edf50fa |
-| `pd_window_absolute` | in the flow's constraints, the latest landing of p and d written as the time they must land by (3.7 ns) instead of the margin before the next reference edge (300 ps) | row logic_setup: −2089.0 ps after clock-tree synthesis, where the flow stops without routing (177.4 CPU-s), against 316.9 ps routed, in the clean-clone rehearsal of `.ci/run` on commit 29d83eb |
-
-The figures of `pulse_rc_long` come from `signoff sim signoff/krest.toml dtc_edge --corner
-tt,ss,ff -j 1` at commit 15dbd53, once on a copy with the patch applied and once without. With
-the fault the DTC's latest output fall comes 2.09 to 2.20 ns after the reference edge, against
-0.73 to 1.62 ns without it, and its edge count stays 0: only the new row sees it. The fault's three runs
-take 1.85 CPU-min (cpu_s 34.7, 33.3 and 42.8 s at tt, ss and ff).
-
-**Measurement code.** `bench/meas.py` holds the edge, phase-error and power measurements, the
-ISF extractor, the integrated-jitter integral and the spur finder. `tests/test_meas.py` checks
-each on signals of known answer (a known phase shift, a profile with a known integral, unequal
-spurs in both orders) and checks that missing or garbled input fails.
-`tests/test_budget.py` checks the loop equations on loops solved by hand, and
-`tests/test_rnm.py` the model's phase step against a linear loop.
-
-## Set-up and commands
-
-Two commands do all the set-up on a fresh machine of this project's kind (Debian with the EDA
-tools below on PATH):
-
-- `make datasheet` installs the Python packages the benches import, runs the band, isf, model,
-  loop, logic and flow benches at the typical corner through `signoff sim`, and writes the
-  results table above, `doc/runs/` and the plots in `doc/img/`.
+laid out, so the area is an estimate from the netlists (`make area`,
+[doc/runs/area.md](doc/runs/area.md), which holds the table by block). It assumes a thin-oxide
+MOS capacitor of 10 fF/µm², a 500 Ω/sq high-resistance layer 0.2 µm wide, and a fin of
+54 nm × 27 nm × 3 for contacts and spacing. The logic's routed die comes from the flow. On these
+assumptions KREST takes about 0.112 mm² (112,089 µm²: analog 109,924 µm², logic 2,165 µm²), and
+the capacitors alone take 90 % of it. Four elements dominate: the ring bias's gate filter
+capacitors, 2 × 300 pF with their splits (54 %), the loop filter's C1, 270 pF (24 %), the
+track's 60 MΩ bias resistor, 120,000 squares (9 %), and the track's 80 pF capacitor (7 %); how
+each would shrink is in the [design notes](doc/design.md#area).
+
+The figures are `make area` on commit edf50fa's tree, with the logic's die from the flow record
+of the rehearsal of `.ci/run` on that commit ([doc/runs/flow_tt.txt](doc/runs/flow_tt.txt),
+whose die of 2165.1 µm² the rehearsal on 29d83eb repeats).
+
+## Commands
+
+On a fresh machine of this project's kind (Debian with the tools below on PATH):
+
+- `make datasheet` installs the packages in `requirements.txt`, runs the band, isf, model, loop,
+  logic, flow, supply and supply_paths benches at the typical corner through `signoff sim` (the
+  model bench fits the real-number model and runs it), then draws the plots in `doc/img/` and
+  writes the results table above and `doc/runs/`.
 - `make test` runs the tests of the measurement code, the model and the logic, then
-  `signoff run signoff/krest.toml`, then prints the pending list.
+  `signoff run signoff/krest.toml` over every corner, then prints the pending list.
 
-Other targets:
-
-| Command | What it does |
-|---|---|
-| `make model FREQ=5.5` | the model's cold start, spur and jitter at the word nearest FREQ (GHz), at tt; the jitter by source is in `budget.json` in its run folder |
-| `python3 doc/table.py --cpu build/signoff/krest REFERENCE_CPU_S "RUN"` | after a whole `signoff run`, the run's CPU by bench, deck and fault, its total and its ratio to the frozen CPU reference's `reference_cpu_s`, taken alone on the same machine, into `doc/runs/cpu.md`; the reference is not part of CI |
-| `make loop-whole` | the whole transistor loop at tt, 200 reference cycles from dref's first edge 100 ps late, with no model, recorded in `doc/runs/loop_whole_tt.txt`; about 30 CPU-min |
-| `make dtc-off` | the transistor loop at tt with the DTC on and with its code held at 0 (DR-1), recorded in `doc/runs/dtc_off_tt.txt`; about 50 CPU-min |
-| `make dtc-sweep CORNER=tt SEED=2` | the DTC's 512 codes in one transient for the nominal copy and one mismatch seed, and each table fitted to the dtc bench's 20 codes checked against the codes left out of the fit, recorded in `doc/runs/dtc_sweep_CORNER.txt`; about 13 CPU-min |
-| `make dtc-spur CORNER=tt` | the dtc bench at one corner, then the model's spur words there with the DTC table of its worst-INL seed, recorded in `doc/runs/dtc_spur_CORNER.txt`; about 25 CPU-min |
-| `make wires2` | the whole sign-off with every local net's wire load doubled; each row's worst figure goes to `doc/runs/wires2.txt` |
-| `make crossings JOBS=2` | every block's shortest bench once at each crossing of the ranges (ss at −40 °C; ff at 125 °C and 0.665 V; ss with rfac = cfac = 0.8; ff with rfac = cfac = 1.2), misses included, recorded in `doc/runs/crossing_NAME.txt` |
-| `make supply-tones CORNER=tt` | the supply deck with tones at 1, 3, 10 and 30 MHz, one period each, against the model's k(f) from the step and the `.ac` (DR-32), recorded in `doc/runs/supply_tones_CORNER.txt`; about 15 CPU-min |
-| `make area` | the area estimate by block from `spice/` and the flow's record, written to `doc/runs/area.md` |
-| `make check-blocks` | the design review's block cases and the outbuf bench at every corner, the pump check at every corner, the bang-bang flop check at tt |
+The other targets (the whole transistor loop, the DTC sweeps, the crossings, doubled wire loads,
+supply tones, the area) are listed with the [benches](doc/design.md#other-targets).
 
 ### Tools the project needs
 
@@ -1248,17 +504,3 @@ Other targets:
   `read_slang`, for the logic's layout (`flow/`).
 - Python 3.11 with numpy, scipy, matplotlib and pytest, installed by the make targets and by
   `.ci/run` from `requirements.txt`.
-
-### Where things are
-
-| Folder | What |
-|---|---|
-| `spice/` | one leaf block a file; `mmd.sp` and `krest_top.sp` are the levels above |
-| `rtl/` | the logic, one module a file |
-| `flow/` | the logic's place-and-route flow: ORFS configuration, constraints, pin sides, the timing and power report, the activity run |
-| `model/` | the real-number models, `krest_rnm`, the runner `rnm.py`, the noise budget `budget.py` |
-| `bench/` | the bench scripts, the measurement code (`meas.py`), the ngspice runner (`sim.py`), the `d_cosim` wrapper (`cosim/`) |
-| `signoff/` | the configuration, the locked limits (a copy of the specification's), the pending list |
-| `tests/` | tests of the measurement code, the model, the budget and the logic; `faults/` holds the planted faults |
-| `doc/` | the design review table (`design_review.rst`), the generators of the tables and plots, `runs/` and `img/` |
-| `notes/failures.md` | each design failure met: what failed, its cause, its fix |

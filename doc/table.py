@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""The README's tables of results (generator of doc/runs/*.txt and the README blocks)."""
+"""The datasheet's tables of results (generator of doc/runs/*.txt, the README's blocks and
+doc/design.md's)."""
 
 import re
 import sys
@@ -11,9 +12,12 @@ LIMITS = ROOT / "signoff" / "krest.limits.toml"
 CONFIG = ROOT / "signoff" / "krest.toml"
 RUNS = ROOT / "doc" / "runs"
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
-BEGIN, END = "<!-- results:begin -->", "<!-- results:end -->"
 CBEGIN, CEND = "<!-- corners:begin -->", "<!-- corners:end -->"
 WBEGIN, WEND = "<!-- wires:begin -->", "<!-- wires:end -->"
+PBEGIN, PEND = "<!-- cpu:begin -->", "<!-- cpu:end -->"
+DESIGN = ROOT / "doc" / "design.md"
+RESULT = re.compile(r"^(?P<value>[-+0-9.eE]+) ?(?P<unit>[^ (]*) \((?P<limit>[^)]*)\) at (?P<where>[^;]+)"
+                    r"(; (?P<n>\d+) values from (?P<lo>\S+) to (?P<hi>[^,\s]+)(, (?P<out>\d+) outside)?)?$")
 BENCHES = ("band", "isf", "model", "loop", "logic", "flow", "supply", "supply_paths")
 # Benches with no row, which `signoff run` leaves out
 ROWLESS = ("supply_paths",)
@@ -23,20 +27,6 @@ SOURCE = {"band": "schematic", "isf": "ISF estimate", "model": "model", "loop": 
           "dtc_edge": "schematic", "bias_start": "schematic", "flow": "extracted layout",
           "dtc": "schematic", "outbuf": "schematic", "supply": "schematic",
           "supply_paths": "schematic"}
-# Figures shown beside the rows
-EXTRA = {
-    "band": ["kvf_lo", "kvf_mid", "kvf_hi", "fabs_ghz", "band_step_max_pct", "power_mw",
-             "cpu_s"],
-    "isf": ["pn1m_dbc", "f1f3_khz", "cpu_s"],
-    "model": ["jitter_ring_ps", "jitter_bias_ps", "jitter_r_ps", "jitter_pump_ps",
-              "jitter_dtc_ps", "jitter_divider_ps", "jitter_lms_ps", "cpu_s"],
-    "loop": ["settle_ns", "phase_err_mean_ps", "phase_err_mean_model_ps", "static_offset_model_ps",
-             "vctrl_slope_mv_us", "f_locked_ghz", "cpu_s"],
-    "logic": ["cpu_s"],
-    "flow": ["cpu_s"],
-    "supply": ["f_ring_ghz", "kvdd_tone_100m", "main_n_1m", "main_p_1m"],
-    "supply_paths": ["ref_ps_per_mv", "div_ps_per_mv"],
-}
 
 
 def figures(log):
@@ -122,9 +112,11 @@ def all_specs():
 
 
 def table(found, what):
+    """The rows judged in the typical-corner runs; every other figure a run printed stands in
+    its doc/runs/BENCH_WHERE.txt."""
     specs = all_specs()
-    rows = [f"Runs: {what}.", "", "| Figure | Value | Limit | Row | Source | Run |",
-            "|---|---|---|---|---|---|"]
+    rows = [f"Runs: {what}. Every other figure each run printed is in doc/runs/BENCH_WHERE.txt.",
+            "", "| Figure | Value | Limit | Row | Source | Run |", "|---|---|---|---|---|---|"]
     for (bench, where), figs in sorted(found.items()):
         run = f"{bench}, {where.replace('_temp_', ' ').replace('_', ' ')}" + (" °C" if "temp" in where else "")
         for spec in specs:
@@ -132,10 +124,11 @@ def table(found, what):
             if b == bench and name in figs:
                 rows.append(f"| {name} | {shown(figs[name])} {spec.get('unit', '')} | "
                             f"{limit_text(spec)} | {spec['name']} | {source(bench, name)} | {run} |")
-        for name in EXTRA.get(bench, []):
-            if name in figs:
-                rows.append(f"| {name} | {shown(figs[name])} | — | — | {source(bench, name)} | {run} |")
     return "\n".join(rows)
+
+
+def where_text(where):
+    return where.replace(" temp=", " ") + (" °C" if "temp=" in where else "")
 
 
 def corners(run, what):
@@ -145,39 +138,41 @@ def corners(run, what):
     specs = {s["name"]: s for s in all_specs()}
     items = report["checks"]["spec"]["items"]
     rows = [f"From {what}; verdict of that run: {report['verdict']}.", "",
-            "| Row | Limit | Source | Result |", "|---|---|---|---|"]
+            "| Row | Limit | Source | Verdict | Worst | At | Range (runs) |",
+            "|---|---|---|---|---|---|---|"]
     for it in items:
         name = it["name"].split("/")[0]
         spec = specs.get(name)
         if spec is None:
             sys.exit(f"report row {it['name']} is in no configuration")
-        lim = f"{limit_text(spec)} {spec.get('unit', '')}"
+        m = RESULT.match(it["text"])
+        if m is None:
+            sys.exit(f"report row {it['name']}: unreadable result {it['text']!r}")
+        lim = f"{limit_text(spec)} {spec.get('unit', '')}".strip()
         if spec.get("stretch"):
             lim += " (stretch)"
         source = SOURCE.get(spec["figure"].split(".")[0], "schematic")
-        rows.append(f"| {it['name']} | {lim} | {source} | "
-                    f"{it['status']}: {it['text'].replace('|', '/')} |")
-    rows += ["", "CPU of each bench in that run (`cpu_s`, CPU-minutes), by corner and temperature:", "",
-             "| Bench | Runs | CPU-min each | CPU-min in all |", "|---|---|---|---|"]
-    total, unfinished = 0.0, 0
-    for bench in sorted(p.name for p in (Path(run) / "spec").iterdir() if p.is_dir()):
-        runs = sorted(p for p in (Path(run) / "spec" / bench).iterdir() if p.is_dir())
-        if runs and not any((where / "command.log").exists() for where in runs):
-            # a deck bench (outbuf): ngspice prints no cpu_s figure
-            rows.append(f"| {bench} | {len(runs)} | a deck, no cpu_s printed | — |")
-            continue
-        cpu = {}
-        for where in runs:
-            figs = figures(where / "command.log") if (where / "command.log").exists() else {}
-            cpu[where.name] = figs["cpu_s"][-1] / 60 if "cpu_s" in figs else None
-        done = [v for v in cpu.values() if v is not None]
-        unfinished += len(cpu) - len(done)
-        total += sum(done)
-        each = ", ".join(f"{k.replace('_temp_', ' ')} " + (f"{v:.1f}" if v is not None
-                         else "did not finish") for k, v in cpu.items())
-        rows.append(f"| {bench} | {len(cpu)} | {each} | {sum(done):.1f} |")
-    rows.append(f"| all | | | {total:.1f}" + (f", and {unfinished} run that did not finish"
-                                             if unfinished else "") + " |")
+        span = f"{m['lo']} … {m['hi']} ({m['n']})" if m["n"] else "one run"
+        if m["out"]:
+            span += f", {m['out']} outside"
+        rows.append(f"| {it['name']} | {lim} | {source} | {it['status']} | "
+                    f"{float(m['value']):.4g} {m['unit']} | {where_text(m['where'])} | {span} |")
+    return "\n".join(rows)
+
+
+def bench_cpu(run, what):
+    """Each bench's CPU in a whole `signoff run`, by corner and temperature."""
+    rows = [f"From {what}: each run's `cpu_s`, or a deck's time from its deck file to its last "
+            "log (see run_cpu).", "",
+            "| Bench | Runs | CPU-min each | CPU-min in all |", "|---|---|---|---|"]
+    total = 0.0
+    for bench in sorted(p for p in (Path(run) / "spec").iterdir() if p.is_dir()):
+        runs = sorted(p for p in bench.iterdir() if p.is_dir())
+        cpu = {where.name: run_cpu(where)[0] / 60 for where in runs}
+        total += sum(cpu.values())
+        each = ", ".join(f"{k.replace('_temp_', ' ')} {v:.1f}" for k, v in cpu.items())
+        rows.append(f"| {bench.name} | {len(cpu)} | {each} | {sum(cpu.values()):.1f} |")
+    rows.append(f"| all | | | {total:.1f} |")
     return "\n".join(rows)
 
 
@@ -345,9 +340,9 @@ def cpu_record(build, reference_s, what):
     print(f"table: {len(parts)} parts, {total / 60:.1f} CPU-min, ratio {total / reference_s:.1f}")
 
 
-def replace_block(text, begin, end, body, source):
+def replace_block(text, begin, end, body, source, name="README.md"):
     if begin not in text or end not in text:
-        sys.exit(f"README.md has no {begin} marker")
+        sys.exit(f"{name} has no {begin} marker")
     head, rest = text.split(begin, 1)
     _, tail = rest.split(end, 1)
     return head + f"{begin}\n<!-- Written by doc/table.py from {source}. -->\n\n{body}\n\n{end}" + tail
@@ -356,15 +351,21 @@ def replace_block(text, begin, end, body, source):
 def main():
     readme = ROOT / "README.md"
     text = readme.read_text()
+    design = DESIGN.read_text()
     args = sys.argv[1:]
     if len(args) in (2, 3) and args[0] == "--run":
         what = args[2] if len(args) == 3 else ("`signoff sim signoff/krest.toml band isf model "
                                                "loop logic flow --corner tt` (make datasheet)")
-        text = replace_block(text, BEGIN, END, table(collect(args[1], what), what),
-                             "the typical-corner runs named below; the figures are also in doc/runs/")
+        body = table(collect(args[1], what), what)
+        (RUNS / "results_tt.md").write_text(
+            "<!-- Generated by doc/table.py --run from the typical-corner runs; do not edit. -->\n\n"
+            "# Results at the typical corner\n\n" + body + "\n")
+        return
     elif len(args) == 3 and args[0] == "--corners":
         text = replace_block(text, CBEGIN, CEND, corners(args[1], args[2]),
                              "the report of a whole `signoff run`")
+        DESIGN.write_text(replace_block(design, PBEGIN, PEND, bench_cpu(args[1], args[2]),
+                                        "a whole `signoff run`'s folders", "doc/design.md"))
     elif len(args) in (3, 5) and args[0] == "--wires2":
         record_wires2(*args[1:])
         return
@@ -372,8 +373,10 @@ def main():
         cpu_record(args[1], float(args[2]), args[3])
         return
     elif len(args) == 3 and args[0] == "--wires":
-        text = replace_block(text, WBEGIN, WEND, wires(args[1], args[2]),
-                             "a whole `signoff run` and doc/runs/wires2.txt")
+        DESIGN.write_text(replace_block(design, WBEGIN, WEND, wires(args[1], args[2]),
+                                        "a whole `signoff run` and doc/runs/wires2.txt",
+                                        "doc/design.md"))
+        return
     else:
         sys.exit('usage: doc/table.py --run RUN_DIR ["WHAT"] | --corners RUN_DIR "WHAT" | '
                  '--wires2 RUN_DIR "WHAT" [RERUN_DIR "WHAT"] | --wires RUN_DIR "WHAT" | '

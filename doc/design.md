@@ -746,7 +746,75 @@ the loop deck does, and the ff figures of those two benches in the table come fr
 with it ([doc/runs/wires2.txt](runs/wires2.txt) names both runs). outbuf_duty was not run at
 wires = 2.
 
+<!-- wires:begin -->
+<!-- Written by doc/table.py from a whole `signoff run` and doc/runs/wires2.txt. -->
+
+Wires = 1: the clean-clone rehearsal of `.ci/run` on commit eb48c49, verdict PASS. Wires = 2: `make wires2` (signoff run signoff/krest.toml -D wires=2) on commit 730e4c0; verdict FAIL.
+
+| Row | Limit | Wires = 1 (worst corner) | Margin | Wires = 2 (worst corner) | Margin | Moved |
+|---|---|---|---|---|---|---|
+| range_low | ≤ 4 GHz | 3.53 GHz (ff temp=125) | 0.4696 | 3.534 GHz (ff temp=125) | 0.4664 | -0.00323 |
+| range_high | ≥ 7 GHz | 7.585 GHz (ss temp=-40) | 0.5846 | 7.58 GHz (ss temp=-40) | 0.5798 | -0.00471 |
+| band_overlap | ≥ 20 % | 99.36 % (ss temp=-40) | 79.36 | 99.85 % (ss temp=-40) | 79.85 | +0.488 |
+| isf_dc | ≤ 0.25  | 0.08557  (tt) | 0.1644 | 0.08541  (tt) | 0.1646 | +0.000153 |
+| dtc_inl | ≤ 1.5 ps | 0.5606 ps (tt) | 0.9394 | 1.095 ps (ss) | 0.4054 | -0.534 |
+| dtc_range | ≥ 250 ps | 304.2 ps (ff) | 54.19 | 304.2 ps (ff) | 54.23 | +0.04 |
+| jitter | ≤ 5 ps | 1.105 ps (ss) | 3.895 | 1.126 ps (ss) | 3.874 | -0.0215 |
+| spur | ≤ -28 dBc | -43.97 dBc (ff) | 15.97 | -40.07 dBc (tt) | 12.07 | -3.9 |
+| lock_time | ≤ 20 us | 8.618 us (ss) | 11.38 | 8.874 us (ff) | 11.13 | -0.256 |
+| bandwidth | ≥ 3 and ≤ 8 MHz | 4.166 MHz (ss) | 1.166 | 4.169 MHz (ss) | 1.169 | +0.00292 |
+| phase_margin | ≥ 50 deg | 58.2 deg (ff) | 8.198 | 58.14 deg (ff) | 8.139 | -0.059 |
+| lock_typical | ≤ 10 ps | 0.4318 ps (tt) | 9.568 | 1.112 ps (tt) | 8.888 | -0.68 |
+| lock_transistors | ≤ 10 ps | 1.198 ps (ss) | 8.802 | 1.164 ps (ss) | 8.836 | +0.0339 |
+| model_match | ≤ 20 % | 6.92 % (ff) | 13.08 | 10.41 % (tt) | 9.59 | -3.49 |
+| power | ≤ 32 mW | 11.71 mW (tt) | 20.29 | 11.75 mW (tt) | 20.25 | -0.035 |
+| logic | ≤ 0  | 0  (tt) | 0 | 0  (tt) | 0 | +0 |
+| cal_short_flagged | ≥ 1  | 1  (tt) | 0 | 1  (tt) | 0 | +0 |
+| model_asserts | ≤ 0  | 0  (tt) | 0 | 0  (ff) | 0 | +0 |
+| offset_trim | ≥ 1  | 1  (tt) | 0 | 1  (ff) | 0 | +0 |
+| offset_lock | ≥ 1  | 1  (tt) | 0 | 1  (ff) | 0 | +0 |
+| temp_ramp_lock | ≥ 1  | 1  (tt) | 0 | 1  (ff) | 0 | +0 |
+| temp_ramp_window | ≥ 0 mV | 50.06 mV (ss) | 50.06 | 50.34 mV (ss) | 50.34 | +0.28 |
+| relock_time | ≤ 20 us | 9.82 us (ss) | 10.18 | 9.628 us (ss) | 10.37 | +0.192 |
+| release_error | ≤ 12 ps | 1.233 ps (ss) | 10.77 | 1.378 ps (ss) | 10.62 | -0.144 |
+| loopgain_bandwidth | ≥ 3 and ≤ 8 MHz | 4.977 MHz (tt) | 1.977 | 4.973 MHz (tt) | 1.973 | -0.00335 |
+| loopgain_margin | ≥ 50 deg | 60.31 deg (tt) | 10.31 | 60.31 deg (tt) | 10.31 | -0.0002 |
+| mmd_divides | ≤ 0  | 0  (tt temp=-40) | 0 | 0  (tt temp=-40) | 0 | +0 |
+| band_hold | ≥ 0 mV | 62.56 mV (ss temp=-40) | 62.56 | 62.56 mV (ss temp=-40) | 62.56 | +0 |
+| dtc_one_edge | ≤ 0  | 0  (tt) | 0 | 0  (tt) | 0 | +0 |
+| dtc_quiet_at_launch | ≤ 0  | 0  (tt) | 0 | 0  (tt) | 0 | +0 |
+| dtc_fundamental | ≤ 0.4 ps | 0.125 ps (ss) | 0.275 | 0.1834 ps (ss) | 0.2166 | -0.0584 |
+| dtc_table_fit | ≤ 0.25 ps | 0.151 ps (ss) | 0.099 | 0.1715 ps (ss) | 0.0785 | -0.0205 |
+| bias_settle | ≤ 1 % | 0.02423 % (ss) | 0.9758 | 0.02422 % (ss) | 0.9758 | +1e-05 |
+| outbuf_duty | ≥ 45 and ≤ 55 % | 51.8 % (ff temp=125) | 3.201 | not run | — | — |
+
+<!-- wires:end -->
+
 ### CPU of the sign-off
+
+<!-- cpu:begin -->
+<!-- Written by doc/table.py from a whole `signoff run`'s folders. -->
+
+From the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) on commit 29d83eb, 2026-12-24: each run's `cpu_s`, or a deck's time from its deck file to its last log (see run_cpu).
+
+| Bench | Runs | CPU-min each | CPU-min in all |
+|---|---|---|---|
+| band | 6 | ff -40 1.4, ff 125 1.4, ss -40 1.4, ss 125 1.4, tt -40 1.5, tt 125 1.3 | 8.5 |
+| bias_start | 3 | ff 0.5, ss 0.4, tt 0.4 | 1.4 |
+| dtc | 3 | ff 4.3, ss 4.4, tt 4.5 | 13.2 |
+| dtc_edge | 3 | ff 0.4, ss 0.4, tt 0.4 | 1.2 |
+| flow | 1 | tt 19.3 | 19.3 |
+| isf | 3 | ff 4.2, ss 3.9, tt 4.0 | 12.1 |
+| logic | 1 | tt 1.0 | 1.0 |
+| loop | 3 | ff 24.0, ss 16.6, tt 17.8 | 58.4 |
+| loopgain | 1 | tt 3.2 | 3.2 |
+| mmd | 6 | ff -40 3.2, ff 125 3.1, ss -40 1.4, ss 125 1.5, tt -40 1.3, tt 125 1.3 | 11.8 |
+| model | 3 | ff 13.0, ss 12.6, tt 13.1 | 38.6 |
+| outbuf | 6 | ff -40 0.0, ff 125 0.0, ss -40 0.1, ss 125 0.1, tt -40 0.0, tt 125 0.0 | 0.3 |
+| supply | 6 | ff -40 1.9, ff 125 1.7, ss -40 1.7, ss 125 1.7, tt -40 1.6, tt 125 1.8 | 10.3 |
+| all | | | 179.3 |
+
+<!-- cpu:end -->
 
 The whole `signoff run` took 189.4 CPU-min in the clean-clone rehearsal of `.ci/run` on commit
 29d83eb, within the 200 CPU-min that CI's budget allows ([doc/runs/cpu.md](runs/cpu.md),

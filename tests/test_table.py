@@ -62,3 +62,27 @@ def test_empty_run_fails(tmp_path):
     print("table: a folder with no runs must fail")
     with pytest.raises(SystemExit):
         table.cpu_parts(tmp_path)
+
+
+def report(root, text):
+    import json
+    root.mkdir(parents=True, exist_ok=True)
+    (root / "report.json").write_text(json.dumps({"verdict": "OPEN", "checks": {"spec": {
+        "items": [{"name": "range_low", "status": "pass", "text": text}]}}}))
+    return root
+
+
+def test_corners_reads_a_result(tmp_path):
+    run = report(tmp_path, "3.53041 GHz (at most 4) at ff temp=125; 6 values from 2.3236 to 3.5304")
+    rows = table.corners(run, "a run").splitlines()
+    assert rows[-1] == "| range_low | ≤ 4 GHz | schematic | pass | 3.53 GHz | ff 125 °C | 2.3236 … 3.5304 (6) |"
+
+
+def test_corners_fails_on_an_unread_result(tmp_path):
+    with pytest.raises(SystemExit, match="unreadable"):
+        table.corners(report(tmp_path, "no figure: the bench crashed"), "a run")
+
+
+def test_bench_cpu_adds_commands_and_decks(tmp_path):
+    rows = table.bench_cpu(synthetic_build(tmp_path), "a run").splitlines()
+    assert "| model | 2 | ss 15.0, tt 10.0 | 25.0 |" in rows and rows[-1] == "| all | | | 27.0 |"

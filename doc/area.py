@@ -25,7 +25,7 @@ RESISTOR_PITCH_FACTOR = 2
 # The datasheet's figure, used while the flow record has none
 LOGIC_DIE_UM2 = 41.4 ** 2
 LOGIC_UTILISATION_PCT = 44
-LOGIC_DIE_SOURCE = "the datasheet's Logic layout section (the rehearsal on commit b099a95)"
+LOGIC_DIE_SOURCE = "the design notes' Logic layout section (the rehearsal on commit b099a95)"
 
 
 @dataclass

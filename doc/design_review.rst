@@ -185,7 +185,7 @@ A figure from "the clean-clone rehearsal of ``.ci/run``" comes from the rehearsa
      - medium
      - The transistor loop settles at +7.4 ps mean PFD error with the trim at its preset, the model near 0: the model's pump does not carry the transistors' static offset. Fix: find its cause; the model's pump reproduces it before trim; the datasheet shows the offset loop taking it out.
      - The loop bench prints the model's static offset beside the transistors'.
-     - Met. Most of the +7.4 ps is the ring's drift at a held vctrl while the band bank's floating plates settle from the bench's start at vdd/2 (about 5 MHz/µs in an open-loop run of the loop-whole ring made by hand): the loop follows it with vctrl falling 1.0 mV/µs. The pump's own offset is about +0.6 ps (0.5 % more down current over the 49.6 ps reset, 31 nA of trim-DAC leakage), which the model's pump carries. The loop bench prints ``static_offset_model_ps`` (0.60, 1.56 and 1.09 ps at tt, ss and ff) and ``phase_err_mean_model_ps`` beside the transistors' ``phase_err_mean_ps``, and ``vctrl_slope_mv_us`` (the clean-clone rehearsal of ``.ci/run`` on commit b9ec9a9). The README's loop bench section explains it.
+     - Met. Most of the +7.4 ps is the ring's drift at a held vctrl while the band bank's floating plates settle from the bench's start at vdd/2 (about 5 MHz/µs in an open-loop run of the loop-whole ring): the loop follows it with vctrl falling 1.0 mV/µs. The pump's own offset is about +0.6 ps (0.5 % more down current over the 49.6 ps reset, 31 nA of trim-DAC leakage), which the model's pump carries. The loop bench prints ``static_offset_model_ps`` (0.60, 1.56 and 1.09 ps at tt, ss and ff) and ``phase_err_mean_model_ps`` beside the transistors' ``phase_err_mean_ps``, and ``vctrl_slope_mv_us`` (the clean-clone rehearsal of ``.ci/run`` on commit b9ec9a9). The design notes' section "The transistor loop" explains it.
    * - DR-30
      - high
      - Under SSC the loop follows the ramp with a constant PFD error (2.8 ps at tt, 5 ps at ss for 0.5 %) that flips at every turn; the offset loop chases it and the trim swings ±14 … 23 of ±32 LSB. Fix: a slope term in the offset loop learned from bb against the ramp's direction; the 1.0 % setting dropped.
@@ -195,7 +195,7 @@ A figure from "the clean-clone rehearsal of ``.ci/run``" comes from the rehearsa
      - high
      - The capacitive split's gain follows gm/I, which moves about ±22 % from −40 to 125 °C; a fixed k leaves ±0.3 /V at the ends, and the fine path is not compensated. Fix: the bench runs both temperature ends first; a gain that follows temperature or a regulator; supply_pushing ≤ 0.14 /V.
      - Supply bench at −40 and 125 °C at every corner; row supply_jitter at every corner.
-     - Open. The supply bench runs both ends at every corner. The fixed split leaves +0.457 … −0.413 /V (``supply_pushing`` on ``signoff/pending``), because the split's gain per unit falls 1.4–1.6 times from −40 to 125 °C and the uncompensated pushing itself spreads −0.99 … −1.59 /V. Switched segments with a code per point bring all six points within 0.06 /V when run by hand, but their switches and the code's selection are not built, nor is a regulator (``notes/failures.md``).
+     - Open. The supply bench runs both ends at every corner. The fixed split leaves +0.457 … −0.413 /V (``supply_pushing`` on ``signoff/pending``), because the split's gain per unit falls 1.4–1.6 times from −40 to 125 °C and the uncompensated pushing itself spreads −0.99 … −1.59 /V. Switched segments with a code per point bring all six points within 0.06 /V in runs outside CI, but their switches and the code's selection are not built, nor is a regulator (``notes/failures.md``).
    * - DR-32
      - medium
      - Five supply tones of one period each cost 10 … 40 CPU-min a point, 60 … 240 CPU-min on a CI of 168. Fix: kvdd from the 60 ns step, the frequency dependence from an ``.ac`` of vco_bias alone, one 100 MHz tone; the slower tones a make target.

@@ -593,7 +593,7 @@ the specification's two runs serve in its place, and the bench prints `two_run =
   the late run's supply power over its last five cycles (`power_mw`; the row power holds tt
   only). The difference of the two runs is the loop's correction: what they share, the start's
   own settling and the integration's frequency error, drops out. (The loop bench's loaded-ring
-  deck at ff, from `signoff sim signoff/krest.toml loop --corner ff` and run by hand with each
+  deck at ff, from `signoff sim signoff/krest.toml loop --corner ff` and rerun alone with each
   method, gives 6.0625 GHz with trap and 6.0420 GHz with gear.) The bench fails unless every
   interval counts right, the gap shrinks and vctrl moves down in the late run against the early
   one.
@@ -650,7 +650,7 @@ mean error over the transistors' window as `phase_err_mean_model_ps`, beside the
 `phase_err_mean_ps`, and it prints `vctrl_slope_mv_us`, whose steady error is
 −Ctot·slope·Tref/Icp. The offset loop takes the offset out after calibration. It moves the trim
 one step per 64 bang-bang decisions until the mean error sits at the flop's threshold. In a
-400-cycle settling run at tt (the loop bench's settling form run longer by hand, not part of CI)
+400-cycle settling run at tt (the loop bench's settling form run longer, not part of CI)
 the error held +0.76 to +0.82 ps from 1.0 to 1.2 µs, and the trim had moved from 32 to 30 by
 1.43 µs.
 
@@ -833,7 +833,7 @@ list as `dr32`.
 integrated-jitter integral and the spur finder. `tests/test_meas.py` checks each on signals of
 known answer (a known phase shift, a profile with a known integral, unequal spurs in both
 orders) and checks that missing or garbled input fails. `tests/test_budget.py` checks the loop
-equations on loops solved by hand, and `tests/test_rnm.py` the model's phase step against a
+equations on loops solved in closed form, and `tests/test_rnm.py` the model's phase step against a
 linear loop.
 
 ### Other targets

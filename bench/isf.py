@@ -14,7 +14,6 @@ import sim  # noqa: E402
 
 CELLS = ["ring_vco", "vco_bias", "bias", "track"]
 F_TARGET = 6.0625e9
-F_REF = 250e6
 PHASES = 64            # kick phases a cycle on each ring node
 INNER_PHASES = 16      # on the starved nodes between a switch and its starvers
 KICKS_PER_RUN = 32
@@ -28,9 +27,13 @@ LEAD = 6               # cycles of start-up before the first kick
 CHARGE = 0.01          # kick charge, a fraction of q_max
 STEPS = 200            # time steps a cycle
 RISE = 1e-12           # kick pulse: rise, top and fall of a trapezoid
-CK_LOAD = 2e-15        # the MMD's first cell and the output buffer's slicer
+KICK_SAMPLES = 4       # samples of a kick's charge a RISE in the kicks file
+KICK_NODES = ["n1", "n2", "n3", "a0", "a1", "a2", "c0", "c1", "c2"]   # isf_ring's kick sources
+START_IC = "isf_start.ic"         # isf_start's operating point, included by isf_ring
+RING_OUT = "isf_ring.txt"         # isf_ring's ring nodes and supply current
+BIAS_OUT = "isf_bias_nets.txt"    # isf_ring's other nets of the noise devices
+NOISE_OUT = "isf_noise.txt"       # isf_noise's spectra
 LINEAR_LIMIT = 0.05    # Γ at half charge may differ by this much of Γrms
-NOISE_FREQS = "dec 1 1e3 1e9"
 OFFSET = 1e6           # FoM and pn1m offset
 
 
@@ -139,17 +142,6 @@ def ring_nodes(cells):
     return ring, inner, noisy
 
 
-def instance(name, cell, cells, nets):
-    """An instance line of CELL with each port on the deck net NETS[port]."""
-    if cell not in cells:
-        raise sim.SimError(f"cell {cell} is not in the netlist")
-    ports = cells[cell][0]
-    missing = [p for p in ports if p not in nets]
-    if missing:
-        raise sim.SimError(f"{cell}: no net in the isf deck for port(s) {missing}")
-    return f"{name} {' '.join(nets[p] for p in ports)} {cell}"
-
-
 # ---- the ring deck
 
 @dataclass
@@ -166,116 +158,81 @@ class Setup:
     f_hz: float = F_TARGET
 
 
-def bias_lines(setup):
-    """Supplies, bias chain, ring and ck load: the ring biased as in the loop, track parked."""
-    ctx, cells = setup.ctx, setup.cells
-    vdd = ctx.vdd
-    nets = {p: p for p in ("vctrl", "vbr", "vtr", "ivn", "ivp", "fvn", "fvp", "vbc", "vbn",
-                           "en", "ref", "hold", "ck", "b0", "b1", "b2", "b3")}
-    nets.update(vdd="vdd", vss="vss", fast="vss")
-    lines = [
-        f"Vdd vdd 0 {vdd}",
-        f"Vring vddr 0 {vdd}",
-        "Vss vss 0 0",
-        f"Ven en 0 {vdd}",
-        f"Vref refs 0 pulse(0 {vdd} 1n 20p 20p {0.5 / F_REF - 20e-12:.6g} {1 / F_REF:.6g})",
-        "Rref refs ref 200",
-        f"Vctrl vctrl 0 {setup.vctrl:.6f}",
-        *(f"Vb{j} b{j} 0 {vdd if (setup.band >> j) & 1 else 0}" for j in range(4)),
-        instance("Xbias", "bias", cells, nets),
-        instance("Xvb", "vco_bias", cells, nets),
-        instance("Xring", "ring_vco", cells, {**nets, "vdd": "vddr"}),
-        f"Cck ck vss {CK_LOAD}",
-    ]
-    if "vtr" in cells["vco_bias"][0]:
-        # hold high parks vtr at its reference level, as during band search
-        lines += [f"Vhold hold 0 {vdd}", instance("Xtrack", "track", cells, nets)]
-    return "\n".join(lines)
-
-
-def bank_ic(cells, vdd):
-    """.ic terms putting the bank's switched plates at vdd/2 (off switches float them)."""
-    devs = devices(cells)
-    plates = sorted({d.d for d in devs if d.g in ("b0", "b1", "b2", "b3")})
-    return " ".join(f"v(xring.{p})={vdd / 2:.4f}" for p in plates)
-
-
 def bias_start(setup):
     """Operating point of the bias chain with vbr held at its settled mean: {node: V}.
 
     A transient's own operating point, with vbr only set by .ic, fails at ff -40 C (the track's
-    nA currents), so every ring transient starts from this one, its bias nodes set by .ic.
+    nA currents), so every ring transient starts from this one: isf_start writes it as the .ic
+    lines (isf_start.ic) that isf_ring includes.
     """
-    deck = f"""KREST isf bench: bias chain start
-{setup.ctx.includes()}
-{bias_lines(setup)}
-Vhold_vbr vbr 0 {setup.vbr:.6f}
-* rshunt: with the wire loads doubled the operating point fails at ff -40 C (node xbias.enb)
-.options rshunt=1e9
-.control
-set numdgt=12
-op
-print all
-quit
-.endc
-.end
-"""
-    text = setup.ctx.run("isf_start", deck)
+    ctx = setup.ctx
+    path = ctx.dir / START_IC
+    path.unlink(missing_ok=True)
+    ctx.run_deck("isf_start", "isf_start", vctrl=f"{setup.vctrl:.6f}", vbr=f"{setup.vbr:.6f}",
+                 band=setup.band)
+    if not path.exists():
+        raise sim.SimError(f"{path}: the bias chain's operating point was not written")
     found = {}
-    for m in re.finditer(r"^(\S+)\s+=\s+(\S+)$", text, re.MULTILINE):
-        name = m.group(1).lower()
-        if "#" in name or name.startswith("xring.") or name in ("vdd", "vss", "vddr"):
-            continue
+    for m in re.finditer(r"^\.ic\s+v\((\S+)\)\s*=\s*(\S+)", path.read_text(), re.MULTILINE):
         try:
-            found[name] = float(m.group(2))
+            found[m.group(1).lower()] = float(m.group(2))
         except ValueError:
-            continue
+            raise sim.SimError(f"{path}: {m.group(0)!r} is not a voltage") from None
     if "vbr" not in found or not all(np.isfinite(v) for v in found.values()):
-        raise sim.SimError("bias chain operating point: no usable node voltages")
+        raise sim.SimError(f"{path}: no usable node voltages")
     return found
 
 
-def ring_deck(setup, tag, tstop, step, kicks=(), save=()):
-    """The ring transient; KICKS are (node, start, charge) charge pulses into ring nodes."""
-    ctx = setup.ctx
-    vdd = ctx.vdd
-    sources = []
+def kick_table(kicks, tstop):
+    """Columns of the kicks file: time, then the charge so far on each node of KICK_NODES.
+    Each kick (node, start, charge) is a trapezoid of current, RISE its rise, top and fall,
+    sampled KICK_SAMPLES times a RISE."""
     by_node = {}
     for node, start, q in kicks:
+        if node not in KICK_NODES:
+            raise sim.SimError(f"no kick source on node {node} in the isf_ring deck")
         by_node.setdefault(node, []).append((start, q))
+    # charge of a unit kick at fractions of its 3 RISE
+    u = np.linspace(0.0, 3.0, 3 * KICK_SAMPLES + 1)
+    unit = np.where(u < 1, u ** 2 / 2, np.where(u < 2, u - 0.5, 2 - (3 - u) ** 2 / 2)) / 2
+    times, waves = [np.array([0.0, tstop])], {}
     for node, pulses in by_node.items():
-        pts = ["0 0"]
-        for start, q in sorted(pulses):
-            amp = q / (2 * RISE)
-            pts += [f"{start:.6e} 0", f"{start + RISE:.6e} {amp:.6e}",
-                    f"{start + 2 * RISE:.6e} {amp:.6e}", f"{start + 3 * RISE:.6e} 0"]
-        sources.append(f"Ik_{node} vss xring.{node} pwl({' '.join(pts)})")
-    probes = " ".join(f"v(xring.{n})" for n in setup.ring)
-    extra = " ".join(save)
-    return f"""KREST isf bench: {tag}
-{ctx.includes()}
-{bias_lines(setup)}
-Istart xring.{setup.ring[0]} vss pwl(0 0 2p 20m 20p 20m 22p 0)
-{chr(10).join(sources)}
-.ic {" ".join(f"v({n})={v:.6f}" for n, v in setup.start.items())}
-+ {bank_ic(setup.cells, vdd)}
-.options method=trap
-.control
-set numdgt=12
-set wr_singlescale
-set wr_vecnames
-save {probes} i(Vring) {extra}
-tran {step:.4g} {tstop:.6g} 0 {step:.4g}
-wrdata {tag}.txt {probes} i(Vring) {extra}
-quit
-.endc
-.end
-"""
+        t, q = [0.0], [0.0]
+        for start, charge in sorted(pulses):
+            if start <= t[-1]:
+                raise sim.SimError(f"kicks on {node} overlap at {start:.4g} s")
+            t += list(start + u * RISE)
+            q += list(q[-1] + charge * unit)
+        waves[node] = (np.array(t), np.array(q))
+        times.append(waves[node][0])
+    t_all = np.unique(np.concatenate(times))
+    cols = [t_all]
+    for node in KICK_NODES:
+        t, q = waves.get(node, (t_all[:1], np.zeros(1)))
+        cols.append(np.interp(t_all, t, q))
+    return cols
 
 
-def simulate(setup, tag, tstop, step, kicks=(), save=()):
-    setup.ctx.run(tag, ring_deck(setup, tag, tstop, step, kicks, save))
-    return setup.ctx.read(tag, tstop)
+def simulate(setup, tag, tstop, step, kicks=(), bias_nets=False):
+    """The ring transient (isf_ring) as TAG: {vector: samples}. KICKS are (node, start, charge)
+    charge pulses into ring and inner nodes; BIAS_NETS adds the noise devices' other nets."""
+    ctx = setup.ctx
+    kick_file = f"{tag}_kicks.txt"
+    ctx.write_data(kick_file, kick_table(kicks, tstop))
+    outs = {RING_OUT: f"{tag}.txt"}
+    if bias_nets:
+        outs[BIAS_OUT] = f"{tag}_bias_nets.txt"
+    for name in outs:
+        (ctx.dir / name).unlink(missing_ok=True)
+    ctx.run_deck(tag, "isf_ring", vctrl=f"{setup.vctrl:.6f}", band=setup.band, tstep=step,
+                 tstop=tstop, kicks=f'"{kick_file}"', bias_nets=int(bias_nets))
+    w = {}
+    for name, kept in outs.items():
+        if not (ctx.dir / name).exists():
+            raise sim.SimError(f"{ctx.dir / tag}.sp: {name} was not written")
+        (ctx.dir / name).replace(ctx.dir / kept)
+        w.update(sim.read_wrdata(ctx.dir / kept, tstop))
+    return w
 
 
 def plan(period, kicks, spacing=FIRST_SPACING):
@@ -342,10 +299,7 @@ def reference(setup, spacing=SPACING):
     biased from."""
     ctx = setup.ctx
     period = 1 / setup.f_hz
-    ports = set(setup.cells["ring_vco"][0]) - {"vdd", "vss", "b0", "b1", "b2", "b3"}
-    save = sorted({f"v(xring.{n})" for n in setup.inner}
-                  | {f"v({n})" for d in setup.noisy for n in (d.g, d.b, d.d, d.s) if n in ports})
-    w = simulate(setup, "isf_ref", *plan(period, KICKS_PER_RUN, spacing), save=save)
+    w = simulate(setup, "isf_ref", *plan(period, KICKS_PER_RUN, spacing), bias_nets=True)
     rise = node_edges(w, setup.ring[0], ctx.vdd, True)
     rise = rise[rise > (LEAD - 3) / setup.f_hz]
     if rise.size < 3:
@@ -501,62 +455,103 @@ def bias_table(setup, ref, grid):
     return table
 
 
-def noise_deck(setup, dev, bias, tag):
-    """.noise of DEV's drain current, its terminals held at each phase's voltages."""
-    runs = []
-    for k in range(bias["d"].size):
-        runs += [f"alter vd dc = {bias['d'][k]:.6f}", f"alter vg dc = {bias['g'][k]:.6f}",
-                 f"alter vs dc = {bias['s'][k]:.6f}", f"alter vb dc = {bias['b'][k]:.6f}",
-                 f"noise v(out) vg {NOISE_FREQS}", f"setplot noise{2 * k + 1}",
-                 f"wrdata {tag}.txt onoise_spectrum"]
-    return f"""KREST isf bench: device noise of {dev.name}
-{setup.ctx.includes()}
-Vd dn 0 0
-Vg g 0 0 ac 1
-Vs s 0 0
-Vb b 0 0
-{dev.name} dn g s b {dev.model} {dev.params}
-Hsense out 0 Vd 1
-.options sparse
-.control
-set numdgt=12
-set wr_singlescale
-set wr_vecnames
-set appendwrite
-{chr(10).join(runs)}
-quit
-.endc
-.end
-"""
+def noise_deck_devices(path=None):
+    """{name: Device} of the transistors in the isf_noise deck, each drain read as the net its
+    sense source holds it at."""
+    path = Path(path or sim.BENCH / "isf_noise.sp")
+    lines = [re.split(r"[$;]", ln, maxsplit=1)[0].split() for ln in path.read_text().splitlines()]
+    sense = {w[2].lower(): w[1].lower() for w in lines if len(w) == 4 and w[0][0] in "vV"}
+    found = {}
+    for w in lines:
+        if len(w) >= 6 and w[0][0] in "nN":
+            d, g, s, b, model = (x.lower() for x in w[1:6])
+            found[w[0].lower()] = Device(w[0], sense.get(d, d), g, s, b, model, " ".join(w[6:]))
+    return found
 
 
-def device_noise(setup, dev, table):
-    """(white A²/Hz, flicker A²) of DEV's channel noise at each grid phase: S = W + K/f."""
-    try:
-        bias = {k: table[getattr(dev, k)] for k in "dgsb"}
-    except KeyError as exc:
-        raise sim.SimError(f"{dev.name}: terminal {exc} was not saved") from None
-    tag = f"isf_noise_{dev.name.lower()}"
-    path = setup.ctx.dir / f"{tag}.txt"
-    path.unlink(missing_ok=True)
-    setup.ctx.run(tag, noise_deck(setup, dev, bias, tag))
-    rows = [ln.split() for ln in path.read_text().splitlines()]
-    data = np.array([[float(x) for x in r] for r in rows if r and r[0][0] != "f"])
-    n = bias["d"].size
-    if data.size == 0 or data.shape[0] % n or not np.all(np.isfinite(data)):
-        raise sim.SimError(f"{path}: {data.shape[0]} noise rows for {n} phases")
-    per = data.shape[0] // n
-    f = data[:per, 0]
-    s = data[:, 1].reshape(n, per) ** 2
-    # weighted least squares of S = W + K/f at each phase
+def check_noise_deck(noisy, path=None):
+    """The isf_noise deck must hold NOISY, the ring's noise devices, on the same nets and sizes."""
+    deck = noise_deck_devices(path)
+    for dev in noisy:
+        mine = deck.get(dev.name.lower())
+        if mine is None:
+            raise sim.SimError(f"isf_noise deck: no device {dev.name}")
+        a = (dev.d, dev.g, dev.s, dev.b, dev.model, dev.params)
+        b = (mine.d, mine.g, mine.s, mine.b, mine.model, mine.params)
+        if a != b:
+            raise sim.SimError(f"isf_noise deck: {dev.name} is {' '.join(b)}, ring_vco has "
+                               f"{' '.join(a)}")
+
+
+def read_noise(path):
+    """{device: (f, S)} from the isf_noise deck's spectra file: S in A²/Hz at frequencies f."""
+    out, name, rows = {}, None, []
+
+    def close():
+        if name is not None:
+            data = np.array(rows, dtype=float).reshape(-1, 2)
+            out[name] = (data[:, 0], data[:, 1] ** 2)
+
+    for ln in Path(path).read_text().splitlines():
+        words = ln.split()
+        if not words:
+            continue
+        if words[0] == "frequency":
+            close()
+            name, rows = words[1].lower(), []
+        elif name is None or len(words) != 2:
+            raise sim.SimError(f"{path}: unexpected line {ln!r}")
+        else:
+            rows.append(words)
+    close()
+    if not out or not all(np.all(np.isfinite(s)) and s.size for _, s in out.values()):
+        raise sim.SimError(f"{path}: no usable noise spectra")
+    return out
+
+
+def device_noise(setup, table):
+    """{device: (white A²/Hz, flicker A²) at each grid phase}: S = W + K/f of each noise device's
+    channel noise, from one isf_noise run a phase."""
+    ctx = setup.ctx
+    check_noise_deck(setup.noisy)
+    nets = sorted({n for d in setup.noisy for n in (d.d, d.g, d.s, d.b)} - {"vdd", "vss"})
+    missing = [n for n in nets if n not in table]
+    if missing:
+        raise sim.SimError(f"nets {missing} of the noise devices were not saved")
+    n = table["vss"].size
+    spectra = {d.name: [] for d in setup.noisy}
+    for k in range(n):
+        tag = f"isf_noise_{k:02d}"
+        (ctx.dir / NOISE_OUT).unlink(missing_ok=True)
+        ctx.run_deck(tag, "isf_noise", **{f"v_{net}": f"{table[net][k]:.6f}" for net in nets})
+        kept = ctx.dir / f"{tag}.txt"
+        if not (ctx.dir / NOISE_OUT).exists():
+            raise sim.SimError(f"{ctx.dir / tag}.sp: {NOISE_OUT} was not written")
+        (ctx.dir / NOISE_OUT).replace(kept)
+        found = read_noise(kept)
+        for dev in setup.noisy:
+            if dev.name.lower() not in found:
+                raise sim.SimError(f"{kept}: no spectrum of {dev.name}")
+            spectra[dev.name].append(found[dev.name.lower()])
+    return {name: fit_noise(name, runs) for name, runs in spectra.items()}
+
+
+def fit_noise(name, runs):
+    """(white, flicker) at each phase from RUNS, one (f, S) a phase: weighted least squares of
+    S = W + K/f."""
+    f = runs[0][0]
+    if any(r[0].shape != f.shape or np.any(r[0] != f) for r in runs):
+        raise sim.SimError(f"{name}: the phases' noise spectra are on different frequencies")
+    s = np.array([r[1] for r in runs])
     a = np.stack([np.ones_like(f), 1 / f], axis=1)
+    n = len(runs)
     white, flicker = np.empty(n), np.empty(n)
     for k in range(n):
-        coef = np.linalg.lstsq(a / s[k][:, None], np.ones(per), rcond=None)[0]
+        coef = np.linalg.lstsq(a / s[k][:, None], np.ones(f.size), rcond=None)[0]
         white[k], flicker[k] = np.maximum(coef, 0.0)
         fit = a @ np.array([white[k], flicker[k]])
         if np.max(np.abs(fit / s[k] - 1)) > 0.05:
-            raise meas.MeasError(f"{dev.name}: noise at phase {k} is not white + 1/f "
+            raise meas.MeasError(f"{name}: noise at phase {k} is not white + 1/f "
                                  f"(fit off by {np.max(np.abs(fit / s[k] - 1)):.1%})")
     return white, flicker
 
@@ -566,13 +561,13 @@ def combine(setup, gamma, grid, ref):
     devices. A device's charge leaves its drain node and enters its source node, so its ISF
     is Γ_d − Γ_s (a supply or bias net has Γ = 0)."""
     q_max = ref[4]
-    table = bias_table(setup, ref, grid)
+    noise = device_noise(setup, bias_table(setup, ref, grid))
     zero = np.zeros(grid.size)
     white = flicker = 0.0
     shares = []
     for dev in setup.noisy:
         g = gamma.get(dev.d, zero) - gamma.get(dev.s, zero)
-        w_dev, f_dev = meas.isf_noise(g, *device_noise(setup, dev, table), q_max)
+        w_dev, f_dev = meas.isf_noise(g, *noise[dev.name], q_max)
         shares.append((dev.name, w_dev, f_dev))
         white += w_dev
         flicker += f_dev

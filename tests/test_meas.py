@@ -434,14 +434,73 @@ def test_isf_finds_ring_nodes_inner_nodes_and_noise_devices():
     assert (footer.d, footer.g, footer.s, footer.params) == ("c0", "ivn", "vss", "nfin=8 l=40n")
 
 
-def test_isf_refuses_a_port_without_a_net():
+def test_isf_kicks_carry_their_charge_at_their_time():
     import isf
-    cells = isf.subckts(CASES / "isf_ring.sp")
-    assert isf.instance("Xb", "bias", cells, {p: p for p in cells["bias"][0]}).split()[-1] == "bias"
-    with pytest.raises(sim.SimError, match="no net"):
-        isf.instance("Xb", "bias", cells, {"en": "en", "vdd": "vdd", "vss": "vss"})
-    with pytest.raises(sim.SimError, match="not in the netlist"):
-        isf.instance("Xt", "track", cells, {})
+    rise = isf.RISE
+    kicks = [("n1", 1e-9, 2e-15), ("n1", 2e-9, -2e-15), ("a0", 1.5e-9, 1e-15)]
+    cols = isf.kick_table(kicks, 3e-9)
+    assert len(cols) == 1 + len(isf.KICK_NODES)
+    t = cols[0]
+    q = dict(zip(isf.KICK_NODES, cols[1:]))
+    assert t[0] == 0 and t[-1] == 3e-9 and np.all(np.diff(t) > 0)
+    assert not np.any(q["n2"]) and not np.any(q["c2"])
+    # each kick's charge, all of it within its 3 RISE, half of it by its centre
+    at = lambda node, time: np.interp(time, t, q[node])  # noqa: E731
+    assert at("n1", 1e-9) == 0
+    assert at("n1", 1e-9 + 1.5 * rise) == pytest.approx(1e-15, rel=1e-9)
+    assert at("n1", 1e-9 + 3 * rise) == pytest.approx(2e-15, rel=1e-9)
+    assert at("n1", 2e-9 + 3 * rise) == pytest.approx(0, abs=1e-27)
+    assert at("a0", 1.5e-9 + 3 * rise) == pytest.approx(1e-15, rel=1e-9)
+    # the current (the charge's slope) is a trapezoid whose centre is the kick's
+    sel = (t >= 1e-9) & (t <= 1e-9 + 3 * rise)
+    mid = (t[sel][1:] + t[sel][:-1]) / 2
+    i = np.diff(q["n1"][sel]) / np.diff(t[sel])
+    assert np.sum(i * mid) / np.sum(i) == pytest.approx(1e-9 + 1.5 * rise, rel=1e-9)
+    assert i.max() == pytest.approx(2e-15 / (2 * rise), rel=0.02)
+    with pytest.raises(sim.SimError, match="no kick source"):
+        isf.kick_table([("x9", 1e-9, 1e-15)], 3e-9)
+    with pytest.raises(sim.SimError, match="overlap"):
+        isf.kick_table([("n1", 1e-9, 1e-15), ("n1", 1e-9 + rise, 1e-15)], 3e-9)
+
+
+def test_isf_noise_deck_holds_the_ring_noise_devices():
+    import isf
+    root = Path(__file__).resolve().parent.parent
+    _, _, noisy = isf.ring_nodes(isf.subckts(root / "spice" / "ring_vco.sp"))
+    assert len(noisy) == 18
+    isf.check_noise_deck(noisy)
+    resized = [isf.Device(**{**vars(d), "params": "nfin=8 l=40n"}) if d.name == "Nnf1" else d
+               for d in noisy]
+    with pytest.raises(sim.SimError, match="Nnf1"):
+        isf.check_noise_deck(resized)
+    # the case's smaller ring is not the one the deck holds
+    _, _, other = isf.ring_nodes(isf.subckts(CASES / "isf_ring.sp"))
+    with pytest.raises(sim.SimError, match="isf_noise deck"):
+        isf.check_noise_deck(other)
+
+
+def test_isf_reads_and_fits_noise_spectra(tmp_path):
+    import isf
+    f = 10.0 ** np.arange(3, 10)
+    white, corner = 1e-22, 1e5
+    path = tmp_path / "noise.txt"
+    text = ""
+    for name, scale in (("nph0", 1.0), ("nnf1", 4.0)):
+        s = scale * white * (1 + corner / f)
+        text += f" frequency  {name}\n" + "".join(f" {a:.10e} {np.sqrt(b):.10e}\n"
+                                                  for a, b in zip(f, s))
+    path.write_text(text)
+    found = isf.read_noise(path)
+    assert sorted(found) == ["nnf1", "nph0"]
+    np.testing.assert_allclose(found["nnf1"][1], 4 * white * (1 + corner / f), rtol=1e-9)
+    w, k = isf.fit_noise("Nnf1", [found["nnf1"]] * 3)
+    np.testing.assert_allclose(w, 4 * white, rtol=1e-6)
+    np.testing.assert_allclose(k, 4 * white * corner, rtol=1e-6)
+    with pytest.raises(meas.MeasError, match="not white"):
+        isf.fit_noise("Nx", [(f, white * (1 + (corner / f) ** 2))])
+    path.write_text(text + " 1e3 2e-11 7\n")
+    with pytest.raises(sim.SimError, match="unexpected line"):
+        isf.read_noise(path)
 
 
 def test_fill_sets_named_params(tmp_path, monkeypatch):

@@ -30,12 +30,12 @@ Cck ck vss 2f
 Vhold hold 0 {vdd}
 Xtrack vctrl hold vtr vdd vss track
 
-* start: a 0.4 pC push on n1
+* start: 0.4 pC drawn from n1
 Istart xring.n1 vss pwl(0 0 2p 20m 20p 20m 22p 0)
 
-* kicks: each node's charge (C) so far a column of the kicks file, after its time (s); it
-* charges Cq (1 V a pC) and F copies Cq's current into the node, so the charge is exact at
-* every time step the simulator takes
+* kicks: the kicks file holds, after the time (s), the charge (C) kicked so far into each node;
+* that charge on Cq (1 V a pC), whose current F copies into the node, lands whole by every time
+* step the simulator takes (a current read from the file would be sampled at the steps)
 Akick [%v(q_n1) %v(q_n2) %v(q_n3) %v(q_a0) %v(q_a1) %v(q_a2) %v(q_c0) %v(q_c1) %v(q_c2)] kicks
 .model kicks filesource (file=kicks amploffset=[0 0 0 0 0 0 0 0 0]
 + amplscale=[1e12 1e12 1e12 1e12 1e12 1e12 1e12 1e12 1e12]
@@ -76,7 +76,7 @@ Fk_c2 vss xring.c2 Vq_c2 1
 
 .options method=trap
 .control
-* the filesource would lower trtol to 1 for the whole circuit
+* trtol at its default: the filesource would lower it to 1 for the whole circuit
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames

@@ -125,9 +125,9 @@ def devices(cells, cell="ring_vco"):
 def ring_nodes(cells):
     """(ring nodes, inner nodes, noise devices) of ring_vco.
 
-    Ring nodes are inner nets that are both a gate and a drain or source. Inner nodes are the
-    other inner nets in series with them (between a switch and its starvers). Noise devices
-    are those whose drain or source is on either.
+    The ring nodes are inner nets that are both a gate and a drain or source; the inner nodes,
+    the other inner nets in series with them (between a switch and its starvers); the noise
+    devices, those whose drain or source is on either.
     """
     ports = set(cells["ring_vco"][0])
     devs = devices(cells)
@@ -161,7 +161,7 @@ class Setup:
 def bias_start(setup):
     """Operating point of the bias chain with vbr held at its settled mean: {node: V}.
 
-    A transient's own operating point, with vbr only set by .ic, fails at ff -40 C (the track's
+    With vbr only set by .ic, a transient's own operating point fails at ff -40 C (the track's
     nA currents), so every ring transient starts from this one: isf_start writes it as the .ic
     lines (isf_start.ic) that isf_ring includes.
     """
@@ -377,7 +377,7 @@ def measure_isf(setup, check=True):
     The first run (the first ring node) kicks every FIRST_SPACING cycles and looks for a slow
     mode. Without one the phase has settled a cycle after a kick, and the other runs kick every
     SPACING cycles; with one, they keep FIRST_SPACING and fit it out. With the half-charge
-    CHECK the first run takes every other phase, the phases and signs the check repeats;
+    check (CHECK) the first run takes every other phase, the phases and signs it repeats;
     without it, every fourth, and the reference run is only made as long as the runs at
     FIRST_SPACING need when a slow mode shows. Inner nodes take INNER_PHASES phases, two nodes
     a run, kicked in turn."""
@@ -489,7 +489,10 @@ def read_noise(path):
 
     def close():
         if name is not None:
-            data = np.array(rows, dtype=float).reshape(-1, 2)
+            try:
+                data = np.array(rows, dtype=float).reshape(-1, 2)
+            except ValueError as exc:
+                raise sim.SimError(f"{path}: non-numeric noise sample ({exc})") from None
             out[name] = (data[:, 0], data[:, 1] ** 2)
 
     for ln in Path(path).read_text().splitlines():

@@ -501,6 +501,9 @@ def test_isf_reads_and_fits_noise_spectra(tmp_path):
     path.write_text(text + " 1e3 2e-11 7\n")
     with pytest.raises(sim.SimError, match="unexpected line"):
         isf.read_noise(path)
+    path.write_text(text + " frequency nnn0\n 1e3 nan?\n")
+    with pytest.raises(sim.SimError, match="non-numeric"):
+        isf.read_noise(path)
 
 
 def test_fill_sets_named_params(tmp_path, monkeypatch):

@@ -16,9 +16,10 @@ RATIO_MEAN = 16 + sum(WORDS) / len(WORDS)
 DECK_DATA = "mmd_case.txt"   # the deck's case at fck
 
 
-def tstop(f_ck, n_check=N_CHECK):
+def tstop(f_ck, n_check=None):
     """The end of the deck's transient at F_CK for N_CHECK checked cycles (s), to the six
     digits of its tran line."""
+    n_check = N_CHECK if n_check is None else n_check
     return float(f"{(N_SKIP + n_check + 1.5) * RATIO_MEAN / f_ck + 1e-9:.6g}")
 
 
@@ -90,11 +91,13 @@ def write_ratios(path, name, f_ck, where, rows):
 
 
 def check(ctx, f_ck, name):
-    """Run bench/mmd.sp's case at F_CK over N_CHECK cycles alone; return a dict of its results."""
+    """Run bench/mmd.sp's case at F_CK over N_CHECK cycles alone; return a dict of its results.
+    CTX's netlist holds mmd23, ring_vco, vco_bias and bias: ngspice expands every instance of
+    the deck, also those of the parts that this run leaves out."""
     ctx.env["ROOT"] = str(sim.ROOT)           # the deck's include: $ROOT/spice/mmd.sp
     ctx.run_deck(name, "mmd", fck=f_ck, ncheck=N_CHECK, fabs_case=0)
     (ctx.dir / DECK_DATA).replace(ctx.dir / f"{name}.txt")
-    w = ctx.read(name, tstop(f_ck))
+    w = ctx.read(name, tstop(f_ck, N_CHECK))
     res, rows = measure(w, f_ck, ctx.vdd, name)
     write_ratios(ctx.dir / f"mmd_ratios_{name}.txt", name, f_ck,
                  f"corner {ctx.corner}, vdd {ctx.vdd}, {ctx.temp:g} C", rows)

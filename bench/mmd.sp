@@ -1,5 +1,7 @@
 * KREST mmd: p stepping 0111 <-> 1000 every cycle at 7 GHz, and at the fast process at 1.2 x fabs
 .include $ROOT/spice/mmd.sp
+* the first case's clock and checked cycles; fabs_case 1: the fast process's second case;
+* part: the circuit of the run (below)
 .param fck=7e9
 .param ncheck=20
 .param fabs_case=1

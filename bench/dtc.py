@@ -15,8 +15,11 @@ import meas  # noqa: E402
 import sim  # noqa: E402
 
 CELLS = ["pulse", "dtc"]
+DECK = "dtc_mismatch"          # bench/dtc_mismatch.sp
 T_REF = check_dtc.T_REF
 T_FIRST = check_dtc.T_FIRST
+T_EDGE = check_dtc.T_EDGE
+T_LAUNCH = check_dtc.T_LAUNCH
 NBITS = 9
 # Codes measured a seed: each bit alone, the carries into bits 7 and 8, both ends and a spread
 # of mid-range codes. ngspice needs steps of 2 ps here, so all 512 would take over 2 CPU-h a
@@ -26,20 +29,23 @@ CODES = [0, 1, 2, 4, 8, 16, 32, 64, 128, 256, 511, 127, 255, 383, 191, 447, 96, 
 SIGMA_MIN_V = 15e-3
 L_MIN = 20e-9
 SEEDS = tuple(range(1, 17))    # fixed; 0 is the nominal copy
-# dref's load: the gates of the PFD's ref input and the BBPD's ck input, fins as in those cells
-LOAD_GATES = [("pmos_rvt", 2), ("nmos_rvt", 4), ("pmos_rvt", 2), ("nmos_rvt", 2),
-              ("nmos_rvt", 2)]
+# The deck's reference driver (kit cells, written to kit_cells.sp for it)
+KIT_CELLS = ["INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R"]
+# The deck's vectors of threshold shifts: a prefix a cell
+PREFIX = {"pulse": "p", "dtc": "d"}
+# The bit file: each edge sampled every 1 ps over +-40 ps, where its tanh is flat
+BIT_SAMPLE = 1e-12
+BIT_SPAN = 40e-12
 # The near-integer spur words sit near 6.0 GHz: their codes span one period there
 F_NEAR_INTEGER = 6.0e9
 MAX_STEP = 2e-12               # a rejected time point stops ngspice with the kit's devices
-OPTIONS = "method=trap rshunt=1e9"
-# --steps: the bench's deck (first), a 1 ps reference, longer steps, and the truncation-error
+# Integration of the bench's run: (largest step, Gear of order 2 in place of trapezoidal,
+# charge tolerance in C; ngspice's default is 1e-14)
+SETTINGS = (MAX_STEP, 0, 1e-14)
+# --steps: the bench's settings (first), a 1 ps reference, longer steps, and the truncation-error
 # control switched on (the kit's charges sit far below ngspice's default chgtol of 1e-14 C)
-STEP_TRIALS = [(2e-12, OPTIONS), (1e-12, OPTIONS), (5e-12, OPTIONS), (10e-12, OPTIONS),
-               (20e-12, OPTIONS + " chgtol=1e-18"),
-               (20e-12, "method=gear maxord=2 rshunt=1e9 chgtol=1e-19"),
-               (50e-12, "method=gear maxord=2 rshunt=1e9 chgtol=1e-19"),
-               (100e-12, "method=gear maxord=2 rshunt=1e9 chgtol=1e-19")]
+STEP_TRIALS = [SETTINGS, (1e-12, 0, 1e-14), (5e-12, 0, 1e-14), (10e-12, 0, 1e-14),
+               (20e-12, 0, 1e-18), (20e-12, 1, 1e-19), (50e-12, 1, 1e-19), (100e-12, 1, 1e-19)]
 # --window: each code's time in the sweep; the high phase and the launch 15 ps after it are
 # kept, the low phase cut, at the bench's step and at 1 ps
 WINDOW_TRIALS = [(2e-12, 4e-9), (2e-12, 3.5e-9), (2e-12, 3e-9), (1e-12, 4e-9), (1e-12, 3.5e-9)]
@@ -57,62 +63,102 @@ def _value(text):
     return float(m.group(1)) * scale.get(m.group(2), 1.0)
 
 
-def with_mismatch(ports, lines, name, seed):
-    """Copy of subcircuit NAME (its PORTS and element LINES, as isf.subckts reads them) renamed
-    NAME_sSEED, each device given its own delvtrand drawn from SEED; seed 0 is the nominal copy.
-    Returns the copy's text and the offsets in volts."""
+def shifts(lines, name, seed):
+    """{device: threshold shift (V)} of subcircuit NAME's transistors (its element LINES, as
+    isf.subckts reads them), in their order, drawn from SEED; seed 0 is the nominal copy (no
+    shifts); rounded to 7 digits."""
     rng = np.random.default_rng([seed, sum(name.encode())])
-    out, offsets = [f".subckt {name}_s{seed} {' '.join(ports)}"], []
+    out = {}
     for line in lines:
-        if seed and line[:1].upper() == "N":
-            nfin = re.search(r"\bnfin=(\d+)", line)
-            length = re.search(r"\bl=(\S+)", line)
-            if nfin is None or length is None:
-                raise sim.SimError(f"{name}: no nfin or l on '{line}'")
-            dv = rng.normal(0.0, sigma_v(int(nfin.group(1)), _value(length.group(1))))
-            offsets.append(dv)
-            line += f" delvtrand={dv:.6e}"
-        out.append(line)
-    out.append(f".ends {name}_s{seed}")
-    return "\n".join(out) + "\n", np.array(offsets)
+        if line[:1].upper() != "N":
+            continue
+        dev = line.split()[0].lower()
+        if not seed:
+            out[dev] = 0.0
+            continue
+        nfin = re.search(r"\bnfin=(\d+)", line)
+        length = re.search(r"\bl=(\S+)", line)
+        if nfin is None or length is None:
+            raise sim.SimError(f"{name}: no nfin or l on '{line}'")
+        dv = rng.normal(0.0, sigma_v(int(nfin.group(1)), _value(length.group(1))))
+        out[dev] = float(f"{dv:.6e}")
+    return out
 
 
-def deck(ctx, seeds, ports, copies, codes, name, step=MAX_STEP, options=OPTIONS, period=T_REF):
-    """One transient through CODES: the reference, the code bits and, for each seed, a
-    reference driver, pulse and DTC, loaded as in the loop and all with that seed's mismatch."""
-    vdd = ctx.vdd
-    run = [codes[0]] + list(codes)                # a warm-up cycle first
-    tstop = T_FIRST + len(run) * period - 0.2e-9
-    first, second = loop.REF_DRIVER
-    edge = 20e-12
-    out = ["* KREST dtc under mismatch", ctx.includes().rstrip(), ".include kit_cells.sp",
-           f".include {copies}", f"Vdd vdd 0 {vdd}",
-           f"Vref refs 0 pulse(0 {vdd} {T_FIRST - edge / 2:.9g} {edge:.3g} {edge:.3g} "
-           f"{T_REF / 2 - edge:.9g} {period:.9g})"]
-    out += [check_dtc.bit_source(run, b, vdd, period) for b in range(NBITS)]
-    for s in seeds:
-        n = {"vss": "0", "vdd": "vdd"}
-        bits = " ".join(f"d{b}_{s}" for b in range(NBITS))
-        out += [f"* seed {s}",
-                loop.cell_line(f"xra_{s}", first, ports, {**n, "a": "refs", "y": f"refb_{s}"}),
-                loop.cell_line(f"xrb_{s}", second, ports,
-                               {**n, "a": f"refb_{s}", "y": f"ref_{s}"}),
-                f"xp_{s} ref_{s} refp_{s} vdd 0 pulse_s{s}",
-                f"xd_{s} refp_{s} {bits} dref_{s} vdd 0 dtc_s{s}"]
-        out += [f"Nl{k}_{s} {rail} dref_{s} {rail} {rail} {model} nfin={fins} l=20n"
-                for k, (model, fins) in enumerate(LOAD_GATES)
-                for rail in ["vdd" if model.startswith("p") else "0"]]
-        out += [f"Rd{b}_{s} s{b} d{b}_{s} {{1e3*rfac}}" for b in range(NBITS)]
-        nets = ([f"refb_{s}", f"ref_{s}", f"refp_{s}", f"dref_{s}"]
-                + [f"d{b}_{s}" for b in range(NBITS)])
-        out += [f"Cw_{net} {net} 0 {{0.15e-15*wires}}" for net in nets]
-    vectors = " ".join(f"v(dref_{s})" for s in seeds)
-    # rshunt: the load gates' inner nodes have no DC path at the operating point
-    out += [f".options {options}",
-            ".control", f"save {vectors}", f"tran 1p {tstop:.9g} 0 {step:.3g}",
-            "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt {vectors}",
-            "rusage all", "quit", ".endc", ".end"]
-    return "\n".join(out) + "\n", tstop
+def deck_devices(text):
+    """The devices the deck's .control shifts, a list a cell in its loops' order."""
+    return [m.split() for m in re.findall(r"^\s*foreach dev (.+)$", text, re.M)]
+
+
+def write_shifts(ctx, seeds):
+    """Write dtc_shifts.raw (ngspice's ASCII raw format, which the deck loads): one vector a
+    device, PREFIX + name, one point a copy in SEEDS (0 nominal). Returns {seed: shifts (V)}."""
+    cells = isf.subckts(ctx.netlist)
+    vectors, drawn = {}, {s: [] for s in seeds}
+    listed = deck_devices(sim.fill(DECK))
+    for cell, devs in zip(CELLS, listed):
+        if cell not in cells:
+            raise sim.SimError(f"{ctx.netlist}: no subcircuit {cell}")
+        per_seed = {s: shifts(cells[cell][1], cell, s) for s in seeds}
+        if sorted(per_seed[seeds[0]]) != sorted(devs):
+            raise sim.SimError(f"bench/{DECK}.sp shifts {' '.join(devs)} in {cell}, whose "
+                               f"transistors are {' '.join(per_seed[seeds[0]])}")
+        for dev in per_seed[seeds[0]]:
+            vectors[PREFIX[cell] + "_" + dev] = [per_seed[s][dev] for s in seeds]
+        for s in seeds:
+            drawn[s] += list(per_seed[s].values())
+    if len(listed) != len(CELLS):
+        raise sim.SimError(f"bench/{DECK}.sp: {len(listed)} device loops for {len(CELLS)} cells")
+    head = ["Title: dtc threshold shifts", "Date: -", "Plotname: shifts", "Flags: real",
+            f"No. Variables: {len(vectors) + 1}", f"No. Points: {len(seeds)}", "Variables:",
+            "\t0\tseed\tnotype"]
+    head += [f"\t{k}\t{name}\tvoltage" for k, name in enumerate(vectors, start=1)]
+    rows = ["Values:"]
+    for k, s in enumerate(seeds):
+        rows.append(f" {k}\t{s:.6e}")
+        rows += [f"\t{v[k]:.6e}" for v in vectors.values()]
+    (ctx.dir / "dtc_shifts.raw").write_text("\n".join(head + rows) + "\n")
+    return {s: np.array(v) for s, v in drawn.items()}
+
+
+def bit_levels(codes, period=T_REF):
+    """Rows of dtc_bits.txt: time, then each bit as a share of vdd. Cycle k's code is launched
+    on the falling reference edge of cycle k-1, T_LAUNCH after its midpoint, with a tanh edge of
+    ~T_EDGE, sampled every BIT_SAMPLE over +-BIT_SPAN; levels hold between, and the last row
+    stands after the last cycle (past its end a filesource gives 0)."""
+    codes = np.asarray(codes, dtype=int)
+    bits = (codes[:, None] >> np.arange(NBITS)) & 1
+    t = [0.0]
+    v = [bits[0].astype(float)]
+    offsets = np.arange(-BIT_SPAN, BIT_SPAN + BIT_SAMPLE / 2, BIT_SAMPLE)
+    for k in range(1, codes.size):
+        old, new = bits[k - 1], bits[k]
+        if np.all(old == new):
+            continue
+        t_launch = T_FIRST + (k - 1) * period + T_REF / 2 + T_LAUNCH
+        for dt in offsets:
+            t.append(t_launch + dt)
+            v.append(old + (new - old) * (1 + np.tanh(dt / (T_EDGE / 4))) / 2)
+    t.append(T_FIRST + codes.size * period)
+    v.append(bits[-1].astype(float))
+    return np.array(t), np.array(v)
+
+
+def run(ctx, tag, seeds, codes, step=MAX_STEP, gear=0, chgtol=1e-14, period=T_REF):
+    """One transient of the deck through CODES (a warm-up cycle at the first one before them)
+    for the copies SEEDS (the nominal first, then 16 seeds or one); returns the waveforms."""
+    if seeds[0] != 0 or len(seeds) - 1 not in (1, 16):
+        raise ValueError(f"copies {seeds}: the nominal and 16 seeds, or the nominal and one")
+    codes = [codes[0]] + list(codes)
+    tstop = T_FIRST + len(codes) * period - 0.2e-9
+    t, v = bit_levels(codes, period)
+    ctx.write_data("dtc_bits.txt", [t] + list(v.T))
+    write_shifts(ctx, seeds)
+    loop.kit_cells(ctx.dir, KIT_CELLS)
+    log = ctx.run_deck(tag, DECK, seeds=len(seeds) - 1, period=period, t_first=T_FIRST,
+                       t_high=T_REF / 2, tstop=tstop, step=step, gear=gear, chgtol=chgtol)
+    (ctx.dir / "dtc_dref.txt").replace(ctx.dir / f"{tag}.txt")
+    return ctx.read(tag, tstop), log
 
 
 def delays(t, v, vdd, count, period=T_REF):
@@ -172,31 +218,15 @@ def worst(rows):
             max(rows, key=lambda r: r["fund"]), max(r["fit"] for r in rows))
 
 
-def copies(ctx, seeds):
-    """Write copies.sp, one pulse and DTC a seed (0 nominal), and the reference driver's kit
-    cells; returns the cells' ports."""
-    cells = isf.subckts(ctx.netlist)
-    texts = []
-    for cell in CELLS:
-        if cell not in cells:
-            raise sim.SimError(f"{ctx.netlist}: no subcircuit {cell}")
-        texts += [with_mismatch(*cells[cell], cell, s)[0] for s in seeds]
-    (ctx.dir / "copies.sp").write_text("\n".join(texts))
-    return loop.kit_cells(ctx.dir, list(loop.REF_DRIVER))
-
-
 def sweep(ctx, seed):
     """make dtc-sweep: all 512 codes in one transient for the nominal copy and SEED; each
     table fitted to CODES alone is checked against the 492 codes left out of the fit."""
     seeds = (0, seed)
     codes = list(range(2 ** NBITS))
     print(f"dtc sweep: 512 codes, nominal and seed {seed}", flush=True)
-    ports = copies(ctx, seeds)
-    text, tstop = deck(ctx, seeds, ports, ctx.dir / "copies.sp", codes, "dtc_sweep")
-    ctx.run("dtc_sweep", text)
-    w = ctx.read("dtc_sweep", tstop)
-    for s in seeds:
-        d = delays(w["time"], w[f"v(dref_{s})"], ctx.vdd, len(codes))
+    w, _log = run(ctx, "dtc_sweep", seeds, codes)
+    for k, s in enumerate(seeds):
+        d = delays(w["time"], w[f"v(dref_{k})"], ctx.vdd, len(codes))
         full, fit_err = table(d[CODES])
         err, lsb = inl(d)
         fund, g = fundamental(d, lsb, F_NEAR_INTEGER)
@@ -214,13 +244,11 @@ def sweep(ctx, seed):
     return 0
 
 
-def _trial(ctx, seeds, ports, codes, name, step, options, period=T_REF):
-    """One deck of --steps or --window: each seed's delays and ngspice's counts."""
-    text, tstop = deck(ctx, seeds, ports, ctx.dir / "copies.sp", codes, name, step, options,
-                       period)
-    log = ctx.run(name, text)
-    w = ctx.read(name, tstop)
-    d = [delays(w["time"], w[f"v(dref_{s})"], ctx.vdd, len(codes), period) for s in seeds]
+def _trial(ctx, seeds, codes, name, step, gear, chgtol, period=T_REF):
+    """One run of --steps or --window: each seed's delays and ngspice's counts."""
+    w, log = run(ctx, name, seeds, codes, step, gear, chgtol, period)
+    d = [delays(w["time"], w[f"v(dref_{k})"], ctx.vdd, len(codes), period)
+         for k in range(len(seeds))]
     count = {key: re.search(rf"{key} = (\d+)", log).group(1)
              for key in ("Transient iterations", "Accepted timepoints", "Rejected timepoints")}
     return d, count
@@ -237,12 +265,12 @@ def steps(ctx, seed, first, last):
     each trial's Newton iterations and points, and how far its delays move from the first's."""
     seeds = (0, seed)
     codes = list(range(first, last))
-    ports = copies(ctx, seeds)
     base = None
-    for k, (step, options) in enumerate(STEP_TRIALS):
-        head = f"trial {k}: step {step * 1e12:g} ps, {options}:"
+    for k, (step, gear, chgtol) in enumerate(STEP_TRIALS):
+        head = (f"trial {k}: step {step * 1e12:g} ps, "
+                f"{'gear, order 2' if gear else 'trapezoidal'}, chgtol {chgtol:g} C:")
         try:
-            d, count = _trial(ctx, seeds, ports, codes, f"dtc_steps_{first}_{k}", step, options)
+            d, count = _trial(ctx, seeds, codes, f"dtc_steps_{first}_{k}", step, gear, chgtol)
         except (sim.SimError, meas.MeasError) as err:
             print(f"{head} stopped ({str(err).split('; ')[-1]})", flush=True)
             continue
@@ -263,11 +291,10 @@ def window(ctx, seed, first, last):
     delays against the 4 ns period at the same step."""
     seeds = (0, seed)
     codes = list(range(first, last))
-    ports = copies(ctx, seeds)
     base = {}
     for k, (step, period) in enumerate(WINDOW_TRIALS):
         t0 = sim.cpu_s()
-        d, count = _trial(ctx, seeds, ports, codes, f"dtc_window_{first}_{k}", step, OPTIONS,
+        d, count = _trial(ctx, seeds, codes, f"dtc_window_{first}_{k}", step, *SETTINGS[1:],
                           period)
         base.setdefault(step, d)
         moved, shift = _moved(d, base[step])
@@ -293,11 +320,7 @@ def main(argv):
     seeds = (0,) + SEEDS
     print(f"dtc: {len(seeds)} copies (nominal and seeds {SEEDS[0]}..{SEEDS[-1]}), "
           f"{len(CODES)} codes, sigma {SIGMA_MIN_V * 1e3:g} mV/sqrt(nfin L/Lmin)", flush=True)
-    ports = copies(ctx, seeds)
-
-    text, tstop = deck(ctx, seeds, ports, ctx.dir / "copies.sp", CODES, "dtc_mismatch")
-    ctx.run("dtc_mismatch", text)
-    w = ctx.read("dtc_mismatch", tstop)
+    w, _log = run(ctx, "dtc_mismatch", seeds, CODES)
 
     # each seed's table, range, INL and fundamental
     rows = []

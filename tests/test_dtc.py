@@ -21,27 +21,70 @@ def test_sigma_follows_fins_and_length():
     assert dtc.sigma_v(2, 40e-9) == pytest.approx(7.5e-3)
 
 
-def test_mismatch_copy_renames_and_draws_per_device(tmp_path):
+def test_shifts_draw_per_device_in_order(tmp_path):
     netlist = tmp_path / "cells.sp"
     netlist.write_text(".subckt dtc in out vdd vss\n"
                        "Nmp0 a in vdd vdd pmos_rvt nfin=8 l=20n ; comment\n"
                        "Nmn0 a in vss vss nmos_rvt\n+ nfin=1 l=40n\n"
                        "R1 a out {1e3*rfac}\n.ends dtc\n")
-    ports, lines = isf.subckts(netlist)["dtc"]
-    copy, dv = dtc.with_mismatch(ports, lines, "dtc", 3)
-    again, dv2 = dtc.with_mismatch(ports, lines, "dtc", 3)
-    other, dv3 = dtc.with_mismatch(ports, lines, "dtc", 4)
-    nominal, none = dtc.with_mismatch(ports, lines, "dtc", 0)
-    assert copy.startswith(".subckt dtc_s3 in out vdd vss\n") and copy == again
-    assert copy.count("delvtrand=") == 2 and "comment" not in copy
-    assert "R1 a out {1e3*rfac}\n" in copy and copy.endswith(".ends dtc_s3\n")
-    assert dv.size == 2 and np.all(dv == dv2) and not np.any(dv == dv3)
-    assert "delvtrand" not in nominal and none.size == 0
+    _ports, lines = isf.subckts(netlist)["dtc"]
+    dv = dtc.shifts(lines, "dtc", 3)
+    assert list(dv) == ["nmp0", "nmn0"]
+    assert dv == dtc.shifts(lines, "dtc", 3)
+    assert not set(dv.values()) & set(dtc.shifts(lines, "dtc", 4).values())
+    assert dtc.shifts(lines, "dtc", 0) == {"nmp0": 0.0, "nmn0": 0.0}
+    # numpy's draws, a sigma a device, rounded to 7 digits
+    rng = np.random.default_rng([3, sum(b"dtc")])
+    want = [rng.normal(0, dtc.sigma_v(8, 20e-9)), rng.normal(0, dtc.sigma_v(1, 40e-9))]
+    assert list(dv.values()) == [float(f"{x:.6e}") for x in want]
 
 
-def test_mismatch_copy_needs_fins_and_length():
+def test_shifts_need_fins_and_length():
     with pytest.raises(sim.SimError):
-        dtc.with_mismatch(["a"], ["N1 a b c d nmos_rvt l=20n"], "dtc", 1)
+        dtc.shifts(["N1 a b c d nmos_rvt l=20n"], "dtc", 1)
+
+
+def test_deck_shifts_every_transistor_of_the_cells():
+    cells = isf.subckts(Path(dtc.__file__).resolve().parent.parent / "spice" / "dtc.sp")
+    cells.update(isf.subckts(Path(dtc.__file__).resolve().parent.parent / "spice" / "pulse.sp"))
+    listed = dtc.deck_devices(sim.fill(dtc.DECK))
+    assert len(listed) == len(dtc.CELLS)
+    for cell, devs in zip(dtc.CELLS, listed):
+        assert devs == list(dtc.shifts(cells[cell][1], cell, 0))
+
+
+def test_bit_levels_launch_each_code_after_the_falling_edge():
+    codes = [5, 5, 6, 6, 1]
+    t, v = dtc.bit_levels(codes)
+    assert np.all(np.diff(t) > 0) and v.shape == (t.size, dtc.NBITS)
+    assert t[-1] > dtc.T_FIRST + len(codes) * dtc.T_REF - 0.2e-9
+
+    def level(time):
+        return np.array([np.interp(time, t, v[:, b]) for b in range(dtc.NBITS)])
+
+    for k, code in enumerate(codes):
+        # at cycle k's rising reference edge, and 40 ps before the next launch
+        want = (code >> np.arange(dtc.NBITS)) & 1
+        t_ref = dtc.T_FIRST + k * dtc.T_REF
+        np.testing.assert_allclose(level(t_ref), want, atol=1e-6)
+        np.testing.assert_allclose(level(t_ref + dtc.T_REF / 2 + dtc.T_LAUNCH - 40e-12), want,
+                                   atol=1e-6)
+    # the 5 -> 6 edge: bits 0 and 1 cross half way at the launch time
+    launch = dtc.T_FIRST + 1 * dtc.T_REF + dtc.T_REF / 2 + dtc.T_LAUNCH
+    np.testing.assert_allclose(level(launch)[:3], [0.5, 0.5, 1.0], atol=1e-9)
+
+
+def test_shift_file_holds_a_vector_a_device(tmp_path):
+    class Ctx:
+        dir = tmp_path
+        netlist = tmp_path / "cells.spice"
+    root = Path(dtc.__file__).resolve().parent.parent / "spice"
+    Ctx.netlist.write_text((root / "pulse.sp").read_text() + (root / "dtc.sp").read_text())
+    drawn = dtc.write_shifts(Ctx, (0, 2))
+    text = (tmp_path / "dtc_shifts.raw").read_text().splitlines()
+    assert "No. Points: 2" in text and "No. Variables: 27" in text
+    assert "\t1\tp_nmpa\tvoltage" in text and "\t26\td_nmn3\tvoltage" in text
+    assert np.all(drawn[0] == 0) and drawn[2].size == 26 and np.all(drawn[2] != 0)
 
 
 def test_inl_of_a_known_bow():

@@ -65,7 +65,7 @@ def _value(text):
 
 def shifts(lines, name, seed):
     """{device: threshold shift (V)} of subcircuit NAME's transistors (its element LINES, as
-    isf.subckts reads them), in their order, drawn from SEED; seed 0 is the nominal copy (no
+    isf reads them), in their order, drawn from SEED; seed 0 is the nominal copy (no
     shifts); rounded to 7 digits."""
     rng = np.random.default_rng([seed, sum(name.encode())])
     out = {}
@@ -86,7 +86,7 @@ def shifts(lines, name, seed):
 
 
 def deck_devices(text):
-    """The devices the deck's .control shifts, a list a cell in its loops' order."""
+    """The transistors whose thresholds the deck shifts: a list a cell, in its loops' order."""
     return [m.split() for m in re.findall(r"^\s*foreach dev (.+)$", text, re.M)]
 
 

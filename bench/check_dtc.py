@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""DTC block check: one clean edge a cycle, delay per code."""
+"""DTC block readers: one clean edge a cycle, delay per code."""
 
 import sys
 from pathlib import Path
@@ -8,7 +8,6 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import meas  # noqa: E402
-import sim  # noqa: E402
 
 T_REF = 4e-9        # 250 MHz reference
 T_FIRST = 1e-9      # first rising edge of in
@@ -17,74 +16,67 @@ T_LAUNCH = 15e-12   # d moves 15 ps after the falling reference edge's midpoint 
 NBITS = 9
 RANGE_MIN_PS = 290  # design target at ff, where the range is smallest
 SETTLE_MAX_NS = 1.8  # both transits over before the launch at 2 ns
-MAX_STEP = "2p"
+EDGE_SPAN = 60e-12  # a bit's edge is sampled this far either side of its launch
+EDGE_STEP = 0.5e-12  # and this finely (tanh of 5 ps: the straight lines err by < 0.05 %)
+DECK = "dtc_delays"  # bench/dtc_delays.sp: the pulse and DTC through a list of codes
 
 
-def bit_source(codes, bit, vdd, period=T_REF):
-    """Smooth-step B-source of one d bit: cycle k's code is launched on the falling edge of
-    cycle k-1, T_LAUNCH after its midpoint, with a ~20 ps edge. B-sources set no breakpoints:
-    with PWL or PULSE sources ngspice stopped at one or another of the hundreds of breakpoints
-    with 'timestep too small', whatever the options. The expression is a tree of time tests
-    down to the bit's edge nearest in time, at least half a period from the next, where the
-    others' tanh are exactly +-1: the same values as the sum of all the edges, but ngspice
-    evaluates one branch, not all 512 terms a Newton iteration."""
-    edges = []                                     # (launch time, old, new)
+def launches(codes, bit, period=T_REF):
+    """(launch time, old, new) of each change of one d bit: cycle k's code is launched on the
+    falling edge of cycle k-1, T_LAUNCH after its midpoint."""
+    out = []
     for k in range(1, len(codes)):
         old, new = (codes[k - 1] >> bit) & 1, (codes[k] >> bit) & 1
         if new != old:
-            edges.append((T_FIRST + (k - 1) * period + T_REF / 2 + T_LAUNCH, old, new))
-    if not edges:
-        return f"Bd{bit} s{bit} 0 V = {vdd / 2:.6g}*{((codes[0] >> bit) & 1) * 2}"
-
-    def tree(lo, hi):
-        if lo == hi:
-            t, old, new = edges[lo]
-            return [f"({2 * old} {new - old:+d}*(1+tanh((time-{t:.12g})/{T_EDGE / 4:.6g})))"]
-        mid = (lo + hi) // 2
-        cut = (edges[mid][0] + edges[mid + 1][0]) / 2
-        return [f"(time<{cut:.12g} ?"] + tree(lo, mid) + [":"] + tree(mid + 1, hi) + [")"]
-
-    lines = [""]
-    for tok in tree(0, len(edges) - 1):
-        if lines[-1] and len(lines[-1]) + len(tok) > 90:
-            lines.append("")
-        lines[-1] += (" " if lines[-1] else "") + tok
-    return f"Bd{bit} s{bit} 0 V = {vdd / 2:.6g}*(\n+ " + "\n+ ".join(lines) + ")"
+            out.append((T_FIRST + (k - 1) * period + T_REF / 2 + T_LAUNCH, old, new))
+    return out
 
 
-def _ref_source(vdd):
-    """The ideal reference: a 50 % square of period T_REF rising at T_FIRST + k*T_REF, ~20 ps
-    edges (tanh of a sine; no breakpoints)."""
-    return (f"Bin in 0 V = {vdd / 2:.6g}*(1+tanh(70*sin(2*pi*{1 / T_REF:.6g}"
-            f"*(time-{T_FIRST:.6g}))))")
+def bit_level(t, codes, bit, vdd, period=T_REF):
+    """One d bit's voltage at times T: vdd/2 times twice its first value plus, at each change,
+    a tanh step of width T_EDGE/4 (a ~20 ps edge)."""
+    t = np.asarray(t, dtype=float)
+    v = np.full(t.shape, 2.0 * ((codes[0] >> bit) & 1))
+    for t0, old, new in launches(codes, bit, period):
+        v += (new - old) * (1 + np.tanh((t - t0) / (T_EDGE / 4)))
+    return vdd / 2 * v
 
 
-def _deck(ctx, codes, name):
-    """One transient: a warm-up cycle at codes[0], then one reference cycle a code."""
-    tstop = T_FIRST + len(codes) * T_REF - 0.2e-9
-    vdd = ctx.vdd
-    # each bit through 1 kohm, the logic's output driver, onto its switch gate (up to ~8 fF)
-    bits = "\n".join(f"{bit_source(codes, b, vdd)}\nRd{b} s{b} d{b} {{1e3*rfac}}"
-                      for b in range(NBITS))
-    dports = " ".join(f"d{b}" for b in range(NBITS))
-    return (f"* KREST dtc check: {name}\n{ctx.includes()}"
-            f"Vdp vddp 0 {vdd}\nVdd vddd 0 {vdd}\n"
-            f"{_ref_source(vdd)}\n{bits}\n"
-            f"Xp in pin vddp 0 pulse\nXd pin {dports} out vddd 0 dtc\n"
-            f"Cload out 0 {{2e-15*cfac}}\n"
-            f".options method=trap\n.tran 1p {tstop:.6g} 0 {MAX_STEP}\n"
-            ".control\nrun\nset wr_singlescale\nset wr_vecnames\n"
-            f"wrdata {name}.txt v(in) v(pin) v(out) v(xd.x) i(vdp) i(vdd)\nquit\n.endc\n.end\n",
-            tstop)
+def bit_source(codes, bit, vdd, period=T_REF):
+    """Samples (times, volts) of one d bit through CODES, for a deck's filesource: flat between
+    the launches, every EDGE_STEP across each edge. The simulator sets no breakpoints on a
+    filesource (with PWL or PULSE sources ngspice stopped at one or another of the hundreds of
+    breakpoints with 'timestep too small', whatever the options)."""
+    tstop = T_FIRST + len(codes) * period
+    grid = [np.array([0.0, tstop])]
+    half = int(round(EDGE_SPAN / EDGE_STEP))
+    for t0, _old, _new in launches(codes, bit, period):
+        grid.append(t0 + EDGE_STEP * np.arange(-half, half + 1))
+    t = np.unique(np.concatenate(grid))
+    return t, bit_level(t, codes, bit, vdd, period)
+
+
+def bit_files(ctx, codes, period=T_REF, prefix="dtc_bit"):
+    """Write each d bit's samples through CODES as PREFIXb.txt in the run folder (the names
+    that bench/dtc_delays.sp reads); return the names."""
+    names = []
+    for b in range(NBITS):
+        names.append(f"{prefix}{b}.txt")
+        ctx.write_data(names[-1], bit_source(codes, b, ctx.vdd, period))
+    return names
 
 
 def _simulate(ctx, codes, name):
+    """Run bench/dtc_delays.sp through CODES after a warm-up cycle at codes[0], as NAME;
+    its waveform is NAME.txt. Returns time, waveform and the reference's rising edges."""
     codes = [int(c) for c in codes]
     if any(not 0 <= c < 2 ** NBITS for c in codes):
         raise ValueError(f"codes outside 0..{2 ** NBITS - 1}")
     run = [codes[0]] + codes                      # warm-up cycle first
-    text, tstop = _deck(ctx, run, name)
-    ctx.run(name, text)
+    tstop = T_FIRST + len(run) * T_REF - 0.2e-9
+    bit_files(ctx, run)
+    ctx.run_deck(name, DECK, tstop=tstop)
+    (ctx.dir / f"{DECK}.txt").replace(ctx.dir / f"{name}.txt")
     w = ctx.read(name, tstop)
     t = w["time"]
     ref = meas.edges(t, w["v(in)"], ctx.vdd / 2)
@@ -93,14 +85,13 @@ def _simulate(ctx, codes, name):
     return t, w, ref
 
 
-def _per_cycle(ctx, t, w, ref):
+def per_cycle(vdd, t, w, ref):
     """Per reference cycle: rising out edges, falling out edges, max low-phase glitch."""
-    vdd = ctx.vdd
     out = w["v(out)"]
     rise = meas.edges(t, out, vdd / 2, rising=True)
     fall = meas.edges(t, out, vdd / 2, rising=False)
     rows = []
-    for k, t0 in enumerate(ref):
+    for t0 in ref:
         t1 = t0 + T_REF
         r = rise[(rise >= t0) & (rise < t1)]
         f = fall[(fall >= t0) & (fall < t1)]
@@ -117,16 +108,21 @@ def _per_cycle(ctx, t, w, ref):
     return rows
 
 
-def delays(ctx, codes, name="dtc_delays"):
-    """Delay (s) from in's rising edge to out's rising edge for each code, in one transient."""
-    t, w, ref = _simulate(ctx, codes, name)
-    rows = _per_cycle(ctx, t, w, ref)
+def cycle_delays(rows, ref, what="cycle"):
+    """Delay (s) from in's rising edge to out's one rising edge in each cycle after the
+    warm-up."""
     out = []
     for k, (r, _f, _g) in enumerate(rows[1:], start=1):
         if r.size != 1:
-            raise meas.MeasError(f"cycle {k}: {r.size} rising out edges")
+            raise meas.MeasError(f"{what} {k}: {r.size} rising out edges")
         out.append(r[0] - ref[k])
     return np.array(out)
+
+
+def delays(ctx, codes, name="dtc_delays"):
+    """Delay (s) from in's rising edge to out's rising edge for each code, in one transient."""
+    t, w, ref = _simulate(ctx, codes, name)
+    return cycle_delays(per_cycle(ctx.vdd, t, w, ref), ref)
 
 
 def codes_per_period(ctx, f_vco, span=(0, 511), step=32):
@@ -145,20 +141,18 @@ def inl(codes, d):
     return float(np.max(np.abs(d - np.polyval(p, codes)))), p[0]
 
 
-def edge_case(ctx):
-    """DR-4: bits moved at launch; returns (extra edges, late cycles, settle time (s) after rise).
+def edge_figures(vdd, t, w, ref):
+    """DR-4, bits moved at launch: (extra edges, late cycles, settle time (s) after rise).
 
     A cycle is late when the switched node is above vdd/10 in the 50 ps before the launch, or
     when out falls after SETTLE_MAX_NS or not at all."""
-    codes = [0, 511] * 5 + [255, 256] * 5
-    t, w, ref = _simulate(ctx, codes, "dtc_edges")
-    rows = _per_cycle(ctx, t, w, ref)
+    rows = per_cycle(vdd, t, w, ref)
     x = w["v(xd.x)"]
     extra, late, settle = 0, 0, 0.0
     for k, (r, f, glitch) in enumerate(rows):
-        extra += abs(r.size - 1) + max(f.size - 1, 0) + (glitch > ctx.vdd / 4)
+        extra += abs(r.size - 1) + max(f.size - 1, 0) + (glitch > vdd / 4)
         before = (t > ref[k] + T_REF / 2 - 50e-12) & (t < ref[k] + T_REF / 2)
-        high = np.any(before) and x[before].max() > ctx.vdd / 10
+        high = np.any(before) and x[before].max() > vdd / 10
         fall = f[-1] - ref[k] if f.size else np.inf
         late += bool(high or fall > SETTLE_MAX_NS * 1e-9)
         if f.size:
@@ -166,55 +160,12 @@ def edge_case(ctx):
     return extra, late, settle
 
 
-def power(ctx, w, t, t0, t1):
+def supply_power(vdd, w, t, t0, t1):
     """Mean power (W) of pulse + DTC from their two supplies over [t0, t1]."""
     i = -(w["i(vdp)"] + w["i(vdd)"])
-    return meas.mean_power(t, i, ctx.vdd, t0, t1)
+    return meas.mean_power(t, i, vdd, t0, t1)
 
 
-def main(argv):
-    ctx = sim.context("check_dtc", ["pulse", "dtc"])
-    fail = []
-    # the edge counts are for the rows to judge, not for the exit status
-    extra, late, settle = edge_case(ctx)
-    ok = extra == 0 and late == 0
-    codes = [0, 1, 2, 3, 4, 8, 16, 32, 64, 127, 128, 255, 256, 383, 384, 510, 511]
-    t, w, ref = _simulate(ctx, codes, "dtc_char")
-    rows = _per_cycle(ctx, t, w, ref)
-    d = []
-    for k, (r, _f, _g) in enumerate(rows[1:], start=1):
-        if r.size != 1:
-            raise meas.MeasError(f"characterisation cycle {k}: {r.size} rising out edges")
-        d.append(r[0] - ref[k])
-    d = np.array(d)
-    by = dict(zip(codes, d))
-    rng = by[511] - by[0]
-    _err, lsb = inl(np.array(codes), d)
-    dnl_mid = (by[256] - by[255]) / lsb - 1
-    pw = power(ctx, w, t, ref[1], ref[-1])
-    if rng * 1e12 < RANGE_MIN_PS:
-        fail.append("range")
-    print(f"dtc_edges_ok = {int(ok)}")
-    print(f"dtc_extra_edges = {extra}")
-    print(f"dtc_late_cycles = {late}")
-    print(f"dtc_settle_ns = {settle * 1e9:.3f}")
-    print(f"dtc_delay0_ps = {by[0] * 1e12:.2f}")
-    print(f"dtc_range_ps = {rng * 1e12:.2f}")
-    print(f"dtc_lsb_ps = {lsb * 1e12:.4f}")
-    print(f"dtc_dnl_mid_lsb = {dnl_mid:.3f}")
-    print(f"power_uw = {pw * 1e6:.1f}")
-    if "--inl" in argv:
-        allc = np.arange(2 ** NBITS)
-        da = delays(ctx, allc, name="dtc_inl")
-        e, _ = inl(allc, da)
-        np.savetxt(ctx.dir / "dtc_inl_delays.txt", np.column_stack([allc, da]))
-        print(f"dtc_inl_ps = {e * 1e12:.3f}")
-    print(f"cpu_s = {sim.cpu_s():.1f}")
-    if fail:
-        print("check_dtc failed: " + ", ".join(fail), file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+def power(ctx, w, t, t0, t1):
+    """Mean power (W) of pulse + DTC from their two supplies over [t0, t1], at ctx's vdd."""
+    return supply_power(ctx.vdd, w, t, t0, t1)

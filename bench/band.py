@@ -22,56 +22,23 @@ MEAS = 4             # ck periods measured (at least)
 F_TYPICAL = 6.0625e9
 
 
-def _temp(temp):
-    """A .temp line overriding the header's temperature (the last .temp wins), or nothing."""
-    return "" if temp is None else f".temp {temp:g}\n"
+def _temp(ctx, temp):
+    """The deck's temperature: TEMP, or the corner's when None."""
+    return ctx.temp if temp is None else float(temp)
 
 
-def _bits(band, vdd):
-    return "".join(f"Vb{j} b{j} 0 {vdd if (band >> j) & 1 else 0}\n" for j in range(4))
+def _v(x):
+    """A level as the decks take it, to the microvolt."""
+    return round(float(x), 6)
 
 
 def ring_reference(ctx, vdd=None, tag="band", temp=None):
     """Settled vbr (V) of the bias cell at CTX's corner (or VDD, TEMP): its mean over the last
-    four ref cycles. A run that stops on "timestep too small" at a reference edge (ss at
-    vdd + 5 %, at any trap step) is run again with gear, then gear at half the step."""
-    tries = (("trap", 10e-12), ("gear", 10e-12), ("gear", 5e-12))
-    for k, (method, step) in enumerate(tries):
-        try:
-            return _ring_reference(ctx, vdd, tag, temp, step, method)
-        except sim.SimError as exc:
-            if "timestep too small" not in str(exc).lower() or k == len(tries) - 1:
-                raise
-            with open(ctx.dir / "retries.log", "a") as fh:
-                fh.write(f"{exc}; again with {tries[k + 1]}\n")
-            print(f"ring reference: the {method} run ended early (retries.log); again with "
-                  f"{tries[k + 1][0]}, step {tries[k + 1][1] * 1e12:.0f} ps", file=sys.stderr)
-
-
-def _ring_reference(ctx, vdd, tag, temp, step, method):
+    four ref cycles of bench/band_bias.sp."""
     vdd = ctx.vdd if vdd is None else vdd
     per = 1 / F_REF
-    deck = f"""KREST band bench: bias settling
-{ctx.includes()}{_temp(temp)}
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Ven en 0 {vdd}
-Vref ref 0 pulse(0 {vdd} 1n 20p 20p {per / 2 - 20e-12} {per})
-Xbias en ref vbr vdd vss bias
-.ic v(vbr)=0.2
-.options method={method}
-.tran {step:.3g} {T_BIAS} 0 {step:.3g}
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata {tag}_bias.txt v(vbr)
-quit
-.endc
-.end
-"""
-    ctx.run(f"{tag}_bias", deck)
-    w = ctx.read(f"{tag}_bias", T_BIAS)
+    ctx.run_deck(f"{tag}_bias", "band_bias", vsup=vdd, tc=_temp(ctx, temp), tstop=T_BIAS)
+    w = ctx.read("band_bias", T_BIAS)
     t, v = w["time"], w["v(vbr)"]
 
     def mean(t0, t1):
@@ -86,57 +53,19 @@ quit
     return last
 
 
-def _ring_deck(ctx, vbr, vctrl, runs, vdd, tag, temp=None, vtr=None):
-    """One deck: vco_bias + ring, a transient per (band, tstop, step[, vctrl, vtr]) in RUNS;
-    vctrl and vtr default to VCTRL and VTR (vtr parked at PARK * vdd when None)."""
-    ics = " ".join(f"v(xring.x{n}{j})={vdd / 2:.4f}" for n in (1, 2, 3) for j in range(4))
-    ctl = []
-    vtr = PARK * vdd if vtr is None else vtr
-    for k, run in enumerate(runs):
-        band, tstop, step = run[:3]
-        for j in range(4):
-            ctl.append(f"alter vb{j} dc = {vdd if (band >> j) & 1 else 0}")
-        if len(run) > 3:
-            ctl.append(f"alter vctrl dc = {run[3]:.6f}")
-            ctl.append(f"alter vvtr dc = {run[4]:.6f}")
-        ctl.append(f"tran {step:.3g} {tstop:.6g} 0 {step:.3g}")
-        ctl.append(f"wrdata {tag}_ring{k}.txt v(ck) i(Vdd)")
-        ctl.append("destroy all")
-    ctl = "\n".join(ctl)
-    return f"""KREST band bench: ring at vctrl {vctrl:.4f} V
-{ctx.includes()}{_temp(temp)}
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Vvbr vbr 0 {vbr:.6f}
-Vctrl vctrl 0 {vctrl:.6f}
-Vvtr vtr 0 {vtr:.6f}
-{_bits(0, vdd)}Xvb vctrl vbr vtr ivn ivp fvn fvp vbc vss vdd vss vco_bias
-Xring ivn ivp fvn fvp b0 b1 b2 b3 ck vdd vss ring_vco
-Cck ck vss 1f
-Ikick xring.n1 vss pwl(0 0 2p 20m 20p 20m 22p 0)
-.ic {ics}
-.options method=trap
-.control
-set wr_singlescale
-set wr_vecnames
-{ctl}
-quit
-.endc
-.end
-"""
-
-
-def _plan(f_guess, slack, shrink=1.0):
+def _plan(f_guess, slack):
     """(tstop, max step) for a ring near F_GUESS: tstop a whole number of steps, since a last
     step of a few attoseconds before tstop aborts ngspice ("timestep too small")."""
     per = 1 / f_guess
-    step = float(f"{min(3e-12, max(1e-12, per / 100)) * shrink:.3g}")
+    step = float(f"{min(3e-12, max(1e-12, per / 100)):.3g}")
     n = int(np.ceil((SKIP + MEAS + 1) * per * slack / step))
     return float(f"{n * step:.6g}"), step
 
 
-def _measure(ctx, name, tstop, vdd, power):
-    w = ctx.read(name, tstop)
+def _measure(ctx, tstop, vdd, power):
+    """The frequency of bench/band_ring.sp's run over its edges after SKIP (with POWER, and
+    its power), or None when it held too few; and the frequency seen, or None."""
+    w = ctx.read("band_ring", tstop)
     e = meas.edges(w["time"], w["v(ck)"], vdd / 2)
     if e.size < SKIP + MEAS + 1:
         return None, (e.size - 1) / (e[-1] - e[0]) if e.size >= 3 else None
@@ -149,42 +78,27 @@ def _measure(ctx, name, tstop, vdd, power):
 
 def ring_points(ctx, vbr, vctrl, bands, guesses, vdd=None, tag="band", power=False,
                 temp=None, vtr=None):
-    """Frequencies (Hz) of BANDS, vbr held, in one ngspice run; a point whose guess was too
-    high is run again alone with a longer transient. VCTRL and VTR are one value or one per
-    band (vtr None: parked at PARK * vdd). With POWER, (f, P) pairs."""
+    """Frequencies (Hz) of BANDS, vbr held, one run of bench/band_ring.sp each; a point whose
+    guess was too high for its transient to hold SKIP + MEAS periods is run again with a
+    longer one from the frequency it showed. VCTRL and VTR are one value or one per band (vtr
+    None: parked at PARK * vdd). With POWER, (f, P) pairs."""
     vdd = ctx.vdd if vdd is None else vdd
     n = len(bands)
     vcs = list(vctrl) if np.ndim(vctrl) else [vctrl] * n
     vtrs = list(vtr) if np.ndim(vtr) else [PARK * vdd if vtr is None else vtr] * n
-    plans = [_plan(g, 1.2) for g in guesses]
-    try:
-        ctx.run(f"{tag}_ring", _ring_deck(
-            ctx, vbr, vcs[0], [(bd, *p, vc, vt) for bd, p, vc, vt in zip(bands, plans, vcs, vtrs)],
-            vdd, tag, temp, vtrs[0]))
-        together = True
-    except sim.SimError:            # one transient failed: run each point alone below
-        together = False
     out = []
-    for k, (bd, g) in enumerate(zip(bands, guesses)):
-        res, f_seen = (_measure(ctx, f"{tag}_ring{k}", plans[k][0], vdd, power) if together
-                       else (None, g))
-        for attempt in range(3):
+    for bd, g, vc, vt in zip(bands, guesses, vcs, vtrs):
+        res = None
+        for slack in (1.2, 1.5, 3.0, 6.0):
+            tstop, step = _plan(g, slack)
+            ctx.run_deck(f"{tag}_ring", "band_ring", vsup=vdd, tc=_temp(ctx, temp), band=int(bd),
+                         vc=_v(vc), vbias=_v(vbr), vt=_v(vt), tstop=tstop, tmax=step)
+            res, f_seen = _measure(ctx, tstop, vdd, power)
             if res is not None:
                 break
             g = f_seen if f_seen else g / 2
-            # a longer transient for a guess that was too high; a finer step after a failure
-            tstop, step = _plan(g, 1.5 * 2 ** attempt, 1.0 if together else 0.9 ** attempt)
-            try:
-                ctx.run(f"{tag}_ring", _ring_deck(ctx, vbr, vcs[k], [(bd, tstop, step)], vdd, tag,
-                                                  temp, vtrs[k]))
-            except sim.SimError:
-                if attempt == 2:
-                    raise
-                together = False
-                continue
-            res, f_seen = _measure(ctx, f"{tag}_ring0", tstop, vdd, power)
         if res is None:
-            raise meas.MeasError(f"band {bd} at vctrl {vcs[k]:.3f} V, vtr {vtrs[k]:.3f} V: "
+            raise meas.MeasError(f"band {bd} at vctrl {vc:.3f} V, vtr {vt:.3f} V: "
                                  "ring does not oscillate")
         out.append(res)
     return out
@@ -267,32 +181,10 @@ def track_state(ctx, vdd=None, temp=None, tag="hold"):
     """(vc, vtr_lo, vtr_hi, gm) of the track cell with hold low: vc is the vctrl at which its
     integrator stands still (vtr held at its park), vtr_lo and vtr_hi the levels its output runs to
     with vctrl 100 mV below and above vdd/2, gm (S) its output current per volt of vctrl at
-    vc. Operating points, one deck."""
+    vc. Operating points, bench/band_track.sp."""
     vdd = ctx.vdd if vdd is None else vdd
-    half = vdd / 2
-    deck = f"""KREST band bench: track operating points
-{ctx.includes()}{_temp(temp)}
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Vhold hold 0 0
-Vc1 c1 0 {half:.6f}
-Vt1 t1 0 {PARK * vdd:.6f}
-X1 c1 hold t1 vdd vss track
-Vc2 c2 0 {half - 0.1:.6f}
-X2 c2 hold t2 vdd vss track
-Vc3 c3 0 {half + 0.1:.6f}
-X3 c3 hold t3 vdd vss track
-.control
-set wr_singlescale
-set wr_vecnames
-dc Vc1 {half - 0.06:.6f} {half + 0.06:.6f} 0.5m
-wrdata {tag}_track.txt i(Vt1) v(t2) v(t3)
-quit
-.endc
-.end
-"""
-    ctx.run(f"{tag}_track", deck)
-    w = sim.read_wrdata(ctx.dir / f"{tag}_track.txt")
+    ctx.run_deck(f"{tag}_track", "band_track", vsup=vdd, tc=_temp(ctx, temp), park=_v(PARK * vdd))
+    w = sim.read_wrdata(ctx.dir / "band_track.txt")
     v, i = w[list(w)[0]], w["i(Vt1)"]
     # the integrator's output current falls as vctrl rises through vc (it sources into vtr)
     cross = np.nonzero(np.diff(np.sign(i)) != 0)[0]
@@ -398,72 +290,24 @@ def starver_noise(ctx, vctrl=None, vtr=None, temp=None, vdd=None, f_start=1e3, f
     VTR (parked at PARK * vdd when None) and frees it above ~0.7 kHz, where the centring loop no
     longer acts. Returns {"f": Hz, "s": 1/sqrt(Hz), "by_device": {device: its share of s},
     "in_a", "ip_a": the DC currents, "dlnI_dv": d ln I/d vctrl, "vc": the track's centre}.
-    Three decks, ~2 CPU-s.
+    Two decks (bench/band_track.sp, bench/band_noise.sp), ~2 CPU-s.
     """
     vdd = ctx.vdd if vdd is None else vdd
     vc = track_state(ctx, vdd, temp, tag)[0]
     vctrl = vc if vctrl is None else vctrl
     vtr = PARK * vdd if vtr is None else vtr
-    r_sc = 1 / (160e-15 * ctx.params.get("cfac", 1.0) * F_REF)
-
-    def deck(gain_n, gain_p, analysis):
-        return f"""KREST band bench: starver current noise
-{ctx.includes()}{_temp(temp)}
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Vfast fast 0 0
-Vhold hold 0 0
-Vctrl vctrl 0 dc {vctrl:.6f} ac 1
-* switched-capacitor reference as its small-signal equivalent
-Rsc vdd vbr {r_sc:.6g}
-Cd vbr vss {{5e-12*cfac}}
-Nbr vbr vbr vss vss nmos_slvt nfin=32 l=40n
-Xtrack vctrl hold vtr vdd vss track
-Vtr vtrs 0 {vtr:.6f}
-Ltr vtrs vtr 1e9
-Xvb vctrl vbr vtr ivn ivp fvn fvp vbc fast vdd vss vco_bias
-* one ring stage's starvers, drains at vdd/2
-Vmid mid 0 {vdd / 2}
-Vfn mid dn 0
-Nfoot dn ivn vss vss nmos_lvt nfin=2448 l=40n
-Nfine dn fvn vss vss nmos_lvt nfin=432 l=40n
-Vfp dp mid 0
-Nhead dp ivp vdd vdd pmos_lvt nfin=2652 l=40n
-Nhfin dp fvp vdd vdd pmos_slvt nfin=1200 l=40n
-Hn on 0 Vfn {gain_n:.6g}
-Hp op 0 Vfp {gain_p:.6g}
-Eo out sum on 0 1
-Ep sum 0 op 0 1
-Ro out 0 1
-.options sparse
-.control
-{analysis}
-quit
-.endc
-.end
-"""
-    op = f"""op
-print i(Vfn) i(Vfp)
-dc Vctrl {vctrl - 0.005:.6f} {vctrl + 0.005:.6f} 0.005
-print i(Vfn) i(Vfp)"""
-    log = ctx.run(f"{tag}_op", deck(1, 1, op))
+    log = ctx.run_deck(tag, "band_noise", vsup=vdd, tc=_temp(ctx, temp), vc=_v(vctrl), vt=_v(vtr),
+                       fstart=f_start, fstop=f_stop, pts=points)
     vals = [float(x) for x in re.findall(r"i\(vf[np]\) = ([-+0-9.eE]+)", log)]
     if len(vals) < 2:
-        raise sim.SimError(f"{tag}_op: no starver currents in the log")
+        raise sim.SimError(f"{tag}: no starver currents in the log")
     i_n, i_p = vals[0], vals[1]
     table = re.findall(r"^\d+\s+\S+\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)\s*$", log, re.M)
     if len(table) < 3:
-        raise sim.SimError(f"{tag}_op: no vctrl sweep in the log")
+        raise sim.SimError(f"{tag}: no vctrl sweep in the log")
     lo, hi = [np.array([float(x) for x in table[k]]) for k in (0, 2)]
     dlnI = 0.5 * ((hi[0] - lo[0]) / i_n + (hi[1] - lo[1]) / i_p) / 0.01
-    # one point a summary: ngspice then keeps every device's contribution
-    noise = f"""noise v(out) Vctrl dec {points} {f_start:g} {f_stop:g} 1
-setplot noise1
-set wr_singlescale
-set wr_vecnames
-wrdata {tag}_spectrum.txt all"""
-    ctx.run(f"{tag}", deck(0.5 / i_n, 0.5 / i_p, noise))
-    w = sim.read_wrdata(ctx.dir / f"{tag}_spectrum.txt")
+    w = sim.read_wrdata(ctx.dir / "band_noise.txt")
     f = w[list(w)[0]]
     devices = {k[len("onoise_"):]: v for k, v in w.items()
                if k.startswith("onoise_") and k != "onoise_spectrum"

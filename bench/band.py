@@ -62,10 +62,10 @@ def _plan(f_guess, slack):
     return float(f"{n * step:.6g}"), step
 
 
-def _measure(ctx, tstop, vdd, power):
-    """The frequency of bench/band_ring.sp's run over its edges after SKIP (with POWER, and
-    its power), or None when it held too few; and the frequency seen, or None."""
-    w = ctx.read("band_ring", tstop)
+def _measure(ctx, name, tstop, vdd, power):
+    """The frequency of a ring run's NAME.txt over its edges after SKIP (with POWER, and its
+    power), or None when it held too few; and the frequency seen, or None."""
+    w = ctx.read(name, tstop)
     e = meas.edges(w["time"], w["v(ck)"], vdd / 2)
     if e.size < SKIP + MEAS + 1:
         return None, (e.size - 1) / (e[-1] - e[0]) if e.size >= 3 else None
@@ -74,6 +74,21 @@ def _measure(ctx, tstop, vdd, power):
     if power:
         return (f, meas.mean_power(w["time"], -w["i(Vdd)"], vdd, e[0], e[-1])), f
     return f, f
+
+
+def _point(ctx, vbr, band, vctrl, vtr, guess, vdd, tag, power, temp, slacks):
+    """One point by bench/band_ring.sp, a transient planned from GUESS with each of SLACKS in
+    turn until it holds SKIP + MEAS periods (the next planned from the frequency seen)."""
+    for slack in slacks:
+        tstop, step = _plan(guess, slack)
+        ctx.run_deck(f"{tag}_ring", "band_ring", vsup=vdd, tc=_temp(ctx, temp), band=int(band),
+                     vc=_v(vctrl), vbias=_v(vbr), vt=_v(vtr), tstop=tstop, tmax=step)
+        res, f_seen = _measure(ctx, "band_ring", tstop, vdd, power)
+        if res is not None:
+            return res
+        guess = f_seen if f_seen else guess / 2
+    raise meas.MeasError(f"band {band} at vctrl {vctrl:.3f} V, vtr {vtr:.3f} V: "
+                         "ring does not oscillate")
 
 
 def ring_points(ctx, vbr, vctrl, bands, guesses, vdd=None, tag="band", power=False,
@@ -86,22 +101,8 @@ def ring_points(ctx, vbr, vctrl, bands, guesses, vdd=None, tag="band", power=Fal
     n = len(bands)
     vcs = list(vctrl) if np.ndim(vctrl) else [vctrl] * n
     vtrs = list(vtr) if np.ndim(vtr) else [PARK * vdd if vtr is None else vtr] * n
-    out = []
-    for bd, g, vc, vt in zip(bands, guesses, vcs, vtrs):
-        res = None
-        for slack in (1.2, 1.5, 3.0, 6.0):
-            tstop, step = _plan(g, slack)
-            ctx.run_deck(f"{tag}_ring", "band_ring", vsup=vdd, tc=_temp(ctx, temp), band=int(bd),
-                         vc=_v(vc), vbias=_v(vbr), vt=_v(vt), tstop=tstop, tmax=step)
-            res, f_seen = _measure(ctx, tstop, vdd, power)
-            if res is not None:
-                break
-            g = f_seen if f_seen else g / 2
-        if res is None:
-            raise meas.MeasError(f"band {bd} at vctrl {vc:.3f} V, vtr {vt:.3f} V: "
-                                 "ring does not oscillate")
-        out.append(res)
-    return out
+    return [_point(ctx, vbr, bd, vc, vt, g, vdd, tag, power, temp, (1.2, 1.5, 3.0, 6.0))
+            for bd, g, vc, vt in zip(bands, guesses, vcs, vtrs)]
 
 
 def ring_point(ctx, vbr, band, vctrl, f_guess=5e9, vdd=None, tag="band", power=False,

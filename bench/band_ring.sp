@@ -32,8 +32,7 @@ Ikick xring.n1 vss pwl(0 0 2p 20m 20p 20m 22p 0)
 .ic v(xring.x20)={vsup/2} v(xring.x21)={vsup/2} v(xring.x22)={vsup/2} v(xring.x23)={vsup/2}
 .ic v(xring.x30)={vsup/2} v(xring.x31)={vsup/2} v(xring.x32)={vsup/2} v(xring.x33)={vsup/2}
 
-* the operating point by source stepping: Newton and gmin stepping take ~800 iterations
-.options method=trap noopiter gminsteps=0
+.options method=trap
 .control
 * tstop a whole number of maximum steps: a last step of attoseconds stops the run
 tran $&tmax $&tstop 0 $&tmax

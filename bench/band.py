@@ -59,7 +59,7 @@ def _plan(f_guess, slack):
     per = 1 / f_guess
     step = float(f"{min(3e-12, max(1e-12, per / 100)):.3g}")
     n = int(np.ceil((SKIP + MEAS + 1) * per * slack / step))
-    return float(f"{n * step:.6g}"), step
+    return float(f"{n * step:.12g}"), step
 
 
 def _measure(ctx, name, tstop, vdd, power):

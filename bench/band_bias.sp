@@ -2,7 +2,6 @@
 .param vsup={vdd}
 .param tc=25
 .param tstop=64n
-.csparam tstop={tstop}
 .temp {tc}
 
 Vdd vdd 0 {vsup}
@@ -12,10 +11,11 @@ Vref ref 0 pulse(0 {vsup} 1n 20p 20p 1.98n 4n)  $ 250 MHz reference
 Xbias en ref vbr vdd vss bias
 .ic v(vbr)=0.2
 
+* about 8 time constants of the switched-capacitor reference
+.tran 10p {tstop} 0 10p
 .options method=trap
 .control
-* about 8 time constants of the switched-capacitor reference
-tran 10p $&tstop 0 10p
+run
 set wr_singlescale
 set wr_vecnames
 wrdata band_bias.txt v(vbr)

@@ -7,8 +7,6 @@
 .param vt={0.45*vsup}
 .param tstop=2e-9
 .param tmax=2e-12
-.csparam tstop={tstop}
-.csparam tmax={tmax}
 .temp {tc}
 
 Vdd vdd 0 {vsup}
@@ -32,10 +30,11 @@ Ikick xring.n1 vss pwl(0 0 2p 20m 20p 20m 22p 0)
 .ic v(xring.x20)={vsup/2} v(xring.x21)={vsup/2} v(xring.x22)={vsup/2} v(xring.x23)={vsup/2}
 .ic v(xring.x30)={vsup/2} v(xring.x31)={vsup/2} v(xring.x32)={vsup/2} v(xring.x33)={vsup/2}
 
+* tstop a whole number of maximum steps: a last step of attoseconds stops the run
+.tran {tmax} {tstop} 0 {tmax}
 .options method=trap
 .control
-* tstop a whole number of maximum steps: a last step of attoseconds stops the run
-tran $&tmax $&tstop 0 $&tmax
+run
 set wr_singlescale
 set wr_vecnames
 wrdata band_ring.txt v(ck) i(Vdd)

@@ -2,10 +2,8 @@
 """KREST transistor loop bench."""
 
 import argparse
-import functools
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -34,6 +32,7 @@ AVERAGE = 4                                   # cycles: the fractional pattern's
 SETTLE_BAND = 5e-12                           # settle_ns: 4-cycle error within this of its end
 T_PROBE = 12e-9                               # probe slice: the reference's first edge
 CFG_EDGES = 16                                # set-up burst: reset release, then seven writes
+CFG_PERIOD = 40e-12                           # the burst's edges, from 20 ps on
 MAX_STEP = 3.3e-12                            # 50 steps a VCO cycle at 6 GHz
 T_LOADED = 3e-9                               # loaded-ring run: 1 ns to start, 2 ns measured
 KV_STEP = 0.02                                # V, for Kv/f at the start point
@@ -58,231 +57,37 @@ LATE_ACC_FIRST = 9
 SSC_ACC_FIRST = 10
 SSC_RAMP_FROM = 33
 SETTLE_MAX_STEP = 4e-12                        # no 6 GHz node; 8 ps moves the error by 0.4 ps
-DIV_RAMP = 0.15                                # behavioural div's rise, ring cycles (25 ps)
-DIV_BITS = 14                                  # the divider's target phase: 16383 cycles
-DIV_HIGH = 1e-9                                # div's high time: the divider model's delay
-# The logic's output delay. Its words move 2 ns before they are used, so 10 ps costs nothing,
-# and it leaves d_cosim room to cut a time step short when the logic answers.
-COSIM_DELAY = 10e-12
 
-# Kit cells: the reference's driver and the logic's output cells
-KIT_LIBRARY = "asap7/netlist/asap7sc7p5t_28_R.cdl"
-REF_DRIVER = ("INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R")
-OUTPUT_CELL = {"d6": "INVx2_ASAP7_75t_R", "d7": "INVx2_ASAP7_75t_R",
-               "d8": "INVx3_ASAP7_75t_R"}     # the DTC's widest switches: 32 to 128 fins
-OUTPUT_CELL_DEFAULT = "INVx1_ASAP7_75t_R"
-INPUT_CELL = "INVx1_ASAP7_75t_R"             # the logic's input pin on ref_in, bb and div
-SENSED = ["ref_in", "bb", "div"]
-
-# The logic's outputs that drive the analog top; the others stay digital.
-DRIVEN = ([f"p{i}" for i in range(4)] + [f"d{i}" for i in range(9)] + [f"b{i}" for i in range(4)]
-          + [f"trim{i}" for i in range(6)] + ["preset", "bfast", "hold"])
-# Inputs held at a level where the logic does not drive them (volts as a share of vdd)
-HELD = {"bfast": 0.0, "hold": 1.0}
+# The decks in bench/: the whole transistor loop, the settling run (behavioural ring and
+# divider) and the ring loaded as in the loop. Each writes its table as DECK.txt, kept in the
+# run folder as the run's TAG.txt; the first two load the logic's image IMAGE[DECK].vvp.
+DECK_TX, DECK_SETTLE, DECK_RING = "loop_tx", "loop_settle", "loop_ring"
+IMAGE = {DECK_TX: "logic_tx", DECK_SETTLE: "logic_settle"}
+# DECK_TX's tables: the loop's vectors; with ck and p (the divider's counts); with ref_in, d
+# and trim (the SSC check's codes)
+WAVES_LOOP, WAVES_COUNTS, WAVES_CODES = 0, 1, 2
 
 
-def kit_cells(folder, names):
-    """Write the kit's cells NAMES into FOLDER/kit_cells.sp; returns {cell: port list}.
-    The schematic netlist is used: the extracted one nearly doubles the drivers' CPU (an
-    INVx4 is four devices there), and the deck puts its own wire load on each net. The kit
-    names its devices M…, which ngspice does not bind to the OSDI model: they are renamed N…
-    and their w dropped (BSIM-CMG takes nfin)."""
-    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    text = (pdk / KIT_LIBRARY).read_text()
-    out, ports = [], {}
-    for name in names:
-        body = re.search(rf"^\.SUBCKT {name}\s.*?^\.ENDS", text, re.M | re.S | re.I)
-        if body is None:
-            raise sim.SimError(f"{pdk / KIT_LIBRARY}: no cell {name}")
-        body = body.group(0)
-        ports[name] = [p.lower() for p in body.splitlines()[0].split()[2:]]
-        out.append(re.sub(r"^M(\w+)(.*?) w=\S+", r"N\1\2", body, flags=re.M | re.I))
-    (Path(folder) / "kit_cells.sp").write_text("\n".join(out) + "\n")
-    return ports
-
-
-def cell_line(inst, cell, ports, nets):
-    return f"{inst} {' '.join(nets[p.lower()] for p in ports[cell])} {cell}"
-
-
-def build_logic(folder, name, band_code, g_word, top="krest_cosim", **more):
-    """Compile the logic with its resume state, written on the set-up burst (see deck());
-    TOP krest_settle adds the settling run's divider; MORE: the wrapper's SSC and LOCK."""
-    vvp = cosim.logic_image(folder, name, top, N_WORD=N_WORD, F_WORD=F_WORD,
+def build_logic(folder, deck, band_code, g_word, **more):
+    """Compile the logic with its resume state, written on the set-up burst, into DECK's
+    image; the settling run's adds its divider; MORE: the wrapper's SSC and LOCK."""
+    top = "krest_settle" if deck == DECK_SETTLE else "krest_cosim"
+    vvp = cosim.logic_image(folder, IMAGE[deck], top, N_WORD=N_WORD, F_WORD=F_WORD,
                             BAND=band_code | 16, G_WORD=g_word, TRIM=TRIM_ZERO, GEAR=7,
                             CTRL=cosim.CTRL_RESUME, WAIT=0, **more)
     return vvp.name
 
 
-def cfg_pwl(vdd, burst=CFG_EDGES):
-    """The set-up burst: BURST pulses of 20 ps, one each 40 ps from 20 ps on."""
-    pts = [(0.0, 0.0)]
-    for k in range(burst):
-        t = 20e-12 + 40e-12 * k
-        pts += [(t, 0.0), (t + 2e-12, vdd), (t + 20e-12, vdd), (t + 22e-12, 0.0)]
-    return " ".join(f"{t:.4g} {v:g}" for t, v in pts)
-
-
-def bank_ic(ring, vdd):
-    """.ic terms putting the band bank's switched plates (ring_vco's x11 … x33) at vdd/2."""
-    return " ".join(f"v({ring}.x{n}{j})={vdd / 2:.4f}" for n in (1, 2, 3) for j in range(4))
-
-
-def supplies(vdd, driven):
-    """The supplies, enable, reset pulse and the held inputs the logic does not drive."""
-    held = "\n".join(f"v{port} {port} 0 {level * vdd:g}" for port, level in HELD.items()
-                     if port not in driven)
-    return f"""vdd vdd 0 {vdd}
-vddl vddl 0 {vdd}
-ven en 0 {vdd}
-vrst rstv 0 pwl(0 {vdd} 4p {vdd} 6p 0 10p 0 12p {vdd})
-{held}"""
-
-
-def surroundings(ctx, t_ref, ports, driven, logic, nets=(), burst=CFG_EDGES):
-    """The bench around the analog blocks: the reference's driver, the LOGIC's d_cosim lines
-    with their bridges and set-up burst of BURST edges, output cells (DRIVEN) and input pins,
-    and the wire loads of the bench's own nets and NETS."""
-    vdd = ctx.vdd
-    outputs = "\n".join(cell_line(f"xo_{port}", OUTPUT_CELL.get(port, OUTPUT_CELL_DEFAULT),
-                                   ports, {"vss": "0", "vdd": "vddl", "a": "n" + port,
-                                           "y": port})
-                         for port in driven)
-    inputs = "\n".join(cell_line(f"xi_{net}", INPUT_CELL, ports,
-                                 {"vss": "0", "vdd": "vddl", "a": net, "y": "i" + net})
-                       for net in SENSED)
-    loads = list(nets) + ["refb", "ref_in"] + driven + ["i" + net for net in SENSED]
-    wires = "\n".join(f"Cw_{net} {net} 0 {{0.15e-15*wires}}" for net in loads)
-    first, second = REF_DRIVER
-    return f"""* reference: a square wave through two of the kit's inverters
-vsrc refs 0 pulse(0 {vdd} {t_ref:.6e} 20p 20p {T_REF / 2 - 20e-12:.6e} {T_REF:.6e})
-{cell_line("xref1", first, ports, {"vss": "0", "vdd": "vddl", "a": "refs", "y": "refb"})}
-{cell_line("xref2", second, ports, {"vss": "0", "vdd": "vddl", "a": "refb", "y": "ref_in"})}
-
-* the logic, clocked by ref_in after a burst of 40 ps edges in which it writes its resume
-* state (DR-5); the burst comes from this deck so that ngspice sets its times
-vcfg cfgclk 0 pwl({cfg_pwl(vdd, burst)})
-aadc [ref_in cfgclk rstv bb div] [lref lcfg lrst lbb ldiv] adcb
-aor [lref lcfg] lclk dor
-.model dor d_or(rise_delay=1e-12 fall_delay=1e-12)
-{logic}* the logic's output cells; the bridges invert, the cells restore the level
-adac [{' '.join('l' + p for p in driven)}] [{' '.join('n' + p for p in driven)}] dacb
-{outputs}
-.model adcb adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12)
-.model dacb dac_bridge(out_low={vdd} out_high=0 out_undef={vdd / 2} t_rise=10e-12 t_fall=10e-12)
-
-* the logic's input pins
-{inputs}
-
-* local nets of the bench
-{wires}"""
-
-
-def control(table, tstop, step, vectors):
-    """The transient and its table of VECTORS."""
-    return f""".control
-save {' '.join(vectors)}
-tran 1p {tstop:.6e} 0 {step:.2e}
-set wr_singlescale
-set wr_vecnames
-wrdata {table}.txt {' '.join(vectors)}
-rusage all
-quit
-.endc
-.end
-"""
-
-
-def deck(ctx, start, vvp, t_ref, tstop, table, ports, save=(), burst=CFG_EDGES):
-    """The whole transistor loop from START, the reference's first edge at T_REF; SAVE: more
-    vectors for the table; BURST: the set-up burst's edges."""
-    vdd = ctx.vdd
-    driven = [p for p in DRIVEN if p in cosim.OUTPUTS]
-    logic = cosim.logic_lines(vvp, dict(zip(cosim.INPUTS, ["lclk", "lrst", "lbb", "ldiv"])),
-                              {port: "l" + port for port in cosim.OUTPUTS}, delay=COSIM_DELAY)
-    return f"""KREST whole transistor loop at 6.0625 GHz
-{ctx.includes()}.include {ROOT / 'spice' / 'mmd.sp'}
-.include {ROOT / 'spice' / 'krest_top.sp'}
-.include kit_cells.sp
-
-{supplies(vdd, driven)}
-xtop ref_in clk_out en bfast hold {' '.join(f'p{i}' for i in range(4))} {' '.join(f'd{i}' for i in range(9))}
-+ {' '.join(f'b{i}' for i in range(4))} {' '.join(f'trim{i}' for i in range(6))} preset
-+ dref div bb vctrl ck vdd 0 krest_top
-
-{surroundings(ctx, t_ref, ports, driven, logic, burst=burst)}
-
-* start: vctrl, C1, the ring reference and the parked track (vtr, so that the main current's
-* filter starts settled) at their measured levels, the ring kicked (n1 low);
-* the divider just past an output edge with div still high, so its first rising edge comes a
-* whole division later; the PFD idle: the ref flop precharged, the div flop reset with div
-* high, both outputs (upb, yd) high
-.ic v(vctrl)={start['vctrl']:.5f} v(xtop.xlpf.vz)={start['vctrl']:.5f} v(xtop.vbr)={start['vbr']:.5f}
-+ v(xtop.vtr)={start['vtr']:.5f} v(xtop.xring.n1)=0 v(xtop.xring.n2)={vdd}
-+ v(xtop.xmmd.m3)={vdd} v(xtop.xmmd.o0)=0 v(xtop.xmmd.o1)={vdd} v(xtop.xmmd.o2)={vdd} v(xtop.xmmd.o3)=0
-+ v(xtop.xpfd.xu)={vdd} v(xtop.upb)={0.95 * vdd:.4f} v(xtop.xpfd.xd)=0 v(xtop.xpfd.yd)={0.95 * vdd:.4f}
-+ {bank_ic("xtop.xring", vdd)}
-* rshunt: the divider's TSPC nodes have no DC path at the operating point
-.options method={method(ctx)} rshunt=1e9
-{control(table, tstop, MAX_STEP, ["v(dref)", "v(div)", "v(vctrl)", "i(vdd)", *save])}"""
-
-
-def settling_deck(ctx, start, vvp, t_ref, tstop, table, ports, save=()):
-    """The two-run form's settling run from START: the loop's transistor blocks with a
-    behavioural ring (f_loaded at the start vctrl, Kv/f from the band bench) and divider (16 + p,
-    p latched on div's edge) in place of ring_vco, mmd and the output buffer."""
-    vdd = ctx.vdd
-    driven = [p for p in DRIVEN if p in cosim.OUTPUTS and not p.startswith(("p", "b"))]
-    top_nets = ["refp", "up", "upb", "dn", "dnb", "vbc", "vbr", "vtr", "ivn", "ivp", "fvn",
-                "fvp", "dref", "div", "bb"]                     # krest_top's wire loads
-    f0, kvf, v0 = start["f_loaded"], start["kvf"], start["vctrl"]
-    bits = [f"t{k}" for k in range(DIV_BITS - 1, -1, -1)]
-    target = "+".join(f"{2 ** k}*v(at{k})" for k in range(DIV_BITS))
-    logic = cosim.logic_lines(
-        vvp, dict(zip(cosim.SETTLE_INPUTS, ["lclk", "lrst", "lbb", "ldiv", "ddivl"])),
-        {port: "l" + port for port in cosim.OUTPUTS} | {b: b for b in bits},
-        delay=COSIM_DELAY, ports=(cosim.SETTLE_INPUTS, cosim.SETTLE_OUTPUTS))
-    d = " ".join(f"d{i}" for i in range(9))
-    trim = " ".join(f"trim{i}" for i in range(6))
-    return f"""KREST loop settling run at 6.0625 GHz: behavioural ring and divider
-{ctx.includes()}.include kit_cells.sp
-
-{supplies(vdd, driven)}
-* the analog top's transistor blocks
-xbias  en ref_in vbr vdd 0 bias
-xpulse ref_in refp vdd 0 pulse
-xdtc   refp {d} dref vdd 0 dtc
-xpfd   dref div up upb dn dnb vdd 0 pfd
-xcp    up upb dn dnb vbc {trim} preset vctrl vdd 0 cp
-xlpf   vctrl vdd 0 lpf
-xtrack vctrl hold vtr vdd 0 track
-xvb    vctrl vbr vtr ivn ivp fvn fvp vbc bfast vdd 0 vco_bias
-xbbpd  div dref bb vdd 0 bbpd
-
-* ring: phase in cycles, {f0 / 1e9:.6f} GHz at {v0:.5f} V plus phx, Kv/f {kvf:.4f} /V
-cphx phx 0 1n
-rphx phx 0 1e15
-bphx 0 phx i={{1e-9*{f0:.9e}*{kvf:.6f}*(v(vctrl)-{v0:.6f})}}
-
-* divider: div rises (a tanh edge, smooth for Newton) where the ring's phase reaches the
-* target, which the logic's image moves on by 16 + p {DIV_HIGH * 1e9:g} ns after each edge;
-* div high for the first 0.5 ns, as the MMD starts
-adly ldiv ddivl dhigh
-.model dhigh d_buffer(rise_delay={DIV_HIGH:g} fall_delay={DIV_HIGH:g})
-adact [{' '.join(bits)}] [{' '.join('a' + b for b in bits)}] dac1
-btgt tgt 0 v={{{target}}}
-vstart dstart 0 pwl(0 1 0.5n 1 0.52n 0)
-bup up01 0 v={{0.5*(1 + tanh(4*(({f0:.9e}*time + v(phx) - v(tgt))/{DIV_RAMP} - 0.5)))}}
-bdiv div 0 v={{{vdd}*(v(dstart) + v(up01) - v(dstart)*v(up01))}}
-.model dac1 dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise=2e-12 t_fall=2e-12)
-
-{surroundings(ctx, t_ref, ports, driven, logic, top_nets)}
-
-.ic v(vctrl)={v0:.5f} v(xlpf.vz)={v0:.5f} v(vbr)={start['vbr']:.5f} v(vtr)={start['vtr']:.5f}
-+ v(phx)=0 v(xpfd.xu)={vdd} v(upb)={0.95 * vdd:.4f} v(xpfd.xd)=0 v(xpfd.yd)={0.95 * vdd:.4f}
-* trap at every corner: with gear at ff the time step collapsed at div's edges
-.options method=trap rshunt=1e9
-{control(table, tstop, SETTLE_MAX_STEP, ["v(dref)", "v(div)", "v(vctrl)", "i(vdd)", "v(phx)", *save])}"""
+def start_params(start, deck):
+    """DECK's .params of the start state: vctrl (C1 at it), the ring reference and the parked
+    track to 10 µV; the settling run's ring, its loaded frequency at the start vctrl (to 1 µV)
+    and Kv/f."""
+    params = {"vctrl0": f"{start['vctrl']:.5f}", "vbr0": f"{start['vbr']:.5f}",
+              "vtr0": f"{start['vtr']:.5f}"}
+    if deck == DECK_SETTLE:
+        params.update(f0=f"{start['f_loaded']:.9e}", v0=f"{start['vctrl']:.6f}",
+                      kvf=f"{start['kvf']:.6f}")
+    return params
 
 
 def method(ctx):
@@ -295,11 +100,14 @@ def whole_steps(t, step=MAX_STEP):
     return float(f"{math.ceil(t / step) * step:.6e}")
 
 
-def simulate(ctx, name, text, tstop):
+def simulate(ctx, tag, deck, tstop, **params):
+    """Run DECK as TAG to TSTOP with PARAMS; returns its table and the run's CPU seconds."""
+    ctx.env["ROOT"] = str(ROOT)                 # the decks' includes: $ROOT/spice, $ROOT/bench
     before = sim.cpu_s()
-    ctx.run(name, text)
+    ctx.run_deck(tag, deck, tstop=tstop, **params)
     cpu = sim.cpu_s() - before
-    w = ctx.read(name, tstop)
+    os.replace(ctx.dir / f"{deck}.txt", ctx.dir / f"{tag}.txt")
+    w = ctx.read(tag, tstop)
     keep = np.r_[np.diff(w["time"]) > 0, True]     # d_cosim may repeat a time point
     return {k: v[keep] for k, v in w.items()}, cpu
 
@@ -313,40 +121,10 @@ def loaded_ring(ctx, vbr, band_code, vctrl):
     """(frequency, vtr) of the ring at VCTRL with ck loaded as in the loop: the MMD dividing by
     24, the output buffer and the spine driver; vbr held at the bias's settled level and the
     track parked (hold high), vtr from the operating point."""
-    vdd = ctx.vdd
-    bits = "".join(f"vb{j} b{j} 0 {vdd if (band_code >> j) & 1 else 0}\n" for j in range(4))
-    text = f"""KREST loop bench: the ring loaded as in the loop
-{ctx.includes()}.include {ROOT / 'spice' / 'mmd.sp'}
-vdd vdd 0 {vdd}
-vvbr vbr 0 {vbr:.6f}
-vctrl vctrl 0 {vctrl:.6f}
-{bits}vp3 p3 0 {vdd}
-vp2 p2 0 0
-vp1 p1 0 0
-vp0 p0 0 0
-xtrack vctrl vdd vtr vdd 0 track
-xvb vctrl vbr vtr ivn ivp fvn fvp vbc 0 vdd 0 vco_bias
-xring ivn ivp fvn fvp b0 b1 b2 b3 ck vdd 0 ring_vco
-xmmd ck p0 p1 p2 p3 div vdd 0 mmd
-xob ck ob vdd 0 outbuf
-xspine ob clk_out vdd 0 spine_drv
-Cw_ck ck 0 {{0.15e-15*wires}}
-Cw_ob ob 0 {{0.15e-15*wires}}
-.ic v(xring.n1)=0 v(xring.n2)={vdd} {bank_ic("xring", vdd)}
-.options method=trap rshunt=1e9
-.control
-save v(ck) v(vtr)
-tran 1p {T_LOADED:.4e} 0 {MAX_STEP:.1e}
-set wr_singlescale
-set wr_vecnames
-wrdata loaded_ring.txt v(ck) v(vtr)
-quit
-.endc
-.end
-"""
-    ctx.run("loaded_ring", text)
-    w = ctx.read("loaded_ring", T_LOADED)
-    return meas.frequency(w["time"], w["v(ck)"], vdd / 2, t0=T_LOADED / 3), float(w["v(vtr)"][0])
+    w, _ = simulate(ctx, "loaded_ring", DECK_RING, T_LOADED, maxstep=MAX_STEP,
+                    vbr0=f"{vbr:.6f}", vctrl0=f"{vctrl:.6f}", band=int(band_code))
+    return (meas.frequency(w["time"], w["v(ck)"], ctx.vdd / 2, t0=T_LOADED / 3),
+            float(w["v(vtr)"][0]))
 
 
 def start_state(ctx):
@@ -370,12 +148,12 @@ def start_state(ctx):
             "f_tuned": float(f_tuned), "vctrl_tuned": float(v0), "f_loaded": float(f_loaded)}
 
 
-def first_edges(ctx, start, vvp, ports, tag, make=deck, step=MAX_STEP):
-    """Probe slice: the reference held back to T_PROBE, so div's first edge comes unpulled.
-    Returns (div's first edge, dref's delay after the reference source's edge)."""
+def first_edges(ctx, deck, params, tag, step=MAX_STEP):
+    """Probe slice of DECK with PARAMS: the reference held back to T_PROBE, so div's first
+    edge comes unpulled. Returns (div's first edge, dref's delay after the reference source's
+    edge, CPU seconds)."""
     tstop = whole_steps(T_PROBE + 2.5e-9, step)
-    w, cpu = simulate(ctx, f"{tag}_probe", make(ctx, start, vvp, T_PROBE, tstop,
-                                                f"{tag}_probe", ports), tstop)
+    w, cpu = simulate(ctx, f"{tag}_probe", deck, tstop, tref=T_PROBE, **params)
     ref, div = edges(ctx, w)
     if ref.size != 1 or div.size < 1 or div[0] > T_PROBE:
         raise meas.MeasError(f"probe slice: {ref.size} dref edges, div edges {div[:2]}")
@@ -383,29 +161,34 @@ def first_edges(ctx, start, vvp, ports, tag, make=deck, step=MAX_STEP):
 
 
 def closed_loop(ctx, start, cycles=CYCLES, dtc=True, tag="loop", settling=False,
-                step=STEP, save=(), burst=CFG_EDGES, **more):
+                step=STEP, waves=WAVES_LOOP, burst=CFG_EDGES, **more):
     """Run the loop from START with dref's first edge STEP after div's first edge, for CYCLES
     reference cycles: the whole transistor loop, or with SETTLING the two-run form's settling
     run. Returns the PFD time error per reference cycle (its times t, errors e, in s; cycle 0
-    is dref's first edge), the figures and the waveforms (SAVE: more vectors), and writes
-    TAG_pfd_error.txt. BURST: the set-up burst's edges; MORE: the wrapper's SSC and LOCK."""
-    ports = kit_cells(ctx.dir, sorted(set(REF_DRIVER) | set(OUTPUT_CELL.values())
-                                      | {OUTPUT_CELL_DEFAULT, INPUT_CELL}))
-    vvp = build_logic(ctx.dir, f"logic_{tag}", start["band"], start["g_word"] if dtc else 0,
-                      "krest_settle" if settling else "krest_cosim", **more)
+    is dref's first edge), the figures and the waveforms (WAVES: the whole loop's table), and
+    writes TAG_pfd_error.txt. BURST: the set-up burst's edges; MORE: the wrapper's SSC and
+    LOCK."""
+    deck = DECK_SETTLE if settling else DECK_TX
+    build_logic(ctx.dir, deck, start["band"], start["g_word"] if dtc else 0, **more)
+    params = start_params(start, deck)
+    params["burst"] = burst
     if settling:
-        make, max_step = settling_deck, SETTLE_MAX_STEP
+        max_step = SETTLE_MAX_STEP
     else:
-        make, max_step = functools.partial(deck, burst=burst), MAX_STEP
-    div1, ref_delay, probe_cpu = first_edges(ctx, start, vvp, ports, tag, make, max_step)
+        max_step = MAX_STEP
+        params.update(gear=int(method(ctx) == "gear"), waves=WAVES_LOOP)
+    params["maxstep"] = max_step
+    div1, ref_delay, probe_cpu = first_edges(ctx, deck, params, tag, max_step)
     t_ref = div1 + step - ref_delay
-    if t_ref < burst * 40e-12 + 0.2e-9:
+    if t_ref < burst * CFG_PERIOD + 0.2e-9:
         raise meas.MeasError(f"div's first edge at {div1 * 1e9:.3f} ns: the reference would "
                              "start inside the logic's set-up burst")
     print(f"{tag}: div's first edge {div1 * 1e9:.4f} ns, dref delay {ref_delay * 1e12:.1f} ps,"
           f" reference from {t_ref * 1e9:.4f} ns", file=sys.stderr)
     tstop = whole_steps(t_ref + ref_delay + (cycles - 0.5) * T_REF, max_step)
-    w, cpu = simulate(ctx, tag, make(ctx, start, vvp, t_ref, tstop, tag, ports, save), tstop)
+    if not settling:
+        params["waves"] = waves
+    w, cpu = simulate(ctx, tag, deck, tstop, tref=f"{t_ref:.6e}", **params)
     ref, div = edges(ctx, w)
     err = meas.pd_error(ref, div, T_REF)
     t = w["time"]
@@ -477,7 +260,7 @@ def transistor_check(ctx, start):
     out = {"counted": 0, "intervals": 0, "cpu_s": 0.0}
     for name, step in (("late", STEP_CHECK), ("early", -STEP_CHECK)):
         res = closed_loop(ctx, start, CYCLES_CHECK, tag=f"check_{name}", step=step,
-                          save=["v(ck)"] + [f"v(p{i})" for i in range(4)])
+                          waves=WAVES_COUNTS)
         rows = divider_counts(ctx, res["wave"], f"check_{name}_counts.txt")
         e = res["e"]
         if e.size < CYCLES_CHECK - 1 or len(rows) < CYCLES_CHECK - 2:
@@ -531,11 +314,9 @@ def ssc_check(ctx, start, chk):
     run's against the codes' phase through the loop (ps and DTC codes); the trim's moves."""
     vdd, g_word = ctx.vdd, start["g_word"]
     d_nets = [f"v(d{i})" for i in range(9)]
-    p_nets = [f"v(p{i})" for i in range(4)]
     trim_nets = [f"v(trim{i})" for i in range(6)]
     res = closed_loop(ctx, start, CYCLES_CHECK, tag="check_ssc", step=STEP_CHECK,
-                      save=["v(ck)", "v(ref_in)", *p_nets, *d_nets, *trim_nets],
-                      burst=SSC_BURST, SSC=SSC_CODE, LOCK=1)
+                      waves=WAVES_CODES, burst=SSC_BURST, SSC=SSC_CODE, LOCK=1)
     w, e = res["wave"], res["e"]
     t = w["time"]
     rows = divider_counts(ctx, w, "check_ssc_counts.txt")

@@ -18,19 +18,11 @@ DEFAULT_REGS = {"N_WORD": 24, "F_WORD": 16384, "BAND": 0, "G_WORD": 26392, "TRIM
 # not 0) and the lock preset, which only krest_cosim itself takes
 OPTIONAL = ("WAIT", "SSC", "LOCK")
 
-# d_cosim port order: the wrapper's ports, inputs then outputs, each vector MSB first.
-INPUTS = ["clk", "rst_n", "bb", "div"]
-OUTPUTS = ([f"p{i}" for i in range(3, -1, -1)] + [f"d{i}" for i in range(8, -1, -1)]
-           + [f"b{i}" for i in range(3, -1, -1)] + [f"trim{i}" for i in range(5, -1, -1)]
-           + ["preset", "bfast", "hold", "lock", "cal_done", "cal_fail", "out"])
-# The settling run's image (krest_settle.sv): the logic and a behavioural divider
-SETTLE_INPUTS = INPUTS + ["div_late"]
-SETTLE_OUTPUTS = OUTPUTS + [f"t{i}" for i in range(13, -1, -1)]
-
 
 def logic_image(folder, name="krest_cosim", top="krest_cosim", **regs):
     """Compile the logic and its register-writing wrapper (or TOP, a wrapper around it) into
-    FOLDER/NAME.vvp."""
+    FOLDER/NAME.vvp, the image a deck's d_cosim loads (sim_args). Its ports, inputs then
+    outputs, each vector MSB first, are d_cosim's port order."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     params = dict(DEFAULT_REGS)
@@ -48,24 +40,11 @@ def logic_image(folder, name="krest_cosim", top="krest_cosim", **regs):
     return folder / f"{name}.vvp"
 
 
-def logic_lines(vvp, inputs=None, outputs=None, inst="alogic", model="krest_logic_cosim",
-                delay=1e-12, ports=(INPUTS, OUTPUTS)):
-    """Deck lines for one d_cosim instance of VVP. INPUTS/OUTPUTS map the wrapper's PORTS
-    (by default INPUTS, OUTPUTS above) to the deck's digital nets; by default the nets take
-    the ports' names. DELAY is d_cosim's own output delay (its default, 1 ns, is far too
-    long)."""
-    ins = [(inputs or {}).get(p, p) for p in ports[0]]
-    outs = [(outputs or {}).get(p, p) for p in ports[1]]
-    return (f"{inst} [{' '.join(ins)}] [{' '.join(outs)}] {model}\n"
-            f".model {model} d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay={delay:g}\n")
-
-
 def main(argv):
     if not argv:
         sys.exit(__doc__)
     regs = dict(a.split("=", 1) for a in argv[1:])
-    vvp = logic_image(argv[0], **regs)
-    sys.stdout.write(logic_lines(vvp.name))
+    print(logic_image(argv[0], **regs))
 
 
 if __name__ == "__main__":

@@ -78,15 +78,18 @@ def build_logic(folder, deck, band_code, g_word, **more):
     return vvp.name
 
 
-def start_params(start, deck):
-    """DECK's .params of the start state: vctrl (C1 at it), the ring reference and the parked
-    track to 10 µV; the settling run's ring, its loaded frequency at the start vctrl (to 1 µV)
-    and Kv/f."""
+def run_params(ctx, start, deck, burst=CFG_EDGES, waves=WAVES_LOOP):
+    """DECK's .params but the reference's start and the stop time: the start state, vctrl (C1
+    at it), the ring reference and the parked track to 10 µV; the settling run's ring, its
+    loaded frequency at the start vctrl (to 1 µV) and Kv/f; the set-up burst's edges, the
+    maximum step, and the whole loop's integration and table (WAVES)."""
     params = {"vctrl0": f"{start['vctrl']:.5f}", "vbr0": f"{start['vbr']:.5f}",
-              "vtr0": f"{start['vtr']:.5f}"}
+              "vtr0": f"{start['vtr']:.5f}", "burst": burst}
     if deck == DECK_SETTLE:
         params.update(f0=f"{start['f_loaded']:.9e}", v0=f"{start['vctrl']:.6f}",
-                      kvf=f"{start['kvf']:.6f}")
+                      kvf=f"{start['kvf']:.6f}", maxstep=SETTLE_MAX_STEP)
+    else:
+        params.update(maxstep=MAX_STEP, gear=int(method(ctx) == "gear"), waves=waves)
     return params
 
 
@@ -170,14 +173,8 @@ def closed_loop(ctx, start, cycles=CYCLES, dtc=True, tag="loop", settling=False,
     LOCK."""
     deck = DECK_SETTLE if settling else DECK_TX
     build_logic(ctx.dir, deck, start["band"], start["g_word"] if dtc else 0, **more)
-    params = start_params(start, deck)
-    params["burst"] = burst
-    if settling:
-        max_step = SETTLE_MAX_STEP
-    else:
-        max_step = MAX_STEP
-        params.update(gear=int(method(ctx) == "gear"), waves=WAVES_LOOP)
-    params["maxstep"] = max_step
+    params = run_params(ctx, start, deck, burst)
+    max_step = params["maxstep"]
     div1, ref_delay, probe_cpu = first_edges(ctx, deck, params, tag, max_step)
     t_ref = div1 + step - ref_delay
     if t_ref < burst * CFG_PERIOD + 0.2e-9:
@@ -186,8 +183,7 @@ def closed_loop(ctx, start, cycles=CYCLES, dtc=True, tag="loop", settling=False,
     print(f"{tag}: div's first edge {div1 * 1e9:.4f} ns, dref delay {ref_delay * 1e12:.1f} ps,"
           f" reference from {t_ref * 1e9:.4f} ns", file=sys.stderr)
     tstop = whole_steps(t_ref + ref_delay + (cycles - 0.5) * T_REF, max_step)
-    if not settling:
-        params["waves"] = waves
+    params = run_params(ctx, start, deck, burst, waves)
     w, cpu = simulate(ctx, tag, deck, tstop, tref=f"{t_ref:.6e}", **params)
     ref, div = edges(ctx, w)
     err = meas.pd_error(ref, div, T_REF)

@@ -106,10 +106,14 @@ def whole_steps(t, step=MAX_STEP):
 def simulate(ctx, tag, deck, tstop, **params):
     """Run DECK as TAG to TSTOP with PARAMS; returns its table and the run's CPU seconds."""
     ctx.env["ROOT"] = str(ROOT)                 # the decks' includes: $ROOT/spice, $ROOT/bench
+    table = ctx.dir / f"{deck}.txt"
+    table.unlink(missing_ok=True)
+    (ctx.dir / f"{tag}.txt").unlink(missing_ok=True)
     before = sim.cpu_s()
     ctx.run_deck(tag, deck, tstop=tstop, **params)
     cpu = sim.cpu_s() - before
-    os.replace(ctx.dir / f"{deck}.txt", ctx.dir / f"{tag}.txt")
+    if table.exists():
+        os.replace(table, ctx.dir / f"{tag}.txt")
     w = ctx.read(tag, tstop)
     keep = np.r_[np.diff(w["time"]) > 0, True]     # d_cosim may repeat a time point
     return {k: v[keep] for k, v in w.items()}, cpu

@@ -33,6 +33,7 @@ SETTLE_BAND = 5e-12                           # settle_ns: 4-cycle error within 
 T_PROBE = 12e-9                               # probe slice: the reference's first edge
 CFG_EDGES = 16                                # set-up burst: reset release, then seven writes
 CFG_PERIOD = 40e-12                           # the burst's edges, from 20 ps on
+CFG_MAX = 57                                  # the burst's pulses in bench/loop_burst.sp
 MAX_STEP = 3.3e-12                            # 50 steps a VCO cycle at 6 GHz
 T_LOADED = 3e-9                               # loaded-ring run: 1 ns to start, 2 ns measured
 KV_STEP = 0.02                                # V, for Kv/f at the start point
@@ -175,6 +176,8 @@ def closed_loop(ctx, start, cycles=CYCLES, dtc=True, tag="loop", settling=False,
     is dref's first edge), the figures and the waveforms (WAVES: the whole loop's table), and
     writes TAG_pfd_error.txt. BURST: the set-up burst's edges; MORE: the wrapper's SSC and
     LOCK."""
+    if burst > CFG_MAX:
+        raise ValueError(f"a set-up burst of {burst} edges: loop_burst.sp holds {CFG_MAX}")
     deck = DECK_SETTLE if settling else DECK_TX
     build_logic(ctx.dir, deck, start["band"], start["g_word"] if dtc else 0, **more)
     params = run_params(ctx, start, deck, burst)

@@ -5,7 +5,7 @@
 
 * dref's first edge: the reference source's edge (s)
 .param tref=3.7e-9
-* set-up burst: edges of 40 ps before the reference
+* set-up burst: edges of 40 ps before the reference (at most 57, loop_burst.sp)
 .param burst=16
 * start: vctrl and C1, the ring reference, the parked track (V)
 .param vctrl0=0.3857
@@ -36,7 +36,7 @@ xref2 refb vddl 0 ref_in INVx4_ASAP7_75t_R
 
 * the logic, clocked by ref_in after a burst of 40 ps edges in which it writes its resume
 * state (DR-5); the burst comes from this deck so that ngspice sets its times
-vcfg cfgclk 0 pulse(0 {vdd} 20p 2p 2p 18p 40p {burst})
+.include $ROOT/bench/loop_burst.sp
 aadc [ref_in cfgclk rstv bb div] [lref lcfg lrst lbb ldiv] adcb
 aor [lref lcfg] lclk dor
 .model dor d_or(rise_delay=1e-12 fall_delay=1e-12)

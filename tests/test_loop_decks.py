@@ -53,3 +53,15 @@ def test_decks_name_their_table_and_image(deck):
     assert set(re.findall(r"^\s*wrdata (\S+)", text, re.M)) == {f"{deck}.txt"}
     images = re.findall(r'sim_args=\["([^"]+)"\]', text)
     assert images == ([f"{loop.IMAGE[deck]}.vvp"] if deck in loop.IMAGE else [])
+
+
+def test_burst_holds_the_longest_set_up():
+    """loop_burst.sp: CFG_MAX pulses of the old burst's times, 20 ps wide every 40 ps from 20 ps,
+    enough for the SSC check's."""
+    text = (ROOT / "bench" / "loop_burst.sp").read_text()
+    points = [(int(k), float(t)) for k, t in re.findall(r"\{on\((\d+),([0-9.e+-]+)\)\}", text)]
+    assert len(points) == 4 * loop.CFG_MAX and loop.SSC_BURST <= loop.CFG_MAX
+    for k in range(loop.CFG_MAX):
+        t = 20e-12 + loop.CFG_PERIOD * k
+        assert [p[1] for p in points if p[0] == k] == pytest.approx(
+            [t, t + 2e-12, t + 20e-12, t + 22e-12], abs=1e-16)

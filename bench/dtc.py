@@ -10,7 +10,6 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import check_dtc  # noqa: E402
 import isf  # noqa: E402
-import loop  # noqa: E402
 import meas  # noqa: E402
 import sim  # noqa: E402
 
@@ -154,7 +153,7 @@ def run(ctx, tag, seeds, codes, step=MAX_STEP, gear=0, chgtol=1e-14, period=T_RE
     t, v = bit_levels(codes, period)
     ctx.write_data("dtc_bits.txt", [t] + list(v.T))
     write_shifts(ctx, seeds)
-    loop.kit_cells(ctx.dir, KIT_CELLS)
+    ctx.kit_cells(KIT_CELLS)
     log = ctx.run_deck(tag, DECK, seeds=len(seeds) - 1, period=period, t_first=T_FIRST,
                        t_high=T_REF / 2, tstop=tstop, step=step, gear=gear, chgtol=chgtol)
     (ctx.dir / "dtc_dref.txt").replace(ctx.dir / f"{tag}.txt")

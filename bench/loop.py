@@ -98,6 +98,10 @@ def method(ctx):
     return METHOD.get(ctx.corner, "trap")
 
 
+# The kit's inverters that the decks instantiate (a copy in the run folder, kit_cells.sp)
+KIT_CELLS = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "INVx3_ASAP7_75t_R", "INVx4_ASAP7_75t_R"]
+
+
 def whole_steps(t, step=MAX_STEP):
     """T rounded up to a whole number of maximum steps: a last step of a few attoseconds
     before the stop time aborts ngspice."""
@@ -106,7 +110,7 @@ def whole_steps(t, step=MAX_STEP):
 
 def simulate(ctx, tag, deck, tstop, **params):
     """Run DECK as TAG to TSTOP with PARAMS; returns its table and the run's CPU seconds."""
-    ctx.env["ROOT"] = str(ROOT)                 # the decks' includes: $ROOT/spice, $ROOT/bench
+    ctx.kit_cells(KIT_CELLS)
     table = ctx.dir / f"{deck}.txt"
     table.unlink(missing_ok=True)
     (ctx.dir / f"{tag}.txt").unlink(missing_ok=True)

@@ -1,5 +1,5 @@
 * KREST loop settling run at 6.0625 GHz: behavioural ring and divider
-.include $ROOT/bench/loop_kit.sp
+.include kit_cells.sp
 
 * dref's first edge: the reference source's edge (s)
 .param tref=3.77e-9
@@ -22,6 +22,7 @@ vddl vddl 0 {vdd}
 ven en 0 {vdd}
 vrst rstv 0 pwl(0 {vdd} 4p {vdd} 6p 0 10p 0 12p {vdd})
 vbfast bfast 0 0
+vpreset preset 0 0
 * the analog top's transistor blocks
 xbias  en ref_in vbr vdd 0 bias
 xpulse ref_in refp vdd 0 pulse
@@ -69,8 +70,8 @@ alogic [lclk lrst lbb ldiv ddivl] [lp3 lp2 lp1 lp0 ld8 ld7 ld6 ld5 ld4 ld3 ld2 l
 + lb3 lb2 lb1 lb0 ltrim5 ltrim4 ltrim3 ltrim2 ltrim1 ltrim0 lpreset lbfast lhold
 + llock lcal_done lcal_fail lout t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0] krest_logic_cosim
 .model krest_logic_cosim d_cosim simulation="ivlng" sim_args=["logic_settle.vvp"] delay=1e-11
-* the logic's output cells; the bridges invert, the cells restore the level; preset is not
-* driven (rshunt holds it low), and bfast is held low
+* the logic's output cells; the bridges invert, the cells restore the level; preset and
+* bfast are held low (locked operation)
 adac [ld0 ld1 ld2 ld3 ld4 ld5 ld6 ld7 ld8 ltrim0 ltrim1 ltrim2 ltrim3 ltrim4 ltrim5 lhold]
 + [nd0 nd1 nd2 nd3 nd4 nd5 nd6 nd7 nd8 ntrim0 ntrim1 ntrim2 ntrim3 ntrim4 ntrim5 nhold] dacb
 xo_d0 nd0 vddl 0 d0 INVx1_ASAP7_75t_R

@@ -1,7 +1,7 @@
 * KREST whole transistor loop at 6.0625 GHz
 .include $ROOT/spice/mmd.sp
 .include $ROOT/spice/krest_top.sp
-.include $ROOT/bench/loop_kit.sp
+.include kit_cells.sp
 
 * dref's first edge: the reference source's edge (s)
 .param tref=3.7e-9

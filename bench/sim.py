@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "bench"
 LIMITS = ROOT / "signoff" / "krest.limits.toml"
 MODEL_FILE = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+KIT_LIBRARY = "asap7/netlist/asap7sc7p5t_28_R.cdl"
 # Lines of an ngspice log that void a run. A "singular matrix" warning during the operating
 # point's gmin or source stepping is not among them: ngspice goes on to the next method, and
 # prints an error if none converges.
@@ -60,7 +61,23 @@ class Sim:
     def run_deck(self, tag, deck, **params):
         """Run the deck bench/DECK.sp as TAG.sp in the run folder, its .params set from PARAMS
         (see fill) and this corner's models and cells included after its title line."""
+        self.env["ROOT"] = str(ROOT)              # the decks' includes: $ROOT/spice, $ROOT/bench
         return self.run(tag, with_includes(fill(deck, **params), self.includes()))
+
+    def kit_cells(self, names):
+        """Copy the kit's standard cells NAMES into the run folder as kit_cells.sp, which a deck
+        includes. The schematic netlist is used: the extracted one nearly doubles the drivers'
+        CPU, and the decks put their own wire load on each net. The kit names its devices M…,
+        which ngspice does not bind to the OSDI model: they are renamed N… and their w dropped
+        (BSIM-CMG takes nfin)."""
+        path = Path(self.env.get("PDK_ROOT", "/opt/pdk")) / KIT_LIBRARY
+        text, out = path.read_text(), []
+        for name in names:
+            body = re.search(rf"^\.SUBCKT {name}\s.*?^\.ENDS", text, re.M | re.S | re.I)
+            if body is None:
+                raise SimError(f"{path}: no cell {name}")
+            out.append(re.sub(r"^M(\w+)(.*?) w=\S+", r"N\1\2", body.group(0), flags=re.M | re.I))
+        (self.dir / "kit_cells.sp").write_text("\n".join(out) + "\n")
 
     def write_data(self, name, columns):
         """Write COLUMNS (equal-length sequences) as NAME, one row a line, for a deck's

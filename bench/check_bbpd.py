@@ -21,43 +21,17 @@ SKEWS = [2e-12, -2e-12, 1e-12, -1e-12, 0.5e-12, -0.5e-12,
          -2e-12, 0.2e-12, -0.2e-12, 0.05e-12, -0.05e-12]
 
 
-def pwl(times, vdd):
-    pts = ["0 0"]
-    for t0 in times:
-        pts += [f"{t0 - TR / 2:.6e} 0", f"{t0 + TR / 2:.6e} {vdd}",
-                f"{t0 + 1e-9 - TR / 2:.6e} {vdd}", f"{t0 + 1e-9 + TR / 2:.6e} 0"]
-    return "PWL(" + " ".join(pts) + ")"
-
-
 def decisions(ctx, skews, name="bb"):
-    """One transient, a reference cycle a skew (d before ck by SKEWS[k]): the wrong decisions,
-    the smallest skew decided right before the first wrong one, the decision times and the
-    power."""
+    """One transient of bench/bbpd.sp, a reference cycle a skew (d before ck by SKEWS[k], at
+    most as many as the deck's list): the wrong decisions, the smallest skew decided right
+    before the first wrong one, the decision times and the power."""
     vdd = ctx.vdd
     tck = [1e-9 + k * T_REF for k in range(len(skews))]
     td = [t - s for t, s in zip(tck, skews)]
     tstop = len(skews) * T_REF
-    deck = ctx.includes() + f"""* bbpd block check
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Vck ck 0 {pwl(tck, vdd)}
-Vd d 0 {pwl(td, vdd)}
-X1 d ck q vdd vss bbpd
-Cq q 0 1f
-.ic v(vdd)={vdd}
-.options method=trap rshunt=1e12
-.tran 0.1p {tstop} uic
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata {name}.txt v(q) i(Vdd)
-quit
-.endc
-.end
-"""
-    ctx.run(name, deck)
-    w = ctx.read(name, tstop)
+    ctx.run_deck(name, "bbpd", cycles=len(skews),
+                 **{f"s{k + 1}": repr(float(s)) for k, s in enumerate(skews)})
+    w = ctx.read("bbpd", tstop)
     t = w["time"]
     keep = np.concatenate([[True], np.diff(t) > 0])
     t, q = t[keep], w["v(q)"][keep]
@@ -83,8 +57,8 @@ quit
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--skews", help="skews in ps, d before ck, comma-separated (default: the "
-                                    "check's list)")
+    ap.add_argument("--skews", help="skews in ps, d before ck, comma-separated, at most "
+                                    f"{len(SKEWS)} (default: the check's list)")
     args = ap.parse_args()
     skews = [float(x) * 1e-12 for x in args.skews.split(",")] if args.skews else SKEWS
     ctx = sim.context("check_bbpd", ["bbpd"])

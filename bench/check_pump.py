@@ -21,23 +21,20 @@ def _clean(w):
     return {k: v[keep] for k, v in w.items()}
 
 
+I_UNIT = 25e-6         # A, the bias unit's current in every deck of the pump (iunit)
 VBN = {}
 
 
+def exact(x):
+    """X for a deck's .param, every digit kept."""
+    return repr(float(x))
+
+
 def vbn(ctx):
-    """The bias unit's gate voltage at 25 uA (the benches start vbn and the pump's vbl there)."""
+    """The bias unit's gate voltage at I_UNIT (the benches start vbn and the pump's vbl there):
+    bench/pump_vbn.sp."""
     if ctx.corner not in VBN:
-        d = ctx.includes() + f"""* bias unit
-Vdd vdd 0 {ctx.vdd}
-Ib vdd vbn 25u
-Nbu vbn vbn 0 0 nmos_rvt nfin=4 l=40n
-.control
-op
-print v(vbn)
-.endc
-.end
-"""
-        log = ctx.run("vbn", d)
+        log = ctx.run_deck("vbn", "pump_vbn", iunit=exact(I_UNIT))
         VBN[ctx.corner] = float(log.split("v(vbn) = ")[1].split()[0])
     return VBN[ctx.corner]
 
@@ -52,47 +49,21 @@ PRE_RUNS = 10          # chained settling runs at most
 SETTLE_STEP = "5p"     # settling runs: their end state only starts the 2 ps charge runs
 
 
-def deck(ctx, dt, vc, code=32, tstop=None, preset=False, state=None, table="cp", step="2p"):
-    vdd = ctx.vdd
-    vb = vbn(ctx)
-    tstop = tstop or (N_SETTLE + N_AVG) * T_REF
-    bits = "".join(f"Vt{k} trim{k} 0 {vdd if (code >> k) & 1 else 0}\n" for k in range(6))
-    nodes = {"vbl": vb, "vbq": vb, "pb1": vdd - 0.3, "vd": vc, "sp": vc, "sn": vc,
-             "tp": vdd - 0.25}
-    nodes.update(state or {})
-    start = (f".ic v(vdd)={vdd} v(vbn)={vb} "
-             + " ".join(f"v(x2.{n})={v:.6g}" for n, v in nodes.items()))
-    if preset:
-        out = "X3 vctrl vdd vss lpf\nVc vcs 0 0\nRc vcs vctrl 1e12\n"
-        ic = "v(vctrl)=0 v(x3.vz)=0"
-        pre = vdd
-    else:
-        out = f"Vc vctrl 0 {vc}\n"
-        ic = ""
-        pre = 0
-    start += " " + ic
-    return ctx.includes() + f"""* pfd + cp block check
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Ib vdd vbn 25u
-Nbu vbn vbn vss vss nmos_rvt nfin=4 l=40n
-Vr ref 0 PULSE(0 {vdd} 1n 15p 15p 1n {T_REF})
-Vd div 0 PULSE(0 {vdd} {1e-9 + dt} 15p 15p 1n {T_REF})
-X1 ref div up upb dn dnb vdd vss pfd
-{bits}Vp preset 0 {pre}
-{out}X2 up upb dn dnb vbn trim0 trim1 trim2 trim3 trim4 trim5 preset vctrl vdd vss cp
-{start}
-.options method=trap rshunt=1e12
-.tran {step} {tstop} uic
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata {table}.txt v(up) v(dn) v(x2.vd) v(x2.vbq) v(vctrl) i(Vc) i(Vdd) {" ".join(f"v(x2.{n})" for n in LOOP_NODES)}
-quit
-.endc
-.end
-"""
+def deck(ctx, dt, vc, code=32, tstop=None, state=None, step="2p"):
+    """The .params of bench/pump.sp: div DT after ref, vctrl held at VC, trim CODE, the dummy
+    loop started from STATE (a settled run's node voltages, 6 digits) or the deck's own start."""
+    params = {"dt": exact(dt), "vc": exact(vc), "code": code,
+              "tstop": exact(tstop or (N_SETTLE + N_AVG) * T_REF), "step": step,
+              "iunit": exact(I_UNIT), "vbn": exact(vbn(ctx))}
+    for n, v in (state or {}).items():
+        params[f"ic_{n}"] = f"{v:.6g}"
+    return params
+
+
+def run(ctx, tag, **params):
+    """bench/pump.sp as TAG with PARAMS (see deck()): its table, repeated time points dropped."""
+    ctx.run_deck(tag, "pump", **params)
+    return _clean(ctx.read("pump", float(params["tstop"])))
 
 
 def settled(ctx, vc, code=32, cycles=N_PRE, until=None, step=SETTLE_STEP):
@@ -110,9 +81,7 @@ def settled(ctx, vc, code=32, cycles=N_PRE, until=None, step=SETTLE_STEP):
         tstop = cycles * T_REF
         state, moved = None, None
         for runs in range(1, (PRE_RUNS if until else 1) + 1):
-            ctx.run("cp_settle", deck(ctx, 0.0, vc, code, tstop, state=state, table="cp_settle",
-                                      step=step))
-            w = _clean(ctx.read("cp_settle", tstop))
+            w = run(ctx, "pump_settle", **deck(ctx, 0.0, vc, code, tstop, state=state, step=step))
             new = {n: float(w[f"v(x2.{n})"][-1]) for n in LOOP_NODES}
             if state is not None:
                 moved = max(abs(new[n] - state[n]) for n in LOOP_NODES)
@@ -149,7 +118,7 @@ def settled_charge(ctx, vc, code=32):
                            "its table may be overwritten")
     settled(ctx, vc, code, step="2p")
     tstop = N_PRE * T_REF
-    w = _clean(ctx.read("cp_settle", tstop))
+    w = _clean(ctx.read("pump", tstop))
     t = w["time"]
     m = t >= (N_PRE - N_AVG) * T_REF
     q = np.trapezoid(w["i(Vc)"][m], t[m]) / N_AVG
@@ -159,48 +128,21 @@ def settled_charge(ctx, vc, code=32):
 def charge(ctx, dt, vc, code=32, pre=N_PRE, until=None):
     """Mean charge into vctrl per reference cycle, and the up/dn widths of the last cycle, from
     the state of a PRE-cycle settling run (chained runs with UNTIL, see settled())."""
-    tstop = (N_SETTLE + N_AVG) * T_REF
-    ctx.run("cp", deck(ctx, dt, vc, code, state=settled(ctx, vc, code, pre, until)))
-    w = _clean(ctx.read("cp", tstop))
+    w = run(ctx, "pump", **deck(ctx, dt, vc, code, state=settled(ctx, vc, code, pre, until)))
     t = w["time"]
     m = t >= N_SETTLE * T_REF
     q = np.trapezoid(w["i(Vc)"][m], t[m]) / N_AVG       # the pump's current flows into Vc
     p = -np.trapezoid(w["i(Vdd)"][m], t[m]) / (t[m][-1] - t[m][0]) * ctx.vdd
-    p -= 25e-6 * ctx.vdd                                  # the bias unit's current
+    p -= I_UNIT * ctx.vdd                                 # the bias unit's current
     return q, _widths(ctx, t, w, (N_SETTLE + N_AVG - 1) * T_REF), p
 
 
 def trim_current(ctx, code, vc=0.35):
-    """Current into vctrl from the trim DAC with up = dn = 0 (the idle state), after settling."""
-    vdd = ctx.vdd
-    vb = vbn(ctx)
-    bits = "".join(f"Vt{k} trim{k} 0 {vdd if (code >> k) & 1 else 0}\n" for k in range(6))
-    d = ctx.includes() + f"""* cp trim check
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Ib vdd vbn 25u
-Nbu vbn vbn vss vss nmos_rvt nfin=4 l=40n
-Vu up 0 0
-Vub upb 0 {vdd}
-Vdn dn 0 0
-Vdnb dnb 0 {vdd}
-{bits}Vp preset 0 0
-Vc vctrl 0 {vc}
-X2 up upb dn dnb vbn trim0 trim1 trim2 trim3 trim4 trim5 preset vctrl vdd vss cp
-.ic v(vdd)={vdd} v(vbn)={vb} v(x2.vbl)={vb} v(x2.vbq)={vb} v(x2.pb1)={vdd - 0.3} v(x2.vd)={vc} v(x2.tp)={vdd - 0.25}
-.options method=trap rshunt=1e12
-.tran 5p 60n uic
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata trim.txt i(Vc)
-quit
-.endc
-.end
-"""
-    ctx.run("trim", d)
-    w = _clean(ctx.read("trim", 60e-9))
+    """Current into vctrl from the trim DAC with up = dn = 0 (the idle state), after settling:
+    bench/pump_trim.sp."""
+    ctx.run_deck("trim", "pump_trim", vc=exact(vc), code=code, iunit=exact(I_UNIT),
+                 vbn=exact(vbn(ctx)))
+    w = _clean(ctx.read("pump_trim", 60e-9))
     t = w["time"]
     m = t > 50e-9
     return np.mean(w["i(Vc)"][m])
@@ -208,38 +150,13 @@ quit
 
 def preset_settle(ctx, tstop=3e-6):
     """Preset from an empty filter (vctrl = vz = 0), pfd idle: final vctrl and the time to come
-    within 5 mV of it."""
-    vdd = ctx.vdd
-    bits = "".join(f"Vt{k} trim{k} 0 {vdd if (32 >> k) & 1 else 0}\n" for k in range(6))
-    d = ctx.includes() + f"""* cp preset check
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Ib vdd vbn 25u
-Nbu vbn vbn vss vss nmos_rvt nfin=4 l=40n
-Vr ref 0 0
-Vd div 0 0
-X1 ref div up upb dn dnb vdd vss pfd
-{bits}Vp preset 0 {vdd}
-X2 up upb dn dnb vbn trim0 trim1 trim2 trim3 trim4 trim5 preset vctrl vdd vss cp
-X3 vctrl vdd vss lpf
-.ic v(vdd)={vdd} v(vbn)=0.45 v(vctrl)=0 v(x3.vz)=0
-.options method=trap rshunt=1e12
-.tran 10p {tstop} 0 2n uic
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata preset.txt v(vctrl) i(Vdd)
-quit
-.endc
-.end
-"""
-    ctx.run("preset", d)
-    w = _clean(ctx.read("preset", tstop))
+    within 5 mV of it (bench/pump_preset.sp)."""
+    ctx.run_deck("preset", "pump_preset", tstop=exact(tstop), iunit=exact(I_UNIT))
+    w = _clean(ctx.read("pump_preset", tstop))
     t, v = w["time"], w["v(vctrl)"]
     out = np.abs(v - v[-1]) > 5e-3
     t5 = t[np.nonzero(out)[0][-1] + 1] if out.any() else 0.0
-    p = -np.mean(w["i(Vdd)"][t > tstop / 2]) * vdd
+    p = -np.mean(w["i(Vdd)"][t > tstop / 2]) * ctx.vdd
     return v[-1], t5, p
 
 

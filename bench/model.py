@@ -68,16 +68,9 @@ SUPPLY_FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
 
 
 def supply_deck(ctx, name, params):
-    """Run bench/NAME.sp at CTX's corner with its .param lines PARAMS replaced; its figures."""
-    text = (ROOT / "bench" / f"{name}.sp").read_text()
-    title, body = text.split("\n", 1)
-    body = body.replace(".include spice/", f".include {ROOT / 'spice'}/")
-    for key, value in params.items():
-        body, count = re.subn(rf"^\.param {key}=\S+$", f".param {key}={value}", body,
-                              flags=re.MULTILINE)
-        if count != 1:
-            raise sim.SimError(f"bench/{name}.sp: no .param {key} to set")
-    log_text = ctx.run(f"model_{name}", f"{title}\n{ctx.includes()}{body}")
+    """Run bench/NAME.sp at CTX's corner with its .param lines PARAMS set; its figures."""
+    text = sim.fill(name, **params).replace(".include spice/", f".include {ROOT / 'spice'}/")
+    log_text = ctx.run(f"model_{name}", sim.with_includes(text, ctx.includes()))
     return {k: float(v) for k, v in SUPPLY_FIGURE.findall(log_text)}
 
 
@@ -155,50 +148,26 @@ def temperature_coefficient(ctx, band_code, vctrl, f_nom):
     return slope / f_nom, dict(zip(temps, fs))
 
 
-def subckt_lines(netlist, cell):
-    """The element lines of CELL's .subckt in NETLIST, comments dropped, continuations joined."""
-    lines, inside = [], False
-    for raw in Path(netlist).read_text().splitlines():
-        text = re.split(r"[$;]", raw, maxsplit=1)[0].strip()
-        if not text or text.startswith("*"):
-            continue
-        low = text.lower()
-        if low.startswith(".subckt"):
-            inside = low.split()[1] == cell
-        elif low.startswith(".ends"):
-            inside = False
-        elif inside and text.startswith("+") and lines:
-            lines[-1] += " " + text[1:].strip()
-        elif inside:
-            lines.append(text)
-    if not lines:
-        raise sim.SimError(f"{netlist}: no subcircuit {cell}")
-    return lines
+PASSIVES = {}
+
+
+def passives(ctx):
+    """The passives the model reads (bench/model_passives.sp), at the corner's rfac and cfac:
+    {name: value}."""
+    if not PASSIVES:
+        log_text = ctx.run_deck("model_passives", "model_passives")
+        PASSIVES.update((k, float(v)) for k, v in SUPPLY_FIGURE.findall(log_text))
+        missing = {"lpf_r", "lpf_c1", "lpf_c2", "bias_r", "bias_cn", "bias_cns",
+                   "track_c"} - set(PASSIVES)
+        if missing:
+            raise sim.SimError(f"model_passives: no {', '.join(sorted(missing))} printed")
+    return PASSIVES
 
 
 def loop_filter(ctx):
-    """R, C1, C2 of the lpf cell in the run's netlist, times the corner's rfac and cfac."""
-    r, caps = None, {}
-    for ln in subckt_lines(ctx.netlist, "lpf"):
-        words = ln.split()
-        m = re.fullmatch(r"\{([0-9.eE+-]+)\*(rfac|cfac|wires)\}", words[3]) if len(words) > 3 else None
-        if not m:
-            continue
-        value = float(m.group(1))
-        if words[0][0].upper() == "R" and m.group(2) == "rfac":
-            r = (value * ctx.params["rfac"], words[1].lower(), words[2].lower())
-        elif words[0][0].upper() == "C" and m.group(2) == "cfac":
-            caps[(words[1].lower(), words[2].lower())] = value * ctx.params["cfac"]
-    if r is None:
-        raise sim.SimError("lpf: no resistor {R*rfac} found")
-    _, a, b = r
-    port = "vctrl"
-    inner = b if a == port else a
-    c1 = sum(v for (n1, n2), v in caps.items() if inner in (n1, n2))
-    c2 = sum(v for (n1, n2), v in caps.items() if port in (n1, n2))
-    if c1 <= 0 or c2 <= 0:
-        raise sim.SimError(f"lpf: C1 {c1}, C2 {c2} not found")
-    return r[0], c1, c2
+    """R, C1, C2 of the lpf cell, times the corner's rfac and cfac."""
+    p = passives(ctx)
+    return p["lpf_r"], p["lpf_c1"], p["lpf_c2"]
 
 
 def pump(ctx, vctrl):
@@ -237,42 +206,12 @@ def pump_mean(ctx, vctrl):
 
 def pump_noise(ctx, vctrl):
     """The pump's output current noise (A²/Hz) with both switches on and both off, from
-    .noise (the operating point of check_pump's bias unit)."""
+    a noise analysis (bench/pump_noise.sp, the operating point of check_pump's bias unit)."""
     out = {}
-    vdd = ctx.vdd
     vb = check_pump.vbn(ctx)
     for state, on in (("on", 1), ("off", 0)):
-        bits = "".join(f"Vt{k} trim{k} 0 {vdd if (32 >> k) & 1 else 0}\n" for k in range(6))
-        deck = ctx.includes() + f"""* KREST model bench: pump current noise, switches {state}
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Ib vdd vbn 25u
-Nbu vbn vbn vss vss nmos_rvt nfin=4 l=40n
-Vu up 0 {vdd * on}
-Vub upb 0 {vdd * (1 - on)}
-Vdn dn 0 {vdd * on}
-Vdnb dnb 0 {vdd * (1 - on)}
-{bits}Vp preset 0 0
-Vc vc 0 {vctrl}
-Vsense vc vctrl 0
-X2 up upb dn dnb vbn trim0 trim1 trim2 trim3 trim4 trim5 preset vctrl vdd vss cp
-Hout out 0 Vsense 1
-Vin nin 0 dc 0 ac 1
-Rin nin 0 1k
-.nodeset v(vbn)={vb} v(x2.vbl)={vb} v(x2.vd)={vctrl}
-.options sparse
-.noise v(out) Vin dec 10 1e3 1e9
-.control
-run
-setplot noise1
-set wr_singlescale
-set wr_vecnames
-wrdata pump_noise_{state}.txt onoise_spectrum
-quit
-.endc
-.end
-"""
-        ctx.run(f"pump_noise_{state}", deck)
+        ctx.run_deck(f"pump_noise_{state}", "pump_noise", vc=check_pump.exact(vctrl), on=on,
+                     iunit=check_pump.exact(check_pump.I_UNIT), vbn=check_pump.exact(vb))
         w = ctx.read(f"pump_noise_{state}")
         f = w["frequency"]
         out[state] = (f, w["onoise_spectrum"] ** 2)
@@ -411,12 +350,8 @@ def measure(ctx):
 
 
 def check_pump_unit():
-    """The bias current (A) that check_pump's decks feed the pump's unit, read from its deck."""
-    import inspect
-    m = re.search(r"^Ib vdd vbn ([0-9.]+)u$", inspect.getsource(check_pump.deck), re.M)
-    if m is None:
-        raise sim.SimError("check_pump.deck: no 'Ib vdd vbn ...u' line for the pump's unit")
-    return float(m.group(1)) * 1e-6
+    """The bias current (A) that check_pump's decks feed the pump's unit."""
+    return check_pump.I_UNIT
 
 
 def fit(ctx):
@@ -501,28 +436,8 @@ def run_step(params, state, folder, step_s=100e-12):
 
 def main_current(ctx, vbr):
     """The pump's reference current (vco_bias's vbc diode, a quarter of the main current) over
-    vtr from 0 to vdd, vctrl at mid-window: (vtr, I) from one DC sweep."""
-    vdd = ctx.vdd
-    deck = f"""KREST model bench: main current against vtr
-{ctx.includes()}
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Vvbr vbr 0 {vbr:.6f}
-Vctrl vctrl 0 {vdd / 2:.6f}
-Vvtr vtr 0 {vdd / 2:.6f}
-Vfast fast 0 0
-Xvb vctrl vbr vtr ivn ivp fvn fvp vbc fast vdd vss vco_bias
-.control
-save @n.xvb.nbd[ids]
-dc Vvtr 0 {vdd:.4f} 0.005
-set wr_singlescale
-set wr_vecnames
-wrdata model_main.txt @n.xvb.nbd[ids]
-quit
-.endc
-.end
-"""
-    ctx.run("model_main", deck)
+    vtr from 0 to vdd, vctrl at mid-window: (vtr, I) from one DC sweep (bench/model_main.sp)."""
+    ctx.run_deck("model_main", "model_main", vbr=f"{vbr:.6f}")
     w = sim.read_wrdata(ctx.dir / "model_main.txt")
     names = list(w)
     return w[names[0]], np.abs(w[names[1]])
@@ -530,46 +445,16 @@ quit
 
 def track_rate(ctx):
     """The track's integrator: its centre vc, the levels vtr runs to, and its rate d(vtr)/dt
-    per volt of vctrl - vc (band.track_state's Gm over the vtr capacitor of the netlist)."""
+    per volt of vctrl - vc (band.track_state's Gm over the track's capacitor on vtr)."""
     vc, vtr_lo, vtr_hi, gm = band.track_state(ctx, tag="model")
-    c = 0.0
-    for ln in subckt_lines(ctx.netlist, "track"):
-        words = ln.split()
-        m = re.fullmatch(r"\{([0-9.eE+-]+)\*cfac\}", words[3]) if len(words) > 3 else None
-        if words[0][0].upper() == "C" and m and "vtr" in (words[1].lower(), words[2].lower()):
-            c += float(m.group(1)) * ctx.params["cfac"]
-    if c <= 0:
-        raise sim.SimError("track: no capacitor {C*cfac} on vtr")
-    return vc, vtr_lo, vtr_hi, abs(gm) / c
+    return vc, vtr_lo, vtr_hi, abs(gm) / passives(ctx)["track_c"]
 
 
 def fine_pole(ctx, vbr, band_code, vctrl):
     """The fine path's -3 dB frequency (Hz) from vctrl to the fine starvers' gates, the ring
-    attached (small signal, vtr parked)."""
-    vdd = ctx.vdd
-    bits = "".join(f"Vb{j} b{j} 0 {vdd if (band_code >> j) & 1 else 0}\n" for j in range(4))
-    deck = f"""KREST model bench: fine path bandwidth
-{ctx.includes()}
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Vvbr vbr 0 {vbr:.6f}
-Vctrl vctrl 0 dc {vctrl:.6f} ac 1
-Vvtr vtr 0 {vdd / 2:.6f}
-Vfast fast 0 0
-{bits}Xvb vctrl vbr vtr ivn ivp fvn fvp vbc fast vdd vss vco_bias
-Xring ivn ivp fvn fvp b0 b1 b2 b3 ck vdd vss ring_vco
-Cck ck vss 1f
-.options sparse
-.control
-ac dec 20 1e4 1e11
-set wr_singlescale
-set wr_vecnames
-wrdata model_fine.txt vm(fvn) vm(fvp)
-quit
-.endc
-.end
-"""
-    ctx.run("model_fine", deck)
+    attached (small signal, vtr parked): bench/model_fine.sp."""
+    ctx.run_deck("model_fine", "model_fine", vbr=f"{vbr:.6f}", vctrl=f"{vctrl:.6f}",
+                 band=band_code)
     w = sim.read_wrdata(ctx.dir / "model_fine.txt")
     f = w["frequency"]
     poles = []
@@ -586,20 +471,9 @@ quit
 
 
 def vco_bias_filter_tau(ctx):
-    """The main filter's time constant (s): the R into ivn times the C on ivn, from the netlist."""
-    r = c = 0.0
-    for ln in subckt_lines(ctx.netlist, "vco_bias"):
-        words = ln.split()
-        m = re.fullmatch(r"\{([0-9.eE+-]+)\*(rfac|cfac)\}", words[3]) if len(words) > 3 else None
-        if not m or "ivn" not in (words[1].lower(), words[2].lower()):
-            continue
-        if words[0][0].upper() == "R":
-            r = float(m.group(1)) * ctx.params["rfac"]
-        elif words[0][0].upper() == "C":
-            c += float(m.group(1)) * ctx.params["cfac"]
-    if r <= 0 or c <= 0:
-        raise sim.SimError("vco_bias: no R-C filter on ivn")
-    return r * c
+    """The main filter's time constant (s): the R into ivn times the C on ivn."""
+    p = passives(ctx)
+    return p["bias_r"] * (0.0 + p["bias_cn"] + p["bias_cns"])
 
 
 # ---- the model's runs

@@ -11,7 +11,6 @@ import meas  # noqa: E402
 import sim   # noqa: E402
 
 T_REF = 4e-9
-TR = 15e-12
 # Alternating skews, then small ones after a large one of their own sign (a flop that kept a
 # memory of its last decision fails those), then the alternating tail that bench/model.py
 # reads: its first skew follows a 0, as it does when that tail runs alone.
@@ -24,14 +23,18 @@ SKEWS = [2e-12, -2e-12, 1e-12, -1e-12, 0.5e-12, -0.5e-12,
 def decisions(ctx, skews, name="bb"):
     """One transient of bench/bbpd.sp, a reference cycle a skew (d before ck by SKEWS[k], at
     most as many as the deck's list): the wrong decisions, the smallest skew decided right
-    before the first wrong one, the decision times and the power."""
-    vdd = ctx.vdd
-    tck = [1e-9 + k * T_REF for k in range(len(skews))]
-    td = [t - s for t, s in zip(tck, skews)]
-    tstop = len(skews) * T_REF
+    before the first wrong one, the decision times and the power (see read_decisions)."""
     ctx.run_deck(name, "bbpd", cycles=len(skews),
                  **{f"s{k + 1}": repr(float(s)) for k, s in enumerate(skews)})
-    w = ctx.read("bbpd", tstop)
+    return read_decisions(ctx.read("bbpd", len(skews) * T_REF), skews, ctx.vdd)
+
+
+def read_decisions(w, skews, vdd):
+    """The decisions in bench/bbpd.sp's table W (time, v(q), i(Vdd)): ck rises 1 ns into each
+    reference cycle, d SKEWS[k] before it. A decision is q 0.9 ns after ck, high for d first;
+    its time runs from the later of the two edges to q's last crossing in that cycle."""
+    tck = [1e-9 + k * T_REF for k in range(len(skews))]
+    td = [t - s for t, s in zip(tck, skews)]
     t = w["time"]
     keep = np.concatenate([[True], np.diff(t) > 0])
     t, q = t[keep], w["v(q)"][keep]

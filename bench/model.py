@@ -105,7 +105,7 @@ def supply_transfers(ctx):
 def ring_table(ctx, vbr):
     """f (Hz) of every band on the model's vctrl grid (15 points, 0 ... vdd).
 
-    All bands run at mid-window; bands SHAPE_BANDS also at SHAPE_POINTS. A band's shape
+    Every band runs at mid-window; bands SHAPE_BANDS also at SHAPE_POINTS. A band's shape
     f(v)/f(mid) is interpolated between the measured bands along 1/f(mid), which is linear in
     the bank's capacitance."""
     vdd = ctx.vdd

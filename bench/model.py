@@ -148,20 +148,22 @@ def temperature_coefficient(ctx, band_code, vctrl, f_nom):
     return slope / f_nom, dict(zip(temps, fs))
 
 
-PASSIVES = {}
+PASSIVES = {}                        # by run folder
 
 
 def passives(ctx):
     """The passives the model reads (bench/model_passives.sp), at the corner's rfac and cfac:
     {name: value}."""
-    if not PASSIVES:
+    key = str(ctx.dir)
+    if key not in PASSIVES:
         log_text = ctx.run_deck("model_passives", "model_passives")
-        PASSIVES.update((k, float(v)) for k, v in SUPPLY_FIGURE.findall(log_text))
+        got = {k: float(v) for k, v in SUPPLY_FIGURE.findall(log_text)}
         missing = {"lpf_r", "lpf_c1", "lpf_c2", "bias_r", "bias_cn", "bias_cns",
-                   "track_c"} - set(PASSIVES)
+                   "track_c"} - set(got)
         if missing:
             raise sim.SimError(f"model_passives: no {', '.join(sorted(missing))} printed")
-    return PASSIVES
+        PASSIVES[key] = got
+    return PASSIVES[key]
 
 
 def loop_filter(ctx):
@@ -309,7 +311,7 @@ def measure(ctx):
         f"{p['track_max']:+.2f}, {p['track_gain_per_vs']:.0f} /(V s); "
         f"d ln f/d ln I {p['vco_main_share']:.3f}")
 
-    log("loop filter from the netlist")
+    log("loop filter (bench/model_passives.sp)")
     r, c1, c2 = loop_filter(ctx)
     p["lpf_r_ohm"], p["lpf_c1_f"], p["lpf_c2_f"] = r, c1, c2
 
@@ -398,7 +400,7 @@ def fit_step(ctx, start):
     log(f"ring: band {start['band']}, {F_TYPICAL / 1e9:g} GHz at {vctrl:.4f} V, "
         f"Kv/f {start['kvf']:.3f} /V")
 
-    log("loop filter from the netlist")
+    log("loop filter (bench/model_passives.sp)")
     p["lpf_r_ohm"], p["lpf_c1_f"], p["lpf_c2_f"] = loop_filter(ctx)
 
     # check_pump's decks feed the pump 25 uA; the loop feeds it vbc's current

@@ -1,4 +1,6 @@
 * KREST pump: PFD and charge pump into a held vctrl, div dt after ref
+* dt (s), vctrl (V), trim code; the run's length and step; the unit's current and its gate
+* voltage there (bench/pump_vbn.sp)
 .param dt=0
 .param vc=0.35
 .param code=32

@@ -1,4 +1,5 @@
 * KREST pump: output current noise into a held vctrl, both switches on or both off
+* vctrl (V), switches on (1) or off (0); the unit's current and its gate voltage there
 .param vc=0.35
 .param on=1
 .param iunit=25u

@@ -1,4 +1,5 @@
 * KREST pump: the trim DAC's current into a held vctrl, up and dn idle
+* vctrl (V), trim code; the unit's current and its gate voltage there (bench/pump_vbn.sp)
 .param vc=0.35
 .param code=32
 .param iunit=25u

@@ -183,7 +183,7 @@ def main():
         idn = (q[(vc, 0.0)] - q[(vc, -20e-12)]) / 20e-12
         v = {lo: "lo", mid: "mid", hi: "hi"}[vc]
         out[f"cp_settle_cycles_{v}"] = PRE_USED[(ctx.corner, ctx.vdd, ctx.temp, round(vc, 5), 32,
-                                                 N_PRE, PRE_TOL)]
+                                                 N_PRE, PRE_TOL, SETTLE_STEP)]
         out[f"cp_iup_ua_{v}"] = iup * 1e6
         out[f"cp_idn_ua_{v}"] = idn * 1e6
         out[f"cp_mismatch_pct_{v}"] = (iup - idn) / (0.5 * (iup + idn)) * 100

@@ -853,6 +853,7 @@ def loop_bench(ctx):
     """The loop bench (bench/loop.py): the transistor loop's start, the model fitted
     about it and its step run, the transistor loop from the same start, and their comparison."""
     import loop
+    from loop import transistor_check
     log("start state")
     start = loop.start_state(ctx)
     loop.print_start(start)
@@ -900,7 +901,7 @@ def loop_bench(ctx):
         problems += loop.settling_problems(tx)
         log(f"two-run form, transistor check: {loop.CYCLES_CHECK} reference cycles in lock, "
             f"dref {loop.STEP_CHECK * 1e12:g} ps late, then early")
-        chk = loop.transistor_check(ctx, start)
+        chk = transistor_check(ctx, start)
         problems += loop.print_check(chk)
         log(f"spread-spectrum check: the late run again with SSC at 0.5 % stepping the word "
             f"every cycle, {loop.SSC_BURST} set-up edges")

@@ -539,6 +539,17 @@ and the band and divider rows at −40 and 125 °C at each. Every bench runs ngs
 with fixed seeds and judges counts rather than seconds. Benches share no results: each measures
 what it needs in its own run folder.
 
+Every deck is a file in `bench/`. The block benches mmd, dtc_edge, bias_start, outbuf, supply
+and supply_paths are decks that `signoff sim` runs as they stand, each with a post script where
+a figure needs numpy (`bench/NAME_post.py`). The band, isf, dtc, model, loop and loopgain benches
+are Python drivers, for the searches, the ISF's kick placement, the DTC's mismatch seeds, the
+model's fit and the co-simulation; they run their decks from `bench/` with `.param`s filled
+(`bench/sim.py`), and write numbers, never deck text, for a deck to read (the ISF's kicks, the
+DTC's bits and threshold shifts). The band bench stays a driver over its four decks: as one deck
+its searches over supply and temperature would not converge or match (the benches as decks in
+the failure notes). The kit's standard cells that the loop and DTC decks use are copied from the
+kit into each run folder (`kit_cells.sp`).
+
 | Bench | What it measures | Rows |
 |---|---|---|
 | `band` | the ring's frequency per band over the control window; the band held after lock with the track running, from both temperature ends, over −40 … 125 °C and ±5 % supply | range_low, range_high, band_overlap, band_hold |
@@ -548,7 +559,7 @@ what it needs in its own run folder.
 | `logic` | the real logic around the models at nominal parameters, fourteen self-checking cases, four of them SSC's | logic, cal_short_flagged |
 | `loopgain` | the linear loop at the band bench's lock points, at tt (the short bench of the loop filter's fault) | loopgain_bandwidth, loopgain_margin |
 | `dtc` | the pulse and DTC under mismatch, driven as in the loop: the nominal copy and 16 fixed seeds in one transient of 20 codes, each seed's 512-entry table fitted to them | dtc_range, dtc_inl, dtc_fundamental, dtc_table_fit |
-| `mmd`, `dtc_edge`, `bias_start` | the design review's block cases | mmd_divides, dtc_one_edge, dtc_quiet_at_launch, bias_settle |
+| `mmd`, `dtc_edge`, `bias_start` | decks (`bench/mmd.sp`, `bench/dtc_edge.sp`, `bench/bias_start.sp`): the design review's block cases | mmd_divides, dtc_one_edge, dtc_quiet_at_launch, bias_settle |
 | `outbuf` | a deck (`bench/outbuf.sp`): clk_out's duty at 7 GHz through the ring's tap inverter | outbuf_duty |
 | `supply` | a deck (`bench/supply.sp`): the ring and its bias with vctrl, vbr and vtr held, a 10 mV step on vdd, then a 10 mV 100 MHz tone; the `.ac` from vdd to the ring's four gates; its post script fits the tone | supply_pushing |
 | `supply_paths` | a deck (`bench/supply_paths.sp`): the pulse and DTC at mid code and the MMD from an ideal clock under the same step; the model bench runs it again for its supply line, so `signoff run` leaves it out (it has no row) | none |

@@ -23,8 +23,9 @@ order met. Figures name the deck or bench that showed them.
 - `wrdata` read "stopped at 1.865e-09 of 1.865e-09". Cause: tstop rounded in the deck but not in
   Python. Fix: round once, before both.
 - "Timestep too small" at the end of a transient (tt 25 °C, vctrl 0.2 V). Cause: tstop was not a
-  whole number of maximum steps. Fix: tstop a whole number of steps; a failed point is run
-  again alone with a finer step.
+  whole number of maximum steps. Fix: tstop a whole number of steps (to 12 digits, and a `.tran`
+  card in the deck, since a `.control` line's `$&` value keeps 6 digits). The bench once ran a
+  failed point again alone with a finer step; that rerun is gone (see the benches as decks).
 - A cascode on the fixed-current mirror made the temperature drift worse. Cause: its gate sat at
   ivn while its Vgs falls with temperature. Fix: reverted.
 - With the band held after lock, the ring ran 17–24 % faster at 125 °C than at −40 °C at fixed
@@ -302,8 +303,9 @@ order met. Figures name the deck or bench that showed them.
   less ripple but added 0.13–0.32 ps of its own noise to the bias line.
 - check_bias stopped on "timestep too small" just after fast's falling edge at ff −40 °C at
   any trap step (with the 64-fin bypass). Cause: not found (the floating boost drains are
-  suspected). Fix: the check runs again with gear, then gear at half the step, notes it in
-  retries.log and prints step_retries. With the 256-fin bypass trap passes at all three corners.
+  suspected). Fix then: the check ran again with gear, then gear at half the step. With the
+  256-fin bypass trap passed at all three corners; the rerun is gone since (see the benches as
+  decks: `chgtol`).
 - The band bench's bias run stopped on "timestep too small" at a reference edge (ss, vdd + 5 %)
   at every trap step, and gear failed too. Cause: with the pump's unit gone from `bias`, its
   enable inverter (2 fins) was left driving only Npr's gate, and the reference's edges kicked it.
@@ -546,7 +548,8 @@ order met. Figures name the deck or bench that showed them.
   the lag in vctrl is the ramp's share rate over the track's gain. Fix: the case ramps over
   0.4 ms (0.41 K/µs), still faster than a die heats; at 1 ms vctrl stayed within 0.33 … 0.37 V.
 - The bench stopped on importing `bench/isf.py` for its netlist reader while that file was being
-  edited. Fix: the model bench reads its passives with its own short reader (`subckt_lines`).
+  edited. Fix: the model bench reads its passives with its own short reader (`subckt_lines`; since
+  the benches became decks, the deck `bench/model_passives.sp` prints them).
 
 - The bench took 14.5, 14.8 and 14.5 CPU-min at tt, ss and ff in the clean-clone rehearsal of
   CI, over the plan's 12. Where it went at tt (`signoff sim signoff/krest.toml model --corner tt
@@ -947,6 +950,79 @@ at f45d22e). The standalone checks ran to exit 0; two of their figures fall outs
   word. The switches and the code's selection are not built, so this is not kept. The
   alternative, a regulator for the ring with 20 dB of rejection at 60 mV of headroom, is not
   built either.
+
+## The benches as decks (`bench/*.sp`)
+
+The block benches became ngspice decks in `bench/`, and the Python that stays (model, loop,
+ISF kicks, DTC mismatch copies, band searches) fills their `.param`s. Every figure was compared
+with the clean-clone rehearsal of `.ci/run` on commit 1939c73 (`signoff sim` of each bench).
+- bias_start stopped on "timestep too small" at ff at en's edge (10.01 ns, node xbias.enb), as
+  before, when the gear retries went. Cause: enb rang in trap's sawtooth (±50 µV every 200 ps
+  step), and en's edge got two time points; the kit's charges sit far below ngspice's default
+  `chgtol` (1e-14 C), so the truncation-error control never shortened the step there. Fix:
+  `chgtol=1e-18` in the deck; en's edge gets about 20 points, and 24 en times at each corner
+  and 16 variants of the whole run at ff pass (8 of 24 and 6 of 16 stopped without it). The
+  deck also wrote fast's fall with 4 digits, a step of zero width at 960 ns; it now falls over
+  its 20 ps. bias_err_at_wait_pct moves 0.01263 → 0.01286 (tt), 0.02423 → 0.02428 (ss),
+  0.0171 → 0.01674 (ff), the solver's time points at parts in 10⁻⁴ of the current; the run
+  takes about 50,700 time points instead of 30,100. Not kept: gear alone (2 of 9 variants
+  failed), rshunt, reltol = 1e-4.
+- The band bench's retries (the bias run again with gear, then at half the step; a failed ring
+  point alone with a finer step) never fired in the last runs and are gone; trap passes at ss
+  with vdd ± 5 % at both temperatures and at all six bench points. A ring point whose run held
+  too few periods for its guessed frequency still runs longer: that is the search, not a
+  mend. Each ring point is now one run from its own operating point, which moves kvf figures by
+  up to 2e-5 (kvf_lo 0.707339 → 0.707322 at tt −40 °C) and hold_margin_mv 78.7059 → 78.7075;
+  band_table.txt is unchanged at every point. Not kept: source stepping for the operating point
+  (a third less CPU, but it stops at the loose tolerance: tt 125 °C kvf_spread 3.433 → 3.499 %).
+- The band bench as one deck (a `.control` search with `alterparam` for vdd and `option temp`
+  for the other end) was drafted and not kept. With bias, track and ring in one netlist the
+  operating point fails unless each block is off while another runs, and 12 of 78 analyses
+  fell to source stepping; it took 240 CPU-s to reach the fifth of twelve stages against about
+  90 s for the whole bench; and `meas avg` does not interpolate at the window's ends (vbr 1 µV
+  off, every frequency 3e-5 off). The band bench stays a command bench over its four decks.
+- The ISF's charge kicks from an XSPICE filesource through a G source were 3 % off in charge:
+  the filesource sets no breakpoints, and the ~0.8 ps step sampled each 3 ps pulse. Fix: the
+  file holds the charge kicked so far; a 1 pF capacitor takes it and an F source copies its
+  current into the node, so each kick's whole charge has arrived at every time step.
+  `set xtrtol=7` keeps the circuit's trtol, which a filesource would cut to 1. Γ agrees with a
+  run at half the step within 0.05 % rms; the old breakpointed pulses read 0.16 % high against
+  it, which is the whole change: isf_dc 0.0855651 → 0.0855391 (tt), 0.0730787 → 0.0730218 (ss),
+  0.0763736 → 0.0763411 (ff); ring_fom −159.489 → −159.501 dB at tt.
+- The DTC's mismatch copies are written in the deck, and each seed's threshold shifts (numpy's
+  draws as before) are loaded from a raw file and set with `alter … delvtrand`, which the kit's
+  BSIM-CMG takes as the instance line's `delvtrand=` did (37.06396 ps both ways on a test
+  inverter). Every figure is unchanged at tt, ss and ff. The filesource that now drives the
+  bits moves the `--steps` study's trials at 5 ps and longer (its time steps differ), not the
+  bench's 2 ps runs; the study's figures under the DTC above come from the old decks.
+- The MMD bench finds the fast corner from the kit's oxide thickness (`@nmos_rvt[eot]`), since
+  signoff's header names no process; its post script checks it against SIGNOFF_PROCESS. fabs at
+  ff moves by 3e-5 of itself (10.1271 → 10.12743 GHz at −40 °C, a held vbr 1 µV off); every
+  other figure is unchanged at the six points.
+- The loop bench's set-up burst as a `pulse` source with a pulse count placed its time points
+  unlike the old piecewise-linear source and moved div's first edge by 0.11 ps;
+  ssc_check_follow went 0.25 → 0.18 codes at tt and 0.83 → 0.36 at ff on that alone. Fix: the
+  burst stays the piecewise-linear source (`bench/loop_burst.sp`, its pulses past the burst
+  moved after the run), which gives the old time points (4839 at tt, edges within 0.06 fs). At
+  tt every loop figure then matches to the fourth digit (ssc_check_follow 0.2535 → 0.2539
+  codes). At ff, with gear, the step sequence still differs by a few points a run (7025 against
+  7032 in the probe) and the PFD's initial levels are now `{0.95*vdd}` where a rounded number
+  stood: phase_err_ps 0.382 → 0.393, step_err_pct 6.92 → 6.89, and ssc_check_follow
+  0.83 → 1.00 codes. At ff that row reads integration noise of several tenths of a code, not a
+  stable measurement; it stays on the pending list.
+- The settling run left the pump's preset input undriven, held low only by rshunt; it is now
+  held low by a source, as in locked operation.
+- Values that reach ngspice through `.param` differ from literals in the last bit (`{vdd}` with
+  `.param vdd=0.7` gives 0.69999999999999996, a literal 0.70000000000000007). The model's fitted
+  parameters move by 1e-9 to 6e-6 of themselves, and the SSC runs, which are sensitive to them,
+  move: ssc_jitter 0.640 → 0.601 ps at 5 GHz tt and 0.387 → 0.370 ps at 7 GHz ff (the pump
+  currents ±6e-6 of themselves alone move the latter 0.372 … 0.419 ps), ssc_reduction by up to
+  0.02 dB. The limits are 5 ps and 10 dB.
+- The BBPD's skew list is written in its deck (`bench/bbpd.sp`) rather than read through a
+  filesource, which moved the decision time by about 0.001 ps, close to the model's rounding.
+- The pump check's standalone run (`make check-blocks`, the crossings) had stopped with a
+  KeyError since commit 481e73e: its settled-cycle table's key gained the settling step, its
+  lookup did not. Fix: the lookup uses the full key.
 
 ## Design targets still missed
 

@@ -85,7 +85,7 @@ def log(text):
 # ---- netlist reading
 
 def subckts(netlist):
-    """{name: (ports, element lines)} of every .subckt in NETLIST, comments dropped."""
+    """{name: (ports, element lines)} of every subcircuit in NETLIST, comments dropped."""
     lines = []
     for raw in Path(netlist).read_text().splitlines():
         text = re.split(r"[$;]", raw, maxsplit=1)[0].rstrip()

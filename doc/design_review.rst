@@ -240,4 +240,4 @@ A figure from "the clean-clone rehearsal of ``.ci/run``" comes from the rehearsa
      - medium
      - The places listed for the run's cost saved too little, and the layout fault's routed flow (about 21 CPU-min) was not listed. Fix: budget as a ratio ≤ 155 to the frozen CPU reference; the layout fault caught before routing.
      - ``doc/runs/cpu.md`` from a clean-clone rehearsal: the ratio and the wall time.
-     - Open. The layout fault is caught after clock-tree synthesis (3.0 CPU-min). The rehearsal on 29d83eb took 189.4 CPU-min, 197.6 times ``reference_cpu_s``, and 2136 s in ``make test`` (``dr32`` on ``signoff/pending``).
+     - Open. The layout fault is caught after clock-tree synthesis (2.5 CPU-min). The clean-clone rehearsal of ``.ci/run`` on commit ee00bc5 took 173.6 CPU-min, 182.4 times ``reference_cpu_s`` against 155, and 1878 s on 8 cores, within the 35 minutes (``dr32`` on ``signoff/pending``).

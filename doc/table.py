@@ -163,7 +163,7 @@ def corners(run, what):
 def bench_cpu(run, what):
     """Each bench's CPU in a whole `signoff run`, by corner and temperature."""
     rows = [f"From {what}: each run's `cpu_s`, or a deck's time from its deck file to its last "
-            "log (see run_cpu).", "",
+            "log (ngspice runs on one thread).", "",
             "| Bench | Runs | CPU-min each | CPU-min in all |", "|---|---|---|---|"]
     total = 0.0
     for bench in sorted(p for p in (Path(run) / "spec").iterdir() if p.is_dir()):

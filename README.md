@@ -34,57 +34,54 @@ f_out = (N + F/2^16) · 250 MHz with N = 16 … 28; the typical point is 6.0625 
 
 ## Results
 
-Every figure says what it comes from: the schematic (a transistor simulation on the kit's
-models), the model (the real-number loop fitted to the schematic's blocks at the same corner),
-or an ISF estimate; every jitter figure is the model's loop applied to ISF estimates and
-`.noise` spectra. The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, R and C at 1.2×) and
-ff (0.735 V, −40 °C, R and C at 0.8×); the band, divider, output and supply rows are also judged
-at −40 and 125 °C at each. The table holds every row's worst figure over the corners from a
-whole `signoff run`, the test command of a clean clone with an empty HOME (`.ci/run` on commit
-29d83eb, 2136 s in `make test` on 8 cores). That run ended **SIGNOFF OPEN**: every row is met
-but `supply_pushing` and `ssc_check_follow` (at ff), which stand on the pending list with their
-figures and attempts; the goal is met and all five faults are caught. The same run's figures at
-the typical corner, with every other figure the benches printed, are in
-[doc/runs/results_tt.md](doc/runs/results_tt.md), which `make datasheet` writes from its own
-runs. The pending list (`make pending`) also holds the plan's targets still missed and two
-parts not built yet: the reference-loss monitor and the output divider. The run took
-189.4 CPU-min, 197.6 times `reference_cpu_s` against the 155 the run's cost asks (`dr32` on the
-pending list; [doc/runs/cpu.md](doc/runs/cpu.md), [by bench](doc/design.md#cpu-of-the-sign-off)).
+Each figure says what it comes from: the schematic (transistor simulation on the kit's models),
+the model (the real-number loop fitted to the schematic's blocks at the same corner), or an ISF
+estimate; every jitter figure is the model's loop on ISF estimates and `.noise` spectra.
+Corners: tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, R and C at 1.2×), ff (0.735 V, −40 °C, R and
+C at 0.8×); band, divider, output and supply rows also at −40 and 125 °C at each. The table is
+each row's worst figure over the corners from a whole `signoff run` in a clean clone with an
+empty HOME (`.ci/run` on commit ee00bc5, 1878 s on 8 cores, 173.6 CPU-min,
+182.4 times `reference_cpu_s` against the 155 asked: `dr32`, [doc/runs/cpu.md](doc/runs/cpu.md)).
+It ended **SIGNOFF OPEN**: all is met but `supply_pushing` and `ssc_check_follow` at ff, both
+on the pending list (`make pending`) with their attempts; the goal is met and all five faults
+are caught. The pending list also holds the plan's targets still missed and two parts not built
+yet, the reference-loss monitor and the output divider. The same run's typical-corner figures,
+with all the benches printed, are in [doc/runs/results_tt.md](doc/runs/results_tt.md).
 
 <!-- corners:begin -->
 <!-- Written by doc/table.py from the report of a whole `signoff run`. -->
 
-From the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) on commit 29d83eb, 2026-12-24; verdict of that run: OPEN.
+From the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) on commit ee00bc5, 2026-12-24; verdict of that run: OPEN.
 
 | Row | Limit | Source | Verdict | Worst | At | Range (runs) |
 |---|---|---|---|---|---|---|
 | range_low | ≤ 4 GHz | schematic | pass | 3.53 GHz | ff 125 °C | 2.3236 … 3.5304 (6) |
 | range_high | ≥ 7 GHz | schematic | pass | 7.585 GHz | ss -40 °C | 7.5846 … 10.441 (6) |
-| band_overlap | ≥ 20 % | schematic | pass | 99.36 % | ss -40 °C | 99.362 … 366.25 (6) |
-| isf_dc | ≤ 0.25 | ISF estimate | pass | 0.08557  | tt | 0.073079 … 0.085565 (3) |
+| band_overlap | ≥ 20 % | schematic | pass | 99.36 % | ss -40 °C | 99.363 … 366.25 (6) |
+| isf_dc | ≤ 0.25 | ISF estimate | pass | 0.08554  | tt | 0.073022 … 0.085539 (3) |
 | dtc_inl | ≤ 1.5 ps | schematic | pass | 0.5606 ps | tt | 0.4798 … 0.5606 (3) |
 | dtc_range | ≥ 250 ps | schematic | pass | 304.2 ps | ff | 304.19 … 806.45 (3) |
-| jitter | ≤ 5 ps | model | pass | 1.105 ps | ss | 0.95844 … 1.1047 (3) |
-| spur | ≤ -28 dBc | model | pass | -43.97 dBc | ff | -44.644 … -43.973 (3) |
+| jitter | ≤ 5 ps | model | pass | 1.107 ps | ss | 0.95747 … 1.1074 (3) |
+| spur | ≤ -28 dBc | model | pass | -43.97 dBc | ff | -44.645 … -43.972 (3) |
 | lock_time | ≤ 20 us | model | pass | 10.53 us | ss | 10.086 … 10.534 (3) |
 | bandwidth | ≥ 3 and ≤ 8 MHz | model | pass | 4.164 MHz | ss | 4.1639 … 5.7678 (12) |
 | phase_margin | ≥ 50 deg | model | pass | 58.2 deg | ff | 58.195 … 60.615 (12) |
 | lock_typical | ≤ 10 ps | schematic | pass | 0.4318 ps | tt | one run |
-| lock_transistors | ≤ 10 ps | schematic | pass | 1.198 ps | ss | 0.38192 … 1.1983 (3) |
-| model_match | ≤ 20 % | schematic | pass | 6.92 % | ff | 5.007 … 6.92 (3) |
+| lock_transistors | ≤ 10 ps | schematic | pass | 1.198 ps | ss | 0.37602 … 1.1982 (3) |
+| model_match | ≤ 20 % | schematic | pass | 6.888 % | ff | 5.007 … 6.888 (3) |
 | power | ≤ 32 mW | schematic | pass | 11.71 mW | tt | one run |
 | logic | ≤ 0 | RTL on the model | pass | 0  | tt | one run |
 | cal_short_flagged | ≥ 1 | RTL on the model | pass | 1  | tt | one run |
 | logic_setup | ≥ 0 ps | extracted layout | pass | 316.9 ps | tt | 316.9 … 553.4 (2) |
 | logic_hold | ≥ 0 ps | extracted layout | pass | 20 ps | tt | 20 … 66 (2) |
 | logic_drc | ≤ 0 | extracted layout | pass | 0  | tt | one run |
-| supply_jitter | ≤ 2 ps | model | pass | 0.7857 ps | tt | 0.20023 … 0.78567 (3) |
+| supply_jitter | ≤ 2 ps | model | pass | 0.7911 ps | tt | 0.20023 … 0.79106 (3) |
 | supply_pushing | ≥ -0.14 and ≤ 0.14 /V | schematic | fail | 0.4573 /V | ss -40 °C | -0.41263 … 0.45726 (6), 4 outside |
-| ssc_depth | ≥ 0.45 and ≤ 0.55 % | model | pass | 0.4942 % | ff | 0.49421 … 0.49563 (9) |
-| ssc_rate | ≥ 30 and ≤ 33 kHz | model | pass | 31.25 kHz | tt | 31.246 … 31.256 (9) |
-| ssc_reduction | ≥ 10 dB | model | pass | 13.42 dB | ff | 13.421 … 14.63 (9) |
+| ssc_depth | ≥ 0.45 and ≤ 0.55 % | model | pass | 0.4942 % | ff | 0.49421 … 0.49562 (9) |
+| ssc_rate | ≥ 30 and ≤ 33 kHz | model | pass | 31.24 kHz | tt | 31.239 … 31.256 (9) |
+| ssc_reduction | ≥ 10 dB | model | pass | 13.42 dB | ff | 13.421 … 14.616 (9) |
 | ssc_lock_held | ≥ 1 | model | pass | 1  | tt | 1 … 1 (3) |
-| ssc_jitter | ≤ 5 ps | model | pass | 1.261 ps | ss | 0.34518 … 1.2614 (9) |
+| ssc_jitter | ≤ 5 ps | model | pass | 1.261 ps | ss | 0.34498 … 1.2614 (9) |
 | model_asserts | ≤ 0 | model | pass | 0  | tt | 0 … 0 (3) |
 | offset_trim | ≥ 1 | model | pass | 1  | tt | 1 … 1 (3) |
 | offset_lock | ≥ 1 | model | pass | 1  | tt | 1 … 1 (3) |
@@ -92,31 +89,29 @@ From the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) o
 | temp_ramp_window | ≥ 0 mV | model | pass | 50.06 mV | ss | 50.055 … 114.04 (3) |
 | relock_time | ≤ 20 us | model | pass | 9.82 us | ss | 8.156 … 9.82 (3) |
 | release_error | ≤ 12 ps | model | pass | 1.233 ps | ss | 0.61959 … 1.2333 (3) |
-| loopgain_bandwidth | ≥ 3 and ≤ 8 MHz | model | pass | 4.977 MHz | tt | 4.9767 … 5.1982 (4) |
+| loopgain_bandwidth | ≥ 3 and ≤ 8 MHz | model | pass | 4.97 MHz | tt | 4.9703 … 5.1982 (4) |
 | loopgain_margin | ≥ 50 deg | model | pass | 60.31 deg | tt | 60.306 … 60.341 (4) |
 | mmd_divides | ≤ 0 | schematic | pass | 0  | tt -40 °C | 0 … 0 (6) |
-| band_hold | ≥ 0 mV | schematic | pass | 62.56 mV | ss -40 °C | 62.565 … 94.966 (6) |
+| band_hold | ≥ 0 mV | schematic | pass | 62.56 mV | ss -40 °C | 62.565 … 94.968 (6) |
 | dtc_one_edge | ≤ 0 | schematic | pass | 0  | tt | 0 … 0 (3) |
 | dtc_quiet_at_launch | ≤ 0 | schematic | pass | 0  | tt | 0 … 0 (3) |
 | dtc_fundamental | ≤ 0.4 ps | schematic | pass | 0.125 ps | ss | 0.0505 … 0.125 (3) |
 | dtc_table_fit | ≤ 0.25 ps | schematic | pass | 0.151 ps | ss | 0.0278 … 0.151 (3) |
-| bias_settle | ≤ 1 % | schematic | pass | 0.02423 % | ss | 0.01263 … 0.02423 (3) |
+| bias_settle | ≤ 1 % | schematic | pass | 0.02428 % | ss | 0.01286 … 0.02428 (3) |
 | outbuf_duty | ≥ 45 and ≤ 55 % | schematic | pass | 51.8 % | ff 125 °C | 48.403 … 51.799 (6) |
 | ssc_trim_rail | ≥ 1 | model | pass | 18  | ss | 18 … 24 (6) |
 | ssc_check_divides | ≤ 0 | schematic | pass | 0  | tt | 0 … 0 (3) |
 | ssc_check_codes | ≤ 0 | schematic | pass | 0  | tt | 0 … 0 (3) |
 | ssc_check_swept | ≥ 1 | schematic | pass | 10  | tt | 10 … 10 (3) |
-| ssc_check_follow | ≤ 0.5 | schematic | fail | 0.8285  | ff | 0.2535 … 0.8285 (3), 1 outside |
+| ssc_check_follow | ≤ 0.5 | schematic | fail | 0.9974  | ff | 0.2539 … 0.9974 (3), 1 outside |
 
 <!-- corners:end -->
 
 ### Supply rejection
 
-Through the loop, 1 mV rms of white noise on vdd from 10 kHz to 100 MHz adds the
-`supply_jitter` figure at 6.0625 GHz, beside the random jitter (`jitter`, model, ISF estimate).
-Both are integrated over 10 kHz to 100 MHz and add in quadrature. The reference and divider
-paths are the delay per mV of the pulse and DTC at mid code and of ck to div
-([how the line is made](doc/design.md#loop-model-and-noise-budget)).
+`supply_jitter` is the jitter at 6.0625 GHz that 1 mV rms of white noise on vdd (10 kHz to
+100 MHz) adds through the loop, beside the random jitter; both integrate over 10 kHz to 100 MHz
+and add in quadrature ([the supply line](doc/design.md#loop-model-and-noise-budget)).
 
 | Corner | Random jitter (`jitter`) | Added by 1 mV rms on vdd (`supply_jitter`) | Kvdd/f at the corner's temperature | Reference path | Divider path |
 |---|---|---|---|---|---|
@@ -165,15 +160,15 @@ word's own phase. The figures come from the clean-clone rehearsal of `.ci/run` o
 
 The loop bench's SSC check is the specification's ten-cycle transistor form with the word moving
 every cycle ([the SSC check](doc/design.md#the-transistor-loop)). Its figures from the
-clean-clone rehearsal of `.ci/run` on commit 29d83eb:
+clean-clone rehearsal of `.ci/run` on commit ee00bc5:
 
 | Corner | Wrong intervals (`ssc_check_divides`, 0) | p, d not the swept word's (`ssc_check_codes`, 0) | Swept cycles (`ssc_check_swept`, ≥ 1) | Follow, 4-cycle means (`ssc_check_follow`, ≤ 0.5 code) | Worst single cycle | CPU |
 |---|---|---|---|---|---|---|
-| tt | 0 of 9 | 0 of 19 | 10 of 10 | 0.25 codes (0.26 ps) | 1.11 ps | 162.6 CPU-s |
-| ss | 0 of 9 | 0 of 19 | 10 of 10 | 0.39 codes (0.63 ps) | 2.85 ps | 124.3 CPU-s |
-| ff | 0 of 9 | 0 of 19 | 10 of 10 | 0.83 codes (0.50 ps) | 1.07 ps | 292.0 CPU-s (gear) |
+| tt | 0 of 9 | 0 of 19 | 10 of 10 | 0.25 codes (0.26 ps) | 1.12 ps | 133.5 CPU-s |
+| ss | 0 of 9 | 0 of 19 | 10 of 10 | 0.39 codes (0.63 ps) | 2.85 ps | 112.3 CPU-s |
+| ff | 0 of 9 | 0 of 19 | 10 of 10 | 1.00 codes (0.61 ps) | 1.16 ps | 257.1 CPU-s (gear) |
 
-ff misses `ssc_check_follow`, which stands on the pending list.
+ff misses `ssc_check_follow`, which stands on the pending list (0.83 codes on commit 29d83eb; at ff the row reads the integration's scatter, [the benches as decks](notes/failures.md)).
 
 ### Release verdict
 
@@ -186,12 +181,9 @@ above.
 
 ### Wire loads
 
-No analog block is drawn on this kit, so every local net carries an estimated wire load of
-0.15 fF. The table holds every row's worst figure over the corners with that load (wires = 1)
-and with every wire load doubled (wires = 2, `make wires2`, [doc/runs/wires2.txt](doc/runs/wires2.txt)).
-No row misses at wires = 2; outbuf_duty was not run there. The DTC moves most: its INL stays
-within the 1.5 ps limit but passes the plan's 0.5 ps ([what moves and why](doc/design.md#wire-loads)).
-
+Nothing analog is drawn, so every local net carries an estimated 0.15 fF; with every wire load
+doubled (`make wires2`) no row misses (outbuf_duty was not run there), and the DTC's INL moves most, within its 1.5 ps limit
+([the table and why](doc/design.md#wire-loads)).
 
 ### Plots
 
@@ -250,14 +242,11 @@ with the BAND, G, TRIM and GEAR values written last, which is how a test bench s
 near lock (DR-5).
 
 SSC spreads the output down by 0.25 or 0.5 % in a triangle of 8000 reference cycles
-(31.25 kHz): 4000 cycles down, 4000 up. It starts from the word asked for in locked operation
-(lock and cal_done), so enabling it moves the frequency without a step; written during band
-search or calibration, it waits for lock. Writing 0 lets the period end at the word asked for.
-A new word or a loss of lock returns the ramp to 0 at once, and a new word recomputes its step.
-A word whose spread would take N below 16 is refused at the write of SSC and at every new word,
-and a g that would pass the DTC's last code at the lowest frequency is refused whenever the ramp
-would start from 0: SSC stays off and ssc_refused is set, until a word that fits (the register
-keeps its code). Code 3 is refused the same way.
+(31.25 kHz). It starts from the word asked for once locked (written earlier, it waits for
+lock), and writing 0 lets the period end at that word. A new word or a loss of lock returns the
+ramp to 0 at once. A word whose spread would take N below 16, a g that would pass the DTC's last
+code at the lowest frequency, and code 3 are refused: SSC stays off and ssc_refused is set until
+a word that fits.
 
 ### Start-up
 

@@ -806,37 +806,37 @@ Wires = 1: the clean-clone rehearsal of `.ci/run` on commit eb48c49, verdict PAS
 <!-- cpu:begin -->
 <!-- Written by doc/table.py from a whole `signoff run`'s folders. -->
 
-From the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) on commit 29d83eb, 2026-12-24: each run's `cpu_s`, or a deck's time from its deck file to its last log (see run_cpu).
+From the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) on commit ee00bc5, 2026-12-24: each run's `cpu_s`, or a deck's time from its deck file to its last log (ngspice runs on one thread).
 
 | Bench | Runs | CPU-min each | CPU-min in all |
 |---|---|---|---|
-| band | 6 | ff -40 1.4, ff 125 1.4, ss -40 1.4, ss 125 1.4, tt -40 1.5, tt 125 1.3 | 8.5 |
-| bias_start | 3 | ff 0.5, ss 0.4, tt 0.4 | 1.4 |
-| dtc | 3 | ff 4.3, ss 4.4, tt 4.5 | 13.2 |
+| band | 6 | ff -40 1.4, ff 125 1.4, ss -40 1.4, ss 125 1.3, tt -40 1.5, tt 125 1.3 | 8.3 |
+| bias_start | 3 | ff 0.6, ss 0.6, tt 0.6 | 1.8 |
+| dtc | 3 | ff 3.8, ss 3.9, tt 3.9 | 11.6 |
 | dtc_edge | 3 | ff 0.4, ss 0.4, tt 0.4 | 1.2 |
-| flow | 1 | tt 19.3 | 19.3 |
-| isf | 3 | ff 4.2, ss 3.9, tt 4.0 | 12.1 |
-| logic | 1 | tt 1.0 | 1.0 |
-| loop | 3 | ff 24.0, ss 16.6, tt 17.8 | 58.4 |
-| loopgain | 1 | tt 3.2 | 3.2 |
-| mmd | 6 | ff -40 3.2, ff 125 3.1, ss -40 1.4, ss 125 1.5, tt -40 1.3, tt 125 1.3 | 11.8 |
-| model | 3 | ff 13.0, ss 12.6, tt 13.1 | 38.6 |
-| outbuf | 6 | ff -40 0.0, ff 125 0.0, ss -40 0.1, ss 125 0.1, tt -40 0.0, tt 125 0.0 | 0.3 |
-| supply | 6 | ff -40 1.9, ff 125 1.7, ss -40 1.7, ss 125 1.7, tt -40 1.6, tt 125 1.8 | 10.3 |
-| all | | | 179.3 |
+| flow | 1 | tt 17.4 | 17.4 |
+| isf | 3 | ff 3.7, ss 3.6, tt 3.6 | 10.9 |
+| logic | 1 | tt 0.8 | 0.8 |
+| loop | 3 | ff 21.1, ss 14.8, tt 15.5 | 51.4 |
+| loopgain | 1 | tt 2.9 | 2.9 |
+| mmd | 6 | ff -40 2.6, ff 125 2.5, ss -40 1.2, ss 125 1.2, tt -40 1.2, tt 125 1.2 | 10.0 |
+| model | 3 | ff 12.0, ss 14.0, tt 11.8 | 37.9 |
+| outbuf | 6 | ff -40 0.0, ff 125 0.0, ss -40 0.0, ss 125 0.0, tt -40 0.0, tt 125 0.0 | 0.2 |
+| supply | 6 | ff -40 1.7, ff 125 1.6, ss -40 1.5, ss 125 1.5, tt -40 1.5, tt 125 1.6 | 9.5 |
+| all | | | 164.0 |
 
 <!-- cpu:end -->
 
-The whole `signoff run` took 189.4 CPU-min in the clean-clone rehearsal of `.ci/run` on commit
-29d83eb, within the 200 CPU-min that CI's budget allows ([doc/runs/cpu.md](runs/cpu.md),
-written by `doc/table.py --cpu` from the run's folder). The benches' `cpu_s` add to
-168.6 CPU-min, the supply deck's six runs take 10.3 and the outbuf deck's 0.3 (timed by their
-files, since a deck prints no `cpu_s`), and the five fault runs add 10.1. The layout fault's
-flow stops after clock-tree synthesis (3.0 CPU-min against about 21 routed), and the loop
-bench's SSC check adds 9.6 CPU-min over the three corners. The frozen CPU reference took
-57.5 CPU-s alone on the same machine, so the run is 197.6 times `reference_cpu_s`, against the
-155 that the run's cost asks of it (about 149 CPU-min here). That budget stands on the pending
-list as `dr32`.
+The whole `signoff run` took 173.6 CPU-min in the clean-clone rehearsal of `.ci/run` on commit
+ee00bc5, within the 200 CPU-min that CI's budget allows ([doc/runs/cpu.md](runs/cpu.md),
+written by `doc/table.py --cpu` from the run's folder; the benches above, and the five fault
+runs 9.5). The layout fault's flow stops after clock-tree synthesis (2.5 CPU-min against about
+21 routed). The frozen CPU reference took 57.1 CPU-s alone on the same machine just before the
+rehearsal, so the run is 182.4 times `reference_cpu_s`, against the 155 that the run's cost asks
+of it (about 148 CPU-min here); that budget stands on the pending list as `dr32`. `.ci/run` took
+1878 s on 8 cores, within its 35 minutes. The benches as decks cost about what the Python
+benches did: bias_start's deck takes 1.8 CPU-min against 1.4 (its finer charge tolerance), and
+the rest moved within the machine's scatter (the rehearsal on commit 29d83eb took 189.4 CPU-min).
 
 ### Measurement code
 

@@ -2,29 +2,29 @@
 
 # CPU of the whole sign-off run
 
-Run: the clean-clone rehearsal of `.ci/run` on commit 29d83eb (8 cores, empty HOME), 2136 s in `make test`; reference_cpu_s from `shared/cpu-reference/run` alone on the same machine before it.
+Run: the clean-clone rehearsal of `.ci/run` on commit ee00bc5, 2026-12-24, 8 cores; reference_cpu_s taken alone on the same machine just before it.
 
 | Part | Runs | CPU-min | Taken from |
 |---|---|---|---|
-| band | 6 | 8.5 | cpu_s |
-| bias_start | 3 | 1.4 | cpu_s |
-| dtc | 3 | 13.2 | cpu_s |
-| dtc_edge | 3 | 1.2 | cpu_s |
-| flow | 1 | 19.3 | cpu_s |
-| isf | 3 | 12.1 | cpu_s |
-| logic | 1 | 1.0 | cpu_s |
-| loop | 3 | 58.4 | cpu_s |
-| loopgain | 1 | 3.2 | cpu_s |
-| mmd | 6 | 11.8 | cpu_s |
-| model | 3 | 38.6 | cpu_s |
-| outbuf | 6 | 0.3 | deck file times |
-| supply | 6 | 10.3 | deck file times |
-| fault dtc_code_sign | 1 | 1.1 | cpu_s |
-| fault lpf_c2_large | 1 | 3.7 | cpu_s |
-| fault pd_window_absolute | 1 | 3.0 | cpu_s |
-| fault pulse_rc_long | 3 | 1.2 | cpu_s |
-| fault ssc_step_shift | 1 | 1.1 | cpu_s |
+| band | 6 | 8.3 | cpu_s |
+| bias_start | 3 | 1.8 | deck file times |
+| dtc | 3 | 11.6 | cpu_s |
+| dtc_edge | 3 | 1.2 | deck file times |
+| flow | 1 | 17.4 | cpu_s |
+| isf | 3 | 10.9 | cpu_s |
+| logic | 1 | 0.8 | cpu_s |
+| loop | 3 | 51.4 | cpu_s |
+| loopgain | 1 | 2.9 | cpu_s |
+| mmd | 6 | 10.0 | deck file times |
+| model | 3 | 37.9 | cpu_s |
+| outbuf | 6 | 0.2 | deck file times |
+| supply | 6 | 9.5 | deck file times |
+| fault dtc_code_sign | 1 | 0.8 | cpu_s |
+| fault lpf_c2_large | 1 | 2.9 | cpu_s |
+| fault pd_window_absolute | 1 | 2.5 | cpu_s |
+| fault pulse_rc_long | 3 | 2.4 | deck file times |
+| fault ssc_step_shift | 1 | 0.9 | cpu_s |
 
-total_cpu_min = 189.4
-reference_cpu_s = 57.5
-ratio = 197.6
+total_cpu_min = 173.6
+reference_cpu_s = 57.1
+ratio = 182.4

@@ -17,8 +17,8 @@ CELLS = ["pulse", "dtc"]
 DECK = "dtc_mismatch"          # bench/dtc_mismatch.sp
 T_REF = check_dtc.T_REF
 T_FIRST = check_dtc.T_FIRST
-T_EDGE = 20e-12                # code bits' edges, ~20 ps as the logic's drivers give
-T_LAUNCH = 15e-12              # bits move 15 ps after the falling reference edge (clock-to-q)
+T_EDGE = check_dtc.T_EDGE      # code bits' edges, ~20 ps as the logic's drivers give
+T_LAUNCH = check_dtc.T_LAUNCH  # bits move 15 ps after the falling reference edge (clock-to-q)
 NBITS = 9
 # Codes measured a seed: each bit alone, the carries into bits 7 and 8, both ends and a spread
 # of mid-range codes. ngspice needs steps of 2 ps here, so all 512 would take over 2 CPU-h a

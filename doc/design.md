@@ -834,7 +834,7 @@ runs 9.5). The layout fault's flow stops after clock-tree synthesis (2.5 CPU-min
 21 routed). The frozen CPU reference took 57.1 CPU-s alone on the same machine just before the
 rehearsal, so the run is 182.4 times `reference_cpu_s`, against the 155 that the run's cost asks
 of it (about 148 CPU-min here); that budget stands on the pending list as `dr32`. `.ci/run` took
-1878 s on 8 cores, within its 35 minutes. The benches as decks cost about what the Python
+1878 s on 8 cores, within its 35 minutes, but 2638 s in the rehearsal on commit caf58ee. The benches as decks cost about what the Python
 benches did: bias_start's deck takes 1.8 CPU-min against 1.4 (its finer charge tolerance), and
 the rest moved within the machine's scatter (the rehearsal on commit 29d83eb took 189.4 CPU-min).
 

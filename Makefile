@@ -6,7 +6,7 @@ CONFIG := signoff/krest.toml
 JOBS ?= $(shell nproc)
 DATASHEET := build/datasheet
 
-.PHONY: datasheet test unit signoff pending check-blocks deps plots table area
+.PHONY: datasheet test unit signoff pending clean check-blocks deps plots table area
 
 deps:
 	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -46,6 +46,10 @@ signoff:
 pending:
 	@echo "== signoff/pending: what is not met or not built yet =="
 	@cat signoff/pending
+
+# every run folder, and the results the benches share (build/shared)
+clean:
+	rm -rf build
 
 # DR-1: the transistor loop at tt with the DTC code held at 0 against the DTC on, about
 # 45 CPU-min; its figures are recorded in doc/runs/dtc_off_tt.txt under the command that made them.

@@ -160,15 +160,25 @@ def start_state(ctx):
             "f_tuned": float(f_tuned), "vctrl_tuned": float(v0), "f_loaded": float(f_loaded)}
 
 
-def first_edges(ctx, deck, params, tag, step=MAX_STEP):
+PROBES = {}                                     # probe slices made, by deck, logic and params
+
+
+def first_edges(ctx, deck, params, tag, step=MAX_STEP, logic=()):
     """Probe slice of DECK with PARAMS: the reference held back to T_PROBE, so div's first
     edge comes unpulled. Returns (div's first edge, dref's delay after the reference source's
-    edge, CPU seconds)."""
+    edge, CPU seconds). A slice of the same deck, PARAMS and LOGIC (the logic image's
+    registers) is run once."""
     tstop = whole_steps(T_PROBE + 2.5e-9, step)
+    key = (str(ctx.dir), deck, logic, tstop, tuple(sorted((k, str(v)) for k, v in params.items())))
+    if key in PROBES:
+        div1, delay, made = PROBES[key]
+        print(f"{tag}: probe slice as {made}'s", file=sys.stderr)
+        return div1, delay, 0.0
     w, cpu = simulate(ctx, f"{tag}_probe", deck, tstop, tref=T_PROBE, **params)
     ref, div = edges(ctx, w)
     if ref.size != 1 or div.size < 1 or div[0] > T_PROBE:
         raise meas.MeasError(f"probe slice: {ref.size} dref edges, div edges {div[:2]}")
+    PROBES[key] = (float(div[0]), float(ref[0] - T_PROBE), tag)
     return float(div[0]), float(ref[0] - T_PROBE), cpu
 
 
@@ -183,10 +193,12 @@ def closed_loop(ctx, start, cycles=CYCLES, dtc=True, tag="loop", settling=False,
     if burst > CFG_MAX:
         raise ValueError(f"a set-up burst of {burst} edges: loop_burst.sp holds {CFG_MAX}")
     deck = DECK_SETTLE if settling else DECK_TX
-    build_logic(ctx.dir, deck, start["band"], start["g_word"] if dtc else 0, **more)
+    g_word = start["g_word"] if dtc else 0
+    build_logic(ctx.dir, deck, start["band"], g_word, **more)
     params = run_params(ctx, start, deck, burst)
     max_step = params["maxstep"]
-    div1, ref_delay, probe_cpu = first_edges(ctx, deck, params, tag, max_step)
+    logic = (start["band"], g_word, tuple(sorted(more.items())))
+    div1, ref_delay, probe_cpu = first_edges(ctx, deck, params, tag, max_step, logic)
     t_ref = div1 + step - ref_delay
     if t_ref < burst * CFG_PERIOD + 0.2e-9:
         raise meas.MeasError(f"div's first edge at {div1 * 1e9:.3f} ns: the reference would "

@@ -536,8 +536,14 @@ left to the budget's bias line.
 `signoff run signoff/krest.toml` judges every row at the typical, slow and fast corners (tt
 0.70 V 25 °C, ss 0.665 V 125 °C with R and C at 1.2×, ff 0.735 V −40 °C with R and C at 0.8×),
 and the band and divider rows at −40 and 125 °C at each. Every bench runs ngspice on one thread
-with fixed seeds and judges counts rather than seconds. Benches share no results: each measures
-what it needs in its own run folder.
+with fixed seeds and judges counts rather than seconds. Each bench measures what it needs in its
+own run folder, but for three results that several benches at one corner use, made once by the
+first bench that needs them (`sim.shared`): the ring's ISF and device noise (isf and model), the
+tuning to a frequency (isf, loop, loopgain) and the pump's mean current at a vctrl (model,
+loopgain). They are kept in `build/shared` under a key of the corner's header and model files,
+the text of the cells they simulate and every file in `bench/`, so a change to any of these
+makes them again, and a bench that asks for one being made waits for it; `make clean` empties
+it. Each run folder lists its ngspice runs and their CPU seconds in `runs_cpu.txt`.
 
 Every deck is a file in `bench/`. The block benches mmd, dtc_edge, bias_start, outbuf, supply
 and supply_paths are decks that `signoff sim` runs as they stand, each with a post script where
@@ -861,6 +867,7 @@ linear loop.
 | `make crossings JOBS=2` | every block's shortest bench once at each crossing of the ranges (ss at −40 °C; ff at 125 °C and 0.665 V; ss with rfac = cfac = 0.8; ff with rfac = cfac = 1.2), misses included, recorded in `doc/runs/crossing_NAME.txt` |
 | `make supply-tones CORNER=tt` | the supply deck with tones at 1, 3, 10 and 30 MHz, one period each, against the model's k(f) from the step and the `.ac` (DR-32), recorded in `doc/runs/supply_tones_CORNER.txt`; about 15 CPU-min |
 | `make area` | the area estimate by block from `spice/` and the flow's record, written to [doc/runs/area.md](runs/area.md) |
+| `make clean` | removes `build/`: every run folder and the results the benches share |
 | `make check-blocks` | the design review's block cases and the outbuf bench at every corner, the pump check at every corner, the bang-bang flop check at tt |
 
 ## Area

@@ -849,6 +849,39 @@ each time down to 3.3e-23 s).
   flow 19.3, dtc 13.2, isf 12.1, mmd 11.8, band 8.5), the supply deck 10.3, outbuf 0.3 and
   the faults 10.1 (pd_window_absolute 3.0). That is within 200 CPU-min but 197.6 times
   `reference_cpu_s` against 155, and `make test` took 2136 s; `dr32` stays on the pending list.
+- Measured before cutting: each run folder now lists its ngspice runs' CPU in `runs_cpu.txt`
+  (`sim.Sim.run`). `signoff sim signoff/krest.toml BENCH --corner tt`, four benches at once
+  on commit 589688d (`reference_cpu_s` 79.0 alone on that machine that day): the model bench
+  913 CPU-s (its ring table 93, the pump at three vctrl 207, the divider 37, the flop 35, the
+  model's runs about 160, the ring's ISF 207, the supply decks 142, the design reviews' cases
+  51); the loop bench 1180 (start and step fit 171, the settling run 505, the transistor check
+  318 with two probe slices of 43 each, the SSC check 173); the isf bench 356 (ten kick runs
+  of about 20, its search run and reference run at the first spacing about 40 each, the
+  tuning 16); the flow 1380 by itself (detailed routing 805, pin access 122, global routing
+  150, placement and clock tree about 130).
+- The contention of the machine is small next to its drift: eight copies of the CPU
+  reference's deck at once took 75.0-91.3 CPU-s (mean 80.6) against 76.8 alone, while the
+  same settling run took 505 and 652 CPU-s in two runs an hour apart.
+- Cut 6, kept: a result that several benches at a corner use is made once (`sim.shared`, kept
+  in `build/shared` under a key of the corner's header, the cells it simulates and every file
+  under `bench/`; a bench asking for a key being made waits for it). The ring's ISF and
+  device noise (isf bench and model bench), the tuning to a frequency (isf, loop, loopgain)
+  and the pump's mean current at a vctrl (model, loopgain). The model now takes the isf
+  bench's ISF, made with its half-charge check (FIRST_SPACING search), where it made its own
+  without it. At tt (`signoff sim … isf model --corner tt`, against the runs above): the isf
+  bench's figures identical; the model's jitter_ps 0.957467 → 0.957417, jitter_ring_ps
+  0.624655 → 0.624582, jitter_dtc_ps 0.0536192 → 0.0536126, jitter_divider_ps 0.114159 →
+  0.114145, ring_pn1m_dbc −93.7054 → −93.7064, every other figure identical; the model
+  bench 913 → 742 CPU-s.
+- Cut 7, kept: the transistor check's early run reads the late run's probe slice (the same
+  deck, logic registers and parameters, `loop.first_edges`); every loop figure identical at tt.
+- Attempt 8, not kept: the pump's charge runs 5 cycles from the settled state before the three
+  averaged, in place of 12 (`check_pump.N_SETTLE`). The pump's CPU falls by a quarter (tt 341
+  → 248, ss 298 → 220 CPU-s for the model's and the loop's pump runs), but the dummy loop is
+  still moving: at tt the currents move by +0.03 to −0.20 % and the offset by 0.75 %, at ss
+  by −0.25 to −0.61 %, over the 0.1 % that a cut may move a figure.
+- Not tried: the flow's detailed routing (805 of its 1380 CPU-s) falls only with a sparser
+  layout, a change to the logic's area that the run's cost alone does not justify.
 
 ## The doubled wire loads (`make wires2`)
 

@@ -157,3 +157,16 @@ supply-tones: deps
 	{ echo "# make supply-tones: KREST_CORNER=$(CORNER) $(PY) bench/supply_tones.py (commit $$(git rev-parse --short HEAD))"; \
 	  KREST_CORNER=$(CORNER) $(PY) bench/supply_tones.py; } > doc/runs/supply_tones_$(CORNER).txt.new
 	mv doc/runs/supply_tones_$(CORNER).txt.new doc/runs/supply_tones_$(CORNER).txt
+
+# The supply-induced jitter beside the random jitter at 6.0625 GHz, at each corner at -40 and
+# 125 C: the model fitted at the point, its cold lock, spur run and noise budget, and the supply
+# line (about 15 CPU-min a point). Recorded in doc/runs/supply_jitter_CORNER_TEMP.txt.
+# make supply-jitter -j 6
+SUPPLY_POINTS := tt_-40 tt_125 ss_-40 ss_125 ff_-40 ff_125
+.PHONY: supply-jitter $(SUPPLY_POINTS:%=supply-jitter-%)
+supply-jitter: $(SUPPLY_POINTS:%=supply-jitter-%)
+$(SUPPLY_POINTS:%=supply-jitter-%): supply-jitter-%: deps
+	set -o pipefail; corner=$(word 1,$(subst _, ,$*)); temp=$(word 2,$(subst _, ,$*)); \
+	{ echo "# make supply-jitter: KREST_CORNER=$$corner KREST_TEMP=$$temp $(PY) bench/model.py --freq 6.0625 --supply (commit $$(git rev-parse --short HEAD))"; \
+	  KREST_CORNER=$$corner KREST_TEMP=$$temp $(PY) bench/model.py --freq 6.0625 --supply; } > doc/runs/supply_jitter_$*.txt.new
+	mv doc/runs/supply_jitter_$*.txt.new doc/runs/supply_jitter_$*.txt

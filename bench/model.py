@@ -694,6 +694,24 @@ def bias_chain_noise(ctx, vctrl, kvf):
     return np.asarray(noise["f"]), np.asarray(noise["s"]) ** 2, k, noise
 
 
+# the sequencer's steps (rtl/seq.sv, status register bits 11:8) as the cold lock passes them
+STEPS = (("wait", (1,)), ("search", (2,)), ("acquire", (3,)), ("offset", (4,)),
+         ("lms", (5, 6, 7)))
+
+
+def step_times(res):
+    """{step: time (us)} that a cold run spent in each of the sequencer's STEPS between its
+    release and lock_time_us; the status register reads all ones in a write's cycle."""
+    c = res["cycles"]
+    t0 = res["t_release_s"]
+    end = t0 + res["lock_time_us"] * 1e-6
+    status = c["status"].astype(int)
+    state = (status >> 8) & 0xF
+    span = (c["t"] >= t0) & (c["t"] < end) & (status != 0xFFFF)
+    return {name: float(np.sum(span & np.isin(state, codes))) / F_REF * 1e6
+            for name, codes in STEPS}
+
+
 def lock_point(ctx, params, extra, vbr, f_hz, folder):
     """The model's cold start at F_HZ and the linear loop at the lock point it reaches."""
     res = cold(params, f_hz, folder)
@@ -751,6 +769,13 @@ def model_bench(ctx):
             f"fine pole {lk['fine'] / 1e6:.0f} MHz: f_c {lk['fc'] / 1e6:.2f} MHz, "
             f"BW {lk['bw'] / 1e6:.2f} MHz, PM {lk['pm']:.1f} deg (model)")
     figs.append(("lock_us", max(lk["lock_us"] for lk in locks.values()), "model"))
+    # DR-35: the cold lock's time by the sequencer's step
+    for f_hz, lk in locks.items():
+        steps = step_times(lk["res"])
+        log(f"{f_hz / 1e9:g} GHz: cold lock {lk['lock_us']:.2f} us: "
+            + ", ".join(f"{k} {v:.2f}" for k, v in steps.items()) + " us (model)")
+        for name, value in steps.items():
+            figs.append((f"step_{name}_us", value, f"model, {f_hz / 1e9:g} GHz"))
     for f_hz, lk in locks.items():
         figs.append(("bw_mhz", lk["bw"] / 1e6, f"model, {f_hz / 1e9:g} GHz"))
     for f_hz, lk in locks.items():
@@ -838,8 +863,9 @@ def mismatch_spurs(ctx, table_file):
     print(f"cpu_s = {sim.cpu_s():.1f}")
 
 
-def integrator_run(ctx, f_hz):
-    """make model: the cold start at one frequency, its spur and jitter."""
+def integrator_run(ctx, f_hz, supply=False):
+    """make model: the cold start at one frequency, its spur and jitter; with SUPPLY (make
+    supply-jitter) the supply line there too."""
     params, _ = fit(ctx)
     extra = params.pop("_extra")
     n, f = PLAN.get(f_hz, None) or word(f_hz)
@@ -855,6 +881,16 @@ def integrator_run(ctx, f_hz):
     print_figure("jitter_ps", jit["total"] * 1e12, "model, ISF estimate")
     print_figure("bw_mhz", lk["bw"] / 1e6, "model")
     print_figure("pm_deg", lk["pm"], "model")
+    if supply:
+        line = supply_transfers(ctx)
+        tones = np.logspace(4, 8, 41)
+        per_mv = line.tone_jitter(lk["loop"], f_out, tones) * 1e-3 * 1e12
+        worst = int(np.argmax(per_mv))
+        print_figure("kvdd_rel", line.k_step, "supply deck, 10 mV step")
+        print_figure("supply_jitter_ps", line.jitter(lk["loop"], f_out) * 1e12,
+                     "model, 1 mV rms white on vdd, 10 kHz to 100 MHz")
+        print_figure("supply_tone_ps", per_mv[worst], "model, per mV rms of the worst tone")
+        print_figure("supply_tone_mhz", tones[worst] / 1e6, "model, the worst tone")
     print(f"cpu_s = {sim.cpu_s():.1f}")
 
 
@@ -955,6 +991,8 @@ def main(argv=None):
                       help="cold start, spur and jitter at one frequency (make model)")
     mode.add_argument("--linear", action="store_true",
                       help="bandwidth and phase margin only, from the band bench's lock points")
+    ap.add_argument("--supply", action="store_true",
+                    help="with --freq: the supply line there too (make supply-jitter)")
     mode.add_argument("--dtc-table", metavar="FILE",
                       help="the spur words with this 512-entry DTC table (make dtc-spur)")
     args = ap.parse_args(argv)
@@ -966,7 +1004,7 @@ def main(argv=None):
     elif args.dtc_table:
         mismatch_spurs(sim.context("dtc_spur", CELLS), args.dtc_table)
     elif args.freq is not None:
-        integrator_run(sim.context("model_freq", CELLS), args.freq * 1e9)
+        integrator_run(sim.context("model_freq", CELLS), args.freq * 1e9, args.supply)
     else:
         model_bench(sim.context("model", CELLS))
 

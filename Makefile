@@ -15,7 +15,7 @@ deps:
 # A missed row makes signoff sim exit 1 with its runs complete, and the table shows the miss;
 # doc/table.py fails on a run that printed no figure. Any other exit stops here.
 datasheet: deps
-	signoff sim $(CONFIG) band isf model loop logic flow supply supply_paths --corner tt -j $(JOBS) --out $(DATASHEET) \
+	signoff sim $(CONFIG) band isf model loop logic flow supply --corner tt -j $(JOBS) --out $(DATASHEET) \
 	  || [ $$? -eq 1 ]
 	$(MAKE) plots table
 

@@ -814,6 +814,8 @@ def model_bench(ctx):
     supply = supply_transfers(ctx)
     loop = locks[F_TYPICAL]["loop"]
     figs.append(("supply_jitter_ps", supply.jitter(loop, F_TYPICAL) * 1e12, "model, supply decks"))
+    figs.append(("ref_ps_per_mv", supply.d_ref * 1e9, "bench/supply_paths.sp, reference path"))
+    figs.append(("div_ps_per_mv", supply.d_div * 1e9, "bench/supply_paths.sp, divider path"))
     tones = np.logspace(4, 8, 41)
     np.savetxt(Path(ctx.dir) / "supply_tones.txt",
                np.column_stack([tones, supply.tone_jitter(loop, F_TYPICAL, tones) * 1e-3 * 1e12]),
@@ -887,6 +889,8 @@ def integrator_run(ctx, f_hz, supply=False):
         per_mv = line.tone_jitter(lk["loop"], f_out, tones) * 1e-3 * 1e12
         worst = int(np.argmax(per_mv))
         print_figure("kvdd_rel", line.k_step, "supply deck, 10 mV step")
+        print_figure("ref_ps_per_mv", line.d_ref * 1e9, "bench/supply_paths.sp, reference path")
+        print_figure("div_ps_per_mv", line.d_div * 1e9, "bench/supply_paths.sp, divider path")
         print_figure("supply_jitter_ps", line.jitter(lk["loop"], f_out) * 1e12,
                      "model, 1 mV rms white on vdd, 10 kHz to 100 MHz")
         print_figure("supply_tone_ps", per_mv[worst], "model, per mV rms of the worst tone")

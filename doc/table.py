@@ -18,15 +18,12 @@ PBEGIN, PEND = "<!-- cpu:begin -->", "<!-- cpu:end -->"
 DESIGN = ROOT / "doc" / "design.md"
 RESULT = re.compile(r"^(?P<value>[-+0-9.eE]+) ?(?P<unit>[^ (]*) \((?P<limit>[^)]*)\) at (?P<where>[^;]+)"
                     r"(; (?P<n>\d+) values from (?P<lo>\S+) to (?P<hi>[^,\s]+)(, (?P<out>\d+) outside)?)?$")
-BENCHES = ("band", "isf", "model", "loop", "logic", "flow", "supply", "supply_paths")
-# Benches with no row, which `signoff run` leaves out
-ROWLESS = ("supply_paths",)
+BENCHES = ("band", "isf", "model", "loop", "logic", "flow", "supply")
 # What each bench's figures are
 SOURCE = {"band": "schematic", "isf": "ISF estimate", "model": "model", "loop": "schematic",
           "logic": "RTL on the model", "loopgain": "model", "mmd": "schematic",
           "dtc_edge": "schematic", "bias_start": "schematic", "flow": "extracted layout",
-          "dtc": "schematic", "outbuf": "schematic", "supply": "schematic",
-          "supply_paths": "schematic"}
+          "dtc": "schematic", "outbuf": "schematic", "supply": "schematic"}
 
 
 def figures(log):
@@ -73,10 +70,6 @@ def collect(run, what):
             base = ROOT / "build" / "signoff" / f"krest.sim.{bench}" / "spec" / bench
         else:
             base = Path(run) / "spec" / bench
-        if not base.is_dir() and run is not None and bench in ROWLESS:
-            print(f"{bench}: no run folder in {run} (a whole signoff run leaves out a bench "
-                  "with no row)", file=sys.stderr)
-            continue
         if not base.is_dir():
             sys.exit(f"no run folder {base}: run `make datasheet` first")
         for where in sorted(p for p in base.iterdir() if p.is_dir()):

@@ -54,7 +54,7 @@ def test_supply_jitter_scales_with_the_ring_gain():
 
 
 def test_supply_paths_alone_follow_the_closed_loop():
-    # the paths' time error d·v through |T|², integrated by hand
+    # the paths' time error d·v through |T|², integrated here on a fine grid
     lp = loop()
     d = 0.3e-9
     got = budget.Supply(k_step=0.0, k0=0.0, d_ref=d, d_div=0.0).jitter(lp, F_OUT)

@@ -292,7 +292,7 @@ and its 80 pF 7 %. `make area` on commit edf50fa's tree, with the die of the flo
 On a fresh machine of this project's kind (Debian with the tools below on PATH):
 
 - `make datasheet` installs the packages in `requirements.txt`, runs the band, isf, model, loop,
-  logic, flow, supply and supply_paths benches at the typical corner through `signoff sim` (the
+  logic, flow and supply benches at the typical corner through `signoff sim` (the
   model bench fits the real-number model and runs it), then draws the plots in `doc/img/` and
   writes the typical corner's figures in `doc/runs/` (results_tt.md and one file a run).
 - `make test` runs the tests of the measurement code, the model and the logic, then

@@ -545,9 +545,13 @@ the text of the cells they simulate and every file in `bench/`, so a change to a
 makes them again, and a bench that asks for one being made waits for it; `make clean` empties
 it. Each run folder lists its ngspice runs and their CPU seconds in `runs_cpu.txt`.
 
-Every deck is a file in `bench/`. The block benches mmd, dtc_edge, bias_start, outbuf, supply
-and supply_paths are decks that `signoff sim` runs as they stand, each with a post script where
-a figure needs numpy (`bench/NAME_post.py`). The band, isf, dtc, model, loop and loopgain benches
+Every deck is a file in `bench/`. The block benches mmd, dtc_edge, bias_start, outbuf and supply
+are decks that `signoff sim` runs as they stand, each with a post script where a figure needs
+numpy (`bench/NAME_post.py`). The supply paths' deck (`bench/supply_paths.sp`: the pulse and DTC
+at mid code and the MMD from an ideal clock under the supply bench's step) is not a bench of its
+own, since no row reads it alone: the model bench runs it at every corner for its supply line and
+prints its two figures (`ref_ps_per_mv`, `div_ps_per_mv`), and `make supply-jitter` runs it at
+the six points. The band, isf, dtc, model, loop and loopgain benches
 are Python drivers, for the searches, the ISF's kick placement, the DTC's mismatch seeds, the
 model's fit and the co-simulation; they run their decks from `bench/` with `.param`s filled
 (`bench/sim.py`), and write numbers, never deck text, for a deck to read (the ISF's kicks, the
@@ -568,7 +572,6 @@ kit into each run folder (`kit_cells.sp`).
 | `mmd`, `dtc_edge`, `bias_start` | decks (`bench/mmd.sp`, `bench/dtc_edge.sp`, `bench/bias_start.sp`): the design review's block cases | mmd_divides, dtc_one_edge, dtc_quiet_at_launch, bias_settle |
 | `outbuf` | a deck (`bench/outbuf.sp`): clk_out's duty at 7 GHz through the ring's tap inverter | outbuf_duty |
 | `supply` | a deck (`bench/supply.sp`): the ring and its bias with vctrl, vbr and vtr held, a 10 mV step on vdd, then a 10 mV 100 MHz tone; the `.ac` from vdd to the ring's four gates; its post script fits the tone | supply_pushing |
-| `supply_paths` | a deck (`bench/supply_paths.sp`): the pulse and DTC at mid code and the MMD from an ideal clock under the same step; the model bench runs it again for its supply line, so `signoff run` leaves it out (it has no row) | none |
 | `flow` | the logic through the stock OpenROAD flow: timed after the clock tree and routed only with positive setup slack there, then timed at the slow and fast corners with a 5 % derate, power at tt from simulated activity | logic_setup, logic_hold, logic_drc, logic_power |
 
 ### The transistor loop

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "krest.limits.toml"
 CONFIG = ROOT / "signoff" / "krest.toml"
 RUNS = ROOT / "doc" / "runs"
+RUNS_CPU = "runs_cpu.txt"                 # each run folder's ngspice runs and CPU (bench/sim.py)
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 CBEGIN, CEND = "<!-- corners:begin -->", "<!-- corners:end -->"
 WBEGIN, WEND = "<!-- wires:begin -->", "<!-- wires:end -->"
@@ -317,6 +318,25 @@ def cpu_parts(build):
     return parts
 
 
+def largest_runs(build, most=4):
+    """[(bench, [(run kind, runs, CPU-s)])]: the ngspice runs that take the most CPU in each
+    command bench of BUILD, summed over its corners from the run folders' runs_cpu.txt; a kind
+    is a run's tag without a trailing number."""
+    out = []
+    for bench in sorted(p for p in (Path(build) / "spec").glob("*") if p.is_dir()):
+        kinds = {}
+        for rec in sorted(bench.glob(f"*/{RUNS_CPU}")):
+            for line in rec.read_text().splitlines():
+                tag, cpu = line.rsplit(" ", 1)
+                kind = re.sub(r"_\d+$", "", tag)
+                n, total = kinds.get(kind, (0, 0.0))
+                kinds[kind] = (n + 1, total + float(cpu))
+        if kinds:
+            top = sorted(kinds.items(), key=lambda kv: -kv[1][1])[:most]
+            out.append((bench.name, [(k, n, c) for k, (n, c) in top]))
+    return out
+
+
 def cpu_record(build, reference_s, what):
     """doc/runs/cpu.md: the run's CPU by part, its total and its ratio to the CPU reference."""
     parts = cpu_parts(build)
@@ -326,6 +346,13 @@ def cpu_record(build, reference_s, what):
              f"Run: {what}.", "",
              "| Part | Runs | CPU-min | Taken from |", "|---|---|---|---|"]
     lines += [f"| {name} | {runs} | {s / 60:.1f} | {how} |" for name, runs, s, how in parts]
+    largest = largest_runs(build)
+    if largest:
+        lines += ["", "The ngspice runs that take the most CPU in each bench, over its corners "
+                  f"(each run folder's `{RUNS_CPU}`):", "",
+                  "| Bench | Runs (kind, count, CPU-min) |", "|---|---|"]
+        lines += [f"| {bench} | " + "; ".join(f"{k} {n} {c / 60:.1f}" for k, n, c in top) + " |"
+                  for bench, top in largest]
     lines += ["", f"total_cpu_min = {total / 60:.1f}",
               f"reference_cpu_s = {reference_s:.1f}",
               f"ratio = {total / reference_s:.1f}"]

@@ -49,6 +49,15 @@ def test_record_gives_total_and_ratio(tmp_path, monkeypatch):
     assert text.strip().splitlines()[-1] == "ratio = 30.0"
 
 
+def test_largest_runs_sum_kinds_over_corners(tmp_path):
+    build = synthetic_build(tmp_path)
+    (build / "spec" / "model" / "tt" / table.RUNS_CPU).write_text(
+        "isf_noise_00 1.0\nisf_noise_01 2.0\npump 30.0\nmodel_ring 5.0\n")
+    (build / "spec" / "model" / "ss" / table.RUNS_CPU).write_text("pump 60.0\n")
+    assert table.largest_runs(build, most=2) == [
+        ("model", [("pump", 2, pytest.approx(90.0)), ("model_ring", 1, pytest.approx(5.0))])]
+
+
 def test_run_without_cpu_fails(tmp_path):
     print("table: a command run that printed no cpu_s must fail")
     folder = tmp_path / "spec" / "loop" / "tt"

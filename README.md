@@ -131,7 +131,24 @@ temperature ends (same run):
 
 The ring bias's capacitive split cancels the pushing (−0.99 to −1.59 /V without it) near each
 corner's own temperature, but `supply_pushing` (|Kvdd/f| ≤ 0.14 /V at −40 and 125 °C) is missed
-at four of the six points and stands on the pending list with its attempts. The 100 MHz tone
+at four of the six points and stands on the pending list with its attempts. The supply-induced
+jitter follows it. At the six points, with the model fitted at each (`make supply-jitter` on
+commit a1a9c24, outside CI; [doc/runs/supply_jitter_tt_-40.txt](doc/runs/supply_jitter_tt_-40.txt)
+and its five neighbours):
+
+| Point | Random jitter | Added by 1 mV rms white on vdd | Worst tone, per mV rms | Kvdd/f |
+|---|---|---|---|---|
+| tt, −40 °C | 0.91 ps | 2.29 ps | 9.5 ps at 2.0 MHz | +0.181 /V |
+| tt, 125 °C | 1.03 ps | 3.38 ps | 14.5 ps at 2.0 MHz | −0.255 /V |
+| ss, −40 °C | 0.93 ps | 6.27 ps | 26.8 ps at 1.6 MHz | +0.457 /V |
+| ss, 125 °C | 1.10 ps | 0.20 ps | 0.9 ps at 2.0 MHz | −0.007 /V |
+| ff, −40 °C | 0.96 ps | 0.40 ps | 1.7 ps at 2.0 MHz | +0.033 /V |
+| ff, 125 °C | 1.01 ps | 5.11 ps | 21.6 ps at 2.5 MHz | −0.413 /V |
+
+Where the pushing is cancelled (ss 125 °C, ff −40 °C) 1 mV rms adds 0.2 to 0.4 ps; at the other
+four points it adds 2.3 to 6.3 ps, over the 2 ps that `supply_jitter` holds at each corner's own
+temperature (the row is not judged at the temperature ends), and a tone near the loop's
+bandwidth costs 9.5 to 26.8 ps per mV rms. The 100 MHz tone
 agrees with the step, so the ring is flat with frequency
 ([the supply line](doc/design.md#loop-model-and-noise-budget)).
 

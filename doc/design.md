@@ -869,6 +869,7 @@ linear loop.
 | `make wires2` | the whole sign-off with every local net's wire load doubled; each row's worst figure goes to [doc/runs/wires2.txt](runs/wires2.txt) |
 | `make crossings JOBS=2` | every block's shortest bench once at each crossing of the ranges (ss at −40 °C; ff at 125 °C and 0.665 V; ss with rfac = cfac = 0.8; ff with rfac = cfac = 1.2), misses included, recorded in `doc/runs/crossing_NAME.txt` |
 | `make supply-tones CORNER=tt` | the supply deck with tones at 1, 3, 10 and 30 MHz, one period each, against the model's k(f) from the step and the `.ac` (DR-32), recorded in `doc/runs/supply_tones_CORNER.txt`; about 15 CPU-min |
+| `make supply-jitter -j 6` | at each corner at −40 and 125 °C: the model fitted at the point, its cold lock, spur run and noise budget at 6.0625 GHz, and the supply line (Kvdd/f, both paths, the jitter of 1 mV rms white on vdd and the worst tone per mV rms), recorded in `doc/runs/supply_jitter_CORNER_TEMP.txt`; about 15 CPU-min a point |
 | `make area` | the area estimate by block from `spice/` and the flow's record, written to [doc/runs/area.md](runs/area.md) |
 | `make clean` | removes `build/`: every run folder and the results the benches share |
 | `make check-blocks` | the design review's block cases and the outbuf bench at every corner, the pump check at every corner, the bang-bang flop check at tt |

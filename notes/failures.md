@@ -882,6 +882,12 @@ each time down to 3.3e-23 s).
   by −0.25 to −0.61 %, over the 0.1 % that a cut may move a figure.
 - Not tried: the flow's detailed routing (805 of its 1380 CPU-s) falls only with a sparser
   layout, a change to the logic's area that the run's cost alone does not justify.
+- Attempt 9, not kept: the loop's settling run at a longer maximum step with a tighter
+  truncation-error bound, so that the step shortens only at edges. Its 205 201 time points at
+  tt are 802 ns at the 4 ps maximum, so the bound never shortened a step there. The deck of
+  the tt run above, run alone with ngspice: 6 ps stops at 7.8 ns ("timestep too small",
+  node bdiv#branch, the divider's edge source); 8 ps with trtol = 1 or 3 stops at 12.9 ns;
+  12 ps with trtol = 1 at 4.1 ns. The run keeps 4 ps.
 
 ## The doubled wire loads (`make wires2`)
 

@@ -989,6 +989,24 @@ at f45d22e). The standalone checks ran to exit 0; two of their figures fall outs
   word. The switches and the code's selection are not built, so this is not kept. The
   alternative, a regulator for the ring with 20 dB of rejection at 60 mV of headroom, is not
   built either.
+- Revision 4's candidate 1, not kept: the inverters' switches wider, so that the starvers alone
+  set the current. The supply deck at the six points (`signoff sim signoff/krest.toml supply
+  --corner tt,ss,ff` on copies of commit a1a9c24 with the edits below), with the split removed
+  (its capacitors at 1 aF) and with it at k = 0.115, gives the uncompensated pushing P0 and the
+  split's gain G per unit of k (tt −40/125, ss −40/125, ff −40/125 °C):
+
+  | Switches (Npi, Nni) | P0 (/V) | G (/V per unit k) | k that cancels | best one k: worst |Kvdd/f| |
+  |---|---|---|---|---|
+  | 1920 fins (landed) | −1.46 −1.30 −0.99 −0.96 −1.81 −1.59 | 14.2 9.1 12.5 8.3 16.0 10.2 | 0.102 0.143 0.079 0.116 0.113 0.155 | 0.43 /V at k 0.113 |
+  | 2880 fins | −1.74 −1.58 −1.37 −1.39 −1.97 −1.76 | 14.5 9.4 12.9 8.8 16.2 10.4 | 0.120 0.169 0.106 0.158 0.122 0.170 | 0.37 /V at k 0.134 |
+  | 3840 fins | −1.89 −1.71 −1.59 −1.58 −2.04 −1.83 | 14.6 9.5 13.1 8.9 16.2 10.4 | 0.129 0.181 0.121 0.178 0.126 0.176 | 0.33 /V at k 0.146 |
+
+  With switches twice as wide the residual r = P0 + 1/vdd is of one sign (−0.08 … −0.68 /V)
+  and the k that cancels no longer depends on the corner (0.121 … 0.129 cold, 0.176 … 0.181
+  hot), but G still falls 1.5 times from −40 to 125 °C while P0 falls only 1.1 times, so one k
+  leaves ±0.33 /V. The wider switches' load on the ring's nodes (its range) was not measured.
+  What it shows for candidate 2: with the switches wide, a split code would follow temperature
+  alone, not the corner.
 
 ## The benches as decks (`bench/*.sp`)
 

@@ -215,7 +215,7 @@ A figure from "the clean-clone rehearsal of ``.ci/run``" comes from the rehearsa
      - medium
      - Cold lock grew from 8.11 to 10.09 µs at tt (10.53 at ss) with the quarter-word calibration of integer words, past the budget's 10 µs target. Fix: the model prints each step's time; shorten the step that grew or explain it.
      - lock_time by step at every corner.
-     - Open: the steps' times are not printed yet. lock_us is 10.086 at tt in the rehearsal on 29d83eb, within the 20 µs row.
+     - Explained in the datasheet (start-up, cold lock by step). The model bench prints each step's time (``step_wait_us``, ``step_search_us``, ``step_acquire_us``, ``step_offset_us``, ``step_lms_us``) at every corner; in the clean-clone rehearsal of ``.ci/run`` on commit 1ef53f8 the last step (calibrate, scale, settle) takes 1.67 … 2.57 µs at 6.0625 GHz and 2.42 … 4.02 µs at the integer words, which calibrate at a quarter word and then scale g and settle for 311 cycles; the others are fixed. Cold lock 7.72 … 10.53 µs, within the 20 µs row; the 10 µs target is missed by up to 0.53 µs (ss, 7.0 GHz). Not shortened.
    * - DR-36
      - high
      - Raising hold on reference loss parks vtr in 0.14 µs, and after a lock at −40 °C warmed to 125 °C clk_out settles 1.8 … 5.4 % above the locked frequency. Fix: the monitor never touches hold; the row runs from the states after the DR-17 ramp in both directions.
@@ -240,4 +240,4 @@ A figure from "the clean-clone rehearsal of ``.ci/run``" comes from the rehearsa
      - medium
      - The places listed for the run's cost saved too little, and the layout fault's routed flow (about 21 CPU-min) was not listed. Fix: budget as a ratio ≤ 155 to the frozen CPU reference; the layout fault caught before routing.
      - ``doc/runs/cpu.md`` from a clean-clone rehearsal: the ratio and the wall time.
-     - Open. The layout fault is caught after clock-tree synthesis (2.5 CPU-min). The clean-clone rehearsal of ``.ci/run`` on commit ee00bc5 took 173.6 CPU-min, 182.4 times ``reference_cpu_s`` against 155, and 1878 s on 8 cores, within the 35 minutes (``dr32`` on ``signoff/pending``).
+     - Open. The layout fault is caught after clock-tree synthesis (3.6 CPU-min). The benches share the ring's ISF, the tuning and the pump's mean current at a corner, and the transistor check's early run reads the late run's probe slice (``notes/failures.md``). The clean-clone rehearsal of ``.ci/run`` on commit 1ef53f8 took 230.1 CPU-min, 177.2 times ``reference_cpu_s`` (77.9 CPU-s alone on the same machine) against 155, and 2447 s on 8 cores against 35 minutes (``doc/runs/cpu.md``; ``dr32`` on ``signoff/pending``).

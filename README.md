@@ -40,8 +40,8 @@ estimate; every jitter figure is the model's loop on ISF estimates and `.noise` 
 Corners: tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, R and C at 1.2×), ff (0.735 V, −40 °C, R and
 C at 0.8×); band, divider, output and supply rows also at −40 and 125 °C at each. The table is
 each row's worst figure over the corners from a whole `signoff run` in a clean clone with an
-empty HOME (`.ci/run` on commit ee00bc5, 1878 s on 8 cores, 173.6 CPU-min,
-182.4 times `reference_cpu_s` against the 155 asked: `dr32`, [doc/runs/cpu.md](doc/runs/cpu.md)).
+empty HOME (`.ci/run` on commit 1ef53f8, 2447 s on 8 cores against 35 minutes, 230.1 CPU-min,
+177.2 times `reference_cpu_s` against the 155 asked: `dr32`, [doc/runs/cpu.md](doc/runs/cpu.md)).
 It ended **SIGNOFF OPEN**: all is met but `supply_pushing` and `ssc_check_follow` at ff, both
 on the pending list (`make pending`) with their attempts; the goal is met and all five faults
 are caught. The pending list also holds the plan's targets still missed and two parts not built
@@ -51,7 +51,7 @@ with all the benches printed, are in [doc/runs/results_tt.md](doc/runs/results_t
 <!-- corners:begin -->
 <!-- Written by doc/table.py from the report of a whole `signoff run`. -->
 
-From the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) on commit ee00bc5, 2026-12-24; verdict of that run: OPEN.
+From the clean-clone rehearsal of `.ci/run` on commit 1ef53f8 (2026-12-24, 8 cores); verdict of that run: OPEN.
 
 | Row | Limit | Source | Verdict | Worst | At | Range (runs) |
 |---|---|---|---|---|---|---|
@@ -61,7 +61,7 @@ From the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) o
 | isf_dc | ≤ 0.25 | ISF estimate | pass | 0.08554  | tt | 0.073022 … 0.085539 (3) |
 | dtc_inl | ≤ 1.5 ps | schematic | pass | 0.5606 ps | tt | 0.4798 … 0.5606 (3) |
 | dtc_range | ≥ 250 ps | schematic | pass | 304.2 ps | ff | 304.19 … 806.45 (3) |
-| jitter | ≤ 5 ps | model | pass | 1.107 ps | ss | 0.95747 … 1.1074 (3) |
+| jitter | ≤ 5 ps | model | pass | 1.104 ps | ss | 0.95742 … 1.1037 (3) |
 | spur | ≤ -28 dBc | model | pass | -43.97 dBc | ff | -44.645 … -43.972 (3) |
 | lock_time | ≤ 20 us | model | pass | 10.53 us | ss | 10.086 … 10.534 (3) |
 | bandwidth | ≥ 3 and ≤ 8 MHz | model | pass | 4.164 MHz | ss | 4.1639 … 5.7678 (12) |
@@ -177,15 +177,15 @@ word's own phase. The figures come from the clean-clone rehearsal of `.ci/run` o
 
 The loop bench's SSC check is the specification's ten-cycle transistor form with the word moving
 every cycle ([the SSC check](doc/design.md#the-transistor-loop)). Its figures from the
-clean-clone rehearsal of `.ci/run` on commit ee00bc5:
+clean-clone rehearsal of `.ci/run` on commit 1ef53f8:
 
 | Corner | Wrong intervals (`ssc_check_divides`, 0) | p, d not the swept word's (`ssc_check_codes`, 0) | Swept cycles (`ssc_check_swept`, ≥ 1) | Follow, 4-cycle means (`ssc_check_follow`, ≤ 0.5 code) | Worst single cycle | CPU |
 |---|---|---|---|---|---|---|
-| tt | 0 of 9 | 0 of 19 | 10 of 10 | 0.25 codes (0.26 ps) | 1.12 ps | 133.5 CPU-s |
-| ss | 0 of 9 | 0 of 19 | 10 of 10 | 0.39 codes (0.63 ps) | 2.85 ps | 112.3 CPU-s |
-| ff | 0 of 9 | 0 of 19 | 10 of 10 | 1.00 codes (0.61 ps) | 1.16 ps | 257.1 CPU-s (gear) |
+| tt | 0 of 9 | 0 of 19 | 10 of 10 | 0.25 codes (0.26 ps) | 1.12 ps | 175.7 CPU-s |
+| ss | 0 of 9 | 0 of 19 | 10 of 10 | 0.39 codes (0.63 ps) | 2.85 ps | 146.0 CPU-s |
+| ff | 0 of 9 | 0 of 19 | 10 of 10 | 1.00 codes (0.61 ps) | 1.16 ps | 319.6 CPU-s (gear) |
 
-ff misses `ssc_check_follow`, which stands on the pending list (0.83 codes on commit 29d83eb; at ff the row reads the integration's scatter, [the benches as decks](notes/failures.md)).
+ff misses `ssc_check_follow`, which stands on the pending list (1.00 codes on commit ee00bc5 too, 0.83 on commit 29d83eb; at ff the row reads the integration's scatter, [the benches as decks](notes/failures.md)).
 
 ### Release verdict
 
@@ -282,6 +282,26 @@ A loss of lock (a 256-cycle window whose divider count is not exact) or a new wo
 sequencer back to the bias wait with hold and bfast high (DR-22). In acquire, three windows in a
 row that miss the count step the band by the count's sign (DR-6). cal_done rises with lock in
 locked operation; after a failed calibration it stays low and cal_fail is high.
+
+Cold lock by step (the model bench's cold starts, clean-clone rehearsal of `.ci/run` on commit
+1ef53f8; `step_*_us` in each corner's model log):
+
+| Corner | Word | Bias wait | Band search | Acquire | Offset | Calibrate, scale, settle | Cold lock |
+|---|---|---|---|---|---|---|---|
+| tt | 6.0625 GHz | 1.00 µs | 2.98 µs | 1.03 µs | 1.02 µs | 1.67 µs | 7.72 µs |
+| tt | 4.0, 5.0, 7.0 GHz | 1.02 µs | 2.98 µs | 1.03 … 2.06 µs | 1.02 µs | 2.42 … 4.02 µs | 9.19 … 10.09 µs |
+| ss | 6.0625 GHz | 1.00 µs | 2.98 µs | 1.03 µs | 1.02 µs | 2.57 µs | 8.62 µs |
+| ss | 4.0, 5.0, 7.0 GHz | 1.02 µs | 2.98 µs | 1.03 … 2.06 µs | 1.02 µs | 3.12 … 3.44 µs | 9.19 … 10.53 µs |
+| ff | 6.0625 GHz | 1.00 µs | 2.98 µs | 1.03 µs | 1.02 µs | 2.12 µs | 8.17 µs |
+| ff | 4.0, 5.0, 7.0 GHz | 1.02 µs | 2.98 µs | 1.03 … 2.06 µs | 1.02 µs | 2.74 … 4.02 µs | 9.83 … 10.09 µs |
+
+The first four steps are fixed lengths (acquire takes a second 256-cycle window where the first
+count misses). The last step sets the spread: an integer word calibrates g at a quarter word,
+then scales it and lets the loop settle from the code step (55 and 256 cycles, 1.24 µs), so it
+takes 0.6 to 2.4 µs more than the fractional word. That is where cold lock grew from 8.11 to
+10.09 µs at tt when integer words began calibrating at the quarter word; every cold lock stays
+within the 20 µs of `lock_time`, and the plan's 10 µs target is missed by up to 0.53 µs (ss,
+7.0 GHz).
 
 ### Choosing a word
 

@@ -815,37 +815,48 @@ Wires = 1: the clean-clone rehearsal of `.ci/run` on commit eb48c49, verdict PAS
 <!-- cpu:begin -->
 <!-- Written by doc/table.py from a whole `signoff run`'s folders. -->
 
-From the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) on commit ee00bc5, 2026-12-24: each run's `cpu_s`, or a deck's time from its deck file to its last log (ngspice runs on one thread).
+From the clean-clone rehearsal of `.ci/run` on commit 1ef53f8 (2026-12-24, 8 cores): each run's `cpu_s`, or a deck's time from its deck file to its last log (ngspice runs on one thread).
 
 | Bench | Runs | CPU-min each | CPU-min in all |
 |---|---|---|---|
-| band | 6 | ff -40 1.4, ff 125 1.4, ss -40 1.4, ss 125 1.3, tt -40 1.5, tt 125 1.3 | 8.3 |
-| bias_start | 3 | ff 0.6, ss 0.6, tt 0.6 | 1.8 |
-| dtc | 3 | ff 3.8, ss 3.9, tt 3.9 | 11.6 |
-| dtc_edge | 3 | ff 0.4, ss 0.4, tt 0.4 | 1.2 |
-| flow | 1 | tt 17.4 | 17.4 |
-| isf | 3 | ff 3.7, ss 3.6, tt 3.6 | 10.9 |
-| logic | 1 | tt 0.8 | 0.8 |
-| loop | 3 | ff 21.1, ss 14.8, tt 15.5 | 51.4 |
-| loopgain | 1 | tt 2.9 | 2.9 |
-| mmd | 6 | ff -40 2.6, ff 125 2.5, ss -40 1.2, ss 125 1.2, tt -40 1.2, tt 125 1.2 | 10.0 |
-| model | 3 | ff 12.0, ss 14.0, tt 11.8 | 37.9 |
-| outbuf | 6 | ff -40 0.0, ff 125 0.0, ss -40 0.0, ss 125 0.0, tt -40 0.0, tt 125 0.0 | 0.2 |
-| supply | 6 | ff -40 1.7, ff 125 1.6, ss -40 1.5, ss 125 1.5, tt -40 1.5, tt 125 1.6 | 9.5 |
-| all | | | 164.0 |
+| band | 6 | ff -40 2.2, ff 125 2.1, ss -40 2.2, ss 125 1.9, tt -40 2.3, tt 125 2.2 | 12.8 |
+| bias_start | 3 | ff 0.9, ss 0.8, tt 0.8 | 2.5 |
+| dtc | 3 | ff 6.0, ss 6.1, tt 6.6 | 18.8 |
+| dtc_edge | 3 | ff 0.5, ss 0.6, tt 0.6 | 1.7 |
+| flow | 1 | tt 27.2 | 27.2 |
+| isf | 3 | ff 5.3, ss 5.5, tt 4.9 | 15.7 |
+| logic | 1 | tt 1.6 | 1.6 |
+| loop | 3 | ff 27.3, ss 20.2, tt 21.1 | 68.6 |
+| loopgain | 1 | tt 1.9 | 1.9 |
+| mmd | 6 | ff -40 3.9, ff 125 3.8, ss -40 1.8, ss 125 2.0, tt -40 2.0, tt 125 1.9 | 15.3 |
+| model | 3 | ff 13.5, ss 13.2, tt 13.5 | 40.1 |
+| outbuf | 6 | ff -40 0.1, ff 125 0.1, ss -40 0.1, ss 125 0.1, tt -40 0.0, tt 125 0.1 | 0.3 |
+| supply | 6 | ff -40 2.4, ff 125 2.3, ss -40 2.3, ss 125 2.2, tt -40 2.3, tt 125 2.6 | 14.2 |
+| all | | | 220.7 |
 
 <!-- cpu:end -->
 
-The whole `signoff run` took 173.6 CPU-min in the clean-clone rehearsal of `.ci/run` on commit
-ee00bc5, within the 200 CPU-min that CI's budget allows ([doc/runs/cpu.md](runs/cpu.md),
-written by `doc/table.py --cpu` from the run's folder; the benches above, and the five fault
-runs 9.5). The layout fault's flow stops after clock-tree synthesis (2.5 CPU-min against about
-21 routed). The frozen CPU reference took 57.1 CPU-s alone on the same machine just before the
-rehearsal, so the run is 182.4 times `reference_cpu_s`, against the 155 that the run's cost asks
-of it (about 148 CPU-min here); that budget stands on the pending list as `dr32`. `.ci/run` took
-1878 s on 8 cores, within its 35 minutes, but 2638 s in the rehearsal on commit caf58ee. The benches as decks cost about what the Python
-benches did: bias_start's deck takes 1.8 CPU-min against 1.4 (its finer charge tolerance), and
-the rest moved within the machine's scatter (the rehearsal on commit 29d83eb took 189.4 CPU-min).
+The whole `signoff run` took 230.1 CPU-min in the clean-clone rehearsal of `.ci/run` on commit
+1ef53f8 ([doc/runs/cpu.md](runs/cpu.md), written by `doc/table.py --cpu` from the run's folder:
+the benches above, the five fault runs 9.3 CPU-min, and the ngspice runs that take the most CPU
+in each bench). The frozen CPU reference took 77.9 CPU-s alone on the same machine just before
+it, so the run is 177.2 times `reference_cpu_s`, against the 155 that the run's cost asks; and
+`.ci/run` took 2447 s on 8 cores, against 35 minutes. Both stand on the pending list as `dr32`.
+The machine was slower than that of the rehearsal on commit ee00bc5 (reference 57.1 CPU-s;
+173.6 CPU-min, ratio 182.4, 1878 s), and the benches that did not change took 1.4 to 1.6 times
+their CPU there against the reference's 1.36, so a ratio moves by some 10 % between machines.
+
+What the run's cost took off, each cut kept only where every row's figure moved by less than
+0.5 % (0.01 ps or 0.01 codes for a figure near zero) and no verdict changed, and recorded with
+its figures before and after in the failure notes: the layout fault's flow stops after
+clock-tree synthesis; the benches at a corner share the ring's ISF (the model's jitter moved by
+up to 0.33 %), the tuning and the pump's mean current (`build/shared`, above), which takes the
+loop filter's fault from 2.9 to 0.3 CPU-min and the model bench from 39.8 to 30.9 times
+`reference_cpu_s`; the transistor check's early run reads the late run's probe slice. What is left is
+the work each row needs: the loop's settling run (31.0 CPU-min over the three corners, 205 201
+time points at its 4 ps maximum step, which it needs to run at all) and its three ten-cycle
+checks (23.7), the flow's detailed routing (about 60 % of the flow), the DTC's 17 mismatch
+copies (18.8) and the model's pump and supply decks.
 
 ### Measurement code
 

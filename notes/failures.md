@@ -879,7 +879,8 @@ each time down to 3.3e-23 s).
   averaged, in place of 12 (`check_pump.N_SETTLE`). The pump's CPU falls by a quarter (tt 341
   → 248, ss 298 → 220 CPU-s for the model's and the loop's pump runs), but the dummy loop is
   still moving: at tt the currents move by +0.03 to −0.20 % and the offset by 0.75 %, at ss
-  by −0.25 to −0.61 %, over the 0.1 % that a cut may move a figure.
+  by −0.25 to −0.61 %, over the 0.5 % that a cut may move a figure (doc/design.md, CPU of the
+  sign-off).
 - Not tried: the flow's detailed routing (805 of its 1380 CPU-s) falls only with a sparser
   layout, a change to the logic's area that the run's cost alone does not justify.
 - Attempt 9, not kept: the loop's settling run at a longer maximum step with a tighter
@@ -888,6 +889,17 @@ each time down to 3.3e-23 s).
   the tt run above, run alone with ngspice: 6 ps stops at 7.8 ns ("timestep too small",
   node bdiv#branch, the divider's edge source); 8 ps with trtol = 1 or 3 stops at 12.9 ns;
   12 ps with trtol = 1 at 4.1 ns. The run keeps 4 ps.
+- The clean-clone rehearsal of `.ci/run` on commit 1ef53f8, with cuts 6 and 7, took
+  230.1 CPU-min (`doc/runs/cpu.md`) with `reference_cpu_s` 77.9 alone just before it: ratio
+  177.2 against 155, and 2447 s against 35 minutes; `dr32` stays on the pending list. Every row
+  has the verdict it had on commit ee00bc5 (spec 47 of 49, the same two open; five faults
+  caught); the one figure of the corners table that moved is jitter (its best, tt, 0.95747 →
+  0.95742 ps, and its worst, ss, 1.1074 → 1.1037), from the model's ISF with the half-charge
+  check. Against the reference, the model bench fell from 39.8 to 30.9 times
+  `reference_cpu_s`, the loopgain bench from 3.0 to 1.5 and the loop filter's fault from 3.0 to
+  0.2 (the fault's copy of the project carries `build/shared`); the loop bench from 54.0 to
+  52.8. The benches that did not change rose from 1.4 to 1.6 times their CPU on the machine of
+  ee00bc5, against 1.36 for the reference, which ate most of the cuts in the ratio.
 
 ## The doubled wire loads (`make wires2`)
 

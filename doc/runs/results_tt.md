@@ -2,7 +2,7 @@
 
 # Results at the typical corner
 
-Runs: the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) on commit ee00bc5, 2026-12-24. Every other figure each run printed is in doc/runs/BENCH_WHERE.txt.
+Runs: the clean-clone rehearsal of `.ci/run` on commit 1ef53f8. Every other figure each run printed is in doc/runs/BENCH_WHERE.txt.
 
 | Figure | Value | Limit | Row | Source | Run |
 |---|---|---|---|---|---|
@@ -30,7 +30,7 @@ Runs: the clean-clone rehearsal of `.ci/run` (`signoff run signoff/krest.toml`) 
 | ssc_check_code_mismatch | 0  | ≤ 0 | ssc_check_codes | schematic | loop, tt |
 | ssc_check_swept_cycles | 10  | ≥ 1 | ssc_check_swept | schematic | loop, tt |
 | ssc_check_follow_codes | 0.2539  | ≤ 0.5 | ssc_check_follow | schematic | loop, tt |
-| jitter_ps | 0.9575 ps | ≤ 5 | jitter | model, ISF estimate | model, tt |
+| jitter_ps | 0.9574 ps | ≤ 5 | jitter | model, ISF estimate | model, tt |
 | spur_dbc | -44.64 dBc | ≤ -28 | spur | model | model, tt |
 | lock_us | 10.09 us | ≤ 20 | lock_time | model | model, tt |
 | bw_mhz | 4.957 … 5.325 MHz | ≥ 3 and ≤ 8 | bandwidth | model | model, tt |

@@ -1019,6 +1019,16 @@ at f45d22e). The standalone checks ran to exit 0; two of their figures fall outs
   leaves ±0.33 /V. The wider switches' load on the ring's nodes (its range) was not measured.
   What it shows for candidate 2: with the switches wide, a split code would follow temperature
   alone, not the corner.
+- Revision 4's candidate 2 on candidate 1's switches, measured but not built: with the
+  switches at 3840 fins and the split's k set in the deck for each temperature end (k = 0.125
+  at −40 °C, 0.178 at 125 °C; the same supply deck and copies as above), Kvdd/f is −0.077,
+  +0.032 and −0.039 /V at tt, ss and ff −40 °C and −0.125, −0.089 and −0.082 /V at 125 °C: all
+  six within 0.14 /V, with a code that follows temperature alone. The hot end sits 0.03 to
+  0.12 /V off the straight line through k = 0 and 0.115 (the split's gain is not linear in
+  k), and tt 125 °C keeps only 0.015 /V of margin. Not kept, because none of it is built: the
+  split's segments and their switches, the plates moving through resistors over ≥ 260 µs
+  (DR-38), the code's selection while locked, the model's temperature ramp with the code's
+  steps, and the wider switches' cost in range, ISF, power and jitter, which was not measured.
 
 ## The benches as decks (`bench/*.sp`)
 

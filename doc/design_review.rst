@@ -205,7 +205,7 @@ A figure from "the clean-clone rehearsal of ``.ci/run``" comes from the rehearsa
      - high
      - The fixed capacitive split (k = 0.115) cancels the ring's supply pushing only at each corner's own temperature: +0.46 /V at ss −40 °C, −0.39 /V at ff 125 °C, about 11 to 27 ps rms per mV rms near the loop's bandwidth. Fix: revision 4's candidates in order (starvers that alone set the current, switched split segments with a temperature-following code, a regulator).
      - Row supply_pushing at every corner and both temperatures; the supply-induced jitter at the six points.
-     - Open. The clean-clone rehearsal of ``.ci/run`` on commit 29d83eb gives +0.457 … −0.413 /V; ``supply_pushing`` stands on ``signoff/pending``. Revision 4's candidate 1 (the inverters' switches 1.5 and 2 times wider) was tried outside CI: one k then leaves 0.37 and 0.33 /V, since the split's gain still falls 1.5 times from −40 to 125 °C; with those switches a k set per temperature end (0.125 cold, 0.178 hot) meets all six points, so candidate 2 would need a code of temperature alone (``notes/failures.md``), but its segments and code are not built, nor is candidate 3. The supply-induced jitter at the six points is ``make supply-jitter`` (commit a1a9c24, ``doc/runs/supply_jitter_*.txt``): 0.20 and 0.40 ps for 1 mV rms where the split cancels the pushing (ss 125 °C, ff −40 °C), 2.29 to 6.27 ps at the other four, against the 2 ps that ``supply_jitter`` holds at each corner's own temperature.
+     - Open. The clean-clone rehearsal of ``.ci/run`` on commit 29d83eb gives +0.457 … −0.413 /V; ``supply_pushing`` stands on ``signoff/pending``. Revision 4's candidate 1 (the inverters' switches 1.5 and 2 times wider) was tried outside CI: one k then leaves 0.37 and 0.33 /V, since the split's gain still falls 1.5 times from −40 to 125 °C; with those switches a k set per temperature end (0.125 cold, 0.178 hot) meets all six points, so candidate 2 would need a code of temperature alone (``notes/failures.md``); but the wider switches cost ``range_high`` (fmax 5.48 … 6.68 GHz against 7 GHz) unless the node capacitance shrinks with them, the segments and code are not built, nor is candidate 3. The supply-induced jitter at the six points is ``make supply-jitter`` (commit a1a9c24, ``doc/runs/supply_jitter_*.txt``): 0.20 and 0.40 ps for 1 mV rms where the split cancels the pushing (ss 125 °C, ff −40 °C), 2.29 to 6.27 ps at the other four, against the 2 ps that ``supply_jitter`` holds at each corner's own temperature.
    * - DR-34
      - high
      - If the reference stops, the logic stops with it: lock stays high while the PFD holds dn and clk_out falls. Fix: a monitor clocked by div drops lock and raises ``ref_lost`` after 8 div edges without a reference edge; relock from band search.

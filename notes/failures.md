@@ -1028,7 +1028,12 @@ at f45d22e). The standalone checks ran to exit 0; two of their figures fall outs
   k), and tt 125 °C keeps only 0.015 /V of margin. Not kept, because none of it is built: the
   split's segments and their switches, the plates moving through resistors over ≥ 260 µs
   (DR-38), the code's selection while locked, the model's temperature ramp with the code's
-  steps, and the wider switches' cost in range, ISF, power and jitter, which was not measured.
+  steps. And the wider switches cost the range: the band bench with the switches at 3840 fins
+  (`signoff sim signoff/krest.toml band --corner tt,ss,ff` on a copy of commit e26b049) gives
+  fmax 5.48 … 6.68 GHz against the 7 GHz of `range_high` (landed: 7.58 … 10.44 GHz on commit
+  1ef53f8), so the fixed node capacitance and the bank would have to shrink with them. Their
+  ISF, power and jitter were not measured (the isf bench's noise deck names the landed
+  switches' fins, so it stops on the copy).
 
 ## The benches as decks (`bench/*.sp`)
 

@@ -900,6 +900,11 @@ each time down to 3.3e-23 s).
   0.2 (the fault's copy of the project carries `build/shared`); the loop bench from 54.0 to
   52.8. The benches that did not change rose from 1.4 to 1.6 times their CPU on the machine of
   ee00bc5, against 1.36 for the reference, which ate most of the cuts in the ratio.
+  Its wall time, from the run folders' file times: signoff starts the benches in the order the
+  locked limits file's rows name them (band, isf, dtc, model, then loop), so the loop bench
+  started 5.5, 7.2 and 8.2 minutes in at tt, ss and ff; every other bench had ended by
+  24.6 minutes, and the loop at ff (27.3 CPU-min, its checks on gear) ran alone until 37.1,
+  before the faults' 3 minutes. The configuration has no key that orders the benches.
 
 ## The doubled wire loads (`make wires2`)
 

@@ -100,6 +100,12 @@ def supply_transfers(ctx):
     return supply
 
 
+def tone_curve(supply, loop, f_out):
+    """The jitter (ps rms) per mV rms of a supply sinusoid, 10 kHz to 100 MHz: (f, ps)."""
+    tones = np.logspace(4, 8, 41)
+    return tones, supply.tone_jitter(loop, f_out, tones) * 1e-3 * 1e12
+
+
 # ---- block measurements
 
 def ring_table(ctx, vbr):
@@ -816,9 +822,8 @@ def model_bench(ctx):
     figs.append(("supply_jitter_ps", supply.jitter(loop, F_TYPICAL) * 1e12, "model, supply decks"))
     figs.append(("ref_ps_per_mv", supply.d_ref * 1e9, "bench/supply_paths.sp, reference path"))
     figs.append(("div_ps_per_mv", supply.d_div * 1e9, "bench/supply_paths.sp, divider path"))
-    tones = np.logspace(4, 8, 41)
-    np.savetxt(Path(ctx.dir) / "supply_tones.txt",
-               np.column_stack([tones, supply.tone_jitter(loop, F_TYPICAL, tones) * 1e-3 * 1e12]),
+    tones, per_mv = tone_curve(supply, loop, F_TYPICAL)
+    np.savetxt(Path(ctx.dir) / "supply_tones.txt", np.column_stack([tones, per_mv]),
                header="f_hz jitter_ps_per_mv_rms (model, supply decks)")
 
     # the design reviews' cases
@@ -885,8 +890,7 @@ def integrator_run(ctx, f_hz, supply=False):
     print_figure("pm_deg", lk["pm"], "model")
     if supply:
         line = supply_transfers(ctx)
-        tones = np.logspace(4, 8, 41)
-        per_mv = line.tone_jitter(lk["loop"], f_out, tones) * 1e-3 * 1e12
+        tones, per_mv = tone_curve(line, lk["loop"], f_out)
         worst = int(np.argmax(per_mv))
         print_figure("kvdd_rel", line.k_step, "supply deck, 10 mV step")
         print_figure("ref_ps_per_mv", line.d_ref * 1e9, "bench/supply_paths.sp, reference path")
@@ -1000,6 +1004,8 @@ def main(argv=None):
     mode.add_argument("--dtc-table", metavar="FILE",
                       help="the spur words with this 512-entry DTC table (make dtc-spur)")
     args = ap.parse_args(argv)
+    if args.supply and args.freq is None:
+        ap.error("--supply goes with --freq")
     if args.linear:
         linear_bench(sim.context("loopgain", CELLS))
     elif args.loop:

@@ -1,6 +1,8 @@
 # KREST build and test targets
 SHELL := /bin/bash
 export PIP_ROOT_USER_ACTION := ignore
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PY ?= python3
 CONFIG := signoff/krest.toml
 JOBS ?= $(shell nproc)
@@ -8,8 +10,15 @@ DATASHEET := build/datasheet
 
 .PHONY: datasheet test unit signoff pending clean check-blocks deps plots table area
 
-deps:
-	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+# The packages in a virtual environment of the project's own, first on PATH for every target
+# and bench, since the operating system's Python refuses pip (externally managed).
+deps: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV) || { apt-get update -q && apt-get install -y -q python3-venv && \
+	  python3 -m venv $(VENV); }
+	$(VENV)/bin/python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # The benches at the typical corner, then the results table and the plots.
 # A missed row makes signoff sim exit 1 with its runs complete, and the table shows the miss;

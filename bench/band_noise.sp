@@ -26,7 +26,8 @@ Xtrack vctrl hold vtr vdd vss track
 * vtr's DC held, free above ~0.7 kHz where the centring loop no longer acts
 Vtr vtrs 0 {vt}
 Ltr vtrs vtr 1e9
-Xvb vctrl vbr vtr ivn ivp fvn fvp vbc fast vdd vss vco_bias
+* split code sc[4:0] = 14, the reset code (k 0.115)
+Xvb vctrl vbr vtr ivn ivp fvn fvp vbc fast vss vdd vdd vdd vss vdd vss vco_bias
 * one ring stage's starvers (ring_vco), drains at vdd/2
 Vmid mid 0 {vsup/2}
 Vfn mid dn 0

@@ -20,7 +20,8 @@ Vref ref 0 pulse(0 {vdd} {tref0} {tedge} {tedge} {tref/2-tedge} {tref})
 Vctrl vctrl 0 {vdd/2}
 Xbias en ref vbr vdd vss bias
 Xtrack vctrl hold vtr vdd vss track
-Xvb vctrl vbr vtr ivn ivp fvn fvp vbc fast vdd vss vco_bias
+* split code sc[4:0] = 14, the reset code (k 0.115)
+Xvb vctrl vbr vtr ivn ivp fvn fvp vbc fast vss vdd vdd vdd vss vdd vss vco_bias
 
 * ring stand-in: one stage's main and fine starvers, drains held at vdd/2
 Vmid mid 0 {vdd/2}

@@ -22,7 +22,8 @@ Vb1 b1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 Vb2 b2 0 {vdd*(floor(band/4)-2*floor(band/8))}
 Vb3 b3 0 {vdd*(floor(band/8)-2*floor(band/16))}
 Xbias en ref vbr vdd vss bias
-Xvb vctrl vbr vtr ivn ivp fvn fvp vbc vss vdd vss vco_bias
+* split code sc[4:0] = 14, the reset code (k 0.115)
+Xvb vctrl vbr vtr ivn ivp fvn fvp vbc vss vss vdd vdd vdd vss vdd vss vco_bias
 Xring ivn ivp fvn fvp b0 b1 b2 b3 ck vddr vss ring_vco
 * the MMD's first cell and the output buffer's slicer
 Cck ck vss 2f

@@ -23,7 +23,8 @@ vp1 p1 0 0
 vp0 p0 0 0
 * the track parked (hold high), vtr from the operating point
 xtrack vctrl vdd vtr vdd 0 track
-xvb vctrl vbr vtr ivn ivp fvn fvp vbc 0 vdd 0 vco_bias
+* split code sc[4:0] = 14, the reset code (k 0.115)
+xvb vctrl vbr vtr ivn ivp fvn fvp vbc 0 0 vdd vdd vdd 0 vdd 0 vco_bias
 xring ivn ivp fvn fvp b0 b1 b2 b3 ck vdd 0 ring_vco
 * ck's loads in the loop: the MMD, the output buffer and the spine driver
 xmmd ck p0 p1 p2 p3 div vdd 0 mmd

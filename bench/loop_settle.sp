@@ -31,7 +31,8 @@ xpfd   dref div up upb dn dnb vdd 0 pfd
 xcp    up upb dn dnb vbc trim0 trim1 trim2 trim3 trim4 trim5 preset vctrl vdd 0 cp
 xlpf   vctrl vdd 0 lpf
 xtrack vctrl hold vtr vdd 0 track
-xvb    vctrl vbr vtr ivn ivp fvn fvp vbc bfast vdd 0 vco_bias
+* split code sc[4:0] = 14, the reset code (k 0.115)
+xvb    vctrl vbr vtr ivn ivp fvn fvp vbc bfast 0 vdd vdd vdd 0 vdd 0 vco_bias
 xbbpd  div dref bb vdd 0 bbpd
 
 * ring: phase in cycles, f0 at v0 plus phx

@@ -25,8 +25,10 @@ vddl vddl 0 {vdd}
 ven en 0 {vdd}
 vrst rstv 0 pwl(0 {vdd} 4p {vdd} 6p 0 10p 0 12p {vdd})
 
+* split code sc[4:0] = 14, the reset code (k 0.115)
 xtop ref_in clk_out en bfast hold p0 p1 p2 p3 d0 d1 d2 d3 d4 d5 d6 d7 d8
 + b0 b1 b2 b3 trim0 trim1 trim2 trim3 trim4 trim5 preset
++ 0 vdd vdd vdd 0
 + dref div bb vctrl ck vdd 0 krest_top
 
 * reference: a square wave through two of the kit's inverters

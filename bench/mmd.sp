@@ -50,7 +50,8 @@ Xbias en ref vbr vdd vss bias
 Vvbr vbr 0 0.15
 Vctrl vctrl 0 {vdd}
 Vvtr vtr 0 {0.45*vdd}
-Xvb vctrl vbr vtr ivn ivp fvn fvp vbc vss vdd vss vco_bias
+* split code sc[4:0] = 14, the reset code (k 0.115)
+Xvb vctrl vbr vtr ivn ivp fvn fvp vbc vss vss vdd vdd vdd vss vdd vss vco_bias
 * band 0: every bank bit low
 Xring ivn ivp fvn fvp vss vss vss vss ckr vdd vss ring_vco
 Cckr ckr vss 1f

@@ -76,8 +76,9 @@ def supply_deck(ctx, name, params):
 
 def supply_transfers(ctx):
     """The supply line's inputs: the ring's step (no tone), the split's .ac, both paths."""
-    log("supply: the ring's 10 mV step and the bias's .ac (bench/supply.sp, no tone)")
-    ring = supply_deck(ctx, "supply", {"ttone": "1", "tstop": "80n"})
+    log("supply: the ring's 10 mV step and the bias's .ac at the reset code "
+        "(bench/supply.sp, no tone)")
+    ring = supply_deck(ctx, "supply", {"ttone": "1", "tstop": "80n", "twocodes": "0"})
     ac = sim.read_wrdata(Path(ctx.dir) / "supply_ac.txt")
     log("supply: the reference and divider paths (bench/supply_paths.sp)")
     paths = supply_deck(ctx, "supply_paths", {})
@@ -164,7 +165,7 @@ def passives(ctx):
     if key not in PASSIVES:
         log_text = ctx.run_deck("model_passives", "model_passives")
         got = {k: float(v) for k, v in SUPPLY_FIGURE.findall(log_text)}
-        missing = {"lpf_r", "lpf_c1", "lpf_c2", "bias_r", "bias_cn", "bias_cns",
+        missing = {"lpf_r", "lpf_c1", "lpf_c2", "bias_r", "bias_cn", "bias_cns", "bias_cseg",
                    "track_c"} - set(got)
         if missing:
             raise sim.SimError(f"model_passives: no {', '.join(sorted(missing))} printed")
@@ -488,9 +489,10 @@ def fine_pole(ctx, vbr, band_code, vctrl):
 
 
 def vco_bias_filter_tau(ctx):
-    """The main filter's time constant (s): the R into ivn times the C on ivn."""
+    """The main filter's time constant (s): the R into ivn times the C on ivn, the split's
+    segments included."""
     p = passives(ctx)
-    return p["bias_r"] * (0.0 + p["bias_cn"] + p["bias_cns"])
+    return p["bias_r"] * (p["bias_cn"] + p["bias_cns"] + p["bias_cseg"])
 
 
 # ---- the model's runs

@@ -15,7 +15,8 @@ Vb0 b0 0 {vdd*(floor(band/1)-2*floor(band/2))}
 Vb1 b1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 Vb2 b2 0 {vdd*(floor(band/4)-2*floor(band/8))}
 Vb3 b3 0 {vdd*(floor(band/8)-2*floor(band/16))}
-Xvb vctrl vbr vtr ivn ivp fvn fvp vbc fast vdd vss vco_bias
+* split code sc[4:0] = 14, the reset code (k 0.115)
+Xvb vctrl vbr vtr ivn ivp fvn fvp vbc fast vss vdd vdd vdd vss vdd vss vco_bias
 Xring ivn ivp fvn fvp b0 b1 b2 b3 ck vdd vss ring_vco
 Cck ck vss 1f
 

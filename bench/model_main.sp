@@ -7,7 +7,8 @@ Vvbr vbr 0 {vbr}
 Vctrl vctrl 0 {vdd/2}
 Vvtr vtr 0 {vdd/2}
 Vfast fast 0 0
-Xvb vctrl vbr vtr ivn ivp fvn fvp vbc fast vdd vss vco_bias
+* split code sc[4:0] = 14, the reset code (k 0.115)
+Xvb vctrl vbr vtr ivn ivp fvn fvp vbc fast vss vdd vdd vdd vss vdd vss vco_bias
 
 * vtr over its whole range
 .dc Vvtr 0 {vdd} 0.005

@@ -3,16 +3,27 @@
 .param ttone=80n
 .param ftone=1e8
 .param tstop=180n
+* split code of the first run (the reset code) and whether a second run goes to the zero
+.param code=14
+.param twocodes=1
+* the pushing's slope per code step for the second run's guess (/V): G about 9 ... 16 /V per
+* unit of k, 0.0035 of k a code
+.param slope=0.045
 .csparam tstep={tstep}
 .csparam ttone={ttone}
 .csparam tstop={tstop}
 .csparam vnom={vdd}
+.csparam code={code}
+.csparam twocodes={twocodes}
+.csparam slope={slope}
 
-* supply: 10 mV step, then a 10 mV tone, both off while the bias settles
+* supply: 10 mV step, then a 10 mV tone, both off while the bias settles; the tone off in
+* the second code's run
 Vson son 0 dc 0
 Vsstep sstep 0 pwl(0 0 {tstep} 0 {tstep+10p} 1)
 Vstone stone 0 sin(0 1 {ftone} {ttone})
-Bsup vb 0 v = {vdd} + 0.01*v(son)*(v(sstep) + v(stone))
+Vtoneon toneon 0 dc 1
+Bsup vb 0 v = {vdd} + 0.01*v(son)*(v(sstep) + v(toneon)*v(stone))
 Vdd vdd vb dc 0 ac 1
 
 * held references: vctrl, vbr and vtr on their capacitors to vss, set after the bias settles
@@ -23,6 +34,11 @@ Vb0 b0 0 0
 Vb1 b1 0 0
 Vb2 b2 0 {vdd}
 Vb3 b3 0 0
+Vsc0 sc0 0 0
+Vsc1 sc1 0 0
+Vsc2 sc2 0 0
+Vsc3 sc3 0 0
+Vsc4 sc4 0 0
 
 * ring reference: the bias cell on its own node, read by the first run
 Vref ref 0 pulse(0 {vdd} 1n 20p 20p {2n-20p} 4n)
@@ -30,7 +46,7 @@ Ven en 0 {vdd}
 Xbias en ref vbb vdd 0 bias
 
 * ring and its bias, band 4
-Xvb vctrl vbr vtr ivn ivp fvn fvp vbc 0 vdd 0 vco_bias
+Xvb vctrl vbr vtr ivn ivp fvn fvp vbc 0 sc0 sc1 sc2 sc3 sc4 vdd 0 vco_bias
 Xring ivn ivp fvn fvp b0 b1 b2 b3 ck vdd 0 ring_vco
 Xob ck ob vdd 0 outbuf
 Cob ob 0 2f
@@ -55,6 +71,19 @@ meas tran vbias avg v(vbb) from=64n to=80n
 alter vvbr dc = $&vbias
 let vc = $&vnom/2
 alter vctrl dc = $&vc
+
+* split code of the first run
+let c1 = $&code
+let b0 = $&vnom*(c1 - 2*floor(c1/2))
+let b1 = $&vnom*(floor(c1/2) - 2*floor(c1/4))
+let b2 = $&vnom*(floor(c1/4) - 2*floor(c1/8))
+let b3 = $&vnom*(floor(c1/8) - 2*floor(c1/16))
+let b4 = $&vnom*(floor(c1/16) - 2*floor(c1/32))
+alter vsc0 dc = $&b0
+alter vsc1 dc = $&b1
+alter vsc2 dc = $&b2
+alter vsc3 dc = $&b3
+alter vsc4 dc = $&b4
 
 * step and tone
 set vbias_v = $&vbias
@@ -84,6 +113,15 @@ let kvdd_rel = (f_after/f_before - 1)/0.01
 let f_ring_ghz = f_before/1e9
 print kvdd_rel f_ring_ghz
 echo "vbr_held = $vbias_v"
+
+* second code: the first's pushing over the slope guess, a step at least, within 0 ... 31
+let c2 = floor($&code - kvdd_rel/$&slope + 0.5)
+if c2 eq $&code
+  let c2 = $&code - 1 + 2*(kvdd_rel lt 0)
+end
+let c2 = c2*(c2 ge 0)*(c2 le 31) + 31*(c2 gt 31)
+set code_2 = "$&c2"
+set kvdd_1 = "$&kvdd_rel"
 set wr_singlescale
 set wr_vecnames
 wrdata supply_tran.txt v(ck) v(vdd)
@@ -105,5 +143,55 @@ meas ac main_p_100m find gate_p at=1e8
 meas ac fine_n_1m find gate_fn at=1e6
 meas ac fine_p_1m find gate_fp at=1e6
 wrdata supply_ac.txt gate_n gate_p gate_fn gate_fp
+
+* second code, no tone
+if twocodes eq 1
+let c2 = $code_2
+let b0 = $&vnom*(c2 - 2*floor(c2/2))
+let b1 = $&vnom*(floor(c2/2) - 2*floor(c2/4))
+let b2 = $&vnom*(floor(c2/4) - 2*floor(c2/8))
+let b3 = $&vnom*(floor(c2/8) - 2*floor(c2/16))
+let b4 = $&vnom*(floor(c2/16) - 2*floor(c2/32))
+alter vsc0 dc = $&b0
+alter vsc1 dc = $&b1
+alter vsc2 dc = $&b2
+alter vsc3 dc = $&b3
+alter vsc4 dc = $&b4
+alter vtoneon dc = 0
+let tstop2 = $&tstep + 65n
+tran 3p $&tstop2 0 3p
+
+* mean ring frequency before and after the step, as in the first run
+let vh0 = $&vnom/2
+let vh1 = ($&vnom + 0.01)/2
+let ta = $&tstep + 5n
+let te = $&tstep + 60n
+meas tran sb0 when v(ck)=$&vh0 rise=1 td=5n
+meas tran sb1 when v(ck)=$&vh0 rise=11 td=5n
+let mb = floor(($&tstep - sb0)/((sb1 - sb0)/10)) - 1
+let jb = mb + 1
+meas tran sbn when v(ck)=$&vh0 rise=$&jb td=5n
+let g_before = mb/(sbn - sb0)
+meas tran sa0 when v(ck)=$&vh1 rise=1 td=$&ta
+meas tran sa1 when v(ck)=$&vh1 rise=11 td=$&ta
+let ma = floor((te - sa0)/((sa1 - sa0)/10)) - 1
+let ja = ma + 1
+meas tran san when v(ck)=$&vh1 rise=$&ja td=$&ta
+let g_after = ma/(san - sa0)
+let kvdd_rel_2 = (g_after/g_before - 1)/0.01
+
+* zero of the pushing on the line through both codes, and the pushing at the nearest code
+let c1 = $&code
+let c2 = $code_2
+let kvdd_rel = $kvdd_1
+let sc_first = c1
+let sc_second = c2
+let sc_zero = c1 - kvdd_rel*(c2 - c1)/(kvdd_rel_2 - kvdd_rel)
+let sc_nearest = floor(sc_zero + 0.5)
+let sc_nearest = sc_nearest*(sc_nearest ge 0)*(sc_nearest le 31) + 31*(sc_nearest gt 31)
+let kvdd_rel_nearest = kvdd_rel + (kvdd_rel_2 - kvdd_rel)*(sc_nearest - c1)/(c2 - c1)
+let sc_measured = (sc_nearest eq c1) + (sc_nearest eq c2)
+print kvdd_rel_2 sc_first sc_second sc_zero sc_nearest kvdd_rel_nearest sc_measured
+end
 .endc
 .end

@@ -1,7 +1,7 @@
 * krest_top: the analog top of KREST
 .subckt krest_top ref_in clk_out en bfast hold
 + p0 p1 p2 p3 d0 d1 d2 d3 d4 d5 d6 d7 d8 b0 b1 b2 b3
-+ trim0 trim1 trim2 trim3 trim4 trim5 preset
++ trim0 trim1 trim2 trim3 trim4 trim5 preset sc0 sc1 sc2 sc3 sc4
 + dref div bb vctrl ck vdd vss
 xbias  en ref_in vbr vdd vss bias
 xpulse ref_in refp vdd vss pulse
@@ -10,7 +10,7 @@ xpfd   dref div up upb dn dnb vdd vss pfd
 xcp    up upb dn dnb vbc trim0 trim1 trim2 trim3 trim4 trim5 preset vctrl vdd vss cp
 xlpf   vctrl vdd vss lpf
 xtrack vctrl hold vtr vdd vss track
-xvb    vctrl vbr vtr ivn ivp fvn fvp vbc bfast vdd vss vco_bias
+xvb    vctrl vbr vtr ivn ivp fvn fvp vbc bfast sc0 sc1 sc2 sc3 sc4 vdd vss vco_bias
 xring  ivn ivp fvn fvp b0 b1 b2 b3 ck vdd vss ring_vco
 xmmd   ck p0 p1 p2 p3 div vdd vss mmd
 xbbpd  div dref bb vdd vss bbpd

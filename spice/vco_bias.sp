@@ -1,5 +1,5 @@
 * vco_bias: the ring's starver bias, main and fine paths
-.subckt vco_bias vctrl vbr vtr ivn ivp fvn fvp vbc fast vdd vss
+.subckt vco_bias vctrl vbr vtr ivn ivp fvn fvp vbc fast sc0 sc1 sc2 sc3 sc4 vdd vss
 
 * main current: fixed part and track pair, both copies of vbr
 Cg   vbr vss {15e-12*cfac}                     $ with bias's 5 pF: vbr's 250 MHz ripple /4, so the
@@ -26,14 +26,65 @@ Ngb  vdn vdd yb vss nmos_slvt nfin=16 l=20n    $   so both run at one current de
 Ngc  vdp vdd yc vss nmos_slvt nfin=16 l=20n
 Ngd  vdp vss yd vdd pmos_slvt nfin=16 l=20n
 
-* main filter: 53 kOhm and 300 pF a gate, pole 10 kHz; above it 11.5 % of each gate's
+* main filter: 53 kOhm and 300 pF a gate, pole 10 kHz; above it a share k of each gate's
 * capacitor sits on the opposite rail, so the starvers' current rises with vdd as the swing does
 Rfn  vdn ivn {53e3*rfac}                       $ its noise at the gate falls as 1/sqrt(C)
-Cn   ivn vss {265.5e-12*cfac}
-Cns  ivn vdd {34.5e-12*cfac}                   $ split: cancels Kvdd/f at each corner's own temperature
+Cn   ivn vss {246e-12*cfac}                    $ 300 pF less the split's 18 and the segments' 36
+Cns  ivn vdd {18e-12*cfac}                     $ fixed split, k = 0.06 at code 0
 Rfp  vdp ivp {53e3*rfac}
-Cp   ivp vdd {265.5e-12*cfac}                  $ to vdd: the headers' gate follows the supply
-Cps  ivp vss {34.5e-12*cfac}                   $ split, as Cns
+Cp   ivp vdd {246e-12*cfac}                    $ to vdd: the headers' gate follows the supply
+Cps  ivp vss {18e-12*cfac}                     $ fixed split, as Cns
+
+* split segments, code sc[4:0], 14 at reset (k 0.115): 31 units of 1.16 pF, k 0.06 ... 0.18.
+* A plate moves between vss and av, both at 0 V DC, so a code step moves no charge onto the
+* gates; av follows vdd above 530 Hz, far under the gate filter's pole
+Cav  av vdd {300e-12*cfac}                     $ 8x the 36 pF it carries: av at ~0.9 of vdd's ripple
+Rav  av vss {1e6*rfac}                         $ DC at 0 V; 530 Hz with Cav
+Csn0 ivn pn0 {1.1613e-12*cfac}                 $ unit: 36 pF / 31
+Csn1 ivn pn1 {2.3226e-12*cfac}
+Csn2 ivn pn2 {4.6452e-12*cfac}
+Csn3 ivn pn3 {9.2903e-12*cfac}
+Csn4 ivn pn4 {18.5806e-12*cfac}
+Csp0 ivp pp0 {1.1613e-12*cfac}
+Csp1 ivp pp1 {2.3226e-12*cfac}
+Csp2 ivp pp2 {4.6452e-12*cfac}
+Csp3 ivp pp3 {9.2903e-12*cfac}
+Csp4 ivp pp4 {18.5806e-12*cfac}
+
+* footers' plates on av while their bit is high, headers' plates on vss
+Nan0 pn0 sc0 av vss nmos_slvt nfin=16 l=20n    $ 16 fins a unit: plate RC 0.45 ns at 125 C,
+Nan1 pn1 sc1 av vss nmos_slvt nfin=32 l=20n    $   flat to past 100 MHz
+Nan2 pn2 sc2 av vss nmos_slvt nfin=64 l=20n
+Nan3 pn3 sc3 av vss nmos_slvt nfin=128 l=20n
+Nan4 pn4 sc4 av vss nmos_slvt nfin=256 l=20n
+Nbn0 pn0 scb0 vss vss nmos_slvt nfin=16 l=20n
+Nbn1 pn1 scb1 vss vss nmos_slvt nfin=32 l=20n
+Nbn2 pn2 scb2 vss vss nmos_slvt nfin=64 l=20n
+Nbn3 pn3 scb3 vss vss nmos_slvt nfin=128 l=20n
+Nbn4 pn4 scb4 vss vss nmos_slvt nfin=256 l=20n
+Nap0 pp0 scb0 av vss nmos_slvt nfin=16 l=20n
+Nap1 pp1 scb1 av vss nmos_slvt nfin=32 l=20n
+Nap2 pp2 scb2 av vss nmos_slvt nfin=64 l=20n
+Nap3 pp3 scb3 av vss nmos_slvt nfin=128 l=20n
+Nap4 pp4 scb4 av vss nmos_slvt nfin=256 l=20n
+Nbp0 pp0 sc0 vss vss nmos_slvt nfin=16 l=20n
+Nbp1 pp1 sc1 vss vss nmos_slvt nfin=32 l=20n
+Nbp2 pp2 sc2 vss vss nmos_slvt nfin=64 l=20n
+Nbp3 pp3 sc3 vss vss nmos_slvt nfin=128 l=20n
+Nbp4 pp4 sc4 vss vss nmos_slvt nfin=256 l=20n
+
+* code complements
+Nci0 scb0 sc0 vdd vdd pmos_lvt nfin=4 l=20n    $ 32 to 512 switch fins: edges well under 1 ns
+Ncj0 scb0 sc0 vss vss nmos_lvt nfin=4 l=20n
+Nci1 scb1 sc1 vdd vdd pmos_lvt nfin=4 l=20n
+Ncj1 scb1 sc1 vss vss nmos_lvt nfin=4 l=20n
+Nci2 scb2 sc2 vdd vdd pmos_lvt nfin=4 l=20n
+Ncj2 scb2 sc2 vss vss nmos_lvt nfin=4 l=20n
+Nci3 scb3 sc3 vdd vdd pmos_lvt nfin=4 l=20n
+Ncj3 scb3 sc3 vss vss nmos_lvt nfin=4 l=20n
+Nci4 scb4 sc4 vdd vdd pmos_lvt nfin=4 l=20n
+Ncj4 scb4 sc4 vss vss nmos_lvt nfin=4 l=20n
+
 Nsn  vdn fast ivn vss nmos_slvt nfin=256 l=20n $ bypass while fast is high: with 1/4 of the
 *                                                diode's 1/gm, 300 pF settle in ~0.1 us at ss
 Nsp  vdp fast ivp vss nmos_slvt nfin=256 l=20n $ both on fast itself: they open before the boost stops
@@ -83,4 +134,20 @@ Cw_xb   xb   vss {0.15e-15*wires}
 Cw_xc   xc   vss {0.15e-15*wires}
 Cw_xd   xd   vss {0.15e-15*wires}
 Cw_vr   vr   vss {0.15e-15*wires}
+Cw_av   av   vss {0.15e-15*wires}
+Cw_pn0  pn0  vss {0.15e-15*wires}
+Cw_pn1  pn1  vss {0.15e-15*wires}
+Cw_pn2  pn2  vss {0.15e-15*wires}
+Cw_pn3  pn3  vss {0.15e-15*wires}
+Cw_pn4  pn4  vss {0.15e-15*wires}
+Cw_pp0  pp0  vss {0.15e-15*wires}
+Cw_pp1  pp1  vss {0.15e-15*wires}
+Cw_pp2  pp2  vss {0.15e-15*wires}
+Cw_pp3  pp3  vss {0.15e-15*wires}
+Cw_pp4  pp4  vss {0.15e-15*wires}
+Cw_scb0 scb0 vss {0.15e-15*wires}
+Cw_scb1 scb1 vss {0.15e-15*wires}
+Cw_scb2 scb2 vss {0.15e-15*wires}
+Cw_scb3 scb3 vss {0.15e-15*wires}
+Cw_scb4 scb4 vss {0.15e-15*wires}
 .ends vco_bias

@@ -328,8 +328,8 @@ and its 80 pF 7 %. `make area` on commit edf50fa's tree, with the die of the flo
 
 On a fresh machine of this project's kind (Debian with the tools below on PATH):
 
-- `make datasheet` installs the packages in `requirements.txt`, runs the band, isf, model, loop,
-  logic, flow and supply benches at the typical corner through `signoff sim` (the
+- `make datasheet` installs the packages in `requirements.txt` into `build/venv`, runs the
+  band, isf, model, loop, logic, flow and supply benches at the typical corner through `signoff sim` (the
   model bench fits the real-number model and runs it), then draws the plots in `doc/img/` and
   writes the typical corner's figures in `doc/runs/` (results_tt.md and one file a run).
 - `make test` runs the tests of the measurement code, the model and the logic, then
@@ -347,5 +347,7 @@ supply tones, the area) are listed with the [benches](doc/design.md#other-target
 - Icarus Verilog 13 (the logic, the models, the RTL tests), Verilator (lint), Yosys.
 - OpenROAD flow scripts (ORFS) in `$FLOW_HOME` with its asap7 platform, OpenROAD and Yosys with
   `read_slang`, for the logic's layout (`flow/`).
-- Python 3.11 with numpy, scipy, matplotlib and pytest, installed by the make targets and by
-  `.ci/run` from `requirements.txt`.
+- Python 3.11 or later with its `venv` module. The make targets create a virtual environment in
+  `build/venv`, install numpy, scipy, matplotlib and pytest there from `requirements.txt`, and
+  put it first on PATH for every target and bench, so the operating system's own Python (which
+  refuses pip) can stand first on your PATH.

@@ -1040,6 +1040,14 @@ at f45d22e). The standalone checks ran to exit 0; two of their figures fall outs
   ISF, power and jitter were not measured (the isf bench's noise deck names the landed
   switches' fins, so it stops on the copy).
 
+- The split in segments (plan revision 5), built: a fixed 18 pF a gate and five binary
+  segments of 36 pF in all, switched between `av` (300 pF to vdd, 1 MΩ to vss) and vss, code
+  14 at reset. The supply bench's first try of its second code stopped after the `.ac`: the
+  control section read `<` and `>` in `let` lines as redirections (a file named `31)` appeared
+  in the run folder), and the vectors that `let` had made in the transient's plot were gone once
+  the `.ac` had made its own. Fix: the comparisons written `lt`, `ge`, `le`, `gt` and `eq`, and
+  the second code and the first pushing carried across the analyses in `set` variables.
+
 ## The benches as decks (`bench/*.sp`)
 
 The block benches became ngspice decks in `bench/`, and the Python that stays (model, loop,

@@ -47,7 +47,7 @@ pending:
 	@echo "== signoff/pending: what is not met or not built yet =="
 	@cat signoff/pending
 
-# every run folder, and the results the benches share (build/shared)
+# every run folder
 clean:
 	rm -rf build
 

@@ -136,18 +136,7 @@ def tune(ctx, f_hz):
     """(band, vctrl, f_measured) at CTX's corner: the band whose mid-window frequency is nearest
     F_HZ and the vctrl that gives F_HZ in it (interpolated on a parabola through the window ends
     and middle, checked by a run, and refined by at most two Newton steps to within 0.02 %).
-    CTX's netlist must hold ring_vco, vco_bias and bias. About 10-14 CPU-s, made once for all
-    the benches at the corner (sim.shared)."""
-    found, folder = sim.shared(ctx, "tune", TUNE_CELLS, (float(f_hz),), lambda: _tune(ctx, f_hz))
-    if folder != str(ctx.dir):
-        print(f"tune: {f_hz / 1e9:g} GHz as tuned in {folder}", file=sys.stderr)
-    return found
-
-
-TUNE_CELLS = ["bias", "vco_bias", "ring_vco"]     # what band_bias.sp and band_ring.sp hold
-
-
-def _tune(ctx, f_hz):
+    CTX's netlist must hold ring_vco, vco_bias and bias. About 10-14 CPU-s."""
     vdd = ctx.vdd
     lo, hi = EDGE, vdd - EDGE
     mid = (lo + hi) / 2

@@ -2,7 +2,7 @@
 
 import re
 import sys
-from dataclasses import asdict, dataclass, field
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -579,16 +579,8 @@ def combine(setup, gamma, grid, ref):
 
 def ring_noise(ctx, f_hz=F_TARGET, check=True):
     """The ring's phase-noise terms at CTX's corner (RingNoise, ISF estimates). CTX's netlist
-    holds ring_vco, vco_bias, bias and track. About 5 CPU-min, made once for all the benches at
-    the corner (sim.shared): the isf bench and the model's noise budget."""
-    found, folder = sim.shared(ctx, "ring_noise", CELLS, (float(f_hz), bool(check)),
-                               lambda: asdict(_ring_noise(ctx, f_hz, check)))
-    if folder != str(ctx.dir):
-        log(f"isf: ring noise at {f_hz / 1e9:g} GHz as measured in {folder}")
-    return RingNoise(**found)
-
-
-def _ring_noise(ctx, f_hz, check):
+    holds ring_vco, vco_bias, bias and track. About 5 CPU-min; the isf bench and the model's
+    noise budget each run it."""
     setup = operating_point(ctx, f_hz)
     gamma, grid, ref, linear = measure_isf(setup, check)
     period, power, q_max = ref[2], ref[3], ref[4]

@@ -207,16 +207,7 @@ def pump_at_start(ctx, vctrl):
 
 def pump_mean(ctx, vctrl):
     """The pump's mean current (A) at VCTRL, from the charge at dt = ±20 ps, both runs from a
-    PUMP_MEAN_PRE-cycle settling run; made once for the model and loopgain benches at the
-    corner (sim.shared)."""
-    found, folder = sim.shared(ctx, "pump_mean", ["pfd", "cp"], (float(vctrl),),
-                               lambda: _pump_mean(ctx, vctrl))
-    if folder != str(ctx.dir):
-        log(f"pump: mean current at {vctrl:.3f} V as measured in {folder}")
-    return found
-
-
-def _pump_mean(ctx, vctrl):
+    PUMP_MEAN_PRE-cycle settling run."""
     q = [check_pump.charge(ctx, dt, vctrl, pre=PUMP_MEAN_PRE)[0] for dt in (-20e-12, 20e-12)]
     return (q[1] - q[0]) / 40e-12
 

@@ -1,9 +1,6 @@
 """Running ngspice for the KREST benches."""
 
-import fcntl
-import hashlib
 import os
-import pickle
 import re
 import resource
 import subprocess
@@ -17,7 +14,6 @@ BENCH = ROOT / "bench"
 LIMITS = ROOT / "signoff" / "krest.limits.toml"
 MODEL_FILE = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 KIT_LIBRARY = "asap7/netlist/asap7sc7p5t_28_R.cdl"
-SHARED = ROOT / "build" / "shared"  # results that several benches at one corner use
 RUNS_CPU = "runs_cpu.txt"          # each ngspice run's tag and CPU seconds, in run order
 # Lines of an ngspice log that void a run. A "singular matrix" warning during the operating
 # point's gmin or source stepping is not among them: ngspice goes on to the next method, and
@@ -100,65 +96,6 @@ class Sim:
         (ASAP7 can abort with exit code 0) fails here.
         """
         return read_wrdata(self.dir / f"{name}.txt", tstop)
-
-
-def cell_text(netlist, names):
-    """The text of the subcircuits NAMES in NETLIST, in that order."""
-    text = Path(netlist).read_text()
-    out = []
-    for name in names:
-        body = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends", text, re.M | re.S | re.I)
-        if body is None:
-            raise SimError(f"{netlist}: no subcircuit {name}")
-        out.append(body.group(0))
-    return "\n".join(out)
-
-
-_SOURCES = []
-
-
-def _sources_digest():
-    """A digest of every file under bench/: the decks and the code that runs them."""
-    if not _SOURCES:
-        h = hashlib.sha256()
-        for path in sorted(BENCH.rglob("*")):
-            if path.is_file() and "__pycache__" not in path.parts:
-                h.update(str(path.relative_to(BENCH)).encode() + b"\0" + path.read_bytes() + b"\0")
-        _SOURCES.append(h.hexdigest())
-    return _SOURCES[0]
-
-
-def shared(ctx, name, cells, args, make):
-    """MAKE()'s result, made once for all the benches at CTX's corner: (result, the run folder
-    that made it). It is kept in build/shared under a key of NAME and ARGS, the corner's header
-    (temperature, parameters, and the model files it includes, by size and time), the
-    simulator's start-up lines, the text of the subcircuits CELLS in CTX's netlist and every
-    file under bench/; a bench that asks for a key being made waits for it. MAKE must depend
-    on nothing else."""
-    init = Path(ctx.env.get("SPICE_USERINIT_DIR", ctx.dir)) / ".spiceinit"
-    init_lines = [ln for ln in (init.read_text().splitlines() if init.exists() else [])
-                  if "sourcepath" not in ln]
-    header = ctx.header.read_text()
-    models = [f"{f} {f.stat().st_size} {f.stat().st_mtime_ns}" for f in
-              (Path(m) for m in re.findall(r"^\.(?:include|lib)\s+(\S+)", header, re.M | re.I))
-              if f.is_file()]
-    h = hashlib.sha256()
-    for part in (name, repr(args), ctx.corner, ctx.process, repr(ctx.vdd), repr(ctx.temp),
-                 repr(sorted(ctx.params.items())), header, "\n".join(models), "\n".join(init_lines),
-                 cell_text(ctx.netlist, cells), _sources_digest()):
-        h.update(part.encode() + b"\0")
-    SHARED.mkdir(parents=True, exist_ok=True)
-    path = SHARED / f"{name}_{ctx.corner}_{h.hexdigest()[:24]}.pkl"
-    with open(path.with_suffix(".lock"), "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if path.exists():
-            kept = pickle.loads(path.read_bytes())
-            return kept["result"], kept["folder"]
-        result = make()
-        tmp = path.with_suffix(".tmp")
-        tmp.write_bytes(pickle.dumps({"result": result, "folder": str(ctx.dir)}))
-        os.replace(tmp, path)
-        return result, str(ctx.dir)
 
 
 def fill(deck, **params):

@@ -240,4 +240,4 @@ A figure from "the clean-clone rehearsal of ``.ci/run``" comes from the rehearsa
      - medium
      - The places listed for the run's cost saved too little, and the layout fault's routed flow (about 21 CPU-min) was not listed. Fix: budget as a ratio ≤ 155 to the frozen CPU reference; the layout fault caught before routing.
      - ``doc/runs/cpu.md`` from a clean-clone rehearsal: the ratio and the wall time.
-     - Open. The layout fault is caught after clock-tree synthesis (3.6 CPU-min). The benches share the ring's ISF, the tuning and the pump's mean current at a corner, and the transistor check's early run reads the late run's probe slice (``notes/failures.md``). The clean-clone rehearsal of ``.ci/run`` on commit 1ef53f8 took 230.1 CPU-min, 177.2 times ``reference_cpu_s`` (77.9 CPU-s alone on the same machine) against 155, and 2447 s on 8 cores against 35 minutes (``doc/runs/cpu.md``; ``dr32`` on ``signoff/pending``).
+     - Open. The layout fault is caught after clock-tree synthesis (3.6 CPU-min). The transistor check's early run reads the late run's probe slice (``notes/failures.md``); since DR-42 every bench runs the ring's ISF, the tuning and the pump's mean current that it needs itself, an estimated 22 CPU-min more than the rehearsal below. The clean-clone rehearsal of ``.ci/run`` on commit 1ef53f8 took 230.1 CPU-min, 177.2 times ``reference_cpu_s`` (77.9 CPU-s alone on the same machine) against 155, and 2447 s on 8 cores against 35 minutes (``doc/runs/cpu.md``; ``dr32`` on ``signoff/pending``).

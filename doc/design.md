@@ -537,13 +537,10 @@ left to the budget's bias line.
 0.70 V 25 °C, ss 0.665 V 125 °C with R and C at 1.2×, ff 0.735 V −40 °C with R and C at 0.8×),
 and the band and divider rows at −40 and 125 °C at each. Every bench runs ngspice on one thread
 with fixed seeds and judges counts rather than seconds. Each bench measures what it needs in its
-own run folder, but for three results that several benches at one corner use, made once by the
-first bench that needs them (`sim.shared`): the ring's ISF and device noise (isf and model), the
-tuning to a frequency (isf, loop, loopgain) and the pump's mean current at a vctrl (model,
-loopgain). They are kept in `build/shared` under a key of the corner's header and model files,
-the text of the cells they simulate and every file in `bench/`, so a change to any of these
-makes them again, and a bench that asks for one being made waits for it; `make clean` empties
-it. Each run folder lists its ngspice runs and their CPU seconds in `runs_cpu.txt`.
+own run folder, and benches share no results (DR-42): the ring's ISF and device noise are run
+by both the isf and the model bench, the tuning to a frequency by the isf, loop and loopgain
+benches, and the pump's mean current at a vctrl by the model and loopgain benches, each in its
+own folder. Each run folder lists its ngspice runs and their CPU seconds in `runs_cpu.txt`.
 
 Every deck is a file in `bench/`. The block benches mmd, dtc_edge, bias_start, outbuf and supply
 are decks that `signoff sim` runs as they stand, each with a post script where a figure needs
@@ -849,14 +846,18 @@ their CPU there against the reference's 1.36, so a ratio moves by some 10 % betw
 What the run's cost took off, each cut kept only where every row's figure moved by less than
 0.5 % (0.01 ps or 0.01 codes for a figure near zero) and no verdict changed, and recorded with
 its figures before and after in the failure notes: the layout fault's flow stops after
-clock-tree synthesis; the benches at a corner share the ring's ISF (the model's jitter moved by
-up to 0.33 %), the tuning and the pump's mean current (`build/shared`, above), which takes the
-loop filter's fault from 2.9 to 0.3 CPU-min and the model bench from 39.8 to 30.9 times
-`reference_cpu_s`; the transistor check's early run reads the late run's probe slice. What is left is
-the work each row needs: the loop's settling run (31.0 CPU-min over the three corners, 205 201
-time points at its 4 ps maximum step, which it needs to run at all) and its three ten-cycle
-checks (23.7), the flow's detailed routing (about 60 % of the flow), the DTC's 17 mismatch
-copies (18.8) and the model's pump and supply decks.
+clock-tree synthesis, and the transistor check's early run reads the late run's probe slice.
+Since DR-42 every bench runs the ring's ISF, the tuning and the pump's mean current that it needs
+itself, a bench's figure coming from its own runs; the isf, band and loopgain benches print the
+same figures at tt as before it. At the rehearsal's CPU that costs the model bench the ring's
+ISF (the isf bench's 4.9 to 5.5 CPU-min a corner), the loop bench its tuning at every corner
+(about 14 CPU-s), and at tt the loopgain bench and the loop filter's fault their tuning
+(14 CPU-s a frequency) and the pump's mean current (54 CPU-s a vctrl): an estimated 22 CPU-min
+more than the rehearsal, 17 on the ratio. What is left is the work each row needs: the loop's
+settling run (31.0 CPU-min over the three corners, 205 201 time points at its 4 ps maximum step,
+which it needs to run at all) and its three ten-cycle checks (23.7), the flow's detailed routing
+(about 60 % of the flow), the DTC's 17 mismatch copies (18.8), the model's pump and supply decks
+and the ring's ISF twice.
 
 ### Measurement code
 
@@ -882,7 +883,7 @@ linear loop.
 | `make supply-tones CORNER=tt` | the supply deck with tones at 1, 3, 10 and 30 MHz, one period each, against the model's k(f) from the step and the `.ac` (DR-32), recorded in `doc/runs/supply_tones_CORNER.txt`; about 15 CPU-min |
 | `make supply-jitter -j 6` | at each corner at −40 and 125 °C: the model fitted at the point, its cold lock, spur run and noise budget at 6.0625 GHz, and the supply line (Kvdd/f, both paths, the jitter of 1 mV rms white on vdd and the worst tone per mV rms), recorded in `doc/runs/supply_jitter_CORNER_TEMP.txt`; about 15 CPU-min a point |
 | `make area` | the area estimate by block from `spice/` and the flow's record, written to [doc/runs/area.md](runs/area.md) |
-| `make clean` | removes `build/`: every run folder and the results the benches share |
+| `make clean` | removes `build/`: every run folder |
 | `make check-blocks` | the design review's block cases and the outbuf bench at every corner, the pump check at every corner, the bang-bang flop check at tt |
 
 ## Area

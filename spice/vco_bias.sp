@@ -29,30 +29,32 @@ Ngd  vdp vss yd vdd pmos_slvt nfin=16 l=20n
 * main filter: 53 kOhm and 300 pF a gate, pole 10 kHz; above it a share k of each gate's
 * capacitor sits on the opposite rail, so the starvers' current rises with vdd as the swing does
 Rfn  vdn ivn {53e3*rfac}                       $ its noise at the gate falls as 1/sqrt(C)
-Cn   ivn vss {246e-12*cfac}                    $ 300 pF less the split's 18 and the segments' 36
-Cns  ivn vdd {18e-12*cfac}                     $ fixed split, k = 0.06 at code 0
+Cn   ivn vss {239.3e-12*cfac}                  $ 300 pF less the split's 16.4 and the segments' 44.3
+Cns  ivn vdd {16.4e-12*cfac}                   $ fixed split: the code's range starts here
 Rfp  vdp ivp {53e3*rfac}
-Cp   ivp vdd {246e-12*cfac}                    $ to vdd: the headers' gate follows the supply
-Cps  ivp vss {18e-12*cfac}                     $ fixed split, as Cns
+Cp   ivp vdd {239.3e-12*cfac}                  $ to vdd: the headers' gate follows the supply
+Cps  ivp vss {16.4e-12*cfac}                   $ fixed split, as Cns
 
-* split segments, code sc[4:0], 14 at reset (k 0.115): 31 units of 1.16 pF, k 0.06 ... 0.18.
+* split segments, code sc[4:0]: 31 units of 1.43 pF, the gates' mean k 0.065 ... 0.19; the reset
+* code 14 cancels the pushing where the fixed split of k 0.115 did.
 * A plate moves between vss and av, both at 0 V DC, so a code step moves no charge onto the
-* gates; av follows vdd above 530 Hz, far under the gate filter's pole
-Cav  av vdd {300e-12*cfac}                     $ 8x the 36 pF it carries: av at ~0.9 of vdd's ripple
-Rav  av vss {1e6*rfac}                         $ DC at 0 V; 530 Hz with Cav
-Csn0 ivn pn0 {1.1613e-12*cfac}                 $ unit: 36 pF / 31
-Csn1 ivn pn1 {2.3226e-12*cfac}
-Csn2 ivn pn2 {4.6452e-12*cfac}
-Csn3 ivn pn3 {9.2903e-12*cfac}
-Csn4 ivn pn4 {18.5806e-12*cfac}
-Csp0 ivp pp0 {1.1613e-12*cfac}
-Csp1 ivp pp1 {2.3226e-12*cfac}
-Csp2 ivp pp2 {4.6452e-12*cfac}
-Csp3 ivp pp3 {9.2903e-12*cfac}
-Csp4 ivp pp4 {18.5806e-12*cfac}
+* gates; av follows vdd above 1.1 kHz, far under the gate filter's pole
+Cav  av vdd {100e-12*cfac}                     $ 2.3x the 44 pF it carries: av at ~0.85 of vdd's
+*                                                ripple, the unit sized for the rest
+Rav  av vss {1e6*rfac}                         $ DC at 0 V; 1.1 kHz with Cav
+Csn0 ivn pn0 {1.43e-12*cfac}                   $ unit: 0.004 of k a code
+Csn1 ivn pn1 {2.86e-12*cfac}
+Csn2 ivn pn2 {5.72e-12*cfac}
+Csn3 ivn pn3 {11.44e-12*cfac}
+Csn4 ivn pn4 {22.88e-12*cfac}
+Csp0 ivp pp0 {1.43e-12*cfac}
+Csp1 ivp pp1 {2.86e-12*cfac}
+Csp2 ivp pp2 {5.72e-12*cfac}
+Csp3 ivp pp3 {11.44e-12*cfac}
+Csp4 ivp pp4 {22.88e-12*cfac}
 
 * footers' plates on av while their bit is high, headers' plates on vss
-Nan0 pn0 sc0 av vss nmos_slvt nfin=16 l=20n    $ 16 fins a unit: plate RC 0.45 ns at 125 C,
+Nan0 pn0 sc0 av vss nmos_slvt nfin=16 l=20n    $ 16 fins a unit: plate RC 0.66 ns at 125 C,
 Nan1 pn1 sc1 av vss nmos_slvt nfin=32 l=20n    $   flat to past 100 MHz
 Nan2 pn2 sc2 av vss nmos_slvt nfin=64 l=20n
 Nan3 pn3 sc3 av vss nmos_slvt nfin=128 l=20n

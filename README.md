@@ -233,6 +233,7 @@ The analog top `krest_top` (`spice/krest_top.sp`) and the logic top `krest_logic
 | p[3:0], d[8:0] | logic to analog | out | divider word and DTC code, launched on the falling clk edge, d one cycle behind p |
 | b[3:0], trim[5:0] | logic to analog | out | ring band (0 fastest), pump trim (offset binary) |
 | preset, bfast, hold | logic to analog | out | pump off and vctrl to vdd/2; vco_bias filter bypass; track parked |
+| sc[4:0] | analog | in | the supply split's code; until the supply calibration logic is built, tie it to the reset code 14 (01110) |
 | bb, div | analog to logic | in | bang-bang decision (1: div rose first), divider output |
 | lock, cal_done, cal_fail, out | logic | out | status; `out` enables the output clock while locked |
 

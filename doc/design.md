@@ -61,24 +61,28 @@ point, the tuning and the loop unchanged. Its gain follows the starvers' gm/I, w
 temperature, and the pushing it has to cancel spreads with the corner, so the k that cancels runs
 from about 0.08 (ss −40 °C) to 0.16 (ff 125 °C) and no fixed k holds at both temperature ends.
 
-The split is therefore switched, with one code `sc[4:0]` for both gates. A fixed 18 pF (k =
-0.06) sits on the opposite rail of each gate, and five binary segments of 1.16 to 18.6 pF (31
-units, 36 pF) move between two plates' nodes: `av`, which a 300 pF capacitor ties to vdd, and
-vss. On the footers' gate a set bit puts its segment on `av`; on the headers' gate a set bit
-puts it on vss, so each gate's total capacitance and its filter's pole stay the same at every
-code, and `av` carries 36 pF at every code. A 1 MΩ resistor holds `av` at 0 V, the DC level of
-vss, with a corner of 530 Hz, far below the gate filter's 10 kHz; above it `av` follows about
-0.9 of vdd's ripple. Because both of a plate's nodes sit at 0 V, a code step moves no charge
-onto the gates, and the ring's frequency moves by 0.014 % at most across the carry from 15 to
-16 (`supply_cal_step`, 0.2 % allowed). The switches are NMOS only, since both nodes sit at
-vss's level, and wide enough (16 fins a unit) that a plate follows its node to past 100 MHz.
-The code runs k from 0.06 to about 0.17 in steps of about 0.0035, and one step moves the
-pushing by 0.03 to 0.05 /V. The reset code 14 gives k of about 0.115, the fixed split's value.
+The split is therefore switched, with one code `sc[4:0]` for both gates. A fixed 16.4 pF sits
+on the opposite rail of each gate, and five binary segments of 1.43 to 22.9 pF (31 units,
+44.3 pF) move between two plates' nodes: `av`, which a 100 pF capacitor ties to vdd, and vss.
+On the footers' gate a set bit puts its segment on `av`; on the headers' gate a set bit puts it
+on vss. Each gate's total capacitance, and so its filter's pole, stays the same at every code,
+and `av` carries 44.3 pF at every code. A 1 MΩ resistor holds `av` at 0 V, the DC level of vss,
+with a corner of 1.1 kHz, far below the gate filter's 10 kHz; above it `av` follows about 0.85
+of vdd's ripple. The share that `av` misses adds to the headers' split, so the headers' gate
+sees a larger k than the footers' (0.134 against 0.112 at the reset code, tt −40 °C, from the
+supply bench's `.ac` at 1 MHz). A larger `av` capacitor would even them out, but 8 times the
+segments would cost a fifth of the PLL's area. Because both of a plate's nodes sit at 0 V, a
+code step moves no charge onto the gates, and no off switch has a voltage across it to leak.
+Across the carry from code 15 to 16 the ring's frequency moves by 0.017 % at most
+(`supply_cal_step`, 0.2 % allowed, ff 125 °C). The switches are NMOS only, since both nodes
+sit at vss's level, 16 fins a unit, so a plate follows its node to past 100 MHz. One code step
+moves the gates' mean k by about 0.004 and the pushing by 0.03 to 0.07 /V. The reset code 14
+cancels the pushing where the fixed split of k = 0.115 did, at ss 125 °C and ff −40 °C.
 
 The supply bench measures the pushing at the reset code and at a second code guessed from it,
 and prints the code where the pushing crosses zero on the line through both (`sc_zero`) and the
-pushing at the nearest whole code. The zero lies between codes 4.7 (ss −40 °C) and 26.6 (ff
-125 °C), so about four codes of the range are left at either end, and at the nearest code the
+pushing at the nearest whole code. The zero lies between codes 4.8 (ss −40 °C) and 25.6 (ff
+125 °C), so about five codes of the range are left at either end, and at the nearest code the
 pushing is within 0.015 /V at all six points. The code is meant to be found by the loop itself
 (plan revision 5). That calibration logic is not built yet, so the product holds the reset code
 and `supply_pushing` stands on the pending list with these figures.

@@ -11,35 +11,34 @@
 
 | Block | Cell | Fins | Fin area (µm²) | Capacitance (pF) | Capacitor area (µm²) | Resistance (kΩ) | Squares | Resistor area (µm²) | Block area (µm²) | Share |
 |---|---|---|---|---|---|---|---|---|---|---|
-| xbias | bias | 82 | 0.411 | 5.16 | 516 | 0 | 0 | 0 | 516 | 0.5 % |
+| xbias | bias | 82 | 0.411 | 5.16 | 516 | 0 | 0 | 0 | 516 | 0.4 % |
 | xpulse | pulse | 20 | 0.0875 | 0.1 | 10 | 9.1 | 18.2 | 1.46 | 11.5 | 0.0 % |
 | xdtc | dtc | 380 | 1.66 | 0.643 | 64.3 | 1.1 | 2.2 | 0.176 | 66.2 | 0.1 % |
 | xpfd | pfd | 61 | 0.273 | 0 | 0 | 0 | 0 | 0 | 0.273 | 0.0 % |
 | xcp | cp | 349 | 1.97 | 7 | 700 | 104 | 208 | 16.6 | 719 | 0.6 % |
-| xlpf | lpf | 0 | 0 | 287 | 28,690 | 0.71 | 1.42 | 0.114 | 28,690 | 25.6 % |
-| xtrack | track | 76 | 0.916 | 80 | 8,000 | 60,006 | 120,012 | 9,601 | 17,602 | 15.7 % |
-| xvb | vco_bias | 4,600 | 26.3 | 616 | 61,600 | 508 | 1,016 | 81.3 | 61,708 | 55.1 % |
+| xlpf | lpf | 0 | 0 | 287 | 28,690 | 0.71 | 1.42 | 0.114 | 28,690 | 23.5 % |
+| xtrack | track | 76 | 0.916 | 80 | 8,000 | 60,006 | 120,012 | 9,601 | 17,602 | 14.4 % |
+| xvb | vco_bias | 6,624 | 35.2 | 716 | 71,606 | 1,508 | 3,016 | 241 | 71,882 | 58.8 % |
 | xring | ring_vco | 34,914 | 185 | 4.14 | 414 | 0 | 0 | 0 | 600 | 0.5 % |
 | xmmd | mmd (mmd23 x4) | 267 | 1.17 | 0 | 0 | 0 | 0 | 0 | 1.17 | 0.0 % |
 | xbbpd | bbpd | 36 | 0.164 | 0 | 0 | 0 | 0 | 0 | 0.164 | 0.0 % |
 | xob | outbuf | 48 | 0.21 | 0 | 0 | 0 | 0 | 0 | 0.21 | 0.0 % |
 | xspine | spine_drv | 64 | 0.28 | 0.1 | 10 | 0 | 0 | 0 | 10.3 | 0.0 % |
-| analog | all blocks | 40,897 | 219 | 1,000 | 100,005 | 60,629 | 121,258 | 9,701 | 109,924 | 98.1 % |
-| logic | krest_logic, routed | | | | | | | | 2,165 | 1.9 % |
-| total | | | | | | | | | 112,089 | 100 % |
+| analog | all blocks | 42,921 | 228 | 1,100 | 110,011 | 61,629 | 123,258 | 9,861 | 120,099 | 98.2 % |
+| logic | krest_logic, routed | | | | | | | | 2,165 | 1.8 % |
+| total | | | | | | | | | 122,264 | 100 % |
 
-The logic's die is 2,165 µm² (46.5 µm square) at 43.6 % utilisation, from the flow record. The total is 0.112 mm², the analog blocks' 0.110 mm² and the logic's 0.0022 mm².
+The logic's die is 2,165 µm² (46.5 µm square) at 43.6 % utilisation, from the flow record. The total is 0.122 mm², the analog blocks' 0.120 mm² and the logic's 0.0022 mm².
 
 ### Dominant elements
 
-These passives each take at least 2 % of the total area, together 93.3 %.
+These passives each take at least 2 % of the total area, together 83.8 %.
 
 | Element | Value | Area (µm²) | Share of the total |
 |---|---|---|---|
-| xlpf.C1 | 270 pF | 27,000 | 24.1 % |
-| xvb.Cn | 266 pF | 26,550 | 23.7 % |
-| xvb.Cp | 266 pF | 26,550 | 23.7 % |
-| xtrack.Rb | 60 MΩ | 9,600 | 8.6 % |
-| xtrack.Ct | 80 pF | 8,000 | 7.1 % |
-| xvb.Cns | 34.5 pF | 3,450 | 3.1 % |
-| xvb.Cps | 34.5 pF | 3,450 | 3.1 % |
+| xlpf.C1 | 270 pF | 27,000 | 22.1 % |
+| xvb.Cn | 239 pF | 23,930 | 19.6 % |
+| xvb.Cp | 239 pF | 23,930 | 19.6 % |
+| xvb.Cav | 100 pF | 10,000 | 8.2 % |
+| xtrack.Rb | 60 MΩ | 9,600 | 7.9 % |
+| xtrack.Ct | 80 pF | 8,000 | 6.5 % |

@@ -1113,6 +1113,46 @@ with the clean-clone rehearsal of `.ci/run` on commit 1939c73 (`signoff sim` of 
   KeyError since commit 481e73e: its settled-cycle table's key gained the settling step, its
   lookup did not. Fix: the lookup uses the full key.
 
+## Supply sense (`spice/supply_sense.sp`, `bench/supply_sense.sp`, Revision 5)
+
+- Attempt 1, a StrongARM latch deciding between the second stage's output and its input (equal
+  at DC through Rf2): a scratch deck of one copy at tt 25 °C stopped with "timestep too small"
+  40 ps after the first ck edge, and with its inputs 2 mV apart the latch sat at its balance
+  point for the whole 2 ns. Cause: the latch regenerates in about 10 ps, trapezoidal steps of
+  50–100 ps hold it at its balance point, and its stack nodes carry only the kit's sub-fF device
+  charge. Not kept: the decision became an inverter of the second stage's size and ratio and a
+  flop, so no regenerating node sees a small input.
+- Attempt 2, a static master-slave flop (transmission gates, ratioed keepers): the bench's
+  operating point failed (NaN at every node after gmin and source stepping) at some of the six
+  points, which ones changing with the number of copies. Cause: the decision inverter and the
+  flop's first gate put a gain of about 10³ behind o2, which sits on 1.25 GΩ, so the DC solution
+  is ill-conditioned. Fix: the bench holds each copy's d and q by `.ic` for the operating point
+  only. The flop itself became a TSPC flop with an output keeper (11 devices against 16).
+- The deck stopped with "timestep too small" 10 ps into the 19th rising ck edge (73 ns) at any
+  largest step over 100 ps, with trap and with gear; two inverters on the clock alone did the
+  same. Cause: at that edge the PULSE source gave no breakpoint for the rise's end (the first
+  step there was 10 ps, against 2 ps at every earlier edge), a step spanned the edge, and no run
+  came back from a rejected time point (none of the runs that finished had one). Fix: the clock
+  is a PWL source whose corners the deck lists in `.control`.
+- With that clock and a 500 ps or 1 ns largest step, ss −40 °C stopped 1.4 ns after the step
+  (node xup1.x): the flop's input crossed its threshold in mid-cycle inside one long step. Fix:
+  a breakpoint-only PWL source, a corner every 20 ps for 2 ns from the start (the held nodes'
+  release) and every 200 ps up to 100 ns after the step.
+- Those corners first fell on the clock's (1.00, 1.02 ns …) and ff stopped at 1.009 ns at both
+  temperatures. Cause: two breakpoints a rounding error apart. Fix: the corners sit 10 and 50 ps
+  off the clock's grid.
+- `signoff sim` refused the deck's own seeds (`setseed`: a deck simulates one sample), and a
+  row's `samples` found no mismatch models for this kit. Fix: the post draws the shifts from the
+  seeds 1 … 5 into `bench/supply_sense_shifts.sp`, which the deck includes; at every run the post
+  checks that file and the deck's device list against the cell, and fails the run if they differ.
+- With a 6-fin first stage the chain's bandwidth was 5.6 MHz at ss −40 °C, 66° late at 10 MHz
+  (an `.ac` of one nominal copy at the corner), where `supply_cal_code` puts a tone. Fix: 12 fins,
+  10.5 MHz; the power at ff 125 °C rose from 69 to 96 µW at the balanced operating point.
+- The bench takes 44–57 CPU-s a point (`signoff sim signoff/krest.toml supply_sense --corner
+  tt`, `ss`, `ff`), over the 0.7 CPU-min aimed at. Cause: ten copies (five seeds, two steps) over
+  500 clock cycles, and each clock edge costs about 15 time points of the run's 18,100 whatever
+  the largest step, since ngspice doubles its step at most once a point. Not cut further.
+
 ## Design targets still missed
 
 - The bias line of the noise budget stays over the plan's 0.5 ps. Three attempts: (1) the fine

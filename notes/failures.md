@@ -1148,8 +1148,9 @@ with the clean-clone rehearsal of `.ci/run` on commit 1939c73 (`signoff sim` of 
 - With a 6-fin first stage the chain's bandwidth was 5.6 MHz at ss −40 °C, 66° late at 10 MHz
   (an `.ac` of one nominal copy at the corner), where `supply_cal_code` puts a tone. Fix: 12 fins,
   10.5 MHz; the power at ff 125 °C rose from 69 to 96 µW at the balanced operating point.
-- The bench takes 44–57 CPU-s a point (`signoff sim signoff/krest.toml supply_sense --corner
-  tt`, `ss`, `ff`), over the 0.7 CPU-min aimed at. Cause: ten copies (five seeds, two steps) over
+- The bench takes 42–49 CPU-s a point (`signoff sim signoff/krest.toml supply_sense --corner
+  tt`, `ss`, `ff` on commit 306b788; 44–57 in earlier runs on a busier machine), at or over the
+  0.7 CPU-min aimed at. Cause: ten copies (five seeds, two steps) over
   500 clock cycles, and each clock edge costs about 15 time points of the run's 18,100 whatever
   the largest step, since ngspice doubles its step at most once a point. Not cut further.
 

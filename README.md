@@ -28,6 +28,11 @@ ref_in ─► PULSE ─► DTC ──dref──┬──► PFD ──up/dn─�
                                  band search, lock detect, sequencer (bfast, preset, hold), registers
 ```
 
+VCO_BIAS also takes the supply split's code `sc[4:0]`, which sets how much of the ring's supply
+pushing its gate filters cancel; the block SUPPLY_SENSE (the sign of vdd against its average,
+once a reference cycle) is built for the calibration that will find that code, and is not yet
+placed in the analog top.
+
 The ring speeds up as vctrl rises, `up` raises vctrl, and band code 0 is the fastest.
 f_out = (N + F/2^16) · 250 MHz with N = 16 … 28; the typical point is 6.0625 GHz
 (N = 24, F = 16384).

@@ -113,6 +113,32 @@ The plan's line is 0.5 ps, so the bias line misses its target by 0.05 to 0.25 ps
 noise sets most of it: its devices run near weak inversion for headroom. The first landed chain
 gave 5.1 to 6.8 ps by the review's calculation (DR-15).
 
+## Supply sense (`supply_sense`)
+
+The supply sense tells the logic once every reference cycle whether vdd stands above or below
+its own average. Its first stage is a self-biased inverter whose gate is held to vss by 2 pF, so
+the supply itself is its input: a step on vdd moves the stage's output by 5 to 7 times the step,
+always in the step's direction. A second capacitive-feedback stage gains a further 10 through a
+400 fF coupling capacitor, which keeps the first stage's offset away from the decision.
+Capacitor ratios set both stages' gains, and Rf·Cf sets their 3.2 kHz corners, so the chain
+gives 33 to 60 mV for each millivolt of step at every corner, with a high-pass corner of 3 to
+8 kHz read from the step's decay. An inverter of the second stage's size and ratio trips at that
+stage's own operating level, so only mismatch stands between the signal and the decision: about
+5 mV one-sigma against at least 33 mV for each millivolt of step. A TSPC flop latches the result
+on ck's rising edge, and out is high while vdd is above its average. Drive ck at the reference
+rate, phased away from the pump's and divider's edges.
+
+The `supply_sense` bench runs ten copies, five mismatch seeds on a supply that steps up by 1 mV
+and five on one that steps down. The threshold shifts (σ = 15 mV/√(nfin·L/Lmin)) are drawn from
+seeds 1 to 5 by `bench/supply_sense_post.py --shifts` into `bench/supply_sense_shifts.sp`, and
+the post checks that file against the cell at every run, since a deck simulates one sample. The
+sign is right in at least 99.8 % of the 500 cycles of the first 2 µs at every corner and at −40
+and 125 °C, and the sense draws 14 to 86 µW (`signoff sim signoff/krest.toml supply_sense` at
+each corner on commit 306b788). The bias resistors (500 MΩ and 1.25 GΩ) are ideal here and would
+be pseudo-resistors on silicon. By estimate the bit means nothing for about 1 ms after power-up,
+while 500 MΩ charges the first stage's 2 pF. The sense is not yet placed in `krest_top`: the
+supply calibration logic that reads it is not built.
+
 ## Reference (`bias`)
 
 `bias` makes `vbr`, the diode voltage of a switched-capacitor current: with ref low a 160 fF
@@ -593,7 +619,9 @@ kit into each run folder (`kit_cells.sp`).
 | `dtc` | the pulse and DTC under mismatch, driven as in the loop: the nominal copy and 16 fixed seeds in one transient of 20 codes, each seed's 512-entry table fitted to them | dtc_range, dtc_inl, dtc_fundamental, dtc_table_fit |
 | `mmd`, `dtc_edge`, `bias_start` | decks (`bench/mmd.sp`, `bench/dtc_edge.sp`, `bench/bias_start.sp`): the design review's block cases | mmd_divides, dtc_one_edge, dtc_quiet_at_launch, bias_settle |
 | `outbuf` | a deck (`bench/outbuf.sp`): clk_out's duty at 7 GHz through the ring's tap inverter | outbuf_duty |
-| `supply` | a deck (`bench/supply.sp`): the ring and its bias with vctrl, vbr and vtr held, a 10 mV step on vdd, then a 10 mV 100 MHz tone; the `.ac` from vdd to the ring's four gates; its post script fits the tone | supply_pushing |
+| `supply` | a deck (`bench/supply.sp`): the ring and its bias with vctrl, vbr and vtr held, a 10 mV step on vdd at the reset code, then a 10 mV 100 MHz tone; the `.ac` from vdd to the ring's four gates; the step again without the tone at a second code guessed from the first pushing, and the code where the pushing crosses zero; its post script fits the tone | supply_pushing |
+| `supply_step` | a deck (`bench/supply_step.sp`): the same ring and bias across the split's carry, code 15 to 16, with vctrl, vbr and vtr held | supply_cal_step |
+| `supply_sense` | a deck (`bench/supply_sense.sp`): ten copies of the supply sense under the five seeds of `bench/supply_sense_shifts.sp`, half after a +1 mV and half after a −1 mV step on vdd | supply_sense_sign, supply_sense_power |
 | `flow` | the logic through the stock OpenROAD flow: timed after the clock tree and routed only with positive setup slack there, then timed at the slow and fast corners with a 5 % derate, power at tt from simulated activity | logic_setup, logic_hold, logic_drc, logic_power |
 
 ### The transistor loop

@@ -906,6 +906,16 @@ each time down to 3.3e-23 s).
   24.6 minutes, and the loop at ff (27.3 CPU-min, its checks on gear) ran alone until 37.1,
   before the faults' 3 minutes. The configuration has no key that orders the benches.
 
+- The results that the benches shared at a corner (`build/shared`: the ring's ISF, the tuning
+  and the pump's mean current) broke the rule that benches share nothing (DR-42), and were
+  removed; each bench now runs them itself. Before and after the removal, `signoff sim
+  signoff/krest.toml isf`, `band` and `loopgain` at tt printed the same figures digit for digit
+  (isf: gamma_ratio 0.0855391, fom_db −159.501; band: fmin 2.6069 and 3.3454 GHz, fmax 8.5749
+  and 9.8771 GHz; loopgain: bw_mhz 5.17164, 5.19819, 5.16124, 4.97033), on commit 6d65793 and
+  with the change. The cost, estimated at the rehearsal's CPU: the model bench's ring ISF at
+  every corner (4.9 to 5.5 CPU-min), the loop bench's tuning, and at tt the loopgain bench's and
+  the loop filter's fault's tunings and pump runs, about 22 CPU-min in all.
+
 ## The doubled wire loads (`make wires2`)
 
 - With every wire load doubled, the isf and model benches stopped at ff: the operating point of

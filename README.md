@@ -124,22 +124,37 @@ and add in quadrature ([the supply line](doc/design.md#loop-model-and-noise-budg
 | ss, 125 °C | 1.10 ps | 0.20 ps | −0.007 /V | −0.760 ps/mV | −0.248 ps/mV |
 | ff, −40 °C | 0.96 ps | 0.40 ps | +0.033 /V | −0.217 ps/mV | −0.103 ps/mV |
 
-The figures come from the clean-clone rehearsal of `.ci/run` on commit b9ec9a9, and the
-rehearsal on edf50fa gave the same. The ring's pushing Kvdd/f, from the supply bench at both
-temperature ends (same run):
+The first table's figures come from the clean-clone rehearsal of `.ci/run` on commit b9ec9a9,
+with the fixed split that the segmented split's reset code replaces; @REHEARSAL@
 
-| Corner | −40 °C | 125 °C | Ring at band 4, vdd/2 | 100 MHz tone (−40 / 125 °C) |
+The ring bias's capacitive split cancels the ring's pushing (−0.99 to −1.59 /V without it). It
+is built in 32 codes (`sc[4:0]`, [the split](doc/design.md#ring-bias-vco_bias)), because the
+code that cancels the pushing depends on both the corner and the temperature. The supply bench
+measures the pushing at the reset code 14 and at a second code, and gives the code where the
+pushing crosses zero and the pushing at the nearest whole code (`signoff sim
+signoff/krest.toml supply --corner tt,ss,ff` on the tree of commit b4669cb):
+
+| Point | Kvdd/f at code 14 | Zero at code | Kvdd/f at the nearest code | Ring at band 4, vdd/2 |
 |---|---|---|---|---|
-| tt | +0.181 /V | −0.255 /V | 5.46 / 6.81 GHz | +0.170 / −0.260 /V |
-| ss | +0.457 /V | −0.007 /V | 4.96 / 5.80 GHz | +0.436 / −0.014 /V |
-| ff | +0.033 /V | −0.413 /V | 5.55 / 7.01 GHz | +0.038 / −0.419 /V |
+| tt, −40 °C | +0.250 /V | 9.87 | +0.008 /V (10) | 5.46 GHz |
+| tt, 125 °C | −0.233 /V | 21.39 | −0.012 /V (21) | 6.81 GHz |
+| ss, −40 °C | +0.514 /V | 4.75 | +0.014 /V (5) | 4.96 GHz |
+| ss, 125 °C | +0.014 /V | 13.56 | +0.014 /V (14) | 5.80 GHz |
+| ff, −40 °C | +0.119 /V | 12.22 | −0.015 /V (12) | 5.56 GHz |
+| ff, 125 °C | −0.381 /V | 25.59 | +0.014 /V (26) | 7.01 GHz |
 
-The ring bias's capacitive split cancels the pushing (−0.99 to −1.59 /V without it) near each
-corner's own temperature, but `supply_pushing` (|Kvdd/f| ≤ 0.14 /V at −40 and 125 °C) is missed
-at four of the six points and stands on the pending list with its attempts. The supply-induced
-jitter follows it. At the six points, with the model fitted at each (`make supply-jitter` on
-commit a1a9c24, outside CI; [doc/runs/supply_jitter_tt_-40.txt](doc/runs/supply_jitter_tt_-40.txt)
-and its five neighbours):
+At the nearest code all six points meet `supply_pushing` (|Kvdd/f| ≤ 0.14 /V) with a wide
+margin. The code is to be found by the loop itself, by a calibration that correlates the supply's
+ripple with the phase error; that logic is not built yet, so the product holds the reset code,
+and `supply_pushing` stands on the pending list with the figures at code 14. Across a code
+step the ring's frequency moves by at most 0.017 % (`supply_cal_step`, ff 125 °C; 0.2 %
+allowed), since no code step moves charge onto the ring's gates.
+
+The supply-induced jitter at the six points below was made with the fixed split (`make
+supply-jitter` on commit a1a9c24, outside CI;
+[doc/runs/supply_jitter_tt_-40.txt](doc/runs/supply_jitter_tt_-40.txt) and its five
+neighbours). It shows what an uncancelled pushing costs; the table at the calibrated codes comes
+with the calibration logic.
 
 | Point | Random jitter | Added by 1 mV rms white on vdd | Worst tone, per mV rms | Kvdd/f |
 |---|---|---|---|---|
@@ -151,10 +166,8 @@ and its five neighbours):
 | ff, 125 °C | 1.01 ps | 5.11 ps | 21.6 ps at 2.5 MHz | −0.413 /V |
 
 Where the pushing is cancelled (ss 125 °C, ff −40 °C) 1 mV rms adds 0.2 to 0.4 ps; at the other
-four points it adds 2.3 to 6.3 ps, over the 2 ps that `supply_jitter` holds at each corner's own
-temperature (the row is not judged at the temperature ends), and a tone near the loop's
-bandwidth costs 9.5 to 26.8 ps per mV rms. The 100 MHz tone
-agrees with the step, so the ring is flat with frequency
+four points it adds 2.3 to 6.3 ps, and a tone near the loop's bandwidth costs 9.5 to 26.8 ps per
+mV rms. The 100 MHz tone agrees with the step, so the ring is flat with frequency
 ([the supply line](doc/design.md#loop-model-and-noise-budget)).
 
 ![Jitter added at 6.0625 GHz by a supply sinusoid of 1 mV rms against its frequency, tt (model, supply decks)](doc/img/supply_tt.png)

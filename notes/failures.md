@@ -733,6 +733,15 @@ each time down to 3.3e-23 s).
   trap, 6.0420 with gear), is as large as ten cycles of correction. Fix: the check runs twice, dref 20 ps late and
   20 ps early, and judges their difference: at ff the gap fell from 39.7 to 25.3 ps with
   vctrl 0.45 mV lower in the late run (experiment run of the check).
+- With the split in segments, `model_match` at tt read 35.3 % against 20 (`signoff sim
+  signoff/krest.toml loop --corner tt,ff` on commit be534e4's tree; ff unchanged at 6.888 %).
+  Cause: the start state's loaded ring stood at 6.06666 GHz, 660 ppm off F_OUT, after its three
+  tries, and the loop then pulled in that error. The loaded-ring run measured 1 to 3 ns after the
+  ring's kick, while the ring still settles (6.077 GHz in the first ns, 6.066 from 4 ns on, in a
+  12 ns run of the same deck), and its frequency there scatters by some 3 MHz from run to run;
+  the loaded ring at the same vctrl gives the same frequency with the landed and the segmented
+  `vco_bias`, to 0.1 MHz. The earlier start within 50 ppm at tt was luck. Fix: the loaded-ring
+  run lasts 8 ns and is measured over its last 4 ns.
 
 ## The spread-spectrum transistor check (`bench/loop.py`, `ssc_check`)
 

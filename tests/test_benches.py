@@ -22,11 +22,26 @@ PROSE = re.compile(r"[,.;:?!]\s|[.:;?!]\s*$")
 
 def strings(path):
     """The string literals of PATH (f-strings' literal parts included), with their lines."""
-    out = []
+    out, fstring, depth = [], None, 0
+    start, middle, end = (getattr(tokenize, f"FSTRING_{k}", -1) for k in ("START", "MIDDLE", "END"))
     for tok in tokenize.generate_tokens(io.StringIO(path.read_text()).readline):
-        if tok.type == tokenize.STRING or tok.type == getattr(tokenize, "FSTRING_MIDDLE", -1):
+        if tok.type == tokenize.STRING and fstring is None:
             body = PREFIX.sub("", tok.string).rstrip("\"'")
             out.append((tok.start[0], body.replace("\\n", "\n")))
+        # join an f-string's literal parts (Python 3.12 on), its fields as {}, as one string;
+        # a string within a field is the field's
+        elif tok.type == start:
+            depth += 1
+            fstring = fstring or [tok.start[0], ""]
+        elif tok.type == middle:
+            fstring[1] += tok.string
+        elif tok.type == end:
+            depth -= 1
+            if depth == 0:
+                out.append((fstring[0], fstring[1].replace("\\n", "\n")))
+                fstring = None
+        elif fstring is not None and tok.type == tokenize.OP and tok.string == "{" and depth == 1:
+            fstring[1] += "{}"
     return out
 
 

@@ -924,6 +924,12 @@ each time down to 3.3e-23 s).
   with the change. The cost, estimated at the rehearsal's CPU: the model bench's ring ISF at
   every corner (4.9 to 5.5 CPU-min), the loop bench's tuning, and at tt the loopgain bench's and
   the loop filter's fault's tunings and pump runs, about 22 CPU-min in all.
+- `.ci/run` with the operating system's Python first on PATH (Debian 13's Python 3.13, in the
+  virtual environment that the make targets now create) failed two cases of the test that finds
+  deck text in the benches' Python: from Python 3.12 on, the tokenizer splits an f-string into
+  its literal parts, so "V at t = 0" and a string within a field ("code held at 0") stood alone
+  and read as deck lines. Fix: the test joins an f-string's literal parts, with {} for its
+  fields, as Python 3.11 gives it.
 
 ## The doubled wire loads (`make wires2`)
 

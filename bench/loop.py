@@ -58,6 +58,7 @@ LATE_ACC_FIRST = 9
 SSC_ACC_FIRST = 10
 SSC_RAMP_FROM = 33
 SETTLE_MAX_STEP = 4e-12                        # no 6 GHz node; 8 ps moves the error by 0.4 ps
+SETTLE_RETRY_STEPS = (3.5e-12, 3e-12)          # the settling run's retries
 
 # The decks in bench/: the whole transistor loop, the settling run (behavioural ring and
 # divider) and the ring loaded as in the loop. Each writes its table as DECK.txt, kept in the
@@ -207,7 +208,20 @@ def closed_loop(ctx, start, cycles=CYCLES, dtc=True, tag="loop", settling=False,
           f" reference from {t_ref * 1e9:.4f} ns", file=sys.stderr)
     tstop = whole_steps(t_ref + ref_delay + (cycles - 0.5) * T_REF, max_step)
     params = run_params(ctx, start, deck, burst, waves)
-    w, cpu = simulate(ctx, tag, deck, tstop, tref=f"{t_ref:.6e}", **params)
+    retries = list(SETTLE_RETRY_STEPS) if settling else []
+    while True:
+        try:
+            w, cpu = simulate(ctx, tag, deck, tstop, tref=f"{t_ref:.6e}", **params)
+            break
+        except sim.SimError as err:
+            # retry the settling run at a smaller maximum step: trap at ff stops at some div
+            # edges (see the datasheet), and the failure notes record where
+            if not retries or "Timestep too small" not in str(err):
+                raise
+            retry = retries.pop(0)
+            print(f"{tag}: {err}; again at {retry * 1e12:g} ps", file=sys.stderr)
+            params.update(maxstep=retry)
+            tstop = whole_steps(t_ref + ref_delay + (cycles - 0.5) * T_REF, retry)
     ref, div = edges(ctx, w)
     err = meas.pd_error(ref, div, T_REF)
     t = w["time"]
@@ -241,7 +255,7 @@ def closed_loop(ctx, start, cycles=CYCLES, dtc=True, tag="loop", settling=False,
         "window": window,
         "probe_cpu_s": probe_cpu, "run_cpu_s": cpu, "cycles": int(ref.size),
         "method": "trap" if settling else method(ctx), "wave": w, "settling": settling,
-        "div_steps": steps,
+        "div_steps": steps, "max_step_ps": float(params["maxstep"]) * 1e12,
     }
 
 
@@ -541,6 +555,7 @@ def print_loop(figures):
     if figures["settling"]:
         print(f"settle_div_whole = {figures['div_steps'][0]}")
         print(f"settle_div_intervals = {figures['div_steps'][1]}")
+        print(f"settle_max_step_ps = {figures['max_step_ps']:g}")
     print(f"loop_cpu_s = {figures['run_cpu_s']:.1f}")
     print(f"gear_integration = {int(figures['method'] == 'gear')}")
 

@@ -42,6 +42,8 @@ Cps  ivp vss {16.4e-12*cfac}                   $ fixed split, as Cns
 Cav  av vdd {100e-12*cfac}                     $ 2.3x the 44 pF it carries: av at ~0.85 of vdd's
 *                                                ripple, the unit sized for the rest
 Rav  av vss {1e6*rfac}                         $ DC at 0 V; 1.1 kHz with Cav
+Nav  av fast vss vss nmos_slvt nfin=16 l=20n   $ av held at vss while fast is high: the gates'
+*                                                settling moves no charge onto av to relax later
 Csn0 ivn pn0 {1.43e-12*cfac}                   $ unit: 0.004 of k a code
 Csn1 ivn pn1 {2.86e-12*cfac}
 Csn2 ivn pn2 {5.72e-12*cfac}

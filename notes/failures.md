@@ -742,6 +742,11 @@ each time down to 3.3e-23 s).
   the loaded ring at the same vctrl gives the same frequency with the landed and the segmented
   `vco_bias`, to 0.1 MHz. The earlier start within 50 ppm at tt was luck. Fix: the loaded-ring
   run lasts 8 ns and is measured over its last 4 ns.
+- The clean-clone rehearsal of `.ci/run` on commit d0804ce stopped the loop bench at ff: the
+  settling run (trap, 4 ps maximum step) ended on "timestep too small" at 404 ns, after the
+  loaded ring's longer run had moved the start by a little. The same run passed at ff on
+  commit be534e4's tree. Fix: the settling run retries at 3.5 and then 3 ps on that error alone,
+  and prints the step it ran at (`settle_max_step_ps`).
 
 ## The spread-spectrum transistor check (`bench/loop.py`, `ssc_check`)
 
@@ -1072,6 +1077,13 @@ at f45d22e). The standalone checks ran to exit 0; two of their figures fall outs
   in the run folder), and the vectors that `let` had made in the transient's plot were gone once
   the `.ac` had made its own. Fix: the comparisons written `lt`, `ge`, `le`, `gt` and `eq`, and
   the second code and the first pushing carried across the analyses in `set` variables.
+
+- The same rehearsal failed `bias_settle` at tt and ss: the bias's current still drifted by
+  0.136 % of its final value per µs at the end of the bias wait. Cause: while the gates settle
+  at start-up, their segments move charge onto `av`, which then relaxes through 1 MΩ over
+  144 µs and drags the gates with it. Fix: a switch holds `av` at vss while `fast` is high;
+  bias_settle is then 0.013, 0.028 and 0.017 % at tt, ss and ff (`signoff sim
+  signoff/krest.toml bias_start --corner tt,ss,ff` with the switch).
 
 ## The benches as decks (`bench/*.sp`)
 

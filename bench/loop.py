@@ -45,6 +45,12 @@ METHOD = {"ff": "gear"}
 TWO_RUN = {"tt", "ss", "ff"}
 CYCLES_CHECK = 10
 STEP_CHECK = 20e-12
+# The checks' time grid (DR-49): every step 1 ps, the truncation bound off. With the truncation
+# error setting the step, a difference of two runs read the step control's scatter (0.3 codes
+# of the SSC check at ff): each run took its own steps at the ring's and the divider's edges.
+CHECK_STEP = 1e-12
+# The SSC check's scatter: its runs again with the reference half a step later
+CHECK_SHIFT = CHECK_STEP / 2
 # The spread-spectrum check: the late run again with SSC at 0.5 % running and the lock flag
 # preset. Its burst lets the ramp's step multiply finish and the ramp run 24 edges before the
 # reference, and holds the accumulator's phase of the late run (57 - 10 = 16 - 9 mod 4). The
@@ -79,18 +85,20 @@ def build_logic(folder, deck, band_code, g_word, **more):
     return vvp.name
 
 
-def run_params(ctx, start, deck, burst=CFG_EDGES, waves=WAVES_LOOP):
+def run_params(ctx, start, deck, burst=CFG_EDGES, waves=WAVES_LOOP, grid=False):
     """DECK's .params but the reference's start and the stop time: the start state, vctrl (C1
     at it), the ring reference and the parked track to 10 µV; the settling run's ring, its
     loaded frequency at the start vctrl (to 1 µV) and Kv/f; the set-up burst's edges, the
-    maximum step, and the whole loop's integration and table (WAVES)."""
+    maximum step, and the whole loop's integration, table (WAVES) and time grid (GRID: the
+    checks' fixed step)."""
     params = {"vctrl0": f"{start['vctrl']:.5f}", "vbr0": f"{start['vbr']:.5f}",
               "vtr0": f"{start['vtr']:.5f}", "burst": burst}
     if deck == DECK_SETTLE:
         params.update(f0=f"{start['f_loaded']:.9e}", v0=f"{start['vctrl']:.6f}",
                       kvf=f"{start['kvf']:.6f}", maxstep=SETTLE_MAX_STEP)
     else:
-        params.update(maxstep=MAX_STEP, gear=int(method(ctx) == "gear"), waves=waves)
+        params.update(maxstep=CHECK_STEP if grid else MAX_STEP, gear=int(method(ctx) == "gear"),
+                      grid=int(grid), waves=waves)
     return params
 
 
@@ -183,30 +191,37 @@ def first_edges(ctx, deck, params, tag, step=MAX_STEP, logic=()):
 
 
 def closed_loop(ctx, start, cycles=CYCLES, dtc=True, tag="loop", settling=False,
-                step=STEP, waves=WAVES_LOOP, burst=CFG_EDGES, **more):
+                step=STEP, waves=WAVES_LOOP, burst=CFG_EDGES, grid=False, reference=None,
+                **more):
     """Run the loop from START with dref's first edge STEP after div's first edge, for CYCLES
     reference cycles: the whole transistor loop, or with SETTLING the two-run form's settling
     run. Returns the PFD time error per reference cycle (its times t, errors e, in s; cycle 0
-    is dref's first edge), the figures and the waveforms (WAVES: the whole loop's table), and
-    writes TAG_pfd_error.txt. BURST: the set-up burst's edges; MORE: the wrapper's SSC and
-    LOCK."""
+    is dref's first edge), the figures, the waveforms (WAVES: the whole loop's table) and the
+    reference's start (its source's first edge and dref's delay after it), and writes
+    TAG_pfd_error.txt. BURST: the set-up burst's edges; GRID: the checks' time grid; REFERENCE:
+    the reference's start of an earlier run, in place of this run's probe slice; MORE: the
+    wrapper's SSC and LOCK."""
     if burst > CFG_MAX:
         raise ValueError(f"a set-up burst of {burst} edges: loop_burst.sp holds {CFG_MAX}")
     deck = DECK_SETTLE if settling else DECK_TX
     g_word = start["g_word"] if dtc else 0
     build_logic(ctx.dir, deck, start["band"], g_word, **more)
-    params = run_params(ctx, start, deck, burst)
+    params = run_params(ctx, start, deck, burst, grid=grid)
     max_step = params["maxstep"]
     logic = (start["band"], g_word, tuple(sorted(more.items())))
-    div1, ref_delay, probe_cpu = first_edges(ctx, deck, params, tag, max_step, logic)
-    t_ref = div1 + step - ref_delay
+    if reference is None:
+        div1, ref_delay, probe_cpu = first_edges(ctx, deck, params, tag, max_step, logic)
+        t_ref = div1 + step - ref_delay
+        print(f"{tag}: div's first edge {div1 * 1e9:.4f} ns, dref delay {ref_delay * 1e12:.1f} "
+              f"ps, reference from {t_ref * 1e9:.4f} ns", file=sys.stderr)
+    else:
+        (t_ref, ref_delay), probe_cpu = reference, 0.0
+        print(f"{tag}: reference from {t_ref * 1e9:.6f} ns, as given", file=sys.stderr)
     if t_ref < burst * CFG_PERIOD + 0.2e-9:
-        raise meas.MeasError(f"div's first edge at {div1 * 1e9:.3f} ns: the reference would "
-                             "start inside the logic's set-up burst")
-    print(f"{tag}: div's first edge {div1 * 1e9:.4f} ns, dref delay {ref_delay * 1e12:.1f} ps,"
-          f" reference from {t_ref * 1e9:.4f} ns", file=sys.stderr)
+        raise meas.MeasError(f"reference from {t_ref * 1e9:.3f} ns: it would start inside the "
+                             "logic's set-up burst")
     tstop = whole_steps(t_ref + ref_delay + (cycles - 0.5) * T_REF, max_step)
-    params = run_params(ctx, start, deck, burst, waves)
+    params = run_params(ctx, start, deck, burst, waves, grid)
     w, cpu = simulate(ctx, tag, deck, tstop, tref=f"{t_ref:.6e}", **params)
     ref, div = edges(ctx, w)
     err = meas.pd_error(ref, div, T_REF)
@@ -240,6 +255,7 @@ def closed_loop(ctx, start, cycles=CYCLES, dtc=True, tag="loop", settling=False,
         "vctrl_slope_mv_us": vctrl_slope(t, w["v(vctrl)"], ref[window:]) * 1e-3,
         "window": window,
         "probe_cpu_s": probe_cpu, "run_cpu_s": cpu, "cycles": int(ref.size),
+        "reference": (t_ref, ref_delay),
         "method": "trap" if settling else method(ctx), "wave": w, "settling": settling,
         "div_steps": steps,
     }
@@ -269,17 +285,18 @@ def divider_steps(start, w, div):
 
 def transistor_check(ctx, start):
     """The two-run form's second run: CYCLES_CHECK reference cycles of the whole transistor
-    loop, started in lock with dref STEP_CHECK late, and again STEP_CHECK early. Returns,
-    over both, the divider's intervals that counted 16 + p (p latched on the interval's
-    opening div edge) and all intervals; for each, the error's first value and the mean of its
-    last three and vctrl's move (mV); the supply power of the late run's second half (mW);
-    each run's PFD errors and the late run's divider intervals (for ssc_check).
+    loop on the checks' time grid, started in lock with dref STEP_CHECK late, and again
+    STEP_CHECK early. Returns, over both, the divider's intervals that counted 16 + p (p latched
+    on the interval's opening div edge) and all intervals; for each, the error's first value
+    and the mean of its last three and vctrl's move (mV); the supply power of the late run's
+    second half (mW); each run's PFD errors, the late run's divider intervals and its
+    reference's start (for ssc_check).
     The two runs' difference is the loop's correction, free of what they share (the start's
     settling, the integration's frequency error)."""
     out = {"counted": 0, "intervals": 0, "cpu_s": 0.0}
     for name, step in (("late", STEP_CHECK), ("early", -STEP_CHECK)):
         res = closed_loop(ctx, start, CYCLES_CHECK, tag=f"check_{name}", step=step,
-                          waves=WAVES_COUNTS)
+                          waves=WAVES_COUNTS, grid=True)
         rows = divider_counts(ctx, res["wave"], f"check_{name}_counts.txt")
         e = res["e"]
         if e.size < CYCLES_CHECK - 1 or len(rows) < CYCLES_CHECK - 2:
@@ -299,6 +316,7 @@ def transistor_check(ctx, start):
         if name == "late":
             out["power_mw"] = res["power_mw"]
             out["late_rows"] = rows
+            out["late_reference"] = res["reference"]
     out["gap_first_ps"] = out["late_first_ps"] - out["early_first_ps"]
     out["gap_last_ps"] = out["late_last_ps"] - out["early_last_ps"]
     out["dvctrl_mv"] = out["late_dvctrl_mv"] - out["early_dvctrl_mv"]
@@ -326,16 +344,19 @@ def divider_counts(ctx, w, name):
 
 def ssc_check(ctx, start, chk):
     """The spread-spectrum check: the late run of transistor_check (CHK) again with SSC at
-    0.5 % running from before the first reference cycle, so that the word steps every cycle.
-    Returns the divider's intervals that counted 16 + p; the p read at each div edge and the d
-    at each reference edge against the accumulator's for the swept word (meas.swept_codes),
-    and the cycles in which they differ from the unswept word's; the PFD error less the late
-    run's against the codes' phase through the loop (ps and DTC codes); the trim's moves."""
+    0.5 % running from before the first reference cycle, so that the word steps every cycle,
+    on the late run's grid and reference. Returns the divider's intervals that counted 16 + p;
+    the p read at each div edge and the d at each reference edge against the accumulator's for
+    the swept word (meas.swept_codes), and the cycles in which they differ from the unswept
+    word's; the PFD error less the late run's against the codes' phase through the loop (ps and
+    DTC codes), and how far that moves when both runs start the reference half a step later
+    (the scatter); the trim's moves."""
     vdd, g_word = ctx.vdd, start["g_word"]
     d_nets = [f"v(d{i})" for i in range(9)]
     trim_nets = [f"v(trim{i})" for i in range(6)]
-    res = closed_loop(ctx, start, CYCLES_CHECK, tag="check_ssc", step=STEP_CHECK,
-                      waves=WAVES_CODES, burst=SSC_BURST, SSC=SSC_CODE, LOCK=1)
+    late_reference = chk["late_reference"]
+    res = closed_loop(ctx, start, CYCLES_CHECK, tag="check_ssc", waves=WAVES_CODES,
+                      burst=SSC_BURST, grid=True, reference=late_reference, SSC=SSC_CODE, LOCK=1)
     w, e = res["wave"], res["e"]
     t = w["time"]
     rows = divider_counts(ctx, w, "check_ssc_counts.txt")
@@ -388,7 +409,7 @@ def ssc_check(ctx, start, chk):
     profile = t_vco * meas.ramp_phase(swept["ramp"], SSC_BURST, m)
     gap = chk["late_e"][:m] - chk["early_e"][:m]
     expected = meas.through_loop(added, gap / gap[0])
-    seen = (e[:m] - e[0]) - (chk["late_e"][:m] - chk["late_e"][0])
+    seen = less_late(e, chk["late_e"], m)
     code_ps = t_vco * 128 / g_word
     np.savetxt(ctx.dir / "check_ssc_profile.txt",
                np.c_[k, seen * 1e12, profile * 1e12, added * 1e12, expected * 1e12],
@@ -403,9 +424,23 @@ def ssc_check(ctx, start, chk):
     # code once; what is left (0.3 to 0.6 ps at tt, ss and ff) is the DTC's step between the
     # neighbouring codes the two runs use and the loop's own pattern. The row ssc_check_follow
     # judges the means, in DTC codes.
-    follow = float(np.max(np.abs(np.convolve(seen - expected, np.ones(AVERAGE) / AVERAGE,
-                                             mode="valid"))))
+    means = average(k, seen - expected)[1]
+    follow = float(np.max(np.abs(means)))
     follow_cycle = float(np.max(np.abs(seen - expected)))
+
+    # the scatter: the late and SSC runs again with the reference half a step later, so that
+    # the grid falls elsewhere on every edge; the codes' phase and the loop are the same
+    t_ref, ref_delay = late_reference
+    shifted = (t_ref + CHECK_SHIFT, ref_delay)
+    late_shifted = closed_loop(ctx, start, CYCLES_CHECK, tag="check_late_shifted", grid=True,
+                               reference=shifted)
+    ssc_shifted = closed_loop(ctx, start, CYCLES_CHECK, tag="check_ssc_shifted",
+                              burst=SSC_BURST, grid=True, reference=shifted, SSC=SSC_CODE,
+                              LOCK=1)
+    if min(late_shifted["e"].size, ssc_shifted["e"].size) < m:
+        raise meas.MeasError("SSC check: the shifted runs hold fewer cycles than the runs")
+    means_shifted = average(k, less_late(ssc_shifted["e"], late_shifted["e"], m) - expected)[1]
+    scatter = float(np.max(np.abs(means_shifted - means)))
     return {
         "step": step, "intervals": len(rows),
         "counted": sum(1 for _, p, c in rows if c == 16 + p),
@@ -418,8 +453,16 @@ def ssc_check(ctx, start, chk):
         "profile_ps": float(profile[-1]) * 1e12, "codes_ps": float(added[-1]) * 1e12,
         "follow_ps": follow * 1e12, "follow_codes": follow / code_ps,
         "follow_cycle_ps": follow_cycle * 1e12,
+        "follow_shifted_codes": float(np.max(np.abs(means_shifted))) / code_ps,
+        "scatter_ps": scatter * 1e12, "scatter_codes": scatter / code_ps,
         "cpu_s": res["probe_cpu_s"] + res["run_cpu_s"], "method": res["method"],
+        "scatter_cpu_s": late_shifted["run_cpu_s"] + ssc_shifted["run_cpu_s"],
     }
+
+
+def less_late(e, late_e, m):
+    """The PFD error E less the late run's LATE_E over M cycles, each from its cycle 0."""
+    return (e[:m] - e[0]) - (late_e[:m] - late_e[0])
 
 
 def print_ssc_check(ssc):
@@ -433,10 +476,11 @@ def print_ssc_check(ssc):
     print(f"ssc_check_bad_intervals = {ssc['intervals'] - ssc['counted']}")
     print(f"ssc_check_code_mismatch = {ssc['p_mismatch'] + ssc['d_mismatch']}")
     for key in ("first_ps", "last_ps", "profile_ps", "codes_ps", "follow_ps", "follow_codes",
-                "follow_cycle_ps"):
+                "follow_cycle_ps", "follow_shifted_codes", "scatter_ps", "scatter_codes"):
         print(f"ssc_check_{key} = {ssc[key]:.4g}")
     print(f"ssc_check_gear_integration = {int(ssc['method'] == 'gear')}")
     print(f"ssc_check_cpu_s = {ssc['cpu_s']:.1f}")
+    print(f"ssc_check_scatter_cpu_s = {ssc['scatter_cpu_s']:.1f}")
     problems = []
     if ssc["counted"] != ssc["intervals"]:
         problems.append(f"SSC check: {ssc['intervals'] - ssc['counted']} of {ssc['intervals']} "
@@ -486,10 +530,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="KREST transistor loop bench")
     parser.add_argument("--dtc-off", action="store_true",
                         help="DR-1: the loop with the DTC code held at 0 against the DTC on")
+    parser.add_argument("--ssc-check", action="store_true",
+                        help="the transistor check and the SSC check alone, as the loop "
+                             "bench runs them (no model, no settling run)")
     parser.add_argument("--cycles", type=int, default=CYCLES,
                         help="reference cycles of the run (a shorter slice while designing)")
     args = parser.parse_args(argv)
-    ctx = sim.context("loop_dtc_off" if args.dtc_off else "loop", CELLS)
+    if args.dtc_off and args.ssc_check:
+        parser.error("--dtc-off and --ssc-check are separate runs")
+    bench = "loop_dtc_off" if args.dtc_off else "loop_ssc" if args.ssc_check else "loop"
+    ctx = sim.context(bench, CELLS)
 
     print(f"{ctx.corner}: measuring the start state", file=sys.stderr)
     start = start_state(ctx)
@@ -497,6 +547,9 @@ def main(argv=None):
 
     if args.dtc_off:
         dtc_off(ctx, start, min(args.cycles, CYCLES_DTC_OFF))
+        return
+    if args.ssc_check:
+        checks(ctx, start)
         return
 
     print(f"{ctx.corner}: loop run, {args.cycles} reference cycles, {method(ctx)} integration",
@@ -507,6 +560,20 @@ def main(argv=None):
     if math.isnan(on["settle_ns"]):
         sys.exit(f"the PFD error had not settled within {SETTLE_BAND * 1e12:g} ps of its "
                  f"final mean by the run's end")
+
+
+def checks(ctx, start):
+    """The transistor check and the SSC check from START, their figures printed; exits with
+    what fails them."""
+    print(f"{ctx.corner}: transistor check, {CYCLES_CHECK} reference cycles, dref "
+          f"{STEP_CHECK * 1e12:g} ps late, then early", file=sys.stderr)
+    chk = transistor_check(ctx, start)
+    problems = print_check(chk)
+    print(f"{ctx.corner}: SSC check, {SSC_BURST} set-up edges", file=sys.stderr)
+    problems += print_ssc_check(ssc_check(ctx, start, chk))
+    print(f"cpu_s = {sim.cpu_s():.1f}")
+    if problems:
+        sys.exit("; ".join(problems))
 
 
 def dtc_off(ctx, start, cycles):

@@ -11,13 +11,16 @@
 .param vctrl0=0.3857
 .param vbr0=0.2006
 .param vtr0=0.315
-* run: stop time, maximum step (s), gear integration (0 trap, 1 gear)
+* run: stop time, maximum step (s), gear integration (0 trap, 1 gear), time grid (0 the
+* truncation error sets the step, 1 every step the maximum step)
 .param tstop=4.2e-8
 .param maxstep=3.3e-12
 .param gear=0
+.param grid=0
 * table: 0 dref div vctrl i(vdd); 1 and ck, p; 2 and ref_in, d, trim
 .param waves=0
 .csparam gear={gear}
+.csparam grid={grid}
 .csparam waves={waves}
 
 vdd vdd 0 {vdd}
@@ -139,6 +142,11 @@ Cw_idiv idiv 0 {0.15e-15*wires}
 * gear at ff -40 C, where trap stops with "timestep too small" at some div edges
 if $&gear
   option method=gear
+end
+* the checks' grid: a truncation bound that never binds, so that each step after a breakpoint
+* of the reference grows to the maximum step, and runs that share the reference share the grid
+if $&grid
+  option trtol=1e6
 end
 save v(dref) v(div) v(vctrl) i(vdd)
 if $&waves ge 1

@@ -32,6 +32,17 @@ def test_transistor_loop_deck_takes_its_params(corner, waves):
     assert ".param vctrl0=0.38572\n" in text
 
 
+@pytest.mark.parametrize("grid", [False, True])
+def test_checks_run_on_their_grid(grid):
+    """The checks' runs take the fixed step with the truncation bound off; the whole loop keeps
+    the maximum step with the truncation error setting the step."""
+    text, params = filled(loop.DECK_TX, SimpleNamespace(corner="ff"), grid=grid)
+    assert f".param grid={int(grid)}\n" in text
+    assert params["maxstep"] == (loop.CHECK_STEP if grid else loop.MAX_STEP)
+    assert ".csparam grid={grid}\n" in text
+    assert re.search(r"^if \$&grid\n\s+option trtol=\S+\nend$", text, re.M)
+
+
 def test_settling_deck_takes_its_params():
     text, params = filled(loop.DECK_SETTLE, SimpleNamespace(corner="tt"))
     assert "waves" not in params and "gear" not in params

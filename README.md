@@ -185,7 +185,7 @@ clean-clone rehearsal of `.ci/run` on commit 1ef53f8:
 | ss | 0 of 9 | 0 of 19 | 10 of 10 | 0.39 codes (0.63 ps) | 2.85 ps | 146.0 CPU-s |
 | ff | 0 of 9 | 0 of 19 | 10 of 10 | 1.00 codes (0.61 ps) | 1.16 ps | 319.6 CPU-s (gear) |
 
-ff misses `ssc_check_follow`, which stands on the pending list (1.00 codes on commit ee00bc5 too, 0.83 on commit 29d83eb; at ff the row reads the integration's scatter, [the benches as decks](notes/failures.md)).
+ff misses `ssc_check_follow`, which stands on the pending list (1.00 codes on commit ee00bc5 too, 0.83 on commit 29d83eb). These figures read the integration's scatter ([the SSC check's own scatter](notes/failures.md)). Since commit 219cd78 the checks' runs share one fixed 1 ps grid and the bench prints the scatter from both runs with the reference half a step later (`ssc_check_scatter`, ≤ 0.1 code): `signoff sim signoff/krest.toml loop` gives a follow of 1.02 codes at ff and 0.75 at tt, both misses, with a scatter of 0.017 and 0.006 codes.
 
 ### Release verdict
 

@@ -636,10 +636,28 @@ the specification's two runs serve in its place, and the bench prints `two_run =
   after a count of 25 than of 24 (`notes/failures.md`). The ideal profile T_vco·ΣR adds 1.22 ps
   over the ten cycles; the swept word's first wrap in the run trades a count of 25 and a code
   near g for a code near 0 a cycle later, which the divider and the DTC take within the same
-  cycle. The bench fails on any wrong count or code, on no swept cycle or on the trim moving. At
-  ff the means leave the codes' phase by 0.83 of ff's 0.61 ps code, a miss on the pending list
-  (`ssc_check_follow`). The run adds 2.1 to 4.9 CPU-min a corner (rehearsal on commit 29d83eb),
-  9.6 CPU-min over the three corners.
+  cycle. The bench fails on any wrong count or code, on no swept cycle or on the trim moving.
+  The SSC run starts the reference where the late run does (the late run's probe slice), and
+  the bench runs both again with the reference half a step later and prints the largest
+  change of the 4-cycle means (`ssc_check_scatter_codes`, row ssc_check_scatter, at most 0.1
+  code): what the follow figure reads of the integration rather than of the loop. The means
+  leave the codes' phase by 1.02 of ff's 0.61 ps code and 0.75 of tt's 1.01 ps code, a miss
+  on the pending list (`ssc_check_follow`).
+- The checks' time grid (DR-49). The transistor check's and the SSC check's runs and their
+  probe slice take every step at 1 ps with the truncation bound off (`grid` in
+  `bench/loop_tx.sp`), so that the steps after each of the reference's breakpoints fall the
+  same way in every run that shares the reference. With the truncation error setting the step
+  each run took its own steps at the ring's and the divider's edges (the charge tolerance
+  chgtol, 1e-14 C, is about a hundred times a few-fin node's charge, so the bound holds
+  loosely on the small devices): at ff the divider's delay after its last ck edge moved by up
+  to 0.45 ps in some cycles with where the steps fell, and the SSC check's follow figure moved
+  by 0.27 to 0.29 codes when the runs started a fraction of a step later (0.36 to 1.00 codes
+  over earlier changes of the decks' time points). On the grid the scatter is 0.017 codes at
+  ff and 0.006 at tt; a 0.5 ps grid gives the same follow figure within 0.003 codes at tt and
+  0.11 at ff (0.91 against 1.02, with gear). With `signoff sim signoff/krest.toml loop` on
+  commit 219cd78 the transistor check took 459 CPU-s at ff and 429 at tt (374 and 313 before),
+  the SSC run 199 and 174 (227 and 176 with its own probe slice), and the two shifted runs 375
+  and 340 (notes/failures.md).
 
 **The whole transistor loop** at tt, 200 cycles with trap integration, runs outside CI as
 `make loop-whole` ([doc/runs/loop_whole_tt.txt](runs/loop_whole_tt.txt)). On commit fb6c3eb it

@@ -1311,3 +1311,73 @@ with the clean-clone rehearsal of `.ci/run` on commit 1939c73 (`signoff sim` of 
     loop benches at tt were not run with it. `spice/track.sp` stays as released (8 nA tail).
     The analysis above shows what is left beyond the OTA, so the row stays printed with the
     released figures.
+
+## The SSC check's own scatter (DR-49, `bench/loop.py`, `ssc_check`)
+
+- Before: `KREST_CORNER=ff python3 bench/loop.py --ssc-check` (the transistor check and the SSC
+  check alone, from the start state; new option, the loop bench runs as before) on the bench as
+  it stood: ssc_check_follow_codes 0.9974 at ff, as in the rehearsal on commit 1ef53f8, cpu_s
+  826.2 (transistor check 562.9, SSC check 224.3); at tt 0.2539, cpu_s 350.0. `signoff sim
+  signoff/krest.toml loop --corner ff`: 0.9974, cpu_s 1240.5.
+- The scatter, measured by hand on the run folder's decks at ff: the late run and the SSC run
+  again with the reference 1.65 ps (half the 3.3 ps maximum step) later in both moved the
+  4-cycle means by up to 0.29 codes (follow 0.86); with the logic's start (reset and set-up
+  burst) 1.65 ps later and the reference where it was, which leaves the circuit alone, by up to
+  0.27 codes (follow 0.83). Each run about 160-270 CPU-s.
+- The cause is the step control, not the edges' reading. Linear against cubic interpolation of
+  the crossings moves dref and div by 0.01 to 0.04 ps. With gear and the truncation error
+  setting the step (median 2.2 ps, 29 % of the time points rejected), the divider's delay after
+  its last ck edge takes 56.85 or 57.3 ps in some cycles by where the steps fall (cycles 1, 4,
+  5, 8 of the late run; the others agree within 0.01 ps), dref's delay moves by up to 0.17 ps,
+  and the ring's phase wanders by 0.07 ps over the ten cycles. ngspice bounds the truncation
+  error of each charge by reltol·max(|q|, chgtol)/Δt with chgtol 1e-14 C, about a hundred times
+  the charge of a few-fin node, so the bound holds loosely on the small devices and each run
+  takes its own steps at their edges. The two runs of the difference also had their own
+  reference start (each its probe slice, 3.1 ps apart at ff) and set-up bursts.
+- Attempt 1, not kept: trap at ff for the check's runs stops with "timestep too small" at 8 and
+  20 ns (dr9).
+- Attempt 2, not kept: reltol 1e-4. Scatter 0.15 codes with the reference moved, 0.095 with the
+  logic's start moved; follow 0.31 and 0.36 codes (against the early run of the loose bound);
+  290-375 CPU-s a run (1.8 times). The ring runs 1.1e-3 faster than with the loose bound, so the
+  late run's error grows from 26 to 69 ps over the ten cycles.
+- Attempt 3, not kept: chgtol 1e-16. Each edge agrees within 0.03 ps between the two starts, but
+  the ring's phase still wanders and the scatter is 0.14 codes (follow 0.50 and 0.64); 466-480
+  CPU-s a run (3 times).
+- Attempt 4, kept: the checks' runs on one fixed grid. Every step 1 ps with the truncation bound
+  off (`option trtol=1e6` where `grid` is 1 in `bench/loop_tx.sp`; 1e12 gives the same time
+  points), so that the steps after each of the reference's breakpoints (0.1, 0.3, 0.7, 1.5 ps,
+  then 1 ps) fall the same way in every run, and the SSC run takes the late run's reference
+  start in place of its own probe slice. By hand at ff: the late and SSC runs share their time
+  points from each reference edge until a step cut once a ring cycle, about 15 ps after ck's
+  rising edge (not the truncation bound: trtol 1e12 gives the same points); on a 0.5 ps grid
+  there is no such cut, and the runs share 69 % of their points, from each rising reference edge
+  until the logic's words change. Scatter 0.036 codes with the reference and the logic's start
+  0.5 ps later, 0.024 with the reference alone; about 215 CPU-s a run at ff.
+- Not kept: the start's vctrl retuned on the checks' grid. The loaded ring on the 1 ps gear grid
+  runs 7.8e-4 fast at ff; with vctrl 0.65 mV lower it runs at 6.0625 GHz, the late run's error
+  then grows 24 to 47 ps in place of 27 to 72 ps, and the follow moved by 0.01 codes.
+- Attempt 4 in the bench (commit 219cd78): the transistor check's runs and their probe slice on
+  the grid too, the SSC run on the late run's reference start, and the late and SSC runs again
+  with the reference half a step (0.5 ps) later; the bench prints the largest change of the
+  4-cycle means (`ssc_check_scatter_codes`, new row ssc_check_scatter, at most 0.1 code).
+  `signoff sim signoff/krest.toml loop --corner ff`: ssc_check_follow_codes 1.017 (shifted
+  1.018), ssc_check_scatter_codes 0.01736, cpu_s 1503.6 (transistor check 459.3, SSC run 199.1,
+  the two shifted runs 374.6; the settling run 370.7 against 482.9 in the run before, by the
+  machine's load). `--corner tt`: follow 0.7527 (shifted 0.7585), scatter 0.006111, cpu_s 1412.9
+  (check 428.5, SSC run 173.7, shifted runs 340.4). The same figures came from `python3
+  bench/loop.py --ssc-check` at both corners (cpu_s 1160.9 and 1079.4). Every other loop figure
+  is the settling run's and unchanged (ff phase_err_ps 0.37602, step_err_pct 6.888); at tt
+  power_mw 11.712 → 11.705, check_gap_last_ps 25.54 → 25.52. On the grid the late run's error
+  grows over the ten cycles (ff 20.0 → 64.0 ps, tt 20.0 → 36.6; before 20.2 → 21.1 and 19.8 →
+  2.2): the ring integrated in 1 ps steps runs about 1e-3 faster than in the truncation error's
+  steps, which the two-run form's difference drops.
+- How far the grid's own size moves the follow figure: the same late, early (ff) and SSC runs on
+  a 0.5 ps grid, by hand from the bench's reference start. tt (trap): 0.750 against 0.753 codes.
+  ff (gear): 0.910 against 1.018, 330-390 CPU-s a run. Both miss half a code; at ff a 0.5 ps
+  grid would cost the checks about 1.7 times the 1 ps grid's CPU.
+- So the 0.25 codes that tt read before and the 0.36 … 1.00 at ff were the step control's; on
+  one grid the row misses at tt and at ff. What is left is in every window the same sign: the
+  cycles where the SSC run carries a cycle later than the late run (3 and 7) leave the codes'
+  phase by −1.3 to −2.0 codes, the others by −0.9 to +0.6; the 0.5 ps grid shows the same, so
+  the miss does not come from the grid. `ssc_check_follow` stays on the pending list with the
+  limit at half a code.

@@ -3,9 +3,10 @@ KREST design review table
 
 This table keeps the result of the design reviews of the plan and of the first transistor loop:
 DR-1 to DR-14 (the plan), R2-1 to R2-4 (the second review's cases), DR-15 to DR-19 (the first
-loop), DR-20 to DR-24 (revision 2 of the plan) and DR-25 to DR-32 (revision 3: supply rejection,
-spread spectrum and the loop bench's records) and DR-33 to DR-40 (revision 4). Each row gives the failing case, its
-severity, the fix or the reason for none, the test or run that covers it, and where it stands
+loop), DR-20 to DR-24 (revision 2 of the plan), DR-25 to DR-32 (revision 3: supply rejection,
+spread spectrum and the loop bench's records), DR-33 to DR-40 (revision 4) and DR-41 to DR-49
+(revision 5: the split's code found by the loop, benches that share nothing). Each row gives
+the failing case, its severity, the fix or the reason for none, the test or run that covers it, and where it stands
 in this release. Severity is high where the case stops lock, calibration or a binding row, and
 medium where it costs margin or run time. A status of "open" means the part that answers the
 case is not built or the row is missed; such a case stands on ``signoff/pending``.
@@ -195,7 +196,7 @@ A figure from "the clean-clone rehearsal of ``.ci/run``" comes from the rehearsa
      - high
      - The capacitive split's gain follows gm/I, which moves about ±22 % from −40 to 125 °C; a fixed k leaves ±0.3 /V at the ends, and the fine path is not compensated. Fix: the bench runs both temperature ends first; a gain that follows temperature or a regulator; supply_pushing ≤ 0.14 /V.
      - Supply bench at −40 and 125 °C at every corner; row supply_jitter at every corner.
-     - Open. The supply bench runs both ends at every corner. The fixed split leaves +0.457 … −0.413 /V (``supply_pushing`` on ``signoff/pending``), because the split's gain per unit falls 1.4–1.6 times from −40 to 125 °C and the uncompensated pushing itself spreads −0.99 … −1.59 /V. Switched segments with a code per point bring all six points within 0.06 /V in runs outside CI, but their switches and the code's selection are not built, nor is a regulator (``notes/failures.md``).
+     - Open. The supply bench runs both ends at every corner. The fixed split leaves +0.457 … −0.413 /V (``supply_pushing`` on ``signoff/pending``), because the split's gain per unit falls 1.4–1.6 times from −40 to 125 °C and the uncompensated pushing itself spreads −0.99 … −1.59 /V. Switched segments with a code per point bring all six points within 0.06 /V in runs outside CI, but their switches and the code's selection are not built, nor is a regulator (``notes/failures.md``). Since revision 5 the segments are built, with a code of 32 steps; the code's selection by the loop is not (DR-41).
    * - DR-32
      - medium
      - Five supply tones of one period each cost 10 … 40 CPU-min a point, 60 … 240 CPU-min on a CI of 168. Fix: kvdd from the 60 ns step, the frequency dependence from an ``.ac`` of vco_bias alone, one 100 MHz tone; the slower tones a make target.
@@ -230,7 +231,7 @@ A figure from "the clean-clone rehearsal of ``.ci/run``" comes from the rehearsa
      - high
      - Switched split segments moved while locked kick the ring 6 … 11 %. Fix: each segment's plate moves through a resistor over ≥ 260 µs before its switch closes; the DR-17 ramp carries the code steps.
      - A transistor run of one code step; the model's ramp with code steps.
-     - Open: switched segments are not built.
+     - Answered by DR-45 and DR-47: the segments are built and switch without moving charge, so no plate moves slowly; a code step moves the ring by at most 0.017 % (``supply_cal_step``). The model's ramp with code steps comes with the calibration logic (DR-41).
    * - DR-39
      - medium
      - An output divider after outbuf strips outbuf's pre-skew at ÷1, and outdiv's supply-driven delay is outside supply_jitter. Fix: outdiv between the ring's tap and outbuf; outbuf_duty through outdiv at ÷1, ÷2 and ÷4; outdiv's delay per mV in supply_jitter.
@@ -241,3 +242,48 @@ A figure from "the clean-clone rehearsal of ``.ci/run``" comes from the rehearsa
      - The places listed for the run's cost saved too little, and the layout fault's routed flow (about 21 CPU-min) was not listed. Fix: budget as a ratio ≤ 155 to the frozen CPU reference; the layout fault caught before routing.
      - ``doc/runs/cpu.md`` from a clean-clone rehearsal: the ratio and the wall time.
      - Open. The layout fault is caught after clock-tree synthesis (3.6 CPU-min). The transistor check's early run reads the late run's probe slice (``notes/failures.md``); since DR-42 every bench runs the ring's ISF, the tuning and the pump's mean current that it needs itself, an estimated 22 CPU-min more than the rehearsal below. The clean-clone rehearsal of ``.ci/run`` on commit 1ef53f8 took 230.1 CPU-min, 177.2 times ``reference_cpu_s`` (77.9 CPU-s alone on the same machine) against 155, and 2447 s on 8 cores against 35 minutes (``doc/runs/cpu.md``; ``dr32`` on ``signoff/pending``).
+   * - DR-41
+     - high
+     - The k that cancels the ring's supply pushing runs from 0.079 to 0.155 over the six points and depends on both corner and temperature, which the logic can't read; nothing the logic reads gives a fixed split's code. Fix: the split in segments with one code ``sc[4:0]``, found while locked by a sign-sign LMS of the supply's ripple against the phase error (plan revision 5).
+     - ``supply_pushing`` at the calibrated code at the six points; ``supply_cal_code`` at every corner and both temperatures.
+     - Open. The segments are built (``vco_bias``, 32 codes, k 0.06 … 0.17) and the supply bench prints the zero of the pushing and the pushing at the nearest code at all six points: the zero lies at codes 4.8 to 25.6, and at the nearest code the pushing is within 0.015 /V (``signoff sim signoff/krest.toml supply --corner tt,ss,ff`` on the tree of commit b4669cb). The calibration logic is not built (``supply_cal`` on ``signoff/pending``), so the split holds its reset code 14 and ``supply_pushing`` stands on the pending list.
+   * - DR-42
+     - high
+     - Benches at a corner kept the ring's ISF, the tuning and the pump's mean current in ``build/shared`` for each other, so a bench's figure came from another bench's run. Fix: no result kept between benches; where two rows need one measurement, one bench prints both figures.
+     - No ``build/shared`` or shared-result code in ``bench/``; every figure unchanged within its tolerance.
+     - Met. ``sim.shared``, ``build/shared`` and their test are gone, and each bench runs the ring's ISF, the tuning and the pump's mean current that it needs in its own folder. The isf, band and loopgain benches at tt print the same figures digit for digit before and after (commit 6d65793 and with the change, ``notes/failures.md``). The cost is in DR-48.
+   * - DR-43
+     - high
+     - With the operating system's Python first on PATH (Debian 13's Python 3.13, externally managed) pip refuses to install and ``.ci/run`` stops at once. Fix: the make targets create a virtual environment in ``build/venv``, install ``requirements.txt`` there and put it first on PATH for every target and bench.
+     - ``.ci/run`` on a clean clone with PATH holding only the system's directories.
+     - Met. ``.ci/run`` passed on a clean clone with PATH holding only the system's directories, so that Debian 13's Python 3.13 made the environment (commit 20b453b, 1925 s, SIGNOFF OPEN), and with the usual PATH (commit 80e0ba2, the SSC check's grid added, @B@). Under Python 3.13 the test that finds deck text in the benches' Python failed twice, since the tokenizer splits f-strings from Python 3.12 on; the test now joins them (``notes/failures.md``).
+   * - DR-44
+     - high
+     - Near the split's 10 kHz pole a supply tone leaves a quadrature pushing that no code cancels, and a regressor in phase with the supply drives the code to its top for tones of 12 to 100 kHz; a sense offset makes the regressor constant on a quiet supply. Fix: the gradient regressor (the sense through a replica of the gate filter's high-pass and a digital copy of E(s)/s), the same high-pass near 100 kHz on regressor and BBPD bit, one-sided blocks discarded; the model keeps the split's phase and the measured uncompensated pushing.
+     - ``supply_cal_code`` with tones from 30 kHz to 10 MHz and white noise; ``supply_cal_steps`` at ±10 and ±30 mV.
+     - Open: the calibration logic and its model are not built (``supply_cal`` on ``signoff/pending``).
+   * - DR-45
+     - high
+     - Plates that ramp over 350 µs a step take 8.4 … 9.1 ms from the range's ends against the 1 ms row, and overlapping ramps offset the ring. Fix: charge-free switching, each plate between two nodes at one DC level, one tied to vdd and one to vss for AC.
+     - ``supply_cal_step`` at the carry; ``supply_cal_code`` within 1 ms.
+     - Built and met for the step: each plate switches between ``av`` (300 pF to vdd, 1 MΩ to vss, 0 V DC) and vss. Across the carry from code 15 to 16 the ring's 12-period frequency moves by 0.003 to 0.017 % at the six points (``signoff sim signoff/krest.toml supply_step --corner tt,ss,ff`` on the tree of commit b4669cb). ``supply_cal_code`` is open with the logic.
+   * - DR-46
+     - high
+     - A code held on a quiet supply while the die moves leaves +0.55 /V after cooling from 125 to −40 °C (6.9 ps per mV rms at tt) when the ripple returns. Fix: fast charge-free steps bound the catch-up; a temperature input is an option, not required.
+     - ``supply_cal_rewake``: from ten steps off its zero with 1 mV rms white, within one step in 100 µs.
+     - Open: the calibration logic is not built. The zero moves by 11.5 codes at tt, 8.8 at ss and 13.4 at ff between the temperature ends, more than the ten steps of the row at ff (the supply bench's ``sc_zero``, the same run as DR-41).
+   * - DR-47
+     - high
+     - A slow plate transfer needs 2.3 pA or 322 MΩ a unit, off switches leak 0.66 … 1.59 nA at 125 °C, so the plate stalls short and kicks 0.7 … 2.0 %, and the resistors take 0.52 mm². Fix: charge-free switching (DR-45), no slow transfer.
+     - ``supply_cal_step`` at ff 125 °C with the switches' leakage.
+     - Met: no plate moves slowly, and the off switches have no voltage across them, since both of a plate's nodes sit at 0 V. ``supply_cal_step`` reads 0.017 % at ff 125 °C (the run of DR-45).
+   * - DR-48
+     - medium
+     - A transistor run across a 350 µs ramp costs about 54 CPU-h a point, and with the cache gone and three supply codes a point the run would grow to about 250 times the reference. Fix: instantaneous code steps (a run of about 100 ns), two codes a point, the calibration's model in the supply bench's own post; the new runs add at most 30 CPU-min, recorded; ``dr32`` records the ratio.
+     - ``doc/runs/cpu.md`` from the clean-clone rehearsal.
+     - Open for the whole run's budget. The split's second supply code, ``supply_step`` and ``supply_sense`` took about 15 CPU-min together in the rehearsal on commit 20b453b (the supply deck 16.2 CPU-min against about 9 with one code, ``supply_step`` 4.8, ``supply_sense`` 3.5; ``doc/runs/cpu.md`` holds the rehearsal on commit 20b453b), within the 30 CPU-min of revision 5 with the calibration's runs still to come. The whole run is 211.6 times ``reference_cpu_s`` against 155 (``dr32``).
+   * - DR-49
+     - medium
+     - ``ssc_check_follow`` reads 1.00 code at ff against 0.5, and time-point changes of the decks alone moved it between 0.36 and 1.00: the row reads its own numerical scatter. Fix: both runs of the difference on one time grid; the scatter, shown by a rerun from a shifted start, ≤ 0.1 code before the row judges; the limit stays.
+     - The SSC transistor check at every corner with its scatter printed.
+     - Met for the scatter, open for the row. The check's runs share a fixed 1 ps grid, and a rerun of both with the reference half a step later gives the scatter (row ``ssc_check_scatter``, ≤ 0.1 code): 0.006 codes at tt and 0.007 at ss in the rehearsal on commit 80e0ba2 (ff: see the pending reason; 0.017 by `signoff sim` on commit 219cd78). On that grid ``ssc_check_follow`` misses at ff and at tt; the 0.25 codes read at tt before were the step control's scatter. It stands on ``signoff/pending`` with its attempts (``notes/failures.md``).

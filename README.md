@@ -45,70 +45,75 @@ estimate; every jitter figure is the model's loop on ISF estimates and `.noise` 
 Corners: tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, R and C at 1.2×), ff (0.735 V, −40 °C, R and
 C at 0.8×); band, divider, output and supply rows also at −40 and 125 °C at each. The table is
 each row's worst figure over the corners from a whole `signoff run` in a clean clone with an
-empty HOME (`.ci/run` on commit 1ef53f8, 2447 s on 8 cores against 35 minutes, 230.1 CPU-min,
-177.2 times `reference_cpu_s` against the 155 asked: `dr32`, [doc/runs/cpu.md](doc/runs/cpu.md)).
-It ended **SIGNOFF OPEN**: all is met but `supply_pushing` and `ssc_check_follow` at ff, both
-on the pending list (`make pending`) with their attempts; the goal is met and all five faults
-are caught. The pending list also holds the plan's targets still missed and two parts not built
-yet, the reference-loss monitor and the output divider. The same run's typical-corner figures,
+empty HOME and only the system's directories on PATH (`.ci/run` on commit 20b453b, 1925 s on 8 cores against 35 minutes,
+176.0 CPU-min, 211.6 times `reference_cpu_s` against the 155 asked: `dr32`,
+[doc/runs/cpu.md](doc/runs/cpu.md)). It ended
+**SIGNOFF OPEN**: all is met but `supply_pushing` (the split holds its reset code until the
+calibration logic is built) and `ssc_check_follow`, both on the pending list (`make pending`)
+with their attempts; the goal is met and all five faults are caught. The pending list also
+holds the plan's targets still missed and the parts not built yet: the supply calibration
+logic, the reference-loss monitor and the output divider. The same run's typical-corner figures,
 with all the benches printed, are in [doc/runs/results_tt.md](doc/runs/results_tt.md).
 
 <!-- corners:begin -->
 <!-- Written by doc/table.py from the report of a whole `signoff run`. -->
 
-From the clean-clone rehearsal of `.ci/run` on commit 1ef53f8 (2026-12-24, 8 cores); verdict of that run: OPEN.
+From the clean-clone rehearsal of `.ci/run` on commit 20b453b (2026-12-25, 8 cores, the operating system's Python first on PATH); verdict of that run: OPEN.
 
 | Row | Limit | Source | Verdict | Worst | At | Range (runs) |
 |---|---|---|---|---|---|---|
-| range_low | ≤ 4 GHz | schematic | pass | 3.53 GHz | ff 125 °C | 2.3236 … 3.5304 (6) |
+| range_low | ≤ 4 GHz | schematic | pass | 3.53 GHz | ff 125 °C | 2.3237 … 3.5304 (6) |
 | range_high | ≥ 7 GHz | schematic | pass | 7.585 GHz | ss -40 °C | 7.5846 … 10.441 (6) |
-| band_overlap | ≥ 20 % | schematic | pass | 99.36 % | ss -40 °C | 99.363 … 366.25 (6) |
-| isf_dc | ≤ 0.25 | ISF estimate | pass | 0.08554  | tt | 0.073022 … 0.085539 (3) |
+| band_overlap | ≥ 20 % | schematic | pass | 99.36 % | ss -40 °C | 99.362 … 366.25 (6) |
+| isf_dc | ≤ 0.25 | ISF estimate | pass | 0.08559  | tt | 0.073018 … 0.085594 (3) |
 | dtc_inl | ≤ 1.5 ps | schematic | pass | 0.5606 ps | tt | 0.4798 … 0.5606 (3) |
 | dtc_range | ≥ 250 ps | schematic | pass | 304.2 ps | ff | 304.19 … 806.45 (3) |
-| jitter | ≤ 5 ps | model | pass | 1.104 ps | ss | 0.95742 … 1.1037 (3) |
-| spur | ≤ -28 dBc | model | pass | -43.97 dBc | ff | -44.645 … -43.972 (3) |
+| jitter | ≤ 5 ps | model | pass | 1.106 ps | ss | 0.96017 … 1.1063 (3) |
+| spur | ≤ -28 dBc | model | pass | -43.97 dBc | ff | -44.644 … -43.973 (3) |
 | lock_time | ≤ 20 us | model | pass | 10.53 us | ss | 10.086 … 10.534 (3) |
-| bandwidth | ≥ 3 and ≤ 8 MHz | model | pass | 4.164 MHz | ss | 4.1639 … 5.7678 (12) |
+| bandwidth | ≥ 3 and ≤ 8 MHz | model | pass | 4.164 MHz | ss | 4.164 … 5.7675 (12) |
 | phase_margin | ≥ 50 deg | model | pass | 58.2 deg | ff | 58.195 … 60.615 (12) |
-| lock_typical | ≤ 10 ps | schematic | pass | 0.4318 ps | tt | one run |
-| lock_transistors | ≤ 10 ps | schematic | pass | 1.198 ps | ss | 0.37602 … 1.1982 (3) |
-| model_match | ≤ 20 % | schematic | pass | 6.888 % | ff | 5.007 … 6.888 (3) |
+| lock_typical | ≤ 10 ps | schematic | pass | 0.4806 ps | tt | one run |
+| lock_transistors | ≤ 10 ps | schematic | pass | 1.224 ps | ss | 0.37098 … 1.224 (3) |
+| model_match | ≤ 20 % | schematic | pass | 7.801 % | ff | 4.926 … 7.801 (3) |
 | power | ≤ 32 mW | schematic | pass | 11.71 mW | tt | one run |
 | logic | ≤ 0 | RTL on the model | pass | 0  | tt | one run |
 | cal_short_flagged | ≥ 1 | RTL on the model | pass | 1  | tt | one run |
 | logic_setup | ≥ 0 ps | extracted layout | pass | 316.9 ps | tt | 316.9 … 553.4 (2) |
 | logic_hold | ≥ 0 ps | extracted layout | pass | 20 ps | tt | 20 … 66 (2) |
 | logic_drc | ≤ 0 | extracted layout | pass | 0  | tt | one run |
-| supply_jitter | ≤ 2 ps | model | pass | 0.7911 ps | tt | 0.20023 … 0.79106 (3) |
-| supply_pushing | ≥ -0.14 and ≤ 0.14 /V | schematic | fail | 0.4573 /V | ss -40 °C | -0.41263 … 0.45726 (6), 4 outside |
-| ssc_depth | ≥ 0.45 and ≤ 0.55 % | model | pass | 0.4942 % | ff | 0.49421 … 0.49562 (9) |
+| supply_jitter | ≤ 2 ps | model | pass | 1.451 ps | ff | 0.11859 … 1.451 (3) |
+| supply_pushing | ≥ -0.14 and ≤ 0.14 /V | schematic | fail | 0.5145 /V | ss -40 °C | -0.38151 … 0.51448 (6), 4 outside |
+| ssc_depth | ≥ 0.45 and ≤ 0.55 % | model | pass | 0.4942 % | ff | 0.49424 … 0.49562 (9) |
 | ssc_rate | ≥ 30 and ≤ 33 kHz | model | pass | 31.24 kHz | tt | 31.239 … 31.256 (9) |
-| ssc_reduction | ≥ 10 dB | model | pass | 13.42 dB | ff | 13.421 … 14.616 (9) |
+| ssc_reduction | ≥ 10 dB | model | pass | 13.42 dB | ff | 13.425 … 14.615 (9) |
 | ssc_lock_held | ≥ 1 | model | pass | 1  | tt | 1 … 1 (3) |
-| ssc_jitter | ≤ 5 ps | model | pass | 1.261 ps | ss | 0.34498 … 1.2614 (9) |
+| ssc_jitter | ≤ 5 ps | model | pass | 1.252 ps | ss | 0.34505 … 1.2517 (9) |
 | model_asserts | ≤ 0 | model | pass | 0  | tt | 0 … 0 (3) |
 | offset_trim | ≥ 1 | model | pass | 1  | tt | 1 … 1 (3) |
 | offset_lock | ≥ 1 | model | pass | 1  | tt | 1 … 1 (3) |
 | temp_ramp_lock | ≥ 1 | model | pass | 1  | tt | 1 … 1 (3) |
-| temp_ramp_window | ≥ 0 mV | model | pass | 50.06 mV | ss | 50.055 … 114.04 (3) |
+| temp_ramp_window | ≥ 0 mV | model | pass | 50.05 mV | ss | 50.05 … 114.04 (3) |
 | relock_time | ≤ 20 us | model | pass | 9.82 us | ss | 8.156 … 9.82 (3) |
-| release_error | ≤ 12 ps | model | pass | 1.233 ps | ss | 0.61959 … 1.2333 (3) |
-| loopgain_bandwidth | ≥ 3 and ≤ 8 MHz | model | pass | 4.97 MHz | tt | 4.9703 … 5.1982 (4) |
-| loopgain_margin | ≥ 50 deg | model | pass | 60.31 deg | tt | 60.306 … 60.341 (4) |
+| release_error | ≤ 12 ps | model | pass | 1.233 ps | ss | 0.62058 … 1.2333 (3) |
+| loopgain_bandwidth | ≥ 3 and ≤ 8 MHz | model | pass | 4.949 MHz | tt | 4.9485 … 5.198 (4) |
+| loopgain_margin | ≥ 50 deg | model | pass | 60.31 deg | tt | 60.306 … 60.342 (4) |
 | mmd_divides | ≤ 0 | schematic | pass | 0  | tt -40 °C | 0 … 0 (6) |
 | band_hold | ≥ 0 mV | schematic | pass | 62.56 mV | ss -40 °C | 62.565 … 94.968 (6) |
 | dtc_one_edge | ≤ 0 | schematic | pass | 0  | tt | 0 … 0 (3) |
 | dtc_quiet_at_launch | ≤ 0 | schematic | pass | 0  | tt | 0 … 0 (3) |
 | dtc_fundamental | ≤ 0.4 ps | schematic | pass | 0.125 ps | ss | 0.0505 … 0.125 (3) |
 | dtc_table_fit | ≤ 0.25 ps | schematic | pass | 0.151 ps | ss | 0.0278 … 0.151 (3) |
-| bias_settle | ≤ 1 % | schematic | pass | 0.02428 % | ss | 0.01286 … 0.02428 (3) |
+| bias_settle | ≤ 1 % | schematic | pass | 0.02812 % | ss | 0.01348 … 0.02812 (3) |
 | outbuf_duty | ≥ 45 and ≤ 55 % | schematic | pass | 51.8 % | ff 125 °C | 48.403 … 51.799 (6) |
+| supply_cal_step | ≤ 0.2 % | schematic | pass | 0.0167 % | ff 125 °C | 0.0032 … 0.0167 (6) |
+| supply_sense_sign | ≥ 90 % | schematic | pass | 99.8 % | ss 125 °C | 99.8 … 100 (6) |
+| supply_sense_power | ≤ 200 uW | schematic | pass | 86.36 uW | ff 125 °C | 14.04 … 86.36 (6) |
 | ssc_trim_rail | ≥ 1 | model | pass | 18  | ss | 18 … 24 (6) |
 | ssc_check_divides | ≤ 0 | schematic | pass | 0  | tt | 0 … 0 (3) |
 | ssc_check_codes | ≤ 0 | schematic | pass | 0  | tt | 0 … 0 (3) |
 | ssc_check_swept | ≥ 1 | schematic | pass | 10  | tt | 10 … 10 (3) |
-| ssc_check_follow | ≤ 0.5 | schematic | fail | 0.9974  | ff | 0.2539 … 0.9974 (3), 1 outside |
+| ssc_check_follow | ≤ 0.5 | schematic | fail | 0.9748  | ff | 0.3418 … 0.9748 (3), 1 outside |
 
 <!-- corners:end -->
 
@@ -125,7 +130,8 @@ and add in quadrature ([the supply line](doc/design.md#loop-model-and-noise-budg
 | ff, −40 °C | 0.96 ps | 0.40 ps | +0.033 /V | −0.217 ps/mV | −0.103 ps/mV |
 
 The first table's figures come from the clean-clone rehearsal of `.ci/run` on commit b9ec9a9,
-with the fixed split that the segmented split's reset code replaces; @REHEARSAL@
+with the fixed split that the segmented split's reset code replaces. The same figures at the
+reset code 14 are in the corners table above (`supply_jitter`, the rehearsal on commit 20b453b).
 
 The ring bias's capacitive split cancels the ring's pushing (−0.99 to −1.59 /V without it). It
 is built in 32 codes (`sc[4:0]`, [the split](doc/design.md#ring-bias-vco_bias)), because the

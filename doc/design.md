@@ -883,36 +883,38 @@ Wires = 1: the clean-clone rehearsal of `.ci/run` on commit eb48c49, verdict PAS
 <!-- cpu:begin -->
 <!-- Written by doc/table.py from a whole `signoff run`'s folders. -->
 
-From the clean-clone rehearsal of `.ci/run` on commit 1ef53f8 (2026-12-24, 8 cores): each run's `cpu_s`, or a deck's time from its deck file to its last log (ngspice runs on one thread).
+From the clean-clone rehearsal of `.ci/run` on commit 20b453b (2026-12-25, 8 cores, the operating system's Python first on PATH): each run's `cpu_s`, or a deck's time from its deck file to its last log (ngspice runs on one thread).
 
 | Bench | Runs | CPU-min each | CPU-min in all |
 |---|---|---|---|
-| band | 6 | ff -40 2.2, ff 125 2.1, ss -40 2.2, ss 125 1.9, tt -40 2.3, tt 125 2.2 | 12.8 |
-| bias_start | 3 | ff 0.9, ss 0.8, tt 0.8 | 2.5 |
-| dtc | 3 | ff 6.0, ss 6.1, tt 6.6 | 18.8 |
-| dtc_edge | 3 | ff 0.5, ss 0.6, tt 0.6 | 1.7 |
-| flow | 1 | tt 27.2 | 27.2 |
-| isf | 3 | ff 5.3, ss 5.5, tt 4.9 | 15.7 |
-| logic | 1 | tt 1.6 | 1.6 |
-| loop | 3 | ff 27.3, ss 20.2, tt 21.1 | 68.6 |
-| loopgain | 1 | tt 1.9 | 1.9 |
-| mmd | 6 | ff -40 3.9, ff 125 3.8, ss -40 1.8, ss 125 2.0, tt -40 2.0, tt 125 1.9 | 15.3 |
-| model | 3 | ff 13.5, ss 13.2, tt 13.5 | 40.1 |
-| outbuf | 6 | ff -40 0.1, ff 125 0.1, ss -40 0.1, ss 125 0.1, tt -40 0.0, tt 125 0.1 | 0.3 |
-| supply | 6 | ff -40 2.4, ff 125 2.3, ss -40 2.3, ss 125 2.2, tt -40 2.3, tt 125 2.6 | 14.2 |
-| all | | | 220.7 |
+| band | 6 | ff -40 1.6, ff 125 1.5, ss -40 1.6, ss 125 1.5, tt -40 1.6, tt 125 1.5 | 9.3 |
+| bias_start | 3 | ff 0.7, ss 0.6, tt 0.6 | 2.0 |
+| dtc | 3 | ff 3.9, ss 3.9, tt 3.8 | 11.5 |
+| dtc_edge | 3 | ff 0.3, ss 0.3, tt 0.3 | 0.8 |
+| flow | 1 | tt 16.1 | 16.1 |
+| isf | 3 | ff 4.3, ss 4.2, tt 4.2 | 12.6 |
+| logic | 1 | tt 0.8 | 0.8 |
+| loop | 3 | ff 18.0, ss 13.2, tt 13.9 | 45.1 |
+| loopgain | 1 | tt 2.5 | 2.5 |
+| mmd | 6 | ff -40 2.0, ff 125 1.9, ss -40 0.9, ss 125 0.9, tt -40 0.9, tt 125 0.9 | 7.5 |
+| model | 3 | ff 11.8, ss 11.5, tt 12.0 | 35.3 |
+| outbuf | 6 | ff -40 0.0, ff 125 0.0, ss -40 0.0, ss 125 0.0, tt -40 0.0, tt 125 0.0 | 0.2 |
+| supply | 6 | ff -40 2.7, ff 125 2.5, ss -40 2.8, ss 125 2.5, tt -40 3.0, tt 125 2.7 | 16.2 |
+| supply_sense | 6 | ff -40 0.6, ff 125 0.6, ss -40 0.6, ss 125 0.6, tt -40 0.6, tt 125 0.6 | 3.5 |
+| supply_step | 6 | ff -40 0.8, ff 125 0.9, ss -40 0.8, ss 125 0.8, tt -40 0.8, tt 125 0.8 | 4.8 |
+| all | | | 168.2 |
 
 <!-- cpu:end -->
 
-The whole `signoff run` took 230.1 CPU-min in the clean-clone rehearsal of `.ci/run` on commit
-1ef53f8 ([doc/runs/cpu.md](runs/cpu.md), written by `doc/table.py --cpu` from the run's folder:
-the benches above, the five fault runs 9.3 CPU-min, and the ngspice runs that take the most CPU
-in each bench). The frozen CPU reference took 77.9 CPU-s alone on the same machine just before
-it, so the run is 177.2 times `reference_cpu_s`, against the 155 that the run's cost asks; and
-`.ci/run` took 2447 s on 8 cores, against 35 minutes. Both stand on the pending list as `dr32`.
-The machine was slower than that of the rehearsal on commit ee00bc5 (reference 57.1 CPU-s;
-173.6 CPU-min, ratio 182.4, 1878 s), and the benches that did not change took 1.4 to 1.6 times
-their CPU there against the reference's 1.36, so a ratio moves by some 10 % between machines.
+The whole `signoff run` took 176.0 CPU-min in the clean-clone rehearsal of `.ci/run` on commit
+20b453b ([doc/runs/cpu.md](runs/cpu.md), written by `doc/table.py --cpu` from the run's folder:
+the benches above, the five fault runs, and the ngspice runs that take the most CPU in each
+bench). The frozen CPU reference took 49.9 CPU-s alone on the same machine just before it, so
+the run is 211.6 times `reference_cpu_s`, against the 155 that the run's cost asks; and `.ci/run`
+took 1925 s on 8 cores, against 35 minutes. Both stand on the pending list as `dr32`. Against
+the rehearsal on commit 1ef53f8 (177.2 times the reference), the run grew by the split's second
+supply code, the supply_step and supply_sense benches (plan revision 5), and the benches' own runs
+of what they once shared (DR-42).
 
 What the run's cost took off, each cut kept only where every row's figure moved by less than
 0.5 % (0.01 ps or 0.01 codes for a figure near zero) and no verdict changed, and recorded with

@@ -2,40 +2,42 @@
 
 # CPU of the whole sign-off run
 
-Run: the clean-clone rehearsal of `.ci/run` on commit 1ef53f8, 2026-12-24, 8 cores; reference_cpu_s taken alone on the same machine just before it.
+Run: the clean-clone rehearsal of `.ci/run` on commit 20b453b, 2026-12-25, 8 cores, the operating system's Python first on PATH; reference_cpu_s taken alone on the same machine just before it.
 
 | Part | Runs | CPU-min | Taken from |
 |---|---|---|---|
-| band | 6 | 12.8 | cpu_s |
-| bias_start | 3 | 2.5 | deck file times |
-| dtc | 3 | 18.8 | cpu_s |
-| dtc_edge | 3 | 1.7 | deck file times |
-| flow | 1 | 27.2 | cpu_s |
-| isf | 3 | 15.7 | cpu_s |
-| logic | 1 | 1.6 | cpu_s |
-| loop | 3 | 68.6 | cpu_s |
-| loopgain | 1 | 1.9 | cpu_s |
-| mmd | 6 | 15.3 | deck file times |
-| model | 3 | 40.1 | cpu_s |
-| outbuf | 6 | 0.3 | deck file times |
-| supply | 6 | 14.2 | deck file times |
-| fault dtc_code_sign | 1 | 1.4 | cpu_s |
-| fault lpf_c2_large | 1 | 0.3 | cpu_s |
-| fault pd_window_absolute | 1 | 3.6 | cpu_s |
-| fault pulse_rc_long | 3 | 2.5 | deck file times |
-| fault ssc_step_shift | 1 | 1.5 | cpu_s |
+| band | 6 | 9.3 | cpu_s |
+| bias_start | 3 | 2.0 | deck file times |
+| dtc | 3 | 11.5 | cpu_s |
+| dtc_edge | 3 | 0.8 | deck file times |
+| flow | 1 | 16.1 | cpu_s |
+| isf | 3 | 12.6 | cpu_s |
+| logic | 1 | 0.8 | cpu_s |
+| loop | 3 | 45.1 | cpu_s |
+| loopgain | 1 | 2.5 | cpu_s |
+| mmd | 6 | 7.5 | deck file times |
+| model | 3 | 35.3 | cpu_s |
+| outbuf | 6 | 0.2 | deck file times |
+| supply | 6 | 16.2 | deck file times |
+| supply_sense | 6 | 3.5 | deck file times |
+| supply_step | 6 | 4.8 | deck file times |
+| fault dtc_code_sign | 1 | 0.7 | cpu_s |
+| fault lpf_c2_large | 1 | 2.7 | cpu_s |
+| fault pd_window_absolute | 1 | 2.2 | cpu_s |
+| fault pulse_rc_long | 3 | 1.4 | deck file times |
+| fault ssc_step_shift | 1 | 0.8 | cpu_s |
 
 The ngspice runs that take the most CPU in each bench, over its corners (each run folder's `runs_cpu.txt`):
 
 | Bench | Runs (kind, count, CPU-min) |
 |---|---|
-| band | band_ring 303 9.1; hold_ring 90 3.0; hold_bias 36 0.5; hold_track 36 0.1 |
-| dtc | dtc_mismatch 3 18.7 |
-| isf | isf_ref 3 2.4; isf_n3 6 2.3; isf_n1_search 3 2.3; isf_n2 6 2.1 |
-| loop | settle 3 31.0; check_late 3 8.1; check_ssc 3 7.8; check_early 3 7.8 |
-| loopgain | pump 2 0.7; tune_ring 25 0.7; pump_settle 1 0.2; model_kv_ring 8 0.2 |
-| model | pump 21 7.5; model_supply_paths 3 5.2; model_supply 3 3.8; model_ring 122 3.8 |
+| band | band_ring 303 6.6; hold_ring 90 2.3; hold_bias 36 0.2; hold_track 36 0.1 |
+| dtc | dtc_mismatch 3 11.5 |
+| isf | isf_n2 6 1.9; isf_n3 6 1.8; isf_n1_search 3 1.7; isf_ref 3 1.6 |
+| loop | settle 3 20.0; check_late 3 5.2; check_ssc 3 5.0; check_early 3 4.7 |
+| loopgain | pump 6 1.1; tune_ring 35 0.8; pump_settle 3 0.4; model_kv_ring 8 0.2 |
+| model | pump 21 4.3; model_ring 122 3.3; model_supply 3 2.8; model_supply_paths 3 2.8 |
 
-total_cpu_min = 230.1
-reference_cpu_s = 77.9
-ratio = 177.2
+total_cpu_min = 176.0
+reference_cpu_s = 49.9
+ratio = 211.6

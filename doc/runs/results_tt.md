@@ -2,7 +2,7 @@
 
 # Results at the typical corner
 
-Runs: the clean-clone rehearsal of `.ci/run` on commit 1ef53f8. Every other figure each run printed is in doc/runs/BENCH_WHERE.txt.
+Runs: the clean-clone rehearsal of `.ci/run` on commit 20b453b. Every other figure each run printed is in doc/runs/BENCH_WHERE.txt.
 
 | Figure | Value | Limit | Row | Source | Run |
 |---|---|---|---|---|---|
@@ -18,36 +18,36 @@ Runs: the clean-clone rehearsal of `.ci/run` on commit 1ef53f8. Every other figu
 | hold_slack_ps | 20 … 66 ps | ≥ 0 | logic_hold | extracted layout | flow, tt |
 | drc_violations | 0  | ≤ 0 | logic_drc | extracted layout | flow, tt |
 | power_mw | 0.449 mW | (stretch) | logic_power | extracted layout | flow, tt |
-| gamma_ratio | 0.08554  | ≤ 0.25 | isf_dc | ISF estimate | isf, tt |
+| gamma_ratio | 0.08559  | ≤ 0.25 | isf_dc | ISF estimate | isf, tt |
 | fom_db | -159.5 dB | ≤ -150 | ring_fom | ISF estimate | isf, tt |
 | failures | 0  | ≤ 0 | logic | RTL on the model | logic, tt |
 | short_range_flagged | 1  | ≥ 1 | cal_short_flagged | RTL on the model | logic, tt |
-| phase_err_ps | 0.4318 ps | ≤ 10 | lock_typical | schematic | loop, tt |
-| phase_err_ps | 0.4318 ps | ≤ 10 | lock_transistors | schematic | loop, tt |
-| step_err_pct | 5.007 % | ≤ 20 | model_match | schematic | loop, tt |
+| phase_err_ps | 0.4806 ps | ≤ 10 | lock_typical | schematic | loop, tt |
+| phase_err_ps | 0.4806 ps | ≤ 10 | lock_transistors | schematic | loop, tt |
+| step_err_pct | 4.926 % | ≤ 20 | model_match | schematic | loop, tt |
 | power_mw | 11.71 mW | ≤ 32 | power | schematic | loop, tt |
 | ssc_check_bad_intervals | 0  | ≤ 0 | ssc_check_divides | schematic | loop, tt |
 | ssc_check_code_mismatch | 0  | ≤ 0 | ssc_check_codes | schematic | loop, tt |
 | ssc_check_swept_cycles | 10  | ≥ 1 | ssc_check_swept | schematic | loop, tt |
-| ssc_check_follow_codes | 0.2539  | ≤ 0.5 | ssc_check_follow | schematic | loop, tt |
-| jitter_ps | 0.9574 ps | ≤ 5 | jitter | model, ISF estimate | model, tt |
+| ssc_check_follow_codes | 0.39  | ≤ 0.5 | ssc_check_follow | schematic | loop, tt |
+| jitter_ps | 0.9615 ps | ≤ 5 | jitter | model, ISF estimate | model, tt |
 | spur_dbc | -44.64 dBc | ≤ -28 | spur | model | model, tt |
 | lock_us | 10.09 us | ≤ 20 | lock_time | model | model, tt |
-| bw_mhz | 4.957 … 5.325 MHz | ≥ 3 and ≤ 8 | bandwidth | model | model, tt |
-| pm_deg | 60.19 … 60.26 deg | ≥ 50 | phase_margin | model | model, tt |
-| supply_jitter_ps | 0.7911 ps | ≤ 2 | supply_jitter | model | model, tt |
+| bw_mhz | 5.066 … 5.21 MHz | ≥ 3 and ≤ 8 | bandwidth | model | model, tt |
+| pm_deg | 60.22 … 60.25 deg | ≥ 50 | phase_margin | model | model, tt |
+| supply_jitter_ps | 0.1186 ps | ≤ 2 | supply_jitter | model | model, tt |
 | ssc_depth_pct | 0.4947 … 0.4956 % | ≥ 0.45 and ≤ 0.55 | ssc_depth | model | model, tt |
 | ssc_rate_khz | 31.24 … 31.25 kHz | ≥ 30 and ≤ 33 | ssc_rate | model | model, tt |
 | ssc_reduction_db | 13.44 … 14.61 dB | ≥ 10 | ssc_reduction | model | model, tt |
 | ssc_lock_held | 1  | ≥ 1 | ssc_lock_held | model | model, tt |
-| ssc_jitter_ps | 0.5946 … 0.6115 ps | ≤ 5 | ssc_jitter | model | model, tt |
+| ssc_jitter_ps | 0.5965 … 0.6077 ps | ≤ 5 | ssc_jitter | model | model, tt |
 | model_failures | 0  | ≤ 0 | model_asserts | model | model, tt |
 | dr3_trim_settled | 1  | ≥ 1 | offset_trim | model | model, tt |
 | dr3_lock_held | 1  | ≥ 1 | offset_lock | model | model, tt |
 | dr17_lock_held | 1  | ≥ 1 | temp_ramp_lock | model | model, tt |
 | dr17_margin_mv | 88.35 mV | ≥ 0 | temp_ramp_window | model | model, tt |
 | relock_us | 8.156 us | ≤ 20 | relock_time | model | model, tt |
-| release_peak_ps | 0.9687 ps | ≤ 12 | release_error | model | model, tt |
+| release_peak_ps | 0.9688 ps | ≤ 12 | release_error | model | model, tt |
 | ssc_trim_margin | 19 … 20  | ≥ 1 | ssc_trim_rail | model | model, tt |
-| kvdd_rel | 0.1806 /V | ≥ -0.14 and ≤ 0.14 | supply_pushing | schematic | supply, tt -40 °C |
-| kvdd_rel | -0.2545 /V | ≥ -0.14 and ≤ 0.14 | supply_pushing | schematic | supply, tt 125 °C |
+| kvdd_rel | 0.2495 /V | ≥ -0.14 and ≤ 0.14 | supply_pushing | schematic | supply, tt -40 °C |
+| kvdd_rel | -0.2327 /V | ≥ -0.14 and ≤ 0.14 | supply_pushing | schematic | supply, tt 125 °C |

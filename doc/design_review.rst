@@ -256,7 +256,7 @@ A figure from "the clean-clone rehearsal of ``.ci/run``" comes from the rehearsa
      - high
      - With the operating system's Python first on PATH (Debian 13's Python 3.13, externally managed) pip refuses to install and ``.ci/run`` stops at once. Fix: the make targets create a virtual environment in ``build/venv``, install ``requirements.txt`` there and put it first on PATH for every target and bench.
      - ``.ci/run`` on a clean clone with PATH holding only the system's directories.
-     - Met. ``.ci/run`` passed on a clean clone with PATH holding only the system's directories, so that Debian 13's Python 3.13 made the environment (commit 20b453b, 1925 s, SIGNOFF OPEN), and with the usual PATH (commit 80e0ba2, the SSC check's grid added, @B@). Under Python 3.13 the test that finds deck text in the benches' Python failed twice, since the tokenizer splits f-strings from Python 3.12 on; the test now joins them (``notes/failures.md``).
+     - Met. ``.ci/run`` passed on a clean clone with PATH holding only the system's directories, so that Debian 13's Python 3.13 made the environment (commit 20b453b, 1925 s, SIGNOFF OPEN), and with the usual PATH (commit 80e0ba2, with the SSC check's grid added: 2370 s, SIGNOFF OPEN). Under Python 3.13 the test that finds deck text in the benches' Python failed twice, since the tokenizer splits f-strings from Python 3.12 on; the test now joins them (``notes/failures.md``).
    * - DR-44
      - high
      - Near the split's 10 kHz pole a supply tone leaves a quadrature pushing that no code cancels, and a regressor in phase with the supply drives the code to its top for tones of 12 to 100 kHz; a sense offset makes the regressor constant on a quiet supply. Fix: the gradient regressor (the sense through a replica of the gate filter's high-pass and a digital copy of E(s)/s), the same high-pass near 100 kHz on regressor and BBPD bit, one-sided blocks discarded; the model keeps the split's phase and the measured uncompensated pushing.

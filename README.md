@@ -339,12 +339,12 @@ and under SSC the LMS tracks it. A word to be spread must keep N·(1 − depth) 
 
 ### Area estimate
 
-About 0.112 mm² (analog 109,924 µm², logic 2,165 µm²), an estimate from the netlists since the
+About 0.122 mm² (analog 120,099 µm², logic 2,165 µm²), an estimate from the netlists since the
 kit draws neither capacitors nor resistors and nothing analog is laid out: a thin-oxide MOS
 capacitor of 10 fF/µm², a 500 Ω/sq resistor layer 0.2 µm wide, a fin of 54 × 27 nm × 3, and the
 logic's routed die from the flow. The capacitors take 90 %: the ring bias's gate filters
-(2 × 300 pF, 54 %), the loop filter's C1 (270 pF, 24 %); the track's 60 MΩ resistor takes 9 %
-and its 80 pF 7 %. `make area` on commit edf50fa's tree, with the die of the flow record
+(2 × 300 pF, 49 %) and the split's `av` node (100 pF, 8 %), the loop filter's C1 (270 pF,
+22 %); the track's 60 MΩ resistor takes 8 % and its 80 pF 7 %. `make area` on commit 92b3565's tree, with the die of the flow record
 [doc/runs/flow_tt.txt](doc/runs/flow_tt.txt); the table by block is in
 [doc/runs/area.md](doc/runs/area.md), and how each element would shrink in the
 [design notes](doc/design.md#area).

@@ -966,7 +966,7 @@ estimate from the netlists ([doc/runs/area.md](runs/area.md): the table by block
 assumptions and the dominant elements; the datasheet gives the total). Four elements dominate;
 the smaller forms named here are not built:
 
-- The ring bias's gate filter capacitors, 2 × 300 pF with their splits (54 %). On silicon they
+- The ring bias's gate filter capacitors, 2 × 300 pF with their splits (49 %), and the split's `av` node, 100 pF (8 %). On silicon they
   sit as MOS capacitors under the ring and its bias. A current-scaled or switched-capacitor
   filter would need less capacitance for the same pole.
 - The loop filter's C1, 270 pF (24 %). A capacitance multiplier, or a lower pump current with a

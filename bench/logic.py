@@ -11,6 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 import rnm  # noqa: E402
+import supply_cal  # noqa: E402
 
 F_TOLERANCE_PPM = 20      # mean frequency over the last microsecond against the word
 G_TOLERANCE = 0.03        # calibrated g against the DTC's true codes per period
@@ -240,6 +241,30 @@ def main():
                 ran % SSC_PERIOD == 0 and ran > 0 and c["t"][stop] > t_off
                 and not np.any(c["ramp"][stop:]) and not np.any(on[stop:]))
 
+    # the supply calibration around the reference-rate phase model at the nominal pushing
+    push = supply_cal.NOMINAL
+    near = push.nearest
+    image = supply_cal.compile_model(folder / "supply_cal")
+    n_run = supply_cal.cycles(supply_cal.RUN_S)
+    for name, start, n, supply in (
+            ("supply_tone_100k", supply_cal.CODES - 1, n_run, {"tone_v": 1e-3, "tone_hz": 1e5}),
+            ("supply_white", 0, n_run, {"white": supply_cal.WHITE_V}),
+            ("supply_quiet", near, n_run, {}),
+            ("supply_step_+30mv", near, supply_cal.cycles(supply_cal.STEP_RUN_S),
+             {"step_v": 0.03, "step_s": supply_cal.STEP_AT_S}),
+            ("supply_step_-30mv", near, supply_cal.cycles(supply_cal.STEP_RUN_S),
+             {"step_v": -0.03, "step_s": supply_cal.STEP_AT_S})):
+        print(f"logic: {name}: from code {start}", file=sys.stderr, flush=True)
+        times, codes = supply_cal.run(image, folder / "supply_cal", push, name, start, n,
+                                      **supply)
+        if start == near:
+            moved = int(np.max(np.abs(codes - start)))
+            bench.check(name, f"codes {codes.min()} ... {codes.max()} from {start}", moved <= 1)
+        else:
+            end = supply_cal.code_at(times, codes, supply_cal.RUN_S)
+            bench.check(name, f"code {end} at 1 ms, zero of the pushing at {push.zero:.2f}",
+                        abs(end - near) <= 1)
+
     # DTC range short of one period: calibration must report failure
     short = dict(p)
     short["dtc_delay_s"] = [p["dtc_delay_s"][0] + k * SHORT_LSB_S for k in range(rnm.DTC_CODES)]
@@ -258,5 +283,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except rnm.RnmError as exc:
+    except (rnm.RnmError, supply_cal.CalError) as exc:
         sys.exit(f"logic: {exc}")

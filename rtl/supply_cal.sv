@@ -14,9 +14,119 @@ module supply_cal (
     output logic [4:0] code
 );
     localparam logic [4:0] RESET_CODE = 5'd14;
+    localparam int         WARM       = 8192;   // filters settled: twice the replica's time constant
+
+    // regressor: sense through the gate filter's replica high-pass (2^-12: 9.7 kHz)
+    logic signed [15:0] s_in;
+    logic signed [27:0] rep_lp;                  // 2^12 x the low-pass
+    logic signed [16:0] rep_hp;
+    assign s_in   = sense ? 16'sd16384 : -16'sd16384;
+    assign rep_hp = 17'(s_in) - 17'(rep_lp >>> 12);
+
+    // the loop's E(s)/s: x' = u - x/16 - i/256, i' = x (about 4 MHz, 60 degrees)
+    logic signed [31:0] ex, ei;
+
+    // regressor and bb through the same high-pass (2^-10: 39 kHz)
+    logic signed [19:0] ex_s;
+    logic signed [29:0] reg_lp;                  // 2^10 x the low-pass
+    logic signed [20:0] reg_hp;
+    logic signed [11:0] reg_q;
+    assign ex_s   = 20'(ex >>> 6);
+    assign reg_hp = 21'(ex_s) - 21'(reg_lp >>> 10);
+    assign reg_q  = (reg_hp >  21'sd2047) ?  12'sd2047 :
+                    (reg_hp < -21'sd2047) ? -12'sd2047 : 12'(reg_hp);
+
+    logic signed [8:0]  b_in;
+    logic signed [18:0] bb_lp;                   // 2^10 x the low-pass
+    logic signed [9:0]  bb_hp;
+    assign b_in  = bb ? 9'sd128 : -9'sd128;
+    assign bb_hp = 10'(b_in) - 10'(bb_lp >>> 10);
+
+    // product, its sum and its magnitude over a block
+    logic signed [21:0] prod;
+    logic        [21:0] prod_mag;
+    assign prod     = 22'(reg_q) * 22'(bb_hp);
+    assign prod_mag = prod[21] ? 22'(-prod) : 22'(prod);
+
+    logic signed [39:0] acc;
+    logic        [39:0] mag, acc_mag;
+    logic        [16:0] n, ones;
+    logic        [13:0] warm;
+    assign acc_mag = acc[39] ? 40'(-acc) : 40'(acc);
+
+    // block ends: the block length, and a quarter of it for a large sum
+    logic [16:0] len, quarter;
+    logic [3:0]  root;                           // log2 of the square root of the block
+    assign len     = 17'd1 << (10 + 2 * blk);
+    assign quarter = len >> 2;
+    assign root    = 4'd5 + 4'(blk);
+
+    logic        at_end, at_quarter, two_sided, past, past_early, step;
+    logic [47:0] lhs, rhs;
+    assign at_end     = (n == len - 17'd1);
+    assign at_quarter = (n == quarter - 17'd1);
+    assign two_sided  = (ones + 17'(sense)) >= ((n + 17'd1) >> 3) &&
+                        (ones + 17'(sense)) <= (((n + 17'd1) >> 3) * 17'd7);
+    assign lhs        = 48'(acc_mag) << root;
+    assign rhs        = 48'(mag) * 48'(thr);
+    assign past       = lhs >= rhs;
+    assign past_early = lhs >= (rhs << 1);       // the same odds at a quarter block
+    assign step       = two_sided && ((at_end && past) || (at_quarter && past_early));
+
+    logic active;
+    assign active = run && enable && warm == WARM[13:0];
 
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)                code <= RESET_CODE;
-        else if (load && !enable)  code <= load_code;
+        if (!rst_n) begin
+            rep_lp <= '0;
+            ex     <= '0;
+            ei     <= '0;
+            reg_lp <= '0;
+            bb_lp  <= '0;
+            warm   <= '0;
+        end else if (!run || !enable) begin
+            rep_lp <= '0;
+            ex     <= '0;
+            ei     <= '0;
+            reg_lp <= '0;
+            bb_lp  <= '0;
+            warm   <= '0;
+        end else begin
+            rep_lp <= rep_lp + 28'(rep_hp);
+            ex     <= ex + 32'(rep_hp) - (ex >>> 4) - (ei >>> 8);
+            ei     <= ei + ex;
+            reg_lp <= reg_lp + 30'(reg_hp);
+            bb_lp  <= bb_lp + 19'(bb_hp);
+            if (warm != WARM[13:0]) warm <= warm + 14'd1;
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            acc  <= '0;
+            mag  <= '0;
+            n    <= '0;
+            ones <= '0;
+            code <= RESET_CODE;
+        end else if (!active) begin
+            acc  <= '0;
+            mag  <= '0;
+            n    <= '0;
+            ones <= '0;
+            if (load && !enable) code <= load_code;
+        end else if (at_end || step) begin
+            acc  <= '0;
+            mag  <= '0;
+            n    <= '0;
+            ones <= '0;
+            // a positive correlation: the ring still speeds up with vdd, so less split
+            if (step && !acc[39] && code != 5'd0)  code <= code - 5'd1;
+            if (step &&  acc[39] && code != 5'd31) code <= code + 5'd1;
+        end else begin
+            acc  <= acc + 40'(prod);
+            mag  <= mag + 40'(prod_mag);
+            n    <= n + 17'd1;
+            ones <= ones + 17'(sense);
+        end
     end
 endmodule

@@ -19,6 +19,9 @@ set_false_path -from [get_clocks clk] -to [get_clocks div]
 # asynchronous inputs, synchronised inside
 set_false_path -from [get_ports {rst_n bb}]
 
+# the supply sense moves on the falling edge: 1 ns of the half cycle for its flop and wire
+set_input_delay 1000 -clock clk -clock_fall [get_ports sense]
+
 # register port: 30 % of the cycle each side
 set_input_delay 1200 -clock clk [get_ports {addr[*] wdata[*] we}]
 set_output_delay 1200 -clock clk [get_ports {rdata[*]}]
@@ -29,7 +32,7 @@ set_output_delay -max 300 -clock clk [get_ports {p[*] d[*]}]
 set_output_delay -min -1800 -clock clk [get_ports {p[*] d[*]}]
 
 # static controls and status: settle within the cycle
-set_output_delay 800 -clock clk [get_ports {b[*] trim[*] preset bfast hold lock cal_done cal_fail out}]
+set_output_delay 800 -clock clk [get_ports {b[*] trim[*] sc[*] preset bfast hold lock cal_done cal_fail out}]
 
 # drive and load: the kit's buffers on the inputs, the analog blocks' input inverters on the outputs
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs]

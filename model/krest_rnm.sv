@@ -20,6 +20,7 @@ module krest_rnm import rnm_params::*; (
     logic [3:0] p, b;
     logic [8:0] d;
     logic [5:0] trim;
+    logic [4:0] sc;
     logic       preset, bfast, hold, out;
 
     real t0_s, a_v, b_vps, c_v, tau_s, vctrl_v, vz_v;
@@ -33,8 +34,8 @@ module krest_rnm import rnm_params::*; (
 
     // logic
     krest_logic u_logic (
-        .clk(ref_clk), .rst_n, .addr, .wdata, .we, .rdata, .bb, .div,
-        .p, .d, .b, .trim, .preset, .bfast, .hold, .lock, .cal_done, .cal_fail, .out
+        .clk(ref_clk), .rst_n, .addr, .wdata, .we, .rdata, .bb, .div, .sense(1'b0),
+        .p, .d, .b, .trim, .sc, .preset, .bfast, .hold, .lock, .cal_done, .cal_fail, .out
     );
 
     // analog blocks

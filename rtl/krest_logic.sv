@@ -9,10 +9,12 @@ module krest_logic (
     output logic [15:0] rdata,
     input  logic        bb,         // 1: div rose before dref
     input  logic        div,        // asynchronous to clk
+    input  logic        sense,      // 1: vdd above its average, latched on the falling edge
     output logic [3:0]  p,          // MMD modulus word
     output logic [8:0]  d,          // DTC code
     output logic [3:0]  b,          // ring band, 0 fastest
     output logic [5:0]  trim,       // pump trim, offset binary
+    output logic [4:0]  sc,         // supply split code
     output logic        preset,
     output logic        bfast,
     output logic        hold,
@@ -37,6 +39,9 @@ module krest_logic (
     logic        band_override, freeze, park;
     logic [1:0]  ssc_code;
     logic        band_written, g_written, trim_written, gear_written, ssc_written;
+    logic        scal_enable, scal_written;
+    logic [1:0]  scal_blk;
+    logic [4:0]  scal_thr, set_sc;
     logic        new_word, cold_start, resume_start, stop;
 
     logic [3:0]  band_code;
@@ -45,15 +50,17 @@ module krest_logic (
     logic [1:0]  gear;
     logic        lms_fail;
     logic        ssc_on, ssc_refused;
+    logic [4:0]  sc_code;
 
     regs u_regs (
         .clk, .rst_n(rst_s), .addr, .wdata, .we, .rdata,
         .band_live(band_code), .g_live(g), .trim_live(trim_code), .gear_live(gear),
         .lock, .cal_done, .cal_fail(lms_fail), .hold, .bfast, .preset, .state,
-        .ssc_on, .ssc_refused,
+        .ssc_on, .ssc_refused, .sc_live(sc_code),
         .n(word_n), .f(word_f), .band_override, .mu, .freeze, .park,
         .band(set_band), .g(set_g), .trim(set_trim), .gear(set_gear), .ssc(ssc_code),
-        .band_written, .g_written, .trim_written, .gear_written, .ssc_written,
+        .scal_enable, .scal_blk, .scal_thr, .sc(set_sc),
+        .band_written, .g_written, .trim_written, .gear_written, .ssc_written, .scal_written,
         .new_word, .cold_start, .resume_start, .stop
     );
 
@@ -62,6 +69,13 @@ module krest_logic (
     always_ff @(negedge clk or negedge rst_s) begin
         if (!rst_s) bb_q <= 1'b0;
         else        bb_q <= bb;
+    end
+
+    // sense moves on the falling edge: take it once on the rising edge
+    logic sense_q;
+    always_ff @(posedge clk or negedge rst_s) begin
+        if (!rst_s) sense_q <= 1'b0;
+        else        sense_q <= sense;
     end
 
     // divider edges in the clk domain
@@ -122,6 +136,16 @@ module krest_logic (
         .slope_on(ssc_on), .down(ssc_down), .trim(trim_code)
     );
 
+    // supply calibration: in locked operation after cal_done, the track released
+    logic sc_run;
+    assign sc_run = locked_op && lock && cal_done && !hold_q && !preset_q;
+
+    supply_cal u_supply_cal (
+        .clk, .rst_n(rst_s), .sense(sense_q), .bb(bb_q), .run(sc_run),
+        .enable(scal_enable), .blk(scal_blk), .thr(scal_thr),
+        .load(scal_written), .load_code(set_sc), .code(sc_code)
+    );
+
     // accumulator
     logic [15:0] acc_r;
     logic [3:0]  p_next;
@@ -164,14 +188,16 @@ module krest_logic (
         end
     end
 
-    // band, trim and control outputs
+    // band, trim, supply code and control outputs
     always_ff @(posedge clk or negedge rst_s) begin
         if (!rst_s) begin
             b    <= 4'd0;
             trim <= 6'd32;
+            sc   <= 5'd14;
         end else begin
             b    <= band_code;
             trim <= trim_code;
+            sc   <= sc_code;
         end
     end
     assign preset   = preset_q;

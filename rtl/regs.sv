@@ -21,6 +21,7 @@ module regs (
     input  logic [3:0]  state,
     input  logic        ssc_on,
     input  logic        ssc_refused,
+    input  logic [4:0]  sc_live,
     // fields
     output logic [4:0]  n,
     output logic [15:0] f,
@@ -33,12 +34,17 @@ module regs (
     output logic [5:0]  trim,
     output logic [1:0]  gear,
     output logic [1:0]  ssc,
+    output logic        scal_enable,
+    output logic [1:0]  scal_blk,
+    output logic [4:0]  scal_thr,
+    output logic [4:0]  sc,
     // one-cycle strobes, the cycle after the write
     output logic        band_written,
     output logic        g_written,
     output logic        trim_written,
     output logic        gear_written,
     output logic        ssc_written,
+    output logic        scal_written,  // a code written with enable 0
     output logic        new_word,
     output logic        cold_start,
     output logic        resume_start,
@@ -46,7 +52,7 @@ module regs (
 );
     localparam logic [3:0] A_N = 4'h0, A_F = 4'h1, A_BAND = 4'h2, A_G = 4'h3,
                            A_TRIM = 4'h4, A_MU = 4'h5, A_GEAR = 4'h6, A_CTRL = 4'h7,
-                           A_STATUS = 4'h8, A_SSC = 4'h9;
+                           A_STATUS = 4'h8, A_SSC = 4'h9, A_SCAL = 4'hA;
 
     logic run, resume;
 
@@ -61,6 +67,10 @@ module regs (
             mu            <= 4'd1;
             gear          <= 2'd3;
             ssc           <= 2'd0;
+            scal_enable   <= 1'b1;
+            scal_blk      <= 2'd1;
+            scal_thr      <= 5'd16;
+            sc            <= 5'd14;
             freeze        <= 1'b0;
             run           <= 1'b1;
             resume        <= 1'b0;
@@ -70,6 +80,7 @@ module regs (
             trim_written  <= 1'b0;
             gear_written  <= 1'b0;
             ssc_written   <= 1'b0;
+            scal_written  <= 1'b0;
             new_word      <= 1'b0;
             cold_start    <= 1'b0;
             resume_start  <= 1'b0;
@@ -80,6 +91,7 @@ module regs (
             trim_written <= we && addr == A_TRIM;
             gear_written <= we && addr == A_GEAR;
             ssc_written  <= we && addr == A_SSC;
+            scal_written <= we && addr == A_SCAL && !wdata[0];
             new_word     <= we && (addr == A_N || addr == A_F);
             // CTRL acts on a rising run or resume; clearing both stops the loop
             cold_start   <= we && addr == A_CTRL && wdata[0] && !run && !wdata[1];
@@ -96,6 +108,7 @@ module regs (
                     A_GEAR: {freeze, gear} <= wdata[2:0];
                     A_CTRL: {park, resume, run} <= wdata[2:0];
                     A_SSC:  ssc <= wdata[1:0];
+                    A_SCAL: {sc, scal_thr, scal_blk, scal_enable} <= wdata[12:0];
                     default: ;
                 endcase
             end
@@ -115,6 +128,7 @@ module regs (
             A_STATUS: rdata = {4'd0, state, ssc_refused, ssc_on, preset, bfast, hold, cal_fail,
                                cal_done, lock};
             A_SSC:    rdata = {14'd0, ssc};
+            A_SCAL:   rdata = {3'd0, sc_live, scal_thr, scal_blk, scal_enable};
             default:  rdata = 16'd0;
         endcase
     end

@@ -20,7 +20,8 @@ def tools():
         assert shutil.which(tool), f"{tool} is not on PATH"
 
 
-def run_tb(tmp_path, n, f, g, cycles=300):
+def simulate(tmp_path, n, f, g, cycles):
+    """Run the register and pairing testbench; return its log lines, none of them BAD."""
     out = tmp_path / "tb.vvp"
     subprocess.run(["iverilog", "-g2012", "-s", "test_rtl_tb", "-o", str(out),
                     f"-Ptest_rtl_tb.N_WORD={n}", f"-Ptest_rtl_tb.F_WORD={f}",
@@ -32,12 +33,25 @@ def run_tb(tmp_path, n, f, g, cycles=300):
     assert "DONE" in lines, text
     bad = [ln for ln in lines if ln.startswith("BAD")]
     assert not bad, bad
+    return lines
+
+
+def run_tb(tmp_path, n, f, g, cycles=300):
+    lines = simulate(tmp_path, n, f, g, cycles)
     pd = np.array([[int(x) for x in ln.split()[1:]] for ln in lines if ln.startswith("E ")])
     # CTRL (resume) is taken at edge X and the sequencer enters locked operation at X + 1;
     # the first addition at X + 2 gives c_0, s_0; p(c_0) is launched at X + 5/2 and present
     # at X + 3: trim the trace to start there.
     x = int(np.nonzero(pd[:, 2])[0][0])
     return pd[x + 3:, 0], pd[x + 3:, 1]
+
+
+def test_scal_register(tmp_path):
+    """SCAL reads 0x0E83 at reset (enable 1, block 1, threshold 16, code 14); a write of code 20
+    with enable 1 leaves the code, with enable 0 loads it, sc shows it after its register, and
+    enabling again keeps it."""
+    lines = simulate(tmp_path, 24, 16384, 26392, cycles=10)
+    assert "SCAL 20" in lines, lines
 
 
 def code(s, g):

@@ -6,12 +6,13 @@ module test_rtl_tb #(
     parameter int G_WORD = 26392,
     parameter int CYCLES = 300
 );
-    logic clk = 1'b0, rst_n = 1'b0, we = 1'b0, bb = 1'b0, div = 1'b0;
+    logic clk = 1'b0, rst_n = 1'b0, we = 1'b0, bb = 1'b0, div = 1'b0, sense = 1'b0;
     logic [3:0] addr = '0;
     logic [15:0] wdata = '0, rdata;
     logic [3:0] p, b;
     logic [8:0] d;
     logic [5:0] trim;
+    logic [4:0] sc;
     logic preset, bfast, hold, lock, cal_done, cal_fail, out;
 
     krest_logic dut (.*);
@@ -40,7 +41,8 @@ module test_rtl_tb #(
         repeat (3) @(posedge clk);
         rd(4'h0, 16'd24); rd(4'h1, 16'd16384); rd(4'h3, 16'd26400); rd(4'h4, 16'd32);
         rd(4'h5, 16'd1); rd(4'h6, 16'd3); rd(4'h7, 16'd1); rd(4'h8, 16'h0138);
-        if (!preset || !bfast || !hold || lock || cal_done || cal_fail || out)
+        rd(4'hA, 16'h0e83);
+        if (!preset || !bfast || !hold || lock || cal_done || cal_fail || out || sc !== 5'd14)
             $display("BADOUT reset");
 
         // writes and read-back
@@ -59,6 +61,16 @@ module test_rtl_tb #(
         wr(4'h4, 16'd40);   rd(4'h4, 16'd40);
         @(posedge clk); #1;
         if (b !== 4'd10 || trim !== 6'd40) $display("BADOUT b=%0d trim=%0d", b, trim);
+
+        // SCAL: a code is loaded only by a write with enable 0, and sc follows it an edge later
+        wr(4'hA, 16'h1483); rd(4'hA, 16'h0e83);     // enable 1: code 20 not loaded
+        wr(4'hA, 16'h1482); rd(4'hA, 16'h1482);     // enable 0: code 20 loaded
+        if (sc !== 5'd14) $display("BADOUT sc=%0d before its register", sc);
+        @(posedge clk); #1;
+        if (sc !== 5'd20) $display("BADOUT sc=%0d", sc);
+        wr(4'hA, 16'h0083); rd(4'hA, 16'h1483);     // enabled again: the code holds
+        if (sc !== 5'd20) $display("BADOUT sc=%0d enabled again", sc);
+        $display("SCAL %0d", sc);
 
         // resume with the track parked
         wr(4'h7, 16'b110);  rd(4'h7, 16'b110);

@@ -22,12 +22,13 @@ module loop_tb #(
     localparam real V_LOW = 0.15, V_HIGH = 0.55;            // the ring's tuning ends
     localparam real T_REF = 4000.0, T_DTC0 = 210.0;
 
-    logic clk = 1'b0, rst_n = 1'b0, we = 1'b0, bb = 1'b0, div = 1'b0;
+    logic clk = 1'b0, rst_n = 1'b0, we = 1'b0, bb = 1'b0, div = 1'b0, sense = 1'b0;
     logic [3:0] addr = '0;
     logic [15:0] wdata = '0, rdata;
     logic [3:0] p, b;
     logic [8:0] d;
     logic [5:0] trim;
+    logic [4:0] sc;
     logic preset, bfast, hold, lock, cal_done, cal_fail, out;
 
     krest_logic dut (.*);

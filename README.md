@@ -257,8 +257,9 @@ The analog top `krest_top` (`spice/krest_top.sp`) and the logic top `krest_logic
 | p[3:0], d[8:0] | logic to analog | out | divider word and DTC code, launched on the falling clk edge, d one cycle behind p |
 | b[3:0], trim[5:0] | logic to analog | out | ring band (0 fastest), pump trim (offset binary) |
 | preset, bfast, hold | logic to analog | out | pump off and vctrl to vdd/2; vco_bias filter bypass; track parked |
-| sc[4:0] | analog | in | the supply split's code; until the supply calibration logic is built, tie it to the reset code 14 (01110) |
+| sc[4:0] | logic to analog | out | the supply split's code, as in SCAL[12:8]; reset 14 (01110) |
 | bb, div | analog to logic | in | bang-bang decision (1: div rose first), divider output |
+| sense | analog to logic | in | supply sense (1: vdd above its own average), moving on the falling clk edge; taken on the rising edge |
 | lock, cal_done, cal_fail, out | logic | out | status; `out` enables the output clock while locked |
 
 ### Registers
@@ -275,6 +276,7 @@ The analog top `krest_top` (`spice/krest_top.sp`) and the logic top `krest_logic
 | 0x7 | CTRL | [0] run, [1] resume, [2] park (hold stays high in locked operation) | run = 1 |
 | 0x8 | STATUS | read only: [0] lock, [1] cal_done, [2] cal_fail, [3] hold, [4] bfast, [5] preset, [6] ssc_on (the ramp runs or returns), [7] ssc_refused, [11:8] sequencer state | — |
 | 0x9 | SSC | [1:0] spread spectrum: 0 off, 1 0.25 % down-spread, 2 0.5 % down-spread, 3 refused | 0 |
+| 0xA | SCAL | [0] supply calibration enable; [2:1] block of 2^(10 + 2·block) reference cycles; [7:3] step threshold; [12:8] the supply split's code sc, read live, loaded by a write with [0] = 0 | enable 1, block 1 (4096 cycles), threshold 16, code 14 |
 
 The CTRL bits act on their rising edges. With run = 1 at reset, releasing reset starts a cold
 start at the reset word, 6.0625 GHz. To start at another word, write N and F after releasing

@@ -101,6 +101,28 @@ def supply(run):
     plt.close(fig)
 
 
+def supply_cal(run):
+    found = sorted(run_folder("supply", run).glob("tt*-40*/cal_paths.txt"))
+    if not found:
+        sys.exit("no cal_paths.txt at tt -40 C: the supply bench did not finish")
+    names = found[0].read_text().split("\n", 1)[0].lstrip("# ").split()
+    data = np.loadtxt(found[0], ndmin=2)
+    fig, ax = plt.subplots(figsize=SIZE)
+    for i, name in enumerate(names[1:-1], start=1):
+        ax.step(data[:, 0] * 1e6, data[:, i], where="post", label=name.replace("_", " "))
+    ax.plot(data[:, 0] * 1e6, data[:, -1], "k:", label="zero of the pushing")
+    ax.set_xlabel("time from cal_done (us)")
+    ax.set_ylabel("split code")
+    ax.set_ylim(-1, 32)
+    ax.grid(True, alpha=0.3)
+    ax.legend(fontsize=7, ncol=2)
+    ax.set_title("Supply calibration, tt -40 C (model around the logic, supply bench)",
+                 fontsize=9)
+    fig.tight_layout()
+    fig.savefig(IMG / "supply_cal_tt.png", dpi=DPI)
+    plt.close(fig)
+
+
 def ssc(run):
     found = sorted(run_folder("model", run).glob("tt*/rnm/ssc_6.0625/ssc_spectrum.txt"))
     if not found:
@@ -150,6 +172,8 @@ def main():
     phase_noise(run)
     print("supply tones", file=sys.stderr)
     supply(run)
+    print("supply calibration", file=sys.stderr)
+    supply_cal(run)
     print("spread spectrum", file=sys.stderr)
     ssc(run)
     print("routed logic", file=sys.stderr)

@@ -43,7 +43,7 @@ class Pushing:
 
     @property
     def nearest(self):
-        return int(min(max(round(self.zero), 0), CODES - 1))
+        return int(min(max(math.floor(self.zero + 0.5), 0), CODES - 1))
 
 
 # Nominal pushing for the logic bench: the supply bench at tt -40 C on commit 20b453b
@@ -177,3 +177,15 @@ def figures(push, folder, log=print, seed=1):
             worst[key] = max(worst[key], moved)
             log(f"{name}: codes {codes.min()} ... {codes.max()} from {start}")
     return worst, paths
+
+
+PLOTTED = ("white_from_0", "white_from_31", "tone_100k_from_0", "tone_100k_from_31")
+
+
+def write_paths(path, push, paths, step_s=5e-6):
+    """The plotted cases' codes on a common time grid, and the zero of the pushing."""
+    grid = np.arange(0.0, RUN_S + step_s / 2, step_s)
+    cols = [grid] + [np.array([code_at(*paths[n], t) for t in grid]) for n in PLOTTED]
+    cols.append(np.full(grid.size, push.zero))
+    np.savetxt(path, np.column_stack(cols), fmt="%.6g",
+               header="time_s " + " ".join(PLOTTED) + " zero_code")

@@ -54,8 +54,6 @@ SSC_ON_US = 72.0                     # on for 2.25 periods, then off: the ramp e
 SSC_TAIL_US = 30.0                   # after the off write: the ramp's return, then held
 SSC_GATE = 64                        # cycles: the frequency counter's gate
 SSC_LAGS = range(0, 5)               # the logic's word-to-phase latency, cycles, searched
-SPLIT_AT = 10e6                      # Hz, the split's transfer in the step's band
-SPLIT_LEAST = 0.01                   # a smaller transfer there is no split
 
 
 def log(text):
@@ -75,29 +73,30 @@ def supply_deck(ctx, name, params):
 
 
 def supply_transfers(ctx):
-    """The supply line's inputs: the ring's step (no tone), the split's .ac, both paths."""
-    log("supply: the ring's 10 mV step and the bias's .ac at the reset code "
+    """The supply line at the calibrated code: the ring's step and the bias's .ac at the reset
+    code and a second code (no tone), the line through them, both paths."""
+    log("supply: the ring's 10 mV step and the bias's .ac at the reset code and a second code "
         "(bench/supply.sp, no tone)")
-    ring = supply_deck(ctx, "supply", {"ttone": "1", "tstop": "80n", "twocodes": "0"})
-    ac = sim.read_wrdata(Path(ctx.dir) / "supply_ac.txt")
+    ring = supply_deck(ctx, "supply", {"ttone": "1", "tstop": "80n", "twocodes": "1"})
     log("supply: the reference and divider paths (bench/supply_paths.sp)")
     paths = supply_deck(ctx, "supply_paths", {})
-    for key, fig in (("kvdd_rel", ring), ("ref_ps_per_mv", paths), ("div_ps_per_mv", paths)):
+    for key, fig in (("kvdd_rel", ring), ("sc_nearest", ring), ("ref_ps_per_mv", paths),
+                     ("div_ps_per_mv", paths)):
         if key not in fig:
             raise meas.MeasError(f"supply decks: no {key} printed")
-    f_ac = ac["frequency"]
-    split = (ac["gate_n"] + ac["gate_p"]) / 2
-    at = float(np.interp(math.log(SPLIT_AT), np.log(f_ac), split))
-    use = f_ac <= budget.F_HIGH * 2
-    log(f"supply: Kvdd/f {ring['kvdd_rel']:+.3f} /V, reference path "
-        f"{paths['ref_ps_per_mv']:+.3f} ps/mV, divider path {paths['div_ps_per_mv']:+.3f} ps/mV, "
-        f"split {at:.3f} at {SPLIT_AT / 1e6:g} MHz")
-    supply = budget.Supply(k_step=ring["kvdd_rel"], k0=-1 / ctx.vdd,
-                           d_ref=paths["ref_ps_per_mv"] * 1e-9,
+    line = budget.split_line(ring, ctx.dir)
+    supply = budget.Supply(line=line, d_ref=paths["ref_ps_per_mv"] * 1e-9,
                            d_div=paths["div_ps_per_mv"] * 1e-9)
-    # a ring without a split has nothing to fade: its k is the step's at every offset
-    if at >= SPLIT_LEAST:
-        supply.f_ac, supply.m_ac = f_ac[use], split[use] / at
+    # the deck's own nearest code and its pushing there, on the same line
+    if supply.code != ring["sc_nearest"] or abs(line.p_hf(supply.code) - ring["kvdd_rel"]) > 1e-5:
+        raise meas.MeasError(f"supply line: code {supply.code}, {line.p_hf(supply.code):+.5f} /V "
+                             f"against the deck's {ring['sc_nearest']:g}, {ring['kvdd_rel']:+.5f}")
+    log(f"supply: Kvdd/f {line.p1:+.3f} /V at code {line.c1:g}, {line.p2:+.3f} at {line.c2:g}, "
+        f"zero at {line.zero_code:.2f}; at code {supply.code} {line.p_hf(supply.code):+.3f} /V "
+        f"above the split's pole ({line.fp_hz(supply.code) / 1e3:.2f} kHz), P0 {line.p0:+.3f} /V "
+        f"below it, G {line.gain:.2f} /V; split m_lf {line.at1.m_lf:.4f}, m_hf "
+        f"{line.at1.m_hf:.4f} at {line.c1:g}, {line.at2.m_hf:.4f} at {line.c2:g}; reference path "
+        f"{paths['ref_ps_per_mv']:+.3f} ps/mV, divider path {paths['div_ps_per_mv']:+.3f} ps/mV")
     return supply
 
 
@@ -812,7 +811,10 @@ def model_bench(ctx):
     # the supply line: 1 mV rms of white noise on vdd, and a sinusoid's jitter per mV
     supply = supply_transfers(ctx)
     loop = locks[F_TYPICAL]["loop"]
-    figs.append(("supply_jitter_ps", supply.jitter(loop, F_TYPICAL) * 1e12, "model, supply decks"))
+    figs.append(("supply_jitter_ps", supply.jitter(loop, F_TYPICAL) * 1e12,
+                 "model, supply decks, at the calibrated code"))
+    figs.append(("sc_cal", supply.code, "supply deck, the nearest code to the pushing's zero"))
+    figs.append(("kvdd_p0", supply.line.p0, "supply deck and .ac, below the split's pole"))
     figs.append(("ref_ps_per_mv", supply.d_ref * 1e9, "bench/supply_paths.sp, reference path"))
     figs.append(("div_ps_per_mv", supply.d_div * 1e9, "bench/supply_paths.sp, divider path"))
     tones, per_mv = tone_curve(supply, loop, F_TYPICAL)
@@ -885,11 +887,14 @@ def integrator_run(ctx, f_hz, supply=False):
         line = supply_transfers(ctx)
         tones, per_mv = tone_curve(line, lk["loop"], f_out)
         worst = int(np.argmax(per_mv))
-        print_figure("kvdd_rel", line.k_step, "supply deck, 10 mV step")
+        print_figure("sc_cal", line.code, "supply deck, the nearest code to the pushing's zero")
+        print_figure("kvdd_rel", line.line.p_hf(line.code),
+                     "supply deck, 10 mV step, at the calibrated code")
+        print_figure("kvdd_p0", line.line.p0, "supply deck and .ac, below the split's pole")
         print_figure("ref_ps_per_mv", line.d_ref * 1e9, "bench/supply_paths.sp, reference path")
         print_figure("div_ps_per_mv", line.d_div * 1e9, "bench/supply_paths.sp, divider path")
         print_figure("supply_jitter_ps", line.jitter(lk["loop"], f_out) * 1e12,
-                     "model, 1 mV rms white on vdd, 10 kHz to 100 MHz")
+                     "model, 1 mV rms white on vdd, 10 kHz to 100 MHz, at the calibrated code")
         print_figure("supply_tone_ps", per_mv[worst], "model, per mV rms of the worst tone")
         print_figure("supply_tone_mhz", tones[worst] / 1e6, "model, the worst tone")
     print(f"cpu_s = {sim.cpu_s():.1f}")

@@ -3,7 +3,8 @@
 .param ttone=80n
 .param ftone=1e8
 .param tstop=180n
-* split code of the first run (the reset code) and whether a second run goes to the zero
+* split code of the first run (the reset code) and whether a second run goes to the zero;
+* kvdd_rel, the pushing at the nearest code to the zero, only with the second run
 .param code=14
 .param twocodes=1
 * the pushing's slope per code step for the second run's guess (/V): G about 9 ... 16 /V per
@@ -109,29 +110,33 @@ let na = floor((te - ta0)/((ta1 - ta0)/10)) - 1
 let ka = na + 1
 meas tran tan when v(ck)=$&vh1 rise=$&ka td=$&ta
 let f_after = na/(tan - ta0)
-let kvdd_rel = (f_after/f_before - 1)/0.01
+let kvdd_rel_first = (f_after/f_before - 1)/0.01
 let f_ring_ghz = f_before/1e9
-print kvdd_rel f_ring_ghz
+print kvdd_rel_first f_ring_ghz
 echo "vbr_held = $vbias_v"
 
 * second code: the first's pushing over the slope guess, a step at least, within 0 ... 31
-let c2 = floor($&code - kvdd_rel/$&slope + 0.5)
+let c2 = floor($&code - kvdd_rel_first/$&slope + 0.5)
 if c2 eq $&code
-  let c2 = $&code - 1 + 2*(kvdd_rel lt 0)
+  let c2 = $&code - 1 + 2*(kvdd_rel_first lt 0)
 end
 let c2 = c2*(c2 ge 0)*(c2 le 31) + 31*(c2 gt 31)
 set code_2 = "$&c2"
-set kvdd_1 = "$&kvdd_rel"
+set kvdd_1 = "$&kvdd_rel_first"
 set wr_singlescale
 set wr_vecnames
 wrdata supply_tran.txt v(ck) v(vdd)
 
-* the bias's transfers from vdd to the ring's four gates
+* the bias's transfers from vdd to the ring's four gates, the main gates' also complex
 ac dec 10 1k 1g
 let gate_n = mag(v(ivn))
 let gate_p = mag(v(vdd) - v(ivp))
 let gate_fn = mag(v(fvn))
 let gate_fp = mag(v(vdd) - v(fvp))
+let gate_n_re = real(v(ivn))
+let gate_n_im = imag(v(ivn))
+let gate_p_re = real(v(vdd) - v(ivp))
+let gate_p_im = imag(v(vdd) - v(ivp))
 meas ac main_n_10k find gate_n at=1e4
 meas ac main_n_100k find gate_n at=1e5
 meas ac main_n_1m find gate_n at=1e6
@@ -142,7 +147,7 @@ meas ac main_p_1m find gate_p at=1e6
 meas ac main_p_100m find gate_p at=1e8
 meas ac fine_n_1m find gate_fn at=1e6
 meas ac fine_p_1m find gate_fp at=1e6
-wrdata supply_ac.txt gate_n gate_p gate_fn gate_fp
+wrdata supply_ac.txt gate_n gate_p gate_fn gate_fp gate_n_re gate_n_im gate_p_re gate_p_im
 
 * second code, no tone
 if twocodes eq 1
@@ -179,19 +184,33 @@ let ja = ma + 1
 meas tran san when v(ck)=$&vh1 rise=$&ja td=$&ta
 let g_after = ma/(san - sa0)
 let kvdd_rel_2 = (g_after/g_before - 1)/0.01
+set kvdd_2 = "$&kvdd_rel_2"
 
-* zero of the pushing on the line through both codes, and the pushing at the nearest code
+* the main gates' transfers at the second code, as at the first
+ac dec 10 1k 1g
+let gate_n = mag(v(ivn))
+let gate_p = mag(v(vdd) - v(ivp))
+let gate_fn = mag(v(fvn))
+let gate_fp = mag(v(vdd) - v(fvp))
+let gate_n_re = real(v(ivn))
+let gate_n_im = imag(v(ivn))
+let gate_p_re = real(v(vdd) - v(ivp))
+let gate_p_im = imag(v(vdd) - v(ivp))
+wrdata supply_ac_2.txt gate_n gate_p gate_fn gate_fp gate_n_re gate_n_im gate_p_re gate_p_im
+
+* zero of the pushing on the line through both codes; kvdd_rel at the nearest code
 let c1 = $&code
 let c2 = $code_2
-let kvdd_rel = $kvdd_1
+let k1 = $kvdd_1
+let kvdd_rel_2 = $kvdd_2
 let sc_first = c1
 let sc_second = c2
-let sc_zero = c1 - kvdd_rel*(c2 - c1)/(kvdd_rel_2 - kvdd_rel)
+let sc_zero = c1 - k1*(c2 - c1)/(kvdd_rel_2 - k1)
 let sc_nearest = floor(sc_zero + 0.5)
 let sc_nearest = sc_nearest*(sc_nearest ge 0)*(sc_nearest le 31) + 31*(sc_nearest gt 31)
-let kvdd_rel_nearest = kvdd_rel + (kvdd_rel_2 - kvdd_rel)*(sc_nearest - c1)/(c2 - c1)
+let kvdd_rel = k1 + (kvdd_rel_2 - k1)*(sc_nearest - c1)/(c2 - c1)
 let sc_measured = (sc_nearest eq c1) + (sc_nearest eq c2)
-print kvdd_rel_2 sc_first sc_second sc_zero sc_nearest kvdd_rel_nearest sc_measured
+print kvdd_rel_2 sc_first sc_second sc_zero sc_nearest kvdd_rel sc_measured
 end
 .endc
 .end

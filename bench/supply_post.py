@@ -8,6 +8,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import budget  # noqa: E402
 import meas  # noqa: E402
 
 STEP_V = 0.01          # the deck's supply step and tone amplitude
@@ -60,5 +62,14 @@ def main(argv=None):
     return f_tone, in_phase, quadrature
 
 
+def print_split():
+    """P0, fp and the zero code of the supply line through the run's two codes."""
+    line = budget.split_line(budget.run_figures(FOLDER / "run.log"), FOLDER)
+    print(f"kvdd_p0 = {line.p0:.4f}")
+    print(f"split_fp_hz = {line.fp_hz(line.code_cal):.4g}")
+    print(f"split_sc_zero = {line.zero_code:.4f}")
+
+
 if __name__ == "__main__":
     main()
+    print_split()

@@ -4,6 +4,7 @@
 import argparse
 import json
 import math
+import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -233,29 +234,195 @@ class Budget:
 
 # ---- supply: one noise voltage through the ring and the two paths, correlated
 
+SPLIT_FIT_BELOW = 1e6                # Hz, the .ac points the split's transfer is fitted on
+SPLIT_FP_RANGE = (1e2, 1e6)          # Hz, the pole searched
+SPLIT_LEAST_MOVE = 1e-4              # a smaller move of m_hf between the codes is no split
+CODES = 32                           # sc[4:0]
+
+
+@dataclass
+class SplitFit:
+    """The split's transfer at one code, fitted on the .ac below SPLIT_FIT_BELOW:
+    m(f) = m_lf + (m_hf − m_lf)·h(f), h(f) = (j·f/fp)/(1 + j·f/fp), m_lf and m_hf real."""
+    fp_hz: float
+    m_lf: float
+    m_hf: float
+    rms: float                 # rms of |m − fit| over the points fitted
+
+    def m(self, f):
+        return self.m_lf + (self.m_hf - self.m_lf) * high_pass(f, self.fp_hz)
+
+
+def high_pass(f, fp_hz):
+    """h(f) = (j·f/fp)/(1 + j·f/fp)."""
+    x = 1j * np.asarray(f, dtype=float) / fp_hz
+    return x / (1 + x)
+
+
+def fit_split(f, m):
+    """The SplitFit of the complex transfer M on F (Hz): for each fp the least-squares m_lf,
+    m_hf; fp the best on a log grid, then refined."""
+    f = np.asarray(f, dtype=float)
+    m = np.asarray(m, dtype=complex)
+    keep = f <= SPLIT_FIT_BELOW
+    if keep.sum() < 4 or not np.all(np.isfinite(m[keep])):
+        raise BudgetError(f"split fit: {keep.sum()} finite .ac points below "
+                          f"{SPLIT_FIT_BELOW:g} Hz, at least 4 needed")
+    f, m = f[keep], m[keep]
+
+    def solve(log_fp):
+        h = high_pass(f, 10 ** log_fp)
+        basis = np.vstack([np.column_stack([(1 - h).real, h.real]),
+                           np.column_stack([(1 - h).imag, h.imag])])
+        coef, *_ = np.linalg.lstsq(basis, np.concatenate([m.real, m.imag]), rcond=None)
+        resid = m - (coef[0] * (1 - h) + coef[1] * h)
+        return coef, float(np.sqrt(np.mean(np.abs(resid) ** 2)))
+
+    lo, hi = (math.log10(x) for x in SPLIT_FP_RANGE)
+    grid = np.linspace(lo, hi, 81)
+    best = int(np.argmin([solve(x)[1] for x in grid]))
+    if best in (0, grid.size - 1):
+        raise BudgetError(f"split fit: the pole at the end of its range "
+                          f"({10 ** grid[best]:.4g} Hz)")
+    found = optimize.minimize_scalar(lambda x: solve(x)[1], method="bounded",
+                                     bounds=(grid[best - 1], grid[best + 1]),
+                                     options={"xatol": 1e-6})
+    coef, rms = solve(found.x)
+    return SplitFit(fp_hz=float(10 ** found.x), m_lf=float(coef[0]), m_hf=float(coef[1]),
+                    rms=rms)
+
+
+@dataclass
+class SplitLine:
+    """The ring's supply pushing against the split's code, from the supply deck's two codes.
+
+    Above the gate filter's pole the step's pushing is a line in the code through the two
+    codes' figures (c1, P1) and (c2, P2):
+        P_hf(c) = a + b·c,   b = (P2 − P1)/(c2 − c1),   a = P1 − b·c1.
+    The split's transfer from vdd to the ring's main gates, m(f) = (v(ivn) + vdd − v(ivp))/2
+    per volt on vdd, is fitted at each code (SplitFit):
+        m(f) = m_lf + (m_hf − m_lf)·h(f),   h(f) = (j·f/fp)/(1 + j·f/fp).
+    The split's gain and the uncompensated pushing below the pole, where the split holds m_lf:
+        G = (P2 − P1)/(m_hf(c2) − m_hf(c1)),   P0 = P1 − G·(m_hf(c1) − m_lf(c1)).
+    The complex pushing at offset f and code c, fp on the line through the two codes' fits:
+        k(f, c) = P0 + (P_hf(c) − P0)·h(f),
+    whose quadrature part near fp no code cancels (about −j·P0·fp/f at the zero code).
+    The zero code is −a/b; the calibration reaches the nearest whole code within 0 … 31.
+    """
+    c1: float
+    c2: float
+    p1: float                  # 1/V, the step's pushing at c1 (kvdd_rel_first)
+    p2: float                  # 1/V, at c2 (kvdd_rel_2)
+    at1: SplitFit
+    at2: SplitFit
+
+    def __post_init__(self):
+        for name in ("c1", "c2", "p1", "p2"):
+            if not math.isfinite(getattr(self, name)):
+                raise BudgetError(f"split line: {name} = {getattr(self, name)!r}")
+        if self.c1 == self.c2:
+            raise BudgetError(f"split line: both codes at {self.c1:g}")
+        if abs(self.at2.m_hf - self.at1.m_hf) < SPLIT_LEAST_MOVE:
+            raise BudgetError(f"split line: m_hf {self.at1.m_hf:.5f} at code {self.c1:g} and "
+                              f"{self.at2.m_hf:.5f} at {self.c2:g}: the split does not move")
+
+    @property
+    def b(self):
+        return (self.p2 - self.p1) / (self.c2 - self.c1)
+
+    @property
+    def a(self):
+        return self.p1 - self.b * self.c1
+
+    def p_hf(self, c):
+        return self.a + self.b * c
+
+    @property
+    def gain(self):
+        """G (1/V per unit of m)."""
+        return (self.p2 - self.p1) / (self.at2.m_hf - self.at1.m_hf)
+
+    @property
+    def p0(self):
+        return self.p1 - self.gain * (self.at1.m_hf - self.at1.m_lf)
+
+    def fp_hz(self, c):
+        t = (c - self.c1) / (self.c2 - self.c1)
+        return self.at1.fp_hz + (self.at2.fp_hz - self.at1.fp_hz) * t
+
+    @property
+    def zero_code(self):
+        if self.b == 0:
+            raise BudgetError("split line: the pushing does not move with the code")
+        return -self.a / self.b
+
+    @property
+    def code_cal(self):
+        return int(min(max(math.floor(self.zero_code + 0.5), 0), CODES - 1))
+
+    def k(self, f, c):
+        """k(f, c) (1/V, complex) at offsets F."""
+        p0 = self.p0
+        return p0 + (self.p_hf(c) - p0) * high_pass(f, self.fp_hz(c))
+
+
+def run_figures(path):
+    """The figures a deck's log at PATH prints as "name = number", as a dict."""
+    text = Path(path).read_text(errors="replace")
+    return {k: float(v) for k, v in
+            re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", text, re.MULTILINE)}
+
+
+def split_line(figures, folder):
+    """The SplitLine of a supply run: FIGURES, the deck's printed figures (kvdd_rel_first,
+    kvdd_rel_2, sc_first, sc_second, as a dict), and the folder's supply_ac.txt and
+    supply_ac_2.txt, the first and second codes' .ac."""
+    missing = [k for k in ("kvdd_rel_first", "kvdd_rel_2", "sc_first", "sc_second")
+               if k not in figures]
+    if missing:
+        raise BudgetError(f"split line: the supply deck printed no {', '.join(missing)}")
+    fits = []
+    for name in ("supply_ac.txt", "supply_ac_2.txt"):
+        path = Path(folder) / name
+        if not path.exists():
+            raise BudgetError(f"split line: no {path}")
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+        names = path.read_text().split("\n", 1)[0].split()
+        if data.shape[1] != len(names):
+            raise BudgetError(f"{path}: {data.shape[1]} columns under {len(names)} names")
+        col = dict(zip(names, data.T))
+        try:
+            m = (col["gate_n_re"] + 1j * col["gate_n_im"]
+                 + col["gate_p_re"] + 1j * col["gate_p_im"]) / 2
+        except KeyError as exc:
+            raise BudgetError(f"{path}: no column {exc}") from None
+        fits.append(fit_split(col["frequency"], m))
+    return SplitLine(c1=float(figures["sc_first"]), c2=float(figures["sc_second"]),
+                     p1=float(figures["kvdd_rel_first"]), p2=float(figures["kvdd_rel_2"]),
+                     at1=fits[0], at2=fits[1])
+
+
 @dataclass
 class Supply:
     """The output's answer to a voltage on vdd, per volt at each offset.
 
     The ring moves by Kvdd/f: Δf/f_out = k(f)·v, so Φ_ring = f_out·k(f)·v/(j·f), through E.
-    k(f) = k0 + (k_step − k0)·m(f): the step's k above the compensation's corner, k0 = −1/vdd
-    (the swing at a fixed current) where the bias's capacitive split has faded; m(f) is the
-    split's transfer from vdd to the ring's main gates over its value at f_split.
+    k(f) = k(f, code), the SplitLine's complex pushing at the split's code (by default the
+    calibrated code): P0 below the gate filter's pole, P_hf(code) above it.
     The reference path (pulse, DTC) and the divider path (ck to div) move their edges by
     d_ref·v and d_div·v; the phase detector sees d_ref − d_div, through T.
     """
-    k_step: float              # 1/V, the supply bench's kvdd_rel
-    k0: float                  # 1/V, the swing term alone
+    line: SplitLine
     d_ref: float               # s/V
     d_div: float               # s/V
-    f_ac: np.ndarray = None    # Hz, the .ac's grid
-    m_ac: np.ndarray = None    # the split's transfer over its value at f_split
+    code: float = None         # the split's code; None: the calibrated code
+
+    def __post_init__(self):
+        if self.code is None:
+            self.code = self.line.code_cal
 
     def k(self, f):
-        if self.f_ac is None:
-            return np.full(np.shape(f), self.k_step)
-        m = np.interp(np.log(f), np.log(self.f_ac), self.m_ac)
-        return self.k0 + (self.k_step - self.k0) * m
+        return self.line.k(f, self.code)
 
     def phase_per_volt(self, loop, f_out, f):
         """Output phase per volt on vdd (rad/V, complex) at offsets F."""

@@ -31,9 +31,11 @@ xpfd   dref div up upb dn dnb vdd 0 pfd
 xcp    up upb dn dnb vbc trim0 trim1 trim2 trim3 trim4 trim5 preset vctrl vdd 0 cp
 xlpf   vctrl vdd 0 lpf
 xtrack vctrl hold vtr vdd 0 track
-* split code sc[4:0] = 14, the reset code (k 0.115)
-xvb    vctrl vbr vtr ivn ivp fvn fvp vbc bfast 0 vdd vdd vdd 0 vdd 0 vco_bias
+xvb    vctrl vbr vtr ivn ivp fvn fvp vbc bfast sc0 sc1 sc2 sc3 sc4 vdd 0 vco_bias
 xbbpd  div dref bb vdd 0 bbpd
+Nsckp  sck ref_in vdd vdd pmos_lvt nfin=2 l=20n
+Nsckn  sck ref_in 0 0 nmos_lvt nfin=2 l=20n
+xss    sck sense vdd 0 supply_sense
 
 * ring: phase in cycles, f0 at v0 plus phx
 cphx phx 0 1n
@@ -62,19 +64,22 @@ xref2 refb vddl 0 ref_in INVx4_ASAP7_75t_R
 * the logic, clocked by ref_in after a burst of 40 ps edges in which it writes its resume
 * state (DR-5); the burst comes from this deck so that ngspice sets its times
 .include $ROOT/bench/loop_burst.sp
-aadc [ref_in cfgclk rstv bb div] [lref lcfg lrst lbb ldiv] adcb
+aadc [ref_in cfgclk rstv bb div sense] [lref lcfg lrst lbb ldiv lsense] adcb
 aor [lref lcfg] lclk dor
 .model dor d_or(rise_delay=1e-12 fall_delay=1e-12)
 * d_cosim: krest_settle's ports, inputs then outputs, vectors MSB first (the divider's target
 * t last); 10 ps output delay
-alogic [lclk lrst lbb ldiv ddivl] [lp3 lp2 lp1 lp0 ld8 ld7 ld6 ld5 ld4 ld3 ld2 ld1 ld0
-+ lb3 lb2 lb1 lb0 ltrim5 ltrim4 ltrim3 ltrim2 ltrim1 ltrim0 lpreset lbfast lhold
+alogic [lclk lrst lbb ldiv lsense ddivl] [lp3 lp2 lp1 lp0 ld8 ld7 ld6 ld5 ld4 ld3 ld2 ld1 ld0
++ lb3 lb2 lb1 lb0 ltrim5 ltrim4 ltrim3 ltrim2 ltrim1 ltrim0 lsc4 lsc3 lsc2 lsc1 lsc0
++ lpreset lbfast lhold
 + llock lcal_done lcal_fail lout t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0] krest_logic_cosim
 .model krest_logic_cosim d_cosim simulation="ivlng" sim_args=["logic_settle.vvp"] delay=1e-11
 * the logic's output cells; the bridges invert, the cells restore the level; preset and
 * bfast are held low (locked operation)
-adac [ld0 ld1 ld2 ld3 ld4 ld5 ld6 ld7 ld8 ltrim0 ltrim1 ltrim2 ltrim3 ltrim4 ltrim5 lhold]
-+ [nd0 nd1 nd2 nd3 nd4 nd5 nd6 nd7 nd8 ntrim0 ntrim1 ntrim2 ntrim3 ntrim4 ntrim5 nhold] dacb
+adac [ld0 ld1 ld2 ld3 ld4 ld5 ld6 ld7 ld8 ltrim0 ltrim1 ltrim2 ltrim3 ltrim4 ltrim5
++ lsc0 lsc1 lsc2 lsc3 lsc4 lhold]
++ [nd0 nd1 nd2 nd3 nd4 nd5 nd6 nd7 nd8 ntrim0 ntrim1 ntrim2 ntrim3 ntrim4 ntrim5
++ nsc0 nsc1 nsc2 nsc3 nsc4 nhold] dacb
 xo_d0 nd0 vddl 0 d0 INVx1_ASAP7_75t_R
 xo_d1 nd1 vddl 0 d1 INVx1_ASAP7_75t_R
 xo_d2 nd2 vddl 0 d2 INVx1_ASAP7_75t_R
@@ -91,6 +96,12 @@ xo_trim2 ntrim2 vddl 0 trim2 INVx1_ASAP7_75t_R
 xo_trim3 ntrim3 vddl 0 trim3 INVx1_ASAP7_75t_R
 xo_trim4 ntrim4 vddl 0 trim4 INVx1_ASAP7_75t_R
 xo_trim5 ntrim5 vddl 0 trim5 INVx1_ASAP7_75t_R
+* the split's code: the logic's reset code 14 (k 0.115) through the run
+xo_sc0 nsc0 vddl 0 sc0 INVx1_ASAP7_75t_R
+xo_sc1 nsc1 vddl 0 sc1 INVx1_ASAP7_75t_R
+xo_sc2 nsc2 vddl 0 sc2 INVx1_ASAP7_75t_R
+xo_sc3 nsc3 vddl 0 sc3 INVx1_ASAP7_75t_R
+xo_sc4 nsc4 vddl 0 sc4 INVx1_ASAP7_75t_R
 xo_hold nhold vddl 0 hold INVx1_ASAP7_75t_R
 .model adcb adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
 .model dacb dac_bridge(out_low={vdd} out_high=0 out_undef={vdd/2} t_rise=10e-12 t_fall=10e-12)
@@ -99,6 +110,7 @@ xo_hold nhold vddl 0 hold INVx1_ASAP7_75t_R
 xi_ref_in ref_in vddl 0 iref_in INVx1_ASAP7_75t_R
 xi_bb bb vddl 0 ibb INVx1_ASAP7_75t_R
 xi_div div vddl 0 idiv INVx1_ASAP7_75t_R
+xi_sense sense vddl 0 isense INVx1_ASAP7_75t_R
 
 * local nets of the bench: krest_top's, then the bench's own
 Cw_refp refp 0 {0.15e-15*wires}
@@ -116,6 +128,7 @@ Cw_fvp fvp 0 {0.15e-15*wires}
 Cw_dref dref 0 {0.15e-15*wires}
 Cw_div div 0 {0.15e-15*wires}
 Cw_bb bb 0 {0.15e-15*wires}
+Cw_sck sck 0 {0.15e-15*wires}
 Cw_refb refb 0 {0.15e-15*wires}
 Cw_ref_in ref_in 0 {0.15e-15*wires}
 Cw_d0 d0 0 {0.15e-15*wires}
@@ -133,13 +146,21 @@ Cw_trim2 trim2 0 {0.15e-15*wires}
 Cw_trim3 trim3 0 {0.15e-15*wires}
 Cw_trim4 trim4 0 {0.15e-15*wires}
 Cw_trim5 trim5 0 {0.15e-15*wires}
+Cw_sc0 sc0 0 {0.15e-15*wires}
+Cw_sc1 sc1 0 {0.15e-15*wires}
+Cw_sc2 sc2 0 {0.15e-15*wires}
+Cw_sc3 sc3 0 {0.15e-15*wires}
+Cw_sc4 sc4 0 {0.15e-15*wires}
 Cw_hold hold 0 {0.15e-15*wires}
 Cw_iref_in iref_in 0 {0.15e-15*wires}
 Cw_ibb ibb 0 {0.15e-15*wires}
 Cw_idiv idiv 0 {0.15e-15*wires}
+Cw_sense sense 0 {0.15e-15*wires}
+Cw_isense isense 0 {0.15e-15*wires}
 
 .ic v(vctrl)={vctrl0} v(xlpf.vz)={vctrl0} v(vbr)={vbr0} v(vtr)={vtr0}
 + v(phx)=0 v(xpfd.xu)={vdd} v(upb)={0.95*vdd} v(xpfd.xd)=0 v(xpfd.yd)={0.95*vdd}
++ v(xss.d)=0 v(xss.q)=0
 * trap at every corner: with gear at ff the time step collapsed at div's edges
 .options method=trap rshunt=1e9
 .tran 1p {tstop} 0 {maxstep}

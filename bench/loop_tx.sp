@@ -28,11 +28,9 @@ vddl vddl 0 {vdd}
 ven en 0 {vdd}
 vrst rstv 0 pwl(0 {vdd} 4p {vdd} 6p 0 10p 0 12p {vdd})
 
-* split code sc[4:0] = 14, the reset code (k 0.115)
 xtop ref_in clk_out en bfast hold p0 p1 p2 p3 d0 d1 d2 d3 d4 d5 d6 d7 d8
-+ b0 b1 b2 b3 trim0 trim1 trim2 trim3 trim4 trim5 preset
-+ 0 vdd vdd vdd 0
-+ dref div bb vctrl ck vdd 0 krest_top
++ b0 b1 b2 b3 trim0 trim1 trim2 trim3 trim4 trim5 preset sc0 sc1 sc2 sc3 sc4
++ dref div bb sense vctrl ck vdd 0 krest_top
 
 * reference: a square wave through two of the kit's inverters
 vsrc refs 0 pulse(0 {vdd} {tref} 20p 20p 1.98n 4n)
@@ -42,20 +40,21 @@ xref2 refb vddl 0 ref_in INVx4_ASAP7_75t_R
 * the logic, clocked by ref_in after a burst of 40 ps edges in which it writes its resume
 * state (DR-5); the burst comes from this deck so that ngspice sets its times
 .include $ROOT/bench/loop_burst.sp
-aadc [ref_in cfgclk rstv bb div] [lref lcfg lrst lbb ldiv] adcb
+aadc [ref_in cfgclk rstv bb div sense] [lref lcfg lrst lbb ldiv lsense] adcb
 aor [lref lcfg] lclk dor
 .model dor d_or(rise_delay=1e-12 fall_delay=1e-12)
 * d_cosim: krest_cosim's ports, inputs then outputs, vectors MSB first; 10 ps output delay,
 * as the words move 2 ns before they are used (its default, 1 ns, is far too long)
-alogic [lclk lrst lbb ldiv] [lp3 lp2 lp1 lp0 ld8 ld7 ld6 ld5 ld4 ld3 ld2 ld1 ld0
-+ lb3 lb2 lb1 lb0 ltrim5 ltrim4 ltrim3 ltrim2 ltrim1 ltrim0 lpreset lbfast lhold
+alogic [lclk lrst lbb ldiv lsense] [lp3 lp2 lp1 lp0 ld8 ld7 ld6 ld5 ld4 ld3 ld2 ld1 ld0
++ lb3 lb2 lb1 lb0 ltrim5 ltrim4 ltrim3 ltrim2 ltrim1 ltrim0 lsc4 lsc3 lsc2 lsc1 lsc0
++ lpreset lbfast lhold
 + llock lcal_done lcal_fail lout] krest_logic_cosim
 .model krest_logic_cosim d_cosim simulation="ivlng" sim_args=["logic_tx.vvp"] delay=1e-11
 * the logic's output cells; the bridges invert, the cells restore the level
 adac [lp0 lp1 lp2 lp3 ld0 ld1 ld2 ld3 ld4 ld5 ld6 ld7 ld8 lb0 lb1 lb2 lb3
-+ ltrim0 ltrim1 ltrim2 ltrim3 ltrim4 ltrim5 lpreset lbfast lhold]
++ ltrim0 ltrim1 ltrim2 ltrim3 ltrim4 ltrim5 lsc0 lsc1 lsc2 lsc3 lsc4 lpreset lbfast lhold]
 + [np0 np1 np2 np3 nd0 nd1 nd2 nd3 nd4 nd5 nd6 nd7 nd8 nb0 nb1 nb2 nb3
-+ ntrim0 ntrim1 ntrim2 ntrim3 ntrim4 ntrim5 npreset nbfast nhold] dacb
++ ntrim0 ntrim1 ntrim2 ntrim3 ntrim4 ntrim5 nsc0 nsc1 nsc2 nsc3 nsc4 npreset nbfast nhold] dacb
 xo_p0 np0 vddl 0 p0 INVx1_ASAP7_75t_R
 xo_p1 np1 vddl 0 p1 INVx1_ASAP7_75t_R
 xo_p2 np2 vddl 0 p2 INVx1_ASAP7_75t_R
@@ -80,6 +79,12 @@ xo_trim2 ntrim2 vddl 0 trim2 INVx1_ASAP7_75t_R
 xo_trim3 ntrim3 vddl 0 trim3 INVx1_ASAP7_75t_R
 xo_trim4 ntrim4 vddl 0 trim4 INVx1_ASAP7_75t_R
 xo_trim5 ntrim5 vddl 0 trim5 INVx1_ASAP7_75t_R
+* the split's code: the logic's reset code 14 (k 0.115) through these runs
+xo_sc0 nsc0 vddl 0 sc0 INVx1_ASAP7_75t_R
+xo_sc1 nsc1 vddl 0 sc1 INVx1_ASAP7_75t_R
+xo_sc2 nsc2 vddl 0 sc2 INVx1_ASAP7_75t_R
+xo_sc3 nsc3 vddl 0 sc3 INVx1_ASAP7_75t_R
+xo_sc4 nsc4 vddl 0 sc4 INVx1_ASAP7_75t_R
 xo_preset npreset vddl 0 preset INVx1_ASAP7_75t_R
 xo_bfast nbfast vddl 0 bfast INVx1_ASAP7_75t_R
 xo_hold nhold vddl 0 hold INVx1_ASAP7_75t_R
@@ -90,6 +95,7 @@ xo_hold nhold vddl 0 hold INVx1_ASAP7_75t_R
 xi_ref_in ref_in vddl 0 iref_in INVx1_ASAP7_75t_R
 xi_bb bb vddl 0 ibb INVx1_ASAP7_75t_R
 xi_div div vddl 0 idiv INVx1_ASAP7_75t_R
+xi_sense sense vddl 0 isense INVx1_ASAP7_75t_R
 
 * local nets of the bench
 Cw_refb refb 0 {0.15e-15*wires}
@@ -117,18 +123,26 @@ Cw_trim2 trim2 0 {0.15e-15*wires}
 Cw_trim3 trim3 0 {0.15e-15*wires}
 Cw_trim4 trim4 0 {0.15e-15*wires}
 Cw_trim5 trim5 0 {0.15e-15*wires}
+Cw_sc0 sc0 0 {0.15e-15*wires}
+Cw_sc1 sc1 0 {0.15e-15*wires}
+Cw_sc2 sc2 0 {0.15e-15*wires}
+Cw_sc3 sc3 0 {0.15e-15*wires}
+Cw_sc4 sc4 0 {0.15e-15*wires}
 Cw_preset preset 0 {0.15e-15*wires}
 Cw_bfast bfast 0 {0.15e-15*wires}
 Cw_hold hold 0 {0.15e-15*wires}
 Cw_iref_in iref_in 0 {0.15e-15*wires}
 Cw_ibb ibb 0 {0.15e-15*wires}
 Cw_idiv idiv 0 {0.15e-15*wires}
+Cw_sense sense 0 {0.15e-15*wires}
+Cw_isense isense 0 {0.15e-15*wires}
 
 * start: vctrl, C1, the ring reference and the parked track (vtr, so that the main current's
 * filter starts settled) at their measured levels, the ring kicked (n1 low);
 * the divider just past an output edge with div still high, so its first rising edge comes a
 * whole division later; the PFD idle: the ref flop precharged, the div flop reset with div
-* high, both outputs (upb, yd) high; the band bank's switched plates at vdd/2
+* high, both outputs (upb, yd) high; the band bank's switched plates at vdd/2; the sense's
+* flop input and state held low, as in its own bench
 .ic v(vctrl)={vctrl0} v(xtop.xlpf.vz)={vctrl0} v(xtop.vbr)={vbr0}
 + v(xtop.vtr)={vtr0} v(xtop.xring.n1)=0 v(xtop.xring.n2)={vdd}
 + v(xtop.xmmd.m3)={vdd} v(xtop.xmmd.o0)=0 v(xtop.xmmd.o1)={vdd} v(xtop.xmmd.o2)={vdd} v(xtop.xmmd.o3)=0
@@ -136,7 +150,11 @@ Cw_idiv idiv 0 {0.15e-15*wires}
 + v(xtop.xring.x10)={vdd/2} v(xtop.xring.x11)={vdd/2} v(xtop.xring.x12)={vdd/2} v(xtop.xring.x13)={vdd/2}
 + v(xtop.xring.x20)={vdd/2} v(xtop.xring.x21)={vdd/2} v(xtop.xring.x22)={vdd/2} v(xtop.xring.x23)={vdd/2}
 + v(xtop.xring.x30)={vdd/2} v(xtop.xring.x31)={vdd/2} v(xtop.xring.x32)={vdd/2} v(xtop.xring.x33)={vdd/2}
-* rshunt: the divider's TSPC nodes have no DC path at the operating point
++ v(xtop.xss.d)=0 v(xtop.xss.q)=0
+* rshunt: the divider's TSPC nodes have no DC path at the operating point; against the
+* sense's bias resistors (500 M, 1.25 G) it holds the sense's stages off their trip points,
+* so the sense's bit and current here are not its own bench's (the loaded ring's deck, which
+* sets the start, runs with the same rshunt)
 .options method=trap rshunt=1e9
 .tran 1p {tstop} 0 {maxstep}
 

@@ -184,13 +184,19 @@ def logic_layout(record):
 
 
 def blocks(cells):
-    """(instance, cell, Totals) for each block krest_top instantiates."""
+    """(instance, cell, Totals) for each block krest_top instantiates, then a row of krest_top's
+    own devices where it has any (the glue between its blocks)."""
     if TOP not in cells:
         raise ValueError(f"no subcircuit {TOP}")
     out = []
-    for instance, child in cells[TOP].children:
+    top = cells[TOP]
+    for instance, child in top.children:
         print(f"area: {instance} ({child})", file=sys.stderr)
         out.append((instance, child, flatten(cells, child, f"{instance}.")))
+    if top.fins or top.capacitors or top.resistors:
+        print(f"area: {TOP}'s own devices", file=sys.stderr)
+        out.append(("own devices", TOP, Totals(top.fins, top.fin_area_um2, list(top.capacitors),
+                                               list(top.resistors), {TOP: 1})))
     return out
 
 

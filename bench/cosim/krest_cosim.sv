@@ -17,10 +17,12 @@ module krest_cosim #(
     input  logic       rst_n,
     input  logic       bb,
     input  logic       div,
+    input  logic       sense,
     output logic [3:0] p,
     output logic [8:0] d,
     output logic [3:0] b,
     output logic [5:0] trim,
+    output logic [4:0] sc,
     output logic       preset,
     output logic       bfast,
     output logic       hold,
@@ -37,8 +39,8 @@ module krest_cosim #(
     logic        we;
 
     krest_logic u_logic (
-        .clk, .rst_n, .addr, .wdata, .we, .rdata, .bb, .div,
-        .p, .d, .b, .trim, .preset, .bfast, .hold, .lock, .cal_done, .cal_fail, .out
+        .clk, .rst_n, .addr, .wdata, .we, .rdata, .bb, .div, .sense,
+        .p, .d, .b, .trim, .sc, .preset, .bfast, .hold, .lock, .cal_done, .cal_fail, .out
     );
 
     // register script, {addr, wdata}

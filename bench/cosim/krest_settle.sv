@@ -16,11 +16,13 @@ module krest_settle #(
     input  logic        rst_n,
     input  logic        bb,
     input  logic        div,
+    input  logic        sense,
     input  logic        div_late,   // div delayed by its high time
     output logic [3:0]  p,
     output logic [8:0]  d,
     output logic [3:0]  b,
     output logic [5:0]  trim,
+    output logic [4:0]  sc,
     output logic        preset,
     output logic        bfast,
     output logic        hold,
@@ -34,8 +36,8 @@ module krest_settle #(
         .N_WORD(N_WORD), .F_WORD(F_WORD), .BAND(BAND), .G_WORD(G_WORD), .TRIM(TRIM), .MU(MU),
         .GEAR(GEAR), .CTRL(CTRL), .WAIT(WAIT)
     ) u_cosim (
-        .clk, .rst_n, .bb, .div, .p, .d, .b, .trim, .preset, .bfast, .hold, .lock, .cal_done,
-        .cal_fail, .out
+        .clk, .rst_n, .bb, .div, .sense, .p, .d, .b, .trim, .sc, .preset, .bfast, .hold, .lock,
+        .cal_done, .cal_fail, .out
     );
 
     // modulus 16 + p, p latched on div's edge (DR-4); the target moves on a high time

@@ -18,7 +18,7 @@ import sim  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["ring_vco", "vco_bias", "bias", "track", "pulse", "mmd23", "dtc", "pfd", "cp", "lpf",
-         "bbpd", "outbuf", "spine_drv"]
+         "bbpd", "outbuf", "spine_drv", "supply_sense"]
 F_REF = 250e6
 T_REF = 1 / F_REF
 N_WORD, F_WORD = 24, 16384

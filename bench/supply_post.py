@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import budget  # noqa: E402
 import meas  # noqa: E402
+import supply_cal  # noqa: E402
 
 STEP_V = 0.01          # the deck's supply step and tone amplitude
 SKIP_S = 10e-9         # the tone's start left out of its fit
@@ -68,8 +69,22 @@ def print_split():
     print(f"kvdd_p0 = {line.p0:.4f}")
     print(f"split_fp_hz = {line.fp_hz(line.code_cal):.4g}")
     print(f"split_sc_zero = {line.zero_code:.4f}")
+    return line
+
+
+def print_calibration(line):
+    """The supply calibration's rows: the real logic around the reference-rate model of the
+    pushing just measured (model/supply_cal.py)."""
+    push = supply_cal.Pushing(p0=line.p0, a=line.a, b=line.b, fp_hz=line.fp_hz(line.code_cal))
+    def log(text):
+        print(f"supply post: calibration: {text}", file=sys.stderr, flush=True)
+
+    figs, paths = supply_cal.figures(push, FOLDER / "cal", log=log)
+    supply_cal.write_paths(FOLDER / "cal_paths.txt", push, paths)
+    for key, value in figs.items():
+        print(f"{key} = {value:.4g}")
 
 
 if __name__ == "__main__":
     main()
-    print_split()
+    print_calibration(print_split())

@@ -24,17 +24,17 @@ module supply_cal (
     assign rep_hp = 17'(s_in) - 17'(rep_lp >>> 12);
 
     // the loop's E(s)/s: x' = u - x/16 - i/256, i' = x (about 4 MHz, 60 degrees)
-    logic signed [31:0] ex, ei;
+    logic signed [25:0] ex, ei;
 
     // regressor and bb through the same high-pass (2^-10: 39 kHz)
     logic signed [19:0] ex_s;
     logic signed [29:0] reg_lp;                  // 2^10 x the low-pass
     logic signed [20:0] reg_hp;
-    logic signed [11:0] reg_q;
+    logic signed [8:0]  reg_q;
     assign ex_s   = 20'(ex >>> 6);
     assign reg_hp = 21'(ex_s) - 21'(reg_lp >>> 10);
-    assign reg_q  = (reg_hp >  21'sd2047) ?  12'sd2047 :
-                    (reg_hp < -21'sd2047) ? -12'sd2047 : 12'(reg_hp);
+    assign reg_q  = (reg_hp >  21'sd2047) ?  9'sd255 :
+                    (reg_hp < -21'sd2047) ? -9'sd255 : 9'(reg_hp >>> 3);
 
     logic signed [8:0]  b_in;
     logic signed [18:0] bb_lp;                   // 2^10 x the low-pass
@@ -42,17 +42,19 @@ module supply_cal (
     assign b_in  = bb ? 9'sd128 : -9'sd128;
     assign bb_hp = 10'(b_in) - 10'(bb_lp >>> 10);
 
-    // product, its sum and its magnitude over a block
-    logic signed [21:0] prod;
-    logic        [21:0] prod_mag;
-    assign prod     = 22'(reg_q) * 22'(bb_hp);
-    assign prod_mag = prod[21] ? 22'(-prod) : 22'(prod);
+    // product, its sum and its magnitude over a block: two register stages
+    logic signed [8:0]  reg_r;
+    logic signed [7:0]  bb_r;
+    logic signed [16:0] prod, prod_r;
+    logic        [16:0] prod_mag, mag_r;
+    assign prod     = 17'(reg_r) * 17'(bb_r);
+    assign prod_mag = prod[16] ? 17'(-prod) : 17'(prod);
 
-    logic signed [39:0] acc;
-    logic        [39:0] mag, acc_mag;
+    logic signed [33:0] acc;
+    logic        [33:0] mag, acc_mag;
     logic        [16:0] n, ones;
     logic        [13:0] warm;
-    assign acc_mag = acc[39] ? 40'(-acc) : 40'(acc);
+    assign acc_mag = acc[33] ? 34'(-acc) : 34'(acc);
 
     // block ends: the block length, and a quarter of it for a large sum
     logic [16:0] len, quarter;
@@ -61,14 +63,12 @@ module supply_cal (
     assign quarter = len >> 2;
     assign root    = 4'd5 + 4'(blk);
 
-    logic        at_end, at_quarter, two_sided, past, past_early, step;
-    logic [47:0] lhs, rhs;
+    logic        at_end, at_quarter, two_sided, past, past_early, step, acc_neg;
+    logic [41:0] lhs, rhs;
     assign at_end     = (n == len - 17'd1);
     assign at_quarter = (n == quarter - 17'd1);
     assign two_sided  = (ones + 17'(sense)) >= ((n + 17'd1) >> 3) &&
                         (ones + 17'(sense)) <= (((n + 17'd1) >> 3) * 17'd7);
-    assign lhs        = 48'(acc_mag) << root;
-    assign rhs        = 48'(mag) * 48'(thr);
     assign past       = lhs >= rhs;
     assign past_early = lhs >= (rhs << 1);       // the same odds at a quarter block
     assign step       = two_sided && ((at_end && past) || (at_quarter && past_early));
@@ -93,11 +93,34 @@ module supply_cal (
             warm   <= '0;
         end else begin
             rep_lp <= rep_lp + 28'(rep_hp);
-            ex     <= ex + 32'(rep_hp) - (ex >>> 4) - (ei >>> 8);
+            ex     <= ex + 26'(rep_hp) - (ex >>> 4) - (ei >>> 8);
             ei     <= ei + ex;
             reg_lp <= reg_lp + 30'(reg_hp);
             bb_lp  <= bb_lp + 19'(bb_hp);
             if (warm != WARM[13:0]) warm <= warm + 14'd1;
+        end
+    end
+
+    // the comparison's two sides, a cycle behind the sums
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            reg_r   <= '0;
+            bb_r    <= '0;
+            prod_r  <= '0;
+            mag_r   <= '0;
+            lhs     <= '0;
+            rhs     <= '0;
+            acc_neg <= 1'b0;
+        end else begin
+            reg_r   <= reg_q;
+            bb_r    <= 8'(bb_hp >>> 2);
+            prod_r  <= prod;
+            mag_r   <= prod_mag;
+            lhs     <= 42'(acc_mag) << root;
+            rhs     <= (thr[0] ? 42'(mag)      : 42'd0) + (thr[1] ? 42'(mag) << 1 : 42'd0) +
+                       (thr[2] ? 42'(mag) << 2 : 42'd0) + (thr[3] ? 42'(mag) << 3 : 42'd0) +
+                       (thr[4] ? 42'(mag) << 4 : 42'd0);
+            acc_neg <= acc[33];
         end
     end
 
@@ -120,11 +143,11 @@ module supply_cal (
             n    <= '0;
             ones <= '0;
             // a positive correlation: the ring still speeds up with vdd, so less split
-            if (step && !acc[39] && code != 5'd0)  code <= code - 5'd1;
-            if (step &&  acc[39] && code != 5'd31) code <= code + 5'd1;
+            if (step && !acc_neg && code != 5'd0)  code <= code - 5'd1;
+            if (step &&  acc_neg && code != 5'd31) code <= code + 5'd1;
         end else begin
-            acc  <= acc + 40'(prod);
-            mag  <= mag + 40'(prod_mag);
+            acc  <= acc + 34'(prod_r);
+            mag  <= mag + 34'(mag_r);
             n    <= n + 17'd1;
             ones <= ones + 17'(sense);
         end

@@ -8,10 +8,11 @@ module ssc_check_tb #(
     parameter int G_WORD = 20928
 );
     logic       clk = 1'b0, rst_n = 1'b1, div = 1'b0;
-    logic       bb = 1'(BB);
+    logic       bb = 1'(BB), sense = 1'b0;
     logic [3:0] p, b;
     logic [8:0] d;
     logic [5:0] trim;
+    logic [4:0] sc;
     logic       preset, bfast, hold, lock, cal_done, cal_fail, out;
 
     // the loop bench's resume state, as its build_logic writes it

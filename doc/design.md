@@ -388,6 +388,48 @@ loop follows a frequency ramp with a constant PFD error that flips at each turn 
 s clears when SSC is off; with SSC off the trim is the base alone. It holds the trim 18 or more
 codes from its rails (`ssc_trim_rail`).
 
+**Supply calibration.** `supply_cal` finds the split's code `sc` in the background, from
+cal_done on, while the loop is locked; it holds the code while lock is low, through band search
+and the settling wait, and whenever hold or preset is high. The sign of the correlation between
+the supply's ripple and the phase error is the sign of the ring's residual pushing at any corner
+and temperature, so a sign-sign LMS on the supply sense bit and the BBPD bit drives the code to
+where the supply no longer moves the phase. The regressor is the gradient of the phase error with
+respect to the code, not the sense bit itself (DR-44). The code acts through the split, whose
+transfer from vdd to the gates is a high-pass at the gate filter's pole, and through the loop,
+whose phase error is E(s)/s times the ring's frequency error. Near the pole the split also
+leaves a quadrature pushing of about P0·fp/f that no code can cancel, and a regressor in phase
+with the supply steers the code to a rail against it. So the sense bit (±1) passes through a
+replica of the gate filter's high-pass (a first-order section of 2^-12 a cycle, 9.7 kHz) and a
+digital copy of E(s)/s, x' = u − x/16 − i/256 and i' = x (4.6 MHz, 48°, against the loop's 5.1
+to 5.2 MHz at tt). For a first-order high-pass h, Re(h) = |h|², so the correlation of that
+gradient with the phase error is zero exactly where the pushing above the pole is zero, whatever
+the supply's spectrum; the quadrature part drops out. The same high-pass of 2^-10 (39 kHz) is
+taken on the regressor and on the bb bit, both multi-bit, before their product, so the slow
+band, where a small error in the replica's pole would weigh most, drops out, and both keep the
+same phase. The only nonlinear steps are the two bits themselves: the sign of a filtered signal
+would bend its phase (a sinusoid's sense bit is a square wave whose harmonics pass E(s)/s at
+equal weight).
+
+The products are summed over a block of 4096 cycles (16.4 µs, SCAL's block field), together
+with their magnitudes. At the block's end the code steps by one against the sum's sign when the
+sum passes the threshold, 16 times Σ|p|/√L (SCAL's threshold field): on a quiet supply the block
+sums spread by 3.8 Σ|p|/√L, since bb and the regressor are each correlated over tens of cycles,
+so the threshold sits at 4.2 σ. A look at a quarter of the block at the same odds lets a code far
+from its zero step every 4.1 µs. A block in which the sense bit is one-sided (fewer than an
+eighth of its cycles on one side: a supply step, or a sense offset, not ripple) is discarded.
+The filters start from rest and settle for 8192 cycles whenever the calibration starts. A
+positive sum (the ring still speeds up with vdd) steps the code down; the DTC's LMS reads the
+same bb with its own sign and step, and the two work at rates and bands far apart.
+
+The code's figures come from the real logic in Icarus around a reference-rate phase model of
+the loop (`model/supply_cal.py`, `model/supply_cal_tb.sv`). Each reference cycle the model takes
+the supply, the ring's relative frequency error P0·lp(v) + (a + b·sc)·(v − lp(v)) with lp the
+split's pole, a type-2 loop x' = T·y − 0.087·x − 0.005·i (5.65 MHz, 56°), the loop's own time
+error at the phase detector (1 ps rms through the same loop) and the flop's white 0.3 ps into
+bb, and the sense as the sign of vdd against its 3.2 kHz average with 0.1 mV rms of input
+noise. The supply bench's post runs it at each of its six points on the pushing it has just
+measured at its two codes (P0, a, b and fp from `SplitLine`), so no supply deck runs twice.
+
 **Checks.** The reset test (`tests/test_reset.py`, Icarus) samples every output every 250 ps
 from reset through 2000 cycles after a second, mid-run reset with the clock, div, bb and the
 register port running: no sample is x or z. Yosys (`read_slang rtl/*.sv; synth -top

@@ -1467,3 +1467,32 @@ with the clean-clone rehearsal of `.ci/run` on commit 1939c73 (`signoff sim` of 
   phase by −1.3 to −2.0 codes, the others by −0.9 to +0.6; the 0.5 ps grid shows the same, so
   the miss does not come from the grid. `ssc_check_follow` stays on the pending list with the
   limit at half a code.
+
+## Supply calibration (`rtl/supply_cal.sv`, `model/supply_cal.py`, Revision 5)
+
+- The sign of the high-passed bb is bb itself. A first form of the model (NumPy, at the
+  reference rate, with the same filters as the logic) took sgn(HP(bb))·sgn(HP(regressor)): since
+  the high-pass's low part stays under 1 in size, sgn(bb − lp) = bb, so bb kept its low
+  frequencies while the regressor lost them, 69° apart at 30 kHz, and 100 kHz tones steered the
+  code two to seven codes low. The sign of the filtered regressor also bent its phase (a
+  sinusoid's sense bit is a square wave, and its harmonics pass E(s)/s at equal weight). Fix: the
+  product of the two high-passed signals, both multi-bit, after the only two nonlinear steps, the
+  sense bit and the bb bit.
+- The step threshold counted the block's products as independent: against Σ|p|/√L, 3.5 let a
+  quiet supply move the code by 3 to 9 codes in 1 ms in that first form. bb and the regressor are
+  each correlated over tens of cycles, and the quiet sums spread 3.8 times as wide (Icarus, the
+  real logic on a quiet supply at thresholds 4, 6 and 8: 144, 46 and 17 steps in 4 ms, none at
+  10). Fix: threshold 16, 4.2 σ.
+- Decisions only at the block's end took 16.4 µs a step, and ten steps take 164 µs against
+  `supply_cal_rewake`'s 100 µs. A look at a quarter of the block at 1.5 times the odds almost never
+  stepped: far from the zero the normalised correlation saturates near 0.8 and the quarter needed
+  0.75. At the same odds as the block's end (twice the ratio), the quarter steps from about two
+  codes off: ten steps in 36 to 73 µs at tt.
+- The 30 kHz tone is not followed within 1 ms (`supply_cal_code`): three corners of the
+  high-pass on both signals, in the logic through Icarus on tt −40 °C's line (P0 taken as −1.2 /V) from
+  codes 0 and 31: 2^-9 (78 kHz) ends at codes 1 and 24, 2^-10 (39 kHz, kept) at 1 and 22, 2^-11 (19.5
+  kHz) at 2 and 23, against the zero at 9.9. The loop passes a 30 kHz residue into the phase
+  error by E ≈ (f/f_n)², about 0.04 ps for one code's pushing against the loop's own 1 ps at the
+  phase detector, so the correlation over 1 ms stays within its random walk. At 100 kHz the code
+  ends within one or two codes; a threshold of 12 in place of 16 brings it within one at tt but
+  makes a quiet supply step about 0.2 times a millisecond.

@@ -22,6 +22,8 @@ CAP_DENSITY_FF_UM2 = 10
 SHEET_OHM = 500
 RESISTOR_WIDTH_UM = 0.2
 RESISTOR_PITCH_FACTOR = 2
+PSEUDO_OHM = 100e6          # at or above: a pseudo-resistor on silicon
+PSEUDO_FINS = 2             # two 1-fin devices in series
 # The datasheet's figure, used while the flow record has none
 LOGIC_DIE_UM2 = 41.4 ** 2
 LOGIC_UTILISATION_PCT = 44
@@ -106,7 +108,12 @@ def parse(text):
             if farad is not None:
                 cell.capacitors.append((tokens[0], farad))
         elif kind == "r":
-            cell.resistors.append((tokens[0], passive(tokens, "rfac")))
+            ohm = passive(tokens, "rfac")
+            if ohm is not None and ohm >= PSEUDO_OHM:
+                cell.fins += PSEUDO_FINS
+                cell.fin_area_um2 += fin_area_um2(1, DRAWN_L_NM) * PSEUDO_FINS
+            else:
+                cell.resistors.append((tokens[0], ohm))
         elif kind == "x":
             nodes = [t for t in tokens[1:] if "=" not in t]
             cell.children.append((tokens[0], nodes[-1]))
@@ -273,6 +280,8 @@ def assumptions():
         f"for a 7 nm process |",
         f"| resistor | {SHEET_OHM} Ω/sq, an assumed high-resistance poly-like layer (ASAP7 draws "
         f"no resistors), {RESISTOR_WIDTH_UM} µm wide with an equal space |",
+        f"| pseudo-resistor | a resistor of {PSEUDO_OHM / 1e6:g} MΩ or more, drawn as "
+        f"{PSEUDO_FINS} 1-fin devices in series and counted with the fins |",
         "| wire load | left out: the capacitors scaled by `wires` are not drawn devices |",
     ]
 

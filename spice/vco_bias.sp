@@ -38,12 +38,14 @@ Cps  ivp vss {16.4e-12*cfac}                   $ fixed split, as Cns
 * split segments, code sc[4:0]: 31 units of 1.43 pF, the gates' mean k 0.065 ... 0.19; the reset
 * code 14 cancels the pushing where the fixed split of k 0.115 did.
 * A plate moves between vss and av, both at 0 V DC, so a code step moves no charge onto the
-* gates; av follows vdd above 1.1 kHz, far under the gate filter's pole
+* gates; av follows vdd above 2.7 kHz at every corner, far under the gate filter's pole
 Cav  av vdd {100e-12*cfac}                     $ 2.3x the 44 pF it carries: av at ~0.85 of vdd's
 *                                                ripple, the unit sized for the rest
-Rav  av vss {1e6*rfac}                         $ DC at 0 V; 1.1 kHz with Cav
-Nav  av fast vss vss nmos_slvt nfin=16 l=20n   $ av held at vss while fast is high: the gates'
-*                                                settling moves no charge onto av to relax later
+Rav  av vss {4e6*rfac}                         $ DC at 0 V; 0.28 kHz with Cav and the plates,
+*                                                so the off switches set av's corner when hot
+Nav  av fast vss vss nmos_rvt nfin=16 l=40n    $ av held at vss while fast is high: the gates'
+*                                                settling moves no charge onto av to relax later;
+*                                                0.13 us with av at ss 125 C, 0.1 uS off at ff
 Csn0 ivn pn0 {1.43e-12*cfac}                   $ unit: 0.004 of k a code
 Csn1 ivn pn1 {2.86e-12*cfac}
 Csn2 ivn pn2 {5.72e-12*cfac}
@@ -56,29 +58,31 @@ Csp3 ivp pp3 {11.44e-12*cfac}
 Csp4 ivp pp4 {22.88e-12*cfac}
 
 * footers' plates on av while their bit is high, headers' plates on vss
-Nan0 pn0 sc0 av vss nmos_slvt nfin=16 l=20n    $ 16 fins a unit: plate RC 0.66 ns at 125 C,
-Nan1 pn1 sc1 av vss nmos_slvt nfin=32 l=20n    $   flat to past 100 MHz
-Nan2 pn2 sc2 av vss nmos_slvt nfin=64 l=20n
-Nan3 pn3 sc3 av vss nmos_slvt nfin=128 l=20n
-Nan4 pn4 sc4 av vss nmos_slvt nfin=256 l=20n
-Nbn0 pn0 scb0 vss vss nmos_slvt nfin=16 l=20n
-Nbn1 pn1 scb1 vss vss nmos_slvt nfin=32 l=20n
-Nbn2 pn2 scb2 vss vss nmos_slvt nfin=64 l=20n
-Nbn3 pn3 scb3 vss vss nmos_slvt nfin=128 l=20n
-Nbn4 pn4 scb4 vss vss nmos_slvt nfin=256 l=20n
-Nap0 pp0 scb0 av vss nmos_slvt nfin=16 l=20n
-Nap1 pp1 scb1 av vss nmos_slvt nfin=32 l=20n
-Nap2 pp2 scb2 av vss nmos_slvt nfin=64 l=20n
-Nap3 pp3 scb3 av vss nmos_slvt nfin=128 l=20n
-Nap4 pp4 scb4 av vss nmos_slvt nfin=256 l=20n
-Nbp0 pp0 sc0 vss vss nmos_slvt nfin=16 l=20n
-Nbp1 pp1 sc1 vss vss nmos_slvt nfin=32 l=20n
-Nbp2 pp2 sc2 vss vss nmos_slvt nfin=64 l=20n
-Nbp3 pp3 sc3 vss vss nmos_slvt nfin=128 l=20n
-Nbp4 pp4 sc4 vss vss nmos_slvt nfin=256 l=20n
+Nan0 pn0 sc0 av vss nmos_sram nfin=30 l=30n    $ highest Vt: ~1900 fins sit off at Vds ~0 beside
+Nan1 pn1 sc1 av vss nmos_sram nfin=60 l=30n    $   av, 0.8 nS a fin at ff 125 C (slvt 570 nS);
+*                                                30 fins a unit: 400 Ohm, plate RC 0.69 ns at ss
+*                                                125 C, flat to past 100 MHz; l=30n: 2/3 the leak
+Nan2 pn2 sc2 av vss nmos_sram nfin=120 l=30n
+Nan3 pn3 sc3 av vss nmos_sram nfin=240 l=30n
+Nan4 pn4 sc4 av vss nmos_sram nfin=480 l=30n
+Nbn0 pn0 scb0 vss vss nmos_sram nfin=30 l=30n
+Nbn1 pn1 scb1 vss vss nmos_sram nfin=60 l=30n
+Nbn2 pn2 scb2 vss vss nmos_sram nfin=120 l=30n
+Nbn3 pn3 scb3 vss vss nmos_sram nfin=240 l=30n
+Nbn4 pn4 scb4 vss vss nmos_sram nfin=480 l=30n
+Nap0 pp0 scb0 av vss nmos_sram nfin=30 l=30n
+Nap1 pp1 scb1 av vss nmos_sram nfin=60 l=30n
+Nap2 pp2 scb2 av vss nmos_sram nfin=120 l=30n
+Nap3 pp3 scb3 av vss nmos_sram nfin=240 l=30n
+Nap4 pp4 scb4 av vss nmos_sram nfin=480 l=30n
+Nbp0 pp0 sc0 vss vss nmos_sram nfin=30 l=30n
+Nbp1 pp1 sc1 vss vss nmos_sram nfin=60 l=30n
+Nbp2 pp2 sc2 vss vss nmos_sram nfin=120 l=30n
+Nbp3 pp3 sc3 vss vss nmos_sram nfin=240 l=30n
+Nbp4 pp4 sc4 vss vss nmos_sram nfin=480 l=30n
 
 * code complements
-Nci0 scb0 sc0 vdd vdd pmos_lvt nfin=4 l=20n    $ 32 to 512 switch fins: edges well under 1 ns
+Nci0 scb0 sc0 vdd vdd pmos_lvt nfin=4 l=20n    $ 60 to 960 switch fins: edges 0.3 ns at ss 125 C
 Ncj0 scb0 sc0 vss vss nmos_lvt nfin=4 l=20n
 Nci1 scb1 sc1 vdd vdd pmos_lvt nfin=4 l=20n
 Ncj1 scb1 sc1 vss vss nmos_lvt nfin=4 l=20n

@@ -66,16 +66,23 @@ on the opposite rail of each gate, and five binary segments of 1.43 to 22.9 pF (
 44.3 pF) move between two plates' nodes: `av`, which a 100 pF capacitor ties to vdd, and vss.
 On the footers' gate a set bit puts its segment on `av`; on the headers' gate a set bit puts it
 on vss. Each gate's total capacitance, and so its filter's pole, stays the same at every code,
-and `av` carries 44.3 pF at every code. A 1 MΩ resistor holds `av` at 0 V, the DC level of vss,
-with a corner of 1.1 kHz, far below the gate filter's 10 kHz; above it `av` follows about 0.85
-of vdd's ripple. The share that `av` misses adds to the headers' split, so the headers' gate
+and `av` carries 44.3 pF at every code. A 4 MΩ resistor holds `av` at 0 V, the DC level of vss,
+with a corner of 0.28 kHz; above it `av` follows about 0.85 of vdd's ripple. The share that `av` misses adds to the headers' split, so the headers' gate
 sees a larger k than the footers' (0.134 against 0.112 at the reset code, tt −40 °C, from the
 supply bench's `.ac` at 1 MHz). A larger `av` capacitor would even them out, but 8 times the
 segments would cost a fifth of the PLL's area. Because both of a plate's nodes sit at 0 V, a
-code step moves no charge onto the gates, and no off switch has a voltage across it to leak.
+code step moves no charge onto the gates. An off switch has no voltage across it, but it still
+conducts: at Vgs = 0 and Vds near 0 a subthreshold channel is a conductance, and about 1900 fins
+sit off beside `av`. With the kit's slvt devices that conductance (about 570 nS a fin at ff
+125 °C) moved `av`'s corner to about 500 kHz when hot, so the segments acted only above about
+1 MHz (failure notes, "Supply calibration"). The plate switches are therefore the kit's
+highest-Vt NMOS (`nmos_sram`, about 0.8 nS a fin at ff 125 °C) at l = 30 nm, 30 fins a unit
+for about 400 Ω and a plate RC of 0.69 ns at ss 125 °C, and `av`'s own clamp is an rvt device at
+l = 40 nm; `av` then follows vdd's ripple to 0.95 or more of its 10 MHz value from 10 kHz up at
+every corner and temperature, and the split's transfer is the gate filter's single pole.
 Across the carry from code 15 to 16 the ring's frequency moves by 0.017 % at most
 (`supply_cal_step`, 0.2 % allowed, ff 125 °C). The switches are NMOS only, since both nodes
-sit at vss's level, 16 fins a unit, so a plate follows its node to past 100 MHz. One code step
+sit at vss's level, and a plate follows its node to past 100 MHz. One code step
 moves the gates' mean k by about 0.004 and the pushing by 0.03 to 0.07 /V. The reset code 14
 cancels the pushing where the fixed split of k = 0.115 did, at ss 125 °C and ff −40 °C.
 
@@ -136,8 +143,14 @@ sign is right in at least 99.8 % of the 500 cycles of the first 2 µs at every c
 and 125 °C, and the sense draws 14 to 86 µW (`signoff sim signoff/krest.toml supply_sense` at
 each corner on commit 306b788). The bias resistors (500 MΩ and 1.25 GΩ) are ideal here and would
 be pseudo-resistors on silicon. By estimate the bit means nothing for about 1 ms after power-up,
-while 500 MΩ charges the first stage's 2 pF. The sense is not yet placed in `krest_top`: the
-supply calibration logic that reads it is not built.
+while 500 MΩ charges the first stage's 2 pF. `krest_top` places the sense with
+its clock from an inverter on ref_in (2 fins each side, edges of 4 to 9 ps), so it latches on
+the reference's falling edge, and the logic samples its bit on the next rising edge. In the
+transistor loop's decks the simulator's 1 GΩ shunt to ground on every node (the divider's
+dynamic nodes need it for the operating point) sits against the sense's 500 MΩ and 1.25 GΩ bias
+resistors, so there the sense rests off its trip points: its bit is stuck and it draws about
+two thirds of its own bench's current (41.6 against 61.4 µA at tt). Its share of `power` is
+therefore about 0.02 mW short; the supply calibration's figures come from its own model.
 
 ## Reference (`bias`)
 
@@ -429,6 +442,30 @@ error at the phase detector (1 ps rms through the same loop) and the flop's whit
 bb, and the sense as the sign of vdd against its 3.2 kHz average with 0.1 mV rms of input
 noise. The supply bench's post runs it at each of its six points on the pushing it has just
 measured at its two codes (P0, a, b and fp from `SplitLine`), so no supply deck runs twice.
+
+The cases are the rows of the specification's "Beyond this release": from codes 0 and 31,
+1 mV rms of white noise and 1 mV tones at 30 kHz, 100 kHz, 300 kHz, 1 MHz and 10 MHz for 1 ms
+(`supply_cal_code`); from ten codes off the zero's nearest code, clipped to the range, a quiet
+supply for 50 µs and then 1 mV rms of white noise (`supply_cal_rewake`, timed from the ripple's
+return); steps of ±10 and ±30 mV on a quiet supply at the converged code, 300 µs after each
+(`supply_cal_steps`); and 1 ms of a quiet supply, the sense's own noise alone
+(`supply_cal_quiet`). In the rehearsal on commit REHEARSAL the code ends within one code of the
+zero's nearest code under white noise and the tones from 300 kHz up at all six points, returns
+from ten codes off in RWMIN to RWMAX µs, and neither a step nor a quiet supply moves it. It does
+not follow a 30 kHz tone within 1 ms (from either end it hardly moves) and ends one to four codes
+off under 100 kHz, so `supply_cal_code` stays on the pending list with those figures: the loop
+passes a 30 kHz residue into the phase error by E ≈ (f/f_n)², about 0.04 ps for one code's
+pushing against the loop's own 1 ps at the phase detector, and 1 ms of correlation stays within
+its random walk. A supply ripple that low costs little jitter for the same reason.
+
+On a quiet supply the sense's own noise makes the regressor random, and the block sums a random
+walk with the spread above. At 4.2 σ each look passes the threshold with odds of about 2.7·10⁻⁵,
+and with two looks a block and 61 blocks a millisecond the code takes a random step about 3 times
+a second, a random walk of about √(3·t) codes; when the ripple returns, `supply_cal_rewake`
+bounds the catch-up. A threshold of 20 (5.3 σ) would hold the code for minutes at the cost of a
+wider dead band near the zero.
+
+![Supply calibration: the split's code against time from cal_done under 1 mV rms of white noise and a 1 mV tone at 100 kHz, from both ends of the range, tt −40 °C (model around the logic, supply bench)](img/supply_cal_tt.png)
 
 **Checks.** The reset test (`tests/test_reset.py`, Icarus) samples every output every 250 ps
 from reset through 2000 cycles after a second, mid-run reset with the clock, div, bb and the

@@ -1496,3 +1496,13 @@ with the clean-clone rehearsal of `.ci/run` on commit 1939c73 (`signoff sim` of 
   phase detector, so the correlation over 1 ms stays within its random walk. At 100 kHz the code
   ends within one or two codes; a threshold of 12 in place of 16 brings it within one at tt but
   makes a quiet supply step about 0.2 times a millisecond.
+- The split's segments stopped acting below about 1 MHz when hot. The supply bench's complex
+  `.ac` at tt 125 °C, code 19: the gates' transfer fitted below 1 MHz gave m_hf 0.1325 against
+  0.142 at 10 MHz, a split gain G of 31.6 /V and P0 −4.70 /V (from the 10 MHz values 8.0 /V and
+  −1.32). Cause: the plates' off switches (nmos_slvt, about 1900 fins beside `av` at Vgs = 0 and
+  Vds near 0) are a channel conductance, about 570 nS a fin at ff 125 °C, which moved `av`'s
+  corner from 1.1 kHz to about 500 kHz; with the ring or `Nav` removed nothing changed, with the
+  plate switches as nmos_rvt `av` reached 0.81 of vdd's ripple at 126 kHz against 0.22. Fix:
+  the plate switches as nmos_sram (about 0.8 nS a fin) at l = 30 nm, 30 fins a unit, `Nav` rvt
+  at l = 40 nm and `Rav` 4 MΩ: `av` follows vdd to 0.95 or more of its 10 MHz value from 10 kHz
+  up at all six points.

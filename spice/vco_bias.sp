@@ -80,18 +80,18 @@ Nbp1 pp1 sc1 vss vss nmos_sram nfin=60 l=30n
 Nbp2 pp2 sc2 vss vss nmos_sram nfin=120 l=30n
 Nbp3 pp3 sc3 vss vss nmos_sram nfin=240 l=30n
 Nbp4 pp4 sc4 vss vss nmos_sram nfin=480 l=30n
-* plate bleeds: a plate held at 0 V while neither switch conducts (power-up, the operating point)
-* 1 nS each beside av's 0.25 uS, and no current, both nodes being at 0 V
-Rln0 pn0 vss {1e9*rfac}
-Rln1 pn1 vss {1e9*rfac}
-Rln2 pn2 vss {1e9*rfac}
-Rln3 pn3 vss {1e9*rfac}
-Rln4 pn4 vss {1e9*rfac}
-Rlp0 pp0 vss {1e9*rfac}
-Rlp1 pp1 vss {1e9*rfac}
-Rlp2 pp2 vss {1e9*rfac}
-Rlp3 pp3 vss {1e9*rfac}
-Rlp4 pp4 vss {1e9*rfac}
+* plate bleeds to av: a plate held at 0 V while neither switch conducts (power-up, the operating
+* point); a plate on vss puts 1 nS beside av's 0.25 uS, and no current flows, both nodes at 0 V
+Rln0 pn0 av  {1e9*rfac}
+Rln1 pn1 av  {1e9*rfac}
+Rln2 pn2 av  {1e9*rfac}
+Rln3 pn3 av  {1e9*rfac}
+Rln4 pn4 av  {1e9*rfac}
+Rlp0 pp0 av  {1e9*rfac}
+Rlp1 pp1 av  {1e9*rfac}
+Rlp2 pp2 av  {1e9*rfac}
+Rlp3 pp3 av  {1e9*rfac}
+Rlp4 pp4 av  {1e9*rfac}
 
 * code complements
 Nci0 scb0 sc0 vdd vdd pmos_lvt nfin=4 l=20n    $ 60 to 960 switch fins: edges 0.3 ns at ss 125 C

@@ -1506,3 +1506,11 @@ with the clean-clone rehearsal of `.ci/run` on commit 1939c73 (`signoff sim` of 
   the plate switches as nmos_sram (about 0.8 nS a fin) at l = 30 nm, 30 fins a unit, `Nav` rvt
   at l = 40 nm and `Rav` 4 MΩ: `av` follows vdd to 0.95 or more of its 10 MHz value from 10 kHz
   up at all six points.
+- With the nmos_sram plate switches the operating point of the band bench's ring deck failed at
+  tt and ff −40 °C (gmin and source stepping failed, "timestep too small" at the initial time
+  point; `make supply-jitter` on commit e5e674b); with either set of switches (to `av` or to vss)
+  as rvt it converged. Cause: cold, the high-Vt switches leave a plate all but floating while the
+  solver has not yet settled the code's complements. Fix: a 1 GΩ bleed from each plate to `av`,
+  both at 0 V. A bleed to vss first mended the ring deck but lost the second code's `.ac`
+  operating point of the supply deck at ss 125 °C; to `av` both converge (the model bench's
+  decks at tt −40 °C and the ring deck at ff −40 °C by hand).

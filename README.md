@@ -29,9 +29,11 @@ ref_in ─► PULSE ─► DTC ──dref──┬──► PFD ──up/dn─�
 ```
 
 VCO_BIAS also takes the supply split's code `sc[4:0]`, which sets how much of the ring's supply
-pushing its gate filters cancel; the block SUPPLY_SENSE (the sign of vdd against its average,
-once a reference cycle) is built for the calibration that will find that code, and is not yet
-placed in the analog top.
+pushing its gate filters cancel. SUPPLY_SENSE latches the sign of vdd against its own average
+once a reference cycle, on the reference's falling edge, and the logic's supply calibration
+correlates that bit, through a replica of the split's and the loop's transfers, with the BBPD
+bit to find the code while locked, at any corner and temperature
+([supply calibration](doc/design.md#logic-rtl)).
 
 The ring speeds up as vctrl rises, `up` raises vctrl, and band code 0 is the fastest.
 f_out = (N + F/2^16) · 250 MHz with N = 16 … 28; the typical point is 6.0625 GHz

@@ -183,7 +183,19 @@ def first_edges(ctx, deck, params, tag, step=MAX_STEP, logic=()):
         div1, delay, made = PROBES[key]
         print(f"{tag}: probe slice as {made}'s", file=sys.stderr)
         return div1, delay, 0.0
-    w, cpu = simulate(ctx, f"{tag}_probe", deck, tstop, tref=T_PROBE, **params)
+    retries = list(SETTLE_RETRY_STEPS) if deck == DECK_SETTLE else []
+    while True:
+        try:
+            w, cpu = simulate(ctx, f"{tag}_probe", deck, tstop, tref=T_PROBE, **params)
+            break
+        except sim.SimError as err:
+            # the settling run's retries: trap at ff stops at some edges (see closed_loop)
+            if not retries or "Timestep too small" not in str(err):
+                raise
+            retry = retries.pop(0)
+            print(f"{tag}_probe: {err}; again at {retry * 1e12:g} ps", file=sys.stderr)
+            params = dict(params, maxstep=retry)
+            tstop = whole_steps(T_PROBE + 2.5e-9, retry)
     ref, div = edges(ctx, w)
     if ref.size != 1 or div.size < 1 or div[0] > T_PROBE:
         raise meas.MeasError(f"probe slice: {ref.size} dref edges, div edges {div[:2]}")

@@ -64,7 +64,7 @@ LATE_ACC_FIRST = 9
 SSC_ACC_FIRST = 10
 SSC_RAMP_FROM = 33
 SETTLE_MAX_STEP = 4e-12                        # no 6 GHz node; 8 ps moves the error by 0.4 ps
-SETTLE_RETRY_STEPS = (3.5e-12, 3e-12)          # the settling run's retries
+SETTLE_RETRY_STEPS = (3.5e-12, 3e-12, 2.5e-12)  # the settling run's retries
 
 # The decks in bench/: the whole transistor loop, the settling run (behavioural ring and
 # divider) and the ring loaded as in the loop. Each writes its table as DECK.txt, kept in the

@@ -1514,3 +1514,13 @@ with the clean-clone rehearsal of `.ci/run` on commit 1939c73 (`signoff sim` of 
   both at 0 V. A bleed to vss first mended the ring deck but lost the second code's `.ac`
   operating point of the supply deck at ss 125 °C; to `av` both converge (the model bench's
   decks at tt −40 °C and the ring deck at ff −40 °C by hand).
+- The loop bench's probe slice of the settling deck stopped at ff on "timestep too small" at
+  12.25 ns, just after the reference's first edge (the clean-clone rehearsal on commit aca74a6,
+  with the sense and the high-Vt split switches in the deck). Run by hand from that folder the
+  same slice stops at 4 and 3.5 ps of maximum step and runs at 3 ps. Fix: the probe slice takes
+  the settling run's retries (3.5, then 3 ps) on that error only.
+- The settling run at ff then stopped at 3 ps too, at 33.07 ns (the rehearsal on commit
+  302715f). By hand from that folder, to 45 ns: the same stop with the sense taken out of the
+  deck, with the split's code on fixed sources, with the split of commit 5dec768 and without the
+  plate bleeds, and with gear; at 2.5 ps it ran. Fix (not yet through a clean-clone rehearsal):
+  a third retry at 2.5 ps. The cause at 33.07 ns is not found.

@@ -57,6 +57,14 @@ holds the plan's targets still missed and the parts not built yet: the supply ca
 logic, the reference-loss monitor and the output divider. The same run's typical-corner figures,
 with all the benches printed, are in [doc/runs/results_tt.md](doc/runs/results_tt.md).
 
+Since that run the supply calibration logic, its model and the sense's place in the analog top
+are built, and the split's switches were changed for a leak found when hot ([supply
+rejection](#supply-rejection)). The clean-clone rehearsal of `.ci/run` on commit 302715f did not
+pass, and the table below is not yet redone from it: the loop bench's settling run stopped at ff
+on "timestep too small" at 33.07 ns (a third retry at 2.5 ps since, commit 00fb90d), and
+`model_match` read 32.7 % at tt, where the loaded ring's start ran at 6.06644 GHz against
+6.0625 (`krest:spec:model_match` on the pending list).
+
 <!-- corners:begin -->
 <!-- Written by doc/table.py from the report of a whole `signoff run`. -->
 
@@ -125,58 +133,55 @@ From the clean-clone rehearsal of `.ci/run` on commit 20b453b (2026-12-25, 8 cor
 100 MHz) adds through the loop, beside the random jitter; both integrate over 10 kHz to 100 MHz
 and add in quadrature ([the supply line](doc/design.md#loop-model-and-noise-budget)).
 
-| Corner | Random jitter (`jitter`) | Added by 1 mV rms on vdd (`supply_jitter`) | Kvdd/f at the corner's temperature | Reference path | Divider path |
-|---|---|---|---|---|---|
-| tt, 25 °C | 0.96 ps | 0.79 ps | −0.058 /V | −0.413 ps/mV | −0.167 ps/mV |
-| ss, 125 °C | 1.10 ps | 0.20 ps | −0.007 /V | −0.760 ps/mV | −0.248 ps/mV |
-| ff, −40 °C | 0.96 ps | 0.40 ps | +0.033 /V | −0.217 ps/mV | −0.103 ps/mV |
+The ring bias's capacitive split cancels the ring's supply pushing above the gate filter's pole,
+in 32 codes (`sc[4:0]`, [the split](doc/design.md#ring-bias-vco_bias)), because the code that
+cancels it depends on both the corner and the temperature. The logic's supply calibration finds
+that code while locked, by correlating the supply sense's bit, through a replica of the split's
+and the loop's transfers, with the BBPD bit ([supply calibration](doc/design.md#logic-rtl)). The
+supply bench measures the pushing at the reset code 14 and at a second code, and judges
+`supply_pushing` at the nearest code to the zero of the pushing, which the calibration reaches
+(the rehearsal on commit 302715f):
 
-The first table's figures come from the clean-clone rehearsal of `.ci/run` on commit b9ec9a9,
-with the fixed split that the segmented split's reset code replaces. The same figures at the
-reset code 14 are in the corners table above (`supply_jitter`, the rehearsal on commit 20b453b).
+| Point | Kvdd/f at code 14 | Zero at code | `supply_pushing` at the calibrated code | P0 below the pole | The split's pole | Ring at band 4, vdd/2 |
+|---|---|---|---|---|---|---|
+| tt, −40 °C | +0.249 /V | 9.87 | +0.008 /V (10) | −2.20 /V | 9.9 kHz | 5.46 GHz |
+| tt, 125 °C | −0.221 /V | 20.46 | −0.016 /V (20) | −1.40 /V | 10.0 kHz | 6.81 GHz |
+| ss, −40 °C | +0.514 /V | 4.76 | +0.013 /V (5) | −1.24 /V | 6.9 kHz | 4.96 GHz |
+| ss, 125 °C | +0.020 /V | 13.40 | −0.013 /V (13) | +0.28 /V | 7.1 kHz | 5.80 GHz |
+| ff, −40 °C | +0.119 /V | 12.21 | −0.014 /V (12) | −2.84 /V | 15.4 kHz | 5.55 GHz |
+| ff, 125 °C | −0.369 /V | 23.70 | +0.011 /V (24) | −2.25 /V | 15.8 kHz | 7.01 GHz |
 
-The ring bias's capacitive split cancels the ring's pushing (−0.99 to −1.59 /V without it). It
-is built in 32 codes (`sc[4:0]`, [the split](doc/design.md#ring-bias-vco_bias)), because the
-code that cancels the pushing depends on both the corner and the temperature. The supply bench
-measures the pushing at the reset code 14 and at a second code, and gives the code where the
-pushing crosses zero and the pushing at the nearest whole code (`signoff sim
-signoff/krest.toml supply --corner tt,ss,ff` on the tree of commit b4669cb):
+The calibration's rows run the real logic in Icarus around a reference-rate phase model of the
+loop on the pushing that the bench has just measured (same run). Under 1 mV rms of white noise,
+and under 1 mV tones at 300 kHz, 1 MHz and 10 MHz, the code ends within one code of the zero's
+nearest code within 1 ms from both ends of its range at all six points. From ten codes off it is
+back within one code 40 to 61 µs after the ripple returns (`supply_cal_rewake`, 100 µs allowed);
+steps of ±10 and ±30 mV and a quiet supply do not move it (`supply_cal_steps`,
+`supply_cal_quiet`). It does not follow a 1 mV tone at 30 kHz within 1 ms (13 to 22 codes off),
+and a 100 kHz tone leaves it one to four codes off, so `supply_cal_code` is on the pending list:
+the loop passes so slow a ripple into the phase error by only (f/f_n)², and the correlation
+stays within its own random walk. Across a code step the ring's frequency moves by at most
+0.014 % (`supply_cal_step`, ff 125 °C; 0.2 % allowed), since no code step moves charge onto the
+ring's gates.
 
-| Point | Kvdd/f at code 14 | Zero at code | Kvdd/f at the nearest code | Ring at band 4, vdd/2 |
-|---|---|---|---|---|
-| tt, −40 °C | +0.250 /V | 9.87 | +0.008 /V (10) | 5.46 GHz |
-| tt, 125 °C | −0.233 /V | 21.39 | −0.012 /V (21) | 6.81 GHz |
-| ss, −40 °C | +0.514 /V | 4.75 | +0.014 /V (5) | 4.96 GHz |
-| ss, 125 °C | +0.014 /V | 13.56 | +0.014 /V (14) | 5.80 GHz |
-| ff, −40 °C | +0.119 /V | 12.22 | −0.015 /V (12) | 5.56 GHz |
-| ff, 125 °C | −0.381 /V | 25.59 | +0.014 /V (26) | 7.01 GHz |
-
-At the nearest code all six points meet `supply_pushing` (|Kvdd/f| ≤ 0.14 /V) with a wide
-margin. The code is to be found by the loop itself, by a calibration that correlates the supply's
-ripple with the phase error; that logic is not built yet, so the product holds the reset code,
-and `supply_pushing` stands on the pending list with the figures at code 14. Across a code
-step the ring's frequency moves by at most 0.017 % (`supply_cal_step`, ff 125 °C; 0.2 %
-allowed), since no code step moves charge onto the ring's gates.
-
-The supply-induced jitter at the six points below was made with the fixed split (`make
-supply-jitter` on commit a1a9c24, outside CI;
+The supply-induced jitter at the six points at the calibrated codes (`make supply-jitter`,
+outside CI, on commit 82a67f9 with the plate bleeds of commit 568b556;
 [doc/runs/supply_jitter_tt_-40.txt](doc/runs/supply_jitter_tt_-40.txt) and its five
-neighbours). It shows what an uncancelled pushing costs; the table at the calibrated codes comes
-with the calibration logic.
+neighbours):
 
-| Point | Random jitter | Added by 1 mV rms white on vdd | Worst tone, per mV rms | Kvdd/f |
-|---|---|---|---|---|
-| tt, −40 °C | 0.91 ps | 2.29 ps | 9.5 ps at 2.0 MHz | +0.181 /V |
-| tt, 125 °C | 1.03 ps | 3.38 ps | 14.5 ps at 2.0 MHz | −0.255 /V |
-| ss, −40 °C | 0.93 ps | 6.27 ps | 26.8 ps at 1.6 MHz | +0.457 /V |
-| ss, 125 °C | 1.10 ps | 0.20 ps | 0.9 ps at 2.0 MHz | −0.007 /V |
-| ff, −40 °C | 0.96 ps | 0.40 ps | 1.7 ps at 2.0 MHz | +0.033 /V |
-| ff, 125 °C | 1.01 ps | 5.11 ps | 21.6 ps at 2.5 MHz | −0.413 /V |
+| Point | Code | Random jitter | Added by 1 mV rms white on vdd | Worst tone, per mV rms | Kvdd/f at the code |
+|---|---|---|---|---|---|
+| tt, −40 °C | 10 | 0.92 ps | 0.20 ps | 1.53 ps at 100 kHz | +0.008 /V |
+| tt, 125 °C | 20 | 1.04 ps | 0.29 ps | 1.31 ps at 1.26 MHz | −0.016 /V |
+| ss, −40 °C | 5 | 0.94 ps | 0.19 ps | 1.41 ps at 63 kHz | +0.013 /V |
+| ss, 125 °C | 13 | 1.11 ps | 0.28 ps | 1.32 ps at 1.58 MHz | −0.013 /V |
+| ff, −40 °C | 12 | 0.96 ps | 0.32 ps | 1.66 ps at 316 kHz | −0.014 /V |
+| ff, 125 °C | 24 | 1.01 ps | 0.25 ps | 1.42 ps at 251 kHz | +0.011 /V |
 
-Where the pushing is cancelled (ss 125 °C, ff −40 °C) 1 mV rms adds 0.2 to 0.4 ps; at the other
-four points it adds 2.3 to 6.3 ps, and a tone near the loop's bandwidth costs 9.5 to 26.8 ps per
-mV rms. The 100 MHz tone agrees with the step, so the ring is flat with frequency
-([the supply line](doc/design.md#loop-model-and-noise-budget)).
+At the calibrated codes 1 mV rms adds 0.19 to 0.32 ps at every point, where the fixed split
+left 2.3 to 6.3 ps at four of them. What is left is the split's quadrature pushing near its pole
+(about P0·fp/f, which no code cancels), the reference and divider paths' delays, and the step's
+residue within half a code; the worst tone per mV rms sits between 63 kHz and 1.6 MHz.
 
 ![Jitter added at 6.0625 GHz by a supply sinusoid of 1 mV rms against its frequency, tt (model, supply decks)](doc/img/supply_tt.png)
 

@@ -344,9 +344,10 @@ fixed and not tuned.
 The logic runs on the 250 MHz reference. It holds the fractional accumulator and the DTC code,
 and closes four slow loops around the analog blocks: band search, the pump's offset trim,
 sign-LMS calibration of the DTC gain and lock detection, all started and watched by the
-sequencer `seq`, and the spread-spectrum ramp `ssc`. Each module is one synthesisable
-SystemVerilog file: `krest_logic` (the top), `regs`, `seq`, `band_search`, `div_count`,
-`lock_det`, `offset`, `lms`, `acc`, `dtc_code` and `ssc`.
+sequencer `seq`, the spread-spectrum ramp `ssc` and, in locked operation, the supply
+calibration `supply_cal`. Each module is one synthesisable SystemVerilog file: `krest_logic`
+(the top), `regs`, `seq`, `band_search`, `div_count`, `lock_det`, `offset`, `lms`, `acc`,
+`dtc_code`, `ssc` and `supply_cal`.
 
 **DTC code and its timing.** The DTC sits on the reference and can only delay it, so the code
 is d = round((1 − r)·g), saturating at 511 (DR-1), where r is the accumulator's residue and g
@@ -449,9 +450,9 @@ The cases are the rows of the specification's "Beyond this release": from codes 
 supply for 50 µs and then 1 mV rms of white noise (`supply_cal_rewake`, timed from the ripple's
 return); steps of ±10 and ±30 mV on a quiet supply at the converged code, 300 µs after each
 (`supply_cal_steps`); and 1 ms of a quiet supply, the sense's own noise alone
-(`supply_cal_quiet`). In the rehearsal on commit REHEARSAL the code ends within one code of the
+(`supply_cal_quiet`). In the rehearsal on commit 302715f the code ends within one code of the
 zero's nearest code under white noise and the tones from 300 kHz up at all six points, returns
-from ten codes off in RWMIN to RWMAX µs, and neither a step nor a quiet supply moves it. It does
+from ten codes off in 40 to 61 µs, and neither a step nor a quiet supply moves it. It does
 not follow a 30 kHz tone within 1 ms (from either end it hardly moves) and ends one to four codes
 off under 100 kHz, so `supply_cal_code` stays on the pending list with those figures: the loop
 passes a 30 kHz residue into the phase error by E ≈ (f/f_n)², about 0.04 ps for one code's
@@ -473,6 +474,8 @@ register port running: no sample is x or z. Yosys (`read_slang rtl/*.sv; synth -
 krest_logic`) maps the logic with no latch, and Verilator's lint is clean.
 
 ### Logic layout (`flow/`)
+
+With the supply calibration the logic grows: the flow bench (`signoff sim signoff/krest.toml flow` on the tree of commit 9690af6, and the same figures in the clean-clone rehearsal on commit 302715f) gives a die of 3,654 µm² at 43.2 % utilisation, setup slack 254.8 ps and hold slack 19.7 ps at the slow and fast corners, no DRC violation and 0.808 mW at tt (0.449 mW before); the calibration's sums and filters toggle every cycle in locked operation. Its first datapath, with the product and the sums in one cycle, missed setup by 543 ps; the product and the comparison now each take a register stage. The figures below are of the logic before the calibration.
 
 The logic is placed and routed by the kit's stock OpenROAD flow (ORFS, platform asap7, RVT
 cells), run by `flow/flow.sh` as the `flow` bench. Synthesis maps to the slow corner's
@@ -615,8 +618,16 @@ a measured random jitter. The datasheet's phase-noise plot is drawn by `model/bu
 the budget inputs that the model bench at tt writes into its run folder.
 
 **Supply line.** The model bench makes the datasheet's supply line from two short runs at the
-corner (`model/budget.py`, class `Supply`). The supply deck's step gives the ring's Kvdd/f, and
-its `.ac` gives how the capacitive split fades below the gate filter's 10 kHz pole. The paths
+corner (`model/budget.py`, classes `SplitLine` and `Supply`). The supply deck runs its step at
+the reset code and at a second code, so the pushing above the gate filter's pole is a line in the
+code, P_hf(c) = a + b·c, and the line's zero, rounded, is the code the calibration reaches; the
+jitter is taken there. Its `.ac` at both codes gives the split's transfer m(f) to the main gates
+with its phase, fitted as m_lf + (m_hf − m_lf)·h(f), h = (jf/fp)/(1 + jf/fp), below 1 MHz, and the
+split's gain G = ΔP_hf/Δm_hf between the codes. The pushing below the pole is measured, not
+−1/vdd: P0 = P_hf(c1) − G·(m_hf − m_lf), −2.84 to +0.28 /V over the six points (the ss 125 °C
+point's bias has a DC transfer of its own from vdd, m_lf about +0.15). The ring moves by
+k(f, c) = P0 + (P_hf(c) − P0)·h(f), whose quadrature part near fp no code cancels, so at the
+calibrated code the line keeps about −j·P0·fp/f. The paths
 deck gives the delay per mV of the reference path (pulse and DTC at mid code) and of the divider
 path (ck to div). The ring's part passes the loop's high-pass, and the two paths' difference
 passes its low-pass; the three are correlated, so they add as phasors. A sinusoid near the

@@ -1524,3 +1524,9 @@ with the clean-clone rehearsal of `.ci/run` on commit 1939c73 (`signoff sim` of 
   deck, with the split's code on fixed sources, with the split of commit 5dec768 and without the
   plate bleeds, and with gear; at 2.5 ps it ran. Fix (not yet through a clean-clone rehearsal):
   a third retry at 2.5 ps. The cause at 33.07 ns is not found.
+- `model_match` read 32.71 % at tt in the rehearsal on commit 302715f (4.93 % before): the loaded
+  ring's start ran at 6.06644 GHz against 6.0625. By hand from that run's folder, the same vctrl:
+  the tuning deck (band_ring, no rshunt) gives 6.06205 GHz with the split of commit 568b556 and
+  6.06624 with the split of commit 5dec768; the loaded ring deck (rshunt 1 GΩ) gives 6.06644 with
+  either. Without the shunt the new split runs the ring 0.07 % slower: some node of the split
+  takes its DC level from the shunt. Not yet found.

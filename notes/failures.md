@@ -1528,5 +1528,6 @@ with the clean-clone rehearsal of `.ci/run` on commit 1939c73 (`signoff sim` of 
   ring's start ran at 6.06644 GHz against 6.0625. By hand from that run's folder, the same vctrl:
   the tuning deck (band_ring, no rshunt) gives 6.06205 GHz with the split of commit 568b556 and
   6.06624 with the split of commit 5dec768; the loaded ring deck (rshunt 1 GΩ) gives 6.06644 with
-  either. Without the shunt the new split runs the ring 0.07 % slower: some node of the split
-  takes its DC level from the shunt. Not yet found.
+  either. In the tuning deck with the new split and one change at a time the ring stays at
+  6.0617 to 6.0621 GHz: the plate bleeds removed, Rav at 1 MΩ, Nav slvt, the plate switches
+  slvt at the old sizes, rshunt 1 GΩ added. No single change explains it. Not yet found.

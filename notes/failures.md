@@ -1530,4 +1530,7 @@ with the clean-clone rehearsal of `.ci/run` on commit 1939c73 (`signoff sim` of 
   6.06624 with the split of commit 5dec768; the loaded ring deck (rshunt 1 GΩ) gives 6.06644 with
   either. In the tuning deck with the new split and one change at a time the ring stays at
   6.0617 to 6.0621 GHz: the plate bleeds removed, Rav at 1 MΩ, Nav slvt, the plate switches
-  slvt at the old sizes, rshunt 1 GΩ added. No single change explains it. Not yet found.
+  slvt at the old sizes, rshunt 1 GΩ added; all four reverted together give the old 6.06624.
+  The tuning deck's run is 1.28 ns with five edges measured, so its start transient, which the
+  split's changes move, may set the 0.07 %, as the loaded ring's 3 ns run once did. Not yet
+  found.

@@ -60,7 +60,8 @@ with all the benches printed, are in [doc/runs/results_tt.md](doc/runs/results_t
 Since that run the supply calibration logic, its model and the sense's place in the analog top
 are built, and the split's switches were changed for a leak found when hot ([supply
 rejection](#supply-rejection)). The clean-clone rehearsal of `.ci/run` on commit 302715f did not
-pass, and the table below is not yet redone from it: the loop bench's settling run stopped at ff
+pass (SIGNOFF FAIL, rc 2, 2807 s on 8 cores; 286 unit tests and all six faults passed), and the
+table below is not yet redone from it: the loop bench's settling run stopped at ff
 on "timestep too small" at 33.07 ns (a third retry at 2.5 ps since, commit 00fb90d), and
 `model_match` read 32.7 % at tt, where the loaded ring's start ran at 6.06644 GHz against
 6.0625 (`krest:spec:model_match` on the pending list).

@@ -1523,7 +1523,10 @@ with the clean-clone rehearsal of `.ci/run` on commit 1939c73 (`signoff sim` of 
   302715f). By hand from that folder, to 45 ns: the same stop with the sense taken out of the
   deck, with the split's code on fixed sources, with the split of commit 5dec768 and without the
   plate bleeds, and with gear; at 2.5 ps it ran. Fix (not yet through a clean-clone rehearsal):
-  a third retry at 2.5 ps. The cause at 33.07 ns is not found.
+  a third retry at 2.5 ps. `signoff sim signoff/krest.toml loop --corner ff` on commit 00fb90d:
+  the settling run got through at 2.5 ps (phase_err_ps 0.339, step_err_pct 7.64); its
+  transistor checks had not finished when this note was written. The cause at 33.07 ns is not
+  found.
 - `model_match` read 32.71 % at tt in the rehearsal on commit 302715f (4.93 % before): the loaded
   ring's start ran at 6.06644 GHz against 6.0625. By hand from that run's folder, the same vctrl:
   the tuning deck (band_ring, no rshunt) gives 6.06205 GHz with the split of commit 568b556 and

@@ -35,7 +35,8 @@ CFG_EDGES = 16                                # set-up burst: reset release, the
 CFG_PERIOD = 40e-12                           # the burst's edges, from 20 ps on
 CFG_MAX = 57                                  # the burst's pulses in bench/loop_burst.sp
 MAX_STEP = 3.3e-12                            # 50 steps a VCO cycle at 6 GHz
-T_LOADED = 8e-9                               # loaded-ring run: 4 ns to settle, 4 ns measured
+T_LOADED = 8e-9                               # loaded-ring run: its last divider cycle measured,
+T_LOADED_SETTLE = 3e-9                        #   from 3 ns on at the latest
 KV_STEP = 0.02                                # V, for Kv/f at the start point
 F_TOLERANCE = 5e-5                            # loaded ring within this of F_OUT at the start
 # Integration by corner. At ff -40 C trap stops with "timestep too small" at some div edges
@@ -144,8 +145,12 @@ def loaded_ring(ctx, vbr, band_code, vctrl):
     track parked (hold high), vtr from the operating point."""
     w, _ = simulate(ctx, "loaded_ring", DECK_RING, T_LOADED, maxstep=MAX_STEP,
                     vbr0=f"{vbr:.6f}", vctrl0=f"{vctrl:.6f}", band=int(band_code))
-    return (meas.frequency(w["time"], w["v(ck)"], ctx.vdd / 2, t0=T_LOADED / 2),
-            float(w["v(vtr)"][0]))
+    e = meas.edges(w["time"], w["v(ck)"], ctx.vdd / 2)
+    if e.size < N_WORD + 1 or e[-N_WORD - 1] < T_LOADED_SETTLE:
+        raise meas.MeasError(f"loaded ring: {e.size} edges, too few for a whole divider cycle "
+                             f"after {T_LOADED_SETTLE * 1e9:g} ns")
+    # the last whole divider cycle: the MMD loads ck's edges in turn (0.8 ps apart, odd and even)
+    return N_WORD / (e[-1] - e[-N_WORD - 1]), float(w["v(vtr)"][0])
 
 
 def start_state(ctx):

@@ -1535,5 +1535,15 @@ with the clean-clone rehearsal of `.ci/run` on commit 1939c73 (`signoff sim` of 
   6.0617 to 6.0621 GHz: the plate bleeds removed, Rav at 1 MΩ, Nav slvt, the plate switches
   slvt at the old sizes, rshunt 1 GΩ added; all four reverted together give the old 6.06624.
   The tuning deck's run is 1.28 ns with five edges measured, so its start transient, which the
-  split's changes move, may set the 0.07 %, as the loaded ring's 3 ns run once did. Not yet
-  found.
+  split's changes move, may set the 0.07 %, as the loaded ring's 3 ns run once did. Not so: the
+  loaded ring at four vctrl 0.38582 … 0.38670 V at tt gave 6.0620, 6.0583, 6.0627 and 6.0623 GHz,
+  the same at 1.65 ps of maximum step, while Kv/f is +0.87 /V. The operating point put the
+  300 pF gates (ivn, ivp) in one of two places 50 to 80 µV apart from one vctrl to the next, all
+  within reltol 1e-3 of 0.35 V; with their 16 µs pole the ring keeps that 0.06 % for the run, so
+  the start's three corrections of vctrl chased it and stopped 0.065 % off, and the settling
+  run's behavioural ring starts at that loaded frequency. The new split's nodes moved where the
+  operating point lands, not the ring. Fix: the loaded ring's deck at reltol 1e-4 (the four
+  points then run monotonic, 6.0577 … 6.0621 GHz), and its frequency over the run's last whole
+  divider cycle (ck's periods alternate 0.8 ps with the MMD's load). `signoff sim
+  signoff/krest.toml loop --corner tt,ff` after the fix: start_f_loaded_ghz 6.06231 (tt) and
+  6.06249 (ff); step_err_pct 3.67 (tt) and 6.98 (ff).

@@ -1547,3 +1547,11 @@ with the clean-clone rehearsal of `.ci/run` on commit 1939c73 (`signoff sim` of 
   divider cycle (ck's periods alternate 0.8 ps with the MMD's load). `signoff sim
   signoff/krest.toml loop --corner tt,ff` after the fix: start_f_loaded_ghz 6.06231 (tt) and
   6.06249 (ff); step_err_pct 3.67 (tt) and 6.98 (ff).
+- The loop bench at ff did not finish within its 45-minute time-out (`signoff sim
+  signoff/krest.toml loop --corner tt,ff` on commit c46d503, other runs on the machine): it had
+  reached the second SSC check at 1963 CPU-s, and tt took 2481 CPU-s in all. Cause: since the
+  checks moved to their fixed 1 ps grid with the two shifted runs (DR-49) each of the five
+  check runs takes 250 to 320 CPU-s at tt (about 100 before, on a free grid), and at ff the
+  settling run fails at 4, 3.5 and 3 ps before it gets through at 2.5 ps. Fix: the bench's
+  time-out at 90 minutes, a guard against a hang; the run's cost is the run's-cost budget's
+  matter (dr32 on the pending list).

@@ -37,9 +37,7 @@ Cw_ob ob 0 {0.15e-15*wires}
 + v(xring.x10)={vdd/2} v(xring.x11)={vdd/2} v(xring.x12)={vdd/2} v(xring.x13)={vdd/2}
 + v(xring.x20)={vdd/2} v(xring.x21)={vdd/2} v(xring.x22)={vdd/2} v(xring.x23)={vdd/2}
 + v(xring.x30)={vdd/2} v(xring.x31)={vdd/2} v(xring.x32)={vdd/2} v(xring.x33)={vdd/2}
-* reltol 1e-4: at 1e-3 the operating point leaves the 300 pF gates up to ~80 uV apart from
-* one vctrl to the next, and with their 16 us pole that holds the ring 0.06 % off for the run
-.options method=trap rshunt=1e9 reltol=1e-4
+.options method=trap rshunt=1e9
 .tran 1p {tstop} 0 {maxstep}
 
 .control

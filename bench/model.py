@@ -397,13 +397,14 @@ def fit_step(ctx, start):
     p["temp_nom_c"] = ctx.temp
     vctrl = start["vctrl"]
 
-    # start band: 6.0625 GHz at the start vctrl, as the loaded transistor ring is there,
-    # with the measured Kv/f; a straight line, so the table's interpolation is exact
+    # start band: the loaded transistor ring's frequency at the start vctrl, as the settling
+    # run's ring has it, with the measured Kv/f; a straight line, so the table's interpolation
+    # is exact
     grid = np.linspace(0, vdd, len(p["vco_vctrl_v"]))
     p["vco_vctrl_v"] = list(grid)
-    row = F_TYPICAL * np.maximum(1 + start["kvf"] * (grid - vctrl), 0.05)
+    row = start["f_loaded"] * np.maximum(1 + start["kvf"] * (grid - vctrl), 0.05)
     p["vco_f_hz"][start["band"]] = list(row)
-    log(f"ring: band {start['band']}, {F_TYPICAL / 1e9:g} GHz at {vctrl:.4f} V, "
+    log(f"ring: band {start['band']}, {start['f_loaded'] / 1e9:.6f} GHz at {vctrl:.4f} V, "
         f"Kv/f {start['kvf']:.3f} /V")
 
     log("loop filter (bench/model_passives.sp)")

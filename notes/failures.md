@@ -1541,12 +1541,20 @@ with the clean-clone rehearsal of `.ci/run` on commit 1939c73 (`signoff sim` of 
   300 pF gates (ivn, ivp) in one of two places 50 to 80 µV apart from one vctrl to the next, all
   within reltol 1e-3 of 0.35 V; with their 16 µs pole the ring keeps that 0.06 % for the run, so
   the start's three corrections of vctrl chased it and stopped 0.065 % off, and the settling
-  run's behavioural ring starts at that loaded frequency. The new split's nodes moved where the
-  operating point lands, not the ring. Fix: the loaded ring's deck at reltol 1e-4 (the four
-  points then run monotonic, 6.0577 … 6.0621 GHz), and its frequency over the run's last whole
-  divider cycle (ck's periods alternate 0.8 ps with the MMD's load). `signoff sim
-  signoff/krest.toml loop --corner tt,ff` after the fix: start_f_loaded_ghz 6.06231 (tt) and
-  6.06249 (ff); step_err_pct 3.67 (tt) and 6.98 (ff).
+  run's behavioural ring starts at that loaded frequency, while the model's ring started at
+  6.0625 GHz. The new split's nodes moved where the operating point lands, not the ring. First
+  fix: the loaded ring's deck at reltol 1e-4 (the four points then run monotonic, 6.0577 …
+  6.0621 GHz; `signoff sim signoff/krest.toml loop --corner tt,ff` on commit c46d503:
+  start_f_loaded_ghz 6.06231 and 6.06249, step_err_pct 3.67 and 6.98). It failed at ss in the
+  clean-clone rehearsal on commit 8386aba: there the operating point at reltol 1e-4 (and 2e-4)
+  does not converge, gmin and source stepping included ("trouble with node xtrack.vmid").
+  Fix: the deck back at reltol 1e-3; the model's start band runs at the loaded ring's measured
+  frequency at the start vctrl, as the settling run's behavioural ring does, so both start
+  from one frequency and the row compares the loops, not the operating point's scatter; the
+  loaded ring's frequency is taken over its last whole divider cycle (ck's periods alternate
+  0.8 ps with the MMD's load). Standalone `KREST_CORNER=tt python3 bench/model.py --loop` (and
+  ss) after it, stopped after the settling run: start_f_loaded_ghz 6.06263 and 6.06236,
+  step_err_pct 5.04 (tt) and 4.98 (ss).
 - The loop bench at ff did not finish within its 45-minute time-out (`signoff sim
   signoff/krest.toml loop --corner tt,ff` on commit c46d503, other runs on the machine): it had
   reached the second SSC check at 1963 CPU-s, and tt took 2481 CPU-s in all. Cause: since the

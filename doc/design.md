@@ -717,7 +717,10 @@ kit into each run folder (`kit_cells.sp`).
 ### The transistor loop
 
 The loop bench measures its start at its corner: band and vctrl from the band bench's tuning,
-corrected until the ring, loaded as in the loop, runs within 5e-5 of 6.0625 GHz; C1 and C2 at
+corrected until the ring, loaded as in the loop, runs within 5e-5 of 6.0625 GHz (three
+corrections at most: the operating point places the ring's 300 pF gates only to reltol, so the
+loaded ring scatters about 0.06 % from one vctrl to the next, and its last frequency over a
+whole divider cycle is the start's); C1 and C2 at
 vctrl; the switched-capacitor reference and the parked track at their operating points; g from
 the DTC's delay per code; the logic written to `resume` with the track parked and the LMS
 frozen. A probe slice finds div's first edge, and the reference is placed so that dref's first
@@ -727,8 +730,8 @@ outputs drive the analog inputs through the kit's inverters sized as output cell
 value a reference cycle) over the last 0.3 µs; `settle_ns` is the time after which its 4-cycle
 mean stays within 5 ps of its final mean; `step_err_pct` compares the transistors' and the
 model's 4-cycle means cycle by cycle. For the model's run the bench fits only what a step from
-lock reads: the start band's tuning as a line through 6.0625 GHz at the start vctrl with the
-measured Kv/f, the pump at the start vctrl scaled to vbc's current, the filter, and the DTC
+lock reads: the start band's tuning as a line through the loaded ring's frequency at the start
+vctrl with the measured Kv/f (as the settling run's ring has it), the pump at the start vctrl scaled to vbc's current, the filter, and the DTC
 codes the word uses; the rest stays at the nominal parameters.
 
 **The two-run form.** The whole transistor loop takes over 30 CPU-min at every corner in CI

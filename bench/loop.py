@@ -65,7 +65,9 @@ LATE_ACC_FIRST = 9
 SSC_ACC_FIRST = 10
 SSC_RAMP_FROM = 33
 SETTLE_MAX_STEP = 4e-12                        # no 6 GHz node; 8 ps moves the error by 0.4 ps
-SETTLE_RETRY_STEPS = (3.5e-12, 3e-12, 2.5e-12)  # the settling run's retries
+# trap at ff stops ("timestep too small") at some edges of the settling deck at 4, 3.5 and 3 ps,
+# where signoff voids the run; at 2.5 ps it runs (the failure notes)
+SETTLE_MAX_STEP_AT = {"ff": 2.5e-12}
 
 # The decks in bench/: the whole transistor loop, the settling run (behavioural ring and
 # divider) and the ring loaded as in the loop. Each writes its table as DECK.txt, kept in the
@@ -97,7 +99,8 @@ def run_params(ctx, start, deck, burst=CFG_EDGES, waves=WAVES_LOOP, grid=False):
               "vtr0": f"{start['vtr']:.5f}", "burst": burst}
     if deck == DECK_SETTLE:
         params.update(f0=f"{start['f_loaded']:.9e}", v0=f"{start['vctrl']:.6f}",
-                      kvf=f"{start['kvf']:.6f}", maxstep=SETTLE_MAX_STEP)
+                      kvf=f"{start['kvf']:.6f}",
+                      maxstep=SETTLE_MAX_STEP_AT.get(ctx.corner, SETTLE_MAX_STEP))
     else:
         params.update(maxstep=CHECK_STEP if grid else MAX_STEP, gear=int(method(ctx) == "gear"),
                       grid=int(grid), waves=waves)
@@ -188,19 +191,7 @@ def first_edges(ctx, deck, params, tag, step=MAX_STEP, logic=()):
         div1, delay, made = PROBES[key]
         print(f"{tag}: probe slice as {made}'s", file=sys.stderr)
         return div1, delay, 0.0
-    retries = list(SETTLE_RETRY_STEPS) if deck == DECK_SETTLE else []
-    while True:
-        try:
-            w, cpu = simulate(ctx, f"{tag}_probe", deck, tstop, tref=T_PROBE, **params)
-            break
-        except sim.SimError as err:
-            # the settling run's retries: trap at ff stops at some edges (see closed_loop)
-            if not retries or "Timestep too small" not in str(err):
-                raise
-            retry = retries.pop(0)
-            print(f"{tag}_probe: {err}; again at {retry * 1e12:g} ps", file=sys.stderr)
-            params = dict(params, maxstep=retry)
-            tstop = whole_steps(T_PROBE + 2.5e-9, retry)
+    w, cpu = simulate(ctx, f"{tag}_probe", deck, tstop, tref=T_PROBE, **params)
     ref, div = edges(ctx, w)
     if ref.size != 1 or div.size < 1 or div[0] > T_PROBE:
         raise meas.MeasError(f"probe slice: {ref.size} dref edges, div edges {div[:2]}")
@@ -240,20 +231,7 @@ def closed_loop(ctx, start, cycles=CYCLES, dtc=True, tag="loop", settling=False,
                              "logic's set-up burst")
     tstop = whole_steps(t_ref + ref_delay + (cycles - 0.5) * T_REF, max_step)
     params = run_params(ctx, start, deck, burst, waves, grid)
-    retries = list(SETTLE_RETRY_STEPS) if settling else []
-    while True:
-        try:
-            w, cpu = simulate(ctx, tag, deck, tstop, tref=f"{t_ref:.6e}", **params)
-            break
-        except sim.SimError as err:
-            # retry the settling run at a smaller maximum step: trap at ff stops at some div
-            # edges (see the datasheet), and the failure notes record where
-            if not retries or "Timestep too small" not in str(err):
-                raise
-            retry = retries.pop(0)
-            print(f"{tag}: {err}; again at {retry * 1e12:g} ps", file=sys.stderr)
-            params.update(maxstep=retry)
-            tstop = whole_steps(t_ref + ref_delay + (cycles - 0.5) * T_REF, retry)
+    w, cpu = simulate(ctx, tag, deck, tstop, tref=f"{t_ref:.6e}", **params)
     ref, div = edges(ctx, w)
     err = meas.pd_error(ref, div, T_REF)
     t = w["time"]

@@ -1563,3 +1563,11 @@ with the clean-clone rehearsal of `.ci/run` on commit 1939c73 (`signoff sim` of 
   settling run fails at 4, 3.5 and 3 ps before it gets through at 2.5 ps. Fix: the bench's
   time-out at 90 minutes, a guard against a hang; the run's cost is the run's-cost budget's
   matter (dr32 on the pending list).
+- The loop bench at ff gave no figures in the clean-clone rehearsal on commit 2ee6fe5 although
+  it ran through: its settling run stopped on "timestep too small" at 4 ps (at 396 ns) and at
+  3.5 ps (at 4.09 ns), its probe slice at 4 ps (at 12.25 ns), and the retries printed those
+  errors, and signoff voids a run whose simulator printed an error. The retry at 3 ps stopped at
+  33.07 ns; at 2.5 ps the settling run went through (phase_err_ps 0.343, step_err_pct 6.74,
+  transistor check 18 of 18, the SSC check's rows as before). Fix: the settling deck runs at
+  2.5 ps at ff from the start (`SETTLE_MAX_STEP_AT`), 4 ps elsewhere, and the retries are gone.
+

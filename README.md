@@ -59,12 +59,14 @@ with all the benches printed, are in [doc/runs/results_tt.md](doc/runs/results_t
 
 Since that run the supply calibration logic, its model and the sense's place in the analog top
 are built, and the split's switches were changed for a leak found when hot ([supply
-rejection](#supply-rejection)). The clean-clone rehearsal of `.ci/run` on commit 302715f did not
-pass (SIGNOFF FAIL, rc 2, 2807 s on 8 cores; 286 unit tests and all six faults passed), and the
-table below is not yet redone from it: the loop bench's settling run stopped at ff
-on "timestep too small" at 33.07 ns (a third retry at 2.5 ps since, commit 00fb90d), and
-`model_match` read 32.7 % at tt, where the loaded ring's start ran at 6.06644 GHz against
-6.0625 (`krest:spec:model_match` on the pending list).
+rejection](#supply-rejection)). The clean-clone rehearsal of `.ci/run` on commit eab1085 (8
+cores, with other runs on the machine for its first 20 minutes) did not pass, and the table
+below is not yet redone from it: there 286 unit tests passed, the spec item passed 54 of 57 in
+4558 s, with every row met but `supply_cal_code` and `ssc_check_follow` (both on the pending
+list) and `isf_dc`, whose bench did not finish within its 10-minute time-out on the loaded
+machine (about 5 CPU-min a corner; its time-out is 20 minutes since). In it `model_match` read
+5.04, 4.98 and 6.75 % at tt, ss and ff, and the loop bench ran at every corner, the settling
+run at ff at 2.5 ps from the start.
 
 <!-- corners:begin -->
 <!-- Written by doc/table.py from the report of a whole `signoff run`. -->

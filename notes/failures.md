@@ -1570,4 +1570,11 @@ with the clean-clone rehearsal of `.ci/run` on commit 1939c73 (`signoff sim` of 
   33.07 ns; at 2.5 ps the settling run went through (phase_err_ps 0.343, step_err_pct 6.74,
   transistor check 18 of 18, the SSC check's rows as before). Fix: the settling deck runs at
   2.5 ps at ff from the start (`SETTLE_MAX_STEP_AT`), 4 ps elsewhere, and the retries are gone.
+- The isf bench did not finish within its 10-minute time-out at any corner in the clean-clone
+  rehearsal on commit eab1085, while other runs loaded the machine (load average about 19 on 8
+  cores for its first 20 minutes); it takes about 5 CPU-min a corner (275 to 294 CPU-s in the
+  rehearsal on commit 2ee6fe5). Fix: its time-out at 20 minutes, and the flow's at 80 (about 36
+  CPU-min with the supply calibration, against 40). `signoff sim signoff/krest.toml isf --corner
+  tt,ss,ff` after it, run alone: all three corners finished in 278 to 280 CPU-s each,
+  isf_dc 0.073 … 0.086 and ring_fom −159.62 … −158.35 dB, both met.
 

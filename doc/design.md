@@ -746,7 +746,8 @@ the specification's two runs serve in its place, and the bench prints `two_run =
   (`bench/cosim/krest_settle.sv`), so that the deck holds one `d_cosim` instance. The bench
   checks that the ring's phase moves a whole 16 … 31 cycles from each div edge to the next
   (`settle_div_whole` of `settle_div_intervals`). The run takes the same 100 ps step for 200
-  cycles, with a 4 ps maximum step, and gives `phase_err_ps`, `settle_ns` and `step_err_pct` at
+  cycles, with a 4 ps maximum step (2.5 ps at ff, where trap stops on "timestep too small" at 4, 3.5
+  and 3 ps), and gives `phase_err_ps`, `settle_ns` and `step_err_pct` at
   that corner.
 - The transistor check runs ten reference cycles of the whole transistor loop from the same
   start, once with dref 20 ps late and once 20 ps early. It prints the divider intervals that

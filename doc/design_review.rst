@@ -106,7 +106,7 @@ A figure from "the clean-clone rehearsal of ``.ci/run``" comes from the rehearsa
      - high
      - The filtered ring current may still settle when band search starts. Fix: ``fast`` bypasses the filter during a 1 µs bias wait.
      - Row bias_settle (bench ``bias_start``); ``rtl/seq.sv`` drives bfast; the model's bias settling.
-     - Met: ``bias_settle`` 0.013, 0.024 and 0.017 % at tt, ss and ff (the clean-clone rehearsal of ``.ci/run``); ``seq`` drives bfast for the 1 µs wait; the model starts the ring's main current unsettled.
+     - Met from en rising with vdd settled (after a fast supply ramp, see en in the datasheet's Ports table): ``bias_settle`` 0.013, 0.024 and 0.017 % at tt, ss and ff (the clean-clone rehearsal of ``.ci/run``); ``seq`` drives bfast for the 1 µs wait; the model starts the ring's main current unsettled.
    * - R2-4
      - high
      - A band chosen at one temperature may not hold the target after the die heats. Fix: the track (DR-17).

@@ -130,6 +130,8 @@ From the clean-clone rehearsal of `.ci/run` on commit 20b453b (2026-12-25, 8 cor
 
 <!-- corners:end -->
 
+`bias_settle` holds from en rising with vdd settled (en in [Ports](#ports)).
+
 ### Supply rejection
 
 `supply_jitter` is the jitter at 6.0625 GHz that 1 mV rms of white noise on vdd (10 kHz to
@@ -259,7 +261,7 @@ The analog top `krest_top` (`spice/krest_top.sp`) and the logic top `krest_logic
 |---|---|---|---|
 | ref_in | analog | in | 250 MHz reference, rail to rail |
 | clk_out | analog | out | output clock into the die's clock spine (100 fF) |
-| en | analog | in | bias enable, high in operation |
+| en | analog | in | bias enable, high in operation; raise it with vdd settled: after a fast supply ramp with en already high the ring bias has not settled when bfast falls, and settles with the gate filters' time constant (53 kΩ · 300 pF, about 16 µs at nominal R and C), so the ring starts off its final frequency |
 | vdd, vss | analog | supply | 0.7 V ±5 % |
 | clk | logic | in | the 250 MHz reference |
 | rst_n | logic | in | asynchronous reset, active low, released through two flops |

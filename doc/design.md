@@ -49,7 +49,8 @@ from about −40 % to +40 … 60 % of its parked value (DR-20). The summing diod
 the main diodes, and each reaches its starver gate through 53 kΩ with 300 pF on the gate: a
 10 kHz pole, below f_c/300, so the mirror chain's noise stays under the bias line (DR-15,
 DR-21). While `fast` is high, switches short the filter resistors and switch in extra diode
-units, so the gates settle within the 1 µs bias wait (second review, case 3).
+units, so that from en rising with vdd settled the gates settle within the 1 µs bias wait
+(second review, case 3).
 
 **Supply split.** The starver currents are held against their own rails, so without help a
 supply step leaves them alone and the ring slows as its swing grows: −1.46 /V at tt −40 °C, 1.7
